@@ -11,8 +11,9 @@ if str(ROOT) not in sys.path:
 from measure import waveform  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(?s?\)? aborted|timestep too small",
-                     re.MULTILINE | re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(?s?\)? aborted|timestep too small|no such command|"
+                     r"^undefined parameter|unable to open input file|too (few|many) parameters for subcircuit|"
+                     r"\bmeas(ure)?\b.*failed", re.MULTILINE | re.IGNORECASE)
 N_RANGE = (12, 16)
 
 
