@@ -188,3 +188,86 @@ def main(bench, name):
         return 1
     report(figures)
     return 0
+
+
+# BAND TABLE NULL
+F_REF = 50e6
+BANDS = 32
+CODES = 1024
+
+
+def free_running(cfg, band, code, tag, stop=120e-9):
+    """Frequency of the free-running ring at one band and code, injection off.
+
+    The ring runs from the ldo with its bias and DAC, the codes reach the switches
+    through kit inverters on VREG, and stage 1 carries both d2s loads.
+    """
+    data = cfg["dir"] / f"free_{tag}.txt"
+    codes = code_drive({**word("b", 5, band), **word("d", 10, code)}, "vreg", cfg["vdd"])
+    text = f"""* free-running ring at band {band}, code {code}
+{includes(cfg)}
+.option num_threads=1 method=trap
+vdd vdd 0 {cfg['vdd']}
+vref vref 0 {cfg['vref']}
+xldo vdd 0 vref vdd vreg ldo
+vpulse pulse 0 0
+vpulse_b pulse_b 0 1.5
+{codes}
+xbias vreg 0 vref vdd b0 b1 b2 b3 b4 vfine vbn vbp ring_bias
+xdac vreg 0 vbn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vfine tail_dac
+xring vreg 0 pulse pulse_b vbn vbp vfine b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
+xd2s_div vdd 0 o1p o1n vbn clk_div d2s
+cbuf clk_buf 0 10f
+cdiv clk_div 0 15f
+.ic v(o1p)=1.5 v(o1n)=1.1
+.control
+set num_threads=1
+tran 20p {stop} 0 20p
+{wrdata(data.name, ['v(o1p)', 'v(o1n)'])}
+.endc
+.end
+"""
+    run(cfg["dir"] / f"free_{tag}.sp", text)
+    wave = read(data, ["v(o1p)", "v(o1n)"])
+    return waveform.frequency(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, stop / 2, stop)
+
+
+def find_null(cfg, n, margin=4):
+    """Band and DAC code where the free-running ring runs at n times the reference.
+
+    A binary search over bands at mid code, the nearer of the two bracketing bands,
+    then two corrections of the code along the band's line. Returns band, code and
+    the band's end frequencies. The code keeps margin codes from either end.
+    """
+    target = n * F_REF
+    table = {}
+
+    def at_mid(band):
+        if band not in table:
+            table[band] = free_running(cfg, band, CODES // 2, f"b{band}_mid")
+            log(f"band {band} at code {CODES // 2}: {table[band] / 1e6:.2f} MHz")
+        return table[band]
+
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high) // 2
+        if at_mid(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
+    band = min(candidates, key=lambda b: abs(at_mid(b) - target))
+    f_low = free_running(cfg, band, 0, f"b{band}_lo")
+    f_high = free_running(cfg, band, CODES - 1, f"b{band}_hi")
+    log(f"band {band}: {f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz")
+    if not f_low <= target <= f_high:
+        raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
+                         f"and misses {target / 1e6:.1f} MHz")
+    slope = (f_high - f_low) / (CODES - 1)
+    code = int(round((target - f_low) / slope))
+    f_code = free_running(cfg, band, code, f"b{band}_null")
+    code = int(round(code + (target - f_code) / slope))
+    code = min(max(code, margin), CODES - 1 - margin)
+    log(f"null: band {band}, code {code} ({f_code / 1e6:.3f} MHz one correction before)")
+    return {"band": band, "code": code, "f_low": f_low, "f_high": f_high, "lsb_hz": slope}
