@@ -5,6 +5,7 @@ import numpy as np
 SPUR_REFERENCE_PERIODS = 16
 DRIFT_LIMIT_S = 5e-12
 PHASE_LIMIT_PERIODS = 1 / 8
+DAC_LIMIT_CODES = 4
 
 
 # INPUT CHECKS
@@ -245,21 +246,53 @@ def drift(errors):
     return slope * (len(errors) - 1)
 
 
-def lock_verdict(ref_edges, out_edges, n, period, dac_start, dac_end, dac_null,
+def decisions(t, early, valid, times, level):
+    """Detector result held at each of times: +1 early, -1 late, 0 no decision."""
+    t, early = waveform(t, early, "early")
+    t, valid = waveform(t, valid, "valid")
+    times = edge_times(times, "times")
+    if len(times) and (times[0] < t[0] or times[-1] > t[-1]):
+        raise ValueError("sample times outside the data")
+    held_early = np.interp(times, t, early) > level
+    held_valid = np.interp(times, t, valid) > level
+    return np.where(held_valid, np.where(held_early, 1, -1), 0)
+
+
+def jitter_pp(edges, period):
+    """Peak-to-peak deviation of edges from an ideal clock of the given period.
+
+    The ideal clock's phase is the mean of the deviations, so only the period
+    is imposed.
+    """
+    edges = edge_times(edges, "edges")
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period}")
+    if len(edges) < 2:
+        raise ValueError("at least 2 edges needed")
+    index = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise ValueError("edges are not one period apart")
+    deviation = edges - edges[0] - index * period
+    return float(np.ptp(deviation))
+
+
+def lock_verdict(ref_edges, out_edges, n, period, dac_end, dac_null, detector,
                  window_cycles):
     """Lock checks over the last window_cycles reference cycles.
 
-    Times in seconds. The counting intervals are the reference intervals
-    moved by the window's median phase error less half a period. That keeps
-    their boundaries half a period away from the output edges, so an output
-    edge that sits on a reference edge cannot flip the count between N - 1
-    and N + 1 without a slip.
+    Times in seconds. detector holds the detector's result in every reference
+    cycle since the logic started taking decisions (+1 early, -1 late, 0 none);
+    its last window_cycles entries belong to the window. The counting intervals
+    are the reference intervals moved by the window's median phase error less
+    half a period. That keeps their boundaries half a period away from the
+    output edges, so an output edge that sits on a reference edge cannot flip
+    the count between N - 1 and N + 1 without a slip.
     """
     ref_edges = edge_times(ref_edges, "ref_edges")
     out_edges = edge_times(out_edges, "out_edges")
     if not period > 0:
         raise ValueError(f"period must be positive, not {period}")
-    if not np.all(np.isfinite([dac_start, dac_end, dac_null])):
+    if not np.all(np.isfinite([dac_end, dac_null])):
         raise ValueError("non-finite DAC code")
     if n != int(n) or n < 1:
         raise ValueError(f"n must be a positive integer, not {n}")
@@ -267,6 +300,11 @@ def lock_verdict(ref_edges, out_edges, n, period, dac_start, dac_end, dac_null,
         raise ValueError(f"window_cycles must be an integer of at least 2, "
                          f"not {window_cycles}")
     window_cycles = int(window_cycles)
+    detector = np.asarray(detector)
+    if detector.ndim != 1 or len(detector) < window_cycles:
+        raise ValueError(f"{detector.size} detector results, at least {window_cycles} needed")
+    if not np.all(np.isin(detector, (-1, 0, 1))):
+        raise ValueError("detector results must be -1, 0 or +1")
     if len(ref_edges) < window_cycles + 1:
         raise ValueError(f"{len(ref_edges)} reference edges, "
                          f"{window_cycles + 1} needed")
@@ -291,13 +329,17 @@ def lock_verdict(ref_edges, out_edges, n, period, dac_start, dac_end, dac_null,
     counts_ok = worst_count_error == 0
     phase_ok = bool(max_phase_dev <= PHASE_LIMIT_PERIODS * period)
     drift_ok = bool(abs(drift_s) < DRIFT_LIMIT_S)
-    dac_ok = bool(abs(dac_end - dac_null) < abs(dac_start - dac_null))
+    dac_ok = bool(abs(dac_end - dac_null) <= DAC_LIMIT_CODES)
+    signs_ok = bool(np.any(detector == 1) and np.any(detector == -1))
+    decided_ok = bool(np.all(detector[-window_cycles:] != 0))
     return {
         "counts_ok": counts_ok,
         "phase_ok": phase_ok,
         "drift_ok": drift_ok,
         "dac_ok": dac_ok,
-        "locked": counts_ok and phase_ok and drift_ok and dac_ok,
+        "signs_ok": signs_ok,
+        "decided_ok": decided_ok,
+        "locked": counts_ok and phase_ok and drift_ok and dac_ok and signs_ok and decided_ok,
         "worst_count_error": worst_count_error,
         "max_phase_dev_s": float(max_phase_dev),
         "median_phase_s": float(median),

@@ -9,8 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import (counts_per_reference, crossings, drift, frequency,  # noqa: E402
-                     lock_verdict, phase_errors, power_mw, read_wrdata, spur_dbc)
+from measure import (counts_per_reference, crossings, decisions, drift, frequency,  # noqa: E402
+                     jitter_pp, lock_verdict, phase_errors, power_mw, read_wrdata,
+                     spur_dbc)
 
 CASES = ROOT / "tests" / "cases" / "measure"
 RC_FILE = CASES / "rc_wrdata.txt"
@@ -391,9 +392,13 @@ WINDOW = 24
 NULL = 512
 
 
-def verdict(out, cycles=40, dac_start=NULL + 4, dac_end=NULL + 1):
-    return lock_verdict(reference_edges(cycles), out, N, T0, dac_start, dac_end, NULL,
-                        WINDOW)
+def both_signs(count=30):
+    return np.where(np.arange(count) % 2 == 0, 1, -1)
+
+
+def verdict(out, cycles=40, dac_end=NULL + 1, detector=None):
+    detector = both_signs() if detector is None else detector
+    return lock_verdict(reference_edges(cycles), out, N, T0, dac_end, NULL, detector, WINDOW)
 
 
 def jitter(k):
@@ -404,7 +409,8 @@ def jitter(k):
 def test_lock_clean():
     result = verdict(edge_train(40, phase=jitter))
     assert result["locked"]
-    assert all(result[key] for key in ("counts_ok", "phase_ok", "drift_ok", "dac_ok"))
+    assert all(result[key] for key in ("counts_ok", "phase_ok", "drift_ok", "dac_ok", "signs_ok",
+                                       "decided_ok"))
     assert result["worst_count_error"] == 0
     assert result["max_phase_dev_s"] < 1e-15
     assert abs(result["drift_s"]) < 1e-15
@@ -482,28 +488,114 @@ def test_lock_passes_small_drift():
     assert result["locked"]
 
 
-@pytest.mark.parametrize("start, end", [(NULL + 4, NULL + 6), (NULL - 4, NULL + 5),
-                                        (NULL - 4, NULL - 4)])
-def test_lock_fails_when_dac_does_not_approach_null(start, end):
-    result = verdict(edge_train(40), dac_start=start, dac_end=end)
+@pytest.mark.parametrize("end", [NULL + 5, NULL - 5, NULL + 40])
+def test_lock_fails_when_dac_ends_off_the_null(end):
+    result = verdict(edge_train(40), dac_end=end)
     assert not result["dac_ok"]
     assert result["counts_ok"] and result["phase_ok"] and result["drift_ok"]
     assert not result["locked"]
 
 
-@pytest.mark.parametrize("start, end", [(NULL + 4, NULL + 3), (NULL - 4, NULL + 3)])
-def test_lock_dac_towards_null_from_either_side(start, end):
-    assert verdict(edge_train(40), dac_start=start, dac_end=end)["dac_ok"]
+@pytest.mark.parametrize("end", [NULL + 4, NULL - 4, NULL])
+def test_lock_dac_within_four_codes_either_side(end):
+    assert verdict(edge_train(40), dac_end=end)["dac_ok"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_fails_on_decisions_of_one_sign(sign):
+    result = verdict(edge_train(40), detector=np.full(30, sign))
+    assert not result["signs_ok"]
+    assert result["decided_ok"] and result["dac_ok"]
+    assert not result["locked"]
+
+
+def test_lock_fails_on_cycle_without_decision_in_window():
+    detector = both_signs()
+    detector[-3] = 0
+    result = verdict(edge_train(40), detector=detector)
+    assert not result["decided_ok"]
+    assert result["signs_ok"]
+    assert not result["locked"]
+
+
+def test_lock_ignores_missing_decision_before_window():
+    detector = both_signs()
+    detector[30 - WINDOW - 1] = 0
+    assert verdict(edge_train(40), detector=detector)["locked"]
 
 
 def test_lock_rejects_bad_inputs():
     out = edge_train(40)
     with pytest.raises(ValueError):
-        lock_verdict(reference_edges(10), out, N, T0, 516, 513, NULL, WINDOW)
+        lock_verdict(reference_edges(10), out, N, T0, 513, NULL, both_signs(), WINDOW)
     with pytest.raises(ValueError):
-        lock_verdict(reference_edges(40), out, 15, T0, 516, 513, NULL, WINDOW)
+        lock_verdict(reference_edges(40), out, 15, T0, 513, NULL, both_signs(), WINDOW)
     with pytest.raises(ValueError):
-        lock_verdict(reference_edges(40), edge_train(38, after=0), N, T0, 516, 513,
-                     NULL, WINDOW)
+        lock_verdict(reference_edges(40), edge_train(38, after=0), N, T0, 513, NULL,
+                     both_signs(), WINDOW)
     with pytest.raises(ValueError):
-        lock_verdict(reference_edges(40), out, N, T0, np.nan, 513, NULL, WINDOW)
+        lock_verdict(reference_edges(40), out, N, T0, np.nan, NULL, both_signs(), WINDOW)
+    with pytest.raises(ValueError):
+        lock_verdict(reference_edges(40), out, N, T0, 513, NULL, both_signs(WINDOW - 1), WINDOW)
+    with pytest.raises(ValueError):
+        lock_verdict(reference_edges(40), out, N, T0, 513, NULL, np.full(30, 2), WINDOW)
+
+
+# DETECTOR RESULTS
+
+def held(levels, spacing=20e-9, high=1.5):
+    """Piecewise-constant logic levels, one per spacing, with 10 ps edges."""
+    t, v = [], []
+    for index, level in enumerate(levels):
+        t += [index * spacing + 10e-12, (index + 1) * spacing]
+        v += [high * level] * 2
+    return np.array(t), np.array(v)
+
+
+def test_decisions_early_late_and_none():
+    t, early = held([1, 0, 1, 1, 0])
+    _, valid = held([1, 1, 0, 1, 1])
+    times = 20e-9 * np.arange(5) + 10e-9
+    assert decisions(t, early, valid, times, 0.75).tolist() == [1, -1, 0, 1, -1]
+
+
+def test_decisions_swapped_inputs_differ():
+    t, early = held([1, 1, 0, 0])
+    _, valid = held([1, 0, 1, 0])
+    times = 20e-9 * np.arange(4) + 10e-9
+    assert decisions(t, early, valid, times, 0.75).tolist() == [1, 0, -1, 0]
+    assert decisions(t, valid, early, times, 0.75).tolist() == [1, -1, 0, 0]
+
+
+def test_decisions_rejects_times_outside_and_bad_input():
+    t, early = held([1, 0])
+    with pytest.raises(ValueError):
+        decisions(t, early, early, np.array([50e-9]), 0.75)
+    with pytest.raises(ValueError):
+        decisions(t, early, early[:-1], np.array([5e-9]), 0.75)
+    with pytest.raises(ValueError):
+        decisions(t, early, early, np.array([15e-9, 5e-9]), 0.75)
+
+
+# JITTER
+
+def test_jitter_pp_of_sine_modulated_clock():
+    index = np.arange(160)
+    edges = 3e-9 + index * T0 + 7e-12 * np.sin(2 * np.pi * index / 40)
+    assert jitter_pp(edges, T0) == pytest.approx(14e-12, rel=1e-3)
+
+
+def test_jitter_pp_sees_a_wrong_period():
+    edges = np.arange(100) * T0 * 1.001
+    assert jitter_pp(edges, T0) == pytest.approx(99 * T0 * 0.001, rel=1e-6)
+    assert jitter_pp(edges, T0 * 1.001) == pytest.approx(0, abs=1e-18)
+
+
+def test_jitter_pp_rejects_missing_edge_and_bad_input():
+    edges = np.delete(np.arange(50) * T0, 20)
+    with pytest.raises(ValueError):
+        jitter_pp(edges, T0)
+    with pytest.raises(ValueError):
+        jitter_pp(np.array([1e-9]), T0)
+    with pytest.raises(ValueError):
+        jitter_pp(np.arange(10) * T0, -T0)
