@@ -183,7 +183,7 @@ def main(bench, name):
     try:
         cfg = settings()
         figures = bench(cfg)
-    except (BenchError, ValueError, KeyError, OSError) as error:
+    except (BenchError, ValueError, KeyError, OSError, subprocess.CalledProcessError) as error:
         log(f"{name} bench failed: {error}")
         return 1
     report(figures)

@@ -1,27 +1,44 @@
 #!/usr/bin/env python3
+import math
 import os
-import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+import deck
+from deck import BenchError, log
+from measure import waveform as wf
 
-from measure import waveform as wf  # noqa: E402
-
-F_REF = 50e6
+F_REF = deck.F_REF
 T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
+SENSED_STAGE = 3
+
+# LOOP DECK
 PRESET_OFFSET_LSB = 4
+LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
+QUARTER_PERIOD = 0.25
 
-BLOCKS = ["ldo", "osc", "ref_buffer", "pulse_gen", "d2s", "out_buffer", "tspc_div", "bbpd"]
+# PHASE-STEP DECK
+STEP_AT_CYCLES = 14
+STEP_CYCLES = 28
+STEP_S = 100e-12
+STEP_SHOWN = 12
+
+# RIPPLE DECK
+RIPPLE_DEFAULT = "10m@5meg"
+RIPPLE_SETTLE_CYCLES = 16
+
+# RESTART DECK
+RESTART_STEPS_PER_CYCLE = 50
+RESTART_OFF_AT = 10
+RESTART_ON_AT = 50
+RESTART_CYCLES = 100
 
 # REGISTER MAP
 REG_CTRL = 0x0
@@ -29,339 +46,213 @@ REG_N = 0x1
 REG_BAND = 0x2
 REG_DAC_LO = 0x3
 REG_DAC_HI = 0x4
-REG_GAIN = 0x5
-START_TRACK = 0x3          # track, regulators on
-GAIN_DEFAULT = 4
+CTRL_TRACK = 0x3            # track, ring regulator on
+CTRL_OFF = 0x0
+N_RESET = 16
+REF_DELAY = 0.25 * T_REF
+FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
-
-class BenchError(Exception):
-    pass
-
-
-def log(*args):
-    print(*args, file=sys.stderr, flush=True)
+# Reference delay per corner that puts the first injected pulse about a quarter ring period
+# from the lock point. The bench prints the error it measures as initial_phase_error_ps.
+PHASE_TRIM_PS = {"tt": 0.0, "ss": 0.0, "ff": 0.0}
 
 
 # SETTINGS
-def settings():
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in need if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing environment: " + ", ".join(missing))
-    n = os.environ.get("N", "16")
-    if not re.fullmatch(r"\d+", n) or not 12 <= int(n) <= 16:
-        raise BenchError(f"N must be an integer from 12 to 16, got {n!r}")
-    ripple = parse_ripple(os.environ.get("RIPPLE", ""))
-    stand_ins = [name for name in os.environ.get("LOOP_STAND_INS", "").split(",") if name]
-    unknown = [name for name in stand_ins if name not in BLOCKS]
-    if unknown:
-        raise BenchError("unknown stand-in block: " + ", ".join(unknown))
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vref": float(os.environ.get("SIGNOFF_VREF", "1.2")),
-        "n": int(n),
-        "ripple": ripple,
-        "stand_ins": set(stand_ins),
-    }
+def loop_settings(cfg, mode):
+    cfg["n"] = deck.division_ratio(os.environ.get("N", "16"))
+    text = os.environ.get("RIPPLE", "")
+    if mode == "ripple" and not text:
+        text = RIPPLE_DEFAULT
+    cfg["ripple"] = parse_ripple(text) if mode == "ripple" else None
+    cfg["period"] = T_REF / cfg["n"]
+    return cfg
 
 
 def parse_ripple(text):
-    if not text:
-        return None
     match = re.fullmatch(r"([\d.]+)(m|u)?@([\d.]+)(k|meg)?", text.strip().lower())
     if not match:
         raise BenchError(f"RIPPLE must look like 10m@5meg, got {text!r}")
-    amplitude = float(match.group(1)) * {"m": 1e-3, "u": 1e-6, None: 1.0}[match.group(2)]
-    frequency = float(match.group(3)) * {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(4)]
-    if amplitude <= 0 or amplitude > 0.2 or frequency <= 0:
-        raise BenchError(f"RIPPLE out of range: {text!r}")
+    try:
+        amplitude = float(match.group(1)) * {"m": 1e-3, "u": 1e-6, None: 1.0}[match.group(2)]
+        frequency = float(match.group(3)) * {"k": 1e3, "meg": 1e6, None: 1.0}[match.group(4)]
+    except ValueError:
+        raise BenchError(f"RIPPLE must look like 10m@5meg, got {text!r}") from None
+    if not 0 < amplitude <= 0.2 or not 0.1e6 <= frequency <= 25e6:
+        raise BenchError(f"RIPPLE out of range (up to 200 mV, 100 kHz to 25 MHz): {text!r}")
     return amplitude, frequency
 
 
-# NGSPICE
-def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log_file, stderr=subprocess.STDOUT)
-    text = pathlib.Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation aborted|timestep too small",
-                                          text, re.MULTILINE):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {deck_path.name}:\n{tail}")
+# REGISTER WRITES
+def bus_file(path, writes):
+    """d_source rows for rst_n, we, addr[3:0], wdata[7:0]. A write is held for one cycle from
+    mid-cycle, so it is taken at the next rising reference edge."""
+    rows = {0.0: (0, 0, 0, 0), 0.5: (1, 0, 0, 0)}
+    for cycle, addr, data in sorted(writes):
+        rows.setdefault(cycle + 1, (1, 0, 0, 0))
+        rows[cycle] = (1, 1, addr, data)
+    lines = ["* time rst_n we addr3..0 wdata7..0"]
+    for cycle in sorted(rows):
+        rst_n, we, addr, data = rows[cycle]
+        bits = [rst_n, we] + [(addr >> k) & 1 for k in (3, 2, 1, 0)] + [(data >> k) & 1 for k in range(7, -1, -1)]
+        lines.append(f"{cycle * T_REF * 1e9:.4f}n " + " ".join(f"{bit}s" for bit in bits))
+    path.write_text("\n".join(lines) + "\n")
 
 
-def includes(cfg):
-    lines = [f".include {cfg['header']}", f".include {cfg['netlist']}"]
-    if "osc" not in cfg["stand_ins"]:
-        lines.append(f".include {ROOT / 'circuits' / 'ring_core.spice'}")
-    lines.append(f".include {cfg['dir'] / 'kit_inv.spice'}")
-    for block in sorted(cfg["stand_ins"]):
-        for path in sorted((ROOT / "benches" / "behavioural").glob(f"{stand_in_name(block)}*.spice")):
-            lines.append(f".include {path}")
+def start_writes(cfg, band, dac, first=FIRST_WRITE):
+    writes = [] if cfg["n"] == N_RESET else [(REG_N, cfg["n"])]
+    writes += [(REG_BAND, band), (REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8), (REG_CTRL, CTRL_TRACK)]
+    return [(first + index, addr, data) for index, (addr, data) in enumerate(writes)]
+
+
+# NETLIST
+def reference(edges, vdd):
+    """Reference source through 1 kOhm: a PWL of rising edges, 1 ns edges, 50 % duty."""
+    points = ["0 0"]
+    for edge in edges:
+        points.append(f"{edge:.6e} 0 {edge + 1e-9:.6e} {vdd}")
+        points.append(f"{edge + 0.5 * T_REF:.6e} {vdd} {edge + 0.5 * T_REF + 1e-9:.6e} 0")
+    return "vref_src ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 1k"
+
+
+def analog(cfg, supply):
+    bands = " ".join(f"b{k}" for k in range(5))
+    codes = " ".join(f"d{k}" for k in range(10))
+    divide = " ".join(f"n{k}" for k in range(5))
+    outs = " ".join(f"o{k}p o{k}n" for k in range(1, 5))
+    sensed = f"o{SENSED_STAGE}p o{SENSED_STAGE}n"
+    return f"""* SUPPLIES
+{supply}
+vss vss 0 0
+vref vref 0 {cfg['vref']}
+
+* REGULATORS
+* The clock path's regulator is enabled by VDD alone, because the logic runs on its rail.
+xldo_ring vdd 0 vref ldo_en vreg ldo
+xldo_clk vdd 0 vref vdd vregc ldo
+
+* OSCILLATOR
+xbias vreg 0 vref ldo_en {bands} vfine vbn vbp ring_bias
+xdac vreg 0 vbn {codes} vfine tail_dac
+xring vreg 0 pulse pulse_b vbn vbp vfine {bands} {outs} ring_core
+
+* REFERENCE PATH
+xref vregc 0 ref_in ref_out ref_buffer
+xpulse vregc 0 ref_out inj_en pulse pulse_b strobe pulse_gen
+
+* OUTPUT AND FEEDBACK PATHS
+xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
+xd2s_div vdd 0 o1p o1n vbn clk_div d2s
+xbuf vdd 0 clk_buf clk_out out_buffer
+cload clk_out 0 200f
+xdiv vregc 0 clk_div {divide} align strobe window div4 tspc_div
+xpd vregc 0 {sensed} strobe window early valid bbpd
+"""
+
+
+def drive(vdd):
+    """Kit inverters from the logic's inverted outputs to the blocks, on each block's supply."""
+    lines = [f"xib{k} lb{k}_a vss vss vreg vreg b{k} sky130_fd_sc_hd__inv_1" for k in range(5)]
+    lines += [f"xid{k} ld{k}_a vss vss vreg vreg d{k} sky130_fd_sc_hd__inv_1" for k in range(10)]
+    lines += [f"xin{k} ln{k}_a vss vss vregc vregc n{k} sky130_fd_sc_hd__inv_1" for k in range(5)]
+    lines.append("xiinj linj_a vss vss vregc vregc inj_en sky130_fd_sc_hd__inv_1")
+    lines.append("xialign lalign_a vss vss vregc vregc align sky130_fd_sc_hd__inv_1")
+    lines.append("xildo lldo_en_a vss vss vdd vdd ldo_en sky130_fd_sc_hd__inv_1")
     return "\n".join(lines)
 
 
-def stand_in_name(block):
-    return "ring_osc_beh" if block == "osc" else f"{block}_beh"
-
-
-def write_kit_inverter(cfg):
-    source = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = source.read_text()
-    match = re.search(r"^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BenchError(f"sky130_fd_sc_hd__inv_1 not found in {source}")
-    (cfg["dir"] / "kit_inv.spice").write_text(match.group(0) + "\n")
-
-
-def feedback_stand_in(cfg):
-    both = {"tspc_div", "bbpd"} <= cfg["stand_ins"]
-    if not both and {"tspc_div", "bbpd"} & cfg["stand_ins"]:
-        raise BenchError("tspc_div and bbpd are stood in together, inside the logic's d_cosim instance")
-    return both
-
-
-def compile_verilog(cfg):
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise BenchError("no RTL found in rtl/")
-    top = "oshen_tick_cosim"
-    if feedback_stand_in(cfg):
-        # libvvp runs one simulation a process, so the digital stand-ins share the logic's image
-        sources.append(str(ROOT / "benches" / "behavioural" / "tspc_div_beh.v"))
-        top = "loop_digital_beh"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(cfg["dir"] / "logic.vvp")] + sources, check=True)
-
-
-# OSCILLATOR INSTANCES
-def oscillator(cfg, enable, pulse="pulse", pulse_b="pulse_b"):
-    bands = " ".join(f"b{k}" for k in range(5))
-    codes = " ".join(f"d{k}" for k in range(10))
-    outs = " ".join(f"o{k}p o{k}n" for k in range(1, 5))
-    if "osc" in cfg["stand_ins"]:
-        return (f"xring vreg 0 {pulse} {pulse_b} {bands} {codes} {outs} ring_osc_beh\n"
-                "* bench bias for the d2s tails: 20 uA into the reference diode\n"
-                "ibias vreg vbn 20u\n"
-                "xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
-    return (f"xbias vreg 0 vref {enable} {bands} vfine vbn vbp ring_bias\n"
-            f"xdac vreg 0 vbn {codes} vfine tail_dac\n"
-            f"xring vreg 0 {pulse} {pulse_b} vbn vbp vfine {bands} {outs} ring_core\n")
-
-
-def block(cfg, name, ports, transistor):
-    if name in cfg["stand_ins"]:
-        return f"{ports} {name}_beh\n"
-    return f"{ports} {transistor}\n"
-
-
-# FREE-RUNNING SEARCH FOR THE NULL
-def free_running(cfg, band, code, tag):
-    """Frequency of the free-running ring at one band and code, injection off."""
-    deck = cfg["dir"] / f"free_{tag}.sp"
-    data = cfg["dir"] / f"free_{tag}.txt"
-    bits = [(band >> k) & 1 for k in range(5)] + [(code >> k) & 1 for k in range(10)]
-    names = [f"b{k}" for k in range(5)] + [f"d{k}" for k in range(10)]
-    # the codes reach the switches through kit inverters on VREG, as in the closed loop
-    sources = "\n".join(f"v{name} {name}_a 0 {0 if bit else cfg['vdd']}\n"
-                        f"xi{name} {name}_a 0 0 vreg vreg {name} sky130_fd_sc_hd__inv_1"
-                        for name, bit in zip(names, bits))
-    stop = 120e-9
-    deck.write_text(f"""* free-running ring at band {band}, code {code}
-{includes(cfg)}
-.option num_threads=1 method=trap
-vdd vdd 0 {cfg['vdd']}
-vref vref 0 {cfg['vref']}
-ven en_vdd 0 {cfg['vdd']}
-{block(cfg, 'ldo', 'xldo_ring vdd 0 vref en_vdd vreg', 'ldo')}
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
-{sources}
-{oscillator(cfg, 'en_vdd')}
-{block(cfg, 'd2s', 'xd2s_out vdd 0 o1p o1n vbn clk_buf', 'd2s')}
-{block(cfg, 'd2s', 'xd2s_div vdd 0 o1p o1n vbn clk_div', 'd2s')}
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
-.ic v(o1p)=1.5 v(o1n)=1.1
-.control
-set num_threads=1
-tran 20p {stop} 0 20p
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(o1p) v(o1n)
-.endc
-.end
-""")
-    run_ngspice(deck, cfg["dir"] / f"free_{tag}.log")
-    wave = wf.read_wrdata(data)
-    diff = wave["v(o1p)"] - wave["v(o1n)"]
-    return wf.frequency(wave["time"], diff, 0.0, 60e-9, stop)
-
-
-def find_null(cfg):
-    target = cfg["n"] * F_REF
-    low, high = 0, 31
-    table = {}
-    while low < high:
-        middle = (low + high) // 2
-        table[middle] = free_running(cfg, middle, 512, f"b{middle}_mid")
-        log(f"band {middle} at code 512: {table[middle] / 1e6:.2f} MHz")
-        if table[middle] < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 31]
-    for band in candidates:
-        if band not in table:
-            table[band] = free_running(cfg, band, 512, f"b{band}_mid")
-    band = min(candidates, key=lambda b: abs(table[b] - target))
-    f_low = free_running(cfg, band, 0, f"b{band}_lo")
-    f_high = free_running(cfg, band, 1023, f"b{band}_hi")
-    log(f"band {band}: {f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz")
-    if not f_low <= target <= f_high:
-        raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
-                         f"and misses {target / 1e6:.1f} MHz")
-    code = int(round(1023 * (target - f_low) / (f_high - f_low)))
-    f_code = free_running(cfg, band, code, f"b{band}_null")
-    slope = (f_high - f_low) / 1023
-    code = int(round(code + (target - f_code) / slope))
-    code = min(max(code, PRESET_OFFSET_LSB), 1023 - PRESET_OFFSET_LSB)
-    log(f"null: band {band}, code {code} ({f_code / 1e6:.3f} MHz before the last correction)")
-    return band, code
-
-
-# REGISTER WRITES
-def bus_file(cfg, band, dac_preset, path):
-    """d_source vectors for rst_n, we, addr[3:0], wdata[7:0]; changes sit mid-cycle."""
-    writes = [(REG_N, cfg["n"]), (REG_BAND, band), (REG_DAC_LO, dac_preset & 0xFF),
-              (REG_DAC_HI, dac_preset >> 8), (REG_GAIN, GAIN_DEFAULT), (REG_CTRL, START_TRACK)]
-    first = 3.5                 # the reset synchroniser holds the registers for two cycles
-    lines = ["* time rst_n we addr3..0 wdata7..0"]
-
-    def row(time, rst_n, we, addr, data):
-        bits = [rst_n, we] + [(addr >> k) & 1 for k in (3, 2, 1, 0)] + [(data >> k) & 1 for k in range(7, -1, -1)]
-        lines.append(f"{time * 1e9:.4f}n " + " ".join(f"{bit}s" for bit in bits))
-
-    row(0.0, 0, 0, 0, 0)
-    row(0.5 * T_REF, 1, 0, 0, 0)
-    for index, (addr, data) in enumerate(writes):
-        row((index + first) * T_REF, 1, 1, addr, data)
-    row((len(writes) + first) * T_REF, 1, 0, 0, 0)
-    path.write_text("\n".join(lines) + "\n")
-    return (len(writes) + first) * T_REF
-
-
-# CLOSED-LOOP DECK
-def loop_deck(cfg, band, dac_preset, stop, align_at=None):
-    """The closed loop, or with align_at the same deck with the logic replaced by static codes."""
+def logic(cfg, bus):
     vdd = cfg["vdd"]
-    bus_file(cfg, band, dac_preset, cfg["dir"] / "bus.txt")
-    if cfg["ripple"]:
-        amplitude, frequency = cfg["ripple"]
-        supply = f"vdd vdd 0 sin({vdd} {amplitude} {frequency})"
-    else:
-        supply = f"vdd vdd 0 {vdd}"
-    bus = "dclk drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0"
     outputs = ([f"lb{k}" for k in range(4, -1, -1)] + [f"ld{k}" for k in range(9, -1, -1)] + ["linj"]
                + [f"ln{k}" for k in range(4, -1, -1)] + ["lalign", "lldo_en", "llock"]
                + [f"lr{k}" for k in range(7, -1, -1)])
     # outputs leave inverted, and a kit inverter at each block restores them
-    inverted = " ".join(f"~{name}" if name not in ("llock",) and not name.startswith("lr") else name
-                        for name in outputs)
-    if feedback_stand_in(cfg):
-        bits_in = bus + " ddiv_clk dstrobe"
-        inverted = inverted.replace(" lr7 lr6 lr5 lr4 lr3 lr2 lr1 lr0", "") + " ldiv_out ldiv4 learly"
-        analog_in = "abr_in [ref_out clk_div strobe] [dclk ddiv_clk dstrobe] adc_logic"
-        feedback = ("abr_fb [ldiv_out ldiv4 learly] [div_out div4 early] dac_fb\n"
-                    ".model dac_fb dac_bridge(out_low=0 out_high=1.5 t_rise=20e-12 t_fall=20e-12)")
-    else:
-        bits_in = bus + " dearly ddiv4"
-        analog_in = "abr_in [ref_out early div4] [dclk dearly ddiv4] adc_logic"
-        feedback = (block(cfg, "tspc_div", "xdiv vregc 0 clk_div n0 n1 n2 n3 n4 align div_out div4", "tspc_div")
-                    + block(cfg, "bbpd", "xpd vregc 0 div_out strobe early", "bbpd"))
-    drive = []
-    for k in range(5):
-        drive.append(f"xib{k} lb{k}_a vss vss vreg vreg b{k} sky130_fd_sc_hd__inv_1")
-    for k in range(10):
-        drive.append(f"xid{k} ld{k}_a vss vss vreg vreg d{k} sky130_fd_sc_hd__inv_1")
-    for k in range(5):
-        drive.append(f"xin{k} ln{k}_a vss vss vregc vregc n{k} sky130_fd_sc_hd__inv_1")
-    drive.append("xiinj linj_a vss vss vregc vregc inj_en sky130_fd_sc_hd__inv_1")
-    drive.append("xialign lalign_a vss vss vregc vregc align sky130_fd_sc_hd__inv_1")
-    drive.append("xildo lldo_en_a vss vss vdd vdd ldo_en sky130_fd_sc_hd__inv_1")
-    bridged = [f"lb{k}" for k in range(5)] + [f"ld{k}" for k in range(10)] + [f"ln{k}" for k in range(5)] \
-        + ["linj", "lalign", "lldo_en"]
-    bridge = (f"abr_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dac_logic\n"
-              f"abr_lock [llock] [lock] dac_logic\n"
-              f".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)")
-    osc = oscillator(cfg, 'ldo_en')
-    logic = f"""abus [drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] bus_src
-.model bus_src d_source(input_file="bus.txt")
-{analog_in}
-alogic [{bits_in}] [{inverted}] logic_cosim
-.model logic_cosim d_cosim simulation="ivlng" sim_args=["{cfg['dir'] / 'logic.vvp'}"] delay=5e-12
+    inverted = " ".join(name if name == "llock" or name.startswith("lr") else f"~{name}" for name in outputs)
+    bridged = ([f"lb{k}" for k in range(5)] + [f"ld{k}" for k in range(10)] + [f"ln{k}" for k in range(5)]
+               + ["linj", "lalign", "lldo_en"])
+    inputs = "dclk drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dearly dvalid ddiv4"
+    return f"""* LOGIC
+abus [drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] bus_src
+.model bus_src d_source(input_file="{bus}")
+abr_in [ref_out early valid div4] [dclk dearly dvalid ddiv4] adc_logic
+alogic [{inputs}] [{inverted}] logic_cosim
+.model logic_cosim d_cosim simulation="ivlng" sim_args=["{cfg['vvp']}"] delay=5e-12
 .model adc_logic adc_bridge(in_low=0.745 in_high=0.755 rise_delay=5e-12 fall_delay=5e-12)
-{bridge}"""
-    if align_at is not None:
-        # static codes ahead of the kit inverters, injection on from the start, one align request
-        levels = {f"lb{k}_a": (band >> k) & 1 for k in range(5)}
-        levels.update({f"ld{k}_a": (dac_preset >> k) & 1 for k in range(10)})
-        levels.update({f"ln{k}_a": (cfg["n"] >> k) & 1 for k in range(5)})
-        levels.update({"linj_a": 1, "lldo_en_a": 1})
-        logic = "\n".join(f"v{name} {name} 0 {0 if bit else vdd}" for name, bit in levels.items())
-        logic += (f"\nvlalign_a lalign_a 0 pwl(0 {vdd} {align_at:.4e} {vdd} {align_at + 30e-12:.4e} 0 "
-                  f"{align_at + T_REF:.4e} 0 {align_at + T_REF + 30e-12:.4e} {vdd})\nvlock lock 0 0")
-    return f"""* closed loop at N = {cfg['n']}, corner {cfg['corner']}
-{includes(cfg)}
+abr_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dac_logic
+abr_lock [llock] [lock] dac_logic
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)
+{drive(vdd)}
+"""
+
+
+def static_logic(cfg, band, code, align_at):
+    """Levels ahead of the kit inverters in place of the logic: codes, injection on, one align."""
+    vdd = cfg["vdd"]
+    levels = {f"lb{k}_a": (band >> k) & 1 for k in range(5)}
+    levels.update({f"ld{k}_a": (code >> k) & 1 for k in range(10)})
+    levels.update({f"ln{k}_a": (cfg["n"] >> k) & 1 for k in range(5)})
+    levels.update({"linj_a": 1, "lldo_en_a": 1})
+    lines = [f"v{name} {name} 0 {0 if bit else vdd}" for name, bit in levels.items()]
+    lines.append(f"vlalign_a lalign_a 0 pwl(0 {vdd} {align_at:.4e} {vdd} {align_at + 30e-12:.4e} 0 "
+                 f"{align_at + T_REF:.4e} 0 {align_at + T_REF + 30e-12:.4e} {vdd})")
+    return "* STATIC CODES\n" + "\n".join(lines) + "\n" + drive(vdd) + "\n"
+
+
+SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)",
+         "v(window)", "v(early)", "v(valid)", "v(inj_en)", "v(align)", "v(lock)", "v(ldo_en)"] \
+    + [f"v(d{k})" for k in range(10)] + ["v(vreg)", "v(vregc)", "v(vdd)", "i(vdd)"]
+
+
+def full_deck(cfg, title, supply, control, stop, steps, data):
+    step = cfg["period"] / steps
+    return f"""* {title}
+{deck.includes(cfg)}
 .option num_threads=1 method=trap
 
-* SUPPLIES AND REFERENCE
-{supply}
-vss vss 0 0
-vref vref 0 {cfg['vref']}
-vref_src ref_src 0 pulse(0 {vdd} {0.25 * T_REF} 1n 1n {0.5 * T_REF - 1e-9} {T_REF})
-rref ref_src ref_in 1k
-
-* REGULATORS
-{block(cfg, 'ldo', 'xldo_ring vdd 0 vref ldo_en vreg', 'ldo')}
-{block(cfg, 'ldo', 'xldo_clk vdd 0 vref ldo_en vregc', 'ldo')}
-
-* OSCILLATOR
-{osc}
-* REFERENCE PATH
-{block(cfg, 'ref_buffer', 'xref vregc 0 ref_in ref_out', 'ref_buffer')}
-{block(cfg, 'pulse_gen', 'xpulse vregc 0 ref_out inj_en pulse pulse_b strobe', 'pulse_gen')}
-
-* OUTPUT AND FEEDBACK PATHS
-{block(cfg, 'd2s', 'xd2s_out vdd 0 o1p o1n vbn clk_buf', 'd2s')}
-{block(cfg, 'd2s', 'xd2s_div vdd 0 o1p o1n vbn clk_div', 'd2s')}
-{block(cfg, 'out_buffer', 'xbuf vdd 0 clk_buf clk_out', 'out_buffer')}
-cload clk_out 0 200f
-{feedback}
-
-* LOGIC
-{logic}
-* each logic output reaches its block through a kit inverter
-{chr(10).join(drive)}
-
-* Digital nodes sit at 0 through the operating point, which would leave the regulators off.
+{analog(cfg, supply)}
+{control}
+* Digital nodes sit at 0 through the operating point, which would leave the ring's regulator off.
 * The enable starts at its reset level instead, so the rails start settled.
-.ic v(o1p)=1.5 v(o1n)=1.1 v(ldo_en)={vdd}
+.ic v(o1p)=1.5 v(o1n)=1.1 v(ldo_en)={cfg['vdd']}
 .control
 set num_threads=1
-save v(ref_src) v(clk_out) v(o1p) v(o1n) v(pulse) v(strobe) v(div_out) v(early) v(inj_en) v(align) v(lock)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vreg) v(vregc) i(vdd)
-tran {T_REF / (cfg['n'] * STEPS_PER_CYCLE):.4e} {stop:.4e} 0 {T_REF / (cfg['n'] * STEPS_PER_CYCLE):.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(ref_src) v(clk_out) v(o1p) v(o1n) v(pulse) v(strobe) v(div_out) v(early) v(inj_en)
-+ v(align) v(lock) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vreg) v(vregc) i(vdd)
+save {' '.join(SAVED)}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+{deck.wrdata(data, SAVED)}
 .endc
 .end
 """
+
+
+def supply_line(cfg):
+    if cfg["ripple"]:
+        amplitude, frequency = cfg["ripple"]
+        return f"vdd vdd 0 sin({cfg['vdd']} {amplitude} {frequency})"
+    return f"vdd vdd 0 {cfg['vdd']}"
+
+
+def reference_edges(cycles, delay):
+    return [delay + k * T_REF for k in range(cycles + 1)]
+
+
+def phase_delay(cfg):
+    trim = PHASE_TRIM_PS.get(cfg["corner"], 0.0) * 1e-12
+    return REF_DELAY + trim
+
+
+def loop_deck(cfg, band, preset, cycles, name, writes=None):
+    bus = cfg["dir"] / f"{name}_bus.txt"
+    bus_file(bus, writes if writes is not None else start_writes(cfg, band, preset))
+    control = reference(reference_edges(cycles, phase_delay(cfg)), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
+    return full_deck(cfg, f"closed loop at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
+                     control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
+
+
+def step_deck(cfg, band, code):
+    edges = reference_edges(STEP_CYCLES, REF_DELAY)
+    edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
+    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
+    return full_deck(cfg, f"reference phase step at N = {cfg['n']}, corner {cfg['corner']}",
+                     supply_line(cfg), control, STEP_CYCLES * T_REF, STEPS_PER_CYCLE, "step.txt")
 
 
 # MEASUREMENT
@@ -374,110 +265,213 @@ def dac_codes(wave, times):
     return np.array(codes)
 
 
-def measure(cfg, band, null, stop):
-    wave = wf.read_wrdata(cfg["dir"] / "loop.txt")
+def ring_edges(wave):
+    return wf.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure_loop(cfg, wave, null):
     t = wave["time"]
     vdd = cfg["vdd"]
+    period = cfg["period"]
+    stop = t[-1]
     ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges < stop - period]
     out_edges = wf.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges < stop - T_REF]
     if len(ref_edges) < WINDOW_CYCLES + 2:
         raise BenchError(f"only {len(ref_edges)} reference edges in the run")
-    window = ref_edges[-(WINDOW_CYCLES + 1):]
-    period = T_REF / cfg["n"]
-    codes = dac_codes(wave, ref_edges + 0.5 * T_REF)
-    inj = wave["v(inj_en)"]
-    start_index = int(np.argmax(inj > 0.75))
-    if inj[start_index] <= 0.75:
+    inj = wave["v(inj_en)"] > 0.75
+    if not inj.any():
         raise BenchError("injection never turned on")
-    start_code = dac_codes(wave, [t[start_index]])[0]
-    verdict = wf.lock_verdict(window, out_edges, cfg["n"], period, start_code, codes[-1], null, WINDOW_CYCLES)
+    t_on = t[int(np.argmax(inj))]
+
+    # detector results as the logic samples them, just ahead of each reference edge
+    samples = ref_edges[1:] - 1e-9
+    detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], samples, 0.75)
+    codes = dac_codes(wave, ref_edges + 0.5 * T_REF)
+    moved = np.flatnonzero(np.diff(codes) != 0)
+    if len(moved) == 0:
+        raise BenchError(f"the DAC never moved from {codes[0]}")
+    first_used = int(moved[0])
+    window = ref_edges[-(WINDOW_CYCLES + 1):]
+    verdict = wf.lock_verdict(window, out_edges, cfg["n"], period, codes[-1], null["code"],
+                              detector[first_used:], WINDOW_CYCLES)
+
+    # spur and power over the settled window
     spur_start = window[-(SPUR_CYCLES + 1)]
     spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], spur_start)
-    power = wf.power_mw(t, wave["v(vdd)"] if "v(vdd)" in wave else np.full_like(t, vdd),
-                        wave["i(vdd)"], spur_start, spur_start + SPUR_CYCLES * T_REF)
+    power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], spur_start, spur_start + SPUR_CYCLES * T_REF)
+
+    # phase error at the first pulse against the settled phase of the ring
+    ring = ring_edges(wave)
+    first_ref = ref_edges[ref_edges > t_on][0]
+    before = ring[ring < first_ref - 0.2e-9][-4:]
+    local = np.mean(np.diff(before))
+    free_phase = (before[-1] - first_ref) % local
+    settled = np.median(wf.phase_errors(window, ring, period)) % period
+    initial = (free_phase - settled + period / 2) % period - period / 2
+
     errors = wf.phase_errors(window, out_edges, period)
-    lock_flag = int(wave["v(lock)"][-1] > vdd / 2)
-    first_errors = wf.phase_errors(ref_edges[ref_edges > t[start_index]][:1], out_edges, period)
+    used = detector[first_used:]
     log(f"DAC codes per reference cycle: {codes.tolist()}")
+    log(f"detector per reference cycle: {detector.tolist()}")
     log(f"phase errors in the window (ps): {np.round(errors * 1e12, 1).tolist()}")
     log(f"verdict: {verdict}")
-    figures = {
+    return {
         "locked": int(bool(verdict["locked"])),
-        "lock_flag": lock_flag,
-        "counts_ok": int(bool(verdict["counts_ok"])),
-        "phase_ok": int(bool(verdict["phase_ok"])),
+        "lock_flag": int(wave["v(lock)"][-1] > vdd / 2),
+        "counts_ok": int(verdict["counts_ok"]),
+        "phase_ok": int(verdict["phase_ok"]),
+        "drift_ok": int(verdict["drift_ok"]),
+        "dac_ok": int(verdict["dac_ok"]),
+        "signs_ok": int(verdict["signs_ok"]),
+        "decided_ok": int(verdict["decided_ok"]),
         "drift_ps": verdict["drift_s"] * 1e12,
         "phase_dev_ps": verdict["max_phase_dev_s"] * 1e12,
-        "dac_start": start_code,
+        "dac_start": int(codes[np.searchsorted(ref_edges, t_on)]),
         "dac_end": int(codes[-1]),
-        "dac_null": null,
-        "band": band,
-        "initial_phase_error_ps": float(first_errors[0] * 1e12),
+        "dac_null": null["code"],
+        "dac_min": int(codes[first_used:].min()),
+        "dac_max": int(codes[first_used:].max()),
+        "band": null["band"],
+        "decisions_early": int(np.count_nonzero(used == 1)),
+        "decisions_late": int(np.count_nonzero(used == -1)),
+        "slips": int(np.count_nonzero(used == 0)),
+        "initial_phase_error_ps": initial * 1e12,
         "spur_dbc": spur,
         "power_mw": power,
     }
-    if cfg["ripple"]:
-        out_window = out_edges[(out_edges >= window[0]) & (out_edges <= window[-1])]
-        index = np.arange(len(out_window))
-        fit = np.polyval(np.polyfit(index, out_window, 1), index)
-        figures["ripple_jitter_pp_ps"] = float(np.ptp(out_window - fit) * 1e12)
+
+
+def measure_step(cfg, wave):
+    period = cfg["period"]
+    t = wave["time"]
+    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
+    ref_edges = ref_edges[ref_edges < t[-1] - period]
+    ring = ring_edges(wave)
+    if len(ref_edges) < STEP_AT_CYCLES + STEP_SHOWN:
+        raise BenchError(f"only {len(ref_edges)} reference edges in the step run")
+    start = STEP_AT_CYCLES - 4
+    # the step moves the reference edges, so phase errors are taken on the ideal grid
+    grid = REF_DELAY + T_REF * np.arange(start, len(ref_edges))
+    errors = wf.phase_errors(grid, ring, period)
+    errors = errors - np.mean(errors[:4])
+    response = errors[4:4 + STEP_SHOWN]
+    figures = {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
+    figures["step_final_ps"] = response[-1] * 1e12
+    log(f"ring phase after a {STEP_S * 1e12:.0f} ps reference step (ps): {np.round(response * 1e12, 1).tolist()}")
     return figures
 
 
-def strobe_offset(cfg, band, null):
-    """Counted edge minus strobe at the null code, injection locked, no tracking."""
-    align_at = 0.25 * T_REF + 8 * T_REF + 0.82e-9      # where the logic's request arrives at tt
-    stop = 20 * T_REF
-    deck = cfg["dir"] / "strobe.sp"
-    deck.write_text(loop_deck(cfg, band, null, stop, align_at=align_at).replace("loop.txt", "strobe.txt"))
-    run_ngspice(deck, cfg["dir"] / "strobe.log")
-    wave = wf.read_wrdata(cfg["dir"] / "strobe.txt")
+def measure_ripple(cfg, wave):
     t = wave["time"]
-    strobes = wf.crossings(t, wave["v(strobe)"], 0.75, "rise")
-    data = wf.crossings(t, wave["v(div_out)"], 0.75, "rise")
-    strobes = strobes[(strobes > align_at + 3 * T_REF) & (strobes < stop - 2e-9)]
-    offsets = []
-    for edge in strobes:
-        nearest = data[np.argmin(np.abs(data - edge))]
-        offsets.append(nearest - edge)
-    if not offsets:
-        raise BenchError("no strobe edges after the alignment")
-    offsets = np.array(offsets)
-    log(f"counted edge minus strobe (ps): {np.round(offsets * 1e12, 1).tolist()}")
-    return {"strobe_offset_ps": float(np.median(offsets) * 1e12),
-            "strobe_offset_spread_ps": float(np.ptp(offsets) * 1e12)}
+    vdd = cfg["vdd"]
+    _, frequency = cfg["ripple"]
+    out_edges = wf.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    start = RIPPLE_SETTLE_CYCLES * T_REF
+    span = math.ceil(F_REF / frequency) * T_REF
+    if t[-1] < start + span:
+        raise BenchError("the ripple run is shorter than one ripple period after settling")
+    edges = out_edges[(out_edges >= start) & (out_edges <= start + span)]
+    return {"jitter_pp_ps": wf.jitter_pp(edges, cfg["period"]) * 1e12,
+            "measured_ripple_periods": span * frequency}
 
 
-def main():
-    try:
-        cfg = settings()
-        cfg["dir"].mkdir(parents=True, exist_ok=True)
-        write_kit_inverter(cfg)
-        compile_verilog(cfg)
-        band, null = find_null(cfg)
-        if "--strobe" in sys.argv[1:]:
-            figures = strobe_offset(cfg, band, null)
-            for name, value in figures.items():
-                print(f"{name} = {value:.6g}")
-            return 0
-        preset = null + PRESET_OFFSET_LSB
-        cycles = int(os.environ.get("LOOP_CYCLES", "52"))
-        stop = cycles * T_REF
-        deck = cfg["dir"] / "loop.sp"
-        deck.write_text(loop_deck(cfg, band, preset, stop))
-        run_ngspice(deck, cfg["dir"] / "loop.log")
-        figures = measure(cfg, band, null, stop)
-    except (BenchError, ValueError, KeyError, subprocess.CalledProcessError) as error:
-        log(f"loop bench failed: {error}")
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    # signoff files each figure under its bench, so the names carry no prefix
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+def measure_restart(cfg, wave):
+    t = wave["time"]
+    off = (RESTART_OFF_AT + 1) * T_REF
+    on = (RESTART_ON_AT + 1) * T_REF
+    ref_out = wf.crossings(t, wave["v(ref_out)"], 0.75, "rise")
+    ring = ring_edges(wave)
+    ldo_en = wave["v(ldo_en)"] > cfg["vdd"] / 2
+    late_off = off + 0.75 * (on - off)
+    return {
+        "clock_edges_while_off": int(np.count_nonzero((ref_out > off) & (ref_out < on))),
+        "ldo_en_low_while_off": int(not ldo_en[(t > off + T_REF) & (t < on)].any()),
+        "ldo_en_high_after": int(ldo_en[t > on + T_REF].all()),
+        "vreg_min_v": float(wave["v(vreg)"][t > off].min()),
+        "vreg_end_v": float(wave["v(vreg)"][-1]),
+        "vregc_min_v": float(wave["v(vregc)"].min()),
+        "ring_edges_late_off": int(np.count_nonzero((ring > late_off) & (ring < on))),
+        "ring_edges_last_cycle": int(np.count_nonzero(ring > t[-1] - T_REF)),
+    }
 
+
+# BENCHES
+def prepare(cfg):
+    cfg["vvp"] = cfg["dir"] / "logic.vvp"
+    sources = sorted(str(path) for path in (deck.ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL found in rtl/")
+    subprocess.run(["iverilog", "-g2012", "-s", "oshen_tick_cosim", "-o", str(cfg["vvp"])] + sources,
+                   check=True)
+    return deck.find_null(cfg, cfg["n"])
+
+
+def loop_bench(cfg):
+    loop_settings(cfg, "loop")
+    before = children_seconds()
+    null = prepare(cfg)
+    search = children_seconds() - before
+    preset = null["code"] + PRESET_OFFSET_LSB
+    cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
+    # the two decks run side by side, and each figure says which deck made it
+    step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"]))
+    loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop"))
+    deck.finish(loop)
+    loop_cpu = children_seconds() - before - search
+    deck.finish(step)
+    step_cpu = children_seconds() - before - search - loop_cpu
+    figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null)
+    figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", SAVED)))
+    figures["lsb_pct"] = 100 * null["lsb_hz"] / (cfg["n"] * F_REF)
+    figures["cpu_minutes_search"] = search / 60
+    figures["cpu_minutes_loop"] = loop_cpu / 60
+    figures["cpu_minutes_step"] = step_cpu / 60
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
+def ripple_bench(cfg):
+    loop_settings(cfg, "ripple")
+    before = children_seconds()
+    null = prepare(cfg)
+    _, frequency = cfg["ripple"]
+    cycles = RIPPLE_SETTLE_CYCLES + math.ceil(F_REF / frequency) + 1
+    deck.run(cfg["dir"] / "ripple.sp", loop_deck(cfg, null["band"], null["code"], cycles, "ripple"))
+    figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", SAVED))
+    figures["band"] = null["band"]
+    figures["code"] = null["code"]
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
+def restart_bench(cfg):
+    loop_settings(cfg, "restart")
+    before = children_seconds()
+    null = prepare(cfg)
+    writes = start_writes(cfg, null["band"], null["code"])
+    writes += [(RESTART_OFF_AT - 0.5, REG_CTRL, CTRL_OFF), (RESTART_ON_AT - 0.5, REG_CTRL, CTRL_TRACK)]
+    bus = cfg["dir"] / "restart_bus.txt"
+    bus_file(bus, writes)
+    control = reference(reference_edges(RESTART_CYCLES, REF_DELAY), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
+    text = full_deck(cfg, f"ring regulator off and on through CTRL, corner {cfg['corner']}", supply_line(cfg),
+                     control, RESTART_CYCLES * T_REF, RESTART_STEPS_PER_CYCLE, "restart.txt")
+    deck.run(cfg["dir"] / "restart.sp", text)
+    figures = measure_restart(cfg, deck.read(cfg["dir"] / "restart.txt", SAVED))
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
+MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench}
 
 if __name__ == "__main__":
-    sys.exit(main())
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode not in MODES:
+        log(f"loop bench: unknown mode {mode!r}, expected one of {', '.join(MODES)}")
+        sys.exit(2)
+    sys.exit(deck.main(MODES[mode], mode.lstrip("-")))
