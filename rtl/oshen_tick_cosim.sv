@@ -2,12 +2,13 @@
 `timescale 1ns / 1ps
 
 // d_cosim maps a vector MSB first, so the nodes of the instance follow the
-// concatenations below from left to right.
-//   logic_in  [16:0] = {clk, rst_n, we, addr[3:0], wdata[7:0], early, div4}
+// concatenations below from left to right. ivlng hangs on a vector wider than
+// 32 bits, so neither vector may grow past 32.
+//   logic_in  [17:0] = {clk, rst_n, we, addr[3:0], wdata[7:0], early, valid, div4}
 //   logic_out [31:0] = {band[4:0], dac[9:0], inj_en, div_n[4:0], align_req,
 //                       ldo_en, lock, rdata[7:0]}
 module oshen_tick_cosim (
-  input  logic [16:0] logic_in,
+  input  logic [17:0] logic_in,
   output logic [31:0] logic_out
 );
 
@@ -17,6 +18,7 @@ module oshen_tick_cosim (
   logic [3:0] addr;
   logic [7:0] wdata;
   logic       early;
+  logic       valid;
   logic       div4;
   logic [7:0] rdata;
   logic       lock;
@@ -27,7 +29,7 @@ module oshen_tick_cosim (
   logic       align_req;
   logic       ldo_en;
 
-  assign {clk, rst_n, we, addr, wdata, early, div4} = logic_in;
+  assign {clk, rst_n, we, addr, wdata, early, valid, div4} = logic_in;
 
   oshen_tick_logic core (
     .clk       (clk),
@@ -38,6 +40,7 @@ module oshen_tick_cosim (
     .rdata     (rdata),
     .lock      (lock),
     .early     (early),
+    .valid     (valid),
     .div4      (div4),
     .band      (band),
     .dac       (dac),

@@ -1,7 +1,9 @@
 // Control logic of the oshen-tick sampling clock, on the buffered reference.
 `timescale 1ns / 1ps
 
-module oshen_tick_logic (
+module oshen_tick_logic #(
+  parameter int PULL_IN_WAIT = 30
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] addr,
@@ -10,13 +12,14 @@ module oshen_tick_logic (
   output logic [7:0] rdata,
   output logic       lock,
   input  logic       early,
+  input  logic       valid,
   input  logic       div4,       // ring/4, for the frequency counter
   output logic [4:0] band,
   output logic [9:0] dac,
   output logic       inj_en,
   output logic [4:0] div_n,
   output logic       align_req,
-  output logic       ldo_en
+  output logic       ldo_en     // ring regulator only
 );
 
   localparam logic [9:0] DAC_RESET = 10'd512;
@@ -36,6 +39,7 @@ module oshen_tick_logic (
   logic       realigned;
   logic       acq_fail;
   logic       lock_flag;
+  logic [7:0] slips;
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,7 +70,8 @@ module oshen_tick_logic (
     .realigned     (realigned),
     .acq_fail      (acq_fail),
     .lock          (lock_flag),
-    .dac           (dac)
+    .dac           (dac),
+    .slips         (slips)
   );
 
   // STATE
@@ -76,8 +81,8 @@ module oshen_tick_logic (
     else if (restart)               state <= IDLE;
   end
 
-  // The regulators come up with the supply and stay on through reset, so the ring
-  // and its bias have settled by the time the start state is written.
+  // CTRL[1] switches only the ring's regulator. The clock path's regulator has its
+  // enable tied to VDD, because this logic runs on the reference buffered from its rail.
   assign ldo_en = ldo_on;
 
   // Injection enable moves on the falling edge, away from the pulse at the rising edge
@@ -87,13 +92,14 @@ module oshen_tick_logic (
   end
 
   // TRACKING
-  oshen_tick_track #(.DAC_RESET(DAC_RESET)) track (
+  oshen_tick_track #(.DAC_RESET(DAC_RESET), .PULL_IN_WAIT(PULL_IN_WAIT)) track (
     .clk           (clk),
     .rst_n         (rst_sync_n),
     .run           (state == TRACK),
     .enter         (restart),
     .inj_en        (inj_en),
     .early         (early),
+    .valid         (valid),
     .dac_preset    (dac_preset),
     .gain          (gain),
     .dac           (dac),
@@ -101,7 +107,8 @@ module oshen_tick_logic (
     .gear          (gear),
     .reversal_seen (reversal_seen),
     .realigned     (realigned),
-    .acq_fail      (acq_fail)
+    .acq_fail      (acq_fail),
+    .slips         (slips)
   );
 
   // LOCK

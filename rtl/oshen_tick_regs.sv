@@ -25,7 +25,8 @@ module oshen_tick_regs #(
   input  logic       realigned,
   input  logic       acq_fail,
   input  logic       lock,
-  input  logic [9:0] dac
+  input  logic [9:0] dac,
+  input  logic [7:0] slips
 );
 
   // ADDRESS MAP
@@ -38,6 +39,7 @@ module oshen_tick_regs #(
   localparam logic [3:0] ADDR_STATUS  = 4'h6;
   localparam logic [3:0] ADDR_DACR_LO = 4'h7;
   localparam logic [3:0] ADDR_DACR_HI = 4'h8;
+  localparam logic [3:0] ADDR_SLIPS   = 4'h9;
 
   localparam logic [4:0] N_MIN = 5'd12;
   localparam logic [4:0] N_MAX = 5'd16;
@@ -112,6 +114,7 @@ module oshen_tick_regs #(
       ADDR_STATUS:  rdata = {lock, 1'b0, running, realigned, acq_fail, n_error, reversal_seen, gear};
       ADDR_DACR_LO: rdata = dac_low;
       ADDR_DACR_HI: rdata = {6'd0, dac_high};
+      ADDR_SLIPS:   rdata = slips;
       default:      rdata = 8'd0;
     endcase
   end

@@ -1,8 +1,9 @@
-// Two-gear tracking integrator and divider re-alignment of the oshen-tick logic.
+// Two-gear tracking integrator, slip count and divider re-alignment of the oshen-tick logic.
 `timescale 1ns / 1ps
 
 module oshen_tick_track #(
-  parameter logic [9:0] DAC_RESET = 10'd512
+  parameter logic [9:0] DAC_RESET    = 10'd512,
+  parameter int         PULL_IN_WAIT = 30       // pulses before the first decision
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -10,6 +11,7 @@ module oshen_tick_track #(
   input  logic       enter,         // reload from the presets
   input  logic       inj_en,
   input  logic       early,
+  input  logic       valid,
   input  logic [9:0] dac_preset,
   input  logic [2:0] gain,
   output logic [9:0] dac,
@@ -17,76 +19,98 @@ module oshen_tick_track #(
   output logic       gear,          // 0 acquisition, 1 final
   output logic       reversal_seen,
   output logic       realigned,
-  output logic       acq_fail
+  output logic       acq_fail,
+  output logic [7:0] slips
 );
 
   localparam int          ALIGN_PULSE   = 8;
   localparam int          ALIGN_HOLDOFF = 2;
   localparam int          ACQUIRE_LIMIT = 200;
+  localparam int          REVERSAL_HOLD = 4;
   localparam logic [16:0] ACQUIRE_STEP  = 17'd64;  // half a DAC LSB
   localparam logic [6:0]  LSB_MID       = 7'b1000000;
+  localparam int          PULSE_LIMIT   = PULL_IN_WAIT + 1 > ALIGN_PULSE ? PULL_IN_WAIT + 1 : ALIGN_PULSE;
+  localparam int          PULSE_WIDTH   = $clog2(PULSE_LIMIT + 1);
 
-  logic [16:0] acc;
-  logic [3:0]  pulse_count;
-  logic [1:0]  holdoff;
-  logic [7:0]  decisions;
-  logic        have_previous;
-  logic        previous_early;
+  logic [16:0]            acc;
+  logic [PULSE_WIDTH-1:0] pulse_count;
+  logic [1:0]             holdoff;
+  logic [7:0]             watchdog;
+  logic                   have_previous;
+  logic                   run_early;      // sign of the run before a candidate
+  logic [1:0]             held;           // decisions of the candidate's sign
 
   logic [16:0] step;
   logic [17:0] raised;
+  logic        expect_decision;
   logic        decide;
+  logic        slip;
+  logic        opposite;
   logic        reversal;
+  logic        hold_done;
   logic        acquire_timeout;
   logic        align_now;
 
   assign dac = acc[16:7];
 
   // DECISION
-  // early settles a fixed strobe delay after each reference edge and holds until
-  // the next strobe, so it is sampled without a synchroniser to keep the loop
-  // latency at one cycle.
-  assign step     = gear ? (17'd1 << gain) : ACQUIRE_STEP;
-  assign raised   = {1'b0, acc} + {1'b0, step};
-  assign decide   = inj_en && pulse_count == 4'(ALIGN_PULSE) && holdoff == 2'd0;
-  assign reversal = decide && have_previous && early != previous_early;
+  // early and valid settle about 2 ns after the reference edge and hold until the
+  // next strobe, so they are sampled at the next rising edge without a synchroniser.
+  // A decision therefore steps the accumulator one reference cycle after its pulse.
+  assign expect_decision = inj_en && holdoff == 2'd0
+                           && pulse_count > PULSE_WIDTH'(PULL_IN_WAIT)
+                           && pulse_count >= PULSE_WIDTH'(ALIGN_PULSE);
+  assign decide = expect_decision && valid;
+  assign slip   = expect_decision && !valid;
 
-  // Acquisition watchdog counts decisions since the last alignment
-  assign acquire_timeout = decide && !gear && !reversal && !acq_fail
-                           && decisions == 8'(ACQUIRE_LIMIT - 1);
+  assign step   = gear ? (17'd1 << gain) : ACQUIRE_STEP;
+  assign raised = {1'b0, acc} + {1'b0, step};
 
-  assign align_now = (inj_en && pulse_count == 4'(ALIGN_PULSE - 1))
+  // Held reversal
+  assign opposite  = decide && have_previous && early != run_early;
+  assign reversal  = opposite && held == 2'd0;
+  assign hold_done = opposite && held == 2'(REVERSAL_HOLD - 1);
+
+  // Acquisition watchdog counts decisions and slips since the last alignment
+  assign acquire_timeout = expect_decision && !gear && !hold_done && !acq_fail
+                           && watchdog == 8'(ACQUIRE_LIMIT - 1);
+
+  assign align_now = (inj_en && pulse_count == PULSE_WIDTH'(ALIGN_PULSE - 1))
                      || (acquire_timeout && !realigned);
 
   // INTEGRATOR AND ALIGNMENT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc            <= {DAC_RESET, LSB_MID};
-      pulse_count    <= '0;
-      holdoff        <= '0;
-      decisions      <= '0;
-      have_previous  <= 1'b0;
-      previous_early <= 1'b0;
-      align_req      <= 1'b0;
-      gear           <= 1'b0;
-      reversal_seen  <= 1'b0;
-      realigned      <= 1'b0;
-      acq_fail       <= 1'b0;
+      acc           <= {DAC_RESET, LSB_MID};
+      pulse_count   <= '0;
+      holdoff       <= '0;
+      watchdog      <= '0;
+      have_previous <= 1'b0;
+      run_early     <= 1'b0;
+      held          <= '0;
+      align_req     <= 1'b0;
+      gear          <= 1'b0;
+      reversal_seen <= 1'b0;
+      realigned     <= 1'b0;
+      acq_fail      <= 1'b0;
+      slips         <= '0;
     end else if (!run || enter) begin
-      acc            <= {dac_preset, LSB_MID};
-      pulse_count    <= '0;
-      holdoff        <= '0;
-      decisions      <= '0;
-      have_previous  <= 1'b0;
-      previous_early <= 1'b0;
-      align_req      <= 1'b0;
-      gear           <= 1'b0;
-      reversal_seen  <= 1'b0;
-      realigned      <= 1'b0;
-      acq_fail       <= 1'b0;
+      acc           <= {dac_preset, LSB_MID};
+      pulse_count   <= '0;
+      holdoff       <= '0;
+      watchdog      <= '0;
+      have_previous <= 1'b0;
+      run_early     <= 1'b0;
+      held          <= '0;
+      align_req     <= 1'b0;
+      gear          <= 1'b0;
+      reversal_seen <= 1'b0;
+      realigned     <= 1'b0;
+      acq_fail      <= 1'b0;
+      slips         <= '0;
     end else begin
-      if (inj_en && pulse_count < 4'(ALIGN_PULSE))
-        pulse_count <= pulse_count + 4'd1;
+      if (inj_en && pulse_count < PULSE_WIDTH'(PULSE_LIMIT))
+        pulse_count <= pulse_count + 1'b1;
 
       // Saturate at the DAC ends
       if (decide) begin
@@ -94,18 +118,35 @@ module oshen_tick_track #(
           acc <= (acc < step) ? 17'd0 : acc - step;
         else
           acc <= raised[17] ? '1 : raised[16:0];
-        previous_early <= early;
-        have_previous  <= 1'b1;
-        if (reversal) begin
-          gear          <= 1'b1;
-          reversal_seen <= 1'b1;
-        end
-        if (!gear && !reversal && !acq_fail)
-          decisions <= decisions + 8'd1;
       end
 
+      // A run is only compared with decisions of the same counted edge
+      if (decide && !gear) begin
+        have_previous <= 1'b1;
+        if (!have_previous) begin
+          run_early <= early;
+        end else if (early == run_early) begin
+          held <= '0;
+        end else if (hold_done) begin
+          gear <= 1'b1;
+        end else begin
+          held <= held + 2'd1;
+        end
+        if (reversal) reversal_seen <= 1'b1;
+      end
+
+      // A slip means the counted edge moved by a ring period
+      if (slip) begin
+        have_previous <= 1'b0;
+        held          <= '0;
+        if (slips != 8'hFF) slips <= slips + 8'd1;
+      end
+
+      if (expect_decision && !gear && !hold_done && !acq_fail)
+        watchdog <= watchdog + 8'd1;
+
       if (acquire_timeout) begin
-        decisions <= '0;
+        watchdog <= '0;
         if (realigned) acq_fail <= 1'b1;
         else           realigned <= 1'b1;
       end
@@ -115,6 +156,7 @@ module oshen_tick_track #(
       if (align_now) begin
         holdoff       <= 2'(ALIGN_HOLDOFF);
         have_previous <= 1'b0;
+        held          <= '0;
       end else if (holdoff != 2'd0) begin
         holdoff <= holdoff - 2'd1;
       end
