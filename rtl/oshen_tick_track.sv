@@ -125,6 +125,7 @@ module oshen_tick_track #(
         have_previous <= 1'b1;
         if (!have_previous) begin
           run_early <= early;
+          held      <= '0;
         end else if (early == run_early) begin
           held <= '0;
         end else if (hold_done) begin
@@ -138,7 +139,6 @@ module oshen_tick_track #(
       // A slip means the counted edge moved by a ring period
       if (slip) begin
         have_previous <= 1'b0;
-        held          <= '0;
         if (slips != 8'hFF) slips <= slips + 8'd1;
       end
 
@@ -156,7 +156,6 @@ module oshen_tick_track #(
       if (align_now) begin
         holdoff       <= 2'(ALIGN_HOLDOFF);
         have_previous <= 1'b0;
-        held          <= '0;
       end else if (holdoff != 2'd0) begin
         holdoff <= holdoff - 2'd1;
       end

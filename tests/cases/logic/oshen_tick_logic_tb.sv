@@ -3,7 +3,9 @@
 
 module oshen_tick_logic_tb;
 
-  localparam real CLK_PERIOD = 20.0;
+  localparam real CLK_PERIOD   = 20.0;
+  localparam int  PULL_IN_WAIT = 30;
+  localparam int  ALIGN_PULSE  = 8;
 
   localparam logic [3:0] ADDR_CTRL    = 4'h0;
   localparam logic [3:0] ADDR_N       = 4'h1;
@@ -14,6 +16,7 @@ module oshen_tick_logic_tb;
   localparam logic [3:0] ADDR_STATUS  = 4'h6;
   localparam logic [3:0] ADDR_DACR_LO = 4'h7;
   localparam logic [3:0] ADDR_DACR_HI = 4'h8;
+  localparam logic [3:0] ADDR_SLIPS   = 4'h9;
 
   localparam int STATUS_GEAR     = 0;
   localparam int STATUS_REVERSAL = 1;
@@ -31,6 +34,7 @@ module oshen_tick_logic_tb;
   logic [7:0] rdata;
   logic       lock;
   logic       early = 1'b0;
+  logic       valid = 1'b0;
   logic       div4 = 1'b0;
   logic [4:0] band;
   logic [9:0] dac;
@@ -42,19 +46,81 @@ module oshen_tick_logic_tb;
   int passed = 0;
   int failed = 0;
 
-  oshen_tick_logic dut (.*);
+  oshen_tick_logic #(.PULL_IN_WAIT(PULL_IN_WAIT)) dut (.*);
+
+  // Same bus and detector, no pull-in wait, to show the alignment holdoff alone
+  logic [7:0] short_rdata;
+  logic       short_lock;
+  logic [4:0] short_band;
+  logic [9:0] short_dac;
+  logic       short_inj_en;
+  logic [4:0] short_div_n;
+  logic       short_align_req;
+  logic       short_ldo_en;
+
+  oshen_tick_logic #(.PULL_IN_WAIT(0)) dut_short (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .addr      (addr),
+    .wdata     (wdata),
+    .we        (we),
+    .rdata     (short_rdata),
+    .lock      (short_lock),
+    .early     (early),
+    .valid     (valid),
+    .div4      (div4),
+    .band      (short_band),
+    .dac       (short_dac),
+    .inj_en    (short_inj_en),
+    .div_n     (short_div_n),
+    .align_req (short_align_req),
+    .ldo_en    (short_ldo_en)
+  );
 
   always #(CLK_PERIOD / 2) clk = ~clk;
   always #(CLK_PERIOD / 4) div4 = ~div4;
 
   // RING MODEL
-  // early follows the DAC a few ns after each edge, the way the detector
-  // holds its decision from one strobe to the next.
-  int null_code = 500;
+  // Each pulse removes PULL of the phase error and the code's distance from the null
+  // adds to it every cycle, so the sign of the phase lags the code by about three
+  // cycles. early and valid change 3 ns after each edge and hold until the next, as
+  // the detector holds its decision from one strobe to the next.
+  localparam real PULL = 0.3;
+
+  int    null_code = 500;
+  real   phase = 0.0;
+  int    slip_cycles = 0;         // next cycles with valid forced low
+  string pattern = "";            // forced cycles: L late, E early, S slip
+  int    pattern_next = 0;
+  bit    forced_now = 1'b0;
+  int    forced_sampled = 0;      // forced cycles the logic has sampled
 
   always @(posedge clk) begin
+    if (forced_now) forced_sampled++;
     #3;
-    early = int'(dac) > null_code;
+    if (inj_en) phase = (1.0 - PULL) * phase + real'(int'(dac) - null_code);
+    else        phase = 0.0;
+    early = phase > 0.0;
+    valid = inj_en;
+    if (slip_cycles > 0) begin
+      valid = 1'b0;
+      early = ~early;
+      slip_cycles--;
+    end
+    forced_now = 1'b0;
+    if (pattern_next < pattern.len()) begin
+      forced_now = 1'b1;
+      case (pattern[pattern_next])
+        "L": early = 1'b0;
+        "E": early = 1'b1;
+        "S": begin
+          valid = 1'b0;
+          early = ~early;
+        end
+        default: ;
+      endcase
+      pattern_next++;
+    end
   end
 
   // MONITORS
@@ -85,6 +151,73 @@ module oshen_tick_logic_tb;
 
   always @(inj_en) begin
     if (reset_done && clk !== 1'b0) inj_en_moves_high_clk++;
+  end
+
+  // REFERENCE INTEGRATOR
+  // Rules of the integrator written out again per edge, and compared with the
+  // accumulator, gear and slip count at every falling edge in TRACK.
+  int ref_acc;
+  bit ref_gear;
+  bit ref_have;
+  bit ref_run;
+  int ref_held;
+  int ref_slips;
+  int ref_holdoff;
+  int ref_acc_misses = 0;
+  int ref_gear_misses = 0;
+  int ref_slip_misses = 0;
+  int ref_edges = 0;
+
+  always @(posedge clk) begin
+    int step;
+    if (dut.restart) begin
+      ref_acc     = int'(dut.dac_preset) * 128 + 64;
+      ref_gear    = 1'b0;
+      ref_have    = 1'b0;
+      ref_held    = 0;
+      ref_slips   = 0;
+      ref_holdoff = 0;
+    end else if (inj_en) begin
+      // No decision at the two edges after an align request
+      if (align_req) begin
+        ref_holdoff = 1;
+        ref_have    = 1'b0;
+        ref_held    = 0;
+      end else if (ref_holdoff > 0) begin
+        ref_holdoff--;
+      end else if (pulses > PULL_IN_WAIT && pulses >= ALIGN_PULSE) begin
+        if (valid) begin
+          step = ref_gear ? (1 << dut.gain) : 64;
+          ref_acc = early ? ref_acc - step : ref_acc + step;
+          if (ref_acc < 0) ref_acc = 0;
+          if (ref_acc > 17'h1FFFF) ref_acc = 17'h1FFFF;
+          if (!ref_gear) begin
+            if (!ref_have) begin
+              ref_have = 1'b1;
+              ref_run  = early;
+            end else if (early == ref_run) begin
+              ref_held = 0;
+            end else begin
+              ref_held++;
+              if (ref_held == 4) ref_gear = 1'b1;
+            end
+          end
+        end else begin
+          if (ref_slips < 255) ref_slips++;
+          ref_have = 1'b0;
+          ref_held = 0;
+        end
+      end
+    end
+  end
+
+  always @(negedge clk) begin
+    if (inj_en && dut.regs.running && !dut.restart) begin
+      ref_edges++;
+      if (int'(dut.track.acc) != ref_acc) ref_acc_misses++;
+      if (dut.track.gear !== ref_gear) ref_gear_misses++;
+      if (int'(dut.track.slips) != ref_slips) ref_slip_misses++;
+    end
   end
 
   // HELPERS
@@ -150,38 +283,98 @@ module oshen_tick_logic_tb;
     @(negedge clk);
   endtask
 
+  // Returns at the falling edge before the first decision of an entry
+  task automatic wait_first_decision();
+    do @(negedge clk); while (pulses < PULL_IN_WAIT);
+  endtask
+
+  // Plays a pattern of forced cycles from the next edge on
+  task automatic play(input string cycles);
+    pattern        = cycles;
+    pattern_next   = 0;
+    forced_sampled = 0;
+  endtask
+
+  // Returns at the falling edge after the logic has sampled that many forced cycles
+  task automatic wait_played(input int count);
+    do @(negedge clk); while (forced_sampled < count);
+  endtask
+
   // ACQUISITION TRACE
   int acquire_down_steps;
   int acquire_other_steps;
+  int reversal_decisions;
   int reversal_step;
   int final_steps_ok;
   int final_steps_bad;
   int first_decision_pulse;
+  int moves_in_wait;
+  int short_first_decision;
+  int short_moves_in_holdoff;
   logic [16:0] acc_before;
+  logic [16:0] short_acc_before;
 
   task automatic trace_acquisition(input int final_decisions);
     bit reversed;
-    acquire_down_steps  = 0;
-    acquire_other_steps = 0;
-    reversal_step       = 0;
-    final_steps_ok      = 0;
-    final_steps_bad     = 0;
+    bit candidate;
+    bit in_wait;
+    bit at_decision;
+    int delta;
+    acquire_down_steps   = 0;
+    acquire_other_steps  = 0;
+    reversal_decisions   = 0;
+    reversal_step        = 0;
+    final_steps_ok       = 0;
+    final_steps_bad      = 0;
     first_decision_pulse = -1;
-    reversed            = 1'b0;
-    while (!reversed) begin
-      wait_decision_edge();
-      acc_before = dut.track.acc;
-      if (first_decision_pulse < 0) first_decision_pulse = pulses + 1;
+    moves_in_wait        = 0;
+    short_first_decision = -1;
+    short_moves_in_holdoff = 0;
+    reversed             = 1'b0;
+    candidate            = 1'b0;
+    at_decision          = 1'b1;
+
+    // Pull-in wait, with the short instance beside it
+    in_wait = 1'b1;
+    while (in_wait) begin
+      acc_before       = dut.track.acc;
+      short_acc_before = dut_short.track.acc;
+      @(posedge clk);
+      if (dut_short.track.decide === 1'b1 && short_first_decision < 0)
+        short_first_decision = pulses + 1;
+      if (dut.track.decide === 1'b1) begin
+        in_wait = 1'b0;
+        first_decision_pulse = pulses + 1;
+      end else begin
         @(negedge clk);
+        if (dut.track.acc !== acc_before) moves_in_wait++;
+        if ((pulses == ALIGN_PULSE + 1 || pulses == ALIGN_PULSE + 2) && dut_short.track.acc !== short_acc_before)
+          short_moves_in_holdoff++;
+      end
+    end
+
+    // Acquisition gear
+    while (!reversed) begin
+      if (!at_decision) wait_decision_edge();
+      at_decision = 1'b0;
+      acc_before = dut.track.acc;
+      @(negedge clk);
+      delta = int'(dut.track.acc) - int'(acc_before);
       if (dut.track.gear) begin
         reversed      = 1'b1;
-        reversal_step = int'(dut.track.acc) - int'(acc_before);
-      end else if (int'(dut.track.acc) - int'(acc_before) == -64) begin
+        reversal_step = delta;
+        reversal_decisions++;
+      end else if (candidate || delta == 64) begin
+        candidate = 1'b1;
+        reversal_decisions++;
+      end else if (delta == -64) begin
         acquire_down_steps++;
       end else begin
         acquire_other_steps++;
       end
     end
+
+    // Final gear
     repeat (final_decisions) begin
       wait_decision_edge();
       acc_before = dut.track.acc;
@@ -206,12 +399,14 @@ module oshen_tick_logic_tb;
     repeat (3) @(negedge clk);
 
     check(ldo_en === 1'b1 && inj_en === 1'b0 && lock === 1'b0 && align_req === 1'b0,
-          "reset: regulators on, injection, lock and align low");
+          "reset: ring regulator on, injection, lock and align low");
     check(div_n === 5'd16 && band === 5'd16 && dac === 10'd512, "reset: N 16, band 16, DAC 512");
     bus_read(ADDR_GAIN, value);
     check(value === 8'd4, "reset: GAIN reads 4");
     bus_read(ADDR_STATUS, value);
     check(value === 8'd0, "reset: STATUS reads 0");
+    bus_read(ADDR_SLIPS, value);
+    check(value === 8'd0, "reset: SLIPS reads 0");
 
     // Refused values of N
     bus_write(ADDR_N, 8'd11);
@@ -240,23 +435,29 @@ module oshen_tick_logic_tb;
     check(value[STATUS_N_ERROR] === 1'b0 && div_n === 5'd16 && band === 5'd9,
           "N 16 and band 9 written without error");
     check(dac === 10'(null_code + 4) && ldo_en === 1'b1 && inj_en === 1'b0,
-          "IDLE: DAC follows the preset, regulators on, injection off");
+          "IDLE: DAC follows the preset, ring regulator on, injection off");
 
     // Enter TRACK
     clear_align_record();
     bus_write(ADDR_CTRL, 8'd3);
     wait_restart();
-    check(ldo_en === 1'b1, "TRACK: regulators on");
+    check(ldo_en === 1'b1, "TRACK: ring regulator on");
     check(inj_en === 1'b1, "TRACK: injection on at the first falling edge");
     trace_acquisition(100);
     check(align_cycles == 1 && align_pulse == 8, $sformatf(
           "align_req high for one cycle after pulse 8 (cycles %0d, pulse %0d)", align_cycles, align_pulse));
-    check(first_decision_pulse == 11, $sformatf(
-          "first decision on pulse 11, two cycles after the align cycle (pulse %0d)", first_decision_pulse));
-    check(acquire_down_steps == 8 && acquire_other_steps == 0, $sformatf(
-          "acquisition: 8 steps of half an LSB down from 4 LSB above the null (%0d down, %0d other)",
+    check(first_decision_pulse == PULL_IN_WAIT + 2 && moves_in_wait == 0, $sformatf(
+          "pull-in wait: first decision on pulse %0d, none before (pulse %0d, %0d moves)",
+          PULL_IN_WAIT + 2, first_decision_pulse, moves_in_wait));
+    check(short_first_decision == 11 && short_moves_in_holdoff == 0, $sformatf(
+          "no pull-in wait: first decision on pulse 11, two cycles after the align cycle (pulse %0d)",
+          short_first_decision));
+    check(acquire_down_steps == 11 && acquire_other_steps == 0, $sformatf(
+          "acquisition: 11 steps of half an LSB down from 4 LSB above the null (%0d down, %0d other)",
           acquire_down_steps, acquire_other_steps));
-    check(reversal_step == 64, $sformatf("first reversal steps up half an LSB (%0d)", reversal_step));
+    check(reversal_decisions == 4 && reversal_step == 64, $sformatf(
+          "held reversal: gear changes on the 4th decision up, which steps half an LSB (%0d decisions, step %0d)",
+          reversal_decisions, reversal_step));
     check(final_steps_ok == 100 && final_steps_bad == 0, $sformatf(
           "final gear: 100 steps of 2^GAIN within 1 LSB of the null (%0d good, %0d bad)",
           final_steps_ok, final_steps_bad));
@@ -264,6 +465,8 @@ module oshen_tick_logic_tb;
     check(value[STATUS_GEAR] === 1'b1 && value[STATUS_REVERSAL] === 1'b1 && value[STATUS_RUNNING] === 1'b1
           && value[STATUS_LOCK] === 1'b0, "STATUS: final gear, reversal seen, running, lock low");
     check(align_cycles == 1, "align_req issued once in the whole acquisition");
+    bus_read(ADDR_SLIPS, value);
+    check(value === 8'd0, "no slip in a clean acquisition");
 
     // Refused N while running does not restart
     bus_write(ADDR_N, 8'd17);
@@ -283,10 +486,116 @@ module oshen_tick_logic_tb;
     trace_acquisition(10);
     check(align_cycles == 1 && align_pulse == 8, $sformatf(
           "after restart align_req again after pulse 8 (cycles %0d, pulse %0d)", align_cycles, align_pulse));
-    check(acquire_down_steps == 8 && reversal_step == 64, "after restart the same acquisition path");
+    check(first_decision_pulse == PULL_IN_WAIT + 2 && acquire_down_steps == 11 && reversal_decisions == 4,
+          "after restart the same pull-in wait and acquisition path");
+
+    // Reversals that do not hold, 20 LSB above the null
+    // A pattern starts at the edge after the next one, which samples the
+    // detector's output from before the pattern.
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("L");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(1);
+    check(int'(dut.track.acc) - int'(acc_before) == 64, "single late decision steps half an LSB up");
+    wait_decisions(6);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REVERSAL] === 1'b1 && value[STATUS_GEAR] === 1'b0,
+          "single reversed decision: reversal seen, gear unchanged");
+    play("LLL");
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0, "three reversed decisions: gear unchanged");
+    wait_decisions(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0, "run back to early after three: still acquisition");
+
+    // Held reversal
+    play("LLLL");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && int'(dut.track.acc) - int'(acc_before) == 3 * 64,
+          "held reversal: three decisions up in the acquisition gear");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 4 * 64,
+          "held reversal: gear changes on the 4th, which steps half an LSB");
+
+    // Slips in the acquisition gear
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    slip_cycles = PULL_IN_WAIT;
+    wait_first_decision();
+    bus_peek(ADDR_SLIPS, value);
+    check(value === 8'd0, "valid low during the pull-in wait is not a slip");
+    wait_decisions(3);
+    play("SSSSS");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(5);
+    bus_peek(ADDR_SLIPS, value);
+    check(value === 8'd5 && dut.track.acc === acc_before,
+          $sformatf("5 slips counted, DAC held through them (SLIPS %0d)", value));
+    play("LLSLL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0, "two late, a slip and two late: the slip ends the candidate");
+    play("ESELL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0, "early across a slip, then two late: a new run, no held reversal");
+    bus_peek(ADDR_SLIPS, value);
+    check(value === 8'd7, $sformatf("slip count 7 (%0d)", value));
+
+    // Slips alone: watchdog, saturation and clear
+    clear_align_record();
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    slip_cycles = 1000;
+    wait_first_decision();
+    acc_before = dut.track.acc;
+    repeat (1 + 199) @(negedge clk);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REALIGN] === 1'b0 && align_cycles == 1, "199 slips: no second alignment");
+    @(negedge clk);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REALIGN] === 1'b1 && align_cycles == 2, $sformatf(
+          "200 slips count as 200 acquisition cycles: second alignment (%0d align cycles)", align_cycles));
+    repeat (2 + 199) @(negedge clk);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_ACQ_FAIL] === 1'b0, "no failure bit before 200 more slips");
+    @(negedge clk);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_ACQ_FAIL] === 1'b1 && align_cycles == 2, "200 more slips: failure bit, no third alignment");
+    bus_peek(ADDR_SLIPS, value);
+    check(value === 8'hFF && dut.track.acc === acc_before, $sformatf(
+          "slip count saturates at 255, DAC never moved (SLIPS %0d)", value));
+    slip_cycles = 0;
+    bus_write(ADDR_BAND, 8'd10);
+    wait_restart();
+    bus_read(ADDR_SLIPS, value);
+    check(value === 8'd0, "restart clears the slip count");
+
+    // Candidate across the second alignment
+    // Decisions 199 and 200 are early, the two cycles after the align request take
+    // none, and the next two are early again.
+    null_code = 5000;
+    write_dac_preset(900);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(197);
+    play("EE--EE");
+    wait_played(6);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REALIGN] === 1'b1 && value[STATUS_GEAR] === 1'b0,
+          "second alignment ends a candidate: two early before it and two after keep the acquisition gear");
 
     // Upper DAC end with no reversal: second alignment, then the failure bit
-    null_code = 5000;
     clear_align_record();
     write_dac_preset(1020);
     wait_restart();
@@ -323,13 +632,36 @@ module oshen_tick_logic_tb;
     end
     check(dac === 10'd0 && dut.track.acc === 17'd0 && !dac_rose, "DAC saturates at 0 without wrapping");
 
+    // Ring regulator off and back, on a clock that keeps running
+    null_code = 500;
+    write_dac_preset(null_code + 4);
+    wait_restart();
+    bus_write(ADDR_CTRL, 8'd0);
+    wait_restart();
+    check(ldo_en === 1'b0 && inj_en === 1'b0, "IDLE with CTRL[1] clear: ring regulator and injection off");
+    bus_write(ADDR_GAIN, 8'd3);
+    bus_read(ADDR_GAIN, value);
+    check(value === 8'd3 && ldo_en === 1'b0, "CTRL = 0: registers still written and read on the running clock");
+    bus_write(ADDR_GAIN, 8'd4);
+    clear_align_record();
+    bus_write(ADDR_CTRL, 8'd3);
+    check(ldo_en === 1'b1, "CTRL = 3 after 0: ring regulator on");
+    wait_restart();
+    check(inj_en === 1'b1, "CTRL = 3 after 0: injection on again");
+    trace_acquisition(10);
+    check(align_cycles == 1 && first_decision_pulse == PULL_IN_WAIT + 2 && final_steps_bad == 0,
+          "CTRL = 3 after 0: alignment, pull-in wait and acquisition as from reset");
+
     // Back to IDLE
     bus_write(ADDR_CTRL, 8'd0);
     wait_restart();
-    check(ldo_en === 1'b0 && inj_en === 1'b0, "IDLE with CTRL[1] clear: regulators and injection off");
+    check(ldo_en === 1'b0 && inj_en === 1'b0, "IDLE again: ring regulator and injection off");
 
     // Whole run
-    check(unknown_samples == 0 && samples > 500, $sformatf(
+    check(ref_acc_misses == 0 && ref_gear_misses == 0 && ref_slip_misses == 0 && ref_edges > 1000, $sformatf(
+          "accumulator, gear and slips follow the reference at every TRACK edge (%0d edges, misses %0d %0d %0d)",
+          ref_edges, ref_acc_misses, ref_gear_misses, ref_slip_misses));
+    check(unknown_samples == 0 && samples > 1000, $sformatf(
           "no unknown output after reset (%0d samples, %0d unknown)", samples, unknown_samples));
     check(inj_en_moves_high_clk == 0, "inj_en moves only while clk is low");
 
@@ -340,9 +672,9 @@ module oshen_tick_logic_tb;
 
   // Bound on the run length, by cycle count
   initial begin
-    repeat (5000) @(posedge clk);
+    repeat (10000) @(posedge clk);
     $display("%0d passed, %0d failed", passed, failed + 1);
-    $fatal(1, "logic self-test ran past 5000 cycles");
+    $fatal(1, "logic self-test ran past 10000 cycles");
   end
 
 endmodule
