@@ -120,7 +120,7 @@ module oshen_tick_track #(
           acc <= raised[17] ? '1 : raised[16:0];
       end
 
-      // A run is only compared with decisions of the same counted edge
+      // Run and reversal candidate
       if (decide && !gear) begin
         have_previous <= 1'b1;
         if (!have_previous) begin
@@ -136,7 +136,8 @@ module oshen_tick_track #(
         if (reversal) reversal_seen <= 1'b1;
       end
 
-      // A slip means the counted edge moved by a ring period
+      // A slip moves the counted edge by a ring period, so the run before it is not
+      // compared with the decisions after it.
       if (slip) begin
         have_previous <= 1'b0;
         if (slips != 8'hFF) slips <= slips + 8'd1;
