@@ -581,10 +581,23 @@ module oshen_tick_logic_tb;
     bus_read(ADDR_SLIPS, value);
     check(value === 8'd0, "restart clears the slip count");
 
+    // Held reversal completed on the 200th decision
+    null_code = 5000;
+    clear_align_record();
+    write_dac_preset(900);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(195);
+    play("EEEE");
+    wait_played(4);
+    repeat (3) @(negedge clk);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && value[STATUS_REALIGN] === 1'b0 && align_cycles == 1,
+          "held reversal on the 200th decision: final gear, no second alignment");
+
     // Candidate across the second alignment
     // Decisions 199 and 200 are early, the two cycles after the align request take
     // none, and the next two are early again.
-    null_code = 5000;
     write_dac_preset(900);
     wait_restart();
     wait_first_decision();
@@ -616,6 +629,11 @@ module oshen_tick_logic_tb;
           "second 200 decisions without reversal: failure bit, no third alignment");
     wait_decisions(20);
     check(dac === 10'd1023 && align_cycles == 2, "DAC holds 1023 without wrapping");
+    play("EEEE");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && value[STATUS_ACQ_FAIL] === 1'b1,
+          "held reversal after the failure bit still changes the gear");
 
     // Lower DAC end
     null_code = -1;
