@@ -283,12 +283,12 @@ module oshen_tick_logic_tb;
     @(negedge clk);
   endtask
 
-  // Returns at the falling edge before the first decision of an entry
+  // Returns at the falling edge after the last pulse of the wait, two edges before the first decision
   task automatic wait_first_decision();
     do @(negedge clk); while (pulses < PULL_IN_WAIT);
   endtask
 
-  // Plays a pattern of forced cycles from the next edge on
+  // Forces the detector from the next edge on, so the logic samples the pattern from the edge after
   task automatic play(input string cycles);
     pattern        = cycles;
     pattern_next   = 0;
