@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module oshen_tick_logic #(
-  parameter int PULL_IN_WAIT = 30
+  parameter int PULL_IN_WAIT = 30   // pulses after injection on whose decisions are not used
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,7 +12,7 @@ module oshen_tick_logic #(
   output logic [7:0] rdata,
   output logic       lock,
   input  logic       early,
-  input  logic       valid,
+  input  logic       valid,     // a decision in this reference cycle
   input  logic       div4,       // ring/4, for the frequency counter
   output logic [4:0] band,
   output logic [9:0] dac,

@@ -3,7 +3,7 @@
 
 module oshen_tick_track #(
   parameter logic [9:0] DAC_RESET    = 10'd512,
-  parameter int         PULL_IN_WAIT = 30       // pulses before the first decision
+  parameter int         PULL_IN_WAIT = 30       // pulses after injection on whose decisions are not used
 ) (
   input  logic       clk,
   input  logic       rst_n,
