@@ -79,7 +79,7 @@ make check                               # logic build, self-test, pytest, signo
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block |
 | rtl/ | synthesisable SystemVerilog of the logic and its d_cosim wrapper |
-| benches/ | ngspice benches run by signoff, and the behavioural stand-ins in benches/behavioural/ |
+| benches/ | ngspice benches run by signoff, and the deck helper they share |
 | model/ | the delay-cell sizing model |
 | measure/ | waveform measurements of the loop bench (frequency, phase error, spur, lock criterion, power) |
 | signoff/ | the configuration, the locked limits and the open list |

@@ -1,21 +1,28 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference comes from an ideal 0 to VDD pulse through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration.
+The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
 ## Sequence
 
-1. The null is found on the same blocks with injection off: a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop.
-2. The closed deck starts with the regulators settled and the logic in reset. The rails start from the regulators' own operating point, because the enable is given its reset level through the operating point (digital nodes sit at 0 there).
-3. Through the register bus the bench writes N, the band, the DAC preset (the null plus 4 LSB, so the ring starts fast) and CTRL = TRACK with the regulators on.
-4. The logic turns injection on at the next falling reference edge, issues align_req on the 8th pulse and starts its decisions two cycles later, in the acquisition gear (half an LSB a decision) until the first reversal.
-5. The bench runs 52 reference cycles and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
+1. The null is found on the same blocks with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop.
+2. The closed deck starts with the regulators settled and the logic in reset.
+3. Through the register bus the bench writes the band, the DAC preset (the null plus 4 LSB, so the ring starts fast), N when it is not 16, and CTRL = 3.
+4. The logic turns injection on at the next falling reference edge and raises align_req on the 8th pulse. tspc_div arms its retimer, the next strobe launches the restart, and from then on the window is open around the ring edge under each pulse.
+5. Decisions start after the pull-in wait. The acquisition gear steps half an LSB a decision until a reversal holds for four decisions, then the final gear takes over.
+6. The bench runs a fixed number of reference cycles (86 at N = 16) and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
 
-loop.locked is 1 only if every reference cycle of the window holds exactly N output cycles, every phase error (output edge against the reference edge) lies within T0/8 of the window's median, the fitted drift across the window is under 5 ps, and the DAC ended closer to the null than it started. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
+loop.locked is 1 only if the DAC ends within 4 codes of the null, the decisions since the DAC first moved hold both signs, every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
 
-## Strobe alignment
+The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
 
-The bang-bang loop settles where the divider's counted edge meets the strobe, so the strobe must sit where the counted edge falls when the ring runs at exactly N times the reference. Any offset between the two moves the settled DAC code away from the null and raises the spur. `python3 benches/loop.py --strobe` (run from a signoff run folder's environment) measures it: the same deck with static codes at the null, injection on from the start and one align request where the logic would issue it, and prints the median of the counted edge minus the strobe. Started by hand it must have SPICE_USERINIT_DIR set to the folder of a signoff run's .spiceinit, because signoff runs ngspice with `ngbehavior=hsa` and the results differ without it (doc/failures/loop-private-runs-without-signoff-init.md).
+## Phase step
 
-## Behavioural stand-ins
+A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 14 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid for the 12 cycles after the step (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
 
-benches/behavioural/ holds a stand-in for each block with the same ports: a quadrature oscillator with the band table's slope and an injection that pulls o1p down, comparators for ref_buffer and d2s, XSPICE gates for pulse_gen, and a divider and sampler in Verilog that share the logic's Icarus image. `LOOP_STAND_INS=osc,ldo,...` swaps blocks for their stand-ins. The loop was closed on all stand-ins first, then the blocks were swapped for transistors.
+## Ripple
+
+The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 16 settling cycles and one whole ripple period. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
+
+## Regulator restart
+
+`make restart CORNER=tt` runs the closed deck at 50 steps a ring cycle, writes CTRL = 0 after 10 reference cycles and CTRL = 3 after 50, and runs to 100. It shows that the logic keeps its clock while the ring's regulator is off, and that the ring comes back after the second write. It is not part of the sign-off run because of its length.
