@@ -38,15 +38,19 @@ module oshen_tick_track #(
   logic [7:0]             watchdog;
   logic                   have_previous;
   logic                   run_early;      // sign of the run before a candidate
-  logic [1:0]             held;           // decisions of the candidate's sign
+  logic                   candidate;
+  logic [16:0]            mark;           // accumulator before the reversing step
+  logic [1:0]             held;           // decisions of the open candidate
 
   logic [16:0] step;
   logic [17:0] raised;
+  logic [16:0] stepped;
   logic        expect_decision;
   logic        decide;
   logic        slip;
   logic        opposite;
   logic        reversal;
+  logic        went_back;
   logic        hold_done;
   logic        acquire_timeout;
   logic        align_now;
@@ -66,10 +70,20 @@ module oshen_tick_track #(
   assign step   = gear ? (17'd1 << gain) : ACQUIRE_STEP;
   assign raised = {1'b0, acc} + {1'b0, step};
 
+  // Saturate at the DAC ends
+  assign stepped = early ? ((acc < step) ? 17'd0 : acc - step)
+                         : (raised[17] ? '1 : raised[16:0]);
+
   // Held reversal
+  // The candidate is judged on the accumulator, not on the signs, because near the
+  // null the ring's lag gives reversed runs of one to three decisions. Returning
+  // exactly to the mark keeps the candidate open, and a step that cannot move at a
+  // DAC end counts as staying there.
   assign opposite  = decide && have_previous && early != run_early;
-  assign reversal  = opposite && held == 2'd0;
-  assign hold_done = opposite && held == 2'(REVERSAL_HOLD - 1);
+  assign reversal  = opposite && !candidate;
+  assign went_back = run_early ? stepped < mark : stepped > mark;
+  assign hold_done = decide && candidate && !went_back
+                     && held == 2'(REVERSAL_HOLD - 1);
 
   // Acquisition watchdog counts decisions and slips since the last alignment
   assign acquire_timeout = expect_decision && !gear && !hold_done && !acq_fail
@@ -87,6 +101,8 @@ module oshen_tick_track #(
       watchdog      <= '0;
       have_previous <= 1'b0;
       run_early     <= 1'b0;
+      candidate     <= 1'b0;
+      mark          <= '0;
       held          <= '0;
       align_req     <= 1'b0;
       gear          <= 1'b0;
@@ -101,6 +117,8 @@ module oshen_tick_track #(
       watchdog      <= '0;
       have_previous <= 1'b0;
       run_early     <= 1'b0;
+      candidate     <= 1'b0;
+      mark          <= '0;
       held          <= '0;
       align_req     <= 1'b0;
       gear          <= 1'b0;
@@ -112,34 +130,30 @@ module oshen_tick_track #(
       if (inj_en && pulse_count < PULSE_WIDTH'(PULSE_LIMIT))
         pulse_count <= pulse_count + 1'b1;
 
-      // Saturate at the DAC ends
-      if (decide) begin
-        if (early)
-          acc <= (acc < step) ? 17'd0 : acc - step;
-        else
-          acc <= raised[17] ? '1 : raised[16:0];
-      end
+      if (decide) acc <= stepped;
 
       // Run and reversal candidate
       if (decide && !gear) begin
         have_previous <= 1'b1;
         if (!have_previous) begin
           run_early <= early;
-          held      <= '0;
-        end else if (early == run_early) begin
-          held <= '0;
-        end else if (hold_done) begin
-          gear <= 1'b1;
-        end else begin
-          held <= held + 2'd1;
+        end else if (candidate) begin
+          if (went_back)      candidate <= 1'b0;
+          else if (hold_done) gear      <= 1'b1;
+          else                held      <= held + 2'd1;
+        end else if (reversal) begin
+          candidate     <= 1'b1;
+          mark          <= acc;
+          held          <= 2'd1;
+          reversal_seen <= 1'b1;
         end
-        if (reversal) reversal_seen <= 1'b1;
       end
 
       // A slip moves the counted edge by a ring period, so the run before it is not
       // compared with the decisions after it.
       if (slip) begin
         have_previous <= 1'b0;
+        candidate     <= 1'b0;
         if (slips != 8'hFF) slips <= slips + 8'd1;
       end
 
@@ -157,6 +171,7 @@ module oshen_tick_track #(
       if (align_now) begin
         holdoff       <= 2'(ALIGN_HOLDOFF);
         have_previous <= 1'b0;
+        candidate     <= 1'b0;
       end else if (holdoff != 2'd0) begin
         holdoff <= holdoff - 2'd1;
       end

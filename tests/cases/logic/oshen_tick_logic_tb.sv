@@ -160,6 +160,8 @@ module oshen_tick_logic_tb;
   bit ref_gear;
   bit ref_have;
   bit ref_run;
+  bit ref_open;                   // reversal candidate
+  int ref_mark;
   int ref_held;
   int ref_slips;
   int ref_holdoff;
@@ -170,10 +172,12 @@ module oshen_tick_logic_tb;
 
   always @(posedge clk) begin
     int step;
+    int from;
     if (dut.restart) begin
       ref_acc     = int'(dut.dac_preset) * 128 + 64;
       ref_gear    = 1'b0;
       ref_have    = 1'b0;
+      ref_open    = 1'b0;
       ref_held    = 0;
       ref_slips   = 0;
       ref_holdoff = 0;
@@ -182,12 +186,13 @@ module oshen_tick_logic_tb;
       if (align_req) begin
         ref_holdoff = 1;
         ref_have    = 1'b0;
-        ref_held    = 0;
+        ref_open    = 1'b0;
       end else if (ref_holdoff > 0) begin
         ref_holdoff--;
       end else if (pulses > PULL_IN_WAIT && pulses >= ALIGN_PULSE) begin
         if (valid) begin
           step = ref_gear ? (1 << dut.gain) : 64;
+          from = ref_acc;
           ref_acc = early ? ref_acc - step : ref_acc + step;
           if (ref_acc < 0) ref_acc = 0;
           if (ref_acc > 17'h1FFFF) ref_acc = 17'h1FFFF;
@@ -195,17 +200,20 @@ module oshen_tick_logic_tb;
             if (!ref_have) begin
               ref_have = 1'b1;
               ref_run  = early;
-            end else if (early == ref_run) begin
-              ref_held = 0;
-            end else begin
+            end else if (ref_open) begin
               ref_held++;
-              if (ref_held == 4) ref_gear = 1'b1;
+              if (ref_run ? ref_acc < ref_mark : ref_acc > ref_mark) ref_open = 1'b0;
+              else if (ref_held == 4) ref_gear = 1'b1;
+            end else if (early != ref_run) begin
+              ref_open = 1'b1;
+              ref_mark = from;
+              ref_held = 1;
             end
           end
         end else begin
           if (ref_slips < 255) ref_slips++;
           ref_have = 1'b0;
-          ref_held = 0;
+          ref_open = 1'b0;
         end
       end
     end
@@ -489,7 +497,7 @@ module oshen_tick_logic_tb;
     check(first_decision_pulse == PULL_IN_WAIT + 2 && acquire_down_steps == 11 && reversal_decisions == 4,
           "after restart the same pull-in wait and acquisition path");
 
-    // Reversals that do not hold, 20 LSB above the null
+    // Short reversals, 20 LSB above the null
     // A pattern starts at the edge after the next one, which samples the
     // detector's output from before the pattern.
     write_dac_preset(null_code + 20);
@@ -506,14 +514,21 @@ module oshen_tick_logic_tb;
     check(value[STATUS_REVERSAL] === 1'b1 && value[STATUS_GEAR] === 1'b0,
           "single reversed decision: reversal seen, gear unchanged");
     play("LLL");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
     wait_played(3);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b0, "three reversed decisions: gear unchanged");
-    wait_decisions(4);
+    wait_decisions(1);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_GEAR] === 1'b0, "run back to early after three: still acquisition");
+    check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 2 * 64,
+          "three late, then early: the early decision is the 4th and stays above the mark, gear changes");
 
     // Held reversal
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
     play("LLLL");
     wait_decisions(1);
     acc_before = dut.track.acc;
