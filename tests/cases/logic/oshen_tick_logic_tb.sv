@@ -509,7 +509,10 @@ module oshen_tick_logic_tb;
     acc_before = dut.track.acc;
     wait_played(1);
     check(int'(dut.track.acc) - int'(acc_before) == 64, "single late decision steps half an LSB up");
-    wait_decisions(6);
+    wait_decisions(2);
+    check(dut.track.candidate === 1'b0 && dut.track.gear === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -64,
+          "single late decision, then two early: back past the mark, candidate ends");
+    wait_decisions(4);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_REVERSAL] === 1'b1 && value[STATUS_GEAR] === 1'b0,
           "single reversed decision: reversal seen, gear unchanged");
@@ -541,6 +544,47 @@ module oshen_tick_logic_tb;
     check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 4 * 64,
           "held reversal: gear changes on the 4th, which steps half an LSB");
 
+    // Alternating after a reversal, back to the mark but not past it
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LELE");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 64,
+          "late, early, late after an early run: candidate still open");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === acc_before,
+          "late, early, late, early: back at the mark on the 4th, gear changes");
+
+    // Past the mark on the third decision, then a new candidate
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LEEELLLL");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(3);
+    check(dut.track.candidate === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -64,
+          "late, then early twice: past the mark on the 3rd, candidate ends");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -2 * 64,
+          "late, then three early: gear unchanged");
+    wait_played(7);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1,
+          "next late decision opens a new candidate, three late keep the acquisition gear");
+    wait_played(8);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 2 * 64,
+          "new candidate holds for four decisions up: gear changes");
+
     // Slips in the acquisition gear
     write_dac_preset(null_code + 20);
     wait_restart();
@@ -566,6 +610,17 @@ module oshen_tick_logic_tb;
     check(value[STATUS_GEAR] === 1'b0, "early across a slip, then two late: a new run, no held reversal");
     bus_peek(ADDR_SLIPS, value);
     check(value === 8'd7, $sformatf("slip count 7 (%0d)", value));
+
+    // Candidate cut by a slip before its fourth decision
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LLLSL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b0,
+          "three late, a slip and one late: the slip ends the candidate, gear unchanged");
 
     // Slips alone: watchdog, saturation and clear
     clear_align_record();
@@ -623,6 +678,17 @@ module oshen_tick_logic_tb;
     check(value[STATUS_REALIGN] === 1'b1 && value[STATUS_GEAR] === 1'b0,
           "second alignment ends a candidate: two early before it and two after keep the acquisition gear");
 
+    // Decisions 198 to 200 are early and the first after the holdoff is early again
+    write_dac_preset(900);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(196);
+    play("EEE--E");
+    wait_played(6);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REALIGN] === 1'b1 && value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b0,
+          "second alignment ends a candidate: three early before it and one after keep the acquisition gear");
+
     // Upper DAC end with no reversal: second alignment, then the failure bit
     clear_align_record();
     write_dac_preset(1020);
@@ -664,6 +730,35 @@ module oshen_tick_logic_tb;
       if (dut.track.acc > acc_before) dac_rose = 1'b1;
     end
     check(dac === 10'd0 && dut.track.acc === 17'd0 && !dac_rose, "DAC saturates at 0 without wrapping");
+    play("LEEE");
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && dut.track.acc === 17'd0,
+          "lower DAC end: late, then early held at 0, candidate open at the mark");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'd0,
+          "lower DAC end: a step that cannot move stays at the mark, gear changes on the 4th");
+
+    // DAC ends after a run towards the middle
+    // The first decision after the wait is late from a preset of 0, and early from 1023.
+    write_dac_preset(0);
+    wait_restart();
+    wait_first_decision();
+    play("LEEEE");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'd0,
+          "late from 0, then four early: steps held at 0 stay on the new side, gear changes");
+    null_code = 5000;
+    write_dac_preset(1023);
+    wait_restart();
+    wait_first_decision();
+    play("ELLLL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "early from 1023, then four late: steps held at 1FFFFh stay on the new side, gear changes");
 
     // Ring regulator off and back, on a clock that keeps running
     null_code = 500;
