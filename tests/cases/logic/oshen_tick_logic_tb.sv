@@ -759,6 +759,18 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'h1FFFF,
           "early from 1023, then four late: steps held at 1FFFFh stay on the new side, gear changes");
+    write_dac_preset(1023);
+    wait_restart();
+    wait_first_decision();
+    play("LELLL");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "upper DAC end: early, then late held at 1FFFFh, candidate open at the mark");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "upper DAC end: a step that cannot move stays at the mark, gear changes on the 4th");
 
     // Ring regulator off and back, on a clock that keeps running
     null_code = 500;
