@@ -32,11 +32,21 @@ bbpd asserts `valid` in a reference cycle in which it took a decision, and `earl
 
 ## Held reversal
 
-Acquisition must not end on a reversal caused by pull-in, so a reversal has to hold. We count a run of decisions of one sign. A decision of the opposite sign starts a candidate and sets REVERSAL. If the next three decisions have the same new sign, the fourth decision of the candidate still steps by 64 and the gear changes to final after it. If a decision of the old sign comes first, the candidate ends, the loop stays in acquisition and that decision continues the old run, so the next change of sign starts a new candidate.
+Acquisition must not end on a reversal caused by pull-in or on a lone wrong decision in a slew, so a reversal has to hold. The hold is judged on the accumulator rather than on the signs of the decisions. The ring's phase lags the code, and at the pull that the injection is sized for, the reversed runs near the null are only one to three decisions long (doc/failures/logic-reversal-hold.md).
+
+- The logic keeps the sign of the current run of decisions.
+- A decision of the opposite sign, with no candidate open, opens a candidate and sets REVERSAL. The accumulator value from before that decision's step is kept as the mark.
+- Every decision while the candidate is open counts towards its four, whatever its sign.
+- A decision whose step takes the accumulator back past the mark ends the candidate. After a reversal upwards that is a value below the mark, and after a reversal downwards a value above it. The run keeps its old sign, so the next decision of the opposite sign opens a new candidate.
+- If the fourth decision also leaves the accumulator on the new side of the mark or exactly at it, the gear changes to final after it. That decision still steps by 64.
+
+Returning exactly to the mark keeps the candidate open, so a reversal upwards followed by down, up, down holds. One decision up followed by three down does not hold, because the third decision of the candidate goes below the mark. A lone reversed decision in a slew is ended in the same way by the two decisions of the old sign after it.
 
 Note that a lone reversed decision is not ignored. It steps the accumulator by 64 the wrong way like any other decision in acquisition.
 
-The run is forgotten at each alignment and at each slip, because the counted edge moves in both cases. The first decision after either starts a new run, and only a later change of sign can start a candidate.
+The comparison uses the saturated value that the accumulator takes, and a step that cannot move at a DAC end counts as staying at the mark. While the DAC is pinned at an end, one reversed decision followed by decisions into that end therefore completes the hold.
+
+The run is forgotten at each alignment and at each slip, because the counted edge moves in both cases. An open candidate ends with it. The first decision after either starts a new run, and only a later change of sign can open a candidate.
 
 ## Slips
 
@@ -76,8 +86,8 @@ Unused bits read as 0. The two DAC_NOW bytes are not captured together, so a cod
 
 | STATUS bit | Name | Meaning |
 |---|---|---|
-| 0 | GEAR | 0 = acquisition gear, 1 = final gear (a reversal has held for four decisions) |
-| 1 | REVERSAL | A reversal candidate has been seen since the last restart, whether or not it held |
+| 0 | GEAR | 0 = acquisition gear, 1 = final gear (a reversal has held for four decisions without the accumulator going back past its mark) |
+| 1 | REVERSAL | A reversal candidate has been opened since the last restart, whether or not it held |
 | 2 | N_ERROR | A write of N was refused (sticky until cleared) |
 | 3 | ACQ_FAIL | No held reversal in 200 counts of the watchdog after the second alignment |
 | 4 | REALIGNED | The second alignment has been issued |
