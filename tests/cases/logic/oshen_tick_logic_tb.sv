@@ -160,6 +160,8 @@ module oshen_tick_logic_tb;
   bit ref_gear;
   bit ref_have;
   bit ref_run;
+  bit ref_open;                   // reversal candidate
+  int ref_mark;
   int ref_held;
   int ref_slips;
   int ref_holdoff;
@@ -170,10 +172,12 @@ module oshen_tick_logic_tb;
 
   always @(posedge clk) begin
     int step;
+    int from;
     if (dut.restart) begin
       ref_acc     = int'(dut.dac_preset) * 128 + 64;
       ref_gear    = 1'b0;
       ref_have    = 1'b0;
+      ref_open    = 1'b0;
       ref_held    = 0;
       ref_slips   = 0;
       ref_holdoff = 0;
@@ -182,12 +186,13 @@ module oshen_tick_logic_tb;
       if (align_req) begin
         ref_holdoff = 1;
         ref_have    = 1'b0;
-        ref_held    = 0;
+        ref_open    = 1'b0;
       end else if (ref_holdoff > 0) begin
         ref_holdoff--;
       end else if (pulses > PULL_IN_WAIT && pulses >= ALIGN_PULSE) begin
         if (valid) begin
           step = ref_gear ? (1 << dut.gain) : 64;
+          from = ref_acc;
           ref_acc = early ? ref_acc - step : ref_acc + step;
           if (ref_acc < 0) ref_acc = 0;
           if (ref_acc > 17'h1FFFF) ref_acc = 17'h1FFFF;
@@ -195,17 +200,20 @@ module oshen_tick_logic_tb;
             if (!ref_have) begin
               ref_have = 1'b1;
               ref_run  = early;
-            end else if (early == ref_run) begin
-              ref_held = 0;
-            end else begin
+            end else if (ref_open) begin
               ref_held++;
-              if (ref_held == 4) ref_gear = 1'b1;
+              if (ref_run ? ref_acc < ref_mark : ref_acc > ref_mark) ref_open = 1'b0;
+              else if (ref_held == 4) ref_gear = 1'b1;
+            end else if (early != ref_run) begin
+              ref_open = 1'b1;
+              ref_mark = from;
+              ref_held = 1;
             end
           end
         end else begin
           if (ref_slips < 255) ref_slips++;
           ref_have = 1'b0;
-          ref_held = 0;
+          ref_open = 1'b0;
         end
       end
     end
@@ -489,7 +497,7 @@ module oshen_tick_logic_tb;
     check(first_decision_pulse == PULL_IN_WAIT + 2 && acquire_down_steps == 11 && reversal_decisions == 4,
           "after restart the same pull-in wait and acquisition path");
 
-    // Reversals that do not hold, 20 LSB above the null
+    // Short reversals, 20 LSB above the null
     // A pattern starts at the edge after the next one, which samples the
     // detector's output from before the pattern.
     write_dac_preset(null_code + 20);
@@ -501,19 +509,29 @@ module oshen_tick_logic_tb;
     acc_before = dut.track.acc;
     wait_played(1);
     check(int'(dut.track.acc) - int'(acc_before) == 64, "single late decision steps half an LSB up");
-    wait_decisions(6);
+    wait_decisions(2);
+    check(dut.track.candidate === 1'b0 && dut.track.gear === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -64,
+          "single late decision, then two early: back past the mark, candidate ends");
+    wait_decisions(4);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_REVERSAL] === 1'b1 && value[STATUS_GEAR] === 1'b0,
           "single reversed decision: reversal seen, gear unchanged");
     play("LLL");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
     wait_played(3);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b0, "three reversed decisions: gear unchanged");
-    wait_decisions(4);
+    wait_decisions(1);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_GEAR] === 1'b0, "run back to early after three: still acquisition");
+    check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 2 * 64,
+          "three late, then early: the early decision is the 4th and stays above the mark, gear changes");
 
     // Held reversal
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
     play("LLLL");
     wait_decisions(1);
     acc_before = dut.track.acc;
@@ -525,6 +543,47 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 4 * 64,
           "held reversal: gear changes on the 4th, which steps half an LSB");
+
+    // Alternating after a reversal, back to the mark but not past it
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LELE");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 64,
+          "late, early, late after an early run: candidate still open");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === acc_before,
+          "late, early, late, early: back at the mark on the 4th, gear changes");
+
+    // Past the mark on the third decision, then a new candidate
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LEEELLLL");
+    wait_decisions(1);
+    acc_before = dut.track.acc;
+    wait_played(3);
+    check(dut.track.candidate === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -64,
+          "late, then early twice: past the mark on the 3rd, candidate ends");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && int'(dut.track.acc) - int'(acc_before) == -2 * 64,
+          "late, then three early: gear unchanged");
+    wait_played(7);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1,
+          "next late decision opens a new candidate, three late keep the acquisition gear");
+    wait_played(8);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && int'(dut.track.acc) - int'(acc_before) == 2 * 64,
+          "new candidate holds for four decisions up: gear changes");
 
     // Slips in the acquisition gear
     write_dac_preset(null_code + 20);
@@ -551,6 +610,17 @@ module oshen_tick_logic_tb;
     check(value[STATUS_GEAR] === 1'b0, "early across a slip, then two late: a new run, no held reversal");
     bus_peek(ADDR_SLIPS, value);
     check(value === 8'd7, $sformatf("slip count 7 (%0d)", value));
+
+    // Candidate cut by a slip before its fourth decision
+    write_dac_preset(null_code + 20);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(5);
+    play("LLLSL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b0,
+          "three late, a slip and one late: the slip ends the candidate, gear unchanged");
 
     // Slips alone: watchdog, saturation and clear
     clear_align_record();
@@ -608,6 +678,17 @@ module oshen_tick_logic_tb;
     check(value[STATUS_REALIGN] === 1'b1 && value[STATUS_GEAR] === 1'b0,
           "second alignment ends a candidate: two early before it and two after keep the acquisition gear");
 
+    // Decisions 198 to 200 are early and the first after the holdoff is early again
+    write_dac_preset(900);
+    wait_restart();
+    wait_first_decision();
+    wait_decisions(196);
+    play("EEE--E");
+    wait_played(6);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_REALIGN] === 1'b1 && value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b0,
+          "second alignment ends a candidate: three early before it and one after keep the acquisition gear");
+
     // Upper DAC end with no reversal: second alignment, then the failure bit
     clear_align_record();
     write_dac_preset(1020);
@@ -649,6 +730,47 @@ module oshen_tick_logic_tb;
       if (dut.track.acc > acc_before) dac_rose = 1'b1;
     end
     check(dac === 10'd0 && dut.track.acc === 17'd0 && !dac_rose, "DAC saturates at 0 without wrapping");
+    play("LEEE");
+    wait_played(3);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && dut.track.acc === 17'd0,
+          "lower DAC end: late, then early held at 0, candidate open at the mark");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'd0,
+          "lower DAC end: a step that cannot move stays at the mark, gear changes on the 4th");
+
+    // DAC ends after a run towards the middle
+    // The first decision after the wait is late from a preset of 0, and early from 1023.
+    write_dac_preset(0);
+    wait_restart();
+    wait_first_decision();
+    play("LEEEE");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'd0,
+          "late from 0, then four early: steps held at 0 stay on the new side, gear changes");
+    null_code = 5000;
+    write_dac_preset(1023);
+    wait_restart();
+    wait_first_decision();
+    play("ELLLL");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "early from 1023, then four late: steps held at 1FFFFh stay on the new side, gear changes");
+    write_dac_preset(1023);
+    wait_restart();
+    wait_first_decision();
+    play("LELLL");
+    wait_played(4);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "upper DAC end: early, then late held at 1FFFFh, candidate open at the mark");
+    wait_played(5);
+    bus_peek(ADDR_STATUS, value);
+    check(value[STATUS_GEAR] === 1'b1 && dut.track.acc === 17'h1FFFF,
+          "upper DAC end: a step that cannot move stays at the mark, gear changes on the 4th");
 
     // Ring regulator off and back, on a clock that keeps running
     null_code = 500;
