@@ -100,3 +100,147 @@ says whether the covering test exists in this repository now.
        bench. Faults never aim at the loop. The two-run split replaces a run over 30 minutes.
      - loop bench records its CPU time at each corner; lock_typical and lock_corners rows
      - yes
+
+Second round
+------------
+
+The first transistor loop (every block on transistors, the logic in d_cosim, runs at tt, ss and ff
+on the schematic) was read as a review, netlists and run outputs alike, and one more reviewer
+worked cases through the revised plan by hand and with a per-cycle phase map. A further reading
+of the plan added cases A1 to A4. Nothing in this round was eased either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 11
+     - The detector compared the divider output with a strobe through an open-loop replica of the
+       d2s and TSPC latency (610 ps at tt, 757 ps at ss, 503 ps at ff). The loop settled 4 LSB
+       above the null at tt and ran 11 LSB past it at ss.
+     - blocks lock and spur at the corners
+     - The sense amplifier samples the ring stage that crosses at the lock point, strobed from the
+       pulse's own timing. The replica chain and its trim are gone.
+     - pull bench (detector_offset row); loop bench (DAC within 4 codes of the null)
+     - EXISTS_11
+   * - 12
+     - The whole transistor deck was costed at 76 CPU minutes a corner, which would have forced the
+       two-run split, where a clean run measured 19 minutes for 52 cycles.
+     - decides the loop check
+     - The whole deck stays the lock check while its run to settle fits 30 CPU minutes a corner.
+     - loop bench prints cpu_minutes_loop at every corner
+     - EXISTS_12
+   * - 13
+     - At ff the loop deck found no operating point, because source stepping overflowed the
+       xhigh_po model of the detector's threshold divider.
+     - blocks lock_corners
+     - The new detector has no resistor divider, and every corner starts the same way.
+     - loop bench gives values at ff
+     - EXISTS_13
+   * - 14
+     - CTRL[1] = 0 turned off both regulators, and the logic, clocked from the reference buffered
+       on the clock path's rail, stopped for good.
+     - blocks operation after a register write
+     - The clock path's regulator is enabled by VDD. CTRL[1] switches only the ring's.
+     - restart run (`make restart`), which writes CTRL = 0 and then 3
+     - EXISTS_14
+   * - 15
+     - R widens the cell at equal gain but not at the equal swing at which the ring runs, and the
+       sizing script picks 570 ohm where the cell carries 236.
+     - costs the design's technique
+     - A load that stays linear over the swing and one agreed R, before the core is drawn.
+     - cell bench prints both ratios; layout step
+     - no
+   * - 16
+     - The top band at ss reaches only 6 % over 800 MHz, and an extracted ring runs at 0.45 to
+       0.8 of its schematic.
+     - blocks range after extraction
+     - The layout step re-centres the bands on the extracted core.
+     - ring_core's analog configuration (core_top_band)
+     - no
+   * - 17
+     - A strobe on the pulse's leading edge misses the lock point, which sits at the centre of a
+       pulse that corrects nothing, by 100 to 170 ps.
+     - blocks spur and lock
+     - The strobe is tapped from the middle of the pulse's width delay.
+     - pull bench offset row at every corner
+     - EXISTS_17
+   * - 18
+     - Acquisition could end on a reversal caused by pull-in, dropping the gear 39 to 44 LSB off.
+     - blocks lock_time for some starts
+     - A pull-in wait of 30 cycles and a reversal that must hold for four decisions. The hold is
+       judged on the accumulator, because four decisions of one sign are rarely seen near the
+       null once beta reaches 0.4 (doc/failures/logic-reversal-hold.md).
+     - Icarus self-test (wait and hold cases); lock_time rows over residuals and injection-on
+       phases (model)
+     - self-test yes, model no
+   * - 19
+     - Without re-alignment the counted edge sits anywhere among N positions, so a slip moves it by
+       one ring period and up to N slips pass unseen.
+     - blocks lock detection
+     - Re-alignment armed by the logic and launched by the next strobe. The terminal count opens a
+       one-period window that gates the strobe, and a cycle without a decision is a slip.
+     - divider bench; Icarus self-test (slip cases); loop bench (decision in every window cycle)
+     - EXISTS_19
+   * - 20
+     - For the two-run split, ten transistor cycles from the null plus 4 LSB measure the preset,
+       not the loop.
+     - a spur row that cannot fail
+     - Two decks at the null plus and minus 4 LSB, each with every decision towards the null.
+     - only where the split serves; the whole deck serves at every corner now
+     - not needed
+   * - 21
+     - For the split, the settling run kept the output path on transistors and would take about
+       120 CPU minutes a corner.
+     - costs CI time
+     - The settling run leaves the output path out and the decks run in parallel.
+     - only where the split serves
+     - not needed
+   * - 22
+     - The pulse drove o1n about 0.2 V below the ring's own low level and cost about -33 dBc of
+       spur by itself.
+     - blocks spur margin
+     - The weakest and shortest pulse whose lock range holds 1.3 times the fine search's residual,
+       with the spur designed for -38 dBc.
+     - pull bench (lock_range row, undershoot_v, spur_pulse_dbc); loop bench spur
+     - EXISTS_22
+   * - A1
+     - The logic runs on the reference buffered from the clock path's rail, which the logic itself
+       had to enable, so from a cold start with the rail at 0 V no clock edge could ever enable
+       it.
+     - blocks start-up
+     - The clock path's regulator is enabled by VDD.
+     - restart run; a cold power-up ramp has not been simulated
+     - EXISTS_A1
+   * - A2
+     - The re-alignment request left a reference-clocked flop with no fixed timing to the ring.
+       Between about 0.6 and 2 ns of logic delay it could meet a falling ring edge or fall into
+       the next period, restart the count on the wrong edge and restart the search for ever.
+     - blocks lock at some corner
+     - align only arms the retimer, the next strobe launches the restart and a falling ring edge
+       retimes it.
+     - divider bench, align 0.3 to 3 ns after the reference edge at every corner
+     - EXISTS_A2
+   * - A3
+     - The acquisition budget used the largest permitted LSB. At the smallest, clearing a one-count
+       residual at half an LSB a decision took 131 cycles at tt and 186 at ss, and the flag came
+       at 15.6 us.
+     - blocks lock_flag_time
+     - The budget uses the measured LSB (42 LSB for a one-count residual, 84 decisions), and the
+       model's lock rows start from residuals of plus and minus one count at every N and corner.
+     - lock_time and lock_flag_time rows (model)
+     - no, listed
+   * - A4
+     - A pull fraction taken as constant pulls linearly up to half a period, which overstates the
+       lock range (0.94 % where a near-sinusoidal pull gives 0.30 % at beta 0.3) and lets a model
+       lock where the ring slips.
+     - blocks lock on some starts
+     - The pulse's pull is measured against phase over a whole ring period, its lock range must
+       exceed 1.3 times the worst residual at every corner, and the model is to use that curve.
+     - pull bench (lock_range row); the model's use of the curve is not built
+     - EXISTS_A4
