@@ -1,8 +1,11 @@
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -49,7 +52,8 @@ def settings():
 
 
 def number_from_env(name, default=None):
-    text = os.environ.get(name, default)
+    # signoff sets SIGNOFF_SEED empty outside mismatch samples, so an empty value takes the default
+    text = os.environ.get(name) or default
     try:
         return float(text)
     except (TypeError, ValueError):
@@ -164,6 +168,43 @@ def read(path, columns=()):
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
     return data
+
+
+def table(path):
+    """Rows of a wrdata file of any sweep (dc, ac), header dropped; complex vectors take two columns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: non-numeric field") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise BenchError(f"{path}:{number}: {len(rows[-1])} fields, the first row has {len(rows[0])}")
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] == 0 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds no usable data")
+    return data
+
+
+def values(output, names):
+    """Values that print, echo or meas wrote as 'name = number'; the last of each name counts."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    missing = [name for name in names if not math.isfinite(found.get(name.lower(), math.nan))]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return [found[name.lower()] for name in names]
 
 
 def wrdata(path, vectors):
