@@ -1,14 +1,12 @@
 import math
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import cell as model  # noqa: E402
+import deck
+from deck import BenchError, log
+from model import cell as model
 
 VREG = 1.5
 INPUT_CM = 1.3
@@ -21,21 +19,6 @@ PORTS = "inp inn outp outn vreg vss vbn vbp vfine b0 b1 b2 b3 b4".split()
 AC_SWEEP = "dec 100 1e5 1e11"
 CURRENT_TOLERANCE = 0.02  # tail currents of the two variants
 PROBE_TOLERANCE = 0.02  # R seen by the probes against the netlist
-
-
-class BenchError(Exception):
-    pass
-
-
-def log(text):
-    print(text, file=sys.stderr)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # NETLIST
@@ -157,10 +140,9 @@ cw_o3n o3n 0 {WIRE}
 """
 
 
-def deck(title, header, netlist, body, control):
+def cell_deck(title, includes, body, control):
     return f"""* {title}
-.include {header}
-.include {netlist}
+{includes}
 {body}
 .control
 set num_threads=1
@@ -173,47 +155,20 @@ set wr_vecnames
 
 
 class Runner:
-    def __init__(self, folder, header):
-        self.folder = Path(folder)
-        self.header = header
+    def __init__(self, cfg):
+        self.cfg = cfg
+        self.folder = cfg["dir"]
         self.count = 0
 
     def run(self, name, netlist, body, control):
-        path = self.folder / f"{name}.sp"
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
-        path.write_text(deck(f"cell bench: {name}", self.header, netlist, body, control))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        includes = deck.includes({**self.cfg, "netlist": netlist}, parents=())
+        output = deck.run(self.folder / f"{name}.sp", cell_deck(f"cell bench: {name}", includes, body, control))
         self.count += 1
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
-        for line in (result.stdout + result.stderr).splitlines():
-            if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-                raise BenchError(f"ngspice reported '{line.strip()}' on {name}")
-        return result.stdout
+        return output
 
     def table(self, name):
-        path = self.folder / name
-        if not path.exists():
-            raise BenchError(f"ngspice wrote no {name}")
-        rows = path.read_text().splitlines()
-        data = np.array([[float(x) for x in row.split()] for row in rows[1:] if row.strip()])
-        if data.ndim != 2 or data.shape[0] == 0 or not np.all(np.isfinite(data)):
-            raise BenchError(f"{name} holds no usable data")
-        return data
-
-
-def printed(output, names):
-    values = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [n for n in names if n not in values or not math.isfinite(values[n])]
-    if missing:
-        raise BenchError(f"ngspice printed no value for {missing}")
-    return [values[n] for n in names]
+        return deck.table(self.folder / name)
 
 
 def crossing(x, y, level):
@@ -230,9 +185,9 @@ def crossing(x, y, level):
 def fine_bias(runner, netlist):
     """vfine for one and for two band units of fine tail current, the middle and top of its span."""
     body = bias_lines(0, 0.5, 0, INPUT_CM, INPUT_CM) + chain()
-    idle, = printed(runner.run("unit_off", netlist, body, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
+    idle, = deck.values(runner.run("unit_off", netlist, body, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
     body_on = bias_lines(0, 0.5, 1, INPUT_CM, INPUT_CM) + chain()
-    unit_on, = printed(runner.run("unit_on", netlist, body_on, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
+    unit_on, = deck.values(runner.run("unit_on", netlist, body_on, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
     unit = unit_on - idle
     if unit <= 0:
         raise BenchError("band bit 0 adds no tail current")
@@ -258,7 +213,7 @@ def room_for_r(runner, netlist, vfine_top):
     body = bias_lines(vfine_top, VBP_FLOOR, 31, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
     output = runner.run("top_band", netlist, body,
                         "op\nlet itail = -i(vdut)\nlet low = min(v(o1p), v(o1n))\nprint itail\nprint low")
-    current, low = printed(output, ["itail", "low"])
+    current, low = deck.values(output, ["itail", "low"])
     drop = VREG - low
     room = (SWING - drop) / current
     log(f"top band: {current * 1e6:.1f} uA, triode load alone drops {drop:.4f} V at vbp {VBP_FLOOR} V, "
@@ -287,7 +242,7 @@ def swing_bias(runner, name, netlist, vfine):
 def operating_point(runner, name, netlist, vfine, vbp):
     body = bias_lines(vfine, vbp, BAND, INPUT_CM, INPUT_CM) + chain()
     output = runner.run(f"{name}_op", netlist, body, "op\nlet itail = -i(vdut)\nprint v(o1p)\nprint v(o1n)\nprint itail\nprint v(o2p)")
-    outp, outn, current, next_stage = printed(output, ["v(o1p)", "v(o1n)", "itail", "v(o2p)"])
+    outp, outn, current, next_stage = deck.values(output, ["v(o1p)", "v(o1n)", "itail", "v(o2p)"])
     log(f"{name}: output common mode {(outp + outn) / 2:.4f} V, next stage {next_stage:.4f} V, "
         f"tail current {current * 1e6:.2f} uA")
     return (outp + outn) / 2, current
@@ -394,8 +349,7 @@ def resistor_value(runner, netlist, line):
     shown = ", ".join(f"{k} {v}" for k, v in params.items())
     extra = " 0" if kind in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po") else ""  # body terminal
     body = f"vr a 0 1\nxrcheck a 0{extra} {kind} {values}\n"
-    current, = printed(runner.run("resistor", netlist, body,
-                                  "op\nprint -i(vr)"), ["-i(vr)"])
+    current, = deck.values(runner.run("resistor", netlist, body, "op\nprint -i(vr)"), ["-i(vr)"])
     if current <= 0:
         raise BenchError("the series resistor carries no current")
     log(f"series resistor {kind} ({shown}): {1 / current:.2f} ohm")
@@ -404,14 +358,12 @@ def resistor_value(runner, netlist, line):
 
 # MAIN
 
-def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist_path = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    folder.mkdir(parents=True, exist_ok=True)
-    runner = Runner(folder, header)
+def bench(cfg):
+    netlist_path = cfg["netlist"]
+    folder = cfg["dir"]
+    runner = Runner(cfg)
 
-    lines = logical_lines(Path(netlist_path).read_text())
+    lines = logical_lines(netlist_path.read_text())
     start, end = delay_cell_body(lines)
     resistors = series_resistors(lines, start, end)
     shorted = folder / "delay_cell_shorted.spice"
@@ -493,16 +445,9 @@ def main():
     }
     for name, value in figures.items():
         if not math.isfinite(value):
-            raise BenchError(f"cell.{name} is not finite")
-    # signoff files each figure under its bench, so the lines carry no "cell." prefix.
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+            raise BenchError(f"{name} is not finite")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError, OSError, np.linalg.LinAlgError) as error:
-        log(f"cell bench failed: {error}")
-        sys.exit(1)
+    sys.exit(deck.main(bench, "cell"))
