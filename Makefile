@@ -3,19 +3,39 @@ N ?= 16
 RIPPLE ?=
 CONFIG := signoff/oshen_tick.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
 
-.PHONY: all cell ring ldo loop model logic ring-gds datasheet test check signoff pending clean
+# PYTHON
+# Python 3.11 is looked up before build/venv/bin goes on PATH, so the venv is never built from itself.
+VENV := build/venv
+VENV_STAMP := $(VENV)/requirements.stamp
+ifndef PYTHON311
+PYTHON311 := $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
+endif
+PYTHON := $(VENV)/bin/python3
+
+# signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all cell ring ldo loop model logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
 include rtl/rtl.mk
 
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	@test -n "$(PYTHON311)" || { echo "missing Python 3.11 (python3.11 on PATH or a pyenv 3.11)" >&2; exit 1; }
+	test -x $(PYTHON) || $(PYTHON311) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # BENCHES AT ONE CORNER
-cell ring ldo:
+cell ring ldo: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-loop: logic-lib
+loop: logic-lib $(VENV_STAMP)
 	N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # NOT BUILT YET
@@ -23,7 +43,7 @@ model logic ring-gds datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # TESTS AND SIGN-OFF
-test: logic-lib rtl-check
+test: logic-lib rtl-check $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails, and the open list is printed either way
@@ -31,7 +51,7 @@ check: test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-signoff:
+signoff: $(VENV_STAMP)
 	signoff run $(CONFIG)
 
 pending:
