@@ -60,7 +60,9 @@ The series resistors widen the cell's bandwidth at equal gain and equal tail cur
 
 ## Tools and set-up
 
-The project needs ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog 13, GNU make, Python 3.11 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and holds each figure to the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog 13, GNU make, Python 3.11, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+No set-up step is needed in a fresh clone. Every make target that runs Python builds `build/venv` first, from Python 3.11 (`python3.11` on the PATH, or else a pyenv 3.11) and the packages in `requirements.txt`, and rebuilds it when `requirements.txt` changes. The targets put `build/venv/bin` first on the PATH, so pytest and the benches that signoff starts as `python3 benches/NAME.py` use the venv rather than the machine's Python. The first build needs the package index and takes under a minute.
 
 Two commands cover normal use:
 
@@ -69,9 +71,11 @@ make loop CORNER=tt N=16                 # closed loop on transistors, logic in 
 make check                               # logic build, self-test, pytest, signoff run on every configuration, open list
 ```
 
-`make loop` also takes `RIPPLE=10m@5meg` (ripple on the 1.8 V input) and prints spur, ripple jitter and lock state. `make cell CORNER=ss`, `make ring` and `make ldo` run the other benches at one corner. `make model`, `make logic`, `make ring-gds` and `make datasheet` are not built yet and say so.
+`make loop` builds the logic's d_cosim image and runs the loop bench through `signoff sim` at one corner, which takes over an hour. It also takes `RIPPLE=10m@5meg` (ripple on the 1.8 V input) and prints spur, ripple jitter and lock state. `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`.ci/run` installs what the project uses and calls `make check`.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring` and `make ldo` run the other benches at one corner. `make model`, `make logic`, `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+
+`.ci/run` installs the system packages it uses (make, python3-venv, ca-certificates), checks that the machine's tools and kit are present, and calls `make check`.
 
 ## Repository
 
