@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 import sys
+
+import numpy as np
+
+import deck
 
 BANDS = 32
 CODE_TOP = 1023
@@ -11,52 +13,28 @@ MEASURE_CYCLES = 10
 TARGET_MHZ = 800.0
 LSB_CODES = (512, 528)
 VREG_STEP = 0.03
-
-
-def fail(message):
-    print("ring bench error: " + message, file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail("environment variable %s is not set" % name)
-    return value
-
-
-ROOT = os.getcwd()
-HEADER = environment("SIGNOFF_HEADER")
-NETLIST = environment("SIGNOFF_NETLIST")
-RUN_DIR = environment("SIGNOFF_DIR")
-VDD = float(environment("SIGNOFF_VDD"))
-CORE = os.path.join(ROOT, "circuits", "ring_core.spice")
-for path in (HEADER, NETLIST, CORE):
-    if not os.path.isfile(path):
-        fail("missing file " + path)
+VECTORS = ["v(o1p)", "v(o1n)", "i(vcore)", "v(vreg)"]
 
 
 # DECKS
 
-def bit_sources(prefix, count, value):
+def bit_sources(prefix, count, value, vdd):
     lines = []
     for index in range(count):
-        level = VDD if (value >> index) & 1 else 0.0
+        level = vdd if (value >> index) & 1 else 0.0
         lines.append("v%s%d %s%ds 0 %g" % (prefix, index, prefix, index, level))
         lines.append("r%s%d %s%ds %s%d 1k" % (prefix, index, prefix, index, prefix, index))
     return lines
 
 
-def alter_bits(prefix, count, value):
-    return ["alter v%s%d dc = %g" % (prefix, index, VDD if (value >> index) & 1 else 0.0)
+def alter_bits(prefix, count, value, vdd):
+    return ["alter v%s%d dc = %g" % (prefix, index, vdd if (value >> index) & 1 else 0.0)
             for index in range(count)]
 
 
-def netlist(ideal_vreg):
+def netlist(cfg, ideal_vreg):
     lines = [
-        ".include " + HEADER,
-        ".include " + NETLIST,
-        ".include " + CORE,
+        deck.includes(cfg),
         "vdd vdd 0 {vdd}",
         "vref vref 0 {vref}",
         "ven ens 0 {vdd}",
@@ -83,76 +61,46 @@ def netlist(ideal_vreg):
         "vpulseb pulsebs 0 pwl(0 1.5 1n 1.5 1.05n 0 1.35n 0 1.4n 1.5)",
         "rpulseb pulsebs pulse_b 1k",
     ]
-    lines += bit_sources("b", 5, 0)
-    lines += bit_sources("d", 10, 0)
+    lines += bit_sources("b", 5, 0, cfg["vdd"])
+    lines += bit_sources("d", 10, 0, cfg["vdd"])
     return lines
 
 
-def run_deck(name, runs, ideal_vreg=False):
-    """runs: list of (label, alters, frequency_guess_hz); returns {label: waveform}"""
-    deck = ["ring bench " + name] + netlist(ideal_vreg)
-    control = [".control", "set num_threads=1", "option method=trap",
-               "save v(o1p) v(o1n) i(vcore) v(vreg)"]
+def run_deck(cfg, name, runs, ideal_vreg=False):
+    """runs: list of (label, alters, frequency_guess_hz); returns {label: measurement}"""
+    control = [".control", "set num_threads=1", "option method=trap", "save " + " ".join(VECTORS)]
     for label, alters, guess in runs:
         period = 1.0 / guess
         stop = 1.5e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 3) * period * 1.25
         step = period / STEPS_PER_CYCLE
         control += alters
         control.append("tran %.4g %.4g 0 %.4g" % (step, stop, step))
-        control.append("wrdata %s v(o1p) v(o1n) i(vcore) v(vreg)" % os.path.join(RUN_DIR, label + ".txt"))
+        control.append(deck.wrdata(label + ".txt", VECTORS))
         control.append("destroy all")
     control += ["quit", ".endc", ".end"]
-    path = os.path.join(RUN_DIR, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(deck + control) + "\n")
     for label, _, _ in runs:
-        data = os.path.join(RUN_DIR, label + ".txt")
-        if os.path.exists(data):
-            os.remove(data)
-    with open(os.path.join(RUN_DIR, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, cwd=RUN_DIR)
-    if result.returncode != 0:
-        fail("ngspice failed on deck %s (exit %d)" % (name, result.returncode))
-    waves = {}
-    for label, _, guess in runs:
-        waves[label] = measure(label, guess)
-    return waves
+        (cfg["dir"] / (label + ".txt")).unlink(missing_ok=True)
+    text = "\n".join(["ring bench " + name] + netlist(cfg, ideal_vreg) + control) + "\n"
+    deck.run(cfg["dir"] / (name + ".sp"), text)
+    return {label: measure(cfg["dir"] / (label + ".txt"), label, guess) for label, _, guess in runs}
 
 
 # MEASUREMENT
 
-def measure(label, guess):
-    data = os.path.join(RUN_DIR, label + ".txt")
-    if not os.path.isfile(data):
-        fail("no waveform written for run " + label)
-    time, plus, minus, current, vreg = [], [], [], [], []
-    with open(data) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) < 8:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                continue
-            time.append(values[0])
-            plus.append(values[1])
-            minus.append(values[3])
-            current.append(values[5])
-            vreg.append(values[7])
+def measure(path, label, guess):
+    wave = deck.read(path, VECTORS)
+    time, plus, minus = wave["time"], wave["v(o1p)"], wave["v(o1n)"]
     if len(time) < 100:
-        fail("run %s has too few points" % label)
+        raise deck.BenchError("run %s has too few points" % label)
 
     # rising zero crossings of the differential output
-    crossings = []
-    for index in range(1, len(time)):
-        before = plus[index - 1] - minus[index - 1]
-        after = plus[index] - minus[index]
-        if before < 0.0 <= after:
-            fraction = -before / (after - before)
-            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    difference = plus - minus
+    before, after = difference[:-1], difference[1:]
+    rising = np.flatnonzero((before < 0.0) & (after >= 0.0))
+    fraction = -before[rising] / (after[rising] - before[rising])
+    crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
     if len(crossings) < 4:
-        fail("run %s: ring did not oscillate (%d edges)" % (label, len(crossings)))
+        raise deck.BenchError("run %s: ring did not oscillate (%d edges)" % (label, len(crossings)))
     if len(crossings) < SETTLE_CYCLES + MEASURE_CYCLES:
         # too few cycles for the estimate, the caller reruns from this rough frequency
         rough = (len(crossings) - 2) / (crossings[-1] - crossings[1])
@@ -161,121 +109,121 @@ def measure(label, guess):
     period = (window[-1] - window[0]) / MEASURE_CYCLES
     frequency = 1.0 / period
 
-    start, stop = window[0], window[-1]
-    selected = [i for i in range(len(time)) if start <= time[i] <= stop]
-    swing = max(plus[i] for i in selected) - min(plus[i] for i in selected)
     # time-weighted averages over whole cycles
+    selected = (time >= window[0]) & (time <= window[-1])
+    span = time[selected]
+
     def average(values):
-        total = 0.0
-        for a, b in zip(selected[:-1], selected[1:]):
-            total += 0.5 * (values[a] + values[b]) * (time[b] - time[a])
-        return total / (time[selected[-1]] - time[selected[0]])
-    return {"f": frequency, "swing": swing, "current": average(current), "vreg": average(vreg), "guess": guess, "short": False}
+        inside = values[selected]
+        return np.sum(0.5 * (inside[:-1] + inside[1:]) * np.diff(span)) / (span[-1] - span[0])
+
+    swing = plus[selected].max() - plus[selected].min()
+    return {"f": frequency, "swing": swing, "current": average(wave["i(vcore)"]),
+            "vreg": average(wave["v(vreg)"]), "guess": guess, "short": False}
 
 
-def run_batch(name, runs, ideal_vreg=False):
+def run_batch(cfg, name, runs, ideal_vreg=False):
     """Runs every case in one session, then reruns once with a finer step any case that beat its step estimate."""
-    waves = run_deck(name, runs, ideal_vreg)
+    waves = run_deck(cfg, name, runs, ideal_vreg)
     again = [(label, alters, waves[label]["f"] * 1.1) for label, alters, guess in runs
              if waves[label]["short"] or waves[label]["f"] > guess]
     if again:
-        waves.update(run_deck(name + "_again", again, ideal_vreg))
+        waves.update(run_deck(cfg, name + "_again", again, ideal_vreg))
         for label, _, guess in again:
             if waves[label]["short"] or waves[label]["f"] > guess:
-                fail("run %s: fewer than %d steps a cycle or %d cycles" % (
+                raise deck.BenchError("run %s: fewer than %d steps a cycle or %d cycles" % (
                     label, STEPS_PER_CYCLE, SETTLE_CYCLES + MEASURE_CYCLES))
     return waves
 
 
-def settings(band, code):
-    return alter_bits("b", 5, band) + alter_bits("d", 10, code)
+def bench(cfg):
+    def settings(band, code):
+        return alter_bits("b", 5, band, cfg["vdd"]) + alter_bits("d", 10, code, cfg["vdd"])
+
+    # BAND SWEEP
+    # the two ends of the range set the step estimate of every other run
+    ends = run_batch(cfg, "ends", [("end_lo", settings(0, 0), 0.7e9),
+                                   ("end_hi", settings(BANDS - 1, CODE_TOP), 2.0e9)])
+    bottom, top = ends["end_lo"]["f"], ends["end_hi"]["f"]
+
+    def estimate(band, code):
+        position = (band + 2.0 * code / CODE_TOP) / (BANDS + 1)
+        return (bottom + position * (top - bottom)) * 1.12
+
+    runs = []
+    for band in range(BANDS):
+        runs.append(("b%02d_lo" % band, settings(band, 0), estimate(band, 0)))
+        runs.append(("b%02d_hi" % band, settings(band, CODE_TOP), estimate(band, CODE_TOP)))
+    waves = run_batch(cfg, "bands", runs)
+    table = {}
+    for band in range(BANDS):
+        low, high = waves["b%02d_lo" % band], waves["b%02d_hi" % band]
+        table[band] = (low, high)
+        deck.log("band %2d  %8.2f  %8.2f MHz  swing %.3f %.3f V  core %.3f mA" % (
+            band, low["f"] * 1e-6, high["f"] * 1e-6, low["swing"], high["swing"], high["current"] * 1e3))
+
+    # nearest run to the target frequency
+    candidates = [(abs(table[b][k]["f"] * 1e-6 - TARGET_MHZ), b, k) for b in range(BANDS) for k in (0, 1)]
+    _, target_band, target_end = min(candidates)
+    target = table[target_band][target_end]
+    target_code = CODE_TOP if target_end else 0
+
+    # LSB FROM A SMALL CODE STEP
+    lsb_bands = sorted({0, target_band, BANDS - 1})
+    runs = []
+    for band in lsb_bands:
+        for code in LSB_CODES:
+            runs.append(("lsb_b%02d_c%04d" % (band, code), settings(band, code), table[band][1]["f"] * 1.05))
+    waves = run_batch(cfg, "lsb", runs)
+    lsb_shares = []
+    for band in lsb_bands:
+        first = waves["lsb_b%02d_c%04d" % (band, LSB_CODES[0])]["f"]
+        second = waves["lsb_b%02d_c%04d" % (band, LSB_CODES[1])]["f"]
+        if second <= first:
+            raise deck.BenchError("band %d: frequency does not rise with the DAC code" % band)
+        lsb_shares.append((second - first) / first / (LSB_CODES[1] - LSB_CODES[0]) * 100.0)
+
+    # VREG SENSITIVITY
+    runs = []
+    for index, vreg in enumerate((1.5 - VREG_STEP / 2, 1.5 + VREG_STEP / 2)):
+        alters = settings(target_band, target_code) + ["alter vreg dc = %g" % vreg]
+        runs.append(("kvreg_%d" % index, alters, target["f"] * 1.1))
+    waves = run_batch(cfg, "kvreg", runs, ideal_vreg=True)
+    low_f, high_f = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
+    kvreg = (high_f - low_f) / (0.5 * (high_f + low_f)) / VREG_STEP
+
+    # FIGURES
+    overlaps = []
+    for band in range(BANDS - 1):
+        if table[band + 1][0]["f"] <= table[band][0]["f"]:
+            raise deck.BenchError("frequency does not rise from band %d to band %d" % (band, band + 1))
+        overlaps.append((table[band][1]["f"] - table[band + 1][0]["f"]) / table[band + 1][0]["f"] * 100.0)
+
+    figures = {
+        "fmin_mhz": table[0][0]["f"] * 1e-6,
+        "fmax_mhz": table[BANDS - 1][1]["f"] * 1e-6,
+        "overlap_pct": min(overlaps),
+    }
+    for band in range(BANDS):
+        low, high = table[band]
+        figures["f_b%02d_lo_mhz" % band] = low["f"] * 1e-6
+        figures["f_b%02d_hi_mhz" % band] = high["f"] * 1e-6
+        figures["swing_b%02d_v" % band] = max((low["swing"], high["swing"]), key=lambda value: abs(value - 0.4))
+    figures["kvreg_per_v"] = kvreg
+    figures["lsb_pct"] = max(lsb_shares)
+    figures["vreg_top_v"] = table[BANDS - 1][1]["vreg"]
+    figures["icore_800_ma"] = target["current"] * 1e3
+
+    deck.log("ring bench: nearest to %.0f MHz is band %d code %d at %.2f MHz" % (
+        TARGET_MHZ, target_band, target_code, target["f"] * 1e-6))
+    for band in range(BANDS):
+        low, high = table[band]
+        if low["f"] <= TARGET_MHZ * 1e6 <= high["f"]:
+            share = (TARGET_MHZ * 1e6 - low["f"]) / (high["f"] - low["f"])
+            deck.log("ring bench: %.0f MHz in band %d near code %d (linear between the DAC ends)" % (
+                TARGET_MHZ, band, round(share * CODE_TOP)))
+    return figures
 
 
-# BAND SWEEP
-
-os.makedirs(RUN_DIR, exist_ok=True)
-
-# the two ends of the range set the step estimate of every other run
-ends = run_batch("ends", [("end_lo", settings(0, 0), 0.7e9), ("end_hi", settings(BANDS - 1, CODE_TOP), 2.0e9)])
-bottom, top = ends["end_lo"]["f"], ends["end_hi"]["f"]
-
-
-def estimate(band, code):
-    position = (band + 2.0 * code / CODE_TOP) / (BANDS + 1)
-    return (bottom + position * (top - bottom)) * 1.12
-
-
-runs = []
-for band in range(BANDS):
-    runs.append(("b%02d_lo" % band, settings(band, 0), estimate(band, 0)))
-    runs.append(("b%02d_hi" % band, settings(band, CODE_TOP), estimate(band, CODE_TOP)))
-waves = run_batch("bands", runs)
-table = {}
-for band in range(BANDS):
-    low, high = waves["b%02d_lo" % band], waves["b%02d_hi" % band]
-    table[band] = (low, high)
-    print("band %2d  %8.2f  %8.2f MHz  swing %.3f %.3f V  core %.3f mA" % (
-        band, low["f"] * 1e-6, high["f"] * 1e-6, low["swing"], high["swing"], high["current"] * 1e3),
-        file=sys.stderr)
-
-# nearest run to the target frequency
-candidates = [(abs(table[b][k]["f"] * 1e-6 - TARGET_MHZ), b, k) for b in range(BANDS) for k in (0, 1)]
-_, target_band, target_end = min(candidates)
-target = table[target_band][target_end]
-target_code = CODE_TOP if target_end else 0
-
-# LSB FROM A SMALL CODE STEP
-
-lsb_bands = sorted({0, target_band, BANDS - 1})
-runs = []
-for band in lsb_bands:
-    for code in LSB_CODES:
-        runs.append(("lsb_b%02d_c%04d" % (band, code), settings(band, code), table[band][1]["f"] * 1.05))
-waves = run_batch("lsb", runs)
-lsb_shares = []
-for band in lsb_bands:
-    first = waves["lsb_b%02d_c%04d" % (band, LSB_CODES[0])]["f"]
-    second = waves["lsb_b%02d_c%04d" % (band, LSB_CODES[1])]["f"]
-    if second <= first:
-        fail("band %d: frequency does not rise with the DAC code" % band)
-    lsb_shares.append((second - first) / first / (LSB_CODES[1] - LSB_CODES[0]) * 100.0)
-
-# VREG SENSITIVITY
-
-runs = []
-for index, vreg in enumerate((1.5 - VREG_STEP / 2, 1.5 + VREG_STEP / 2)):
-    alters = settings(target_band, target_code) + ["alter vreg dc = %g" % vreg]
-    runs.append(("kvreg_%d" % index, alters, target["f"] * 1.1))
-waves = run_batch("kvreg", runs, ideal_vreg=True)
-low_f, high_f = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
-kvreg = (high_f - low_f) / (0.5 * (high_f + low_f)) / VREG_STEP
-
-# FIGURES
-
-overlaps = []
-for band in range(BANDS - 1):
-    if table[band + 1][0]["f"] <= table[band][0]["f"]:
-        fail("frequency does not rise from band %d to band %d" % (band, band + 1))
-    overlaps.append((table[band][1]["f"] - table[band + 1][0]["f"]) / table[band + 1][0]["f"] * 100.0)
-
-print("fmin_mhz = %.2f" % (table[0][0]["f"] * 1e-6))
-print("fmax_mhz = %.2f" % (table[BANDS - 1][1]["f"] * 1e-6))
-print("overlap_pct = %.3f" % min(overlaps))
-for band in range(BANDS):
-    low, high = table[band]
-    print("f_b%02d_lo_mhz = %.2f" % (band, low["f"] * 1e-6))
-    print("f_b%02d_hi_mhz = %.2f" % (band, high["f"] * 1e-6))
-    swing = max((low["swing"], high["swing"]), key=lambda value: abs(value - 0.4))
-    print("swing_b%02d_v = %.3f" % (band, swing))
-print("kvreg_per_v = %.4f" % kvreg)
-print("lsb_pct = %.5f" % max(lsb_shares))
-print("vreg_top_v = %.4f" % table[BANDS - 1][1]["vreg"])
-print("icore_800_ma = %.4f" % (target["current"] * 1e3))
-print("ring bench: nearest to %.0f MHz is band %d code %d at %.2f MHz" % (
-    TARGET_MHZ, target_band, target_code, target["f"] * 1e-6), file=sys.stderr)
-for band in range(BANDS):
-    low, high = table[band]
-    if low["f"] <= TARGET_MHZ * 1e6 <= high["f"]:
-        share = (TARGET_MHZ * 1e6 - low["f"]) / (high["f"] - low["f"])
-        print("ring bench: %.0f MHz in band %d near code %d (linear between the DAC ends)" % (
-            TARGET_MHZ, band, round(share * CODE_TOP)), file=sys.stderr)
+if __name__ == "__main__":
+    sys.exit(deck.main(bench, "ring"))
