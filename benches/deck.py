@@ -175,8 +175,11 @@ def table(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if lines and re.fullmatch(r"[\s0-9eE.+-]+", lines[0]):
+        raise BenchError(f"{path}: no header line, the file was written without wr_vecnames")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
+    for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         try:

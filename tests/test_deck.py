@@ -276,6 +276,7 @@ def test_table_keeps_complex_columns(tmp_path):
     (AC_TABLE.replace(" -2.3656947784e-04", ""), "fields"),
     (AC_TABLE.replace("2.0993571955e+00", "inf"), "no usable data"),
     (AC_TABLE.splitlines()[0] + "\n", "no usable data"),
+    ("".join(AC_TABLE.splitlines(keepends=True)[1:]), "no header"),
 ])
 def test_table_garbled(tmp_path, text, message):
     path = tmp_path / "ac.txt"
