@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo loop model logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart model logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -32,11 +32,21 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # BENCHES AT ONE CORNER
-cell ring ldo: $(VENV_STAMP)
+cell ring ldo pull divider: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# With RIPPLE set, the ripple bench runs after the loop at the same corner
 loop: logic-lib $(VENV_STAMP)
-	N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) loop --corner $(CORNER)
+	N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+	@if [ -n "$(RIPPLE)" ]; then N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) ripple --corner $(CORNER); fi
+
+ripple: logic-lib $(VENV_STAMP)
+	N=$(N) RIPPLE=$(or $(RIPPLE),10m@5meg) signoff sim $(CONFIG) ripple --corner $(CORNER)
+
+# LONG RUNS
+# Too long for every landing; their results are recorded in doc/loop.md
+restart: logic-lib $(VENV_STAMP)
+	signoff sim benches/long.toml restart --corner $(CORNER)
 
 # NOT BUILT YET
 model logic ring-gds datasheet:

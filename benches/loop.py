@@ -202,7 +202,10 @@ SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(pulse)
     + [f"v(d{k})" for k in range(10)] + ["v(vreg)", "v(vregc)", "v(vdd)", "i(vdd)"]
 
 
-def full_deck(cfg, title, supply, control, stop, steps, data):
+STEP_SAVED = [name for name in SAVED if name != "v(lock)"]
+
+
+def full_deck(cfg, title, supply, control, stop, steps, data, saved=SAVED):
     step = cfg["period"] / steps
     return f"""* {title}
 {deck.includes(cfg)}
@@ -215,9 +218,9 @@ def full_deck(cfg, title, supply, control, stop, steps, data):
 .ic v(o1p)=1.5 v(o1n)=1.1 v(ldo_en)={cfg['vdd']}
 .control
 set num_threads=1
-save {' '.join(SAVED)}
+save {' '.join(saved)}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-{deck.wrdata(data, SAVED)}
+{deck.wrdata(data, saved)}
 .endc
 .end
 """
@@ -252,7 +255,7 @@ def step_deck(cfg, band, code):
     edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
     control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
     return full_deck(cfg, f"reference phase step at N = {cfg['n']}, corner {cfg['corner']}",
-                     supply_line(cfg), control, STEP_CYCLES * T_REF, STEPS_PER_CYCLE, "step.txt")
+                     supply_line(cfg), control, STEP_CYCLES * T_REF, STEPS_PER_CYCLE, "step.txt", STEP_SAVED)
 
 
 # MEASUREMENT
@@ -427,7 +430,7 @@ def loop_bench(cfg):
     deck.finish(step)
     step_cpu = children_seconds() - before - search - loop_cpu
     figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null)
-    figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", SAVED)))
+    figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED)))
     figures["lsb_pct"] = 100 * null["lsb_hz"] / (cfg["n"] * F_REF)
     figures["cpu_minutes_search"] = search / 60
     figures["cpu_minutes_loop"] = loop_cpu / 60
