@@ -25,14 +25,14 @@ SPUR_CYCLES = 16
 QUARTER_PERIOD = 0.25
 
 # PHASE-STEP DECK
-STEP_AT_CYCLES = 14
-STEP_CYCLES = 28
+STEP_AT_CYCLES = 10
+STEP_CYCLES = 22
 STEP_S = 100e-12
 STEP_SHOWN = 12
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
-RIPPLE_SETTLE_CYCLES = 16
+RIPPLE_SETTLE_CYCLES = 15
 
 # RESTART DECK
 RESTART_STEPS_PER_CYCLE = 50
@@ -48,7 +48,7 @@ REG_DAC_LO = 0x3
 REG_DAC_HI = 0x4
 CTRL_TRACK = 0x3            # track, ring regulator on
 CTRL_OFF = 0x0
-N_RESET = 16
+RESET_VALUES = {REG_N: 16, REG_BAND: 16, REG_DAC_LO: 0x00, REG_DAC_HI: 0x2}
 REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
@@ -99,8 +99,9 @@ def bus_file(path, writes):
 
 
 def start_writes(cfg, band, dac, first=FIRST_WRITE):
-    writes = [] if cfg["n"] == N_RESET else [(REG_N, cfg["n"])]
-    writes += [(REG_BAND, band), (REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8), (REG_CTRL, CTRL_TRACK)]
+    """Register writes that start the loop; a register already at its value is not written."""
+    writes = [(REG_N, cfg["n"]), (REG_BAND, band), (REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8)]
+    writes = [(addr, data) for addr, data in writes if RESET_VALUES[addr] != data] + [(REG_CTRL, CTRL_TRACK)]
     return [(first + index, addr, data) for index, (addr, data) in enumerate(writes)]
 
 

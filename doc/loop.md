@@ -6,7 +6,7 @@ The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice
 
 1. The null is found on the same blocks with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop.
 2. The closed deck starts with the regulators settled and the logic in reset.
-3. Through the register bus the bench writes the band, the DAC preset (the null plus 4 LSB, so the ring starts fast), N when it is not 16, and CTRL = 3.
+3. Through the register bus the bench writes N, the band and the DAC preset (the null plus 4 LSB, so the ring starts fast), each only where it differs from its reset value, and then CTRL = 3.
 4. The logic turns injection on at the next falling reference edge and raises align_req on the 8th pulse. tspc_div arms its retimer, the next strobe launches the restart, and from then on the window is open around the ring edge under each pulse.
 5. Decisions start after the pull-in wait. The acquisition gear steps half an LSB a decision until a reversal holds for four decisions, then the final gear takes over.
 6. The bench runs a fixed number of reference cycles (86 at N = 16) and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
@@ -17,11 +17,11 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 14 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid for the 12 cycles after the step (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
+A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 10 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid for the 12 cycles after the step (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
 
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 16 settling cycles and one whole ripple period. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
+The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 15 settling cycles and one whole ripple period. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
 
 ## Regulator restart
 
