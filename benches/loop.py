@@ -15,7 +15,7 @@ from measure import waveform as wf
 F_REF = deck.F_REF
 T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
-SENSED_STAGE = 3
+SENSED_STAGE = 1
 
 # LOOP DECK
 PRESET_OFFSET_LSB = 4
@@ -35,10 +35,9 @@ RIPPLE_DEFAULT = "10m@5meg"
 RIPPLE_SETTLE_CYCLES = 15
 
 # RESTART DECK
-RESTART_STEPS_PER_CYCLE = 50
 RESTART_OFF_AT = 10
-RESTART_ON_AT = 50
-RESTART_CYCLES = 100
+RESTART_ON_AT = 40
+RESTART_CYCLES = 80
 
 # REGISTER MAP
 REG_CTRL = 0x0
@@ -464,7 +463,7 @@ def restart_bench(cfg):
     bus_file(bus, writes)
     control = reference(reference_edges(RESTART_CYCLES, REF_DELAY), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
     text = full_deck(cfg, f"ring regulator off and on through CTRL, corner {cfg['corner']}", supply_line(cfg),
-                     control, RESTART_CYCLES * T_REF, RESTART_STEPS_PER_CYCLE, "restart.txt")
+                     control, RESTART_CYCLES * T_REF, STEPS_PER_CYCLE, "restart.txt")
     deck.run(cfg["dir"] / "restart.sp", text)
     figures = measure_restart(cfg, deck.read(cfg["dir"] / "restart.txt", SAVED))
     figures["cpu_minutes"] = (children_seconds() - before) / 60

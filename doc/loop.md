@@ -25,4 +25,4 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Regulator restart
 
-`make restart CORNER=tt` runs the closed deck at 50 steps a ring cycle, writes CTRL = 0 after 10 reference cycles and CTRL = 3 after 50, and runs to 100. It shows that the logic keeps its clock while the ring's regulator is off, and that the ring comes back after the second write. It is not part of the sign-off run because of its length.
+`make restart CORNER=tt` runs the closed deck, writes CTRL = 0 after 10 reference cycles and CTRL = 3 after 40, and runs to 80. At 50 steps a ring cycle d_cosim stopped with 'time reversal in Icarus Shim VPI' where a rejected analog step backed up past a bus event, so this deck keeps the loop deck's 200 steps. It shows that the logic keeps its clock while the ring's regulator is off, and that the ring comes back after the second write. It is not part of the sign-off run because of its length.
