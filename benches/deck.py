@@ -49,7 +49,8 @@ def settings():
 
 
 def number_from_env(name, default=None):
-    text = os.environ.get(name, default)
+    # signoff sets some variables empty, which counts as unset
+    text = os.environ.get(name) or default
     try:
         return float(text)
     except (TypeError, ValueError):
