@@ -11,7 +11,7 @@ x4 o3p o3n o4p o4n vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 * pulse_b steers the tail current into vreg between pulses, so the tail never switches and only o1n is pulled
 xmi1 o1n pulse itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi2 vreg pulse_b itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi3 itail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 16 units, about 180 uA, half the cell current at the 800 MHz band
+xmi3 itail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22 $ 22 units, about 250 uA, set from the pull bench with the 300 ps pulse
 
 * LOAD DUMMIES
 * off devices match the drain of xmi1 on every other ring output
@@ -37,6 +37,15 @@ xmg4p1 vss o4p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmg4p2 vss o4p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg4n1 vss o4n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg4n2 vss o4n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DETECTOR GATE DUMMIES
+* the detector's input pair (w=3 l=0.3) hangs on o1p and o1n outside this block
+xmb3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb4n vss o4n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WIRE LOADS
 cw_o1p o1p vss 8f
