@@ -17,4 +17,11 @@ The last two rows have the strobe launched about 47 ps earlier (a stronger first
 
 A short, strong pulse gives more lock range for the same spur than a long, weak one, but no point reaches 0.507 % with the pulse's own spur below -35 dBc. Because the lock point sits at the rising zero crossing of o1p - o1n (doc/failures/pull-single-ended-bias.md), the pulse lands where it disturbs the output stage's crossings most. Below 250 ps the width leaves its range at ff.
 
-We chose 22 units and a 300 ps pulse at tt, between the last two rows, to keep the spur row within reach. The lock range then misses its row. A finer last count of the fine search (128 cycles, a residual of 0.2 %) needs 0.26 % and would be met.
+We chose 22 units and a 300 ps pulse at tt, between the last two rows, to keep the spur row within reach. The pull bench (`signoff sim signoff/oshen_tick.toml pull`, schematic) then gives the figures below, and the lock range misses its row at tt and ss.
+
+| corner | band, code | lock range (%) | beta | spur from the pulse (dBc) | undershoot (V) | width (ps) |
+|---|---|---|---|---|---|---|
+| tt | 16, 402 | 0.383 | 0.51 | -34.2 | 0.29 | 295 |
+| ss | 31, 632 | 0.313 | 0.35 | -38.8 | 0.25 | 311 |
+| ff | 8, 317 | 0.527 | 0.54 | -34.5 | 0.33 | 272 |
+ A finer last count of the fine search (128 cycles, a residual of 0.2 %) needs 0.26 % and would be met.
