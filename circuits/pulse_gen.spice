@@ -52,7 +52,7 @@ cw_rdb rdb vss 1f
 
 * PULSE GATE
 * NAND3 low while refd and rdb are both high and the latch holds the enable
-* refd sits next to the output because it arrives last
+* refd sits next to the output because it arrives last, and w=3 pull-ups end the pulse quickly
 xpg1 x refd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpg2 x rdb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpg3 x enl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
