@@ -412,7 +412,7 @@ def prepare(cfg):
         raise BenchError("no RTL found in rtl/")
     subprocess.run(["iverilog", "-g2012", "-s", "oshen_tick_cosim", "-o", str(cfg["vvp"])] + sources,
                    check=True)
-    return deck.find_null(cfg, cfg["n"])
+    return deck.find_null(cfg, cfg["n"], detector=True)
 
 
 def loop_bench(cfg):

@@ -53,6 +53,7 @@ def netlist(cfg, ideal_vreg):
         "xdiv vdd 0 o1p o1n vbn div d2s",
         "cout out 0 10f",
         "cdiv div 0 10f",
+        deck.DETECTOR_LOAD,
     ]
     # one injection pulse starts the ring from its balanced operating point
     lines += [
