@@ -240,7 +240,7 @@ BANDS = 32
 CODES = 1024
 
 
-def free_running(cfg, band, code, tag, stop=80e-9, detector=False):
+def free_running(cfg, band, code, tag, stop=120e-9, detector=False):
     """Frequency of the free-running ring at one band and code, injection off.
 
     The ring runs from the ldo with its bias and DAC, the codes reach the switches
