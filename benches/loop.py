@@ -25,8 +25,8 @@ SPUR_CYCLES = 16
 QUARTER_PERIOD = 0.25
 
 # PHASE-STEP DECK
-STEP_AT_CYCLES = 10
-STEP_CYCLES = 22
+STEP_AT_CYCLES = 12
+STEP_CYCLES = 24
 STEP_S = 100e-12
 STEP_SHOWN = 12
 
@@ -358,12 +358,12 @@ def measure_step(cfg, wave):
     ring = ring_edges(wave)
     if len(ref_edges) < STEP_AT_CYCLES + STEP_SHOWN:
         raise BenchError(f"only {len(ref_edges)} reference edges in the step run")
-    start = STEP_AT_CYCLES - 4
-    # the step moves the reference edges, so phase errors are taken on the ideal grid
+    start = STEP_AT_CYCLES - 1
+    # the step moves the reference edges, so phase errors are taken on the ideal grid against the
+    # last cycle before the step, by which the ring has settled from the alignment
     grid = REF_DELAY + T_REF * np.arange(start, len(ref_edges))
     errors = wf.phase_errors(grid, ring, period)
-    errors = errors - np.mean(errors[:4])
-    response = errors[4:4 + STEP_SHOWN]
+    response = (errors - errors[0])[1:1 + STEP_SHOWN]
     figures = {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
     figures["step_final_ps"] = response[-1] * 1e12
     log(f"ring phase after a {STEP_S * 1e12:.0f} ps reference step (ps): {np.round(response * 1e12, 1).tolist()}")

@@ -17,7 +17,7 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 10 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid for the 12 cycles after the step (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
+A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 12 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid, taken from the last cycle before the step, for the 12 cycles after it (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
 
 ## Ripple
 
