@@ -1,0 +1,121 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from deck import BenchError  # noqa: E402
+
+T_REF = loop.T_REF
+N = 16
+T0 = T_REF / N
+VDD = 1.8
+
+
+# SETTINGS
+
+@pytest.mark.parametrize("text, expected", [("10m@5meg", (10e-3, 5e6)), ("20m@2.5meg", (20e-3, 2.5e6)),
+                                            ("500u@300k", (500e-6, 300e3))])
+def test_parse_ripple(text, expected):
+    assert loop.parse_ripple(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["", "10m", "10m@", "@5meg", "10x@5meg", "0m@5meg", "300m@5meg", "10m@50meg",
+                                  "1.2.3m@5meg"])
+def test_parse_ripple_rejects(text):
+    with pytest.raises(BenchError):
+        loop.parse_ripple(text)
+
+
+# REGISTER WRITES
+
+def test_start_writes_skip_reset_values():
+    cfg = {"n": 16}
+    writes = loop.start_writes(cfg, 16, 0x200 + 7)
+    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_DAC_LO, 7), (loop.REG_CTRL, loop.CTRL_TRACK)]
+    assert [cycle for cycle, _, _ in writes] == [loop.FIRST_WRITE, loop.FIRST_WRITE + 1]
+
+
+def test_start_writes_every_register_that_differs():
+    writes = loop.start_writes({"n": 13}, 9, 0x105)
+    assert [(addr, data) for _, addr, data in writes] == [
+        (loop.REG_N, 13), (loop.REG_BAND, 9), (loop.REG_DAC_LO, 0x05), (loop.REG_DAC_HI, 0x1),
+        (loop.REG_CTRL, loop.CTRL_TRACK)]
+
+
+def test_bus_file_rows(tmp_path):
+    path = tmp_path / "bus.txt"
+    loop.bus_file(path, [(2.5, loop.REG_BAND, 0x15), (3.5, loop.REG_CTRL, 0x3)])
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    times = [float(row[0].rstrip("n")) for row in rows]
+    assert times == [0.0, 10.0, 50.0, 70.0, 90.0]
+    # rst_n, we, addr[3:0], wdata[7:0]
+    assert rows[2][1:] == "1s 1s 0s 0s 1s 0s 0s 0s 0s 1s 0s 1s 0s 1s".split()
+    assert rows[3][1:] == "1s 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 1s".split()
+    assert rows[4][2] == "0s"
+    assert rows[0][1] == "0s" and rows[1][1] == "1s"
+
+
+# SYNTHETIC WAVEFORMS
+
+def ring_wave(phase, stop, step=5e-12):
+    """o1p, o1n and a square reference at REF_DELAY + k T_REF; phase(t) shifts the ring in seconds."""
+    t = np.arange(0.0, stop, step)
+    angle = 2 * np.pi * (t - phase(t)) / T0
+    ref_phase = ((t - loop.REF_DELAY) % T_REF) / T_REF
+    return {"time": t, "v(o1p)": 1.3 + 0.2 * np.sin(angle), "v(o1n)": 1.3 - 0.2 * np.sin(angle),
+            "v(ref_src)": np.where(ref_phase < 0.5, VDD, 0.0)}
+
+
+def test_step_response_follows_a_known_decay():
+    step_at = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
+
+    def phase(t):
+        cycles = np.clip((t - step_at) / T_REF, 0, None)
+        return np.where(t > step_at, 100e-12 * (1 - 0.5 ** np.ceil(cycles)), 0.0)
+
+    wave = ring_wave(phase, loop.STEP_CYCLES * T_REF)
+    figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
+    expected = [100 * (1 - 0.5 ** (k + 1)) for k in range(loop.STEP_SHOWN)]
+    got = [figures[f"step_phase_ps_{k}"] for k in range(loop.STEP_SHOWN)]
+    assert got == pytest.approx(expected, abs=0.05)
+
+
+def test_step_response_sign_follows_the_ring():
+    step_at = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
+    wave = ring_wave(lambda t: np.where(t > step_at, -30e-12, 0.0), loop.STEP_CYCLES * T_REF)
+    figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
+    assert figures["step_final_ps"] == pytest.approx(-30, abs=0.05)
+
+
+def test_step_response_rejects_a_short_run():
+    wave = ring_wave(lambda t: 0 * t, (loop.STEP_AT_CYCLES + 3) * T_REF)
+    with pytest.raises(BenchError):
+        loop.measure_step({"period": T0, "vdd": VDD}, wave)
+
+
+def clock_wave(deviation, stop, step=2e-12):
+    """A CLK_OUT whose rising mid-rail crossings sit at k T0 + deviation(k T0)."""
+    t = np.arange(0.0, stop, step)
+    shifted = t - deviation(t)
+    return {"time": t, "v(clk_out)": VDD / 2 * (1 + np.sin(2 * np.pi * shifted / T0))}
+
+
+def test_ripple_jitter_of_a_known_modulation():
+    cfg = {"period": T0, "vdd": VDD, "ripple": (10e-3, 5e6)}
+    stop = (loop.RIPPLE_SETTLE_CYCLES + 11) * T_REF
+    wave = clock_wave(lambda t: 6e-12 * np.sin(2 * np.pi * 5e6 * t), stop)
+    figures = loop.measure_ripple(cfg, wave)
+    assert figures["jitter_pp_ps"] == pytest.approx(12, abs=0.2)
+    assert figures["measured_ripple_periods"] == pytest.approx(1.0)
+
+
+def test_ripple_jitter_rejects_a_run_shorter_than_a_ripple_period():
+    cfg = {"period": T0, "vdd": VDD, "ripple": (10e-3, 5e6)}
+    wave = clock_wave(lambda t: 0 * t, (loop.RIPPLE_SETTLE_CYCLES + 5) * T_REF)
+    with pytest.raises(BenchError):
+        loop.measure_ripple(cfg, wave)
