@@ -49,7 +49,7 @@ def settings():
 
 
 def number_from_env(name, default=None):
-    text = os.environ.get(name, default)
+    text = os.environ.get(name) or default
     try:
         return float(text)
     except (TypeError, ValueError):
