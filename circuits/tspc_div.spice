@@ -1,4 +1,4 @@
-.subckt tspc_div vdd vss clk n0 n1 n2 n3 n4 align out div4
+.subckt tspc_div vdd vss clk n0 n1 n2 n3 n4 align strobe window div4
 
 * PRESCALER
 * q1 = nor(q2, q3 & mc), q2 = q1, q3 = q2 runs q1 q2 q3 = 110 011 001 100 with mc low and
@@ -52,44 +52,89 @@ xmq2_p q2 q2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 
 
 * RESTART PRESET
 * The restart loads q1 q2 q3 = 001 with the counter at 00, the state two clk cycles after a terminal
-* count (restart position 2). align is captured on a falling clk edge F, rst covers the next rising edge,
-* and the state is loaded on the rising edge after that, 1.5 cycles after F. The next terminal count
+* count (restart position 2). The launch is captured on a falling clk edge F, rst covers the next rising
+* edge, and the state is loaded on the rising edge after that, 1.5 cycles after F. The next terminal count
 * comes K = N - 2 cycles after that restart edge, which is N cycles after the rising edge just before F.
-* To move the landing by one cycle, move the arrival of align by one clk period. Restart states with q2
-* high are not usable, because q2 rising on the restart edge clocks the counter as its reset releases.
+* Restart states with q2 high are not usable, because q2 rising on the restart edge clocks the counter as
+* its reset releases.
 
-* ALIGN DELAY
-* The request leaves the logic about 0.8 ns after the reference edge, close to the falling clk edge
-* that precedes the locked edge. Six long-channel inverters (about 0.76 ns at tt, 0.84 ns at ss,
-* 0.69 ns at ff) move it to the middle of the next clk period, so it is captured by the falling edge
-* after the locked rising edge and the count lands on the edge under the next pulse.
-xmad1_n ad1 align vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad1_p ad1 align vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ad1 ad1 vss 1f
-xmad2_n ad2 ad1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad2_p ad2 ad1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ad2 ad2 vss 1f
-xmad3_n ad3 ad2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad3_p ad3 ad2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ad3 ad3 vss 1f
-xmad4_n ad4 ad3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad4_p ad4 ad3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ad4 ad4 vss 1f
-xmad5_n ad5 ad4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad5_p ad5 ad4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ad5 ad5 vss 1f
-xmad6_n alignd ad5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmad6_p alignd ad5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_alignd alignd vss 1f
+* RESTART REQUEST
+* request is set by align and cleared once the arm flop has taken it. taken holds off a second request
+* until align falls, so a request wider than one reference cycle still gives one restart.
+xmrq_1 requestb armedb rq_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ requestb = not(armedb & (align & takenb | request))
+xmrq_2 rq_n1 align rq_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrq_3 rq_n2 takenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrq_4 rq_n1 request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrq_5 requestb armedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmrq_6 requestb request rq_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, so wider
+xmrq_7 rq_p1 align vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrq_8 rq_p1 takenb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrqi_n request requestb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arm flop input and its own hold term
+xmrqi_p request requestb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmtk_1 takenb align tk_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takenb = not(align & (armed | taken))
+xmtk_2 tk_n1 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtk_3 tk_n1 taken vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtk_4 takenb align vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmtk_5 takenb armed tk_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtk_6 tk_p1 taken vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtki_n taken takenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtki_p taken takenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* STROBE LAUNCH
+* Two static flops on strobe. The arm flop samples request, which moves at any time against strobe, and
+* has a whole reference cycle to settle. The launch flop passes it on at the next strobe, so launch always
+* rises one flop delay after a strobe edge and stays high for one reference cycle. Both are static because
+* strobe stays low for most of the 20 ns cycle.
+xmsb_n strobeb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ eight gates of the two flops
+xmsb_p strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmfam_1 arm_m strobeb request vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer gates and feedback at minimum size
+xmfam_2 arm_m strobe request vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfam_i_n arm_mb arm_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfam_i_p arm_mb arm_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmfam_3 fam_p arm_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, so the gate never fights a keeper
+xmfam_4 arm_m strobeb fam_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfam_5 arm_m strobe fam_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfam_6 fam_n arm_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_1 armedb strobe arm_mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_2 armedb strobeb arm_mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_i_n armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_i_p armed armedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmfas_3 fas_p armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_4 armedb strobe fas_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_5 armedb strobeb fas_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfas_6 fas_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_1 launch_m strobeb armed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_2 launch_m strobe armed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_i_n launch_mb launch_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_i_p launch_mb launch_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmflm_3 flm_p launch_mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked feedback, so the gate never fights a keeper
+xmflm_4 launch_m strobeb flm_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_5 launch_m strobe flm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmflm_6 flm_n launch_mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_1 launchb strobe launch_mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_2 launchb strobeb launch_mb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_i_n launch launchb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the retimer input, sets the launch delay with the gate ahead
+xmfls_i_p launch launchb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmfls_3 fls_p launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_4 launchb strobe fls_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_5 launchb strobeb fls_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfls_6 fls_n launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESTART RETIMER
-* a1 runs on clkb, so it takes align one inverter delay after the falling clk edge. a2 and a3 make rst
-* one clk period wide from the next rising edge.
+* a1 takes the delayed launch on clkb, one inverter after the falling clk edge. a2 and a3 make rst one clk
+* period wide from the next rising edge.
 xmckb_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ one flop of load
 xmckb_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma1_1 a1_u alignd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ plain input stage, as the prescaler
+* The strobe comes about 0.3 ns before the clk edge that d2s makes from the ring edge under the pulse,
+* because d2s takes about 0.4 ns. Two long inverters move the launch to the middle of the clk period
+* between the falling edges either side of that edge, so the capture keeps a quarter period either way.
+xmld1_n launch_m1 launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l = 0.3 for about 0.12 ns a stage
+xmld1_p launch_m1 launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmld2_n launchd launch_m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmld2_p launchd launch_m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xma1_1 a1_u launchd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ plain input stage, as the prescaler
 xma1_2 a1_x clkb a1_u vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xma1_3 a1_x alignd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xma1_3 a1_x launchd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xma1_21 a1_y clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge only, so small
 xma1_22 a1_y a1_x a1_a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ wide, so y falls before the output stage can sag
 xma1_23 a1_a clkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -198,43 +243,45 @@ xmmc_11 mcb cab mc_p1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1
 xmmc_12 mcb bb mc_p1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * TERMINAL COUNT
-* tc marks the last prescaler cycle. The output flop loads it on the edge that leaves 100, which starts
-* the next cycle, and the counter only moves after that edge, so out rises on that edge and falls one
-* prescaler cycle (4 or 5 clk periods) later.
+* tc marks the last prescaler cycle. The counted edge is the one that leaves 100 in that cycle, and the
+* counter only moves after it.
 xmtc_1 tc ca tc_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tc = b & not(a & n4)
 xmtc_2 tc_n n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtc_3 tc bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtc_4 tc_m ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xmtc_5 tc_m n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xmtc_6 tc bb tc_m vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* en = q1 & q2b & rstb. The restart edge holds out, because the counter is being reset under it.
-xmen_1 en q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three-input nor, one gate of load
-xmen_2 en q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmen_3 en rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmen_4 en_m1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, wide because en has under one period to settle
-xmen_5 en_m2 q2 en_m1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmen_6 en rst en_m2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ fast, enb closes the hold path of the output flop
-xmenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output flop input stage, x = not(en & tc | enb & out)
-xmo_1 o_x en o_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo_2 o_n1 tc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo_3 o_x enb o_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo_4 o_n2 out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo_5 o_m en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_6 o_m tc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_7 o_u enb o_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_8 o_u out o_m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_9 o_x clk o_u vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_21 o_y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo_22 o_y o_x o_a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmo_23 o_a clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmo_24 outb o_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmo_25 outb clk o_b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmo_26 o_b o_y vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* out rises through two devices in series and this inverter, which sets the latency
-xmout_n out outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for the bbpd input and its wire
-xmout_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WINDOW
+* The window flop runs on the rising clk edge and loads the entry into 100 during the last prescaler cycle,
+* so window rises one flop delay after the edge that enters 100 and falls one flop delay after the counted
+* edge. The ring edge under the pulse reaches clk about 0.4 ns late through d2s, so this window, one clk period
+* wide, is centred on the strobe.
+xment_1 enterb q2b ent_n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ enterb = not(q2b & (q3b | mcb) & rstb), the input of p1
+xment_2 ent_n1 q3b ent_n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xment_3 ent_n1 mcb ent_n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xment_4 ent_n2 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xment_5 enterb q2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xment_6 enterb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xment_7 ent_p1 q3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xment_8 enterb mcb ent_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmenti_n enter enterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenti_p enter enterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmw_1 w_x tc w_n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ input stage, x = not(tc & q1b & enter), three in series as p1
+xmw_2 w_n1 q1b w_n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_3 w_n2 enter vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_4 w_u tc vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_5 w_u q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_6 w_u enter vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_7 w_x clk w_u vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmw_21 w_y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge only, so small
+xmw_22 w_y w_x w_a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_23 w_a clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_24 windowb w_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmw_25 windowb clk w_b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmw_26 w_b w_y vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmwin_n window windowb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for the bbpd gate input and its wire
+xmwin_p window windowb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * QUARTER RATE
 * Johnson pair on clk. It takes no restart, because a restart would cut a short pulse into the logic's
@@ -285,10 +332,6 @@ cw_bb bb vss 1.5f
 cw_cb_d cb_d vss 0.5f
 cw_n4b n4b vss 0.5f
 cw_tc tc vss 1f
-cw_en en vss 1f
-cw_enb enb vss 1f
-cw_outb outb vss 1f
-cw_out out vss 2f
 cw_j1b j1b vss 1f
 cw_j1q j1q vss 1f
 cw_j2b j2b vss 1f
@@ -298,6 +341,21 @@ cw_n1 n1 vss 2f
 cw_n2 n2 vss 2f
 cw_n3 n3 vss 2f
 cw_n4 n4 vss 2f
+cw_strobe strobe vss 3f
+cw_strobeb strobeb vss 2f
+cw_request request vss 1f
+cw_requestb requestb vss 0.5f
+cw_taken taken vss 0.5f
+cw_takenb takenb vss 0.5f
+cw_armed armed vss 1f
+cw_armedb armedb vss 0.5f
+cw_launch launch vss 1f
+cw_launch_m1 launch_m1 vss 1f
+cw_launchd launchd vss 1f
+cw_enterb enterb vss 0.5f
+cw_enter enter vss 1f
+cw_windowb windowb vss 1f
+cw_window window vss 2f
 cw_align align vss 2f
 
 .ends tspc_div

@@ -4,4 +4,4 @@ The static-code deck of the loop bench (`benches/loop.py --strobe`: every block 
 
 The request leaves the logic about 0.8 ns after the reference edge at tt, and the retimer in tspc_div takes it on the first falling clk edge after that. At tt that falling edge came 0.92 ns after the reference edge, only about 100 ps after the request, and it is the falling edge that precedes the locked rising edge. The restart then counts from the edge before the locked one.
 
-Six inverters with l = 0.3 (0.76 ns at tt, 0.84 ns at ss, 0.69 ns at ff, rising edge, on a 1.5 V rail) now sit between the align pin and the retimer. The request reaches the retimer near the middle of the next clk period, which is captured by the falling edge after the locked rising edge, so the terminal count lands on the edge under the pulse and the capture has about half a ring period of margin on both sides.
+Six inverters in front of the retimer first moved the capture by half a ring period at tt, but the request moves by about 0.86 ns between the logic's fast and slow timing, so they were removed, and align now only arms the retimer while the next strobe edge launches the restart.
