@@ -14,7 +14,7 @@ T_REF = 1 / deck.F_REF
 T_RING = T_REF / N
 STEPS_PER_CYCLE = 80
 REF_DELAY = 0.25 * T_REF
-REQUEST_DELAYS = (0.3e-9, 0.6e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)
+REQUEST_DELAYS = (0.3e-9, 0.6e-9, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)     # at the logic output, ahead of its kit inverter
 FIRST_REQUEST_CYCLE = 8
 REQUEST_SPACING = 3
 TAIL_CYCLES = 4
@@ -238,12 +238,9 @@ def measure_fast(cfg, n):
 
 # BENCH
 def bench(cfg):
-    fast = [deck.start(cfg["dir"] / f"fast_{n}.sp", fast_deck(cfg, n)) for n in FAST_N[:1]]
-    null = deck.find_null(cfg, N)
-    for started in fast:
-        deck.finish(started)
-    for n in FAST_N[1:]:
+    for n in FAST_N:
         deck.run(cfg["dir"] / f"fast_{n}.sp", fast_deck(cfg, n))
+    null = deck.find_null(cfg, N)
     cycles = FIRST_REQUEST_CYCLE + REQUEST_SPACING * (len(REQUEST_DELAYS) - 1) + TAIL_CYCLES
     stop = REF_DELAY + cycles * T_REF
     deck.run(cfg["dir"] / "locked.sp", locked_deck(cfg, null, stop))

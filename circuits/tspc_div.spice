@@ -84,7 +84,7 @@ xmtki_p taken takenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=
 * Two static flops on strobe. The arm flop samples request, which moves at any time against strobe, and
 * has a whole reference cycle to settle. The launch flop passes it on at the next strobe, so launch always
 * rises one flop delay after a strobe edge and stays high for one reference cycle. Both are static because
-* strobe stays low for most of the 20 ns cycle.
+* strobe can hold one level for most of the 20 ns cycle.
 xmsb_n strobeb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ eight gates of the two flops
 xmsb_p strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmfam_1 arm_m strobeb request vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer gates and feedback at minimum size
@@ -280,8 +280,14 @@ xmw_23 w_a clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xmw_24 windowb w_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmw_25 windowb clk w_b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmw_26 w_b w_y vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmwin_n window windowb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for the bbpd gate input and its wire
-xmwin_p window windowb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two small inverters ahead of the driver delay the window by about 0.1 ns. The strobe moves later against
+* clk at ff, where d2s is fast, and earlier at ss, and the delay centres the window between the two.
+xmwd1_n window_m1 windowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmwd1_p window_m1 windowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmwd2_n window_m2 window_m1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmwd2_p window_m2 window_m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmwin_n window window_m2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for the bbpd gate input and its wire
+xmwin_p window window_m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * QUARTER RATE
 * Johnson pair on clk. It takes no restart, because a restart would cut a short pulse into the logic's
@@ -355,6 +361,8 @@ cw_launchd launchd vss 1f
 cw_enterb enterb vss 0.5f
 cw_enter enter vss 1f
 cw_windowb windowb vss 1f
+cw_window_m1 window_m1 vss 0.5f
+cw_window_m2 window_m2 vss 0.5f
 cw_window window vss 2f
 cw_align align vss 2f
 
