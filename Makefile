@@ -32,7 +32,7 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # BENCHES AT ONE CORNER
-cell ring ldo pull divider: $(VENV_STAMP)
+cell ring ldo pull: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # With RIPPLE set, the ripple bench runs after the loop at the same corner
@@ -47,6 +47,9 @@ ripple: logic-lib $(VENV_STAMP)
 # Too long for every landing; their results are recorded in doc/loop.md
 restart: logic-lib $(VENV_STAMP)
 	signoff sim benches/long.toml restart --corner $(CORNER)
+
+divider: $(VENV_STAMP)
+	signoff sim benches/long.toml divider --corner $(CORNER)
 
 # NOT BUILT YET
 model logic ring-gds datasheet:
