@@ -35,9 +35,10 @@ $(VENV_STAMP): requirements.txt
 cell ring ldo pull: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# With RIPPLE set, the ripple bench runs after the loop at the same corner
+# The whole deck at any corner with the phase-step deck beside it; with RIPPLE set, the ripple
+# bench runs after the loop at the same corner
 loop: logic-lib $(VENV_STAMP)
-	N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+	N=$(N) LOOP_CORNERS=$(CORNER) STEP_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 	@if [ -n "$(RIPPLE)" ]; then N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) ripple --corner $(CORNER); fi
 
 ripple: logic-lib $(VENV_STAMP)

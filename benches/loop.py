@@ -18,6 +18,9 @@ STEPS_PER_CYCLE = 200
 SENSED_STAGE = 1
 
 # LOOP DECK
+# The whole deck costs about 47 CPU minutes a corner (tt), over the 30 that a run to settle may take.
+# The sign-off run keeps it at tt alone, and `make loop` runs it at any corner.
+WHOLE_DECK_CORNERS = ("tt",)
 PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
@@ -417,24 +420,30 @@ def prepare(cfg):
 
 def loop_bench(cfg):
     loop_settings(cfg, "loop")
+    corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
+    if cfg["corner"] not in corners:
+        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: it takes about 47 CPU minutes "
+                         "a corner, over the 30 of a run to settle, and the two-run split that serves in its place "
+                         f"is not built; `make loop CORNER={cfg['corner']}` runs the whole deck")
+    with_step = os.environ.get("STEP_DECK", "0") == "1"
     before = children_seconds()
     null = prepare(cfg)
     search = children_seconds() - before
     preset = null["code"] + PRESET_OFFSET_LSB
     cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
     # the two decks run side by side, and each figure says which deck made it
-    step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"]))
+    step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"])) if with_step else None
     loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop"))
     deck.finish(loop)
     loop_cpu = children_seconds() - before - search
-    deck.finish(step)
-    step_cpu = children_seconds() - before - search - loop_cpu
     figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null)
-    figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED)))
+    if step:
+        deck.finish(step)
+        figures["cpu_minutes_step"] = (children_seconds() - before - search - loop_cpu) / 60
+        figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED)))
     figures["lsb_pct"] = 100 * null["lsb_hz"] / (cfg["n"] * F_REF)
     figures["cpu_minutes_search"] = search / 60
     figures["cpu_minutes_loop"] = loop_cpu / 60
-    figures["cpu_minutes_step"] = step_cpu / 60
     figures["cpu_minutes"] = (children_seconds() - before) / 60
     return figures
 
