@@ -7,14 +7,14 @@ The delay cell carries the design's technique: a kit poly resistor in series bet
 ## Block diagram
 
 ```
-REF_CLK -> ref_buffer -+-> pulse_gen --pulse, pulse_b--> ring_core (4 x delay_cell, injection pair)
-                       |      | strobe                      |   ^ b[4:0]    ^ vfine          |
-                       |      v                             |   |           |                +-> d2s -> out_buffer -> CLK_OUT (200 fF)
-                       |    bbpd <- tspc_div <- d2s <-------+   |       tail_dac <- dac[9:0]
-                       |      | early    | div4, align          |           ^
-                       +-> logic (reference clock) -------------+-----------+  band, dac, inj_en, div_n, align_req, ldo_en
-VDD 1.8 V -> ldo (ring)  -> VREG 1.5 V  -> ring_core, ring_bias, tail_dac
-VDD 1.8 V -> ldo (clock) -> VREGC 1.5 V -> ref_buffer, pulse_gen, bbpd, tspc_div
+REF_CLK -> ref_buffer -+-> pulse_gen --pulse, pulse_b--> ring_core (4 x delay_cell, injection pair, band tails)
+                       |      | strobe                      | ^ b[4:0]  ^ vfine        |
+                       |      v                             | |         |              +-> d2s -> out_buffer -> CLK_OUT (200 fF)
+                       |    bbpd <-- o1p, o1n --------------+ |     tail_dac <- dac[9:0] |
+                       |      | early, valid    ^ window      |         ^                +-> d2s -> tspc_div (align, strobe) -> window, div4
+                       +-> logic (reference clock) -----------+---------+  band, dac, inj_en, div_n, align_req, ldo_en (ring only)
+VDD 1.8 V -> ldo (ring)  -> VREG 1.5 V  -> ring_core, ring_bias, tail_dac          (en from the logic)
+VDD 1.8 V -> ldo (clock) -> VREGC 1.5 V -> ref_buffer, pulse_gen, bbpd, tspc_div   (en tied to VDD)
 VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandgap) -> both ldo, ring_bias
 ```
 

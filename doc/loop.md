@@ -2,6 +2,8 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
+The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. The split is not built, so the sign-off run keeps the whole deck at tt alone and prints an error at ss and ff, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step deck beside it, and its results are recorded below.
+
 ## Sequence
 
 1. The null is found on the same blocks with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop.
