@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -215,7 +216,20 @@ def wrdata(path, vectors):
             f"wrdata {path} {' '.join(vectors)}")
 
 
+def ring(enable="vdd"):
+    """ring_bias, tail_dac and ring_core on VREG, with the codes on nodes b0..b4 and d0..d9."""
+    return (f"xbias vreg 0 vref {enable} b0 b1 b2 b3 b4 vfine vbn vbp ring_bias\n"
+            "xdac vreg 0 vbn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vfine tail_dac\n"
+            "xring vreg 0 pulse pulse_b vbn vbp vfine b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n ring_core")
+
+
 # FIGURES
+def cpu_minutes():
+    """CPU minutes of every ngspice and compiler run this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def report(figures):
     # signoff files each figure under its bench, so the names carry no prefix
     for name, value in figures.items():
@@ -258,9 +272,7 @@ xldo vdd 0 vref vdd vreg ldo
 vpulse pulse 0 0
 vpulse_b pulse_b 0 1.5
 {codes}
-xbias vreg 0 vref vdd b0 b1 b2 b3 b4 vfine vbn vbp ring_bias
-xdac vreg 0 vbn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vfine tail_dac
-xring vreg 0 pulse pulse_b vbn vbp vfine b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+{ring()}
 xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
 xd2s_div vdd 0 o1p o1n vbn clk_div d2s
 cbuf clk_buf 0 10f

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -119,10 +118,7 @@ def reference(edges, vdd):
 
 
 def analog(cfg, supply):
-    bands = " ".join(f"b{k}" for k in range(5))
-    codes = " ".join(f"d{k}" for k in range(10))
     divide = " ".join(f"n{k}" for k in range(5))
-    outs = " ".join(f"o{k}p o{k}n" for k in range(1, 5))
     sensed = f"o{SENSED_STAGE}p o{SENSED_STAGE}n"
     return f"""* SUPPLIES
 {supply}
@@ -135,9 +131,7 @@ xldo_ring vdd 0 vref ldo_en vreg ldo
 xldo_clk vdd 0 vref vdd vregc ldo
 
 * OSCILLATOR
-xbias vreg 0 vref ldo_en {bands} vfine vbn vbp ring_bias
-xdac vreg 0 vbn {codes} vfine tail_dac
-xring vreg 0 pulse pulse_b vbn vbp vfine {bands} {outs} ring_core
+{deck.ring("ldo_en")}
 
 * REFERENCE PATH
 xref vregc 0 ref_in ref_out ref_buffer
@@ -277,8 +271,7 @@ def ring_edges(wave):
 
 
 def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return 60 * deck.cpu_minutes()
 
 
 def measure_loop(cfg, wave, null):

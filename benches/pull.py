@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 
 import numpy as np
@@ -69,9 +68,7 @@ xldo_clk vdd 0 vref vdd vregc ldo
 {window}
 
 * RING
-xbias vreg 0 vref vdd b0 b1 b2 b3 b4 vfine vbn vbp ring_bias
-xdac vreg 0 vbn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vfine tail_dac
-xring vreg 0 pulse pulse_b vbn vbp vfine b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n ring_core
+{deck.ring()}
 xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
 xd2s_div vdd 0 o1p o1n vbn clk_div d2s
 cbuf clk_buf 0 10f
@@ -232,8 +229,7 @@ def bench(cfg):
     figures = measure(cfg, wave, edges, stop)
     figures["band"] = null["band"]
     figures["code"] = null["code"]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["cpu_minutes"] = deck.cpu_minutes()
     return figures
 
 
