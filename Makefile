@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo pull divider loop ripple restart model logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart bracket model logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -51,6 +51,9 @@ restart: logic-lib $(VENV_STAMP)
 
 divider: $(VENV_STAMP)
 	signoff sim benches/long.toml divider --corner $(CORNER)
+
+bracket: logic-lib $(VENV_STAMP)
+	signoff sim benches/long.toml bracket --corner $(CORNER)
 
 # NOT BUILT YET
 model logic ring-gds datasheet:

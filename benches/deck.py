@@ -292,7 +292,7 @@ tran 20p {stop} 0 20p
 
 
 # VREG stands in for the clock rail, both at 1.5 V
-DETECTOR_LOAD = "xpd vreg 0 o1p o1n 0 0 pd_early pd_valid bbpd"
+DETECTOR_LOAD = "xpd vreg 0 o1p o1n o2p o2n 0 0 pd_early pd_valid bbpd"
 
 
 def find_null(cfg, n, margin=4, detector=False):

@@ -75,7 +75,7 @@ cbuf clk_buf 0 10f
 {align_source(cfg, REQUEST_DELAYS, REQUEST_SPACING, FIRST_REQUEST_CYCLE)}
 xialign align_a 0 0 vregc vregc align sky130_fd_sc_hd__inv_1
 xdiv vregc 0 clk_div n0 n1 n2 n3 n4 align strobe window div4 tspc_div
-xpd vregc 0 o1p o1n strobe window early valid bbpd
+xpd vregc 0 o1p o1n o2p o2n strobe window early valid bbpd
 xidiv4 div4 0 0 vdd vdd div4_load sky130_fd_sc_hd__inv_1
 
 .ic v(o1p)=1.5 v(o1n)=1.1

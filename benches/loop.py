@@ -14,7 +14,6 @@ from measure import waveform as wf
 F_REF = deck.F_REF
 T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
-SENSED_STAGE = 1
 
 # LOOP DECK
 # The whole deck costs about 47 CPU minutes a corner (tt), over the 30 that a run to settle may take.
@@ -31,6 +30,10 @@ STEP_AT_CYCLES = 12
 STEP_CYCLES = 24
 STEP_S = 100e-12
 STEP_SHOWN = 12
+
+# BRACKET DECKS
+BRACKET_CYCLES = 16
+BRACKET_FROM = 8            # first cycle judged, after the alignment
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
@@ -119,7 +122,6 @@ def reference(edges, vdd):
 
 def analog(cfg, supply):
     divide = " ".join(f"n{k}" for k in range(5))
-    sensed = f"o{SENSED_STAGE}p o{SENSED_STAGE}n"
     return f"""* SUPPLIES
 {supply}
 vss vss 0 0
@@ -143,7 +145,7 @@ xd2s_div vdd 0 o1p o1n vbn clk_div d2s
 xbuf vdd 0 clk_buf clk_out out_buffer
 cload clk_out 0 200f
 xdiv vregc 0 clk_div {divide} align strobe window div4 tspc_div
-xpd vregc 0 {sensed} strobe window early valid bbpd
+xpd vregc 0 o1p o1n o2p o2n strobe window early valid bbpd
 """
 
 
@@ -254,6 +256,13 @@ def step_deck(cfg, band, code):
     control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
     return full_deck(cfg, f"reference phase step at N = {cfg['n']}, corner {cfg['corner']}",
                      supply_line(cfg), control, STEP_CYCLES * T_REF, STEPS_PER_CYCLE, "step.txt", STEP_SAVED)
+
+
+def bracket_deck(cfg, band, code, name):
+    edges = reference_edges(BRACKET_CYCLES, REF_DELAY)
+    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
+    return full_deck(cfg, f"static code {code} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
+                     control, BRACKET_CYCLES * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
 
 
 # MEASUREMENT
@@ -442,6 +451,35 @@ def loop_bench(cfg):
     return figures
 
 
+def measure_bracket(cfg, wave):
+    """Detector results from BRACKET_FROM on: counts of early, late and cycles without a decision."""
+    t = wave["time"]
+    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
+    ref_edges = ref_edges[(ref_edges > BRACKET_FROM * T_REF) & (ref_edges < t[-1] - 2e-9)]
+    detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], ref_edges - 1e-9, 0.75)
+    return [int(np.count_nonzero(detector == value)) for value in (1, -1, 0)]
+
+
+def bracket_bench(cfg):
+    """Static codes at the null plus and minus 4 LSB: every decision must point back to the null."""
+    loop_settings(cfg, "bracket")
+    before = children_seconds()
+    null = prepare(cfg)
+    runs = {}
+    for sign, name in ((1, "above"), (-1, "below")):
+        code = null["code"] + sign * PRESET_OFFSET_LSB
+        runs[name] = deck.start(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], code, name))
+    figures = {"band": null["band"], "code": null["code"]}
+    for name, started in runs.items():
+        deck.finish(started)
+        early, late, none = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
+        figures.update({f"{name}_early": early, f"{name}_late": late, f"{name}_none": none})
+    figures["towards_null"] = int(figures["above_late"] == 0 and figures["above_none"] == 0
+                                  and figures["below_early"] == 0 and figures["below_none"] == 0)
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
 def ripple_bench(cfg):
     loop_settings(cfg, "ripple")
     before = children_seconds()
@@ -473,7 +511,7 @@ def restart_bench(cfg):
     return figures
 
 
-MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench}
+MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench, "--bracket": bracket_bench}
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"

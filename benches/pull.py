@@ -21,7 +21,7 @@ WALK_STEP = 0.382 * T0     # golden fraction, so the phases spread whatever the 
 PULL_IN = 6                # pulses at the free-running spacing, which settle on the lock point
 FINE = 14                  # pulses around the lock point
 FINE_SPAN = 0.024 * T0     # spacing change either side, the phase follows it over beta
-SENSED = ("o1p", "o1n")
+SENSED = ("o1p", "o1n", "o2p", "o2n")
 WINDOW_OFF = 2             # last pulses with window low, which must leave early alone and valid low
 STAGES = [(f"o{k}p", f"o{k}n") for k in range(1, 5)]
 
@@ -82,7 +82,7 @@ cref_out ref_out 0 5f
 xpulse vregc 0 ref_out inj_en pulse pulse_b strobe pulse_gen
 
 * DETECTOR
-xpd vregc 0 {SENSED[0]} {SENSED[1]} strobe window early valid bbpd
+xpd vregc 0 {" ".join(SENSED)} strobe window early valid bbpd
 * each output drives one logic input
 xle early 0 0 vregc vregc early_l sky130_fd_sc_hd__inv_1
 xlv valid 0 0 vregc vregc valid_l sky130_fd_sc_hd__inv_1

@@ -1,4 +1,4 @@
-.subckt bbpd vdd vss inp inn strobe window early valid
+.subckt bbpd vdd vss inp inn lagp lagn strobe window early valid
 
 * SENSE AMPLIFIER
 * The window device sits below the strobe device, so the strobe edge alone starts the decision and
@@ -6,8 +6,14 @@
 * precharge devices hold every node high, so the SR latch keeps the last decision.
 xmt tail strobe sw vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the decision starts on the strobe edge
 xmw sw window vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider, so the stack adds little resistance
-xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.9 um2, about 5 mV sigma for the pair from the kit vth0 slope, about 7 fF on the ring stage
-xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two input pairs share the tail, so the amplifier decides on 0.6 of stage 1 and 0.4 of stage 2, which
+* crosses about 65 ps after stage 1 alone. In the closed loop the ring settles at the null with stage 1
+* crossing 24 to 28 ps after the strobe, while stage 1 alone flips the decision at about 90 ps. A phase
+* fraction of the ring follows it over corners where a strobe delay would not.
+xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.6 of the input width on stage 1
+xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xm1l p1 lagp tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 0.4 on stage 2; 0.9 um2 in all, about 5 mV sigma
+xm2l p2 lagn tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xm3 sa_n sa_p p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 xm4 sa_p sa_n p2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,6 +70,8 @@ xmk2p s1 strobe s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * WIRE LOADS
 cw_inp inp vss 2f
 cw_inn inn vss 2f
+cw_lagp lagp vss 2f
+cw_lagn lagn vss 2f
 cw_strobe strobe vss 3f
 cw_window window vss 2f
 cw_tail tail vss 0.5f
