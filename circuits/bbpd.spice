@@ -6,14 +6,14 @@
 * precharge devices hold every node high, so the SR latch keeps the last decision.
 xmt tail strobe sw vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the decision starts on the strobe edge
 xmw sw window vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider, so the stack adds little resistance
-* Two input pairs share the tail, so the amplifier decides on 0.6 of stage 1 and 0.4 of stage 2, which
-* crosses about 65 ps after stage 1 alone. In the closed loop the ring settles at the null with stage 1
-* crossing 24 to 28 ps after the strobe, while stage 1 alone flips the decision at about 90 ps. A phase
-* fraction of the ring follows it over corners where a strobe delay would not.
-xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 0.6 of the input width on stage 1
-xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xm1l p1 lagp tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 0.4 on stage 2; 0.9 um2 in all, about 5 mV sigma
-xm2l p2 lagn tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* Two input pairs share the tail, so the amplifier decides on 0.7 of stage 1 and 0.3 of stage 2, which
+* crosses later than stage 1 alone. In the closed deck the ring settles at the null with stage 1 crossing
+* about 31 ps after the strobe, while stage 1 alone flips the decision near 90 ps and a 0.4 share of
+* stage 2 near 10 ps. A phase fraction of the ring follows it over corners where a strobe delay would not.
+xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 0.7 of the input width on stage 1
+xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xm1l p1 lagp tail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 0.3 on stage 2; 0.9 um2 in all, about 5 mV sigma
+xm2l p2 lagn tail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xm3 sa_n sa_p p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 xm4 sa_p sa_n p2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
