@@ -127,28 +127,28 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - The sense amplifier samples the ring stage that crosses at the lock point, strobed from the
        pulse's own timing. The replica chain and its trim are gone.
      - pull bench (detector_offset row); loop bench (DAC within 4 codes of the null)
-     - EXISTS_11
+     - pull bench and loop bench yes; lock rows unmet
    * - 12
      - The whole transistor deck was costed at 76 CPU minutes a corner, which would have forced the
        two-run split, where a clean run measured 19 minutes for 52 cycles.
      - decides the loop check
      - The whole deck stays the lock check while its run to settle fits 30 CPU minutes a corner.
      - loop bench prints cpu_minutes_loop at every corner
-     - EXISTS_12
+     - yes, 46.5 minutes at tt
    * - 13
      - At ff the loop deck found no operating point, because source stepping overflowed the
        xhigh_po model of the detector's threshold divider.
      - blocks lock_corners
      - The new detector has no resistor divider, and every corner starts the same way.
      - loop bench gives values at ff
-     - EXISTS_13
+     - the ff deck now finds its operating point; no ff loop figures yet
    * - 14
      - CTRL[1] = 0 turned off both regulators, and the logic, clocked from the reference buffered
        on the clock path's rail, stopped for good.
      - blocks operation after a register write
      - The clock path's regulator is enabled by VDD. CTRL[1] switches only the ring's.
      - restart run (`make restart`), which writes CTRL = 0 and then 3
-     - EXISTS_14
+     - yes, at tt
    * - 15
      - R widens the cell at equal gain but not at the equal swing at which the ring runs, and the
        sizing script picks 570 ohm where the cell carries 236.
@@ -169,7 +169,7 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - blocks spur and lock
      - The strobe is tapped from the middle of the pulse's width delay.
      - pull bench offset row at every corner
-     - EXISTS_17
+     - yes
    * - 18
      - Acquisition could end on a reversal caused by pull-in, dropping the gear 39 to 44 LSB off.
      - blocks lock_time for some starts
@@ -186,7 +186,7 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - Re-alignment armed by the logic and launched by the next strobe. The terminal count opens a
        one-period window that gates the strobe, and a cycle without a decision is a slip.
      - divider bench; Icarus self-test (slip cases); loop bench (decision in every window cycle)
-     - EXISTS_19
+     - yes
    * - 20
      - For the two-run split, ten transistor cycles from the null plus 4 LSB measure the preset,
        not the loop.
@@ -208,7 +208,7 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - The weakest and shortest pulse whose lock range holds 1.3 times the fine search's residual,
        with the spur designed for -38 dBc.
      - pull bench (lock_range row, undershoot_v, spur_pulse_dbc); loop bench spur
-     - EXISTS_22
+     - yes; lock_range unmet at tt and ss
    * - A1
      - The logic runs on the reference buffered from the clock path's rail, which the logic itself
        had to enable, so from a cold start with the rail at 0 V no clock edge could ever enable
@@ -216,7 +216,7 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - blocks start-up
      - The clock path's regulator is enabled by VDD.
      - restart run; a cold power-up ramp has not been simulated
-     - EXISTS_A1
+     - restart run yes, at tt
    * - A2
      - The re-alignment request left a reference-clocked flop with no fixed timing to the ring.
        Between about 0.6 and 2 ns of logic delay it could meet a falling ring edge or fall into
@@ -225,7 +225,7 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - align only arms the retimer, the next strobe launches the restart and a falling ring edge
        retimes it.
      - divider bench, align 0.3 to 3 ns after the reference edge at every corner
-     - EXISTS_A2
+     - yes, at tt
    * - A3
      - The acquisition budget used the largest permitted LSB. At the smallest, clearing a one-count
        residual at half an LSB a decision took 131 cycles at tt and 186 at ss, and the flag came
@@ -243,4 +243,4 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - The pulse's pull is measured against phase over a whole ring period, its lock range must
        exceed 1.3 times the worst residual at every corner, and the model is to use that curve.
      - pull bench (lock_range row); the model's use of the curve is not built
-     - EXISTS_A4
+     - pull bench yes, model no
