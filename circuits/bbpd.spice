@@ -6,14 +6,16 @@
 * precharge devices hold every node high, so the SR latch keeps the last decision.
 xmt tail strobe sw vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the decision starts on the strobe edge
 xmw sw window vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider, so the stack adds little resistance
-* Two input pairs share the tail, so the amplifier decides on 0.7 of stage 1 and 0.3 of stage 2, which
-* crosses later than stage 1 alone. In the closed deck the ring settles at the null with stage 1 crossing
-* about 31 ps after the strobe, while stage 1 alone flips the decision near 90 ps and a 0.4 share of
-* stage 2 near 10 ps. A phase fraction of the ring follows it over corners where a strobe delay would not.
-xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 0.7 of the input width on stage 1
-xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xm1l p1 lagp tail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 0.3 on stage 2; 0.9 um2 in all, about 5 mV sigma
-xm2l p2 lagn tail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+* Two input pairs share the tail, so the amplifier decides on five sixths of stage 1 and one sixth of
+* stage 2, which crosses later than stage 1 alone. In the closed deck the ring settles at the null with
+* stage 1 crossing about 31 ps after the strobe. Static codes 4 LSB either side of the null gave only late
+* decisions with shares of 0.4, 0.3 and 0.25 on stage 2, two early of eight 4 LSB above it with 0.2, and
+* only early ones in the closed loop with stage 1 alone. A phase fraction of the ring follows it over
+* corners where a strobe delay would not.
+xm1 p1 inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ five sixths of the input width on stage 1
+xm2 p2 inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1l p1 lagp tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one sixth on stage 2; 0.9 um2 in all, about 5 mV sigma
+xm2l p2 lagn tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm3 sa_n sa_p p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 xm4 sa_p sa_n p2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -39,12 +39,12 @@ xmg4n1 vss o4n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmg4n2 vss o4n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DETECTOR GATE DUMMIES
-* the detector's input pairs hang outside this block, w=2.1 l=0.3 on o1p and o1n and w=0.9 l=0.3 on
+* the detector's input pairs hang outside this block, w=2.5 l=0.3 on o1p and o1n and w=0.5 l=0.3 on
 * o2p and o2n, so each stage is made up to w=3 l=0.3 here
-xmb1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xmb1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.3 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xmb2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xmb2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xmb1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmb3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmb3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmb4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
