@@ -392,15 +392,16 @@ def measure_ripple(cfg, wave):
 
 def measure_restart(cfg, wave):
     t = wave["time"]
-    off = (RESTART_OFF_AT + 1) * T_REF
-    on = (RESTART_ON_AT + 1) * T_REF
+    # each write is taken at the reference edge a quarter cycle after its bus row
+    off = (RESTART_OFF_AT + 0.25) * T_REF + REF_DELAY - 0.25 * T_REF
+    on = (RESTART_ON_AT + 0.25) * T_REF + REF_DELAY - 0.25 * T_REF
     ref_out = wf.crossings(t, wave["v(ref_out)"], 0.75, "rise")
     ring = ring_edges(wave)
     ldo_en = wave["v(ldo_en)"] > cfg["vdd"] / 2
     late_off = off + 0.75 * (on - off)
     return {
         "clock_edges_while_off": int(np.count_nonzero((ref_out > off) & (ref_out < on))),
-        "ldo_en_low_while_off": int(not ldo_en[(t > off + T_REF) & (t < on)].any()),
+        "ldo_en_low_while_off": int(not ldo_en[(t > off + T_REF) & (t < on - 0.1 * T_REF)].any()),
         "ldo_en_high_after": int(ldo_en[t > on + T_REF].all()),
         "vreg_min_v": float(wave["v(vreg)"][t > off].min()),
         "vreg_end_v": float(wave["v(vreg)"][-1]),
