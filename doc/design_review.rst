@@ -124,10 +124,12 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
        d2s and TSPC latency (610 ps at tt, 757 ps at ss, 503 ps at ff). The loop settled 4 LSB
        above the null at tt and ran 11 LSB past it at ss.
      - blocks lock and spur at the corners
-     - The sense amplifier samples the ring stage that crosses at the lock point, strobed from the
-       pulse's own timing. The replica chain and its trim are gone.
-     - pull bench (detector_offset row); loop bench (DAC within 4 codes of the null)
-     - pull bench and loop bench yes; lock rows unmet
+     - The sense amplifier samples five sixths of stage 1 and one sixth of stage 2, set so that the
+       decision flips where the closed deck locks, and is strobed from the pulse's own timing. The
+       replica chain and its trim are gone.
+     - bracket decks (make bracket); loop bench (DAC within 4 codes of the null); pull bench
+       (detector_offset row)
+     - yes; the pull bench's offset row is unmet
    * - 12
      - The whole transistor deck was costed at 76 CPU minutes a corner, which would have forced the
        two-run split, where a clean run measured 19 minutes for 52 cycles.

@@ -12,7 +12,22 @@ The waveforms show where the two points sit:
 
 The pull bench puts the detector's flip within 3 ps of the pulse's lock point at tt, with the strobe 92 ps ahead of the crossing there. In the closed deck the ring locks at the null with the crossing only 24 to 28 ps after the strobe, so the detector sees the ring about 65 ps early and never reverses. Moving the DAC 24 codes moved the crossing by only 21 ps, because the DAC's LSB in the band that holds 800 MHz is now 0.0049 % of the frequency (about 1 ps of drift a reference cycle, half the 0.0093 % that the ring bench gave before the detector's load was added).
 
-The pull bench and the loop disagree on the lock point. The pull bench fires its pulses every ten ring periods or so (about 80 MHz) and reads each pulse's shift from the ring's crossings around it, and two pulses at nearly the same phase gave shifts 28 ps apart (ff, phases 81.8 and 82.7 ps), so the shift depends on the pulses before it. The loop fires every 16 ring periods. The next step is to measure the pull with the loop's own pulse spacing (a reference at 50 MHz and a static code swept around the null), and to place the strobe from that.
+## The pull bench and the loop disagree
+
+The pull bench and the loop disagree on the lock point. The pull bench fires its pulses every ten ring periods or so (about 80 MHz) and reads each pulse's shift from the ring's crossings around it, and two pulses at nearly the same phase gave shifts 28 ps apart (ff, phases 81.8 and 82.7 ps), so the shift depends on the pulses before it. The loop fires every 16 ring periods. A further step is to measure the pull with the loop's own pulse spacing (a reference at 50 MHz), so that the detector_offset row judges the detector against the lock point that the loop sees.
+
+## Fix: a share of stage 2 in the sampler
+
+The sampler now takes a fraction of stage 2, which crosses one stage after stage 1, through a second input pair on the same tail, rather than a delayed strobe. The share was set with the bracket decks (`make bracket`: static codes at the null plus and minus 4 LSB through kit inverters, injection on, one align request, 16 reference cycles, decisions from cycle 8 on; tt, schematic). In those decks the ring locks with stage 1 crossing 27.6 ps after the strobe at the null plus 4 and 35.4 ps after it at the null minus 4.
+
+| share of stage 2 (input widths, um) | null | decisions 4 LSB above (early, late) | decisions 4 LSB below (early, late) |
+|---|---|---|---|
+| 0.4 (1.8, 1.2) | 461 | 0, 8 | 0, 8 |
+| 0.3 (2.1, 0.9) | 461 | 0, 8 | 0, 8 |
+| 0.25 (2.25, 0.75) | 460 | 0, 8 | 0, 8 |
+| 0.2 (2.4, 0.6) | 459 | 2, 6 | 0, 8 |
+
+With stage 1 alone the closed loop gave early decisions down to 24 codes below the null. A share of 0.2 puts the flip close to 4 LSB above the null, so the share is now one sixth (2.5 and 0.5 um), where the flip is expected near the null. The ring's dummies make every stage up to the same 3 um of detector gate. The pull bench's detector_offset row no longer holds, because it compares the flip with its own lock point.
 
 Two more facts bear on the lock rows:
 
