@@ -28,3 +28,20 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 ## Regulator restart
 
 `make restart CORNER=tt` runs the closed deck, writes CTRL = 0 after 10 reference cycles and CTRL = 3 after 40, and runs to 80. At 50 steps a ring cycle d_cosim stopped with 'time reversal in Icarus Shim VPI' where a rejected analog step backed up past a bus event, so this deck keeps the loop deck's 200 steps. It shows that the logic keeps its clock while the ring's regulator is off, and that the ring comes back after the second write. It is not part of the sign-off run because of its length.
+
+## Bracket decks
+
+`make bracket CORNER=tt` runs two decks side by side with static codes at the null plus and minus 4 LSB, injection on, one align request and 16 reference cycles, and counts the detector's decisions from cycle 8 on. Every decision must point back to the null (towards_null = 1). They are the transistor half of the specification's two-run split, and they set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md).
+
+## Runs
+
+All figures are from the schematic at N = 16.
+
+| Run | Corner | Figures |
+|---|---|---|
+| loop bench, detector on stage 1 alone (`signoff sim`, divider before its last window change) | tt | locked 0: every decision early, DAC 409 to 385 against the null 405, drift 18.7 ps, spur -35.2 dBc, power 6.81 mW, initial phase error 33 ps, 46.5 CPU minutes for 86 cycles |
+| phase-step deck, same run | tt | ring phase 10.8, 71.1, 97.1, 105.9, 108.6 ps in the five cycles after a 100 ps step, taken against the mean of four cycles before it that had not settled; the bench now takes the last cycle before the step |
+| `make loop`, detector on stage 1 alone | ss, ff | both decks found their operating points (ff after gmin and source stepping, with no error) and were stopped after about 16 CPU minutes to free the machine; no loop figures |
+| `make ripple`, detector on stage 1 alone | tt, ss, ff | 34.7, 32.6 and 33.4 ps peak to peak (limit 35, stretch 20) |
+| `make restart`, detector on stage 1 alone | tt | 30 reference edges reached the logic while CTRL[1] was 0, ldo_en low through the whole off time, VREG fell to 1.22 V and the ring stopped, VREG back at 1.497 V and 16 ring cycles in the last reference cycle after CTRL = 3; VREGC never below 1.495 V; 48.3 CPU minutes |
+| `make divider`, pulse_gen's own strobe, detector on stage 1 alone | tt | 7 align requests from 0.3 to 3 ns after the reference edge, each one restart, landing spread 11.6 ps (same ring edge), window margin 480 ps, capture margin 343 ps, strobe 467 ps ahead of the counted clk edge, 14.1 CPU minutes |
