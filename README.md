@@ -71,9 +71,9 @@ make loop CORNER=tt N=16                 # closed loop on transistors, logic in 
 make check                               # logic build, self-test, pytest, signoff run on every configuration, open list
 ```
 
-`make loop` builds the logic's d_cosim image and runs the loop bench through `signoff sim` at one corner, which takes over an hour. It also takes `RIPPLE=10m@5meg` (ripple on the 1.8 V input) and prints spur, ripple jitter and lock state. `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
+`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The deck takes about 47 CPU minutes and a little more of wall time. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because a run to settle takes over the 30 CPU minutes a corner that the specification allows before its two-run split serves (doc/loop.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`make test` stops after pytest. `make cell CORNER=ss`, `make ring` and `make ldo` run the other benches at one corner. `make model`, `make logic`, `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model`, `make logic`, `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 
 `.ci/run` installs the system packages it uses (make, python3-venv, ca-certificates), checks that the machine's tools and kit are present, and calls `make check`.
 
