@@ -37,7 +37,7 @@ BRACKET_FROM = 8            # first cycle judged, after the alignment
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
-RIPPLE_SETTLE_CYCLES = 15
+RIPPLE_SETTLE_CYCLES = 24        # pull-in at ss takes about 15 cycles from injection on
 
 # RESTART DECK
 RESTART_OFF_AT = 10
@@ -242,10 +242,10 @@ def phase_delay(cfg):
     return REF_DELAY + trim
 
 
-def loop_deck(cfg, band, preset, cycles, name, writes=None):
+def loop_deck(cfg, band, preset, cycles, name, delay):
     bus = cfg["dir"] / f"{name}_bus.txt"
-    bus_file(bus, writes if writes is not None else start_writes(cfg, band, preset))
-    control = reference(reference_edges(cycles, phase_delay(cfg)), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
+    bus_file(bus, start_writes(cfg, band, preset))
+    control = reference(reference_edges(cycles, delay), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
     return full_deck(cfg, f"closed loop at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
 
@@ -437,7 +437,7 @@ def loop_bench(cfg):
     cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
     # the two decks run side by side, and each figure says which deck made it
     step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"])) if with_step else None
-    loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop"))
+    loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop", phase_delay(cfg)))
     deck.finish(loop)
     loop_cpu = children_seconds() - before - search
     figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null)
@@ -487,7 +487,8 @@ def ripple_bench(cfg):
     null = prepare(cfg)
     _, frequency = cfg["ripple"]
     cycles = RIPPLE_SETTLE_CYCLES + math.ceil(F_REF / frequency) + 1
-    deck.run(cfg["dir"] / "ripple.sp", loop_deck(cfg, null["band"], null["code"], cycles, "ripple"))
+    # no phase trim here: the ripple deck starts as close to lock as the free-running ring allows
+    deck.run(cfg["dir"] / "ripple.sp", loop_deck(cfg, null["band"], null["code"], cycles, "ripple", REF_DELAY))
     figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", SAVED))
     figures["band"] = null["band"]
     figures["code"] = null["code"]

@@ -23,7 +23,7 @@ A second deck runs in a parallel ngspice process of the same command: the same b
 
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 15 settling cycles and one whole ripple period. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
+The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 24 settling cycles and one whole ripple period, without the loop deck's phase trim. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
 
 ## Regulator restart
 
