@@ -10,7 +10,7 @@ The waveforms show where the two points sit:
 | loop deck, before the first decision | 409 | 24 ps |
 | loop deck, last cycle | 385 | 45 ps |
 
-The pull bench puts the detector's flip within 3 ps of the pulse's lock point at tt, with the strobe 92 ps ahead of the crossing there. In the closed deck the ring locks at the null with the crossing only 24 to 28 ps after the strobe, so the detector sees the ring about 65 ps early and never reverses. Moving the DAC 24 codes moved the crossing by only 21 ps, because the DAC's LSB in the band that holds 800 MHz is now 0.0049 % of the frequency (about 1 ps of drift a reference cycle, half the 0.0093 % that the ring bench gave before the detector's load was added).
+The pull bench puts the detector's flip within 3 ps of the pulse's lock point at tt, with the strobe 92 ps ahead of the crossing there. In the closed deck the ring locks at the null with the crossing only 24 to 28 ps after the strobe, so the detector sees the ring about 65 ps early and never reverses. Moving the DAC 24 codes moved the crossing by only 21 ps, because the band that holds 800 MHz spans only 0.0049 % of the frequency a code on average from code 0 to 1023 (about 1 ps of drift a reference cycle). The ring bench's LSB figure, taken between codes 512 and 528, is 0.0095 % at tt, so the DAC's step is not even over its range; this was not looked into further.
 
 ## The pull bench and the loop disagree
 
@@ -32,5 +32,5 @@ With stage 1 alone the closed loop gave early decisions down to 24 codes below t
 
 Two more facts bear on the lock rows:
 
-- At 0.0049 % an LSB, the loop's window of 4 codes around the null is only about 4 to 8 ps of detector offset wide, well inside the 20 ps that the detector_offset row allows.
+- At 0.0049 % a code, the loop's window of 4 codes around the null is only about 4 to 8 ps of detector offset wide, well inside the 20 ps that the detector_offset row allows.
 - The loop deck took 46.5 CPU minutes for 86 reference cycles at tt (0.54 a cycle), over the 30 that the specification allows a run to settle before the two-run split serves.
