@@ -40,6 +40,7 @@ All figures are from the schematic at N = 16.
 | Run | Corner | Figures |
 |---|---|---|
 | `make bracket`, detector on five sixths of stage 1 and one sixth of stage 2 | tt | null 458; 4 LSB above, 8 early and 0 late; 4 LSB below, 0 early and 8 late (towards_null 1); 21.2 CPU minutes for both decks and the null search |
+| `make bracket`, same detector | ss, ff | nulls 722 and 360; every decision early 4 LSB above and 4 LSB below the null at both corners (towards_null 0); 18.7 and 22.0 CPU minutes |
 | loop bench, detector on stage 1 alone (`signoff sim`, divider before its last window change) | tt | locked 0: every decision early, DAC 409 to 385 against the null 405, drift 18.7 ps, spur -35.2 dBc, power 6.81 mW, initial phase error 33 ps, 46.5 CPU minutes for 86 cycles |
 | phase-step deck, same run | tt | ring phase 10.8, 71.1, 97.1, 105.9, 108.6 ps in the five cycles after a 100 ps step, taken against the mean of four cycles before it that had not settled; the bench now takes the last cycle before the step |
 | `make loop`, detector on stage 1 alone | ss, ff | both decks found their operating points (ff after gmin and source stepping, with no error) and were stopped after about 16 CPU minutes to free the machine; no loop figures |

@@ -28,7 +28,7 @@ The sampler now takes a fraction of stage 2, which crosses one stage after stage
 | 0.2 (2.4, 0.6) | 459 | 2, 6 | 0, 8 |
 | one sixth (2.5, 0.5) | 458 | 8, 0 | 0, 8 |
 
-With stage 1 alone the closed loop gave early decisions down to 24 codes below the null. A share of 0.2 puts the flip close to 4 LSB above the null. With one sixth (2.5 and 0.5 um), the share now used, every decision 4 LSB above the null reads early and every one 4 LSB below reads late, so the detector's zero lies within 4 LSB of the null at tt. The bracket decks have not been run at ss and ff. The ring's dummies make every stage up to the same 3 um of detector gate. The pull bench's detector_offset row no longer holds, because it compares the flip with its own lock point.
+With stage 1 alone the closed loop gave early decisions down to 24 codes below the null. A share of 0.2 puts the flip close to 4 LSB above the null. With one sixth (2.5 and 0.5 um), the share now used, every decision 4 LSB above the null reads early and every one 4 LSB below reads late, so the detector's zero lies within 4 LSB of the null at tt. At ss (null 722) and ff (null 360) the same share gave early decisions only, 4 LSB above and 4 LSB below the null alike, so there the zero lies more than 4 LSB below the null and the share does not yet hold over corners. Measuring the pull with the loop's own pulse spacing at every corner is the next step before the share is set again. The ring's dummies make every stage up to the same 3 um of detector gate. The pull bench's detector_offset row no longer holds, because it compares the flip with its own lock point.
 
 Two more facts bear on the lock rows:
 
