@@ -20,36 +20,46 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-Figures come from `signoff run signoff/oshen_tick.toml` in a clean clone of commit 3c585ec, on the schematic (no block is drawn yet). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
+The figures below come from `bash .ci/run` (`signoff run signoff/oshen_tick.toml`) in a clean clone of commit 3c2cfab, on the schematic (no block is drawn yet), except the ripple row, which comes from `make ripple` at each corner on commit a703ac5 after the ripple deck was lengthened. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at code 0 | at most 600 MHz | 425.3 | 326.9 | 555.4 | ring | met |
-| range_high, band 31 at code 1023 | at least 800 MHz | 1180.0 | 845.7 | 1621.9 | ring | met |
-| band_overlap | at least 0.5 % | 1.42 | 1.32 | 1.52 | ring | met |
+| range_low, band 0 at code 0 | at most 600 MHz | 406.2 | 313.5 | 528.5 | ring | met |
+| range_high, band 31 at code 1023 | at least 800 MHz | 1131.9 | 813.4 | 1550.7 | ring | met |
+| band_overlap | at least 0.5 % | 1.41 | 1.31 | 1.50 | ring | met |
 | cell_bandwidth, with R over without at equal gain and tail current | at least 1.1 | 1.150 | 1.194 | 1.102 | cell | met |
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet, attempt 1: ring locked, but the DAC ended at 709 against the null 705 (preset 709) and drifted 12.2 ps |
-| lock_corners | 1 at every corner | 0 | 0 | no value | loop | unmet, in signoff/pending |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -32.5 | -33.5 | no value | loop | no value at ff, in signoff/pending |
-| power at 800 MHz from 1.8 V | at most 10 mW | 6.59 | | | loop | met |
-| ripple_jitter, duty, jitter, lock_time, lock_flag_time, tracking_bandwidth, model_agreement | | | | | | not built, listed in signoff/pending |
+| detector_offset (the project's own) | -20 to 20 ps | 59.1 | 3.4 | 17.8 | pull | unmet at tt, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.377 | 0.310 | 0.526 | pull | unmet at tt and ss, listed |
+| lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet, attempt 3: DAC ended 5 codes above the null, listed |
+| lock_corners | 1 at every corner | 0 | not run | not run | loop | listed: the whole deck runs at tt only |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -36.7 | not run | not run | loop | met at tt; ss and ff listed |
+| power at 800 MHz from 1.8 V | at most 10 mW | 6.83 | | | loop | met |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.4 | 19.0 | ripple | met (make ripple on the lengthened deck; the sign-off run of 3c2cfab, on the shorter deck, read 36.6, 188 and 54.4 ps) |
+| duty, jitter, lock_time, lock_flag_time, tracking_bandwidth, model_agreement | | | | | | not built, listed in signoff/pending |
 | logic bench, reset test and flow rows | | | | | | not built, listed in signoff/pending |
 
-The loop figures are from the whole transistor deck with the logic in d_cosim (schematic). The ring stays injection-locked at tt and ss with exactly 16 output cycles in every reference cycle, but the tracking loop does not settle at the band table's null yet, because the strobe trim was measured without signoff's ngspice start-up file (doc/failures/loop-strobe-offset.md). The spur and power are measured on that unsettled loop. The deck takes about 76 CPU minutes a corner. The power excludes the logic, which runs in d_cosim, and the reference source.
+The loop figures are from the whole transistor deck with the logic in d_cosim: from the null plus 4 LSB, the ring pulled in from an initial phase error of -580 ps and stayed injection-locked, and over the last 24 cycles every reference cycle held exactly 16 output cycles and a decision, decisions had both signs (31 early, 37 late), the phase stayed within 1.8 ps of its median and drifted 2.4 ps, but the DAC ended at 463 against the null 458, one code outside the 4 allowed, and was still rising in the final gear, so loop.locked reads 0. The deck took 47.6 CPU minutes for 86 reference cycles at tt, over the 30 a corner that the specification allows a run to settle, and the two-run split that it prescribes beyond that is not built, so the sign-off run does not run the deck at ss and ff. The power excludes the logic, which runs in d_cosim, and the reference source.
 
-doc/plots/tuning.png shows the ring bench's band table at the three corners and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop run, both from the same run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
+The detector decides on five sixths of stage 1 and one sixth of stage 2. The share was set with static-code decks of the closed deck 4 LSB either side of the null (`make bracket`), where every decision at tt points back to the null. The pull bench measures the lock point with pulses about ten ring periods apart and puts it elsewhere at tt, so its detector_offset row fails there (doc/failures/loop-detector-flip-off-lock.md).
+
+doc/plots/tuning.png shows the ring bench's band table at the three corners from the first transistor loop's run, and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop of that run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| DAC LSB as a share of frequency (at most 0.011 %) | 0.0093 % | 0.0093 % | 0.0092 % | ring |
-| K_vreg, (df/f)/dVREG near 800 MHz | 0.079 /V | 0.016 /V | 0.104 /V | ring |
-| VREG at the top band and code | 1.4991 V | 1.4989 V | 1.4994 V | ring |
-| ring core current near 800 MHz | 1.55 mA | 1.75 mA | 1.50 mA | ring |
+| DAC LSB as a share of frequency, codes 512 to 528 (at most 0.011 %) | 0.0095 % | 0.0094 % | 0.0092 % | ring |
+| K_vreg, (df/f)/dVREG near 800 MHz | 0.072 /V | 0.018 /V | 0.114 /V | ring |
+| VREG at the top band and code | 1.4992 V | 1.4991 V | 1.4994 V | ring |
+| ring core current near 800 MHz | 1.69 mA | 1.90 mA | 1.66 mA | ring |
+| band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | pull |
+| pull slope at the lock point (beta) | 0.47 | 0.28 | 0.56 | pull |
+| spur from the pulse alone, estimate | -34.5 dBc | -39.0 dBc | -34.7 dBc | pull |
+| o1n below the ring's own low during a pulse | 0.30 V | 0.24 V | 0.32 V | pull |
+| pulse width | 295 ps | 311 ps | 272 ps | pull |
 | cell bandwidth with R over without at equal swing | 0.995 | 0.950 | 1.146 | cell |
 | cell bandwidth with R | 0.93 GHz | 0.82 GHz | 0.93 GHz | cell |
 | first pole, second pole and zero from `model/cell.py` | 0.96, 15.5, 11.4 GHz | 0.84, 11.1, 8.3 GHz | 0.97, 21.1, 15.6 GHz | cell |
