@@ -57,8 +57,9 @@ REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
 # Reference delay per corner that puts the first injected pulse about a quarter ring period
-# from the lock point. The bench prints the error it measures as initial_phase_error_ps; tt is set
-# from a run that measured 33 ps with no trim, ss and ff are not set yet.
+# from the lock point. The bench prints the error it measures as initial_phase_error_ps. tt was set
+# from a run that measured 33 ps with no trim; once the detector's share of stage 2 moved the null,
+# the same trim gave -580 ps, so it needs setting again, and ss and ff are not set yet.
 PHASE_TRIM_PS = {"tt": -280.0, "ss": 0.0, "ff": 0.0}
 
 

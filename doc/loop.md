@@ -15,7 +15,7 @@ The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minute
 
 loop.locked is 1 only if the DAC ends within 4 codes of the null, the decisions since the DAC first moved hold both signs, every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
 
-The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
+The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The trim at tt was set before the detector's last change and now gives -580 ps, close to half a period, and ss and ff have none yet. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
 
 ## Phase step
 
@@ -39,6 +39,7 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `bash .ci/run` in a clean clone of 3c2cfab, loop bench, detector on five sixths of stage 1 and one sixth of stage 2 | tt | locked 0: DAC 462 down to 457, then up to 463 in the final gear against the null 458 (one code outside 4), 31 early and 37 late decisions, 16 output cycles and a decision in every window cycle, phase within 1.8 ps, drift -2.4 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -580 ps, 47.6 CPU minutes for the deck |
 | `make bracket`, detector on five sixths of stage 1 and one sixth of stage 2 | tt | null 458; 4 LSB above, 8 early and 0 late; 4 LSB below, 0 early and 8 late (towards_null 1); 21.2 CPU minutes for both decks and the null search |
 | `make bracket`, same detector | ss, ff | nulls 722 and 360; every decision early 4 LSB above and 4 LSB below the null at both corners (towards_null 0); 18.7 and 22.0 CPU minutes |
 | loop bench, detector on stage 1 alone (`signoff sim`, divider before its last window change) | tt | locked 0: every decision early, DAC 409 to 385 against the null 405, drift 18.7 ps, spur -35.2 dBc, power 6.81 mW, initial phase error 33 ps, 46.5 CPU minutes for 86 cycles |
