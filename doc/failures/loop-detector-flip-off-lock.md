@@ -34,3 +34,7 @@ Two more facts bear on the lock rows:
 
 - At 0.0049 % a code, the loop's window of 4 codes around the null is only about 4 to 8 ps of detector offset wide, well inside the 20 ps that the detector_offset row allows.
 - The loop deck took 46.5 CPU minutes for 86 reference cycles at tt (0.54 a cycle), over the 30 that the specification allows a run to settle before the two-run split serves.
+
+## Closed loop with the share of one sixth
+
+The clean sign-off run of the loop bench at tt (schematic) then ran the DAC from the preset 462 down to 457 in the acquisition gear, and from cycle 48 on every decision read late, so the final gear carried it up to 463 at an eighth of an LSB a decision, still rising when the run ended. loop.locked read 0 on the DAC alone (5 codes from the null 458, one more than allowed). The closed loop therefore puts the detector's zero above the null plus 5, while the static deck at the null plus 4 read early in every cycle. The two disagree by at least one or two codes, and the cause has not been found.
