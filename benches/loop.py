@@ -23,7 +23,6 @@ PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
-QUARTER_PERIOD = 0.25
 
 # PHASE-STEP DECK
 STEP_AT_CYCLES = 12
@@ -251,19 +250,21 @@ def loop_deck(cfg, band, preset, cycles, name, delay):
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
 
 
+def static_deck(cfg, band, code, edges, title, name):
+    """Static codes in place of the logic, injection on from the start and one align request."""
+    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
+    return full_deck(cfg, f"{title} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
+                     control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
+
+
 def step_deck(cfg, band, code):
     edges = reference_edges(STEP_CYCLES, REF_DELAY)
     edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
-    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
-    return full_deck(cfg, f"reference phase step at N = {cfg['n']}, corner {cfg['corner']}",
-                     supply_line(cfg), control, STEP_CYCLES * T_REF, STEPS_PER_CYCLE, "step.txt", STEP_SAVED)
+    return static_deck(cfg, band, code, edges, "reference phase step", "step")
 
 
 def bracket_deck(cfg, band, code, name):
-    edges = reference_edges(BRACKET_CYCLES, REF_DELAY)
-    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
-    return full_deck(cfg, f"static code {code} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
-                     control, BRACKET_CYCLES * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
+    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name)
 
 
 # MEASUREMENT
@@ -393,9 +394,9 @@ def measure_ripple(cfg, wave):
 
 def measure_restart(cfg, wave):
     t = wave["time"]
-    # each write is taken at the reference edge a quarter cycle after its bus row
-    off = (RESTART_OFF_AT + 0.25) * T_REF + REF_DELAY - 0.25 * T_REF
-    on = (RESTART_ON_AT + 0.25) * T_REF + REF_DELAY - 0.25 * T_REF
+    # a write held from mid-cycle is taken at the next reference edge
+    off = REF_DELAY + RESTART_OFF_AT * T_REF
+    on = REF_DELAY + RESTART_ON_AT * T_REF
     ref_out = wf.crossings(t, wave["v(ref_out)"], 0.75, "rise")
     ring = ring_edges(wave)
     ldo_en = wave["v(ldo_en)"] > cfg["vdd"] / 2
