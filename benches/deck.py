@@ -254,12 +254,12 @@ BANDS = 32
 CODES = 1024
 
 
-def free_running(cfg, band, code, tag, stop=120e-9, detector=False):
+def free_running(cfg, band, code, tag, stop=120e-9):
     """Frequency of the free-running ring at one band and code, injection off.
 
     The ring runs from the ldo with its bias and DAC, the codes reach the switches
-    through kit inverters on VREG, and stage 1 carries both d2s loads. With detector
-    it also carries the bbpd's input pair, held with strobe and window low.
+    through kit inverters on VREG, stage 1 carries both d2s loads, and stages 1 and 2
+    carry the bbpd's input pairs, held with strobe and window low.
     """
     data = cfg["dir"] / f"free_{tag}.txt"
     codes = code_drive({**word("b", 5, band), **word("d", 10, code)}, "vreg", cfg["vdd"])
@@ -277,7 +277,7 @@ xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
 xd2s_div vdd 0 o1p o1n vbn clk_div d2s
 cbuf clk_buf 0 10f
 cdiv clk_div 0 15f
-{DETECTOR_LOAD if detector else ""}
+{DETECTOR_LOAD}
 .ic v(o1p)=1.5 v(o1n)=1.1
 .control
 set num_threads=1
@@ -295,7 +295,7 @@ tran 20p {stop} 0 20p
 DETECTOR_LOAD = "xpd vreg 0 o1p o1n o2p o2n 0 0 pd_early pd_valid bbpd"
 
 
-def find_null(cfg, n, margin=4, detector=False):
+def find_null(cfg, n, margin=4):
     """Band and DAC code where the free-running ring runs at n times the reference.
 
     A binary search over bands at mid code, the nearer of the two bracketing bands,
@@ -307,7 +307,7 @@ def find_null(cfg, n, margin=4, detector=False):
 
     def at_mid(band):
         if band not in table:
-            table[band] = free_running(cfg, band, CODES // 2, f"b{band}_mid", detector=detector)
+            table[band] = free_running(cfg, band, CODES // 2, f"b{band}_mid")
             log(f"band {band} at code {CODES // 2}: {table[band] / 1e6:.2f} MHz")
         return table[band]
 
@@ -320,15 +320,15 @@ def find_null(cfg, n, margin=4, detector=False):
             high = middle
     candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
     band = min(candidates, key=lambda b: abs(at_mid(b) - target))
-    f_low = free_running(cfg, band, 0, f"b{band}_lo", detector=detector)
-    f_high = free_running(cfg, band, CODES - 1, f"b{band}_hi", detector=detector)
+    f_low = free_running(cfg, band, 0, f"b{band}_lo")
+    f_high = free_running(cfg, band, CODES - 1, f"b{band}_hi")
     log(f"band {band}: {f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz")
     if not f_low <= target <= f_high:
         raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
                          f"and misses {target / 1e6:.1f} MHz")
     slope = (f_high - f_low) / (CODES - 1)
     code = int(round((target - f_low) / slope))
-    f_code = free_running(cfg, band, code, f"b{band}_null", detector=detector)
+    f_code = free_running(cfg, band, code, f"b{band}_null")
     code = int(round(code + (target - f_code) / slope))
     code = min(max(code, margin), CODES - 1 - margin)
     log(f"null: band {band}, code {code} ({f_code / 1e6:.3f} MHz one correction before)")

@@ -230,7 +230,7 @@ def measure_fast(cfg, n):
 def bench(cfg):
     for n in FAST_N:
         deck.run(cfg["dir"] / f"fast_{n}.sp", fast_deck(cfg, n))
-    null = deck.find_null(cfg, N, detector=True)
+    null = deck.find_null(cfg, N)
     cycles = FIRST_REQUEST_CYCLE + REQUEST_SPACING * (len(REQUEST_DELAYS) - 1) + TAIL_CYCLES
     stop = REF_DELAY + cycles * T_REF
     deck.run(cfg["dir"] / "locked.sp", locked_deck(cfg, null, stop))

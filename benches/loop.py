@@ -421,7 +421,7 @@ def prepare(cfg):
         raise BenchError("no RTL found in rtl/")
     subprocess.run(["iverilog", "-g2012", "-s", "oshen_tick_cosim", "-o", str(cfg["vvp"])] + sources,
                    check=True)
-    return deck.find_null(cfg, cfg["n"], detector=True)
+    return deck.find_null(cfg, cfg["n"])
 
 
 def loop_bench(cfg):

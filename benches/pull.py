@@ -220,7 +220,7 @@ def measure(cfg, wave, edges, stop):
 
 
 def bench(cfg):
-    null = deck.find_null(cfg, N, detector=True)
+    null = deck.find_null(cfg, N)
     edges = reference_edges()
     stop = edges[-1] + GAP_PERIODS * T0
     text = pull_deck(cfg, null["band"], null["code"], edges, stop)
