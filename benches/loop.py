@@ -30,6 +30,16 @@ STEP_CYCLES = 24
 STEP_S = 100e-12
 STEP_SHOWN = 12
 
+# IN-DECK NULL
+# The band table's null comes from a light free-running deck at a 20 ps step. The whole deck at the
+# loop's step runs 2 to 8 codes away from it: the step alone moves the ring's frequency by about
+# 900 ppm between 20 and 6.25 ps, and the detector, whose sampling cycle loads stages 1 and 2, slows the
+# ring by about 1000 ppm against its precharged state (doc/failures/loop-null-deck.md). So the DAC is
+# judged against the null of the whole deck itself: the same blocks with injection off, run until the
+# regulators and bias settle, its frequency read over the last cycles.
+NULL_CYCLES = 16
+NULL_MEASURED = 4
+
 # BRACKET DECKS
 BRACKET_CYCLES = 16
 BRACKET_FROM = 8            # first cycle judged, after the alignment
@@ -185,24 +195,29 @@ abr_lock [llock] [lock] dac_logic
 
 
 def static_logic(cfg, band, code, align_at):
-    """Levels ahead of the kit inverters in place of the logic: codes, injection on, one align."""
+    """Levels ahead of the kit inverters in place of the logic: codes, injection on from the start and
+    one align request, or injection off and no align request with align_at None."""
     vdd = cfg["vdd"]
     levels = {f"lb{k}_a": (band >> k) & 1 for k in range(5)}
     levels.update({f"ld{k}_a": (code >> k) & 1 for k in range(10)})
     levels.update({f"ln{k}_a": (cfg["n"] >> k) & 1 for k in range(5)})
-    levels.update({"linj_a": 1, "lldo_en_a": 1})
+    levels.update({"linj_a": int(align_at is not None), "lldo_en_a": 1})
+    if align_at is None:
+        levels["lalign_a"] = 0
     lines = [f"v{name} {name} 0 {0 if bit else vdd}" for name, bit in levels.items()]
-    lines.append(f"vlalign_a lalign_a 0 pwl(0 {vdd} {align_at:.4e} {vdd} {align_at + 30e-12:.4e} 0 "
-                 f"{align_at + T_REF:.4e} 0 {align_at + T_REF + 30e-12:.4e} {vdd})")
+    if align_at is not None:
+        lines.append(f"vlalign_a lalign_a 0 pwl(0 {vdd} {align_at:.4e} {vdd} {align_at + 30e-12:.4e} 0 "
+                     f"{align_at + T_REF:.4e} 0 {align_at + T_REF + 30e-12:.4e} {vdd})")
     return "* STATIC CODES\n" + "\n".join(lines) + "\n" + drive(vdd) + "\n"
 
 
-SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)",
+SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(pulse)", "v(strobe)",
          "v(window)", "v(early)", "v(valid)", "v(inj_en)", "v(align)", "v(lock)", "v(ldo_en)"] \
     + [f"v(d{k})" for k in range(10)] + ["v(vreg)", "v(vregc)", "v(vdd)", "i(vdd)"]
 
 
 STEP_SAVED = [name for name in SAVED if name != "v(lock)"]
+FREE_SAVED = ["v(ref_src)", "v(o1p)", "v(o1n)", "v(vreg)"]
 
 
 def full_deck(cfg, title, supply, control, stop, steps, data, saved=SAVED):
@@ -257,6 +272,25 @@ def static_deck(cfg, band, code, edges, title, name):
                      control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
 
 
+def free_deck(cfg, band, code, name):
+    """The whole deck at static codes with injection off, as the fine search sees the ring."""
+    control = reference(reference_edges(NULL_CYCLES, REF_DELAY), cfg["vdd"]) + "\n" + static_logic(cfg, band, code, None)
+    return full_deck(cfg, f"free-running whole deck at code {code}, N = {cfg['n']}, corner {cfg['corner']}",
+                     supply_line(cfg), control, NULL_CYCLES * T_REF, STEPS_PER_CYCLE, f"{name}.txt", FREE_SAVED)
+
+
+def deck_null(cfg, null, wave):
+    """Code at which the whole deck's free-running ring runs at N times the reference, from its
+    frequency at the band table's null and the band's slope."""
+    t = wave["time"]
+    start = t[-1] - NULL_MEASURED * T_REF
+    frequency = wf.frequency(t, wave["v(o1p)"] - wave["v(o1n)"], 0.0, start, t[-1])
+    error = frequency - cfg["n"] * F_REF
+    code = null["code"] - error / null["lsb_hz"]
+    log(f"whole deck at code {null['code']}: {frequency / 1e6:.4f} MHz, null at code {code:.1f}")
+    return {"null_deck": code, "null_deck_ppm": 1e6 * error / (cfg["n"] * F_REF)}
+
+
 def step_deck(cfg, band, code):
     edges = reference_edges(STEP_CYCLES, REF_DELAY)
     edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
@@ -285,7 +319,7 @@ def children_seconds():
     return 60 * deck.cpu_minutes()
 
 
-def measure_loop(cfg, wave, null):
+def measure_loop(cfg, wave, null, judged):
     t = wave["time"]
     vdd = cfg["vdd"]
     period = cfg["period"]
@@ -309,7 +343,7 @@ def measure_loop(cfg, wave, null):
         raise BenchError(f"the DAC never moved from {codes[0]}")
     first_used = int(moved[0])
     window = ref_edges[-(WINDOW_CYCLES + 1):]
-    verdict = wf.lock_verdict(window, out_edges, cfg["n"], period, codes[-1], null["code"],
+    verdict = wf.lock_verdict(window, out_edges, cfg["n"], period, codes[-1], judged,
                               detector[first_used:], WINDOW_CYCLES)
 
     # spur and power over the settled window
@@ -346,6 +380,7 @@ def measure_loop(cfg, wave, null):
         "dac_start": int(codes[np.searchsorted(ref_edges, t_on)]),
         "dac_end": int(codes[-1]),
         "dac_null": null["code"],
+        "dac_end_from_null": codes[-1] - judged,
         "dac_min": int(codes[first_used:].min()),
         "dac_max": int(codes[first_used:].max()),
         "band": null["band"],
@@ -439,13 +474,20 @@ def loop_bench(cfg):
     cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
     # the two decks run side by side, and each figure says which deck made it
     step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"])) if with_step else None
+    free = deck.start(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
     loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop", phase_delay(cfg)))
+    deck.finish(free)
+    free_cpu = children_seconds() - before - search
+    in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
     deck.finish(loop)
-    loop_cpu = children_seconds() - before - search
-    figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null)
+    loop_cpu = children_seconds() - before - search - free_cpu
+    figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null, in_deck["null_deck"])
+    figures.update(in_deck)
+    figures["preset_from_null"] = preset - in_deck["null_deck"]
+    figures["cpu_minutes_null"] = free_cpu / 60
     if step:
         deck.finish(step)
-        figures["cpu_minutes_step"] = (children_seconds() - before - search - loop_cpu) / 60
+        figures["cpu_minutes_step"] = (children_seconds() - before - search - free_cpu - loop_cpu) / 60
         figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED)))
     figures["lsb_pct"] = 100 * null["lsb_hz"] / (cfg["n"] * F_REF)
     figures["cpu_minutes_search"] = search / 60
@@ -468,11 +510,14 @@ def bracket_bench(cfg):
     loop_settings(cfg, "bracket")
     before = children_seconds()
     null = prepare(cfg)
+    deck.run(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
+    in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
+    centre = int(round(in_deck["null_deck"]))
     runs = {}
     for sign, name in ((1, "above"), (-1, "below")):
-        code = null["code"] + sign * PRESET_OFFSET_LSB
+        code = centre + sign * PRESET_OFFSET_LSB
         runs[name] = deck.start(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], code, name))
-    figures = {"band": null["band"], "code": null["code"]}
+    figures = {"band": null["band"], "code": null["code"], "null_deck": in_deck["null_deck"]}
     for name, started in runs.items():
         deck.finish(started)
         early, late, none = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
