@@ -66,10 +66,9 @@ REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
 # Reference delay per corner that puts the first injected pulse about a quarter ring period
-# from the lock point. The bench prints the error it measures as initial_phase_error_ps. tt was set
-# from a run that measured 33 ps with no trim; once the detector's share of stage 2 moved the null,
-# the same trim gave -580 ps, so it needs setting again, and ss and ff are not set yet.
-PHASE_TRIM_PS = {"tt": -280.0, "ss": 0.0, "ff": 0.0}
+# from the lock point. The bench prints the error it measures as initial_phase_error_ps. At tt a
+# trim of -280 ps gave -580 ps, so -548 ps aims at -312 ps; ss and ff are not set yet.
+PHASE_TRIM_PS = {"tt": -548.0, "ss": 0.0, "ff": 0.0}
 
 
 # SETTINGS
@@ -185,7 +184,7 @@ abus [drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] bus_src
 .model bus_src d_source(input_file="{bus}")
 abr_in [ref_out early valid div4] [dclk dearly dvalid ddiv4] adc_logic
 alogic [{inputs}] [{inverted}] logic_cosim
-.model logic_cosim d_cosim simulation="ivlng" sim_args=["{cfg['vvp']}"] delay=5e-12
+.model logic_cosim d_cosim simulation="ivlng" sim_args=["{cfg['vvp'].name}"] delay=5e-12
 .model adc_logic adc_bridge(in_low=0.745 in_high=0.755 rise_delay=5e-12 fall_delay=5e-12)
 abr_out [{' '.join(bridged)}] [{' '.join(name + '_a' for name in bridged)}] dac_logic
 abr_lock [llock] [lock] dac_logic
@@ -450,6 +449,8 @@ def measure_restart(cfg, wave):
 
 # BENCHES
 def prepare(cfg):
+    # ngspice folds a .model line to lower case, so the image is named from the run folder, where
+    # every deck runs, and never by a path that may hold capitals
     cfg["vvp"] = cfg["dir"] / "logic.vvp"
     sources = sorted(str(path) for path in (deck.ROOT / "rtl").glob("*.sv"))
     if not sources:
