@@ -6,14 +6,14 @@ The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minute
 
 ## Sequence
 
-1. The null is found on the same blocks with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop.
+1. The band table's null is found on a light free-running deck with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop. Beside the closed deck, a third ngspice process runs the whole deck at that code with injection off for 16 reference cycles, and the null that the loop is judged against (`null_deck`) comes from its frequency over the last 4 cycles and the band's slope. The two nulls differ by 2 to 8 codes, because the light deck runs at a 20 ps step and holds the detector in precharge (doc/failures/loop-null-deck.md).
 2. The closed deck starts with the regulators settled and the logic in reset.
 3. Through the register bus the bench writes N, the band and the DAC preset (the null plus 4 LSB, so the ring starts fast), each only where it differs from its reset value, and then CTRL = 3.
 4. The logic turns injection on at the next falling reference edge and raises align_req on the 8th pulse. tspc_div arms its retimer, the next strobe launches the restart, and from then on the window is open around the ring edge under each pulse.
 5. Decisions start after the pull-in wait. The acquisition gear steps half an LSB a decision until a reversal holds for four decisions, then the final gear takes over.
 6. The bench runs a fixed number of reference cycles (86 at N = 16) and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
 
-loop.locked is 1 only if the DAC ends within 4 codes of the null, the decisions since the DAC first moved hold both signs, every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
+loop.locked is 1 only if the DAC ends within 4 codes of the whole deck's null, the decisions since the DAC first moved hold both signs, every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
 
 The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The trim at tt was set before the detector's last change and now gives -580 ps, close to half a period, and ss and ff have none yet. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
 
