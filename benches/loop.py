@@ -16,7 +16,7 @@ T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
 
 # LOOP DECK
-# The whole deck costs about 47 CPU minutes a corner (tt), over the 30 that a run to settle may take.
+# The run to settle costs about 34 CPU minutes a corner (tt), over the 30 that the specification allows.
 # The sign-off run keeps it at tt alone, and `make loop` runs it at any corner.
 WHOLE_DECK_CORNERS = ("tt",)
 PRESET_OFFSET_LSB = 4
@@ -67,7 +67,8 @@ FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two
 
 # Reference delay per corner that puts the first injected pulse about a quarter ring period
 # from the lock point. The bench prints the error it measures as initial_phase_error_ps. At tt a
-# trim of -280 ps gave -580 ps, so -548 ps aims at -312 ps; ss and ff are not set yet.
+# trim of -280 ps gave -580 ps, and -548 ps then gave -310 ps; ss and ff gave +367 and -342 ps
+# with no trim, so they keep none.
 PHASE_TRIM_PS = {"tt": -548.0, "ss": 0.0, "ff": 0.0}
 
 
@@ -464,8 +465,8 @@ def loop_bench(cfg):
     loop_settings(cfg, "loop")
     corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
     if cfg["corner"] not in corners:
-        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: it takes about 47 CPU minutes "
-                         "a corner, over the 30 of a run to settle, and the two-run split that serves in its place "
+        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: its run to settle takes about 34 CPU "
+                         "minutes a corner, over the 30 that the specification allows, and the two-run split that serves in its place "
                          f"is not built; `make loop CORNER={cfg['corner']}` runs the whole deck")
     with_step = os.environ.get("STEP_DECK", "0") == "1"
     before = children_seconds()
