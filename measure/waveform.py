@@ -282,7 +282,8 @@ def lock_verdict(ref_edges, out_edges, n, period, dac_end, dac_null, detector,
 
     Times in seconds. detector holds the detector's result in every reference
     cycle since the logic started taking decisions (+1 early, -1 late, 0 none);
-    its last window_cycles entries belong to the window. The counting intervals
+    its last window_cycles entries belong to the window, which must hold
+    decisions of both signs. The counting intervals
     are the reference intervals moved by the window's median phase error less
     half a period. That keeps their boundaries half a period away from the
     output edges, so an output edge that sits on a reference edge cannot flip
@@ -330,7 +331,10 @@ def lock_verdict(ref_edges, out_edges, n, period, dac_end, dac_null, detector,
     phase_ok = bool(max_phase_dev <= PHASE_LIMIT_PERIODS * period)
     drift_ok = bool(abs(drift_s) < DRIFT_LIMIT_S)
     dac_ok = bool(abs(dac_end - dac_null) <= DAC_LIMIT_CODES)
-    signs_ok = bool(np.any(detector == 1) and np.any(detector == -1))
+    # a settled bang-bang loop dithers, so the window itself must hold decisions of both signs;
+    # a DAC still stepping one way in its final gear has decisions of one sign there
+    settled = detector[-window_cycles:]
+    signs_ok = bool(np.any(settled == 1) and np.any(settled == -1))
     decided_ok = bool(np.all(detector[-window_cycles:] != 0))
     return {
         "counts_ok": counts_ok,

@@ -509,6 +509,14 @@ def test_lock_fails_on_decisions_of_one_sign(sign):
     assert not result["locked"]
 
 
+def test_lock_fails_on_one_sign_in_window_after_both_before():
+    # acquisition reversed once, then the final gear kept stepping one way to the end
+    detector = np.concatenate((np.full(5, 1), np.full(25, -1)))
+    result = verdict(edge_train(40), detector=detector)
+    assert not result["signs_ok"]
+    assert not result["locked"]
+
+
 def test_lock_fails_on_cycle_without_decision_in_window():
     detector = both_signs()
     detector[-3] = 0
