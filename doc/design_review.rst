@@ -127,23 +127,25 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - The sense amplifier samples five sixths of stage 1 and one sixth of stage 2, set so that the
        decision flips where the closed deck locks, and is strobed from the pulse's own timing. The
        replica chain and its trim are gone.
-     - bracket decks (make bracket); loop bench (DAC within 4 codes of the null); pull bench
-       (detector_offset row)
-     - yes; the pull bench's offset row is unmet
+     - bracket decks (make bracket); loop bench (DAC within 4 codes of the whole deck's null,
+       decisions of both signs in the window); pull bench (detector_offset row)
+     - yes; at tt the DAC ended 3.3 codes from the whole deck's null but was still stepping one way,
+       ss drifted 10.7 ps and ff ended 18.8 codes below its null (doc/loop.md); the pull bench's
+       offset row is unmet at tt and ss
    * - 12
      - The whole transistor deck was costed at 76 CPU minutes a corner, which would have forced the
        two-run split, where a clean run measured 19 minutes for 52 cycles.
      - decides the loop check
      - The whole deck stays the lock check while its run to settle fits 30 CPU minutes a corner.
      - loop bench prints cpu_minutes_loop at every corner
-     - yes, 46.5 minutes at tt
+     - yes, 34.2, 33.7 and 38.4 minutes for the loop deck at tt, ss and ff (make loop runs)
    * - 13
      - At ff the loop deck found no operating point, because source stepping overflowed the
        xhigh_po model of the detector's threshold divider.
      - blocks lock_corners
      - The new detector has no resistor divider, and every corner starts the same way.
      - loop bench gives values at ff
-     - the ff deck now finds its operating point; no ff loop figures yet
+     - yes, the ff deck finds its operating point and ran 86 cycles (not locked, doc/loop.md)
    * - 14
      - CTRL[1] = 0 turned off both regulators, and the logic, clocked from the reference buffered
        on the clock path's rail, stopped for good.

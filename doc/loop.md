@@ -8,14 +8,14 @@ The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minute
 
 1. The band table's null is found on a light free-running deck with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop. Beside the closed deck, a third ngspice process runs the whole deck at that code with injection off for 16 reference cycles, and the null that the loop is judged against (`null_deck`) comes from its frequency over the last 4 cycles and the band's slope. The two nulls differ by 2 to 8 codes, because the light deck runs at a 20 ps step and holds the detector in precharge (doc/failures/loop-null-deck.md).
 2. The closed deck starts with the regulators settled and the logic in reset.
-3. Through the register bus the bench writes N, the band and the DAC preset (the null plus 4 LSB, so the ring starts fast), each only where it differs from its reset value, and then CTRL = 3.
+3. Through the register bus the bench writes N, the band and the DAC preset (the band table's null plus 4 LSB), each only where it differs from its reset value, and then CTRL = 3.
 4. The logic turns injection on at the next falling reference edge and raises align_req on the 8th pulse. tspc_div arms its retimer, the next strobe launches the restart, and from then on the window is open around the ring edge under each pulse.
 5. Decisions start after the pull-in wait. The acquisition gear steps half an LSB a decision until a reversal holds for four decisions, then the final gear takes over.
 6. The bench runs a fixed number of reference cycles (86 at N = 16) and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
 
-loop.locked is 1 only if the DAC ends within 4 codes of the whole deck's null, the decisions since the DAC first moved hold both signs, every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
+loop.locked is 1 only if the DAC ends within 4 codes of the whole deck's null, the decisions of the 24-cycle window hold both signs (a settled bang-bang loop dithers, and a DAC still stepping one way in the final gear does not), every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
 
-The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The trim at tt was set before the detector's last change and now gives -580 ps, close to half a period, and ss and ff have none yet. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
+The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The trim at tt is -548 ps, which gave -310 ps; ss and ff have none and started from +367 and -342 ps. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
 
 ## Phase step
 
@@ -31,7 +31,7 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Bracket decks
 
-`make bracket CORNER=tt` runs two decks side by side with static codes at the null plus and minus 4 LSB, injection on, one align request and 16 reference cycles, and counts the detector's decisions from cycle 8 on. Every decision must point back to the null (towards_null = 1). They are the transistor half of the specification's two-run split, and they set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md).
+`make bracket CORNER=tt` runs the whole deck's null first and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on, one align request and 16 reference cycles, and counts the detector's decisions from cycle 8 on. Every decision must point back to the null (towards_null = 1). They are the transistor half of the specification's two-run split, and they set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md).
 
 ## Runs
 
@@ -39,6 +39,11 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim ... loop` at 06203a5 (the loop deck of a917ceb), detector on five sixths of stage 1 and one sixth of stage 2, whole deck's null beside it | tt | whole-deck null 459.7 (band table 458, -85 ppm there); DAC 462 down to 457 in acquisition, then up to 463 in the final gear; the first 31 decisions early, the last 37 all late, so the DAC was still stepping up a code every 8 cycles at the end; 16 output cycles and a decision in every window cycle, phase within 1.8 ps, drift -2.4 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -310 ps; 34.2 CPU minutes for the loop deck, 9.4 for the null deck, 3.0 for the null search. The verdict then in force (both signs since the DAC first moved) read locked 1; with both signs required in the window it reads 0 |
+| same run | ss | whole-deck null 714.4 (band table 722, +211 ppm there), preset 11.6 codes above it; DAC ended 715 (0.6 codes off), 50 early and 18 late decisions, drift 10.7 ps over the window (over 5), spur -36.3 dBc, power 6.67 mW, initial phase error +367 ps; 33.7 CPU minutes for the loop deck |
+| same run | ff | whole-deck null 367.8 (band table 360, -555 ppm there), preset 3.8 codes below it; DAC ended 349, 18.8 codes below, 56 early and 11 late decisions, drift 16.5 ps, spur -35.1 dBc, power 7.51 mW, initial phase error -342 ps; 38.4 CPU minutes for the loop deck |
+| same bench, 104 cycles, share of stage 2 raised to 0.25 (2.25 and 0.75 um, dummies to match), a variant not kept | tt, ff | tt: null 460.9, DAC up to 480 in acquisition and back down to 474 (13.1 codes above), decisions late then early; ff: null 369.6, DAC ended 363 (6.6 below), both signs, drift -6.2 ps, spur -41.2 dBc |
+| same bench, 86 cycles, share of stage 2 lowered to 0.14 (2.58 and 0.42 um), a variant not kept | tt | null 460.1, DAC 463 down to 453, then up to 457 (3.1 below) with every decision of the last 27 cycles late, drift -3.0 ps, spur -36.2 dBc, 30.1 CPU minutes for the loop deck |
 | `bash .ci/run` in a clean clone of 3c2cfab, loop bench, detector on five sixths of stage 1 and one sixth of stage 2 | tt | locked 0: DAC 462 down to 457, then up to 463 in the final gear against the null 458 (one code outside 4), 31 early and 37 late decisions, 16 output cycles and a decision in every window cycle, phase within 1.8 ps, drift -2.4 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -580 ps, 47.6 CPU minutes for the deck |
 | `make bracket`, detector on five sixths of stage 1 and one sixth of stage 2 | tt | null 458; 4 LSB above, 8 early and 0 late; 4 LSB below, 0 early and 8 late (towards_null 1); 21.2 CPU minutes for both decks and the null search |
 | `make bracket`, same detector | ss, ff | nulls 722 and 360; every decision early 4 LSB above and 4 LSB below the null at both corners (towards_null 0); 18.7 and 22.0 CPU minutes |
