@@ -335,7 +335,7 @@ def lock_verdict(ref_edges, out_edges, n, period, dac_end, dac_null, detector,
     # a DAC still stepping one way in its final gear has decisions of one sign there
     settled = detector[-window_cycles:]
     signs_ok = bool(np.any(settled == 1) and np.any(settled == -1))
-    decided_ok = bool(np.all(detector[-window_cycles:] != 0))
+    decided_ok = bool(np.all(settled != 0))
     return {
         "counts_ok": counts_ok,
         "phase_ok": phase_ok,
