@@ -39,6 +39,10 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim ... loop` on a copy of e17b60c with 0.12 of the detector's input on stage 2 (2.58 um at l=0.3 on stage 1, 0.42 um at l=0.36 on stage 2, dummies to match), 130 cycles (110 at ss and ff), a variant not kept, DAC before its fix | tt | whole-deck null 456.6; DAC 458 down to 443 in acquisition (a major carry at 447 to 448 kicked the phase by 25 ps), then up to 451 (5.6 below) with every decision of the last 60 cycles late; drift -3.9 ps, spur -35.5 dBc, power 6.83 mW; 57.3 CPU minutes for the loop deck |
+| same | ss | whole-deck null 710.0; DAC 719 down to 695, then up to 700 (10.0 below), still late at the end; drift 5.1 ps, spur -35.2 dBc, 47.3 CPU minutes |
+| same | ff | whole-deck null 367.2; DAC 361 down to 339, then up to 344 and back to 343 (24.2 below), both signs in the window; drift -6.2 ps, spur -33.7 dBc, 55.6 CPU minutes |
+| same bench with 0.14 of the input on stage 2 (2.58 and 0.42 um at l=0.3), 130 cycles, DAC before its fix | tt | whole-deck null 460.1; DAC 463 down to 453, then up to 463 (2.9 above), still late at the end; drift -3.2 ps, spur -36.7 dBc, 57.4 CPU minutes |
 | `signoff sim ... loop` at 06203a5 (the loop deck of a917ceb), detector on five sixths of stage 1 and one sixth of stage 2, whole deck's null beside it | tt | whole-deck null 459.7 (band table 458, -85 ppm there); DAC 462 down to 457 in acquisition, then up to 463 in the final gear; the first 31 decisions early, the last 37 all late, so the DAC was still stepping up a code every 8 cycles at the end; 16 output cycles and a decision in every window cycle, phase within 1.8 ps, drift -2.4 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -310 ps; 34.2 CPU minutes for the loop deck, 9.4 for the null deck, 3.0 for the null search. The verdict then in force (both signs since the DAC first moved) read locked 1; with both signs required in the window it reads 0 |
 | same run | ss | whole-deck null 714.4 (band table 722, +211 ppm there), preset 11.6 codes above it; DAC ended 715 (0.6 codes off), 50 early and 18 late decisions, drift 10.7 ps over the window (over 5), spur -36.3 dBc, power 6.67 mW, initial phase error +367 ps; 33.7 CPU minutes for the loop deck |
 | same run | ff | whole-deck null 367.8 (band table 360, -555 ppm there), preset 3.8 codes below it; DAC ended 349, 18.8 codes below, 56 early and 11 late decisions, drift 16.5 ps, spur -35.1 dBc, power 7.51 mW, initial phase error -342 ps; 38.4 CPU minutes for the loop deck |
