@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 3c2cfab, on the schematic (no block is drawn yet), except the ripple row (`make ripple` at a703ac5). The later sign-off run of a917ceb (44.7 min wall on 8 cores, 166 CPU min, SIGNOFF OPEN) changed the loop and pull figures given in the two paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit 3c2cfab, on the schematic (no block is drawn yet), except the ripple row (`make ripple` at a703ac5). Later sign-off runs of a917ceb (44.7 min wall on 8 cores, 166 CPU min) and of 82e99d3 (44.6 min wall, with two other loop decks on the same machine for most of it), both SIGNOFF OPEN, changed the loop and pull figures given in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -42,6 +42,8 @@ The table below comes from `bash .ci/run` in a clean clone of commit 3c2cfab, on
 | logic bench, reset test and flow rows | | | | | | not built, listed in signoff/pending |
 
 The loop figures are from the whole transistor deck with the logic in d_cosim, judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). From the band table's null plus 4 LSB and an initial phase error of -310 ps the ring pulled in and stayed injection-locked, and over the last 24 cycles every reference cycle held exactly 16 output cycles and a decision, the phase stayed within 1.8 ps of its median and drifted 2.4 ps, and the DAC ended at 463, 3.3 codes from the null. But every decision of the last 37 cycles read late and the final gear was still stepping up a code every 8 cycles, so the loop had not settled, and loop.locked reads 0 because the window holds decisions of one sign (doc/failures/loop-final-gear-one-sign.md). The loop deck took 34.2 CPU minutes for 86 reference cycles at tt, over the 30 a corner that the specification allows a run to settle, and the two-run split that it prescribes beyond that is not built, so the sign-off run does not run the deck at ss and ff; `make loop` ran them (doc/loop.md). The power excludes the logic, which runs in d_cosim, and the reference source.
+
+The sign-off run of 82e99d3 is the first with tail_dac's LSB bits steered into a dump diode, which removed a glitch of about 32 LSB at a major carry that had kicked the tt loop's phase by up to 25 ps (doc/failures/dac-lsb-carry-glitch.md). Its tt loop stopped acquisition 1.7 codes below the null instead of 3 or more, then stepped up to 464, 4.3 codes above, with every decision of the last 39 cycles late: locked 0, drift -3.9 ps, spur -36.7 dBc, power 6.83 mW, 38.0 CPU minutes for the loop deck. One DAC code moves the settled phase by under 1 ps at tt, so 4 LSB is about 3.5 ps of detector zero (doc/failures/loop-detector-zero-per-code.md).
 
 The detector decides on five sixths of stage 1 and one sixth of stage 2. Shares of 0.14 and 0.25 moved the tt loop's end by about 120 codes per unit share and the ff loop's by about 150, and tt wants about one sixth where ff wants about 0.3, so the detector's zero does not track the lock point over corners. The pull bench now fires its pulses 16 ring periods apart, the loop's own spacing, and puts the decision flip 38, 29 and 15 ps from its lock point at tt, ss and ff.
 

@@ -39,6 +39,9 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `bash .ci/run` in a clean clone of 82e99d3 (DAC bits steered into a dump diode), detector on five sixths of stage 1 and one sixth of stage 2 | tt | locked 0: whole-deck null 459.7; DAC 462 down to 458 in acquisition (1.7 below the null), then up to 464 (4.3 above) in the final gear, 29 early and 39 late decisions, every decision of the last 39 cycles late; 16 output cycles and a decision in every window cycle, phase within 2.4 ps, drift -3.9 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -294 ps; 38.0 CPU minutes for the loop deck, 7.3 for the null deck, 2.9 for the null search (the ss and ff rows above ran on the same machine at the same time) |
+| `signoff sim ... loop` at 82e99d3 (as `make loop`, without the phase-step deck) (DAC bits steered into a dump diode), detector on five sixths of stage 1 and one sixth of stage 2, 86 cycles | ss | whole-deck null 714.4; DAC 726 down to 712 in acquisition (2.4 below the null, against 11 below or more before the fix), then up to 715 (0.6 above) with the last 19 decisions late; both signs in the window only because the acquisition's last early decisions fall in it; drift 8.0 ps (over 5), spur -36.3 dBc, power 6.67 mW, initial phase error +376 ps; 37.9 CPU minutes for the loop deck |
+| same | ff | whole-deck null 367.8; DAC 364 down to 347, then up to 350 (17.8 below), 54 early and 13 late decisions; drift 5.5 ps, spur -35.1 dBc, power 7.51 mW, initial phase error -276 ps; 44.8 CPU minutes for the loop deck |
 | `signoff sim ... loop` on a copy of e17b60c with 0.12 of the detector's input on stage 2 (2.58 um at l=0.3 on stage 1, 0.42 um at l=0.36 on stage 2, dummies to match), 130 cycles (110 at ss and ff), a variant not kept, DAC before its fix | tt | whole-deck null 456.6; DAC 458 down to 443 in acquisition (a major carry at 447 to 448 kicked the phase by 25 ps), then up to 451 (5.6 below) with every decision of the last 60 cycles late; drift -3.9 ps, spur -35.5 dBc, power 6.83 mW; 57.3 CPU minutes for the loop deck |
 | same | ss | whole-deck null 710.0; DAC 719 down to 695, then up to 700 (10.0 below), still late at the end; drift 5.1 ps, spur -35.2 dBc, 47.3 CPU minutes |
 | same | ff | whole-deck null 367.2; DAC 361 down to 339, then up to 344 and back to 343 (24.2 below), both signs in the window; drift -6.2 ps, spur -33.7 dBc, 55.6 CPU minutes |
