@@ -29,7 +29,8 @@ xmsd sn sn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 p
 * let its source's drain fall to 0 V, and turning the six bits on together (a major carry down, 448 to
 * 447) coupled that swing onto sn through the gate-drain overlap: a glitch of about 32 LSB, not settled
 * 200 ns later, since the sub-reference is a 20 nA diode under 131 gates. The inverters run on VREG
-* from the bit itself, so the sum switch turns on a gate delay before the dump switch turns off.
+* from the bit itself, so the sum switch turns on a gate delay before the dump switch turns off, and
+* turns off a gate delay before the dump switch turns on.
 xml0 l0 sn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmt0 sum d0 l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmu0 dump d0b l0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the sum switch, so the drain sees the same resistance either way
@@ -62,8 +63,9 @@ xmi5n d5b d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmi5p d5b d5 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * DUMP
-* Carries the LSB current not in use (at most 63/66 of a unit), at about the current density of the sum
-* diode below at mid code, so a bit's drain moves by tens of mV, not 0.9 V, when it is steered.
+* Carries the LSB current not in use and one more LSB (at most 64/66 of a unit), near the current
+* density of the sum diode below, so a steered bit's drain stays near the level it had on sum. sn then
+* moved 0.9 mV at the carry from 448 to 447 instead of 51 mV (doc/failures/dac-lsb-carry-glitch.md).
 xmdump dump dump vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdb lb sn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one LSB always in the dump, so it never floats up to VREG
 xmdbs dump vreg lb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as a bit's switch, so its drain matches

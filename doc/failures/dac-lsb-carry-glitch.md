@@ -13,4 +13,4 @@ A private deck of tail_dac alone measured the cause (tt; VREG from a 1.5 V sourc
 
 Cause: each LSB bit cut its current source off, so the source's drain fell to 0 V. Turning the six bits on together coupled that swing onto sn through the gate-drain overlap. sn is a 20 nA diode under 131 gates, so it recovers in microseconds, not in a few reference cycles.
 
-Fix: each LSB bit now steers its current between sum and a dump diode. The dump diode runs at about the sum diode's current density and always carries one LSB, so the drains move by tens of mV. The complement of each bit comes from an inverter on VREG inside the block. The major-carry step stays at about 2.5 LSB, as the 66-unit sub-reference intends (doc/failures/ring-dac-monotonic.md). The closed loop with the fix is in doc/loop.md, Runs.
+Fix: each LSB bit now steers its current between sum and a dump diode. The dump diode runs near the sum diode's current density and always carries one LSB, so a steered bit's drain stays near the level it had on sum; the drains themselves were not measured, only sn (table above). The complement of each bit comes from an inverter on VREG inside the block. The major-carry step stays at about 2.5 LSB, as the 66-unit sub-reference intends (doc/failures/ring-dac-monotonic.md). The closed loop with the fix is in doc/loop.md, Runs.

@@ -12,7 +12,7 @@ Where the detector's zero fell, in codes from the whole deck's null:
 |---|---|---|---|
 | 0.12 | about -3 (settled crossing 2.2 ps short of the flip at 451, 0.9 ps a code); the loop ended at -5.6, still stepping up | above -10 (ended there, still stepping up) | about -24 (both signs at the end) |
 | 0.14 | above +2.9 (ended there, still stepping up) | not run | not run |
-| one sixth | about +5 | about +0.6 (both signs) | below -18.8 (ended there) |
+| one sixth | above +4.3 (ended there with the DAC fixed, still stepping up) | above +0.6 (ended there with the DAC fixed, still stepping up) | about -18 (ended at -17.8 with the DAC fixed, -18.8 before) |
 | 0.25 | below +13 | not run | about -6.6 (both signs) |
 
 At every share, the zero at tt and the zero at ff lie about 20 codes (about 18 ps at tt) apart. So no share holds 4 LSB at every corner. lock_corners needs a decision point that tracks the lock point within a few ps, or a limit in the plan that matches its 20 ps of detector offset. The share stays at one sixth, the only one run at all three corners with the DAC fixed (doc/failures/dac-lsb-carry-glitch.md).
