@@ -35,11 +35,16 @@ $(VENV_STAMP): requirements.txt
 cell ring ldo pull: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The whole deck at any corner with the phase-step deck beside it; with RIPPLE set, the ripple
-# bench runs after the loop at the same corner
+# The whole deck at any corner with the phase-step deck beside it. With RIPPLE set, the ripple
+# bench follows at the same corner even when a loop row is missed, so that spur, lock state and
+# ripple jitter are all printed; the target then fails with the first non-zero status.
 loop: logic-lib $(VENV_STAMP)
-	N=$(N) LOOP_CORNERS=$(CORNER) STEP_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER)
-	@if [ -n "$(RIPPLE)" ]; then N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) ripple --corner $(CORNER); fi
+	@status=0; \
+	N=$(N) LOOP_CORNERS=$(CORNER) STEP_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	if [ -n "$(RIPPLE)" ]; then \
+	  N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) ripple --corner $(CORNER) || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
+	fi; \
+	exit $$status
 
 ripple: logic-lib $(VENV_STAMP)
 	N=$(N) RIPPLE=$(or $(RIPPLE),10m@5meg) signoff sim $(CONFIG) ripple --corner $(CORNER)
