@@ -3,13 +3,14 @@
 
 // d_cosim maps a vector MSB first, so the nodes of the instance follow the
 // concatenations below from left to right. ivlng hangs on a vector wider than
-// 32 bits, so neither vector may grow past 32.
+// 32 bits, so neither vector may grow past 32. rdata stays inside, because no
+// deck reads the bus.
 //   logic_in  [17:0] = {clk, rst_n, we, addr[3:0], wdata[7:0], early, valid, div4}
-//   logic_out [31:0] = {band[4:0], dac[9:0], inj_en, div_n[4:0], align_req,
-//                       ldo_en, lock, rdata[7:0]}
+//   logic_out [24:0] = {band[4:0], dac[9:0], inj_en, div_n[4:0], align_req,
+//                       ldo_en, lock, cal_fail}
 module oshen_tick_cosim (
   input  logic [17:0] logic_in,
-  output logic [31:0] logic_out
+  output logic [24:0] logic_out
 );
 
   logic       clk;
@@ -22,6 +23,7 @@ module oshen_tick_cosim (
   logic       div4;
   logic [7:0] rdata;
   logic       lock;
+  logic       cal_fail;
   logic [4:0] band;
   logic [9:0] dac;
   logic       inj_en;
@@ -39,6 +41,7 @@ module oshen_tick_cosim (
     .we        (we),
     .rdata     (rdata),
     .lock      (lock),
+    .cal_fail  (cal_fail),
     .early     (early),
     .valid     (valid),
     .div4      (div4),
@@ -50,6 +53,6 @@ module oshen_tick_cosim (
     .ldo_en    (ldo_en)
   );
 
-  assign logic_out = {band, dac, inj_en, div_n, align_req, ldo_en, lock, rdata};
+  assign logic_out = {band, dac, inj_en, div_n, align_req, ldo_en, lock, cal_fail};
 
 endmodule

@@ -14,20 +14,24 @@ module oshen_tick_track #(
   input  logic       valid,
   input  logic [9:0] dac_preset,
   input  logic [2:0] gain,
+  input  logic [3:0] acq_gain,
   output logic [9:0] dac,
   output logic       align_req,
   output logic       gear,          // 0 acquisition, 1 final
   output logic       reversal_seen,
   output logic       realigned,
   output logic       acq_fail,
-  output logic [7:0] slips
+  output logic [7:0] slips,
+  output logic       expect_decision,
+  output logic       decide,
+  output logic       slip,
+  output logic       acq_fail_now   // ACQ_FAIL is set at this edge
 );
 
   localparam int          ALIGN_PULSE   = 8;
   localparam int          ALIGN_HOLDOFF = 2;
   localparam int          ACQUIRE_LIMIT = 200;
   localparam int          REVERSAL_HOLD = 4;
-  localparam logic [16:0] ACQUIRE_STEP  = 17'd64;  // half a DAC LSB
   localparam logic [6:0]  LSB_MID       = 7'b1000000;
   localparam int          PULSE_LIMIT   = PULL_IN_WAIT + 1 > ALIGN_PULSE ? PULL_IN_WAIT + 1 : ALIGN_PULSE;
   localparam int          PULSE_WIDTH   = $clog2(PULSE_LIMIT + 1);
@@ -45,9 +49,6 @@ module oshen_tick_track #(
   logic [16:0] step;
   logic [17:0] raised;
   logic [16:0] stepped;
-  logic        expect_decision;
-  logic        decide;
-  logic        slip;
   logic        opposite;
   logic        reversal;
   logic        went_back;
@@ -67,7 +68,7 @@ module oshen_tick_track #(
   assign decide = expect_decision && valid;
   assign slip   = expect_decision && !valid;
 
-  assign step   = gear ? (17'd1 << gain) : ACQUIRE_STEP;
+  assign step   = gear ? (17'd1 << gain) : (17'd1 << acq_gain);
   assign raised = {1'b0, acc} + {1'b0, step};
 
   // Saturate at the DAC ends
@@ -91,6 +92,8 @@ module oshen_tick_track #(
 
   assign align_now = (inj_en && pulse_count == PULSE_WIDTH'(ALIGN_PULSE - 1))
                      || (acquire_timeout && !realigned);
+
+  assign acq_fail_now = acquire_timeout && realigned;
 
   // INTEGRATOR AND ALIGNMENT
   always_ff @(posedge clk or negedge rst_n) begin

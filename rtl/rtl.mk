@@ -3,7 +3,8 @@
 RTL_IVERILOG ?= iverilog
 RTL_VVP      ?= vvp
 RTL_BUILD    := build/rtl
-RTL_SOURCES  := rtl/oshen_tick_regs.sv rtl/oshen_tick_track.sv rtl/oshen_tick_logic.sv
+RTL_SOURCES  := rtl/oshen_tick_regs.sv rtl/oshen_tick_track.sv rtl/oshen_tick_seq.sv rtl/oshen_tick_count.sv \
+                rtl/oshen_tick_logic.sv
 RTL_COSIM    := $(RTL_BUILD)/oshen_tick_cosim.vvp
 RTL_TB       := tests/cases/logic/oshen_tick_logic_tb.sv
 RTL_TB_VVP   := $(RTL_BUILD)/oshen_tick_logic_tb.vvp
