@@ -17,6 +17,16 @@ module oshen_tick_logic_tb;
   localparam logic [3:0] ADDR_DACR_LO = 4'h7;
   localparam logic [3:0] ADDR_DACR_HI = 4'h8;
   localparam logic [3:0] ADDR_SLIPS   = 4'h9;
+  localparam logic [3:0] ADDR_SEQ     = 4'hA;
+  localparam logic [3:0] ADDR_EVENTS  = 4'hB;
+  localparam logic [3:0] ADDR_COUNT_LO = 4'hC;
+  localparam logic [3:0] ADDR_COUNT_HI = 4'hD;
+
+  localparam int STATE_WAIT  = 1;
+  localparam int STATE_BAND  = 2;
+  localparam int STATE_FINE  = 3;
+  localparam int STATE_TRACK = 4;
+  localparam int STATE_FAIL  = 5;
 
   localparam int STATUS_GEAR     = 0;
   localparam int STATUS_REVERSAL = 1;
@@ -24,6 +34,7 @@ module oshen_tick_logic_tb;
   localparam int STATUS_ACQ_FAIL = 3;
   localparam int STATUS_REALIGN  = 4;
   localparam int STATUS_RUNNING  = 5;
+  localparam int STATUS_CAL_FAIL = 6;
   localparam int STATUS_LOCK     = 7;
 
   logic       clk = 1'b0;
@@ -33,6 +44,7 @@ module oshen_tick_logic_tb;
   logic       we = 1'b0;
   logic [7:0] rdata;
   logic       lock;
+  logic       cal_fail;
   logic       early = 1'b0;
   logic       valid = 1'b0;
   logic       div4 = 1'b0;
@@ -51,6 +63,7 @@ module oshen_tick_logic_tb;
   // Same bus and detector, no pull-in wait, to show the alignment holdoff alone
   logic [7:0] short_rdata;
   logic       short_lock;
+  logic       short_cal_fail;
   logic [4:0] short_band;
   logic [9:0] short_dac;
   logic       short_inj_en;
@@ -66,6 +79,7 @@ module oshen_tick_logic_tb;
     .we        (we),
     .rdata     (short_rdata),
     .lock      (short_lock),
+    .cal_fail  (short_cal_fail),
     .early     (early),
     .valid     (valid),
     .div4      (div4),
@@ -77,8 +91,38 @@ module oshen_tick_logic_tb;
     .ldo_en    (short_ldo_en)
   );
 
-  always #(CLK_PERIOD / 2) clk = ~clk;
-  always #(CLK_PERIOD / 4) div4 = ~div4;
+  // The reference stops only while it is low
+  bit ref_stopped = 1'b0;
+
+  initial forever begin
+    #(CLK_PERIOD / 2);
+    if (!ref_stopped || clk) clk = ~clk;
+  end
+
+  // DIV4 TABLE
+  // Every period divides 320 ns, so each count window holds an exact number of div4 periods
+  // whatever their phase, and every count below is known. At N = 16 the search counts
+  // 160, 100 and 128 (normalised) at bands 16, 8 and 12, then 128 and 160 at bands 14 and 15.
+  // Bands 12 and 14 tie at the target, both recount 128, and the higher band 14 is kept. The
+  // fine counts are 250 at code 0 and 320 at 1023, so the code is round(6 x 1023 / 70) = 88.
+  bit div4_stopped = 1'b0;
+
+  function automatic int div4_period_ps(input int band_now, input int code);
+    if (code == 0)     return 5120;
+    if (code == 1023)  return 4000;
+    if (band_now < 12) return 6400;
+    if (band_now < 15) return 5000;
+    return 4000;
+  endfunction
+
+  initial forever begin
+    if (div4_stopped) begin
+      #1;
+    end else begin
+      #(real'(div4_period_ps(int'(band), int'(dac))) / 2000.0);
+      div4 = ~div4;
+    end
+  end
 
   // RING MODEL
   // Each pulse removes PULL of the phase error and the code's distance from the null
@@ -133,8 +177,8 @@ module oshen_tick_logic_tb;
   bit   reset_done = 1'b0;
 
   always @(posedge clk) begin
-    if (dut.restart) pulses <= 0;
-    else if (inj_en) pulses <= pulses + 1;
+    if (dut.track_load) pulses <= 0;
+    else if (inj_en)    pulses <= pulses + 1;
   end
 
   always @(negedge clk) begin
@@ -142,15 +186,45 @@ module oshen_tick_logic_tb;
       align_cycles++;
       align_pulse = pulses;
     end
+    // $isunknown of a concatenation gives wrong answers in Icarus 13, so an unknown bit is found
+    // by the reduction XOR, which is X when any bit is X or Z.
     if (reset_done) begin
       samples++;
-      if ($isunknown({rdata, lock, band, dac, inj_en, div_n, align_req, ldo_en}))
+      if ((^{rdata, lock, cal_fail, band, dac, inj_en, div_n, align_req, ldo_en}) === 1'bx)
         unknown_samples++;
     end
   end
 
   always @(inj_en) begin
     if (reset_done && clk !== 1'b0) inj_en_moves_high_clk++;
+  end
+
+  // Band and code of each count window, restarts, DAC changes and rising edges
+  int         windows = 0;
+  int         window_band [0:15];
+  int         window_code [0:15];
+  int         restarts = 0;
+  int         edge_count = 0;
+  bit         watch_dac = 1'b0;
+  int         dac_changes = 0;
+  logic [9:0] dac_seen;
+
+  always @(posedge dut.gate) begin
+    if (windows < 16) begin
+      window_band[windows] = int'(band);
+      window_code[windows] = int'(dac);
+    end
+    windows++;
+  end
+
+  always @(posedge clk) begin
+    edge_count++;
+    if (dut.restart) restarts++;
+  end
+
+  always @(negedge clk) begin
+    if (watch_dac && dac !== dac_seen) dac_changes++;
+    dac_seen = dac;
   end
 
   // REFERENCE INTEGRATOR
@@ -173,8 +247,8 @@ module oshen_tick_logic_tb;
   always @(posedge clk) begin
     int step;
     int from;
-    if (dut.restart) begin
-      ref_acc     = int'(dut.dac_preset) * 128 + 64;
+    if (dut.track_load) begin
+      ref_acc     = int'(dut.dac_load) * 128 + 64;
       ref_gear    = 1'b0;
       ref_have    = 1'b0;
       ref_open    = 1'b0;
@@ -191,7 +265,7 @@ module oshen_tick_logic_tb;
         ref_holdoff--;
       end else if (pulses > PULL_IN_WAIT && pulses >= ALIGN_PULSE) begin
         if (valid) begin
-          step = ref_gear ? (1 << dut.gain) : 64;
+          step = ref_gear ? (1 << dut.gain) : (1 << dut.acq_gain);
           from = ref_acc;
           ref_acc = early ? ref_acc - step : ref_acc + step;
           if (ref_acc < 0) ref_acc = 0;
@@ -220,7 +294,7 @@ module oshen_tick_logic_tb;
   end
 
   always @(negedge clk) begin
-    if (inj_en && dut.regs.running && !dut.restart) begin
+    if (inj_en && dut.regs.running && !dut.track_load) begin
       ref_edges++;
       if (int'(dut.track.acc) != ref_acc) ref_acc_misses++;
       if (dut.track.gear !== ref_gear) ref_gear_misses++;
@@ -400,9 +474,58 @@ module oshen_tick_logic_tb;
   bit         dac_rose;
 
   initial begin
+    int wait_edges;
+    int wait_wrong;
+    int guard;
+    int restarts_before;
+    int gear_at;
+    int lock_at;
+
     // Reset
     repeat (3) @(negedge clk);
     reset_done = 1'b1;
+    rst_n = 1'b1;
+
+    // REGULATOR WAIT AND SEARCH FROM RESET
+    wait_edges = 0;
+    wait_wrong = 0;
+    do begin
+      @(posedge clk);
+      wait_edges++;
+      @(negedge clk);
+      #1;
+      if (dut.state == STATE_WAIT && (ldo_en !== 1'b1 || inj_en !== 1'b0 || band !== 5'd16 || dac !== 10'd512))
+        wait_wrong++;
+    end while (dut.state == STATE_WAIT && wait_edges < 100);
+    bus_peek(ADDR_SEQ, value);
+    check(wait_edges == 2 + 50 && wait_wrong == 0 && dut.state == STATE_BAND && band === 5'd16 && dac === 10'd512,
+          $sformatf("from reset: regulator on, presets out, 50 cycles of wait after the synchroniser (%0d edges)",
+          wait_edges));
+    check(value === {5'd16, 3'(STATE_BAND)}, "SEQ reads the band search at band 16");
+    guard = 0;
+    do begin
+      @(negedge clk);
+      guard++;
+    end while (dut.state != STATE_TRACK && dut.state != STATE_FAIL && guard < 1000);
+    #1;
+    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd88 && inj_en === 1'b1 && cal_fail === 1'b0,
+          $sformatf("band search on the div4 table: band 14, fine code 88, tracking (band %0d, code %0d)", band, dac));
+    check(windows == 9 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
+          && window_band[4] == 15 && window_band[5] == 12 && window_band[6] == 14 && window_band[7] == 14
+          && window_band[8] == 14, "bands counted: 16, 8, 12, 14, 15, then the tie 12 and 14 again, then 14 twice");
+    check(window_code[0] == 512 && window_code[6] == 512 && window_code[7] == 0 && window_code[8] == 1023,
+          "code 512 through the band search, 0 and 1023 for the fine counts");
+    bus_peek(ADDR_SEQ, value);
+    check(value === {5'd14, 3'(STATE_TRACK)}, "SEQ reads tracking at band 14");
+    bus_peek(ADDR_COUNT_LO, value);
+    check(value === 8'h40, "COUNT_LO holds the last count, 320");
+    bus_peek(ADDR_COUNT_HI, value);
+    check(value === 8'h01, "COUNT_HI holds the last count, 320");
+
+    // Reset again for the register cases
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (3) @(negedge clk);
 
@@ -410,7 +533,9 @@ module oshen_tick_logic_tb;
           "reset: ring regulator on, injection, lock and align low");
     check(div_n === 5'd16 && band === 5'd16 && dac === 10'd512, "reset: N 16, band 16, DAC 512");
     bus_read(ADDR_GAIN, value);
-    check(value === 8'd4, "reset: GAIN reads 4");
+    check(value === 8'h64, "reset: GAIN reads 64h, final gear 4 and acquisition 6");
+    bus_read(ADDR_CTRL, value);
+    check(value === 8'd2 && dut.state == STATE_WAIT, "reset: CTRL reads 2, the sequencer waits for the regulator");
     bus_read(ADDR_STATUS, value);
     check(value === 8'd0, "reset: STATUS reads 0");
     bus_read(ADDR_SLIPS, value);
@@ -434,16 +559,32 @@ module oshen_tick_logic_tb;
     bus_write(ADDR_N, 8'd12);
     check(div_n === 5'd12, "N = 12 accepted");
 
+    // Torn preset
+    @(negedge clk);
+    restarts_before = restarts;
+    watch_dac = 1'b1;
+    dac_changes = 0;
+    bus_write(ADDR_DAC_LO, 8'h34);
+    repeat (2) @(negedge clk);
+    bus_read(ADDR_DAC_LO, value);
+    check(value === 8'h34 && dac === 10'd512 && dut.dac_preset === 10'd512 && restarts == restarts_before
+          && dac_changes == 0, "DAC_LO alone: staged and read back, no restart, preset and DAC unchanged");
+    bus_write(ADDR_DAC_HI, 8'h01);
+    repeat (2) @(negedge clk);
+    check(dac === 10'h134 && dac_changes == 1 && restarts == restarts_before + 1,
+          "DAC_HI commits 134h in one edge and restarts, the DAC never shows a torn code");
+    watch_dac = 1'b0;
+
     // Presets, 4 LSB above the null
     bus_write(ADDR_N, 8'd16);
     bus_write(ADDR_BAND, 8'd9);
     write_dac_preset(null_code + 4);
-    bus_write(ADDR_GAIN, 8'd4);
+    bus_write(ADDR_GAIN, 8'h64);
     bus_read(ADDR_STATUS, value);
     check(value[STATUS_N_ERROR] === 1'b0 && div_n === 5'd16 && band === 5'd9,
           "N 16 and band 9 written without error");
     check(dac === 10'(null_code + 4) && ldo_en === 1'b1 && inj_en === 1'b0,
-          "IDLE: DAC follows the preset, ring regulator on, injection off");
+          "WAIT: DAC follows the preset, ring regulator on, injection off");
 
     // Enter TRACK
     clear_align_record();
@@ -639,12 +780,15 @@ module oshen_tick_logic_tb;
     repeat (2 + 199) @(negedge clk);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_ACQ_FAIL] === 1'b0, "no failure bit before 200 more slips");
+    bus_peek(ADDR_SLIPS, value);
+    check(value === 8'hFF && dut.track.acc === acc_before, $sformatf(
+          "slip count saturates at 255, DAC never moved (SLIPS %0d)", value));
     @(negedge clk);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_ACQ_FAIL] === 1'b1 && align_cycles == 2, "200 more slips: failure bit, no third alignment");
     bus_peek(ADDR_SLIPS, value);
-    check(value === 8'hFF && dut.track.acc === acc_before, $sformatf(
-          "slip count saturates at 255, DAC never moved (SLIPS %0d)", value));
+    check(value === 8'd0 && dut.state == STATE_TRACK && cal_fail === 1'b0 && dut.seq.attempts === 1'b1,
+          "first failed attempt: tracking enters again from the presets, slip count cleared");
     slip_cycles = 0;
     bus_write(ADDR_BAND, 8'd10);
     wait_restart();
@@ -706,22 +850,32 @@ module oshen_tick_logic_tb;
     check(value[STATUS_ACQ_FAIL] === 1'b0, "no failure bit before 200 more decisions");
     wait_decisions(1);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_ACQ_FAIL] === 1'b1 && align_cycles == 2 && value[STATUS_GEAR] === 1'b0,
-          "second 200 decisions without reversal: failure bit, no third alignment");
+    check(value[STATUS_ACQ_FAIL] === 1'b1 && align_cycles == 2 && value[STATUS_GEAR] === 1'b0 && dac === 10'd1020,
+          "second 200 decisions without reversal: failure bit, tracking enters again from the preset");
     wait_decisions(20);
-    check(dac === 10'd1023 && align_cycles == 2, "DAC holds 1023 without wrapping");
+    check(dac === 10'd1023 && align_cycles == 3, "DAC holds 1023 without wrapping, after a new alignment");
     play("EEEE");
     wait_played(4);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b1 && value[STATUS_ACQ_FAIL] === 1'b1,
-          "held reversal after the failure bit still changes the gear");
+          "held reversal at the upper end: final gear, failure bit kept until a restart");
+    guard = 0;
+    do begin
+      @(negedge clk);
+      guard++;
+    end while (!cal_fail && guard < 200);
+    #1;
+    bus_peek(ADDR_STATUS, value);
+    check(cal_fail === 1'b1 && value[STATUS_CAL_FAIL] === 1'b1 && dut.state == STATE_FAIL && inj_en === 1'b0
+          && dac === 10'd512 && lock === 1'b0, "pinned at 1023 in the final gear: second failed attempt raises cal_fail");
 
     // Lower DAC end
     null_code = -1;
     write_dac_preset(3);
     wait_restart();
     bus_read(ADDR_STATUS, value);
-    check(value[STATUS_ACQ_FAIL] === 1'b0 && value[STATUS_REALIGN] === 1'b0, "DAC write clears the failure bits");
+    check(value[STATUS_ACQ_FAIL] === 1'b0 && value[STATUS_REALIGN] === 1'b0 && value[STATUS_CAL_FAIL] === 1'b0
+          && cal_fail === 1'b0 && dut.state == STATE_TRACK, "DAC write clears the failure bits and cal_fail");
     dac_rose = 1'b0;
     wait_decisions(1);
     repeat (40) begin
@@ -778,11 +932,11 @@ module oshen_tick_logic_tb;
     wait_restart();
     bus_write(ADDR_CTRL, 8'd0);
     wait_restart();
-    check(ldo_en === 1'b0 && inj_en === 1'b0, "IDLE with CTRL[1] clear: ring regulator and injection off");
-    bus_write(ADDR_GAIN, 8'd3);
+    check(ldo_en === 1'b0 && inj_en === 1'b0 && dut.state == 0, "OFF with CTRL[1] clear: ring regulator and injection off");
+    bus_write(ADDR_GAIN, 8'h53);
     bus_read(ADDR_GAIN, value);
-    check(value === 8'd3 && ldo_en === 1'b0, "CTRL = 0: registers still written and read on the running clock");
-    bus_write(ADDR_GAIN, 8'd4);
+    check(value === 8'h53 && ldo_en === 1'b0, "CTRL = 0: registers still written and read on the running clock");
+    bus_write(ADDR_GAIN, 8'h64);
     clear_align_record();
     bus_write(ADDR_CTRL, 8'd3);
     check(ldo_en === 1'b1, "CTRL = 3 after 0: ring regulator on");
@@ -792,10 +946,66 @@ module oshen_tick_logic_tb;
     check(align_cycles == 1 && first_decision_pulse == PULL_IN_WAIT + 2 && final_steps_bad == 0,
           "CTRL = 3 after 0: alignment, pull-in wait and acquisition as from reset");
 
-    // Back to IDLE
+    // Back to OFF
     bus_write(ADDR_CTRL, 8'd0);
     wait_restart();
-    check(ldo_en === 1'b0 && inj_en === 1'b0, "IDLE again: ring regulator and injection off");
+    check(ldo_en === 1'b0 && inj_en === 1'b0 && dut.state == 0, "OFF again: ring regulator and injection off");
+
+    // LOCK AND LOSS OF LOCK
+    bus_write(ADDR_CTRL, 8'd3);
+    wait_restart();
+    gear_at = -1;
+    lock_at = -1;
+    guard = 0;
+    do begin
+      @(negedge clk);
+      if (dut.track.gear === 1'b1 && gear_at < 0) gear_at = edge_count;
+      if (lock === 1'b1) lock_at = edge_count;
+      guard++;
+    end while (lock !== 1'b1 && guard < 1000);
+    bus_peek(ADDR_STATUS, value);
+    check(lock_at - gear_at == 256 && value[STATUS_LOCK] === 1'b1, $sformatf(
+          "lock rises 256 edges after the gear changes (%0d)", lock_at - gear_at));
+    play("S");
+    wait_played(1);
+    bus_peek(ADDR_EVENTS, value);
+    check(lock === 1'b0 && value === 8'h03 && dac === 10'(null_code + 4) && dut.track.gear === 1'b0
+          && dut.seq.attempts === 1'b0, "slip in lock: lock falls, LOST and SLIP set, tracking enters again");
+    bus_write(ADDR_EVENTS, 8'h03);
+    bus_read(ADDR_EVENTS, value);
+    check(value === 8'h00, "EVENTS clear on a write of 1");
+    guard = 0;
+    do begin
+      @(negedge clk);
+      guard++;
+    end while (lock !== 1'b1 && guard < 1000);
+    ref_stopped = 1'b1;
+    #1500;
+    check(lock === 1'b0 && dut.lock_flag === 1'b1 && clk === 1'b0,
+          "reference stopped: lock falls with the flag still held in the reference domain");
+    #1000;
+    ref_stopped = 1'b0;
+    repeat (4) @(negedge clk);
+    bus_peek(ADDR_EVENTS, value);
+    check(lock === 1'b0 && dut.lock_flag === 1'b0 && value === 8'h09 && dut.state == STATE_TRACK,
+          "reference back: LOST and REFERENCE set, tracking enters again");
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    // With div4 stopped every count times out and reads 0. Every band ties, so bands 30 and 31 are
+    // counted again, and the fine counts of 0 end in FAIL 460 edges after the restart.
+    div4_stopped = 1'b1;
+    bus_write(ADDR_CTRL, 8'd2);
+    wait_restart();
+    guard = 0;
+    while (cal_fail !== 1'b1 && guard < 1000) begin
+      @(negedge clk);
+      guard++;
+    end
+    check(guard == 460 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
+          && dut.state == STATE_FAIL, $sformatf("div4 stopped: cal_fail at band 31 after %0d edges", guard));
+    bus_read(ADDR_COUNT_LO, value);
+    check(value === 8'd0, "div4 stopped: counts read as 0");
+    div4_stopped = 1'b0;
 
     // Whole run
     check(ref_acc_misses == 0 && ref_gear_misses == 0 && ref_slip_misses == 0 && ref_edges > 1000, $sformatf(
@@ -812,9 +1022,9 @@ module oshen_tick_logic_tb;
 
   // Bound on the run length, by cycle count
   initial begin
-    repeat (10000) @(posedge clk);
+    repeat (20000) @(posedge clk);
     $display("%0d passed, %0d failed", passed, failed + 1);
-    $fatal(1, "logic self-test ran past 10000 cycles");
+    $fatal(1, "logic self-test ran past 20000 cycles");
   end
 
 endmodule
