@@ -61,7 +61,8 @@ REG_DAC_LO = 0x3
 REG_DAC_HI = 0x4
 CTRL_TRACK = 0x3            # track, ring regulator on
 CTRL_OFF = 0x0
-RESET_VALUES = {REG_N: 16, REG_BAND: 16, REG_DAC_LO: 0x00, REG_DAC_HI: 0x2}
+RESET_VALUES = {REG_N: 16, REG_BAND: 16}
+DAC_RESET = 512
 REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
@@ -114,9 +115,14 @@ def bus_file(path, writes):
 
 
 def start_writes(cfg, band, dac, first=FIRST_WRITE):
-    """Register writes that start the loop; a register already at its value is not written."""
-    writes = [(REG_N, cfg["n"]), (REG_BAND, band), (REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8)]
-    writes = [(addr, data) for addr, data in writes if RESET_VALUES[addr] != data] + [(REG_CTRL, CTRL_TRACK)]
+    """Register writes that start the loop. N and BAND are skipped at their reset values. A DAC preset
+    other than 512 is written as both bytes, the high byte last, because its write commits the preset."""
+    if not 0 <= dac < 1024:
+        raise BenchError(f"DAC preset {dac} is outside 0 to 1023")
+    writes = [(addr, data) for addr, data in ((REG_N, cfg["n"]), (REG_BAND, band)) if RESET_VALUES[addr] != data]
+    if dac != DAC_RESET:
+        writes += [(REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8)]
+    writes.append((REG_CTRL, CTRL_TRACK))
     return [(first + index, addr, data) for index, (addr, data) in enumerate(writes)]
 
 
@@ -170,13 +176,15 @@ def drive(vdd):
     return "\n".join(lines)
 
 
+# Nodes of the wrapper's logic_out, most significant bit first; lcal_fail stays a digital node
+LOGIC_OUTPUTS = ([f"lb{k}" for k in range(4, -1, -1)] + [f"ld{k}" for k in range(9, -1, -1)] + ["linj"]
+                 + [f"ln{k}" for k in range(4, -1, -1)] + ["lalign", "lldo_en", "llock", "lcal_fail"])
+
+
 def logic(cfg, bus):
     vdd = cfg["vdd"]
-    outputs = ([f"lb{k}" for k in range(4, -1, -1)] + [f"ld{k}" for k in range(9, -1, -1)] + ["linj"]
-               + [f"ln{k}" for k in range(4, -1, -1)] + ["lalign", "lldo_en", "llock"]
-               + [f"lr{k}" for k in range(7, -1, -1)])
     # outputs leave inverted, and a kit inverter at each block restores them
-    inverted = " ".join(name if name == "llock" or name.startswith("lr") else f"~{name}" for name in outputs)
+    inverted = " ".join(name if name in ("llock", "lcal_fail") else f"~{name}" for name in LOGIC_OUTPUTS)
     bridged = ([f"lb{k}" for k in range(5)] + [f"ld{k}" for k in range(10)] + [f"ln{k}" for k in range(5)]
                + ["linj", "lalign", "lldo_en"])
     inputs = "dclk drst_n dwe da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dearly dvalid ddiv4"

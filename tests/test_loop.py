@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -36,8 +37,10 @@ def test_parse_ripple_rejects(text):
 def test_start_writes_skip_reset_values():
     cfg = {"n": 16}
     writes = loop.start_writes(cfg, 16, 0x200 + 7)
-    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_DAC_LO, 7), (loop.REG_CTRL, loop.CTRL_TRACK)]
-    assert [cycle for cycle, _, _ in writes] == [loop.FIRST_WRITE, loop.FIRST_WRITE + 1]
+    # the low byte alone would only stage, so the high byte follows although it keeps its reset value
+    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_DAC_LO, 7), (loop.REG_DAC_HI, 2),
+                                                          (loop.REG_CTRL, loop.CTRL_TRACK)]
+    assert [cycle for cycle, _, _ in writes] == [loop.FIRST_WRITE, loop.FIRST_WRITE + 1, loop.FIRST_WRITE + 2]
 
 
 def test_start_writes_every_register_that_differs():
@@ -45,6 +48,35 @@ def test_start_writes_every_register_that_differs():
     assert [(addr, data) for _, addr, data in writes] == [
         (loop.REG_N, 13), (loop.REG_BAND, 9), (loop.REG_DAC_LO, 0x05), (loop.REG_DAC_HI, 0x1),
         (loop.REG_CTRL, loop.CTRL_TRACK)]
+
+
+def test_start_writes_preset_at_reset_value():
+    writes = loop.start_writes({"n": 16}, 16, 512)
+    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_CTRL, loop.CTRL_TRACK)]
+    writes = loop.start_writes({"n": 16}, 16, 0x300)
+    assert [(addr, data) for _, addr, data in writes][:2] == [(loop.REG_DAC_LO, 0), (loop.REG_DAC_HI, 3)]
+
+
+@pytest.mark.parametrize("dac", [-1, 1024])
+def test_start_writes_refuse_a_preset_out_of_range(dac):
+    with pytest.raises(BenchError):
+        loop.start_writes({"n": 16}, 16, dac)
+
+
+def test_logic_nodes_follow_the_wrapper_vector(tmp_path):
+    wrapper = (ROOT / "rtl" / "oshen_tick_cosim.sv").read_text()
+    match = re.search(r"output\s+logic\s+\[(\d+):0\]\s+logic_out", wrapper)
+    assert match and int(match.group(1)) + 1 == len(loop.LOGIC_OUTPUTS) <= 32
+    order = re.search(r"assign logic_out = \{([^}]*)\}", wrapper).group(1)
+    assert [name.strip() for name in order.split(",")] == ["band", "dac", "inj_en", "div_n", "align_req", "ldo_en",
+                                                          "lock", "cal_fail"]
+    text = loop.logic({"vdd": VDD, "vvp": tmp_path / "logic.vvp"}, "bus.txt")
+    line = next(row for row in text.splitlines() if row.startswith("alogic"))
+    outputs = re.findall(r"\[([^\]]*)\]", line)[1].split()
+    assert len(outputs) == 25
+    assert outputs[:2] == ["~lb4", "~lb3"] and outputs[5] == "~ld9" and outputs[15] == "~linj"
+    assert outputs[-4:] == ["~lalign", "~lldo_en", "llock", "lcal_fail"]
+    assert not any(name.startswith("lr") for name in outputs)
 
 
 def test_bus_file_rows(tmp_path):
