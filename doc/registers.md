@@ -1,19 +1,74 @@
 # Logic registers
 
-The logic runs on the buffered 50 MHz reference. Its register bus is synchronous to that clock: a write is taken at the rising edge where `we` is high, and `rdata` follows `addr` combinationally. `rst_n` asserts asynchronously and is released through a two-flop synchroniser, so the first write can land on the third rising edge after release.
+The logic runs on the buffered 50 MHz reference. Its register bus is synchronous to that clock: a write is taken at the rising edge where `we` is high, and `rdata` follows `addr` combinationally. `rst_n` asserts asynchronously and is released through a two-flop synchroniser, so the first edge that acts is the third rising edge after release. The frequency counter and the reference watchdog run on `div4` (ring/4) and have their own reset synchroniser on that clock.
 
 The reference is buffered on VREGC, whose regulator has its enable tied to VDD in the netlist. CTRL[1] drives `ldo_en`, which switches only the ring's regulator, so the logic keeps its clock whatever is written to CTRL.
 
-## Operation
+`model/twin.py` is a bit-true Python twin of everything on the reference clock. It takes the same bus and detector inputs and the reference side of the two crossings, and it gives the same outputs at every edge.
 
-After reset the logic is in IDLE with the ring's regulator on (`ldo_en` high, CTRL[1] resets to 1), injection off and `dac` following the DAC preset. The regulator stays on through reset so that the ring's rail and bias have settled before the start state is written. Writing 3 to CTRL enters TRACK on the next rising edge:
+## Power-up to lock
 
-- `inj_en` rises on the next falling edge. It is registered on the falling edge, so it never changes while a pulse forms at a rising edge.
-- The 17-bit accumulator is loaded with the DAC preset in its top 10 bits and 1000000b below, the middle of the LSB. `dac` is the accumulator's top 10 bits.
+After reset CTRL reads 2h, so the sequencer starts by itself:
+
+1. WAIT: the ring's regulator is on, injection is off, and `band` and `dac` show the BAND and DAC presets for `REG_WAIT` cycles (50, 1 us).
+2. BAND: with injection off and the DAC at 512, a successive approximation over the five band bits counts `div4` and picks the band nearest the target.
+3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for N times the reference is interpolated.
+4. TRACK: injection turns on, the integrator starts from the band and code found, and `lock` rises after a good window in the final gear.
+
+With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 368 (the twin on a monotonic band table, tests/test_twin.py). A tie adds two counts of 39 cycles.
+
+| State | Code | `ldo_en` | `inj_en` | `band` | `dac` | `cal_fail` |
+|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | BAND preset | DAC preset | 0 |
+| WAIT | 1 | 1 | 0 | BAND preset | DAC preset | 0 |
+| BAND | 2 | 1 | 0 | band under trial | 512 | 0 |
+| FINE | 3 | 1 | 0 | chosen band | 0, then 1023 | 0 |
+| TRACK | 4 | 1 | 1 | chosen band, or BAND preset on the preset path | integrator | 0 |
+| FAIL | 5 | 1 | 0 | band in use when it failed | 512 | 1 |
+
+`band` and `dac` are flops that change at the edge that changes the state. `inj_en` is registered on the falling edge, so it rises and falls half a cycle after the state enters or leaves TRACK and never changes while a pulse forms at a rising edge.
+
+## Band search
+
+Trial i (0 to 4) sets bit 4 - i on top of the bits kept so far, so the first trial counts band 16. Each trial waits `BAND_SETTLE` cycles after the band changes (4), raises the gate for L cycles and waits for the count.
+
+| Trial | Band | L | Target | Bit kept when |
+|---|---|---|---|---|
+| 0 to 2 | kept bits with bit 4 - i set | 16 | 4N | count <= 4N |
+| 3 and 4 | kept bits with bit 4 - i set | 32 | 8N | count <= 8N |
+| band 0, only if no trial kept its bit | 0 | 32 | 8N | |
+| recount of a tie, lower band first | the two tied bands | 32 | 8N | |
+
+Every counted band gets the error e = |count x 32 / L - 8N|, and the search keeps the band with the smallest e. A band whose e equals the smallest so far forms a tie with the band that held it. If a third band reaches the same e, the tie is between the last two bands that reached it. A tie is resolved by counting both bands again at 32 cycles, lower band first. The band with the smaller e then wins, and on a second tie the higher band wins.
+
+A count that does not arrive reads as 0, which keeps every bit, so a ring that does not run ends the search at band 31 (every band ties at e = 8N, and bands 30 and 31 are counted again).
+
+## Fine search
+
+At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (12) the ring is counted over 64 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 16N.
+
+The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is round((T - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((2 x 1023 (T - c0) + d) / 2d) with d = c1 - c0. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
+
+## Frequency counter
+
+The sequencer raises `gate` for exactly L reference cycles. In the `div4` domain the gate passes a two-flop synchroniser. The counter (10 bits, saturating at 1023) counts every `div4` rising edge on which the synchronised gate is high, starting again from 1 at the first of them. When the synchronised gate falls, the count stops and a `done` flop toggles. The count is therefore the number of `div4` rising edges that fall after the gate's rising reference edge and no later than its falling one.
+
+`done` passes a two-flop synchroniser on the reference clock, and a change of its output is `count_ready` for one cycle. The count is read in that cycle without a synchroniser, because it has not changed since before `done` toggled. That is the only place where a multi-bit value crosses. `count_ready` comes at the earliest three edges after the gate falls. If it has not come by the `COUNT_TIMEOUT`th edge (6), the count is taken as 0, and a `count_ready` that comes later is ignored. The count that the sequencer took, including a 0 from a time-out, is kept in COUNT_LO and COUNT_HI.
+
+`model.twin.frequency_count(div4_edges, ref_edges, gate_edge, length)` gives the count and the reference edge that sees `count_ready`, from the edge times, for the loop model.
+
+## Reference watchdog
+
+The reference domain toggles a flop every cycle. The `div4` domain synchronises it with two flops and counts `div4` edges since it last saw it change. When the count reaches 8N, `ref_missing` is set, and it stays set until a change is seen. `lock` is `lock_flag & ~ref_missing`, so it falls while the reference is stopped. The reference domain synchronises `ref_missing` with two flops, and sees it high for a cycle or two when the reference comes back. `div_n` reaches the `div4` domain without a synchroniser, because it is only written with a restart. A `div4` that stops keeps its domain at its last state and cannot set `ref_missing`.
+
+## Tracking
+
+TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 bits and 1000000b below, the middle of the LSB. `dac` is the accumulator's top 10 bits.
+
 - Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
-- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (a parameter of `oshen_tick_logic`, 30 by default), nor at the two edges after the align cycle. With the default wait the first decision is taken at the edge of pulse 32 and is the detector's result for pulse 31.
+- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (30), nor at the two edges after the align cycle. With the default wait the first decision is taken at the edge of pulse 32 and is the detector's result for pulse 31.
 - From then on every rising edge expects a decision. `early` high steps the accumulator down and low steps it up.
-- The acquisition gear steps 64 (half a DAC LSB) per decision. It ends on a reversal that holds for four decisions, as described below, and the final gear then steps 2^GAIN.
+- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 6, which is 64 or half a DAC LSB). It ends on a reversal that holds for four decisions, as described below, and the final gear then steps 2^GAIN (GAIN[2:0], reset 4).
 - The accumulator saturates at 0 and at 1FFFFh and never wraps.
 
 | Edge after entry (pulse) | Logic |
@@ -26,11 +81,11 @@ After reset the logic is in IDLE with the ring's regulator on (`ldo_en` high, CT
 
 With a wait of 9 or more the alignment holdoff falls inside it. A shorter wait still never uses a decision before the holdoff has ended.
 
-## Detector inputs
+### Detector inputs
 
 bbpd asserts `valid` in a reference cycle in which it took a decision, and `early` high means the ring is ahead. The strobe comes up to 1 ns after the reference edge, and both outputs settle within about 1 ns of the strobe and hold until the next strobe. The logic samples them at the next rising edge of its clock without a synchroniser, because they are stable from about 2 ns after one edge until after the following one. A decision therefore reaches the accumulator one reference cycle after the pulse that it judged.
 
-## Held reversal
+### Held reversal
 
 Acquisition must not end on a reversal caused by pull-in or on a lone wrong decision in a slew, so a reversal has to hold. The hold is judged on the accumulator rather than on the signs of the decisions. The ring's phase lags the code, and at the pull that the injection is sized for, the reversed runs near the null are only one to three decisions long (doc/failures/logic-reversal-hold.md).
 
@@ -38,74 +93,123 @@ Acquisition must not end on a reversal caused by pull-in or on a lone wrong deci
 - A decision of the opposite sign, with no candidate open, opens a candidate and sets REVERSAL. The accumulator value from before that decision's step is kept as the mark.
 - Every decision while the candidate is open counts towards its four, whatever its sign.
 - A decision whose step takes the accumulator back past the mark ends the candidate. After a reversal upwards that is a value below the mark, and after a reversal downwards a value above it. The run keeps its old sign, so the next decision of the opposite sign opens a new candidate.
-- If the fourth decision also leaves the accumulator on the new side of the mark or exactly at it, the gear changes to final after it. That decision still steps by 64.
+- If the fourth decision also leaves the accumulator on the new side of the mark or exactly at it, the gear changes to final after it. That decision still steps by the acquisition step.
 
-Returning exactly to the mark keeps the candidate open, so a reversal upwards followed by down, up, down holds. One decision up followed by three down does not hold, because the third decision of the candidate goes below the mark. A lone reversed decision in a slew is ended in the same way by the two decisions of the old sign after it.
+Returning exactly to the mark keeps the candidate open, so a reversal upwards followed by down, up, down holds. One decision up followed by three down does not hold, because the third decision of the candidate goes below the mark. A lone reversed decision in a slew is ended in the same way by the two decisions of the old sign after it. Note that a lone reversed decision is not ignored. It steps the accumulator the wrong way like any other decision in acquisition.
 
-Note that a lone reversed decision is not ignored. It steps the accumulator by 64 the wrong way like any other decision in acquisition.
-
-The comparison uses the saturated value that the accumulator takes, and a step that cannot move at a DAC end counts as staying at the mark. While the DAC is pinned at an end, one reversed decision followed by decisions into that end therefore completes the hold.
+The comparison uses the saturated value that the accumulator takes, and a step that cannot move at a DAC end counts as staying at the mark. While the DAC is pinned at an end, one reversed decision followed by decisions into that end therefore completes the hold. The loop then sits at the end in the final gear, where the end limit below catches it.
 
 The run is forgotten at each alignment and at each slip, because the counted edge moves in both cases. An open candidate ends with it. The first decision after either starts a new run, and only a later change of sign can open a candidate.
 
-## Slips
+### Slips and the acquisition watchdog
 
-An edge that expects a decision and finds `valid` low is a slip. A slip never steps the accumulator. It increments the SLIPS register, which saturates at 255 and is cleared by a restart. `valid` low during the pull-in wait or the alignment holdoff is not a slip.
+An edge that expects a decision and finds `valid` low is a slip. A slip never steps the accumulator. It increments the SLIPS register, which saturates at 255 and is cleared when TRACK is entered. `valid` low during the pull-in wait or the alignment holdoff is not a slip.
 
-## Acquisition watchdog
+The watchdog counts the edges that expect a decision in the acquisition gear since the last alignment, and decisions and slips count alike. A divider whose window misses the counted edge gives no decisions at all, so the count of slips alone must also lead to re-alignment. If the 200th count is the decision that completes a held reversal, the gear changes and no alignment is issued. At the 200th count `align_req` is issued once more, the next two edges take no decision and the count starts again. After another 200 counts the attempt has failed (ACQ_FAIL, below).
 
-The watchdog counts the edges that expect a decision in the acquisition gear since the last alignment, and decisions and slips count alike. A divider whose window misses the counted edge gives no decisions at all, so the count of slips alone must also lead to re-alignment. If the 200th count is the decision that completes a held reversal, the gear changes and no alignment is issued.
+## Lock and loss of lock
 
-At the 200th count `align_req` is issued once more, the next two edges take no decision and the count starts again. After another 200 counts ACQ_FAIL is set and the watchdog stops. The loop keeps integrating in the acquisition gear, and a held reversal after that still changes the gear. The band search that will follow this failure is not built yet.
+Lock is armed only in TRACK with the final gear. The lock window is `LOCK_WINDOW` consecutive edges that expect a decision (256), starting at the first edge of the final gear. A window is good when every one of its edges had a decision, decisions of both signs were seen, and the DAC code before each edge was never 0 or 1023. At the end of a good window `lock_flag` rises and stays. A bad window just starts the next one. In the final gear every edge expects a decision, so `lock_flag` rises exactly 256 edges after the edge that changed the gear.
+
+In the final gear each of these is a loss:
+
+- a slip
+- the DAC code at 0 or 1023 before `END_LIMIT` consecutive edges (64)
+- `ref_missing` seen high through its synchroniser
+
+A loss with `lock_flag` high clears it, sets LOST and the bits of every cause seen in that edge in EVENTS, and clears the attempt count. A loss while `lock_flag` is low, and the watchdog's second 200 counts without a held reversal (ACQ_FAIL), each count as a failed attempt. Either way the loop searches again in the same edge: the sequencer path goes straight to BAND, without the regulator's wait, and the preset path enters TRACK again from the presets. The second failed attempt since the last restart or the last loss of a real lock goes to FAIL instead.
+
+FAIL raises `cal_fail`, keeps `lock` low and injection off, and holds the DAC at 512 until a restart. `cal_fail` is low in every other state. The fine search's miss goes to FAIL at once.
 
 ## Restarts and the start state
 
-A write of N, BAND, DAC_LO, DAC_HI or CTRL restarts the loop on the edge after the write. In TRACK the restart reloads the accumulator from the preset, returns to the acquisition gear, clears the REVERSAL, REALIGNED and ACQ_FAIL bits and the slip count, and restarts the pulse count, so `align_req` is issued again on the 8th pulse and the pull-in wait runs again. Injection stays on through a restart in TRACK. Writes of GAIN and STATUS never restart.
+A restart comes from reset release and from a write of CTRL, N (an accepted value), BAND or DAC_HI, one edge after the write. It clears the attempt count, ACQ_FAIL, `lock_flag` and the lock window, and then:
 
-A write of 0 to CTRL returns to IDLE with the ring's regulator off: `ldo_en` falls at the write edge and `inj_en` at the falling edge after the restart. The logic and its bus keep running on the reference. A later write of 3 raises `ldo_en` at the write edge and enters TRACK one edge later, so the pull-in wait is all the time that the ring's rail gets to settle. Writing 2 first and 3 after the rail has settled avoids that, until the sequencer's regulator wait is built.
+- CTRL[1] = 0 goes to OFF, with the ring's regulator off from the write edge.
+- CTRL[1] = 1 and CTRL[0] = 0 goes to WAIT, the sequencer path.
+- CTRL = 3 enters TRACK straight from the BAND and DAC presets, the preset path.
 
-`lock` is driven from the LOCK status bit, a flop that is held at 0 until the lock detector is built. `div4` is an input for the frequency counter and has no load yet.
+A restart in TRACK reloads the accumulator, returns to the acquisition gear, clears REVERSAL, REALIGNED and the slip count, and restarts the pulse count. Injection stays on through it, so `align_req` is issued again on the 8th pulse and the pull-in wait runs again. Writes of DAC_LO, GAIN, STATUS and EVENTS never restart.
+
+A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the write of DAC_HI commits {DAC_HI[1:0], staged byte} to the preset in one edge and restarts, so the DAC never shows a torn code. The transistor decks write N, BAND and the DAC preset (both bytes when it is not 512) and then CTRL = 3, all within the first 10 cycles and so inside the regulator's wait.
 
 ## Register map
 
 | Address | Name | Access | Bits | Reset | Function |
 |---|---|---|---|---|---|
-| 0h | CTRL | R/W | [1:0] | 2h | [0] start state: 0 = IDLE, 1 = TRACK. [1] ring regulator on (`ldo_en`). A write restarts. |
+| 0h | CTRL | R/W | [1:0] | 2h | [0] start state: 0 = sequencer, 1 = presets. [1] ring regulator on (`ldo_en`). A write restarts. |
 | 1h | N | R/W | [4:0] | 16 | Division ratio (`div_n`). Only 12 to 16 is accepted. Other values, including any with bits [7:5] set, are refused, leave N unchanged and set N_ERROR. An accepted write restarts. |
-| 2h | BAND | R/W | [4:0] | 16 | Band preset (`band`). A write restarts. |
-| 3h | DAC_LO | R/W | [7:0] | 00h | DAC preset bits [7:0]. A write restarts. |
-| 4h | DAC_HI | R/W | [1:0] | 2h | DAC preset bits [9:8] (reset preset 512). A write restarts. |
-| 5h | GAIN | R/W | [2:0] | 4 | Final-gear step of 2^GAIN accumulator units (1/128 DAC LSB each). |
+| 2h | BAND | R/W | [4:0] | 16 | Band preset. A write restarts. |
+| 3h | DAC_LO | R/W | [7:0] | 00h | Staged low byte of the DAC preset. Reads the staged byte. No restart. |
+| 4h | DAC_HI | R/W | [1:0] | 2h | DAC preset bits [9:8]. A write commits them with the staged byte and restarts (reset preset 512). |
+| 5h | GAIN | R/W | [7:4], [2:0] | 64h | [2:0] final-gear step of 2^GAIN accumulator units (1/128 DAC LSB each). [7:4] acquisition step of 2^ACQ units. No restart. |
 | 6h | STATUS | R, W1C | [7:0] | 00h | Status bits below. Writing 1 to bit 2 clears N_ERROR. |
 | 7h | DAC_NOW_LO | R | [7:0] | 00h | Present DAC code bits [7:0]. |
 | 8h | DAC_NOW_HI | R | [1:0] | 2h | Present DAC code bits [9:8]. |
-| 9h | SLIPS | R | [7:0] | 00h | Slips since the last restart, saturating at 255. |
-| Ah to Fh | | R | | 00h | Read as 0, writes ignored. |
+| 9h | SLIPS | R | [7:0] | 00h | Slips since TRACK was entered, saturating at 255. |
+| Ah | SEQ | R | [7:0] | 81h | [2:0] state code, [7:3] `band` in use. |
+| Bh | EVENTS | R, W1C | [3:0] | 0h | Loss-of-lock events below. Writing 1 clears a bit. |
+| Ch | COUNT_LO | R | [7:0] | 00h | Last frequency count taken, bits [7:0]. |
+| Dh | COUNT_HI | R | [1:0] | 0h | Last frequency count taken, bits [9:8]. |
+| Eh, Fh | | R | | 00h | Read as 0, writes ignored. |
 
-Unused bits read as 0. The two DAC_NOW bytes are not captured together, so a code read while the loop steps can mix two codes. Reading DAC_NOW_HI before and after DAC_NOW_LO shows whether it did.
+Unused bits read as 0. The two bytes of DAC_NOW and of COUNT are not captured together. DAC_NOW can mix two codes while the loop steps, and reading DAC_NOW_HI before and after DAC_NOW_LO shows whether it did.
 
 | STATUS bit | Name | Meaning |
 |---|---|---|
 | 0 | GEAR | 0 = acquisition gear, 1 = final gear (a reversal has held for four decisions without the accumulator going back past its mark) |
-| 1 | REVERSAL | A reversal candidate has been opened since the last restart, whether or not it held |
+| 1 | REVERSAL | A reversal candidate has been opened since TRACK was entered, whether or not it held |
 | 2 | N_ERROR | A write of N was refused (sticky until cleared) |
-| 3 | ACQ_FAIL | No held reversal in 200 counts of the watchdog after the second alignment |
-| 4 | REALIGNED | The second alignment has been issued |
+| 3 | ACQ_FAIL | No held reversal in 200 counts of the watchdog after the second alignment, since the last restart |
+| 4 | REALIGNED | The second alignment has been issued since TRACK was entered |
 | 5 | RUNNING | State is TRACK |
-| 6 | | 0 |
-| 7 | LOCK | Lock flag, held at 0 until the lock detector is built |
+| 6 | CAL_FAIL | State is FAIL |
+| 7 | LOCK | `lock_flag` |
+
+| EVENTS bit | Name | Set when lock was high and was lost |
+|---|---|---|
+| 0 | LOST | by any cause |
+| 1 | SLIP | by a slip |
+| 2 | END | by the DAC at 0 or 1023 for `END_LIMIT` edges |
+| 3 | REFERENCE | by a missing reference |
+
+## Parameters
+
+Every parameter is a parameter of `oshen_tick_logic` and a keyword of `model.twin.Twin` of the same name in lower case, with the same default.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `PULL_IN_WAIT` | 30 | pulses after injection on whose decisions are not used |
+| `REG_WAIT` | 50 | cycles of the ring regulator's wait |
+| `BAND_SETTLE` | 4 | cycles from a band change to its count's gate |
+| `FINE_SETTLE` | 12 | cycles from a DAC change to its count's gate |
+| `COUNT_TIMEOUT` | 6 | edges after the gate falls that wait for `count_ready` |
+| `LOCK_WINDOW` | 256 | final-gear edges of a lock window |
+| `END_LIMIT` | 64 | final-gear edges at a DAC end that lose lock |
+
+## Crossings seen by the reference domain
+
+The twin takes the reference side of the crossings as inputs. The comparisons feed it the RTL's own signals, read before each rising edge:
+
+| Twin input | Signal in `oshen_tick_logic` |
+|---|---|
+| `count_ready` | `count_ready` |
+| `count` | `count_value` |
+| `ref_missing_sync` | `ref_missing_sync` |
 
 ## Co-simulation vectors
 
-In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one input and one output vector. d_cosim maps a vector most significant bit first, so the nodes of the instance are listed in the order below. The ivlng shim hangs without a message on a vector wider than 32 bits, so `logic_out` is kept at exactly 32.
+In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one input and one output vector. d_cosim maps a vector most significant bit first, so the nodes of the instance are listed in the order below. The ivlng shim hangs without a message on a vector wider than 32 bits (doc/failures/loop-cosim-vector-width.md). `rdata` is left inside the wrapper, because no deck reads the bus.
 
 | Vector | Node order, first to last |
 |---|---|
 | `logic_in[17:0]` | clk, rst_n, we, addr[3], addr[2], addr[1], addr[0], wdata[7] to wdata[0], early, valid, div4 |
-| `logic_out[31:0]` | band[4] to band[0], dac[9] to dac[0], inj_en, div_n[4] to div_n[0], align_req, ldo_en, lock, rdata[7] to rdata[0] |
+| `logic_out[24:0]` | band[4] to band[0], dac[9] to dac[0], inj_en, div_n[4] to div_n[0], align_req, ldo_en, lock, cal_fail |
 
-`make logic-lib` builds the Icarus image `build/rtl/oshen_tick_cosim.vvp`, which the model line names in `sim_args` with `simulation="ivlng"`. The wrapper uses the default pull-in wait. d_cosim has its own output delay of 1 ns by default, so the model line sets `delay` as well as the bridges' delays.
+`make logic-lib` builds the Icarus image `build/rtl/oshen_tick_cosim.vvp`, which the model line names in `sim_args` with `simulation="ivlng"`. The wrapper uses the default parameters. d_cosim has its own output delay of 1 ns by default, so the model line sets `delay` as well as the bridges' delays.
 
-## Self-test
+## Tests
 
-`make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle, so its sign lags the code by about three cycles. The bench forces patterns of late, early and missing decisions on top of it and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. A second instance with no pull-in wait shares the bus and the detector and shows the alignment holdoff alone.
+- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock and its loss by a slip and by a stopped reference, and a search with `div4` stopped. The run on the commit that added this section printed `100 passed, 0 failed`.
+- tests/test_twin.py holds the twin's rules with known answers, and tests/test_twin_agreement.py runs four Icarus runs of random and scripted stimulus (20000 and 15000 edges, default and short parameters) and compares every output of the RTL with the twin at every edge.
+- `benches/reset.py` (bench `reset`) holds 12 input patterns through reset, with `div4` running and stopped, and reads every output bit and every register for X or Z, during reset and after the synchroniser's release. `signoff sim signoff/oshen_tick.toml reset --corner tt` printed `unknown_outputs = 0` and `outputs_checked = 4656`.
