@@ -295,7 +295,7 @@ def test_fine_divider_latency():
     assert probe.out.state == twin.TRACK and probe.out.dac == 573
 
 
-@pytest.mark.parametrize("low, high", [(257, 300), (200, 255), (300, 300), (300, 200), (0, 0)])
+@pytest.mark.parametrize("low, high", [(257, 300), (200, 255), (300, 300), (256, 256), (300, 200), (0, 0)])
 def test_fine_target_outside_both_dac_ends_fails(low, high):
     bench = fine(low, high)
     out = bench.out
