@@ -61,8 +61,8 @@ def settings():
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise BenchError(f"missing environment: {name}")
-    # signoff takes figures only from a command that reads its netlist; the logic has no SPICE view,
-    # so the netlist is read and left unused
+    # signoff takes figures only from a command that reads its netlist. The logic has no SPICE view,
+    # so the netlist is read and left unused.
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     if not netlist.is_file():
         raise BenchError(f"{netlist} is missing")

@@ -544,7 +544,7 @@ def frequency_count(div4_edges, ref_edges, gate_edge, length):
         return 0, None
     count = min(after - first, COUNT_TOP)
     # The synchronised gate falls two div4 edges after the first that sees it low, and the done toggle
-    # flips on that edge; two reference flops and the edge-detect flop follow.
+    # flips on that edge. Two reference flops and the edge-detect flop follow.
     if after + 2 >= len(div4_edges):
         return count, None
     flipped = div4_edges[after + 2]

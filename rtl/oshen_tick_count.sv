@@ -29,7 +29,7 @@ module oshen_tick_count (
   logic [1:0] missing_sync;
 
   // DIV4 RESET SYNCHRONISER
-  // A stopped div4 keeps its domain in reset, which holds every flop there at a known level.
+  // A div4 that is stopped through reset keeps its domain in reset, so every flop there is known.
   always_ff @(posedge div4 or negedge rst_async_n) begin
     if (!rst_async_n) div4_reset_pipe <= 2'b00;
     else              div4_reset_pipe <= {div4_reset_pipe[0], 1'b1};

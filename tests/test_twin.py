@@ -13,7 +13,7 @@ T_REF = 20e-9
 
 # HARNESS
 class Bench:
-    # Drives a twin from reset; count(band, dac, length) gives the count of a gate window, or None
+    # Drives a twin from reset. count(band, dac, length) gives the count of a gate window, or None
     # for a window whose count_ready never comes. Counts arrive `latency` edges after the gate falls.
     def __init__(self, count=None, latency=3, **params):
         self.twin = Twin(**params)
@@ -195,7 +195,7 @@ def test_band_search_reaches_tracking_on_the_table():
 
 
 def test_tie_is_recounted_lower_band_first_and_the_nearer_wins():
-    # band 16 reads 132 and band 14 124 (both 4 from 128); the recount reads 14 at 125
+    # band 16 reads 132 and band 14 124, both 4 from 128, and the recount reads 14 at 125
     counts = table_counts({16: 66, 8: 50, 12: 58, 14: 124, 15: 133, (14, 2): 125, (16, 2): 132})
     bench = Bench(counts)
     bench.run_until(lambda out: out.state == twin.FINE)
@@ -481,7 +481,7 @@ def test_frequency_count_of_a_known_clock():
     div4 = [1e-9 + k * 5e-9 for k in range(1000)]     # 200 MHz
     count, ready = twin.frequency_count(div4, ref_edges, 10, 16)
     assert count == 64
-    # the gate falls at edge 26 (520 ns); the first div4 edge after it is 521 ns, the toggle two
+    # the gate falls at edge 26 (520 ns), the first div4 edge after it is 521 ns, the toggle two
     # edges later at 531 ns, captured at edge 27, synchronised at 28, seen at 29
     assert ready == 29
 

@@ -132,3 +132,53 @@ def test_compare_finds_a_changed_output():
     table[5]["dac"] ^= 1
     with pytest.raises(AssertionError, match="edge 5: dac"):
         compare(table, {})
+
+
+# COUNTER MODEL AGAINST THE RTL
+COUNTER_BENCH = ROOT / "tests" / "cases" / "logic" / "counter_tb.sv"
+# div4 half periods and phases in ps. With the reference's rising edges at 10 + 20k ns, (5000, 5000) and
+# (2500, 2500) put a div4 rising edge on every reference edge, and (10000, 0) every div4 rising edge on a
+# reference edge. A flop clocked at the instant its input changes takes the old level.
+CLOCKS = [(10000, 0), (5000, 5000), (2500, 2500), (2500, 0), (2500, 1234), (3200, 0), (1250, 0), (1250, 100),
+          (6400, 3000), (2499, 17), (1000, 400)]
+
+
+def counter_run(folder, half_ps, phase_ps):
+    image = folder / "counter.vvp"
+    if not image.exists():
+        subprocess.run([tool("iverilog"), "-g2012", "-s", "counter_tb", "-o", str(image)]
+                       + [str(path) for path in SOURCES + [COUNTER_BENCH]], check=True)
+    dump = folder / f"counter_{half_ps}_{phase_ps}.txt"
+    result = subprocess.run([tool("vvp"), "-N", str(image), f"+half_ps={half_ps}", f"+phase_ps={phase_ps}",
+                             f"+dump={dump}"], capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "counter dump done" not in result.stdout:
+        raise AssertionError(f"vvp failed: {result.stdout[-2000:]} {result.stderr[-2000:]}")
+    div4, ref = [], []
+    for line in dump.read_text().splitlines():
+        words = line.split()
+        if words[0] == "D" and len(words) == 2:
+            div4.append(int(words[1]))
+        elif words[0] == "R" and len(words) == 5:
+            ref.append(tuple(int(word) for word in words[1:]))
+        else:
+            raise ValueError(f"{dump}: garbled line {line!r}")
+    return div4, ref
+
+
+@pytest.mark.parametrize("half_ps, phase_ps", CLOCKS)
+def test_counter_model_follows_the_rtl_crossing(tmp_path, half_ps, phase_ps):
+    div4, ref = counter_run(tmp_path, half_ps, phase_ps)
+    times = [row[0] for row in ref]
+    gate = [row[1] for row in ref]           # before each edge
+    ready = [k for k, row in enumerate(ref) if row[2]]
+    windows = []
+    for k in range(1, len(ref)):
+        if gate[k] and not gate[k - 1]:
+            windows.append([k - 1, None])
+        if gate[k - 1] and not gate[k]:
+            windows[-1][1] = k - 1 - windows[-1][0]
+    windows = [window for window in windows if window[1] is not None]
+    assert len(windows) >= 7
+    for (rise, length), seen in zip(windows, ready):
+        count, ready_edge = twin.frequency_count(div4, times, rise, length)
+        assert (count, ready_edge) == (ref[seen][3], seen), (rise, length)
