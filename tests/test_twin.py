@@ -68,7 +68,7 @@ class Bench:
         return self.twin.read(addr)
 
 
-def ring_counts(n_bands=32, low=400e6, band_step=25e6, code_step=0.05e6, phase=0.37):
+def ring_counts(low=400e6, band_step=25e6, code_step=0.05e6, phase=0.37):
     # Count of a monotonic made-up band table through the counter model, div4 edges at a fixed phase
     ref_edges = [k * T_REF for k in range(200)]
 
