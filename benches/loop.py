@@ -346,9 +346,11 @@ def measure_loop(cfg, wave, null, judged):
     samples = ref_edges[1:] - 1e-9
     detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], samples, 0.75)
     codes = dac_codes(wave, ref_edges + 0.5 * T_REF)
-    moved = np.flatnonzero(np.diff(codes) != 0)
+    # the preset reaches the DAC at the entry to tracking, before injection turns on, so the first
+    # move counted is the first decision's
+    moved = np.flatnonzero((np.diff(codes) != 0) & (ref_edges[:-1] >= t_on))
     if len(moved) == 0:
-        raise BenchError(f"the DAC never moved from {codes[0]}")
+        raise BenchError(f"the DAC never moved from {codes[-1]} after injection turned on")
     first_used = int(moved[0])
     window = ref_edges[-(WINDOW_CYCLES + 1):]
     verdict = wf.lock_verdict(window, out_edges, cfg["n"], period, codes[-1], judged,
