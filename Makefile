@@ -60,8 +60,13 @@ divider: $(VENV_STAMP)
 bracket: logic-lib $(VENV_STAMP)
 	signoff sim benches/long.toml bracket --corner $(CORNER)
 
+# LOGIC
+# cocotb in Icarus, once, since no analog corner bears on the logic
+logic: $(VENV_STAMP)
+	signoff sim $(CONFIG) logic --corner tt
+
 # NOT BUILT YET
-model logic ring-gds datasheet:
+model ring-gds datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # TESTS AND SIGN-OFF
