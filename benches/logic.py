@@ -99,15 +99,14 @@ def verdicts(names, outcome, records):
         misses = []
         if test not in outcome:
             misses.append("did not run")
-        elif not outcome[test][0]:
-            misses.append(outcome[test][1] or "cocotb reports a failure")
-        if record is None:
-            if test in outcome:
-                misses.append("no record written")
-        elif not record["passed"]:
-            misses += [str(miss) for miss in record["misses"]] or ["the case reports a miss"]
-        elif record["misses"]:
+        elif record is None:
+            misses.append("no record written")
+        if record is not None:
             misses += [str(miss) for miss in record["misses"]]
+            if not record["passed"] and not record["misses"]:
+                misses.append("the case reports a miss")
+        if test in outcome and not outcome[test][0] and not misses:
+            misses.append(outcome[test][1] or "cocotb reports a failure")
         result[name] = (not misses, misses, (record or {}).get("figures", {}))
     return result
 
@@ -147,7 +146,7 @@ def bench(cfg):
         names = [name for name in names if any(fnmatch.fnmatch(name, pattern) for pattern in selection.split(","))]
         if not names:
             raise BenchError(f"LOGIC_CASES={selection} selects no case")
-        log(f"LOGIC_CASES={selection}: {len(names)} of {len(cases.names())} cases")
+        log(f"case selection {selection}: {len(names)} of {len(cases.names())} cases")
 
     build = cfg["dir"] / "sim_build"
     results_xml = cfg["dir"] / "results.xml"
