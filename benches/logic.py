@@ -170,7 +170,11 @@ def bench(cfg):
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"the simulation stopped ({error}):\n{tail(cfg['dir'] / 'sim.log')}") from None
 
-    result = verdicts(names, read_xml(results_xml), read_records(records_path))
+    try:
+        outcome = read_xml(results_xml)
+    except BenchError as error:
+        raise BenchError(f"{error}:\n{tail(cfg['dir'] / 'sim.log')}") from None
+    result = verdicts(names, outcome, read_records(records_path))
     for name, (passed, misses, figures) in result.items():
         detail = figure_text(figures)
         log(f"case {name}: {'pass' if passed else 'MISS'}" + (f" ({detail})" if detail else "")
