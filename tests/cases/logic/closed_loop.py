@@ -29,18 +29,20 @@ SETTLE_PS = 10.0             # phase error within this of its final value counts
 DETAILS = 6                  # mismatches spelled out per case
 STOP_CYCLES = 64             # twice the 8N div4 periods of a ring at N times the reference
 
-# Reference-domain side of the crossings and the div4-domain flag behind lock, below the top
+# Twin input and RTL signal of each crossing, as the reference domain samples it
 CROSSING = {
     "count_ready": "count_ready",
     "count": "count_value",
     "ref_missing_sync": "ref_missing_sync",
 }
-REF_MISSING = "ref_missing"
-STATE = "state"
+REF_MISSING = "ref_missing"  # div4 domain, gates lock
 
 # Compared with the twin after every rising edge; inj_en after the falling edge
 RISING_OUTPUTS = ("band", "dac", "align_req", "cal_fail", "ldo_en", "div_n", "rdata")
-INTERNAL_OUTPUTS = {"gate": "gate", "state": STATE}
+INTERNAL_OUTPUTS = ("gate", "state")
+
+# Events within a cycle, in their order at one instant
+DETECTOR, DIV4, FALLING = range(3)
 
 
 class CaseError(Exception):
@@ -84,22 +86,17 @@ class Bench:
         self.counts = 0
         self.outputs = None          # RTL outputs after the last rising edge
         self.expected = None
-        self.phases = []             # (time, phase error) of every cycle with the reference
-        self.history = []            # (time, state, lock, dac, band) after every rising edge
+        self.phases = []             # (time, pulse phase from the lock point) of every pulse
+        self.history = []            # (time, state, lock, dac) after every rising edge
         self.handles = {}
 
     def bind(self):
-        paths = {**CROSSING, "ref_missing": REF_MISSING, **INTERNAL_OUTPUTS}
-        self.handles = {name: self.find(path) for name, path in paths.items()}
-
-    def find(self, path):
-        handle = self.dut
-        for part in path.split("."):
+        signals = {**CROSSING, "ref_missing": REF_MISSING, **{name: name for name in INTERNAL_OUTPUTS}}
+        for name, signal in signals.items():
             try:
-                handle = getattr(handle, part)
+                self.handles[name] = getattr(self.dut, signal)
             except AttributeError:
-                raise CaseError(f"the RTL has no signal {path}") from None
-        return handle
+                raise CaseError(f"the RTL has no signal {signal}") from None
 
     def miss(self, text):
         self.misses.append(text)
@@ -135,7 +132,7 @@ class Bench:
         events = []
         if index not in self.missing:
             outputs = await self.rising_edge()
-            events += [(start + DETECTOR_PS, 0, self.detector), (start + HALF_PS, 2, None)]
+            events += [(start + DETECTOR_PS, DETECTOR, self.detector), (start + HALF_PS, FALLING, None)]
             # the twin's inj_en is the level after the coming falling edge, which gates the next pulse;
             # the RTL's own level is checked against it at that edge
             self.injection = self.expected.inj_en
@@ -152,7 +149,7 @@ class Bench:
         self.schedule_div4(start, step.div4_ps)
         end = start + T_REF_PS
         while self.toggles and self.toggles[0] < end:
-            events.append((max(self.toggles.pop(0), start + 1), 1, None))
+            events.append((max(self.toggles.pop(0), start + 1), DIV4, None))
         events.sort(key=lambda event: event[:2])
 
         now = start
@@ -160,15 +157,15 @@ class Bench:
             if time > now:
                 await Timer(time - now, unit="ps")
                 now = time
-            if kind == 0:
+            if kind == DETECTOR:
                 self.early, self.valid = payload
                 self.dut.early.value = self.early
                 self.dut.valid.value = self.valid
                 self.next_bus()
-            elif kind == 1:
+            elif kind == DIV4:
                 self.toggle(time)
             else:
-                # the falling edge sorts last among events at its instant, so its check reads after every write
+                # the falling edge sorts last at its instant, so its check reads after every write
                 self.dut.clk.value = 0
                 await ReadOnly()
                 self.check_falling()
@@ -201,7 +198,7 @@ class Bench:
 
         if any(value is None for value in crossing.values()):
             self.mismatch(f"crossing signals {crossing} are unknown before the edge")
-        self.compare(RISING_OUTPUTS + tuple(INTERNAL_OUTPUTS), outputs)
+        self.compare(RISING_OUTPUTS + INTERNAL_OUTPUTS, outputs)
         if outputs["ref_missing"] is None:
             self.mismatch("ref_missing is unknown")
         else:
@@ -209,7 +206,7 @@ class Bench:
             if outputs["lock"] != lock:
                 self.mismatch(f"lock {outputs['lock']}, twin's flag {self.expected.lock_flag} "
                               f"with ref_missing {outputs['ref_missing']}")
-        self.history.append((self.now_ps, outputs["state"], outputs["lock"], outputs["dac"], outputs["band"]))
+        self.history.append((self.now_ps, outputs["state"], outputs["lock"], outputs["dac"]))
         self.check_count(crossing)
         self.track_gate(outputs["gate"])
         return {**outputs, "band": outputs["band"] or 0, "dac": outputs["dac"] or 0, "div_n": outputs["div_n"] or 16,
@@ -245,6 +242,10 @@ class Bench:
     # COUNTER
     def track_gate(self, gate):
         if gate and self.gate_open is None:
+            # every gate runs on a running ring here, so a count that never came is a miss
+            for rise, fall in self.gate_closed:
+                self.mismatch(f"no count_ready for the gate closed at {fall / 1e6:.3f} us")
+            self.gate_closed = []
             self.gate_open = self.now_ps
         elif not gate and self.gate_open is not None:
             self.gate_closed.append((self.gate_open, self.now_ps))
@@ -307,12 +308,12 @@ class Bench:
             stream.write(json.dumps(entry) + "\n")
 
 
-# REGISTERS
-CTRL, N_REG, BAND_REG, DAC_LO, DAC_HI, GAIN = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
-STATUS, SEQ, EVENTS = 0x6, 0xA, 0xB
+# REGISTERS AND STATES
+N_REG, DAC_LO, DAC_HI, GAIN, STATUS, EVENTS = 0x1, 0x3, 0x4, 0x5, 0x6, 0xB
 N_ERROR = 1 << 2
 LOST, LOST_SLIP, LOST_END, LOST_REFERENCE = 1, 2, 4, 8
-OFF, WAIT, BAND, FINE, TRACK, FAIL = range(6)
+OFF, WAIT, BAND, TRACK, FAIL = (logic_twin.OFF, logic_twin.WAIT, logic_twin.BAND, logic_twin.TRACK,
+                                logic_twin.FAIL)
 DAC_TOP = 1023
 END_LIMIT = 64
 DRIFT_CODES = 0.8            # ring drift a cycle, in DAC codes
@@ -321,6 +322,7 @@ BEYOND_END = 25              # cycles of drift after the DAC reaches its end, 20
 
 
 def read(bench, addr):
+    # the twin's register, which the RTL's rdata matches on every pass of the read sweep
     return bench.twin.read(addr)
 
 
@@ -453,11 +455,11 @@ async def write_dac_case(bench):
     committed = bench.now_ps
     bench.write(DAC_HI, new >> 8)
     await bench.run(8)
-    waiting = [(dac, state) for when, state, _, dac, _ in bench.history if when > committed and state == WAIT]
+    waiting = [(dac, state) for when, state, _, dac in bench.history if when > committed and state == WAIT]
     expect(bench, waiting, "the write of DAC_HI did not restart the sequencer")
     wrong = sorted({dac for dac, _ in waiting if dac != new})
     expect(bench, not wrong, f"DAC {wrong} in WAIT after the commit of {new}")
-    torn_codes = sorted({dac for when, state, _, dac, _ in bench.history
+    torn_codes = sorted({dac for when, state, _, dac in bench.history
                          if when > staged and state in (OFF, WAIT) and harness.torn(dac, old, new)})
     expect(bench, not torn_codes, f"torn codes {torn_codes} between presets {old} and {new}")
     await relock(bench, committed, "the write of DAC_HI")
@@ -526,7 +528,7 @@ async def dac_end_case(bench):
         bench.miss(f"lock still high {4 * END_LIMIT} cycles after the drift stopped beyond the DAC end")
         return
     # cycles at the end, counted back from the edge that dropped lock
-    codes = [dac for when, _, _, dac, _ in bench.history if when >= drifted][:-1]
+    codes = [dac for when, _, _, dac in bench.history if when >= drifted][:-1]
     at_end = len(codes) - max((index + 1 for index, dac in enumerate(codes) if dac != DAC_TOP), default=0)
     bench.figures["cycles_at_end"] = at_end
     expect(bench, at_end == END_LIMIT, f"lock fell after {at_end} cycles at code {DAC_TOP}, not {END_LIMIT}")
