@@ -213,3 +213,38 @@ In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one i
 - `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock and its loss by a slip and by a stopped reference, and a search with `div4` stopped. The run on the commit that added this section printed `100 passed, 0 failed`.
 - tests/test_twin.py holds the twin's rules with known answers, and tests/test_twin_agreement.py runs four Icarus runs of random and scripted stimulus (20000 and 15000 edges, default and short parameters) and compares every output of the RTL with the twin at every edge. It also runs the logic with `div4` at 11 fixed periods and phases, some with edges on the reference's edges, and checks that `frequency_count` gives the RTL's count and the edge of its `count_ready` for every window.
 - `benches/reset.py` (bench `reset`) holds 12 input patterns through reset, with `div4` running and stopped, and reads every output bit and every register for X or Z, during reset and after the synchroniser's release. `signoff sim signoff/oshen_tick.toml reset --corner tt` printed `unknown_outputs = 0` and `outputs_checked = 4656`.
+
+## Closed-loop bench
+
+The bench `logic` (`benches/logic.py`, `make logic`) runs the RTL in Icarus under cocotb with its loops closed around the sampled loop model (`model/loop.py`), and compares it with the twin at every edge. No analog corner bears on the logic, so signoff runs it once. The model's corners enter through its parameter files, `tests/cases/logic/plant_tt.json`, `plant_ss.json` and `plant_ff.json`.
+
+The bench drives the reference itself (20 ns) so that it can stop it. In every cycle:
+
+- `count_ready`, `count_value`, `ref_missing_sync` and the bus are read just before the rising edge and given to the twin with the same `early` and `valid`, and the twin steps once.
+- After the edge the RTL's outputs are compared with the twin's, and `inj_en` after the falling edge.
+- The model runs the ring for the cycle at the RTL's band, code, `div_n` and `ldo_en`, with `align_req`, and with the twin's `inj_en` for the pulse at the next edge (the RTL's own level is checked against it at the falling edge). It returns the `div4` rising edges within the cycle and the detector's result for that pulse.
+- `div4` toggles at those times with 50 % duty, and `early` and `valid` change 3 ns after the next reference edge and hold until the edge after it.
+- When no write is due, the bus reads the next address from 0h to Dh, so every register's read is compared every 14 cycles.
+
+| Signal | Compared with |
+|---|---|
+| `band`, `dac`, `align_req`, `cal_fail`, `ldo_en`, `div_n`, `rdata`, `state`, `gate` | the twin after the rising edge |
+| `lock` | the twin's `lock_flag`, gated by the RTL's `ref_missing` |
+| `inj_en` | the twin after the falling edge |
+| `count_value` when `count_ready` is high | the `div4` rising edges after the gate's opening edge, up to its closing edge, within one |
+
+A mismatch fails the case, and so does a gate whose count never comes or an unknown crossing signal. Every case starts from reset with CTRL at its reset value, so the sequencer runs by itself. A case at another N writes N three cycles after reset release. The phase counts as settled from the pulse after which the model's pulse phase stays within 10 ps of its last value, and lock_us (settled) and flag_us (lock flag) are taken from reset release.
+
+| Case | Drives | Passes when |
+|---|---|---|
+| lock_CORNER_nN_RESIDUAL_pPHASE, 120 cases | tt, ss and ff, N = 12 to 16. At the first pulse of every injection run the ring's error at the band and code just loaded is set to plus or minus one count of the 64-cycle count, and its phase to 0, 90, 180 or 270 degrees of the ring period from the lock point | lock flag within 1500 cycles of reset release, held for 128 more, the pulse phase within 10 ps of its last value over them, and no FAIL on the way |
+| slip | tt, N = 16. After lock the ring is kicked by 0.6 of its period at one pulse | lock falls within 8 cycles, EVENTS holds LOST and slip, the search runs and locks again |
+| harmonic | tt, N = 14. In every injection run the ring runs at 15/14 of its code's frequency | lock never rises, a second search follows the first attempt, and FAIL comes within 6000 cycles with lock low and injection off |
+| unreachable | tt with every band at half its frequency, N = 16 | FAIL within 1500 cycles and held for 64, lock low, injection off, TRACK never entered |
+| write_n | tt, N = 16. After lock N = 13 is written | `div_n` is 13, lock low, the sequencer restarts from WAIT and locks again |
+| write_dac | tt, N = 15. After lock DAC_LO is written, and DAC_HI 16 cycles later | DAC_LO alone restarts nothing and reads back the staged byte, WAIT shows exactly the new preset, no code made of one byte of each preset appears in OFF or WAIT, and the loop locks again |
+| reference_stop | tt, N = 12. After lock 64 reference edges are left out while the ring runs on | lock falls within 8N `div4` rising edges of the first missing edge; after the return lock stays low until the search has run, the search runs within 16 cycles, EVENTS holds LOST and reference, and the loop locks again |
+| dac_end | tt, N = 13. After lock GAIN is set to a code a decision and the ring drifts 0.8 codes a cycle towards the top of the DAC, 25 cycles past the end, then holds | lock falls after exactly 64 cycles at 1023, EVENTS holds LOST and end without slip, and the search runs again |
+| bad_n | tt, N = 16. After lock N = 11, 17, 0 and 255 are written, each followed by a W1C of N_ERROR | N_ERROR sets and clears each time, `div_n` stays 16, and the loop stays in TRACK with lock high |
+
+`signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
