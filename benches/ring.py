@@ -11,7 +11,10 @@ STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 10
 TARGET_MHZ = 800.0
+MID_CODE = 512
 LSB_CODES = (512, 528)
+SETTLE_N = range(12, 17)
+SETTLE_SPAN = 8             # codes either side of a settle point for its local slope
 VREG_STEP = 0.03
 VECTORS = ["v(o1p)", "v(o1n)", "i(vcore)", "v(vreg)"]
 
@@ -27,12 +30,21 @@ def bit_sources(prefix, count, value, vdd):
     return lines
 
 
-def alter_bits(prefix, count, value, vdd):
+def alter_bits(prefix, count, value, vdd, kit_drive=False):
+    if kit_drive:
+        # the source ahead of each kit inverter holds the inverse level
+        return ["alter v%s%d_a dc = %g" % (prefix, index, 0.0 if (value >> index) & 1 else vdd)
+                for index in range(count)]
     return ["alter v%s%d dc = %g" % (prefix, index, vdd if (value >> index) & 1 else 0.0)
             for index in range(count)]
 
 
-def netlist(cfg, ideal_vreg):
+def settings(cfg, band, code, kit_drive=False):
+    return (alter_bits("b", 5, band, cfg["vdd"], kit_drive)
+            + alter_bits("d", 10, code, cfg["vdd"], kit_drive))
+
+
+def netlist(cfg, ideal_vreg, kit_drive=False):
     lines = [
         deck.includes(cfg),
         "vdd vdd 0 {vdd}",
@@ -62,12 +74,16 @@ def netlist(cfg, ideal_vreg):
         "vpulseb pulsebs 0 pwl(0 1.5 1n 1.5 1.05n 0 1.35n 0 1.4n 1.5)",
         "rpulseb pulsebs pulse_b 1k",
     ]
-    lines += bit_sources("b", 5, 0, cfg["vdd"])
-    lines += bit_sources("d", 10, 0, cfg["vdd"])
+    if kit_drive:
+        # codes through kit inverters on VREG, as the logic drives the ring
+        lines.append(deck.code_drive({**deck.word("b", 5, 0), **deck.word("d", 10, 0)}, "vreg", cfg["vdd"]))
+    else:
+        lines += bit_sources("b", 5, 0, cfg["vdd"])
+        lines += bit_sources("d", 10, 0, cfg["vdd"])
     return lines
 
 
-def run_deck(cfg, name, runs, ideal_vreg=False):
+def run_deck(cfg, name, runs, ideal_vreg=False, kit_drive=False):
     """runs: list of (label, alters, frequency_guess_hz); returns {label: measurement}"""
     control = [".control", "set num_threads=1", "option method=trap", "save " + " ".join(VECTORS)]
     for label, alters, guess in runs:
@@ -81,7 +97,7 @@ def run_deck(cfg, name, runs, ideal_vreg=False):
     control += ["quit", ".endc", ".end"]
     for label, _, _ in runs:
         (cfg["dir"] / (label + ".txt")).unlink(missing_ok=True)
-    text = "\n".join(["ring bench " + name] + netlist(cfg, ideal_vreg) + control) + "\n"
+    text = "\n".join(["ring bench " + name] + netlist(cfg, ideal_vreg, kit_drive) + control) + "\n"
     deck.run(cfg["dir"] / (name + ".sp"), text)
     return {label: measure(cfg["dir"] / (label + ".txt"), label, guess) for label, _, guess in runs}
 
@@ -123,13 +139,13 @@ def measure(path, label, guess):
             "vreg": average(wave["v(vreg)"]), "guess": guess, "short": False}
 
 
-def run_batch(cfg, name, runs, ideal_vreg=False):
+def run_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False):
     """Runs every case in one session, then reruns once with a finer step any case that beat its step estimate."""
-    waves = run_deck(cfg, name, runs, ideal_vreg)
+    waves = run_deck(cfg, name, runs, ideal_vreg, kit_drive)
     again = [(label, alters, waves[label]["f"] * 1.1) for label, alters, guess in runs
              if waves[label]["short"] or waves[label]["f"] > guess]
     if again:
-        waves.update(run_deck(cfg, name + "_again", again, ideal_vreg))
+        waves.update(run_deck(cfg, name + "_again", again, ideal_vreg, kit_drive))
         for label, _, guess in again:
             if waves[label]["short"] or waves[label]["f"] > guess:
                 raise deck.BenchError("run %s: fewer than %d steps a cycle or %d cycles" % (
@@ -137,14 +153,49 @@ def run_batch(cfg, name, runs, ideal_vreg=False):
     return waves
 
 
+# SETTLE POINTS
+# The band search counts at mid code. Its frequency is read off the band's line between the DAC ends,
+# which is within a few tenths of a percent of a run at code 512 and costs none.
+
+def band_line(ends, code):
+    f_low, f_high = ends
+    return f_low + (f_high - f_low) * code / CODE_TOP
+
+
+def settle_point(lines, n):
+    """Band whose mid-code frequency is nearest n times the reference, and the code on its line."""
+    if not lines:
+        raise deck.BenchError("no band lines")
+    target = n * deck.F_REF
+    band = min(sorted(lines), key=lambda b: abs(band_line(lines[b], MID_CODE) - target))
+    f_low, f_high = lines[band]
+    if not f_high > f_low:
+        raise deck.BenchError("band %d: frequency does not rise with the DAC code" % band)
+    code = round((target - f_low) / (f_high - f_low) * CODE_TOP)
+    return band, min(max(code, 0), CODE_TOP)
+
+
+def slope_codes(code):
+    low = min(max(code - SETTLE_SPAN, 0), CODE_TOP - 2 * SETTLE_SPAN)
+    return low, low + 2 * SETTLE_SPAN
+
+
+def lsb_share(f_low, f_high, codes):
+    """Percent of frequency per code between two runs codes apart."""
+    if not codes > 0 or not f_high > f_low > 0:
+        raise deck.BenchError("frequency does not rise with the DAC code (%.6g to %.6g Hz over %s codes)"
+                              % (f_low, f_high, codes))
+    return (f_high - f_low) / (0.5 * (f_low + f_high)) / codes * 100.0
+
+
 def bench(cfg):
-    def settings(band, code):
-        return alter_bits("b", 5, band, cfg["vdd"]) + alter_bits("d", 10, code, cfg["vdd"])
+    def settings_at(band, code):
+        return settings(cfg, band, code)
 
     # BAND SWEEP
     # the two ends of the range set the step estimate of every other run
-    ends = run_batch(cfg, "ends", [("end_lo", settings(0, 0), 0.7e9),
-                                   ("end_hi", settings(BANDS - 1, CODE_TOP), 2.0e9)])
+    ends = run_batch(cfg, "ends", [("end_lo", settings_at(0, 0), 0.7e9),
+                                   ("end_hi", settings_at(BANDS - 1, CODE_TOP), 2.0e9)])
     bottom, top = ends["end_lo"]["f"], ends["end_hi"]["f"]
 
     def estimate(band, code):
@@ -153,8 +204,8 @@ def bench(cfg):
 
     runs = []
     for band in range(BANDS):
-        runs.append(("b%02d_lo" % band, settings(band, 0), estimate(band, 0)))
-        runs.append(("b%02d_hi" % band, settings(band, CODE_TOP), estimate(band, CODE_TOP)))
+        runs.append(("b%02d_lo" % band, settings_at(band, 0), estimate(band, 0)))
+        runs.append(("b%02d_hi" % band, settings_at(band, CODE_TOP), estimate(band, CODE_TOP)))
     waves = run_batch(cfg, "bands", runs)
     table = {}
     for band in range(BANDS):
@@ -174,7 +225,7 @@ def bench(cfg):
     runs = []
     for band in lsb_bands:
         for code in LSB_CODES:
-            runs.append(("lsb_b%02d_c%04d" % (band, code), settings(band, code), table[band][1]["f"] * 1.05))
+            runs.append(("lsb_b%02d_c%04d" % (band, code), settings_at(band, code), table[band][1]["f"] * 1.05))
     waves = run_batch(cfg, "lsb", runs)
     lsb_shares = []
     for band in lsb_bands:
@@ -187,11 +238,27 @@ def bench(cfg):
     # VREG SENSITIVITY
     runs = []
     for index, vreg in enumerate((1.5 - VREG_STEP / 2, 1.5 + VREG_STEP / 2)):
-        alters = settings(target_band, target_code) + ["alter vreg dc = %g" % vreg]
+        alters = settings_at(target_band, target_code) + ["alter vreg dc = %g" % vreg]
         runs.append(("kvreg_%d" % index, alters, target["f"] * 1.1))
     waves = run_batch(cfg, "kvreg", runs, ideal_vreg=True)
     low_f, high_f = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
     kvreg = (high_f - low_f) / (0.5 * (high_f + low_f)) / VREG_STEP
+
+    # SLOPE WHERE EACH N SETTLES
+    lines = {band: (table[band][0]["f"], table[band][1]["f"]) for band in range(BANDS)}
+    points = {n: settle_point(lines, n) for n in SETTLE_N}
+    runs = []
+    for n, (band, code) in points.items():
+        for end, slope_code in zip(("lo", "hi"), slope_codes(code)):
+            runs.append(("settle_n%d_%s" % (n, end), settings_at(band, slope_code), table[band][1]["f"] * 1.05))
+    waves = run_batch(cfg, "settle", runs)
+    settle_figures = {}
+    for n, (band, code) in points.items():
+        low, high = slope_codes(code)
+        share = lsb_share(waves["settle_n%d_lo" % n]["f"], waves["settle_n%d_hi" % n]["f"], high - low)
+        settle_figures.update({"settle_band_n%d" % n: band, "settle_code_n%d" % n: code, "lsb_pct_n%d" % n: share})
+        deck.log("ring bench: N = %d settles in band %d near code %d, %.5f %% a code over codes %d to %d" % (
+            n, band, code, share, low, high))
 
     # FIGURES
     overlaps = []
@@ -214,6 +281,7 @@ def bench(cfg):
     figures["lsb_pct"] = max(lsb_shares)
     figures["vreg_top_v"] = table[BANDS - 1][1]["vreg"]
     figures["icore_800_ma"] = target["current"] * 1e3
+    figures.update(settle_figures)
 
     deck.log("ring bench: nearest to %.0f MHz is band %d code %d at %.2f MHz" % (
         TARGET_MHZ, target_band, target_code, target["f"] * 1e-6))
