@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo pull divider loop ripple restart bracket model logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart bracket model plant-json model-sizing logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -55,8 +55,23 @@ divider: $(VENV_STAMP)
 bracket: logic-lib $(VENV_STAMP)
 	signoff sim benches/long.toml bracket --corner $(CORNER)
 
+# SAMPLED LOOP MODEL
+# The model bench sweeps N = 12 to 16 itself, so N is not passed on
+MODEL_RUN ?= build/signoff/oshen_tick.sim.model/spec/model
+
+model: $(VENV_STAMP)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Plant parameters for the logic bench, from model bench runs at the three corners
+plant-json: $(VENV_STAMP)
+	$(PYTHON) -m model.export $(MODEL_RUN)/tt $(MODEL_RUN)/ss $(MODEL_RUN)/ff
+
+# Candidate logic constants against the lock rows, from the committed plant parameters (about an hour)
+model-sizing: $(VENV_STAMP)
+	$(PYTHON) -m model.sizing tests/cases/logic/plant_tt.json tests/cases/logic/plant_ss.json tests/cases/logic/plant_ff.json
+
 # NOT BUILT YET
-model logic ring-gds datasheet:
+logic ring-gds datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 # TESTS AND SIGN-OFF

@@ -216,17 +216,22 @@ def measure(cfg, wave, edges, stop):
              + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
     flip, wrong = pull.decision_flip(held_phase, held_early, lock, period)
     deck.log(f"decision flips {flip * 1e12:.1f} ps from the lock point, {wrong} decisions out of order")
-    return {**figures, "offset_ps": flip * 1e12}
+    curve = {"phase_s": phase, "shift_s": shift, "period_s": period, "lock_s": lock, "offset_s": flip, "beta": beta}
+    return {**figures, "offset_ps": flip * 1e12}, curve
+
+
+def run_pull(cfg, band, code):
+    """The pull deck at one band and code; returns the figures and the measured pull points."""
+    edges = reference_edges()
+    stop = edges[-1] + GAP_PERIODS * T0
+    deck.run(cfg["dir"] / "pull.sp", pull_deck(cfg, band, code, edges, stop))
+    wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
+    return measure(cfg, wave, edges, stop)
 
 
 def bench(cfg):
     null = deck.find_null(cfg, N)
-    edges = reference_edges()
-    stop = edges[-1] + GAP_PERIODS * T0
-    text = pull_deck(cfg, null["band"], null["code"], edges, stop)
-    deck.run(cfg["dir"] / "pull.sp", text)
-    wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
-    figures = measure(cfg, wave, edges, stop)
+    figures, _ = run_pull(cfg, null["band"], null["code"])
     figures["band"] = null["band"]
     figures["code"] = null["code"]
     figures["cpu_minutes"] = deck.cpu_minutes()

@@ -83,12 +83,13 @@ def netlist(cfg, ideal_vreg, kit_drive=False):
     return lines
 
 
-def run_deck(cfg, name, runs, ideal_vreg=False, kit_drive=False):
+def run_deck(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
     """runs: list of (label, alters, frequency_guess_hz); returns {label: measurement}"""
+    settle, measured = cycles or (SETTLE_CYCLES, MEASURE_CYCLES)
     control = [".control", "set num_threads=1", "option method=trap", "save " + " ".join(VECTORS)]
     for label, alters, guess in runs:
         period = 1.0 / guess
-        stop = 1.5e-9 + (SETTLE_CYCLES + MEASURE_CYCLES + 3) * period * 1.25
+        stop = 1.5e-9 + (settle + measured + 3) * period * 1.25
         step = period / STEPS_PER_CYCLE
         control += alters
         control.append("tran %.4g %.4g 0 %.4g" % (step, stop, step))
@@ -99,12 +100,13 @@ def run_deck(cfg, name, runs, ideal_vreg=False, kit_drive=False):
         (cfg["dir"] / (label + ".txt")).unlink(missing_ok=True)
     text = "\n".join(["ring bench " + name] + netlist(cfg, ideal_vreg, kit_drive) + control) + "\n"
     deck.run(cfg["dir"] / (name + ".sp"), text)
-    return {label: measure(cfg["dir"] / (label + ".txt"), label, guess) for label, _, guess in runs}
+    return {label: measure(cfg["dir"] / (label + ".txt"), label, guess, (settle, measured)) for label, _, guess in runs}
 
 
 # MEASUREMENT
 
-def measure(path, label, guess):
+def measure(path, label, guess, cycles=None):
+    settle, measured = cycles or (SETTLE_CYCLES, MEASURE_CYCLES)
     wave = deck.read(path, VECTORS)
     time, plus, minus = wave["time"], wave["v(o1p)"], wave["v(o1n)"]
     if len(time) < 100:
@@ -118,12 +120,12 @@ def measure(path, label, guess):
     crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
     if len(crossings) < 4:
         raise deck.BenchError("run %s: ring did not oscillate (%d edges)" % (label, len(crossings)))
-    if len(crossings) < SETTLE_CYCLES + MEASURE_CYCLES:
+    if len(crossings) < settle + measured:
         # too few cycles for the estimate, the caller reruns from this rough frequency
         rough = (len(crossings) - 2) / (crossings[-1] - crossings[1])
         return {"f": rough, "short": True, "guess": guess}
-    window = crossings[-(MEASURE_CYCLES + 1):]
-    period = (window[-1] - window[0]) / MEASURE_CYCLES
+    window = crossings[-(measured + 1):]
+    period = (window[-1] - window[0]) / measured
     frequency = 1.0 / period
 
     # time-weighted averages over whole cycles
@@ -139,17 +141,17 @@ def measure(path, label, guess):
             "vreg": average(wave["v(vreg)"]), "guess": guess, "short": False}
 
 
-def run_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False):
+def run_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
     """Runs every case in one session, then reruns once with a finer step any case that beat its step estimate."""
-    waves = run_deck(cfg, name, runs, ideal_vreg, kit_drive)
+    waves = run_deck(cfg, name, runs, ideal_vreg, kit_drive, cycles)
     again = [(label, alters, waves[label]["f"] * 1.1) for label, alters, guess in runs
              if waves[label]["short"] or waves[label]["f"] > guess]
     if again:
-        waves.update(run_deck(cfg, name + "_again", again, ideal_vreg, kit_drive))
+        waves.update(run_deck(cfg, name + "_again", again, ideal_vreg, kit_drive, cycles))
         for label, _, guess in again:
             if waves[label]["short"] or waves[label]["f"] > guess:
                 raise deck.BenchError("run %s: fewer than %d steps a cycle or %d cycles" % (
-                    label, STEPS_PER_CYCLE, SETTLE_CYCLES + MEASURE_CYCLES))
+                    label, STEPS_PER_CYCLE, sum(cycles or (SETTLE_CYCLES, MEASURE_CYCLES))))
     return waves
 
 

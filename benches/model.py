@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+import json
+import math
+import resource
+import sys
+
+import numpy as np
+
+import deck
+import pull
+import ring
+from deck import BenchError, log
+from measure import step as step_fit
+from measure import waveform as wf
+from model import lock, loop
+
+NS = loop.N_RANGE
+RING_CYCLES = (6, 8)       # settling and measured cycles of each ring run, two fewer than the ring bench's
+SEGMENT = 64               # the lag deck steps across the LSB bits of the segment that holds N = 16's settle point
+STEP_AT = 70e-9            # the ring's own start-up drifts its frequency for about 60 ns
+STEP_STOP = 220e-9
+STEP_TIME = 25e-12
+STEP_LIMIT = 24e-12        # a largest step equal to the print step ended runs over 60 ns with 'timestep too small'
+FIT_FROM = 55e-9
+STEP_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 ns
+TAU_GUESS = 50e-9          # the DAC's RC filter
+BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
+GUESS_MARGIN = 1.15
+FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
+TRACK_TARGET_KHZ = 300.0
+PLANT_FILE = "plant.json"
+
+
+class Missing(Exception):
+    def __init__(self, band, code):
+        super().__init__(f"band {band}, code {code} not measured yet")
+        self.point = (band, code)
+
+
+def missing(band, code):
+    raise Missing(band, code)
+
+
+# RING DECKS
+# The ring bench's deck with the codes through kit inverters on VREG, as the logic drives them.
+
+def guess(table, band, code):
+    if not table.points:
+        return FIRST_GUESS
+    nearest = min(table.points, key=lambda b: (abs(b - band), b))
+    rows = table.points[nearest]
+    closest = min(rows, key=lambda c: abs(c - code))
+    return rows[closest] * (1 + BAND_STEP * (band - nearest) + 0.1 * (code - closest) / loop.DAC_TOP) * GUESS_MARGIN
+
+
+def measure_points(cfg, table, points, name):
+    runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True), guess(table, band, code))
+            for band, code in points]
+    waves = ring.run_batch(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES)
+    for (band, code), (label, _, _) in zip(points, runs):
+        table.add(band, code, waves[label]["f"])
+        log(f"ring at band {band:2d}, code {code:4d}: {waves[label]['f'] / 1e6:.3f} MHz")
+    return [waves[label]["f"] for label, _, _ in runs]
+
+
+# SETTLE POINTS
+# The sequencer runs from power-up to TRACK at every N. Each ring point it needs stops the runs that
+# need it, and the points are measured in one deck before the runs start again.
+
+def search(cfg, parameters):
+    entries, batch = {}, 0
+    while True:
+        wanted = set()
+        for n in NS:
+            if n in entries:
+                continue
+            try:
+                result = lock.run(parameters, n, stop_at_track=True)
+            except Missing as need:
+                wanted.add(need.point)
+                continue
+            entries[n] = result.track_entry
+            if result.track_entry is None:
+                log(f"N = {n}: the sequencer did not reach TRACK (cal_fail {int(result.cal_fail)})")
+        if not wanted:
+            return entries
+        batch += 1
+        measure_points(cfg, parameters.table, sorted(wanted), f"search{batch}")
+
+
+def settle_points(cfg, table, entries):
+    points, runs = {}, []
+    for n, entry in entries.items():
+        if entry is None:
+            continue
+        band = entry[0]
+        f_low, f_high = table.points[band][0], table.points[band][loop.DAC_TOP]
+        code = ring.settle_point({band: (f_low, f_high)}, n)[1]
+        points[n] = (band, ring.slope_codes(code))
+        runs += [(band, c) for c in ring.slope_codes(code) if c not in table.points[band]]
+    if runs:
+        measure_points(cfg, table, sorted(set(runs)), "settle")
+    settle = {}
+    for n, (band, (low, high)) in points.items():
+        f_low, f_high = table.points[band][low], table.points[band][high]
+        share = ring.lsb_share(f_low, f_high, high - low)
+        code = low + (n * deck.F_REF - f_low) / (f_high - f_low) * (high - low)
+        settle[n] = {"band": band, "code": float(code), "lsb_pct": share}
+        log(f"N = {n}: settles in band {band} at code {code:.1f}, {share:.5f} % a code over {low} to {high}")
+    return settle
+
+
+def vreg_sensitivity(cfg, band, code):
+    runs = []
+    for index, vreg in enumerate((1.5 - ring.VREG_STEP / 2, 1.5 + ring.VREG_STEP / 2)):
+        runs.append((f"kvreg_{index}", ring.settings(cfg, band, code, kit_drive=True) + [f"alter vreg dc = {vreg:g}"],
+                     deck.F_REF * 16 * 1.2))
+    waves = ring.run_batch(cfg, "kvreg", runs, ideal_vreg=True, kit_drive=True, cycles=RING_CYCLES)
+    low, high = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
+    return (high - low) / (0.5 * (high + low)) / ring.VREG_STEP
+
+
+# DAC STEP
+def dac_step_deck(cfg, band, before, after):
+    vdd = cfg["vdd"]
+    bands = deck.code_drive(deck.word("b", 5, band), "vreg", vdd)
+    bits = []
+    for k in range(10):
+        # the source ahead of each kit inverter holds the inverse level
+        first, second = (0.0 if (value >> k) & 1 else vdd for value in (before, after))
+        bits.append(f"vd{k}_a d{k}_a 0 pwl(0 {first:g} {STEP_AT:.4e} {first:g} {STEP_AT + 30e-12:.4e} {second:g})")
+        bits.append(f"xid{k} d{k}_a 0 0 vreg vreg d{k} sky130_fd_sc_hd__inv_1")
+    return f"""* DAC code step from {before} to {after} at band {band}
+{deck.includes(cfg)}
+.option num_threads=1 method=trap
+vdd vdd 0 {vdd}
+vref vref 0 {cfg['vref']}
+xldo vdd 0 vref vdd vreg ldo
+vpulse pulse 0 0
+vpulse_b pulse_b 0 1.5
+{bands}
+{chr(10).join(bits)}
+{deck.ring()}
+xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
+xd2s_div vdd 0 o1p o1n vbn clk_div d2s
+cbuf clk_buf 0 10f
+cdiv clk_div 0 15f
+{deck.DETECTOR_LOAD}
+.ic v(o1p)=1.5 v(o1n)=1.1
+.control
+set num_threads=1
+tran {STEP_TIME:.4g} {STEP_STOP:.4g} 0 {STEP_LIMIT:.4g}
+{deck.wrdata('dac_step.txt', ['v(o1p)', 'v(o1n)'])}
+.endc
+.end
+"""
+
+
+def dac_lag(cfg, band, code):
+    before = code // SEGMENT * SEGMENT
+    after = before + SEGMENT - 1
+    deck.run(cfg["dir"] / "dac_step.sp", dac_step_deck(cfg, band, before, after))
+    wave = deck.read(cfg["dir"] / "dac_step.txt", ["v(o1p)", "v(o1n)"])
+    rises = wf.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
+    times, frequency = step_fit.instantaneous_frequency(rises)
+    keep = times > FIT_FROM
+    try:
+        start, change, delay, tau, direct, residual = step_fit.fit_lag(times[keep], frequency[keep], STEP_AT,
+                                                                      TAU_GUESS, STEP_GLITCH)
+    except ValueError as error:
+        raise BenchError(f"DAC step: {error}") from None
+    log(f"DAC step {before} to {after} at band {band}: {start / 1e6:.3f} MHz up {change / 1e6:.3f} MHz, "
+        f"delay {delay * 1e9:.2f} ns, {100 * direct:.0f} % at once and the rest with a time constant of "
+        f"{tau * 1e9:.2f} ns, fit {residual / 1e3:.1f} kHz rms")
+    if change <= 0:
+        raise BenchError("DAC step: the ring slowed down for a higher code")
+    return {"delay_cycles": delay / loop.T_REF, "tau_cycles": tau / loop.T_REF, "direct_share": direct}
+
+
+# MODEL
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return deck.cpu_minutes() + (usage.ru_utime + usage.ru_stime) / 60
+
+
+def model_figures(parameters, constants=lock.Constants()):
+    figures = {}
+    worst = lock.sweep(parameters, constants, [n for n in NS if n in parameters.settle], log=log)
+    for n in NS:
+        if n not in parameters.settle:
+            log(f"N = {n}: no settle point, so no lock")
+            figures[f"lock_us_n{n}"] = figures[f"lock_flag_us_n{n}"] = lock.NO_LOCK_US
+            continue
+        figures[f"lock_us_n{n}"] = worst[n].lock_us
+        figures[f"lock_flag_us_n{n}"] = worst[n].lock_flag_us
+        figures[f"no_flag_cases_n{n}"] = len(worst[n].failed)
+        for case, why in worst[n].failed:
+            log(f"N = {n}: {lock.describe(case)}: {why}")
+
+        slow, fast = lock.pull_in_limits(parameters, n)
+        one = loop.count_share(n)
+        log(f"N = {n}: injection pulls in from {100 * slow:.3f} % slow (advance) and {100 * fast:.3f} % fast "
+            f"(delay), one count is {100 * one:.3f} %")
+        if slow < one or fast < one:
+            log(f"N = {n}: injection cannot pull in from a residual of one count on the "
+                + " and ".join(side for side, limit in (("slow", slow), ("fast", fast)) if limit < one) + " side")
+        figures[f"pullin_advance_pct_n{n}"] = 100 * slow
+        figures[f"pullin_delay_pct_n{n}"] = 100 * fast
+
+        plant = loop.Plant(parameters, n)
+        slope = parameters.curve.slope(plant.zero_share())
+        bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain) / 1e3
+        figures[f"track_bw_khz_n{n}"] = bandwidth
+        figures[f"lsb_pct_n{n}"] = parameters.settle[n]["lsb_pct"]
+        figures[f"settle_band_n{n}"] = parameters.settle[n]["band"]
+        figures[f"settle_code_n{n}"] = parameters.settle[n]["code"]
+    figures["lock_us"] = max(figures[f"lock_us_n{n}"] for n in NS)
+    figures["lock_flag_us"] = max(figures[f"lock_flag_us_n{n}"] for n in NS)
+    bandwidths = [figures[f"track_bw_khz_n{n}"] for n in NS if f"track_bw_khz_n{n}" in figures]
+    if not bandwidths:
+        raise BenchError("no N has a settle point, so the tracking bandwidth has no value")
+    figures["track_bw_khz"] = max(bandwidths, key=lambda bw: abs(math.log(bw / TRACK_TARGET_KHZ)))
+    return figures
+
+
+def bench(cfg):
+    table = loop.RingTable(measure=missing)
+    search_parameters = loop.PlantParameters(cfg["corner"], None, {"delay_cycles": 0.0, "tau_cycles": 1.0,
+                                                                   "direct_share": 0.0}, 0.0, None, table=table)
+
+    # RING AT THE SEQUENCER'S POINTS
+    entries = search(cfg, search_parameters)
+    settle = settle_points(cfg, table, entries)
+    if 16 not in settle:
+        raise BenchError("N = 16 has no settle point, so the pull deck has no start")
+    band, code = settle[16]["band"], int(round(settle[16]["code"]))
+    kvreg = vreg_sensitivity(cfg, band, code)
+    log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
+
+    # DAC STEP AND PULL AT N = 16
+    lag = dac_lag(cfg, band, code)
+    pull_figures, curve = pull.run_pull(cfg, band, code)
+
+    # PLANT
+    # A search after a failed attempt can visit a band that no first search did. The budget of the
+    # bench leaves no room for its decks, so such a band is interpolated from its neighbours and logged.
+    table.measure = None
+    parameters = loop.PlantParameters(cfg["corner"], curve, lag, kvreg, None, settle, table=table)
+    note = (f"model bench (benches/model.py) at corner {cfg['corner']}, schematic; "
+            "copied into tests/cases/logic by make plant-json")
+    (cfg["dir"] / PLANT_FILE).write_text(json.dumps(parameters.to_json(note), indent=1) + "\n")
+    log(f"pull curve: lock {curve['lock_s'] * 1e12:.1f} ps, beta {curve['beta']:.3f} (the model's local fit "
+        f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
+
+    figures = model_figures(parameters)
+    if table.estimated:
+        log("bands interpolated from their neighbours in searches after a failed attempt: "
+            + ", ".join(str(b) for b in sorted(table.estimated)))
+    (cfg["dir"] / PLANT_FILE).write_text(json.dumps(parameters.to_json(note), indent=1) + "\n")
+    figures.update({
+        "dac_delay_cycles": lag["delay_cycles"],
+        "dac_tau_cycles": lag["tau_cycles"],
+        "dac_direct_share": lag["direct_share"],
+        "kvreg_per_v": kvreg,
+        "beta": curve["beta"],
+        "offset_ps": curve["offset_s"] * 1e12,
+        "lock_range_pct": pull_figures["lock_range_pct"],
+        "ring_points": sum(len(rows) for rows in table.points.values()),
+        "cpu_minutes": cpu_minutes(),
+    })
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(deck.main(bench, "model"))

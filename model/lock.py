@@ -1,0 +1,258 @@
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from model import twin as logic
+from model.loop import F_REF, N_RANGE, T_REF, Plant, count_share
+
+LOCK_TOLERANCE = 10e-12        # the lock_time row's phase band
+SETTLED_CYCLES = 64            # cycles at the end of a run that give the final phase
+RUN_AFTER_FLAG = 192
+RUN_LIMIT = 2500               # 50 us
+NO_LOCK_US = 999.0             # printed when a run ends without the flag
+PHASES = 16
+RESIDUALS = (-1, 1)
+RESET_CYCLES = 2
+TIMING_NOISE = 4.1e-12         # rms at the detector, see doc/model.md
+PULL_IN_CYCLES = 256
+PULL_IN_PHASES = 32
+
+
+@dataclass(frozen=True)
+class Constants:
+    """Values of the logic that the lock sweep sizes; the defaults are the RTL's."""
+    acq: int = logic.Twin().acq
+    gain: int = logic.Twin().gain
+    pull_in_wait: int = logic.PULL_IN_WAIT
+    fine_settle: int = logic.FINE_SETTLE
+    band_settle: int = logic.BAND_SETTLE
+
+    def twin(self):
+        return logic.Twin(pull_in_wait=self.pull_in_wait, fine_settle=self.fine_settle,
+                          band_settle=self.band_settle)
+
+    def register_writes(self):
+        default = logic.Twin()
+        if (self.acq, self.gain) == (default.acq, default.gain):
+            return []
+        return [(logic.GAIN, (self.acq << 4) | self.gain)]
+
+
+@dataclass
+class Run:
+    n: int
+    residual: object
+    phase: object
+    times: list = field(default_factory=list)      # reference edge of each cycle, seconds
+    states: list = field(default_factory=list)
+    codes: list = field(default_factory=list)
+    bands: list = field(default_factory=list)
+    phases: list = field(default_factory=list)     # pulse phase from the lock point, nan without a pulse
+    flags: list = field(default_factory=list)
+    searches: int = 0
+    slips: int = 0
+    cal_fail: bool = False
+    flag_cycle: object = None
+    lock_cycle: object = None
+    track_entry: object = None                     # band and code at the first entry to TRACK
+    period: float = 0.0
+
+    @property
+    def lock_flag_us(self):
+        return NO_LOCK_US if self.flag_cycle is None else self.times[self.flag_cycle] * 1e6
+
+    @property
+    def lock_us(self):
+        # phases[k] belongs to the pulse at the edge that ends cycle k
+        return NO_LOCK_US if self.lock_cycle is None else (self.times[self.lock_cycle] + T_REF) * 1e6
+
+
+# CLOSED LOOP
+# One reference cycle of the loop: the logic's rising edge, then the plant from that edge to the
+# next. The detector's outputs for the pulse at an edge are taken by the logic one edge later.
+
+def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=RUN_LIMIT, plant=None,
+        after_flag=RUN_AFTER_FLAG, stop_at_track=False):
+    plant = plant or Plant(parameters, n)
+    twin = constants.twin()
+    writes = list(constants.register_writes())
+    if n != 16:
+        writes.append((logic.N, n))
+    result = Run(n, residual, phase, period=1 / (n * F_REF))
+
+    ref_edges, div4_edges = [0.0], []
+    held = (0, 0)           # detector outputs the logic sees at the next edge
+    latest = (0, 0)
+    gate_edge = gate_length = None
+    ready = None            # (edge, count)
+    previous = None
+    for edge in range(limit):
+        inputs = logic.Inputs(rst_n=int(edge >= RESET_CYCLES), early=held[0], valid=held[1])
+        if edge > RESET_CYCLES + 2 and writes:
+            inputs.we, (inputs.addr, inputs.wdata) = 1, writes.pop(0)
+        if ready is not None and ready[0] == edge:
+            inputs.count_ready, inputs.count = 1, ready[1]
+            ready = None
+        out = twin.step(inputs)
+
+        # counter
+        if out.gate and gate_edge is None:
+            gate_edge = edge
+        elif not out.gate and gate_edge is not None and gate_length is None:
+            gate_length = edge - gate_edge
+        if out.state not in (logic.BAND, logic.FINE):
+            gate_edge = gate_length = None
+
+        # search, residual and injection phase
+        if out.state == logic.BAND and (previous is None or previous.state != logic.BAND):
+            result.searches += 1
+        if out.state == logic.TRACK and previous is not None and previous.state == logic.FINE:
+            if result.track_entry is None:
+                result.track_entry = (out.band, out.dac)
+                if stop_at_track:
+                    return result
+                if residual is not None:
+                    plant.impose_residual(residual, out.band, out.dac)
+                if phase is not None:
+                    plant.next_phase = phase
+        previous = out
+
+        early, valid, edges = plant.step(out.band, out.dac, out.inj_en, out.align_req, ldo_en=out.ldo_en)
+        held, latest = latest, (early, valid)
+        start = ref_edges[-1]
+        div4_edges.extend(start + t for t in edges)
+        ref_edges.append(start + T_REF)
+
+        if gate_length is not None:
+            count, ready_edge = logic.frequency_count(div4_edges, ref_edges, gate_edge, gate_length)
+            if ready_edge is not None:
+                ready = (ready_edge, count)
+                gate_edge = gate_length = None
+
+        result.times.append(start)
+        result.states.append(out.state)
+        result.codes.append(out.dac)
+        result.bands.append(out.band)
+        result.phases.append(plant.phase_s if plant.pulsed else math.nan)
+        result.flags.append(out.lock_flag)
+        result.cal_fail = result.cal_fail or bool(out.cal_fail)
+        if out.state == logic.TRACK and out.gear and not valid and plant.pulsed:
+            result.slips += 1
+        if result.flag_cycle is None and out.lock_flag:
+            result.flag_cycle = edge
+        if result.flag_cycle is not None and edge >= result.flag_cycle + after_flag:
+            break
+        if out.cal_fail:
+            break
+    result.lock_cycle = settled_cycle(result)
+    return result
+
+
+def settled_cycle(result):
+    """First cycle from which the pulse phase stays within the tolerance of its final value."""
+    if result.flag_cycle is None:
+        return None
+    phases = np.array(result.phases)
+    tail = phases[-SETTLED_CYCLES:]
+    if len(phases) < result.flag_cycle + SETTLED_CYCLES or not np.all(np.isfinite(tail)):
+        return None
+    angle = np.angle(np.mean(np.exp(2j * np.pi * tail / result.period)))
+    final = angle / (2 * np.pi) * result.period
+    away = np.abs((phases - final + result.period / 2) % result.period - result.period / 2)
+    outside = np.flatnonzero(~(away <= LOCK_TOLERANCE))
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+# SWEEP
+
+@dataclass
+class Worst:
+    n: int
+    lock_us: float
+    lock_flag_us: float
+    lock_case: tuple
+    flag_case: tuple
+    failed: list
+
+
+def sweep(parameters, constants=Constants(), ns=N_RANGE, phases=PHASES, residuals=RESIDUALS, log=None):
+    """Worst lock and flag times at each N over residuals and injection-on phases."""
+    worst = {}
+    for n in ns:
+        lock = (-1.0, None)
+        flag = (-1.0, None)
+        failed = []
+        for residual in residuals:
+            for k in range(phases):
+                result = run(parameters, n, residual, k / phases, constants)
+                case = (residual, k / phases)
+                if result.flag_cycle is None:
+                    failed.append((case, "cal_fail" if result.cal_fail else "no flag"))
+                if result.lock_us > lock[0]:
+                    lock = (result.lock_us, case)
+                if result.lock_flag_us > flag[0]:
+                    flag = (result.lock_flag_us, case)
+        worst[n] = Worst(n, lock[0], flag[0], lock[1], flag[1], failed)
+        if log:
+            log(f"N = {n}: lock {lock[0]:.2f} us ({describe(lock[1])}), flag {flag[0]:.2f} us "
+                f"({describe(flag[1])}), {len(failed)} of {len(residuals) * phases} without the flag")
+    return worst
+
+
+def describe(case):
+    residual, phase = case
+    return f"residual {residual:+d} count, injection at {phase:.3f} of a period"
+
+
+# PULL-IN
+
+def pulls_in(parameters, n, error, phases=PULL_IN_PHASES, cycles=PULL_IN_CYCLES):
+    """True if the ring, off by a share of frequency with the DAC still, settles from every phase."""
+    drift = error * n                       # ring cycles gained a reference cycle
+    psi = np.arange(phases) / phases
+    last = []
+    for cycle in range(cycles):
+        psi = psi - parameters.curve.shift(psi) + drift
+        if cycle >= cycles - 32:
+            last.append(psi)
+    spread = np.ptp(np.array(last), axis=0) / (n * F_REF)
+    return bool(np.all(spread <= LOCK_TOLERANCE))
+
+
+def pull_in_limits(parameters, n, resolution=1e-5, phases=PULL_IN_PHASES, cycles=PULL_IN_CYCLES):
+    """Largest share of frequency on each side from which injection pulls in: (slow ring, fast ring)."""
+    limits = []
+    if not pulls_in(parameters, n, 0.0, phases, cycles):
+        return 0.0, 0.0
+    for sign in (-1, 1):
+        low, high = 0.0, 0.02
+        while high - low > resolution:
+            middle = (low + high) / 2
+            if pulls_in(parameters, n, sign * middle, phases, cycles):
+                low = middle
+            else:
+                high = middle
+        limits.append(low)
+    return tuple(limits)
+
+
+# TRACKING BANDWIDTH
+# Linearised bang-bang loop: the decision's mean is sqrt(2/pi) x / sigma for a phase x in Gaussian
+# timing noise sigma, the pull settles the phase at drift / slope, and one decision moves the drift
+# by the final gear's step. The loop is then a single integrator with this crossover.
+
+def track_bandwidth(lsb_pct, slope, gain, noise=TIMING_NOISE):
+    if not lsb_pct > 0 or not slope > 0 or not noise > 0:
+        raise ValueError(f"lsb {lsb_pct} %, slope {slope}, noise {noise}: all must be positive")
+    step = (1 << gain) / 128 * lsb_pct / 100 * T_REF
+    per_cycle = step * math.sqrt(2 / math.pi) / noise / slope
+    return per_cycle * F_REF / (2 * math.pi)
+
+
+def residual_share(n, counts=1):
+    return count_share(n, counts)
+
+
+def with_constants(constants, **changes):
+    return replace(constants, **changes)
