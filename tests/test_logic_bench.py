@@ -5,12 +5,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests" / "cases" / "logic"))
+# the root goes first, so that model is the package and not benches/model.py
+for path in (ROOT / "benches", ROOT / "tests" / "cases" / "logic", ROOT):
+    sys.path.insert(0, str(path))
 
 import cases  # noqa: E402
 import harness  # noqa: E402
 import logic  # noqa: E402
+import plant  # noqa: E402
 from deck import BenchError  # noqa: E402
 
 
@@ -173,3 +175,54 @@ def test_missing_cocotb_is_an_error(monkeypatch):
     monkeypatch.setitem(sys.modules, "cocotb_tools.runner", None)
     with pytest.raises(BenchError, match="cocotb"):
         logic.simulator()
+
+
+# PLANT AS THE BENCH DRIVES IT
+
+F_REF = 50e6
+
+
+def started(case, band=16, code=500):
+    bench_plant = plant.make(case)
+    for _ in range(3):
+        bench_plant.cycle(band, code, 0, 0, case.n, 1)
+    return bench_plant
+
+
+@pytest.mark.parametrize("residual", [1, -1])
+def test_residual_is_one_count_at_the_first_pulse(residual):
+    case = cases.Case("x", "lock", "tt", 13, residual, 90)
+    bench_plant = started(case)
+    bench_plant.cycle(16, 500, 1, 0, 13, 1)
+    share = bench_plant.model.free_running(16, 500) / (13 * F_REF) - 1
+    assert share == pytest.approx(residual / (16 * 13), rel=1e-9)
+
+
+def test_harmonic_holds_only_while_injecting():
+    case = cases.Case("x", "harmonic", "tt", 14)
+    bench_plant = started(case)
+    bench_plant.hold_harmonic(1)
+    free = bench_plant.model.free_running(16, 500)
+    bench_plant.cycle(16, 500, 1, 0, 14, 1)
+    assert bench_plant.model.free_running(16, 500) == pytest.approx(free * 15 / 14)
+    bench_plant.cycle(16, 500, 0, 0, 14, 1)
+    assert bench_plant.model.free_running(16, 500) == pytest.approx(free)
+
+
+def test_unreachable_plant_tops_out_below_600_mhz():
+    bench_plant = started(cases.Case("x", "unreachable", "tt", 16))
+    assert bench_plant.model.free_running(31, 1023) < 600e6
+    assert started(cases.Case("x", "lock", "tt", 16)).model.free_running(31, 1023) > 800e6
+
+
+def test_div4_edges_follow_the_ring():
+    bench_plant = started(cases.Case("x", "lock", "tt", 16))
+    step = bench_plant.cycle(16, 500, 0, 0, 16, 1)
+    frequency = bench_plant.model.free_running(16, 500)
+    assert len(step.div4_ps) in (int(frequency * 20e-9 / 4), int(frequency * 20e-9 / 4) + 1)
+    assert bench_plant.div4_period_ps == pytest.approx(4e12 / frequency, rel=1e-3)
+
+
+def test_missing_plant_parameters_fail():
+    with pytest.raises(plant.PlantError, match="plant_nokit"):
+        plant.make(cases.Case("x", "lock", "nokit", 16))

@@ -9,9 +9,11 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
-for path in (str(ROOT), str(HERE)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+# the root goes first, so that model is the package and not benches/model.py
+for path in (str(HERE), str(ROOT)):
+    if path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
 
 import cases  # noqa: E402
 import harness  # noqa: E402

@@ -33,7 +33,7 @@ def parameters(corner):
         "corner": corner,
         "pull": {"phase_s": phase, "shift_s": shift, "period_s": period, "lock_s": 0.0,
                  "offset_s": offset_ps * 1e-12, "beta": beta},
-        "dac_lag": {"delay_cycles": 0.5, "tau_cycles": 1.0},
+        "dac_lag": {"delay_cycles": 0.5, "tau_cycles": 1.0, "direct_share": 0.0},
         "kvreg_per_v": kvreg,
         "bands": bands,
     }
