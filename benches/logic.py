@@ -179,9 +179,15 @@ def bench(cfg):
         detail = figure_text(figures)
         log(f"case {name}: {'pass' if passed else 'MISS'}" + (f" ({detail})" if detail else "")
             + ("" if passed else ": " + "; ".join(misses)))
-    for corner, entry in sorted(worst_lock(result).items()):
+    worst = worst_lock(result)
+    for corner in cases.CORNERS:
+        locks = [passed for name, (passed, _, _) in result.items()
+                 if cases.by_name(name).kind == "lock" and cases.by_name(name).corner == corner]
+        if not locks:
+            continue
+        entry = worst.get(corner, {})
         parts = [f"{key} {value:.2f} ({case})" for key, item in entry.items() if item for value, case in [item]]
-        log(f"worst lock at {corner}: " + (", ".join(parts) or "no lock case passed"))
+        log(f"lock at {corner}: {sum(locks)} of {len(locks)} cases, worst " + (", ".join(parts) or "none"))
     failures = sum(not passed for passed, _, _ in result.values())
     log(f"logic bench: {failures} of {len(result)} cases missed, "
         f"{(time.process_time() - started) / 60 + deck.cpu_minutes():.2f} CPU minutes")
