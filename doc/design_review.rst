@@ -248,3 +248,103 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
        exceed 1.3 times the worst residual at every corner, and the model is to use that curve.
      - pull bench (lock_range row); the model's use of the curve is not built
      - pull bench yes, model no
+
+Third round
+-----------
+
+The corners work (detector on the ring, strobe from the pulse's width delay, strobe-launched
+re-alignment, pull bench, ripple bench) was read as a review, netlists and per-cycle records alike,
+with a clean CI run at e490b9a (44 minutes of wall time, 151 CPU minutes). One trial on the pull bench
+replaced the single-ended injection by a gate that shorts stage 1 during the pulse. It was run in a
+copy and not kept. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 23
+     - One DAC code at the band that holds 800 MHz at tt moves the frequency by 0.0049 %, half the
+       ring bench's largest-band figure, and the settled phase by 0.8 to 0.9 ps, so the loop's
+       4-code window is about 4 ps of detector zero, not 20 ps.
+     - decides the lock rows
+     - The window stays 4 codes, with about 4 ps at tt as the working budget and the
+       detector_offset row's 20 ps as the outer bound. The ring bench prints the step where each N
+       settles at each corner, and the model reads it there.
+     - ring bench (lsb_pct_n12 to lsb_pct_n16, settle_band and settle_code for each N); loop bench
+       (dac_end_from_null, lsb_pct); model bench
+     - STATUS_23
+   * - 24
+     - At 0.0049 % a code a one-count residual of the 64-cycle fine count (0.39 %) is about 80
+       codes. Half a code a decision then takes about 160 decisions, and the lock flag's 44 cycles of
+       margin are gone.
+     - blocks lock_flag_time
+     - The model sizes the acquisition step from the step measured where each N settles at each
+       corner, and the lock-time table is redone from it (doc/model.md).
+     - lock_time and lock_flag_time rows over residuals of plus and minus one count, injection-on
+       phases over the ring period and every N (model bench); logic bench lock cases
+     - STATUS_24
+   * - 25
+     - The single-ended injection's lock point sits 10.0, 2.9 and 30.9 ps after stage 1's rising
+       crossing at tt, ss and ff, and no share of stage 2 holds the 4-code window at both tt and ff.
+     - blocks lock_corners
+     - lock_typical and lock_corners stay open until the rest of the specification is built, then
+       the detector is redesigned (row 26). The model takes the detector's zero as measured at each
+       corner, so it follows the design as it is.
+     - pull bench (detector_offset); loop bench
+     - yes; both rows open
+   * - 26
+     - Trial: a gate that shorts stage 1 during the pulse puts the lock point within 7 ps of the
+       crossing at every corner and an integrating detector within 9 ps of it, but its pull is
+       lopsided (advance to -150 ps, delay only 23 to 54 ps) and repeats every half period.
+     - decides the next detector
+     - The next detector integrates stage 1 over the pulse's window and reads or imposes the
+       polarity, and the fine search leaves its residual on the advance side. The model prints the
+       largest residual on each side from which injection pulls in, so that the injection can be
+       sized from it.
+     - model bench (pullin_advance_pct and pullin_delay_pct for each N)
+     - STATUS_26
+   * - 27
+     - In the final gear at tt every decision read late from code 458 up to 464 after acquisition
+       had reversed at 458, so the decision point moved about 5 ps with the direction of travel.
+     - costs lock at every corner
+     - valid marks only a resolved decision, and the ring is isolated from the latch's kickback.
+     - pull bench with decisions at fine spacing in both directions
+     - no, with the detector's redesign
+   * - 28
+     - With the detector's load and dummies the top band at ss reaches 813 MHz on the schematic, and
+       an extracted ring runs at 0.45 to 0.8 of its schematic.
+     - blocks range after extraction
+     - The layout step re-centres the bands on the extracted core.
+     - ring_core's analog configuration (core_top_band); ring bench on the extracted core
+     - no, with the layout
+   * - 29
+     - A 10-bit DAC preset written through two 8-bit registers reached the DAC torn for a cycle
+       (512, 718, 462 in the tt loop deck), a 256-code step if written while running.
+     - costs a clean start
+     - DAC_LO only stages its byte, and the write of DAC_HI commits both in one edge.
+     - logic bench (a preset written while locked, the DAC never shows a mixed code); Icarus
+       self-test (torn preset case); logic fault (DAC_LO written straight into the preset)
+     - STATUS_29
+   * - 30
+     - The whole loop deck at tt costs about 48.6 CPU minutes, and loops at ss and ff would take CI
+       past the 200 CPU minutes that a 2-core machine carries.
+     - decides the loop check at corners
+     - The run to settle is cut, or the split serves at a corner that cannot fit.
+     - loop bench cpu_minutes; CI wall time
+     - no, the loop deck still runs at tt alone
+   * - 31
+     - Second trial: no short of stage 1 gives 0.507 % on both sides with the lock at the
+       crossing. The best (n 4 um, p 8 um on stage 1) gives 0.215 to 0.280 % of delay and 0.557 to
+       0.685 % of advance.
+     - decides the next detector
+     - That short, an integrating detector, the polarity read or imposed, and a fine search that
+       leaves the residual on the advance side (a 128-cycle last count with its target about 0.1 %
+       low), sized by the model's lock sweep.
+     - pull bench each side; model lock rows
+     - no, with the detector's redesign

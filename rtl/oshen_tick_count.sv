@@ -8,9 +8,11 @@ module oshen_tick_count (
   input  logic       div4,
   input  logic       gate,
   input  logic [4:0] div_n,             // static between restarts
+  input  logic       lock_flag,         // reference domain
   output logic       count_ready,
   output logic [9:0] count,             // div4 domain, stable while count_ready is high
   output logic       ref_missing,       // div4 domain
+  output logic       lock_block,        // div4 domain, holds lock low across a missing reference
   output logic       ref_missing_sync
 );
 
@@ -27,6 +29,7 @@ module oshen_tick_count (
   logic [7:0] idle_count;
   logic [7:0] idle_limit;
   logic [1:0] missing_sync;
+  logic [1:0] lock_sync;
 
   // DIV4 RESET SYNCHRONISER
   // A div4 that is stopped through reset keeps its domain in reset, so every flop there is known.
@@ -92,6 +95,19 @@ module oshen_tick_count (
         if (idle_count != 8'hFF) idle_count <= idle_count + 8'd1;
         if (idle_count >= idle_limit - 8'd1) ref_missing <= 1'b1;
       end
+    end
+  end
+
+  // LOCK HOLD
+  // ref_missing clears a few div4 edges after the reference returns, two reference edges before
+  // the reference domain can clear its flag. The hold keeps lock low until the flag is seen low.
+  always_ff @(posedge div4 or negedge div4_rst_n) begin
+    if (!div4_rst_n) begin
+      lock_sync  <= 2'b00;
+      lock_block <= 1'b0;
+    end else begin
+      lock_sync  <= {lock_sync[0], lock_flag};
+      lock_block <= ref_missing || (lock_block && lock_sync[1]);
     end
   end
 

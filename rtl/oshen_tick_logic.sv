@@ -63,6 +63,7 @@ module oshen_tick_logic #(
   logic       count_ready;
   logic [9:0] count_value;
   logic       ref_missing;
+  logic       lock_block;
   logic       ref_missing_sync;
 
   // RESET SYNCHRONISER
@@ -187,14 +188,17 @@ module oshen_tick_logic #(
     .div4             (div4),
     .gate             (gate),
     .div_n            (div_n),
+    .lock_flag        (lock_flag),
     .count_ready      (count_ready),
     .count            (count_value),
     .ref_missing      (ref_missing),
+    .lock_block       (lock_block),
     .ref_missing_sync (ref_missing_sync)
   );
 
   // LOCK
-  // The flag falls at once when the div4 domain finds the reference missing.
-  assign lock = lock_flag & ~ref_missing;
+  // lock falls at once when the div4 domain finds the reference missing, and stays low after the
+  // reference returns until the reference domain has cleared its flag.
+  assign lock = lock_flag & ~lock_block;
 
 endmodule
