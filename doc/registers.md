@@ -59,7 +59,7 @@ The sequencer raises `gate` for exactly L reference cycles. In the `div4` domain
 
 ## Reference watchdog
 
-The reference domain toggles a flop every cycle. The `div4` domain synchronises it with two flops and counts `div4` edges since it last saw it change. When the count reaches 8N, `ref_missing` is set, and it stays set until a change is seen. `lock` is `lock_flag & ~ref_missing`, so it falls while the reference is stopped. The reference domain synchronises `ref_missing` with two flops, and sees it high for a cycle or two when the reference comes back. `div_n` reaches the `div4` domain without a synchroniser, because it is only written with a restart. A `div4` that stops keeps its domain at its last state and cannot set `ref_missing`.
+The reference domain toggles a flop every cycle. The `div4` domain synchronises it with two flops and counts `div4` edges since it last saw it change. When the count reaches 8N, `ref_missing` is set, and it stays set until a change is seen. `lock` is `lock_flag & ~lock_block`, where `lock_block` is a `div4`-domain flop that sets with `ref_missing` and clears only once the `div4` domain sees `lock_flag` low through two flops. So `lock` falls while the reference is stopped and stays low when it returns, until the reference domain has cleared its flag. The reference domain synchronises `ref_missing` with two flops, and sees it high for a cycle or two when the reference comes back. `div_n` reaches the `div4` domain without a synchroniser, because it is only written with a restart. A `div4` that stops keeps its domain at its last state and cannot set `ref_missing`.
 
 ## Tracking
 
