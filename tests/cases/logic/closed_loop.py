@@ -37,7 +37,7 @@ CROSSING = {
     "count": "count_value",
     "ref_missing_sync": "ref_missing_sync",
 }
-REF_MISSING = "ref_missing"  # div4 domain, gates lock
+LOCK_GATES = ("ref_missing", "lock_block")   # div4 domain, either holds lock low
 
 # Compared with the twin after every rising edge; inj_en after the falling edge
 RISING_OUTPUTS = ("band", "dac", "align_req", "cal_fail", "ldo_en", "div_n", "rdata")
@@ -93,7 +93,7 @@ class Bench:
         self.handles = {}
 
     def bind(self):
-        signals = {**CROSSING, "ref_missing": REF_MISSING, **{name: name for name in INTERNAL_OUTPUTS}}
+        signals = {**CROSSING, **{name: name for name in LOCK_GATES + INTERNAL_OUTPUTS}}
         for name, signal in signals.items():
             try:
                 self.handles[name] = getattr(self.dut, signal)
@@ -195,19 +195,18 @@ class Bench:
 
         outputs = {name: level(getattr(dut, name)) for name in RISING_OUTPUTS + ("lock", "inj_en")}
         outputs.update({name: level(self.handles[name]) for name in INTERNAL_OUTPUTS})
-        outputs["ref_missing"] = level(self.handles["ref_missing"])
+        gates = {name: level(self.handles[name]) for name in LOCK_GATES}
         self.outputs = outputs
 
         if any(value is None for value in crossing.values()):
             self.mismatch(f"crossing signals {crossing} are unknown before the edge")
         self.compare(RISING_OUTPUTS + INTERNAL_OUTPUTS, outputs)
-        if outputs["ref_missing"] is None:
-            self.mismatch("ref_missing is unknown")
+        if None in gates.values():
+            self.mismatch(f"lock's gates {gates} are unknown")
         else:
-            lock = self.expected.lock_flag & (1 - outputs["ref_missing"])
+            lock = self.expected.lock_flag & (1 - max(gates.values()))
             if outputs["lock"] != lock:
-                self.mismatch(f"lock {outputs['lock']}, twin's flag {self.expected.lock_flag} "
-                              f"with ref_missing {outputs['ref_missing']}")
+                self.mismatch(f"lock {outputs['lock']}, twin's flag {self.expected.lock_flag} with {gates}")
         self.history.append((self.now_ps, outputs["state"], outputs["lock"], outputs["dac"]))
         self.check_count(crossing)
         self.track_gate(outputs["gate"])

@@ -229,7 +229,7 @@ The bench drives the reference itself (20 ns) so that it can stop it. In every c
 | Signal | Compared with |
 |---|---|
 | `band`, `dac`, `align_req`, `cal_fail`, `ldo_en`, `div_n`, `rdata`, `state`, `gate` | the twin after the rising edge |
-| `lock` | the twin's `lock_flag`, gated by the RTL's `ref_missing` |
+| `lock` | the twin's `lock_flag`, held low while the RTL's `ref_missing` or `lock_block` is high |
 | `inj_en` | the twin after the falling edge |
 | `count_value` when `count_ready` is high | the `div4` rising edges after the gate's opening edge, up to its closing edge, within one |
 
