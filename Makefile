@@ -58,13 +58,15 @@ bracket: logic-lib $(VENV_STAMP)
 # SAMPLED LOOP MODEL
 # The model bench sweeps N = 12 to 16 itself, so N is not passed on
 MODEL_RUN ?= build/signoff/oshen_tick.sim.model/spec/model
+MODEL_RUNS ?= $(MODEL_RUN)/tt $(MODEL_RUN)/ss $(MODEL_RUN)/ff
 
 model: $(VENV_STAMP)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Plant parameters for the logic bench, from model bench runs at the three corners
+# (signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 2 leaves all three in MODEL_RUN)
 plant-json: $(VENV_STAMP)
-	$(PYTHON) -m model.export $(MODEL_RUN)/tt $(MODEL_RUN)/ss $(MODEL_RUN)/ff
+	$(PYTHON) -m model.export $(MODEL_RUNS)
 
 # Candidate logic constants against the lock rows, from the committed plant parameters (about an hour)
 model-sizing: $(VENV_STAMP)

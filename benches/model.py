@@ -15,6 +15,7 @@ from measure import waveform as wf
 from model import lock, loop
 
 NS = loop.N_RANGE
+PULL_STEPS = 80            # time steps a ring period in the pull deck, 100 in the pull bench, for the CPU budget
 RING_CYCLES = (6, 8)       # settling and measured cycles of each ring run, two fewer than the ring bench's
 SEGMENT = 64               # the lag deck steps across the LSB bits of the segment that holds N = 16's settle point
 STEP_AT = 70e-9            # the ring's own start-up drifts its frequency for about 60 ns
@@ -194,6 +195,9 @@ def model_figures(parameters, constants=lock.Constants()):
         figures[f"lock_us_n{n}"] = worst[n].lock_us
         figures[f"lock_flag_us_n{n}"] = worst[n].lock_flag_us
         figures[f"no_flag_cases_n{n}"] = len(worst[n].failed)
+        steps = lock.milestones(worst[n].flag_run)
+        log(f"N = {n}: the latest flag's run reaches " + ", ".join(
+            f"{name.replace('_', ' ')} at cycle {cycle}" for name, cycle in steps.items() if cycle is not None))
         for case, why in worst[n].failed:
             log(f"N = {n}: {lock.describe(case)}: {why}")
 
@@ -239,7 +243,7 @@ def bench(cfg):
 
     # DAC STEP AND PULL AT N = 16
     lag = dac_lag(cfg, band, code)
-    pull_figures, curve = pull.run_pull(cfg, band, code)
+    pull_figures, curve = pull.run_pull(cfg, band, code, PULL_STEPS)
 
     # PLANT
     # A search after a failed attempt can visit a band that no first search did. The budget of the

@@ -41,7 +41,7 @@ def reference_source(edges, vdd):
     return "vref_src ref_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def pull_deck(cfg, band, code, edges, stop):
+def pull_deck(cfg, band, code, edges, stop, steps=STEPS_PER_CYCLE):
     vdd = cfg["vdd"]
     codes = deck.code_drive({**deck.word("b", 5, band), **deck.word("d", 10, code)}, "vreg", vdd)
     held = deck.code_drive({"inj_en": 1}, "vregc", vdd)
@@ -49,7 +49,7 @@ def pull_deck(cfg, band, code, edges, stop):
     off = (edges[-WINDOW_OFF - 1] + edges[-WINDOW_OFF]) / 2
     window = (f"vwindow_a window_a 0 pwl(0 0 {off:.6e} 0 {off + 50e-12:.6e} {vdd})\n"
               "xiwindow window_a 0 0 vregc vregc window sky130_fd_sc_hd__inv_1")
-    step = T0 / STEPS_PER_CYCLE
+    step = T0 / steps
     vectors = ([f"v({node})" for pair in STAGES for node in pair]
                + ["v(ref_in)", "v(pulse)", "v(strobe)", "v(early)", "v(valid)", "v(vregc)"])
     return f"""* pull against pulse phase at band {band}, code {code}
@@ -220,11 +220,11 @@ def measure(cfg, wave, edges, stop):
     return {**figures, "offset_ps": flip * 1e12}, curve
 
 
-def run_pull(cfg, band, code):
+def run_pull(cfg, band, code, steps=STEPS_PER_CYCLE):
     """The pull deck at one band and code; returns the figures and the measured pull points."""
     edges = reference_edges()
     stop = edges[-1] + GAP_PERIODS * T0
-    deck.run(cfg["dir"] / "pull.sp", pull_deck(cfg, band, code, edges, stop))
+    deck.run(cfg["dir"] / "pull.sp", pull_deck(cfg, band, code, edges, stop, steps))
     wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
     return measure(cfg, wave, edges, stop)
 

@@ -50,6 +50,7 @@ class Run:
     bands: list = field(default_factory=list)
     phases: list = field(default_factory=list)     # pulse phase from the lock point, nan without a pulse
     flags: list = field(default_factory=list)
+    gears: list = field(default_factory=list)
     searches: int = 0
     slips: int = 0
     cal_fail: bool = False
@@ -136,6 +137,7 @@ def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=R
         result.bands.append(out.band)
         result.phases.append(plant.phase_s if plant.pulsed else math.nan)
         result.flags.append(out.lock_flag)
+        result.gears.append(out.gear)
         result.cal_fail = result.cal_fail or bool(out.cal_fail)
         if out.state == logic.TRACK and out.gear and not valid and plant.pulsed:
             result.slips += 1
@@ -164,6 +166,23 @@ def settled_cycle(result):
     return 0 if len(outside) == 0 else int(outside[-1]) + 1
 
 
+def milestones(result):
+    """Cycles at which the first search, the fine search, TRACK and the final gear last began."""
+    states, gears = np.array(result.states), np.array(result.gears)
+
+    def first(mask):
+        hits = np.flatnonzero(mask)
+        return int(hits[0]) if len(hits) else None
+
+    track = np.flatnonzero((states == logic.TRACK) & (np.roll(states, 1) != logic.TRACK))
+    last_track = int(track[-1]) if len(track) else None
+    final = None
+    if last_track is not None:
+        final = first((np.arange(len(gears)) >= last_track) & (gears == 1) & (states == logic.TRACK))
+    return {"band": first(states == logic.BAND), "fine": first(states == logic.FINE),
+            "track": last_track, "final_gear": final, "lock": result.lock_cycle, "flag": result.flag_cycle}
+
+
 # SWEEP
 
 @dataclass
@@ -174,6 +193,7 @@ class Worst:
     lock_case: tuple
     flag_case: tuple
     failed: list
+    flag_run: object = None
 
 
 def sweep(parameters, constants=Constants(), ns=N_RANGE, phases=PHASES, residuals=RESIDUALS, log=None):
@@ -181,7 +201,7 @@ def sweep(parameters, constants=Constants(), ns=N_RANGE, phases=PHASES, residual
     worst = {}
     for n in ns:
         lock = (-1.0, None)
-        flag = (-1.0, None)
+        flag = (-1.0, None, None)
         failed = []
         for residual in residuals:
             for k in range(phases):
@@ -192,8 +212,8 @@ def sweep(parameters, constants=Constants(), ns=N_RANGE, phases=PHASES, residual
                 if result.lock_us > lock[0]:
                     lock = (result.lock_us, case)
                 if result.lock_flag_us > flag[0]:
-                    flag = (result.lock_flag_us, case)
-        worst[n] = Worst(n, lock[0], flag[0], lock[1], flag[1], failed)
+                    flag = (result.lock_flag_us, case, result)
+        worst[n] = Worst(n, lock[0], flag[0], lock[1], flag[1], failed, flag[2])
         if log:
             log(f"N = {n}: lock {lock[0]:.2f} us ({describe(lock[1])}), flag {flag[0]:.2f} us "
                 f"({describe(flag[1])}), {len(failed)} of {len(residuals) * phases} without the flag")

@@ -343,3 +343,13 @@ def test_export_writes_the_corner_file_with_its_note(tmp_path):
     with pytest.raises(loop.ParameterError):
         export.export(tmp_path / "none", tmp_path)
     assert export.main([str(tmp_path / "none")]) == 1
+
+
+def test_milestones_follow_the_sequence():
+    params = parameters(*sine_pull(0.1), offset=5 * PS, delay=0.1, tau=2.0)
+    result = lock.run(params, N, 1, 0.25, lock.Constants(acq=8))
+    steps = lock.milestones(result)
+    order = [steps[name] for name in ("band", "fine", "track", "final_gear", "flag")]
+    assert all(a < b for a, b in zip(order, order[1:]))
+    # reset, its synchroniser and the 50-cycle regulator wait come first
+    assert 50 < steps["band"] < 60
