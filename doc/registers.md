@@ -248,3 +248,16 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 | bad_n | tt, N = 16. After lock N = 11, 17, 0 and 255 are written, each followed by a W1C of N_ERROR | N_ERROR sets and clears each time, `div_n` stays 16, and the loop stays in TRACK with lock high |
 
 `signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
+
+`signoff sim signoff/oshen_tick.toml logic --corner tt` at commit af4a9f6, on the model's plant parameters from the schematic (`make plant-json`), printed `failures = 22` and `cases = 128` in 1.0 CPU minutes. Every tt and ff lock case passed, and 19 of the 40 at ss. The RTL agreed with the twin at every edge of every case, and every count was within one `div4` edge of its gate. The misses, kept as listed misses:
+
+- lock_ss with a residual of minus one count (20 cases) and lock_ss_n14_plus_p0: no lock flag within 1500 cycles, 17 of the 21 ending in FAIL after two attempts. A ring one count slow at ss needs more advance from the pulse than the ss pull gives (the lock_range row is unmet at ss).
+- reference_stop: `lock` fell on the 97th `div4` rising edge after the first missing reference edge, one over 8N = 96, because `lock_block` is a flop that follows `ref_missing` one `div4` edge later. When the reference returned, the first decision expected was a slip, so EVENTS read LOST and slip (03h), without the reference bit.
+
+| Corner | Lock cases passed | Latest settled phase | Latest lock flag |
+|---|---|---|---|
+| tt | 40 of 40 | 17.02 us (lock_tt_n13_minus_p0) | 22.46 us (lock_tt_n13_minus_p0) |
+| ss | 19 of 40 | 12.64 us (lock_ss_n14_plus_p90) | 18.22 us (lock_ss_n16_plus_p0) |
+| ff | 40 of 40 | 12.00 us (lock_ff_n14_minus_p0) | 17.34 us (lock_ff_n14_minus_p0) |
+
+These times are the logic's defaults (pull-in wait 30, ACQ 6, lock window 256) on the model, and the latest flags lie over the 15 us of the lock rows, which the model bench judges.
