@@ -526,6 +526,8 @@ class Twin:
             d["gate"] = 0
         d["cal_fail"] = int(d["state"] == FAIL)
         track_load = d["state"] != TRACK or enter_track
+        if ref_missing_sync:
+            event_set |= EVENT_REFERENCE
         return {"next": d, "event_set": event_set, "track_load": track_load, "dac_load": dac_load}
 
 

@@ -30,6 +30,7 @@ module oshen_tick_count (
   logic [7:0] idle_limit;
   logic [1:0] missing_sync;
   logic [1:0] lock_sync;
+  logic       lock_hold;
 
   // DIV4 RESET SYNCHRONISER
   // A div4 that is stopped through reset keeps its domain in reset, so every flop there is known.
@@ -100,16 +101,19 @@ module oshen_tick_count (
 
   // LOCK HOLD
   // ref_missing clears a few div4 edges after the reference returns, two reference edges before
-  // the reference domain can clear its flag. The hold keeps lock low until the flag is seen low.
+  // the reference domain can clear its flag. The hold keeps lock low until the flag is seen low, and
+  // ref_missing itself blocks lock at once, without the hold's extra edge.
   always_ff @(posedge div4 or negedge div4_rst_n) begin
     if (!div4_rst_n) begin
       lock_sync  <= 2'b00;
-      lock_block <= 1'b0;
+      lock_hold  <= 1'b0;
     end else begin
       lock_sync  <= {lock_sync[0], lock_flag};
-      lock_block <= ref_missing || (lock_block && lock_sync[1]);
+      lock_hold  <= ref_missing || (lock_hold && lock_sync[1]);
     end
   end
+
+  assign lock_block = ref_missing | lock_hold;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) missing_sync <= 2'b00;

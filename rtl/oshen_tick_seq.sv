@@ -383,6 +383,10 @@ module oshen_tick_seq #(
       endcase
     end
 
+    // A missing reference is recorded whatever the state, because a slip on the edges after the
+    // reference returns can take the loss of lock before the synchronised flag arrives
+    if (ref_missing_sync) event_set[3] = 1'b1;
+
     // Search again: the preset path enters tracking from the presets, the sequencer path searches the band
     if (go_again) begin
       if (track_mode) begin
