@@ -13,7 +13,7 @@ The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minute
 5. Decisions start after the pull-in wait. The acquisition gear steps half an LSB a decision until a reversal holds for four decisions, then the final gear takes over.
 6. The bench runs a fixed number of reference cycles (86 at N = 16) and judges the last 24 (the 16-cycle spur window and the 8 cycles before it).
 
-loop.locked is 1 only if the DAC ends within 4 codes of the whole deck's null, the decisions of the 24-cycle window hold both signs (a settled bang-bang loop dithers, and a DAC still stepping one way in the final gear does not), every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the lock detector is not built yet, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
+loop.locked is 1 only if the DAC ends within 4 codes of the whole deck's null, the decisions of the 24-cycle window hold both signs (a settled bang-bang loop dithers, and a DAC still stepping one way in the final gear does not), every reference cycle of the window has a decision (valid high), holds exactly N output cycles, and has its phase error (output edge against the reference edge) within T0/8 of the window's median, and the fitted drift across the window is under 5 ps. The logic's own lock flag is printed beside it as lock_flag (the flag needs a 256-cycle window in the final gear, longer than the deck, so it reads 0). The spur is the larger 50 MHz sideband of CLK_OUT over the 16-cycle window, and the power is the mean power drawn from the 1.8 V source over the same window. The reference source and the logic (which runs in d_cosim) are not in the power figure.
 
 The reference source is delayed per corner so that the first pulse lands about a quarter ring period from the lock point. The trim at tt is -548 ps, which gave -310 ps; ss and ff have none and started from +367 and -342 ps. The bench measures the error it actually started from (initial_phase_error_ps): the free-running ring's phase at the first pulse, extrapolated from its last crossings, against the phase it settles to.
 
