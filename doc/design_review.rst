@@ -181,15 +181,16 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
        judged on the accumulator, because four decisions of one sign are rarely seen near the
        null once beta reaches 0.4 (doc/failures/logic-reversal-hold.md).
      - Icarus self-test (wait and hold cases); lock_time rows over residuals and injection-on
-       phases (model)
-     - self-test yes, model no
+       phases (model bench); logic bench lock cases against the twin
+     - yes; lock rows unmet, listed
    * - 19
      - Without re-alignment the counted edge sits anywhere among N positions, so a slip moves it by
        one ring period and up to N slips pass unseen.
      - blocks lock detection
      - Re-alignment armed by the logic and launched by the next strobe. The terminal count opens a
        one-period window that gates the strobe, and a cycle without a decision is a slip.
-     - divider bench; Icarus self-test (slip cases); loop bench (decision in every window cycle)
+     - divider bench; Icarus self-test (slip cases); loop bench (decision in every window cycle);
+       logic bench slip and harmonic cases (lock lost, search again, cal_fail at a harmonic)
      - yes
    * - 20
      - For the two-run split, ten transistor cycles from the null plus 4 LSB measure the preset,
@@ -237,8 +238,9 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - blocks lock_flag_time
      - The budget uses the measured LSB (42 LSB for a one-count residual, 84 decisions), and the
        model's lock rows start from residuals of plus and minus one count at every N and corner.
-     - lock_time and lock_flag_time rows (model)
-     - no, listed
+     - lock_time and lock_flag_time rows (model bench, with the step measured where each N
+       settles)
+     - yes; both rows unmet, listed
    * - A4
      - A pull fraction taken as constant pulls linearly up to half a period, which overstates the
        lock range (0.94 % where a near-sinusoidal pull gives 0.30 % at beta 0.3) and lets a model
@@ -278,7 +280,7 @@ copy and not kept. No limit was eased.
        settles at each corner, and the model reads it there.
      - ring bench (lsb_pct_n12 to lsb_pct_n16, settle_band and settle_code for each N); loop bench
        (dac_end_from_null, lsb_pct); model bench
-     - STATUS_23
+     - yes
    * - 24
      - At 0.0049 % a code a one-count residual of the 64-cycle fine count (0.39 %) is about 80
        codes. Half a code a decision then takes about 160 decisions, and the lock flag's 44 cycles of
@@ -288,7 +290,7 @@ copy and not kept. No limit was eased.
        corner, and the lock-time table is redone from it (doc/model.md).
      - lock_time and lock_flag_time rows over residuals of plus and minus one count, injection-on
        phases over the ring period and every N (model bench); logic bench lock cases
-     - STATUS_24
+     - yes; both rows unmet (model bench: 16.9, 25.4 and 14.5 us to phase settled, 22.4, 30.9 and 19.8 us to the flag at tt, ss and ff), listed
    * - 25
      - The single-ended injection's lock point sits 10.0, 2.9 and 30.9 ps after stage 1's rising
        crossing at tt, ss and ff, and no share of stage 2 holds the 4-code window at both tt and ff.
@@ -308,7 +310,7 @@ copy and not kept. No limit was eased.
        largest residual on each side from which injection pulls in, so that the injection can be
        sized from it.
      - model bench (pullin_advance_pct and pullin_delay_pct for each N)
-     - STATUS_26
+     - yes
    * - 27
      - In the final gear at tt every decision read late from code 458 up to 464 after acquisition
        had reversed at 458, so the decision point moved about 5 ps with the direction of travel.
@@ -330,7 +332,7 @@ copy and not kept. No limit was eased.
      - DAC_LO only stages its byte, and the write of DAC_HI commits both in one edge.
      - logic bench (a preset written while locked, the DAC never shows a mixed code); Icarus
        self-test (torn preset case); logic fault (DAC_LO written straight into the preset)
-     - STATUS_29
+     - yes; the fault's catch shows on a copy, and signoff's fault check waits for the logic bench to pass
    * - 30
      - The whole loop deck at tt costs about 48.6 CPU minutes, and loops at ss and ff would take CI
        past the 200 CPU minutes that a 2-core machine carries.
