@@ -11,20 +11,23 @@ FINE_SETTLE = (6, 8)
 RTL_ALIGN = logic.ALIGN_PULSE
 # Alignment on a later pulse is not a parameter of the logic. The rows that try it set the twin's
 # module constant in this process only, and are marked as such.
-LATER_ALIGN = (12, 16)
+LATER_ALIGN = ((12, 12), (12, 16), (16, 16))      # align pulse and pull-in wait
+LATER_ACQ = (9, 10)
+TARGET_RESIDUALS = (0, 2)  # a fine-search target one count above 16N
+LIMIT_US = 15.0
 WORKERS = 2
 
 
 def job(arguments):
-    path, constants, align, n = arguments
+    path, constants, align, residuals, n = arguments
     logic.ALIGN_PULSE = align
-    worst = lock.sweep(PlantParameters.load(path), constants, [n])[n]
+    worst = lock.sweep(PlantParameters.load(path), constants, [n], residuals=residuals)[n]
     return worst.lock_us, worst.lock_flag_us, len(worst.failed)
 
 
-def evaluate(paths, constants, align, pool):
+def evaluate(paths, constants, align, pool, residuals=lock.RESIDUALS):
     """Worst lock and flag times at each corner for one set of constants, with the cases without a flag."""
-    work = [(path, constants, align, n) for path in paths for n in lock.N_RANGE]
+    work = [(path, constants, align, residuals, n) for path in paths for n in lock.N_RANGE]
     results = pool.map(job, work)
     size = len(lock.N_RANGE)
     return [(max(r[0] for r in chunk), max(r[1] for r in chunk), sum(r[2] for r in chunk))
@@ -39,15 +42,35 @@ def line(constants, align, row):
             + " | ".join(cells) + f" | {worst:.2f} |")
 
 
-def better(best, row, constants):
-    """Keeps the constants with the earliest worst flag; a later flag by under 0.1 us keeps the smaller step."""
-    score = max(flag for _, flag, _ in row)
-    if best is None or score < best[0] - 0.1 or (score < best[0] + 0.1 and constants.acq < best[1].acq):
-        return score, constants
+def score(row):
+    """Corners whose flag misses the limit first, then the worst flag over the corners that meet it."""
+    missed = sum(flag > LIMIT_US for _, flag, _ in row)
+    met = [flag for _, flag, _ in row if flag <= LIMIT_US]
+    return missed, max(met, default=0.0)
+
+
+def better(best, row, constants, align=RTL_ALIGN):
+    """Keeps the better score; a later flag by under 0.1 us keeps the smaller step."""
+    new = score(row)
+    if best is None or new[0] < best[0][0]:
+        return new, constants, align
+    if new[0] == best[0][0] and (new[1] < best[0][1] - 0.1
+                                 or (new[1] < best[0][1] + 0.1 and constants.acq < best[1].acq)):
+        return new, constants, align
     return best
 
 
-def main(paths):
+def report(label, best):
+    (missed, worst), constants, align = best
+    print(f"best with {label}: align pulse {align}, ACQ {constants.acq}, pull-in wait {constants.pull_in_wait}, "
+          f"fine settle {constants.fine_settle}; {missed} corners miss {LIMIT_US:g} us, worst flag of the others "
+          f"{worst:.2f} us", flush=True)
+
+
+def main(arguments):
+    # --later skips the grid with the RTL's alignment, which takes about an hour
+    later_only = "--later" in arguments
+    paths = [a for a in arguments if a != "--later"]
     if not paths:
         print("usage: python3 -m model.sizing PLANT_JSON ...", file=sys.stderr)
         return 2
@@ -62,39 +85,36 @@ def main(paths):
     best = None
     with multiprocessing.Pool(WORKERS) as pool:
         # the logic as it is, with its own alignment
-        for wait in PULL_IN_WAIT:
+        for wait in () if later_only else PULL_IN_WAIT:
             for acq in ACQ:
                 constants = lock.with_constants(lock.Constants(), acq=acq, pull_in_wait=wait)
                 row = evaluate(paths, constants, RTL_ALIGN, pool)
                 print(line(constants, RTL_ALIGN, row), flush=True)
                 best = better(best, row, constants)
-        chosen = best[1]
-        for settle in FINE_SETTLE:
-            constants = lock.with_constants(chosen, fine_settle=settle)
-            row = evaluate(paths, constants, RTL_ALIGN, pool)
-            print(line(constants, RTL_ALIGN, row), flush=True)
-            best = better(best, row, constants)
-        chosen = best[1]
-        print(f"chosen with the RTL's alignment: ACQ {chosen.acq}, pull-in wait {chosen.pull_in_wait}, "
-              f"fine settle {chosen.fine_settle}, worst flag {best[0]:.2f} us")
+        if not later_only:
+            for settle in FINE_SETTLE:
+                constants = lock.with_constants(best[1], fine_settle=settle)
+                row = evaluate(paths, constants, RTL_ALIGN, pool)
+                print(line(constants, RTL_ALIGN, row), flush=True)
+                best = better(best, row, constants)
+            report("the RTL's alignment", best)
 
         # a later alignment, tried on the twin only
         later = None
-        for align in LATER_ALIGN:
-            for wait in (w for w in PULL_IN_WAIT if align <= w <= 20):
-                for acq in (8, 9, 10):
-                    for settle in (chosen.fine_settle, min(FINE_SETTLE)):
-                        constants = lock.with_constants(lock.Constants(), acq=acq, pull_in_wait=wait,
-                                                        fine_settle=settle)
-                        row = evaluate(paths, constants, align, pool)
-                        print(line(constants, align, row), flush=True)
-                        score = max(flag for _, flag, _ in row)
-                        if later is None or score < later[0] - 0.05:
-                            later = (score, constants, align)
-    if later:
-        score, constants, align = later
-        print(f"best with a later alignment: align pulse {align}, ACQ {constants.acq}, pull-in wait "
-              f"{constants.pull_in_wait}, fine settle {constants.fine_settle}, worst flag {score:.2f} us")
+        for align, wait in LATER_ALIGN:
+            for acq in LATER_ACQ:
+                for settle in (lock.Constants().fine_settle, 8):
+                    constants = lock.with_constants(lock.Constants(), acq=acq, pull_in_wait=wait,
+                                                    fine_settle=settle)
+                    row = evaluate(paths, constants, align, pool)
+                    print(line(constants, align, row), flush=True)
+                    later = better(later, row, constants, align)
+        report("a later alignment", later)
+
+        # the same with the fine search aimed one count fast, so that its residual lies on the delay side
+        _, constants, align = later
+        row = evaluate(paths, constants, align, pool, TARGET_RESIDUALS)
+        print(line(constants, align, row) + " residuals 0 and +2 counts", flush=True)
     return 0
 
 

@@ -1,0 +1,67 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))  # the model package, ahead of benches/model.py
+
+from model import loop  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def ring(band, code):
+    """Bands 3 % apart, band 16 at 800 MHz at mid code, 0.005 % a code."""
+    return 800e6 * (1 + 0.03 * (band - 16)) * (1 + 5e-5 * (code - 512))
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    points = []
+
+    def fake(cfg, table, wanted, name):
+        points.extend(wanted)
+        for band, code in wanted:
+            table.add(band, code, ring(band, code))
+        return [ring(band, code) for band, code in wanted]
+
+    monkeypatch.setattr(bench, "measure_points", fake)
+    return points
+
+
+def search_parameters():
+    table = loop.RingTable(measure=bench.missing)
+    lag = {"delay_cycles": 0.0, "tau_cycles": 1.0, "direct_share": 0.0}
+    return loop.PlantParameters("tt", None, lag, 0.0, None, table=table)
+
+
+def test_search_measures_only_what_the_sequencer_visits(measured):
+    entries = bench.search({}, search_parameters())
+    assert set(entries) == set(loop.N_RANGE)
+    ends = {(band, code) for band, code in measured if code != 512}
+    assert ends == {(band, code) for band, _ in entries.values() for code in (0, 1023)}
+    assert all(code == 512 for band, code in set(measured) - ends)
+    assert len(measured) == len(set(measured))
+    # band 16 holds 800 MHz at mid code
+    assert entries[16][0] == 16
+
+
+def test_settle_points_take_the_slope_either_side(measured):
+    parameters = search_parameters()
+    entries = bench.search({}, parameters)
+    settle = bench.settle_points({}, parameters.table, entries)
+    for n, point in settle.items():
+        # 0.005 % of the mid-code frequency, as a share of the frequency where it settles
+        assert point["lsb_pct"] == pytest.approx(0.005 / (1 + 5e-5 * (point["code"] - 512)), rel=1e-3)
+        assert ring(point["band"], point["code"]) == pytest.approx(n * 50e6, rel=1e-6)
+
+
+def test_missing_point_names_itself():
+    with pytest.raises(bench.Missing) as raised:
+        loop.RingTable(measure=bench.missing).require(7, 0)
+    assert raised.value.point == (7, 0)

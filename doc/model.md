@@ -1,0 +1,207 @@
+# Sampled loop model
+
+The loop model (`model/loop.py`) follows the ring once a reference cycle. It carries the ring's phase between pulses at the free-running frequency that band, tracking code and VREG set, lets each pulse pull the phase back along the pull curve that the pull deck measures on transistors, and hands the bang-bang detector's decision and the divider's div4 edges to the logic. The logic is the bit-true twin (`model/twin.py`) with its frequency counter model, so the lock sweep (`model/lock.py`) runs the whole start-up, from power-up through the regulator wait, the band search, the fine search, injection, the pull-in wait and both gears to the lock flag. The model bench (`benches/model.py`, `make model`) measures every parameter at its corner on the schematic and then runs the sweep.
+
+## Equations
+
+The ring's phase psi counts its rising crossings, so a crossing falls at every integer. Reference edge k comes at t_k, and cycle k runs from t_k to t_k+1.
+
+- Drift: psi(t_k+1) = psi(t_k) + f_k T_ref, with f_k = f(band, u_k) (1 + K_vreg dVREG) (1 + e), where u_k is the DAC filter's output averaged over the cycle and e an imposed share of frequency (a residual or a drift).
+- DAC filter: the code c steps at the reference edge. After a delay D a share a of the step reaches the ring at once and the rest through one pole, u = a c(t - D) + (1 - a) v with tau dv/dt = c(t - D) - v. The average over the cycle is computed in closed form.
+- Pulse at t_k+1, injection on: the phase share x = frac(psi) and psi is moved back by sigma(x). sigma is the measured shift over the ring period against x, delay positive.
+- Detector: early = 1 when x, less the lock point and the detector's offset, wrapped to half a period either side, is positive.
+- Divider: alignment sets the counted edge to the ring edge nearest the lock point under the pulse that follows align_req. Counted edges then come every N ring edges, and a pulse has a decision (valid) only when the nearest counted edge lies within half a ring period of psi less the lock point. A ring that slips a period therefore leaves the window, and its counted edge stays a period away until the next alignment.
+- div4: a rising edge at every fourth integer of psi, its time within the cycle interpolated.
+
+In lock the pulse phase settles where sigma(x) equals the drift per cycle, so a fast ring settles ahead of the lock point and a slow one behind it, and a linear pull of slope beta removes the share beta of a phase error at every pulse.
+
+## Parameters and where they come from
+
+Every parameter is measured by the model bench at its corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and no other bench's results are read.
+
+| Parameter | Deck | Runs |
+|---|---|---|
+| f(band, code) | the ring bench's free-running deck (`ring.run_batch`) with the codes through kit inverters on VREG, 6 settling and 8 measured cycles | the bands the band search visits at code 512, both DAC ends of each band the fine search picks, and two codes 8 either side of each N's settle point (the code where the band's line between its ends meets N x 50 MHz) |
+| K_vreg | the same deck with VREG from an ideal source at 1.485 and 1.515 V | N = 16's settle point |
+| pull curve sigma, lock point, beta, detector offset | the pull bench's deck (`pull.run_pull`, 44 pulses 16 periods apart) at 80 time steps a period, where the pull bench takes 100 | N = 16's settle point, without the pull bench's null search |
+| D, tau, a | a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped at 70 ns across the six LSB bits of the segment that holds N = 16's settle point, 25 ps steps to 220 ns, instantaneous frequency fitted from 55 ns | N = 16's settle point |
+
+The ring points are taken lazily. The sequencer runs from power-up to TRACK at every N, every point it needs stops the runs that need it, and the points are measured in one deck before the runs start again. f(band, code) is piecewise linear through a band's measured codes. A band that the sweep visits without a measurement of its own (only in a search after a failed attempt) is interpolated from its neighbours, and the bench logs it.
+
+The plant's parameter set is written to `plant.json` in the run folder. `make plant-json` copies the runs at the three corners to `tests/cases/logic/plant_{tt,ss,ff}.json` with a note of where they came from, and `PlantParameters.load` refuses a file with a missing, garbled or non-finite entry.
+
+## Assumptions
+
+- The pull at N other than 16 is the N = 16 curve scaled to the ring period: its shift and phase as shares of the period are the same at every N. The detector's offset is a time and is not scaled.
+- The pull curve is the pull bench's smooth fit (three harmonics) away from the lock point and a cubic through the lock point, fitted to the points within a tenth of a period, near it, crossfaded between 0.05 and 0.08 of a period. Its extremes are the fit's, so the pull-in limits follow the lock range as the pull bench computes it. The ring's own settling after a pulse is inside the measured shift.
+- The pulse is centred on the reference edge. The reference path's delay only relabels the phase.
+- A band step reaches the ring at once. The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
+- The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
+- The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
+- The ring, reference and detector are noiseless, so a decision is exact. The timing noise appears only in the tracking bandwidth below.
+- The model bench's pull deck runs at 80 steps a period to keep the bench within 10 CPU minutes. At tt, from code 451, it gave beta 0.59, offset 28.0 ps and lock range 0.373 %, where 100 steps gave 0.52, 35.5 ps and 0.368 %. At 100 steps a start one code higher gave 0.45, 21.7 ps and 0.366 %, so the step count moves these figures about as much as the pulse pattern does.
+
+## Plant interface
+
+`Plant(parameters, n, phase=0.0, divider_phase=0, div4_phase=0, dac=512)` holds one ring. `parameters` comes from `PlantParameters.load(path)`.
+
+| Call or attribute | Meaning |
+|---|---|
+| `step(band, dac, inj_en, align_req, ldo_en=True, reference=True, period=T_REF, n=None)` | one reference cycle from a rising edge to the next, with the logic's outputs of that cycle (inj_en as it is after the falling edge). Returns `(early, valid, div4_edge_times)`: the detector's outputs for the pulse at the edge that ends the cycle, which the logic takes one edge later, and the div4 rising-edge times within the cycle in seconds from its start |
+| `reference=False` | the reference edge that ends the cycle is missing: no pulse, no decision, div4 keeps running for `period` |
+| `period` | length of the cycle, so a reference phase step is one longer cycle |
+| `n` | a new division ratio from this cycle on |
+| `ldo_en=False` | the ring's regulator is off and the ring stops |
+| `impose_residual(counts, band, code)` | sets the ring's frequency at (band, code) to that many counts of the fine search's 64-cycle count off N x 50 MHz |
+| `kick` | ring periods added at the next pulse (1.0 makes the ring slip) |
+| `harmonic` | +1 or -1 runs the ring at (N + harmonic) / N of its tuned frequency, so injection holds it at a neighbouring harmonic |
+| `drift` | share of frequency added every cycle, which walks the loop to a DAC end |
+| `vreg` | VREG less its nominal, in volts, through K_vreg |
+| `next_phase` | the ring's phase share at the next pulse |
+| `phase_s`, `pulsed`, `frequency_error()`, `code` | the last pulse's phase from the lock point, whether it fired, the ring's frequency error over the last cycle and the DAC filter's output |
+
+`twin.frequency_count(div4_edges, ref_edges, gate_edge, length)` turns absolute div4 and reference edge times into the count and the edge at which count_ready arrives. `lock.run` shows the whole loop wired up.
+
+## Lock sweep
+
+The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count and 16 injection-on phases over the ring period (160 runs a corner). At the first entry to TRACK the residual is imposed on the searched code (one count is 0.39 % at N = 16 and 0.52 % at N = 12) and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
+
+- model.lock_us is the worst time from power-up (the first reference edge, with reset low for two edges) to the pulse from which the pulse phase stays within 10 ps of its final value, the circular mean of the last 64 cycles. The run goes on for 192 cycles after the flag.
+- model.lock_flag_us is the worst time from power-up to the lock flag.
+- A run without the flag in 2500 cycles (50 us) prints 999.
+
+The bench also prints, at each N, the largest frequency error on each side from which injection alone pulls in, with the DAC still, from 32 phases within 256 cycles (`pullin_advance_pct` for a slow ring, `pullin_delay_pct` for a fast one), and says where one count lies beyond it.
+
+## Tracking bandwidth
+
+For a phase x at the detector in Gaussian timing noise sigma, the decision's mean is sqrt(2 / pi) x / sigma. The pull settles the phase at the drift over the pull's slope s at the detector's zero, and one final-gear decision moves the drift by 2^GAIN / 128 of an LSB, an LSB being lsb T_ref seconds a cycle at the settle point. The loop is then one integrator, and
+
+bandwidth = f_ref / (2 pi) x (2^GAIN / 128) lsb T_ref sqrt(2 / pi) / (sigma s).
+
+sigma is `lock.TIMING_NOISE`, 4.1 ps, until the jitter estimate exists. It is the root sum of squares of the plan's jitter budget for the terms the detector sees against the pulse: the ring after injection shaping (3.5 ps), the reference path (1.5 ps) and the bias, DAC and regulator (1.5 ps). The output path and the tracking dither are outside the detector's view. model.track_bw_khz is the value furthest from 300 kHz over N.
+
+## Figures
+
+Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 643fe39 (ss and ff with their own `--out`), schematic, with the logic's own constants (ACQ 6, pull-in wait 30, fine settle 12, GAIN 4, alignment on the 8th pulse). All figures are from the model.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (worst N) | 16.92 (N = 14) | 25.38 (N = 15) | 14.50 (N = 14) |
+| lock_flag_us (worst N) | 22.36 (N = 14) | 30.88 (N = 15) | 19.82 (N = 14) |
+| track_bw_khz (furthest from 300 kHz) | 377.1 (N = 12) | 223.4 (N = 16) | 671.4 (N = 13) |
+| tracking bandwidth, N = 12 to 16 (kHz) | 377, 340, 317, 288, 247 | 366, 330, 265, 249, 223 | 607, 671, 577, 518, 552 |
+| DAC step where N = 12 to 16 settles (% a code) | 0.00693, 0.00634, 0.00602, 0.00556, 0.00485 | 0.00448, 0.00411, 0.00335, 0.00318, 0.00290 | 0.00836, 0.00926, 0.00797, 0.00716, 0.00764 |
+| settle band and code, N = 12 to 16 | 7/614, 10/167, 12/246, 14/324, 16/451 | 17/281, 20/522, 24/330, 27/708, 31/675 | 1/727, 3/490, 5/252, 6/580, 8/362 |
+| pull-in, slow (advance) side, N = 12 and 16 | 0.498, 0.372 % | 0.356, 0.268 % | 0.671, 0.503 % |
+| pull-in, fast (delay) side, N = 12 and 16 | 1.258, 0.943 % | 0.918, 0.688 % | 1.454, 1.090 % |
+| one count, N = 12 and 16 | 0.521, 0.391 % | 0.521, 0.391 % | 0.521, 0.391 % |
+| DAC delay, time constant, share at once | 0.33, 2.72 cycles, 3.9 % | 0.15, 2.91 cycles, 4.1 % | 0.24, 2.46 cycles, 0.6 % |
+| K_vreg at N = 16's settle point | 0.101 /V | 0.056 /V | 0.127 /V |
+| pull deck: lock point, beta, detector offset, lock range | 15.3 ps, 0.591, 28.0 ps, 0.373 % | 39.7 ps, 0.424, 19.2 ps, 0.267 % | 33.8 ps, 0.527, 15.3 ps, 0.503 % |
+| ring points measured | 32 | 33 | 29 |
+| cpu_minutes | 8.74 | 8.38 | 8.74 |
+
+Every run flagged, but none within 15 us at tt and ss. The slow residual of one count lies beyond the pull's advance side at tt and ss at every N (doc/failures/model-slow-residual-beyond-advance.md), and the 30-pulse pull-in wait lets it slip before the first decision. The tracking bandwidth at GAIN 4 spans 223 to 671 kHz over N and corners, because the DAC's step at the settle point varies by a factor of 3.2, so no single GAIN holds 240 to 360 kHz everywhere (GAIN 3 halves it and GAIN 5 doubles it).
+
+![Model lock transient](plots/lock_model_tt.png) ![Loop bench, transistors](plots/lock_tt.png)
+
+The left figure is the model at tt, N = 16, residual +1 count, injection at phase 0, with the logic's own constants (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
+
+## The ring bench's settle points
+
+The ring bench prints, for each N, the band whose mid-code frequency (read off the band's line between its DAC ends) is nearest N x 50 MHz, the code on that line, and the DAC's step from two runs 8 codes either side (settle_band_nNN, settle_code_nNN, lsb_pct_nNN). Runs: `signoff sim signoff/oshen_tick.toml ring` at 0c6427a (tt) and at 99c4f74 (ss and ff, each with its own `--out`), schematic.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | band 7, code 525, 0.00682 % | band 16, code 659, 0.00450 % | band 1, code 731, 0.00833 % |
+| 13 | band 9, code 585, 0.00617 % | band 20, code 291, 0.00391 % | band 3, code 473, 0.00811 % |
+| 14 | band 11, code 628, 0.00570 % | band 23, code 578, 0.00337 % | band 4, code 800, 0.00723 % |
+| 15 | band 13, code 701, 0.00555 % | band 27, code 460, 0.00323 % | band 6, code 518, 0.00787 % |
+| 16 | band 16, code 235, 0.00501 % | band 31, code 425, 0.00297 % | band 8, code 249, 0.00775 % |
+
+The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about 1.2 % faster at tt than the same ring with its codes through kit inverters on VREG, as the logic drives them (band 16 at codes 0, 458 and 1023: 791.0, 809.6 and 831.2 MHz against 781.7, 800.3 and 822.1 MHz). Its settle points therefore sit lower than the model bench's, and the model bench measures its own with the kit drive. Where both land in the same band the steps agree within 14 % (ff, N = 13, at codes about 20 apart) and mostly within 5 %.
+
+## Lock time
+
+The worst start at tt with the constants recommended below and the alignment moved to the 12th pulse (N = 13 and 14, residual -1 count), in reference cycles from power-up:
+
+| Step | Cycles | Reached at |
+|---|---|---|
+| reset, its synchroniser, the write of N and the regulator wait | 57 | 57 |
+| band search, 3 counts of 16 and 2 of 32 with a tie recounted at 32 (147 without the tie) | 225 | 282 |
+| fine search, 2 counts of 64 with 12 cycles of settling each, and the divider | 169 | 451 |
+| injection, pull-in wait of 12, alignment and acquisition to the final gear | 34 | 485 |
+| phase within 10 ps of its final value (lock_time, limit 750) | 17 | 502 (10.06 us) |
+| lock window | 256 | 741 (14.82 us) |
+
+The plan's table had 130 cycles for the band search, 150 for the fine search, 30 for injection and 90 for acquisition, and the flag at 706. The measured steps make the band search longer when it recounts a tie, while acquisition at 8 LSB a decision takes a third of the plan's, so the flag keeps 9 cycles (0.18 us) of margin at tt.
+
+## Sizing
+
+`make model-sizing` sweeps candidate constants over the three committed plant files at every N, residual and phase (about 80 minutes on two processes). The table below is its run at 8c19d3e. An alignment on a later pulse is not a parameter of the logic, so the rows that try it set the twin's module constant in the sizing process only. The table gives the worst lock and flag times in us.
+
+| ACQ | pull-in wait | fine settle | align pulse | tt lock / flag us (runs without a flag) | ss lock / flag us (runs without a flag) | ff lock / flag us (runs without a flag) | worst flag us |
+|---|---|---|---|---|---|---|---|
+| 6 | 8 | 12 | 8 | 22.48 / 24.66 (0) | 28.52 / 32.56 (0) | 14.10 / 19.42 (0) | 32.56 |
+| 7 | 8 | 12 | 8 | 22.24 / 24.68 (0) | 28.06 / 32.56 (0) | 14.34 / 18.00 (0) | 32.56 |
+| 8 | 8 | 12 | 8 | 21.78 / 24.68 (0) | 27.58 / 32.56 (0) | 13.86 / 18.00 (0) | 32.56 |
+| 9 | 8 | 12 | 8 | 20.80 / 24.68 (0) | 32.42 / 33.66 (0) | 12.90 / 18.00 (0) | 33.66 |
+| 10 | 8 | 12 | 8 | 18.90 / 24.68 (0) | 34.90 / 38.70 (0) | 10.98 / 13.12 (0) | 38.70 |
+| 6 | 10 | 12 | 8 | 17.58 / 20.88 (0) | 27.20 / 32.74 (0) | 14.10 / 19.42 (0) | 32.74 |
+| 7 | 10 | 12 | 8 | 17.38 / 19.72 (0) | 25.80 / 29.46 (0) | 9.04 / 14.30 (0) | 29.46 |
+| 8 | 10 | 12 | 8 | 16.90 / 19.58 (0) | 25.64 / 29.26 (0) | 8.62 / 13.64 (0) | 29.26 |
+| 9 | 10 | 12 | 8 | 15.94 / 19.58 (0) | 25.96 / 28.34 (0) | 8.70 / 13.32 (0) | 28.34 |
+| 10 | 10 | 12 | 8 | 14.02 / 19.58 (0) | 36.20 / 38.74 (0) | 9.36 / 13.14 (0) | 38.74 |
+| 6 | 12 | 12 | 8 | 15.48 / 20.92 (0) | 26.18 / 31.68 (0) | 14.14 / 19.46 (0) | 31.68 |
+| 7 | 12 | 12 | 8 | 14.46 / 19.76 (0) | 25.48 / 29.46 (0) | 9.08 / 14.34 (0) | 29.46 |
+| 8 | 12 | 12 | 8 | 14.12 / 19.20 (0) | 25.00 / 29.12 (0) | 8.66 / 13.68 (0) | 29.12 |
+| 9 | 12 | 12 | 8 | 13.86 / 18.90 (0) | 24.68 / 29.12 (0) | 8.74 / 13.36 (0) | 29.12 |
+| 10 | 12 | 12 | 8 | 13.94 / 18.76 (0) | 24.04 / 28.34 (0) | 9.40 / 13.18 (0) | 28.34 |
+| 6 | 16 | 12 | 8 | 15.56 / 21.00 (0) | 26.34 / 31.84 (0) | 14.22 / 19.54 (0) | 31.84 |
+| 7 | 16 | 12 | 8 | 14.54 / 19.84 (0) | 24.34 / 29.70 (0) | 9.16 / 14.42 (0) | 29.70 |
+| 8 | 16 | 12 | 8 | 14.20 / 19.28 (0) | 24.20 / 29.48 (0) | 8.74 / 13.76 (0) | 29.48 |
+| 9 | 16 | 12 | 8 | 13.94 / 18.98 (0) | 24.38 / 29.42 (0) | 8.82 / 13.44 (0) | 29.42 |
+| 10 | 16 | 12 | 8 | 14.02 / 18.84 (0) | 26.84 / 31.86 (0) | 9.48 / 13.26 (0) | 31.86 |
+| 6 | 20 | 12 | 8 | 15.64 / 21.08 (0) | 26.50 / 31.94 (0) | 14.30 / 19.62 (0) | 31.94 |
+| 7 | 20 | 12 | 8 | 14.62 / 19.92 (0) | 28.66 / 34.00 (0) | 9.24 / 14.50 (0) | 34.00 |
+| 8 | 20 | 12 | 8 | 14.28 / 19.36 (0) | 23.16 / 28.42 (0) | 8.82 / 13.84 (0) | 28.42 |
+| 9 | 20 | 12 | 8 | 14.02 / 19.06 (0) | 24.54 / 29.58 (0) | 8.90 / 13.52 (0) | 29.58 |
+| 10 | 20 | 12 | 8 | 14.10 / 18.92 (0) | 25.44 / 29.54 (0) | 9.56 / 13.34 (0) | 29.54 |
+| 6 | 30 | 12 | 8 | 16.92 / 22.36 (0) | 25.38 / 30.88 (0) | 14.50 / 19.82 (0) | 30.88 |
+| 7 | 30 | 12 | 8 | 15.26 / 20.58 (0) | 24.62 / 29.96 (0) | 9.44 / 14.70 (0) | 29.96 |
+| 8 | 30 | 12 | 8 | 14.48 / 19.56 (0) | 23.90 / 29.16 (0) | 9.02 / 14.04 (0) | 29.16 |
+| 9 | 30 | 12 | 8 | 14.22 / 19.26 (0) | 23.86 / 28.78 (0) | 9.10 / 13.72 (0) | 28.78 |
+| 10 | 30 | 12 | 8 | 14.30 / 19.12 (0) | 24.88 / 28.58 (0) | 9.76 / 13.54 (0) | 28.58 |
+| 10 | 8 | 6 | 8 | 20.16 / 24.46 (0) | 26.86 / 28.10 (0) | 12.44 / 17.76 (0) | 28.10 |
+| 10 | 8 | 8 | 8 | 20.24 / 24.54 (0) | 34.74 / 38.54 (0) | 13.24 / 17.02 (0) | 38.54 |
+| 9 | 12 | 12 | 12 (not in the RTL) | 10.04 / 15.06 (0) | 25.98 / 29.30 (0) | 8.76 / 13.38 (0) | 29.30 |
+| 9 | 12 | 8 | 12 (not in the RTL) | 12.28 / 17.34 (0) | 23.88 / 28.18 (0) | 8.60 / 13.22 (0) | 28.18 |
+| 10 | 12 | 12 | 12 (not in the RTL) | 10.06 / 14.82 (0) | 22.76 / 28.34 (0) | 9.42 / 13.20 (0) | 28.34 |
+| 10 | 12 | 8 | 12 (not in the RTL) | 12.64 / 17.12 (0) | 24.22 / 28.18 (0) | 9.26 / 13.04 (0) | 28.18 |
+| 9 | 16 | 12 | 12 (not in the RTL) | 10.10 / 15.12 (0) | 24.38 / 29.42 (0) | 8.82 / 13.44 (0) | 29.42 |
+| 9 | 16 | 8 | 12 (not in the RTL) | 12.38 / 17.44 (0) | 23.06 / 28.00 (0) | 8.66 / 13.28 (0) | 28.00 |
+| 10 | 16 | 12 | 12 (not in the RTL) | 10.12 / 14.88 (0) | 25.36 / 29.36 (0) | 9.48 / 13.26 (0) | 29.36 |
+| 10 | 16 | 8 | 12 (not in the RTL) | 12.74 / 17.22 (0) | 25.08 / 29.14 (0) | 9.32 / 13.10 (0) | 29.14 |
+| 9 | 16 | 12 | 16 (not in the RTL) | 10.12 / 15.14 (0) | 24.36 / 29.42 (0) | 8.84 / 13.46 (0) | 29.42 |
+| 9 | 16 | 8 | 16 (not in the RTL) | 19.78 / 23.12 (0) | 24.26 / 29.26 (0) | 8.68 / 13.30 (0) | 29.26 |
+| 10 | 16 | 12 | 16 (not in the RTL) | 10.14 / 14.90 (0) | 24.98 / 29.42 (0) | 9.50 / 13.28 (0) | 29.42 |
+| 10 | 16 | 8 | 16 (not in the RTL) | 17.86 / 23.12 (0) | 25.12 / 29.18 (0) | 9.34 / 13.12 (0) | 29.18 |
+
+Fine-search settle times below 12 cycles made tt worse, because the DAC's filter (2.5 to 2.9 cycles) leaves the end of the step inside the count. A fine-search target one count above 16N, tried as residuals of 0 and +2 counts, made every corner worse.
+
+With the RTL's alignment the script keeps ACQ 10 and a wait of 8, the best at ff, the only corner that holds there. A wait of 12 costs ff 0.06 us, saves tt 5.9 us, and is the best row with the later alignment, so we recommend it in both cases. We recommend these reset values for the logic:
+
+| Constant | Now | Recommended |
+|---|---|---|
+| GAIN[7:4], ACQ | 6 (half an LSB) | 10 (8 LSB a decision) |
+| PULL_IN_WAIT | 30 | 12 |
+| FINE_SETTLE | 12 | 12 |
+| alignment pulse (fixed in the RTL) | 8 | 12 |
+
+With all four, tt (14.82 us) and ff (13.20 us) hold the flag within 15 us and ss does not (28.34 us). With the first three alone the flag comes at 18.76, 28.34 and 13.18 us. ss needs a design change: the slow residual must stay off the pull's advance side, or the advance side must reach one count.
+
+## Not in the model
+
+- Random jitter: the model.jitter_rms_ps row needs the ring's .noise and impulse sensitivity, which are not built.
+- The agreement with the transistors' response to a reference phase step (model_agreement): the loop bench's phase-step deck was not run for this model.
+- Noise on the decisions, the detector's hysteresis (design review row 27) and the faster part of the DAC's step at a segment boundary.
