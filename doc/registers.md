@@ -171,7 +171,7 @@ Unused bits read as 0. The two bytes of DAC_NOW and of COUNT are not captured to
 | 0 | LOST | by any cause |
 | 1 | SLIP | by a slip |
 | 2 | END | by the DAC at 0 or 1023 for `END_LIMIT` edges |
-| 3 | REFERENCE | by a missing reference |
+| 3 | REFERENCE | the reference was found missing (set whenever the synchronised watchdog flag is seen, whether or not lock was high) |
 
 ## Parameters
 
