@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo pull divider loop ripple restart bracket model plant-json model-sizing logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart bracket model plant-json model-sizing model-lock logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -81,6 +81,10 @@ plant-json: $(VENV_STAMP)
 # Candidate logic constants against the lock rows, from the committed plant parameters (about an hour)
 model-sizing: $(VENV_STAMP)
 	$(PYTHON) -m model.sizing tests/cases/logic/plant_tt.json tests/cases/logic/plant_ss.json tests/cases/logic/plant_ff.json
+
+# The lock sweep with the logic's own constants on the committed plant files (about a minute on two processes)
+model-lock: $(VENV_STAMP)
+	$(PYTHON) -m model.sizing --current tests/cases/logic/plant_tt.json tests/cases/logic/plant_ss.json tests/cases/logic/plant_ff.json
 
 # NOT BUILT YET
 ring-gds datasheet:

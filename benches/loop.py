@@ -59,10 +59,18 @@ REG_N = 0x1
 REG_BAND = 0x2
 REG_DAC_LO = 0x3
 REG_DAC_HI = 0x4
+REG_GAIN = 0x5
 CTRL_TRACK = 0x3            # track, ring regulator on
 CTRL_OFF = 0x0
 RESET_VALUES = {REG_N: 16, REG_BAND: 16}
 DAC_RESET = 512
+# GAIN: acquisition step in bits 7:4 (2^ACQ accumulator units, 128 to an LSB), final gear in bits 2:0.
+# The logic's reset (ACQ 10, 8 LSB a decision) is sized for the fine search's residual of about 100
+# codes. The decks start from a preset 4 LSB or less from the null, where the loop takes half an LSB
+# a decision, as a start near lock calls for. The ripple deck takes a step of one unit (1/128 LSB),
+# so that its DAC holds the null over the deck, as a settled 300 kHz loop does against a 5 MHz ripple.
+LOOP_GAIN = 0x64
+RIPPLE_GAIN = 0x04
 REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
@@ -114,12 +122,14 @@ def bus_file(path, writes):
     path.write_text("\n".join(lines) + "\n")
 
 
-def start_writes(cfg, band, dac, first=FIRST_WRITE):
+def start_writes(cfg, band, dac, first=FIRST_WRITE, gain=LOOP_GAIN):
     """Register writes that start the loop. N and BAND are skipped at their reset values. A DAC preset
-    other than 512 is written as both bytes, the high byte last, because its write commits the preset."""
+    other than 512 is written as both bytes, the high byte last, because its write commits the preset.
+    GAIN is written first, since it does not restart the loop."""
     if not 0 <= dac < 1024:
         raise BenchError(f"DAC preset {dac} is outside 0 to 1023")
-    writes = [(addr, data) for addr, data in ((REG_N, cfg["n"]), (REG_BAND, band)) if RESET_VALUES[addr] != data]
+    writes = [(REG_GAIN, gain)]
+    writes += [(addr, data) for addr, data in ((REG_N, cfg["n"]), (REG_BAND, band)) if RESET_VALUES[addr] != data]
     if dac != DAC_RESET:
         writes += [(REG_DAC_LO, dac & 0xFF), (REG_DAC_HI, dac >> 8)]
     writes.append((REG_CTRL, CTRL_TRACK))
@@ -267,7 +277,7 @@ def phase_delay(cfg):
 
 def loop_deck(cfg, band, preset, cycles, name, delay):
     bus = cfg["dir"] / f"{name}_bus.txt"
-    bus_file(bus, start_writes(cfg, band, preset))
+    bus_file(bus, start_writes(cfg, band, preset, gain=RIPPLE_GAIN if name == "ripple" else LOOP_GAIN))
     control = reference(reference_edges(cycles, delay), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
     return full_deck(cfg, f"closed loop at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")

@@ -203,11 +203,15 @@ def model_figures(parameters, constants=lock.Constants()):
 
         slow, fast = lock.pull_in_limits(parameters, n)
         one = loop.count_share(n)
+        aim = lock.Constants().aim
+        slowest, fastest = loop.count_share(n, 1 - aim), loop.count_share(n, 1 + aim)
         log(f"N = {n}: injection pulls in from {100 * slow:.3f} % slow (advance) and {100 * fast:.3f} % fast "
-            f"(delay), one count is {100 * one:.3f} %")
-        if slow < one or fast < one:
-            log(f"N = {n}: injection cannot pull in from a residual of one count on the "
-                + " and ".join(side for side, limit in (("slow", slow), ("fast", fast)) if limit < one) + " side")
+            f"(delay), one count is {100 * one:.3f} %, and the fine search leaves the ring from "
+            f"{100 * slowest:.3f} % slow to {100 * fastest:.3f} % fast")
+        if slow < slowest or fast < fastest:
+            log(f"N = {n}: injection cannot pull in from the fine search's worst residual on the "
+                + " and ".join(side for side, limit, worst in (("slow", slow, slowest), ("fast", fast, fastest))
+                               if limit < worst) + " side")
         figures[f"pullin_advance_pct_n{n}"] = 100 * slow
         figures[f"pullin_delay_pct_n{n}"] = 100 * fast
 

@@ -12,7 +12,7 @@ RUN_AFTER_FLAG = 192
 RUN_LIMIT = 2500               # 50 us
 NO_LOCK_US = 999.0             # printed when a run ends without the flag
 PHASES = 16
-RESIDUALS = (-1, 1)
+RESIDUALS = (-1, 1)            # counts of the 64-cycle fine count around the fine search's aim
 RESET_CYCLES = 2
 TIMING_NOISE = 4.1e-12         # rms at the detector, see doc/model.md
 PULL_IN_CYCLES = 256
@@ -27,10 +27,18 @@ class Constants:
     pull_in_wait: int = logic.PULL_IN_WAIT
     fine_settle: int = logic.FINE_SETTLE
     band_settle: int = logic.BAND_SETTLE
+    fine_offset: int = logic.FINE_OFFSET
+    acq_reversals: int = logic.ACQ_REVERSALS
 
     def twin(self):
         return logic.Twin(pull_in_wait=self.pull_in_wait, fine_settle=self.fine_settle,
-                          band_settle=self.band_settle)
+                          band_settle=self.band_settle, fine_offset=self.fine_offset,
+                          acq_reversals=self.acq_reversals)
+
+    @property
+    def aim(self):
+        """Counts above 16N at which the fine search aims."""
+        return self.fine_offset / 16
 
     def register_writes(self):
         default = logic.Twin()
@@ -114,7 +122,8 @@ def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=R
                 if stop_at_track:
                     return result
                 if residual is not None:
-                    plant.impose_residual(residual, out.band, out.dac)
+                    # the count's residual lies around the search's aim
+                    plant.impose_residual(constants.aim + residual, out.band, out.dac)
                 if phase is not None:
                     plant.next_phase = phase
         previous = out
@@ -222,7 +231,7 @@ def sweep(parameters, constants=Constants(), ns=N_RANGE, phases=PHASES, residual
 
 def describe(case):
     residual, phase = case
-    return f"residual {residual:+d} count, injection at {phase:.3f} of a period"
+    return f"residual {residual:+g} count around the aim, injection at {phase:.3f} of a period"
 
 
 # PULL-IN

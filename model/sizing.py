@@ -13,7 +13,7 @@ RTL_ALIGN = logic.ALIGN_PULSE
 # module constant in this process only, and are marked as such.
 LATER_ALIGN = ((12, 12), (12, 16), (16, 16))      # align pulse and pull-in wait
 LATER_ACQ = (9, 10)
-TARGET_RESIDUALS = (0, 2)  # a fine-search target one count above 16N
+TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 16N
 LIMIT_US = 15.0
 WORKERS = 2
 
@@ -67,10 +67,34 @@ def report(label, best):
           f"{worst:.2f} us", flush=True)
 
 
+def job_current(arguments):
+    path, n = arguments
+    worst = lock.sweep(PlantParameters.load(path), lock.Constants(), [n])[n]
+    return worst.lock_us, worst.lock_flag_us, len(worst.failed), worst.flag_case, lock.milestones(worst.flag_run)
+
+
+def current(paths, corners, pool):
+    """The logic's own constants at every corner and N, with the cycle of each step of the latest flag."""
+    constants = lock.Constants()
+    print(f"logic as built: ACQ {constants.acq}, pull-in wait {constants.pull_in_wait}, fine settle "
+          f"{constants.fine_settle}, align pulse {RTL_ALIGN}, aim {constants.fine_offset}/16 count, "
+          f"{constants.acq_reversals} held reversals")
+    work = [(path, n) for path in paths for n in lock.N_RANGE]
+    results = pool.map(job_current, work)
+    for (path, n), (lock_us, flag_us, failed, case, steps) in zip(work, results):
+        corner = corners[paths.index(path)]
+        print(f"{corner} N = {n}: lock {lock_us:.2f} us, flag {flag_us:.2f} us, {failed} runs without a flag; "
+              f"latest flag from {lock.describe(case)}: " + ", ".join(
+                  f"{name.replace('_', ' ')} {cycle}" for name, cycle in steps.items() if cycle is not None), flush=True)
+    return 0
+
+
 def main(arguments):
-    # --later skips the grid with the RTL's alignment, which takes about an hour
+    # --later skips the grid with the RTL's alignment, which takes about an hour; --current runs the
+    # logic's own constants alone
     later_only = "--later" in arguments
-    paths = [a for a in arguments if a != "--later"]
+    only_current = "--current" in arguments
+    paths = [a for a in arguments if a not in ("--later", "--current")]
     if not paths:
         print("usage: python3 -m model.sizing PLANT_JSON ...", file=sys.stderr)
         return 2
@@ -79,6 +103,9 @@ def main(arguments):
     except ParameterError as error:
         print(f"model-sizing: {error}", file=sys.stderr)
         return 1
+    if only_current:
+        with multiprocessing.Pool(WORKERS) as pool:
+            return current(paths, corners, pool)
     print("| ACQ | pull-in wait | fine settle | align pulse | "
           + " | ".join(f"{c} lock / flag us (runs without a flag)" for c in corners) + " | worst flag us |")
     print("|" + "---|" * (5 + len(corners)))
@@ -111,7 +138,7 @@ def main(arguments):
                     later = better(later, row, constants, align)
         report("a later alignment", later)
 
-        # the same with the fine search aimed one count fast, so that its residual lies on the delay side
+        # the same with the fine search aimed one count further fast, so that its residual lies on the delay side
         _, constants, align = later
         row = evaluate(paths, constants, align, pool, TARGET_RESIDUALS)
         print(line(constants, align, row) + " residuals 0 and +2 counts", flush=True)

@@ -16,13 +16,15 @@ EVENT_LOST, EVENT_SLIP, EVENT_END, EVENT_REFERENCE = 1, 2, 4, 8
 
 # PARAMETERS
 # Defaults of the SystemVerilog parameters of oshen_tick_logic
-PULL_IN_WAIT = 30
+PULL_IN_WAIT = 12
 REG_WAIT = 50
 BAND_SETTLE = 4
 FINE_SETTLE = 12
 COUNT_TIMEOUT = 6
 LOCK_WINDOW = 256
 END_LIMIT = 64
+FINE_OFFSET = 5             # sixteenths of a count that the fine search aims above 16N
+ACQ_REVERSALS = 2           # held reversals that end the acquisition gear
 
 # Fixed values of the RTL
 DAC_RESET = 512
@@ -85,11 +87,12 @@ def search_length(trial):
 class Twin:
     def __init__(self, pull_in_wait=PULL_IN_WAIT, reg_wait=REG_WAIT, band_settle=BAND_SETTLE,
                  fine_settle=FINE_SETTLE, count_timeout=COUNT_TIMEOUT, lock_window=LOCK_WINDOW,
-                 end_limit=END_LIMIT):
+                 end_limit=END_LIMIT, fine_offset=FINE_OFFSET, acq_reversals=ACQ_REVERSALS):
         for name, value, low in (("pull_in_wait", pull_in_wait, 0), ("reg_wait", reg_wait, 1),
                                  ("band_settle", band_settle, 1), ("fine_settle", fine_settle, 1),
                                  ("count_timeout", count_timeout, 1), ("lock_window", lock_window, 1),
-                                 ("end_limit", end_limit, 1)):
+                                 ("end_limit", end_limit, 1), ("fine_offset", fine_offset, 0),
+                                 ("acq_reversals", acq_reversals, 1)):
             if not isinstance(value, int) or value < low:
                 raise ValueError(f"{name} must be an integer of at least {low}, got {value!r}")
         self.pull_in_wait = pull_in_wait
@@ -99,6 +102,12 @@ class Twin:
         self.count_timeout = count_timeout
         self.lock_window = lock_window
         self.end_limit = end_limit
+        if fine_offset > 15:
+            raise ValueError(f"fine_offset must be below 16 sixteenths of a count, got {fine_offset!r}")
+        self.fine_offset = fine_offset
+        if acq_reversals > 3:
+            raise ValueError(f"acq_reversals must be 1 to 3, got {acq_reversals!r}")
+        self.acq_reversals = acq_reversals
         self.pulse_limit = max(pull_in_wait + 1, ALIGN_PULSE)
         self.reset_pipe = 0
         self._reset()
@@ -113,7 +122,7 @@ class Twin:
         self.dac_staged = 0
         self.dac_preset = DAC_RESET
         self.gain = 4
-        self.acq = 6
+        self.acq = 10
         self.n_error = 0
         self.restart = 0
         self.events = 0
@@ -160,6 +169,7 @@ class Twin:
         self.align_req = 0
         self.gear = 0
         self.reversal_seen = 0
+        self.reversals_held = 0
         self.realigned = 0
         self.acq_fail = 0
         self.slips = 0
@@ -261,7 +271,8 @@ class Twin:
         s["timeout"] = s["counted"] and self.watchdog == ACQUIRE_LIMIT - 1
         s["acq_fail_now"] = s["timeout"] and self.realigned
         s["align_now"] = ((self.inj_en and self.pulse_count == ALIGN_PULSE - 1)
-                          or (s["timeout"] and not self.realigned))
+                          or (s["timeout"] and not self.realigned)
+                          or (s["slip"] and not self.gear))
         return {key: int(value) if isinstance(value, bool) else value for key, value in s.items()}
 
     # TRACKING INTEGRATOR, FLOPS
@@ -269,7 +280,8 @@ class Twin:
         if self.state != TRACK or load:
             self.acc = (dac_load << 7) | LSB_MID
             for name in ("pulse_count", "holdoff", "watchdog", "have_previous", "run_early", "candidate", "mark",
-                         "held", "align_req", "gear", "reversal_seen", "realigned", "acq_fail", "slips"):
+                         "held", "align_req", "gear", "reversal_seen", "reversals_held", "realigned", "acq_fail",
+                         "slips"):
                 setattr(self, name, 0)
             return
         old_have_previous = self.have_previous
@@ -287,7 +299,13 @@ class Twin:
                 if s["went_back"]:
                     self.candidate = 0
                 elif s["hold_done"]:
-                    self.gear = 1
+                    if self.reversals_held + 1 >= self.acq_reversals:
+                        self.gear = 1
+                    else:
+                        # the held run becomes the run that the next reversal is judged against
+                        self.reversals_held += 1
+                        self.candidate = 0
+                        self.run_early = early
                 else:
                     self.held = (old_held + 1) & 3
             elif s["reversal"]:
@@ -466,8 +484,10 @@ class Twin:
                         d["state"] = FAIL
                     else:
                         span = high - low
-                        d.update(step_=DIVIDE, timer=0, quotient=0, divisor=2 * span,
-                                 remainder=2 * (target - low) * DAC_TOP + span)
+                        # the code for a count fine_offset / 16 above the target, rounded
+                        aim = 16 * (target - low) + self.fine_offset
+                        d.update(step_=DIVIDE, timer=0, quotient=0, divisor=16 * span,
+                                 remainder=aim * DAC_TOP + 8 * span)
         elif self.state == TRACK:
             final = self.gear
             at_end = self.dac in (0, DAC_TOP)

@@ -2,13 +2,15 @@
 `timescale 1ns / 1ps
 
 module oshen_tick_logic #(
-  parameter int PULL_IN_WAIT  = 30,    // pulses after injection on whose decisions are not used
+  parameter int PULL_IN_WAIT  = 12,    // pulses after injection on whose decisions are not used
   parameter int REG_WAIT      = 50,    // cycles of the ring regulator's wait
   parameter int BAND_SETTLE   = 4,     // cycles from a band change to its count
   parameter int FINE_SETTLE   = 12,    // cycles from a DAC change to its count
   parameter int COUNT_TIMEOUT = 6,     // cycles after the gate falls that wait for a count
   parameter int LOCK_WINDOW   = 256,   // final-gear cycles of a lock window
-  parameter int END_LIMIT     = 64     // final-gear cycles at a DAC end that lose lock
+  parameter int END_LIMIT     = 64,    // final-gear cycles at a DAC end that lose lock
+  parameter int FINE_OFFSET   = 5,     // sixteenths of a count that the fine search aims above 16N
+  parameter int ACQ_REVERSALS = 2      // held reversals that end the acquisition gear (1 to 3)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -113,7 +115,8 @@ module oshen_tick_logic #(
     .FINE_SETTLE   (FINE_SETTLE),
     .COUNT_TIMEOUT (COUNT_TIMEOUT),
     .LOCK_WINDOW   (LOCK_WINDOW),
-    .END_LIMIT     (END_LIMIT)
+    .END_LIMIT     (END_LIMIT),
+    .FINE_OFFSET   (FINE_OFFSET)
   ) seq (
     .clk              (clk),
     .rst_n            (rst_sync_n),
@@ -156,7 +159,7 @@ module oshen_tick_logic #(
   end
 
   // TRACKING
-  oshen_tick_track #(.DAC_RESET(DAC_RESET), .PULL_IN_WAIT(PULL_IN_WAIT)) track (
+  oshen_tick_track #(.DAC_RESET(DAC_RESET), .PULL_IN_WAIT(PULL_IN_WAIT), .ACQ_REVERSALS(ACQ_REVERSALS)) track (
     .clk             (clk),
     .rst_n           (rst_sync_n),
     .run             (state == S_TRACK),

@@ -8,7 +8,8 @@ module oshen_tick_seq #(
   parameter int         FINE_SETTLE   = 12,    // cycles from a DAC change to its count
   parameter int         COUNT_TIMEOUT = 6,     // cycles after the gate falls that wait for count_ready
   parameter int         LOCK_WINDOW   = 256,   // final-gear cycles of a lock window
-  parameter int         END_LIMIT     = 64     // final-gear cycles at a DAC end that lose lock
+  parameter int         END_LIMIT     = 64,    // final-gear cycles at a DAC end that lose lock
+  parameter int         FINE_OFFSET   = 5      // sixteenths of a count that the fine search aims above 16N
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -84,8 +85,8 @@ module oshen_tick_seq #(
   logic [4:0]              tie_band, tie_band_d;
   logic [10:0]             recount_error, recount_error_d;
   logic [9:0]              low_count, low_count_d;
-  logic [20:0]             remainder, remainder_d;
-  logic [10:0]             divisor, divisor_d;
+  logic [24:0]             remainder, remainder_d;
+  logic [13:0]             divisor, divisor_d;
   logic [9:0]              quotient, quotient_d;
   logic                    attempts, attempts_d;
   logic [WINDOW_WIDTH-1:0] window, window_d;
@@ -127,8 +128,9 @@ module oshen_tick_seq #(
   logic [9:0]             target16;
   logic [9:0]             span;
   logic [9:0]             below;
-  logic [20:0]            numerator;
-  logic [20:0]            shifted;
+  logic [13:0]            aim;
+  logic [24:0]            numerator;
+  logic [24:0]            shifted;
   logic [3:0]             bit_index;
   logic                   at_end;
   logic                   loss_slip;
@@ -148,9 +150,11 @@ module oshen_tick_seq #(
   assign target16    = {1'b0, div_n, 4'd0};
   assign span        = taken - low_count;
   assign below      = target16 - low_count;
-  assign numerator   = {below, 11'd0} - {10'd0, below, 1'b0} + {11'd0, span};   // 2 x 1023 (T - c0) + span
+  // The code for a count FINE_OFFSET / 16 above T, rounded: floor((1023 (16 (T - c0) + offset) + 8 d) / 16 d)
+  assign aim         = {below, 4'd0} + 14'(FINE_OFFSET);
+  assign numerator   = {1'b0, aim, 10'd0} - {11'd0, aim} + {12'd0, span, 3'd0};
   assign bit_index   = 4'(DIVIDE_BITS - 1) - 4'(timer);
-  assign shifted     = {10'd0, divisor} << bit_index;
+  assign shifted     = {11'd0, divisor} << bit_index;
   assign lower_band  = best_band < tie_band ? best_band : tie_band;
   assign higher_band = best_band < tie_band ? tie_band : best_band;
   assign at_end      = dac == 10'd0 || dac == DAC_TOP;
@@ -329,7 +333,7 @@ module oshen_tick_seq #(
               step_d      = STEP_DIVIDE;
               timer_d     = '0;
               quotient_d  = 10'd0;
-              divisor_d   = {span, 1'b0};
+              divisor_d   = {span, 4'd0};
               remainder_d = numerator;
             end
           end
@@ -456,8 +460,8 @@ module oshen_tick_seq #(
       tie_band      <= 5'd0;
       recount_error <= 11'd0;
       low_count     <= 10'd0;
-      remainder     <= 21'd0;
-      divisor       <= 11'd0;
+      remainder     <= 25'd0;
+      divisor       <= 14'd0;
       quotient      <= 10'd0;
       count_last    <= 10'd0;
       gate          <= 1'b0;

@@ -3,7 +3,8 @@
 
 module oshen_tick_track #(
   parameter logic [9:0] DAC_RESET    = 10'd512,
-  parameter int         PULL_IN_WAIT = 30       // pulses after injection on whose decisions are not used
+  parameter int         PULL_IN_WAIT  = 12,     // pulses after injection on whose decisions are not used
+  parameter int         ACQ_REVERSALS = 2       // held reversals that end the acquisition gear (1 to 3)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -45,6 +46,7 @@ module oshen_tick_track #(
   logic                   candidate;
   logic [16:0]            mark;           // accumulator before the reversing step
   logic [1:0]             held;           // decisions of the open candidate
+  logic [1:0]             reversals_held; // held reversals so far in this acquisition
 
   logic [16:0] step;
   logic [17:0] raised;
@@ -90,8 +92,12 @@ module oshen_tick_track #(
   assign acquire_timeout = expect_decision && !gear && !hold_done && !acq_fail
                            && watchdog == 8'(ACQUIRE_LIMIT - 1);
 
+  // A slip in the acquisition gear means that the ring's counted edge has left the detector's
+  // window, as when a ring still pulling in crosses a period after the alignment, so the divider
+  // is aligned again at once rather than after the watchdog's 200 cycles.
   assign align_now = (inj_en && pulse_count == PULSE_WIDTH'(ALIGN_PULSE - 1))
-                     || (acquire_timeout && !realigned);
+                     || (acquire_timeout && !realigned)
+                     || (slip && !gear);
 
   assign acq_fail_now = acquire_timeout && realigned;
 
@@ -107,6 +113,7 @@ module oshen_tick_track #(
       candidate     <= 1'b0;
       mark          <= '0;
       held          <= '0;
+      reversals_held <= '0;
       align_req     <= 1'b0;
       gear          <= 1'b0;
       reversal_seen <= 1'b0;
@@ -123,6 +130,7 @@ module oshen_tick_track #(
       candidate     <= 1'b0;
       mark          <= '0;
       held          <= '0;
+      reversals_held <= '0;
       align_req     <= 1'b0;
       gear          <= 1'b0;
       reversal_seen <= 1'b0;
@@ -141,9 +149,22 @@ module oshen_tick_track #(
         if (!have_previous) begin
           run_early <= early;
         end else if (candidate) begin
-          if (went_back)      candidate <= 1'b0;
-          else if (hold_done) gear      <= 1'b1;
-          else                held      <= held + 2'd1;
+          if (went_back) begin
+            candidate <= 1'b0;
+          end else if (hold_done) begin
+            // A ring still pulling in can give a short run of the wrong sign and one held
+            // reversal, so the gear changes on the last of ACQ_REVERSALS; until then the held
+            // run becomes the run that the next reversal is judged against.
+            if (reversals_held == 2'(ACQ_REVERSALS - 1)) begin
+              gear <= 1'b1;
+            end else begin
+              reversals_held <= reversals_held + 2'd1;
+              candidate      <= 1'b0;
+              run_early      <= early;
+            end
+          end else begin
+            held <= held + 2'd1;
+          end
         end else if (reversal) begin
           candidate     <= 1'b1;
           mark          <= acc;

@@ -190,12 +190,13 @@ def started(case, band=16, code=500):
 
 
 @pytest.mark.parametrize("residual", [1, -1])
-def test_residual_is_one_count_at_the_first_pulse(residual):
+def test_residual_is_one_count_around_the_aim_at_the_first_pulse(residual):
     case = cases.Case("x", "lock", "tt", 13, residual, 90)
     bench_plant = started(case)
     bench_plant.cycle(16, 500, 1, 0, 13, 1)
     share = bench_plant.model.free_running(16, 500) / (13 * F_REF) - 1
-    assert share == pytest.approx(residual / (16 * 13), rel=1e-9)
+    # the fine search aims 5/16 of a count above 16N
+    assert share == pytest.approx((5 / 16 + residual) / (16 * 13), rel=1e-9)
 
 
 def test_harmonic_holds_only_while_injecting():

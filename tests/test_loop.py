@@ -38,23 +38,29 @@ def test_start_writes_skip_reset_values():
     cfg = {"n": 16}
     writes = loop.start_writes(cfg, 16, 0x200 + 7)
     # the low byte alone would only stage, so the high byte follows although it keeps its reset value
-    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_DAC_LO, 7), (loop.REG_DAC_HI, 2),
-                                                          (loop.REG_CTRL, loop.CTRL_TRACK)]
-    assert [cycle for cycle, _, _ in writes] == [loop.FIRST_WRITE, loop.FIRST_WRITE + 1, loop.FIRST_WRITE + 2]
+    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_GAIN, loop.LOOP_GAIN), (loop.REG_DAC_LO, 7),
+                                                          (loop.REG_DAC_HI, 2), (loop.REG_CTRL, loop.CTRL_TRACK)]
+    assert [cycle for cycle, _, _ in writes] == [loop.FIRST_WRITE + k for k in range(4)]
 
 
 def test_start_writes_every_register_that_differs():
     writes = loop.start_writes({"n": 13}, 9, 0x105)
     assert [(addr, data) for _, addr, data in writes] == [
-        (loop.REG_N, 13), (loop.REG_BAND, 9), (loop.REG_DAC_LO, 0x05), (loop.REG_DAC_HI, 0x1),
-        (loop.REG_CTRL, loop.CTRL_TRACK)]
+        (loop.REG_GAIN, loop.LOOP_GAIN), (loop.REG_N, 13), (loop.REG_BAND, 9), (loop.REG_DAC_LO, 0x05),
+        (loop.REG_DAC_HI, 0x1), (loop.REG_CTRL, loop.CTRL_TRACK)]
 
 
 def test_start_writes_preset_at_reset_value():
     writes = loop.start_writes({"n": 16}, 16, 512)
-    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_CTRL, loop.CTRL_TRACK)]
+    assert [(addr, data) for _, addr, data in writes] == [(loop.REG_GAIN, loop.LOOP_GAIN), (loop.REG_CTRL, loop.CTRL_TRACK)]
     writes = loop.start_writes({"n": 16}, 16, 0x300)
-    assert [(addr, data) for _, addr, data in writes][:2] == [(loop.REG_DAC_LO, 0), (loop.REG_DAC_HI, 3)]
+    assert [(addr, data) for _, addr, data in writes][1:3] == [(loop.REG_DAC_LO, 0), (loop.REG_DAC_HI, 3)]
+
+
+def test_start_writes_gain_of_the_ripple_deck():
+    # acquisition step of one accumulator unit, final gear 4
+    writes = loop.start_writes({"n": 16}, 16, 512, gain=loop.RIPPLE_GAIN)
+    assert writes[0][1:] == (loop.REG_GAIN, 0x04)
 
 
 @pytest.mark.parametrize("dac", [-1, 1024])

@@ -98,7 +98,7 @@ def test_reset_values_and_regulator_wait():
     out = bench.out
     assert (out.band, out.dac, out.ldo_en, out.inj_en, out.lock_flag, out.cal_fail, out.state) == \
         (16, 512, 1, 0, 0, 0, twin.WAIT)
-    assert bench.read(twin.GAIN) == 0x64 and bench.read(twin.CTRL) == 2 and bench.read(twin.DAC_HI) == 2
+    assert bench.read(twin.GAIN) == 0xA4 and bench.read(twin.CTRL) == 2 and bench.read(twin.DAC_HI) == 2
     # two edges of the reset synchroniser, then 50 cycles of wait
     bench.run(51)
     assert bench.out.state == twin.WAIT
@@ -190,8 +190,8 @@ def test_band_search_reaches_tracking_on_the_table():
     c1 = bench.count(15, 1023, 64)
     # 775 and 826.15 MHz over 64 reference cycles
     assert (c0, c1) == (248, 265)
-    # round(8 * 1023 / 17)
-    assert bench.out.dac == 481 and bench.out.acc == 481 * 128 + 64 and bench.out.band == 15
+    # round((8 + 5 / 16) * 1023 / 17)
+    assert bench.out.dac == 500 and bench.out.acc == 500 * 128 + 64 and bench.out.band == 15
 
 
 def test_tie_is_recounted_lower_band_first_and_the_nearer_wins():
@@ -275,9 +275,17 @@ def fine(low, high, n=16):
     return bench
 
 
-@pytest.mark.parametrize("low, high, code", [(200, 300, 573), (255, 257, 512), (248, 264, 512), (248, 265, 481),
-                                             (256, 300, 0), (100, 256, 1023), (253, 258, 614)])
+def aimed_code(low, high, target=256, offset=5):
+    """The code for a count offset / 16 above the target, rounded half up and held at 1023."""
+    span = high - low
+    return min(1023, (1023 * (16 * (target - low) + offset) + 8 * span) // (16 * span))
+
+
+# (100, 256) aims past code 1023 and is held there
+@pytest.mark.parametrize("low, high, code", [(200, 300, 576), (255, 257, 671), (248, 264, 531), (248, 265, 500),
+                                             (256, 300, 7), (100, 256, 1023), (253, 258, 678)])
 def test_fine_code_rounds_half_up(low, high, code):
+    assert aimed_code(low, high) == code
     bench = fine(low, high)
     assert bench.out.state == twin.TRACK and bench.out.dac == code and bench.out.band == 14
     assert bench.out.acc == code * 128 + 64
@@ -290,9 +298,9 @@ def test_fine_divider_latency():
     assert probe.edge - 1 == probe.falls[-1] + 3
     assert probe.out.state == twin.FINE and probe.twin.timer == 0
     probe.run(10)
-    assert probe.out.state == twin.FINE and probe.twin.quotient == 573 and probe.out.dac == 1023
+    assert probe.out.state == twin.FINE and probe.twin.quotient == 576 and probe.out.dac == 1023
     probe.step()
-    assert probe.out.state == twin.TRACK and probe.out.dac == 573
+    assert probe.out.state == twin.TRACK and probe.out.dac == 576
 
 
 @pytest.mark.parametrize("low, high", [(257, 300), (200, 255), (300, 300), (256, 256), (300, 200), (0, 0)])
@@ -305,7 +313,7 @@ def test_fine_target_outside_both_dac_ends_fails(low, high):
 def test_fine_target_follows_n():
     # N = 12 gives T = 192
     bench = fine(150, 250, n=12)
-    assert bench.out.dac == round(42 * 1023 / 100)
+    assert bench.out.dac == aimed_code(150, 250, target=192) == 433
 
 
 # TRACKING, LOCK AND LOSS
@@ -339,8 +347,8 @@ class Ring:
         raise AssertionError("condition never met")
 
 
-def preset_track(null=500, preset=504):
-    bench = Bench()
+def preset_track(null=500, preset=504, **params):
+    bench = Bench(**params)
     bench.run(2)
     bench.write(twin.DAC_LO, preset & 0xFF)
     bench.write(twin.DAC_HI, preset >> 8)
@@ -410,7 +418,7 @@ def test_loss_by_missing_reference():
 
 def test_missing_reference_in_acquisition_is_ignored():
     bench, ring = preset_track()
-    for _ in range(40):
+    for _ in range(twin.PULL_IN_WAIT + 4):
         ring.step()
     assert bench.out.gear == 0
     ring.step(ref_missing_sync=1)
@@ -423,15 +431,16 @@ def test_second_acquisition_failure_raises_cal_fail():
     # re-entered from the presets after the second alignment's 200 counts
     assert bench.out.state == twin.TRACK and bench.out.dac == 1020 and bench.read(twin.STATUS) & 0x08
     second = ring.run_until(lambda out: out.cal_fail)
-    # from the entry edge: 31 pulses of wait, 200 counts, 2 of holdoff and 200 counts
-    assert first == 6 + 433 and second - first == 433
+    # from the entry edge: 13 pulses of wait, 200 counts, 2 of holdoff and 200 counts
+    assert first == 6 + 415 and second - first == 415
     out = bench.out
     assert (out.state, out.dac, out.band, out.inj_en, out.lock_flag) == (twin.FAIL, 512, 16, 0, 0)
 
 
 def test_pinned_end_after_one_reversal_fails_twice():
-    # early all the way down to code 0, one late decision, then early again: the hold completes at the end
-    bench, ring = preset_track(null=-1000, preset=40)
+    # early all the way down to code 0, one late decision, then early again: the hold completes at the
+    # end, and with one held reversal to end the gear the final gear starts pinned there
+    bench, ring = preset_track(null=-1000, preset=40, acq_reversals=1)
     ring.run_until(lambda out: out.dac == 0)
     ring.force_early = False
     ring.step()
@@ -447,6 +456,36 @@ def test_pinned_end_after_one_reversal_fails_twice():
     ring.force_early = True
     ring.run_until(lambda out: out.cal_fail)
     assert bench.out.state == twin.FAIL
+
+
+def test_pinned_end_after_one_reversal_stays_in_acquisition():
+    # with the default two held reversals, the reversal held at code 0 is the first: the run goes on
+    # early, no second reversal comes, and the acquisition watchdog fails the attempt twice
+    bench, ring = preset_track(null=-1000, preset=40)
+    ring.run_until(lambda out: out.dac == 0)
+    ring.force_early = False
+    ring.step()
+    ring.force_early = True
+    ring.run_until(lambda out: bench.twin.reversals_held == 1)
+    assert bench.out.dac == 0 and bench.out.gear == 0
+    ring.run_until(lambda out: bench.twin.attempts == 1)
+    assert bench.out.gear == 0 and bench.read(twin.STATUS) & 0x08
+    ring.force_early = None
+    ring.run_until(lambda out: out.cal_fail)
+    assert bench.out.state == twin.FAIL
+
+
+def test_two_held_reversals_end_the_acquisition():
+    bench, ring = preset_track(null=500, preset=560)
+    ring.run_until(lambda out: bench.twin.reversals_held == 1)
+    assert bench.out.gear == 0
+    first = bench.edge
+    ring.run_until(lambda out: out.gear)
+    assert bench.edge > first and bench.twin.reversals_held == 1
+    # one held reversal is enough when the logic is built for one
+    bench, ring = preset_track(null=500, preset=560, acq_reversals=1)
+    ring.run_until(lambda out: out.gear)
+    assert bench.twin.reversals_held == 0
 
 
 def test_sequencer_path_searches_again_after_a_failure():

@@ -18,7 +18,8 @@ COMPARED = twin.OUTPUT_NAMES
 COLUMNS = INPUTS + COMPARED + ("trial", "lock", "ref_missing")
 
 SHORT = {"PULL_IN_WAIT": 6, "REG_WAIT": 5, "BAND_SETTLE": 2, "FINE_SETTLE": 3, "COUNT_TIMEOUT": 6,
-         "LOCK_WINDOW": 24, "END_LIMIT": 8}
+         "LOCK_WINDOW": 24, "END_LIMIT": 8, "FINE_OFFSET": 9,
+         "ACQ_REVERSALS": 1}
 RUNS = [({}, 1, 20000), ({}, 2, 20000), (SHORT, 3, 15000), (SHORT, 4, 15000)]
 
 

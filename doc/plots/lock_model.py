@@ -2,7 +2,7 @@
 """Draws the DAC code and the pulse phase of the sampled loop model from power-up to the lock flag.
 
 Usage: python3 doc/plots/lock_model.py PLANT_JSON OUTPUT_PNG [RESIDUAL], where PLANT_JSON is a plant
-parameter file (for example tests/cases/logic/plant_tt.json) and RESIDUAL the fine search's residual in
+parameter file (for example tests/cases/logic/plant_tt.json) and RESIDUAL the fine search's residual around its aim in
 counts (default +1). The run is at N = 16 with injection on at phase 0 and the logic's own constants.
 """
 import pathlib
@@ -51,7 +51,7 @@ def main():
         if result.lock_cycle is not None:
             axis.axvline(result.times[result.lock_cycle] * 1e6, color="k", lw=0.8, ls=":")
     flag = "no flag" if result.flag_cycle is None else f"flag {result.lock_flag_us:.2f} us"
-    upper.set_title(f"Loop model, N = 16, {parameters.corner}, residual {residual:+d} count, {flag}",
+    upper.set_title(f"Loop model, N = 16, {parameters.corner}, residual {residual:+d} count around the aim, {flag}",
                     fontsize=10)
     figure.tight_layout()
     figure.savefig(sys.argv[2])

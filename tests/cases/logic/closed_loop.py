@@ -30,6 +30,7 @@ HOLD_CYCLES = 128            # held in lock after the flag
 SETTLE_PS = 10.0             # phase error within this of its final value counts as settled
 DETAILS = 6                  # mismatches spelled out per case
 STOP_CYCLES = 64             # twice the 8N div4 periods of a ring at N times the reference
+REFERENCE_SYNC_EDGES = 3     # from the reference's return to the missing-reference bit in EVENTS
 
 # Twin input and RTL signal of each crossing, as the reference domain samples it
 CROSSING = {
@@ -494,9 +495,13 @@ async def reference_stop_case(bench):
         bench.miss(f"lock rose {(rose.result() - returned) / 1e3:.1f} ns after the reference returned, before any search")
     else:
         rose.cancel()
+    # A slip on the first edges back can take the loss before the missing-reference flag has
+    # crossed its two-flop synchroniser, which sets the reference bit up to three edges after the
+    # reference returns, so EVENTS is read three edges after the search has started.
+    await bench.run(REFERENCE_SYNC_EDGES)
     events = read(bench, EVENTS)
     expect(bench, events & (LOST | LOST_REFERENCE) == LOST | LOST_REFERENCE,
-           f"EVENTS {events:#04x} after the reference returned, not LOST and reference")
+           f"EVENTS {events:#04x} once the synchroniser has passed, not LOST and reference")
     await relock(bench, returned, "the reference returned")
 
 

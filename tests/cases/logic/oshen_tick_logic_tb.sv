@@ -58,7 +58,9 @@ module oshen_tick_logic_tb;
   int passed = 0;
   int failed = 0;
 
-  oshen_tick_logic #(.PULL_IN_WAIT(PULL_IN_WAIT)) dut (.*);
+  // The directed cases judge the acquisition gear on a single held reversal. The default of two is
+  // checked edge by edge against the twin (twin agreement and the logic bench) and by the twin's tests.
+  oshen_tick_logic #(.PULL_IN_WAIT(PULL_IN_WAIT), .ACQ_REVERSALS(1)) dut (.*);
 
   // Same bus and detector, no pull-in wait, to show the alignment holdoff alone
   logic [7:0] short_rdata;
@@ -71,7 +73,7 @@ module oshen_tick_logic_tb;
   logic       short_align_req;
   logic       short_ldo_en;
 
-  oshen_tick_logic #(.PULL_IN_WAIT(0)) dut_short (
+  oshen_tick_logic #(.PULL_IN_WAIT(0), .ACQ_REVERSALS(1)) dut_short (
     .clk       (clk),
     .rst_n     (rst_n),
     .addr      (addr),
@@ -134,6 +136,7 @@ module oshen_tick_logic_tb;
   int    null_code = 500;
   real   phase = 0.0;
   int    slip_cycles = 0;         // next cycles with valid forced low
+  int    slip_edges = 0;          // edges at which the logic took a slip
   string pattern = "";            // forced cycles: L late, E early, S slip
   int    pattern_next = 0;
   bit    forced_now = 1'b0;
@@ -166,6 +169,8 @@ module oshen_tick_logic_tb;
       pattern_next++;
     end
   end
+
+  always @(posedge clk) if (dut.track.slip === 1'b1) slip_edges++;
 
   // MONITORS
   int   pulses = 0;               // rising edges with inj_en high since the last entry
@@ -508,8 +513,9 @@ module oshen_tick_logic_tb;
       guard++;
     end while (dut.state != STATE_TRACK && dut.state != STATE_FAIL && guard < 1000);
     #1;
-    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd88 && inj_en === 1'b1 && cal_fail === 1'b0,
-          $sformatf("band search on the div4 table: band 14, fine code 88, tracking (band %0d, code %0d)", band, dac));
+    // counts 250 and 320 at codes 0 and 1023, aim 5/16 of a count above 256: (6 + 5/16) x 1023 / 70 = 92.2
+    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd92 && inj_en === 1'b1 && cal_fail === 1'b0,
+          $sformatf("band search on the div4 table: band 14, fine code 92, tracking (band %0d, code %0d)", band, dac));
     check(windows == 9 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
           && window_band[4] == 15 && window_band[5] == 12 && window_band[6] == 14 && window_band[7] == 14
           && window_band[8] == 14, "bands counted: 16, 8, 12, 14, 15, then the tie 12 and 14 again, then 14 twice");
@@ -533,13 +539,15 @@ module oshen_tick_logic_tb;
           "reset: ring regulator on, injection, lock and align low");
     check(div_n === 5'd16 && band === 5'd16 && dac === 10'd512, "reset: N 16, band 16, DAC 512");
     bus_read(ADDR_GAIN, value);
-    check(value === 8'h64, "reset: GAIN reads 64h, final gear 4 and acquisition 6");
+    check(value === 8'hA4, "reset: GAIN reads A4h, final gear 4 and acquisition 10");
     bus_read(ADDR_CTRL, value);
     check(value === 8'd2 && dut.state == STATE_WAIT, "reset: CTRL reads 2, the sequencer waits for the regulator");
     bus_read(ADDR_STATUS, value);
     check(value === 8'd0, "reset: STATUS reads 0");
     bus_read(ADDR_SLIPS, value);
     check(value === 8'd0, "reset: SLIPS reads 0");
+    // The directed cases below step the acquisition gear by half an LSB
+    bus_write(ADDR_GAIN, 8'h64);
 
     // Refused values of N
     bus_write(ADDR_N, 8'd11);
@@ -727,6 +735,7 @@ module oshen_tick_logic_tb;
           "new candidate holds for four decisions up: gear changes");
 
     // Slips in the acquisition gear
+    // A slip asks for a new alignment at once; the two edges after the align cycle take no decision.
     write_dac_preset(null_code + 20);
     wait_restart();
     slip_cycles = PULL_IN_WAIT;
@@ -734,23 +743,28 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_SLIPS, value);
     check(value === 8'd0, "valid low during the pull-in wait is not a slip");
     wait_decisions(3);
-    play("SSSSS");
+    clear_align_record();
+    play("SLLL");
     wait_decisions(1);
     acc_before = dut.track.acc;
-    wait_played(5);
+    wait_played(3);
     bus_peek(ADDR_SLIPS, value);
-    check(value === 8'd5 && dut.track.acc === acc_before,
-          $sformatf("5 slips counted, DAC held through them (SLIPS %0d)", value));
-    play("LLSLL");
-    wait_played(5);
+    check(value === 8'd1 && dut.track.acc === acc_before && align_cycles == 1,
+          $sformatf("a slip is counted and aligns the divider again, and the DAC holds through it and the holdoff (SLIPS %0d, %0d align cycles)",
+          value, align_cycles));
+    wait_played(4);
+    check(int'(dut.track.acc) - int'(acc_before) == (1 << dut.acq_gain),
+          "the first decision after the holdoff steps the accumulator");
+    play("LLSLLL");
+    wait_played(6);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_GEAR] === 1'b0, "two late, a slip and two late: the slip ends the candidate");
-    play("ESELL");
-    wait_played(5);
+    check(value[STATUS_GEAR] === 1'b0, "two late, a slip, the holdoff and late: the slip ends the candidate");
+    play("ESEELL");
+    wait_played(6);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_GEAR] === 1'b0, "early across a slip, then two late: a new run, no held reversal");
+    check(value[STATUS_GEAR] === 1'b0, "early across a slip and its holdoff, then two late: a new run, no held reversal");
     bus_peek(ADDR_SLIPS, value);
-    check(value === 8'd7, $sformatf("slip count 7 (%0d)", value));
+    check(value === 8'd3 && align_cycles == 3, $sformatf("slip count 3 and three alignments (%0d, %0d)", value, align_cycles));
 
     // Candidate cut by a slip before its fourth decision
     write_dac_preset(null_code + 20);
@@ -763,29 +777,39 @@ module oshen_tick_logic_tb;
     check(value[STATUS_GEAR] === 1'b0 && dut.track.candidate === 1'b0,
           "three late, a slip and one late: the slip ends the candidate, gear unchanged");
 
-    // Slips alone: watchdog, saturation and clear
+    // Slips alone: an alignment after each, the watchdog, saturation and clear
+    // With valid held low a slip comes every third edge, after its align cycle's holdoff.
     clear_align_record();
     write_dac_preset(null_code + 20);
     wait_restart();
-    slip_cycles = 1000;
+    slip_cycles = 2000;
     wait_first_decision();
     acc_before = dut.track.acc;
-    repeat (1 + 199) @(negedge clk);
+    slip_edges = 0;
+    guard = 0;
+    do begin
+      @(negedge clk);
+      guard++;
+    end while (slip_edges < 199 && guard < 1000);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_REALIGN] === 1'b0 && align_cycles == 1, "199 slips: no second alignment");
-    @(negedge clk);
+    check(value[STATUS_REALIGN] === 1'b0 && align_cycles == 1 + 199,
+          $sformatf("199 slips: an alignment after each, watchdog not yet out (%0d align cycles)", align_cycles));
+    do @(negedge clk); while (slip_edges < 200);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_REALIGN] === 1'b1 && align_cycles == 2, $sformatf(
-          "200 slips count as 200 acquisition cycles: second alignment (%0d align cycles)", align_cycles));
-    repeat (2 + 199) @(negedge clk);
+    check(value[STATUS_REALIGN] === 1'b1, "200 slips count as 200 acquisition cycles: the watchdog's alignment is recorded");
+    guard = 0;
+    do begin
+      @(negedge clk);
+      guard++;
+    end while (slip_edges < 399 && guard < 1000);
     bus_peek(ADDR_STATUS, value);
     check(value[STATUS_ACQ_FAIL] === 1'b0, "no failure bit before 200 more slips");
     bus_peek(ADDR_SLIPS, value);
     check(value === 8'hFF && dut.track.acc === acc_before, $sformatf(
           "slip count saturates at 255, DAC never moved (SLIPS %0d)", value));
-    @(negedge clk);
+    do @(negedge clk); while (slip_edges < 400);
     bus_peek(ADDR_STATUS, value);
-    check(value[STATUS_ACQ_FAIL] === 1'b1 && align_cycles == 2, "200 more slips: failure bit, no third alignment");
+    check(value[STATUS_ACQ_FAIL] === 1'b1, "200 more slips: failure bit");
     bus_peek(ADDR_SLIPS, value);
     check(value === 8'd0 && dut.state == STATE_TRACK && cal_fail === 1'b0 && dut.seq.attempts === 1'b1,
           "first failed attempt: tracking enters again from the presets, slip count cleared");

@@ -22,16 +22,19 @@ class Step:
 class Plant:
     """The loop model as the logic's bench drives it, one reference cycle at a time.
 
-    The case's residual and injection-on phase are imposed at the first pulse of every injection run,
-    at the band and code that the logic has just loaded.
+    The case's residual, in counts around the fine search's aim (FINE_OFFSET sixteenths of a count
+    above 16N), and its injection-on phase are imposed at the first pulse of every injection run, at
+    the band and code that the logic has just loaded.
     """
 
     def __init__(self, case):
         try:
             from model import loop
+            from model import twin
         except ImportError as error:
             raise PlantError(f"the loop model cannot be imported ({error})") from None
         self.loop = loop
+        self.aim = twin.FINE_OFFSET / 16       # counts above 16N at which the fine search aims
         try:
             parameters = loop.PlantParameters.load(HERE / f"plant_{case.corner}.json")
             self.model = loop.Plant(parameters, case.n)
@@ -65,7 +68,8 @@ class Plant:
 
     def inject(self, band, dac):
         if self.case.residual:
-            self.model.impose_residual(self.case.residual, band, dac)
+            # the count's residual lies around the search's aim
+            self.model.impose_residual(self.aim + self.case.residual, band, dac)
         self.model.next_phase = self.model.lock_share() + self.case.phase / 360
         self.model.harmonic = self.harmonic
 

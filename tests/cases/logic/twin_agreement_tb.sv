@@ -3,13 +3,15 @@
 
 module twin_agreement_tb;
 
-  parameter int PULL_IN_WAIT  = 30;
+  parameter int PULL_IN_WAIT  = 12;
   parameter int REG_WAIT      = 50;
   parameter int BAND_SETTLE   = 4;
   parameter int FINE_SETTLE   = 12;
   parameter int COUNT_TIMEOUT = 6;
   parameter int LOCK_WINDOW   = 256;
   parameter int END_LIMIT     = 64;
+  parameter int FINE_OFFSET   = 5;
+  parameter int ACQ_REVERSALS = 2;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -36,7 +38,9 @@ module twin_agreement_tb;
     .FINE_SETTLE   (FINE_SETTLE),
     .COUNT_TIMEOUT (COUNT_TIMEOUT),
     .LOCK_WINDOW   (LOCK_WINDOW),
-    .END_LIMIT     (END_LIMIT)
+    .END_LIMIT     (END_LIMIT),
+    .FINE_OFFSET   (FINE_OFFSET),
+    .ACQ_REVERSALS (ACQ_REVERSALS)
   ) dut (.*);
 
   int    seed = 1;

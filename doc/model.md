@@ -64,7 +64,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 
 ## Lock sweep
 
-The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count and 16 injection-on phases over the ring period (160 runs a corner). At the first entry to TRACK the residual is imposed on the searched code (one count is 0.39 % at N = 16 and 0.52 % at N = 12) and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
+The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count around the fine search's aim and 16 injection-on phases over the ring period (160 runs a corner). The search aims 5/16 of a count above 16N (doc/registers.md, Fine search), so the ring starts 0.69 of a count slow or 1.31 counts fast. At the first entry to TRACK that share is imposed on the searched code (one count is 0.39 % at N = 16 and 0.52 % at N = 12) and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
 
 - model.lock_us is the worst time from power-up (the first reference edge, with reset low for two edges) to the pulse from which the pulse phase stays within 10 ps of its final value, the circular mean of the last 64 cycles. The run goes on for 192 cycles after the flag.
 - model.lock_flag_us is the worst time from power-up to the lock flag.
@@ -101,11 +101,11 @@ Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 643fe39 (
 | ring points measured | 32 | 33 | 29 |
 | cpu_minutes | 8.74 | 8.38 | 8.74 |
 
-Every run flagged, but none within 15 us at tt and ss. The slow residual of one count lies beyond the pull's advance side at tt and ss at every N (doc/failures/model-slow-residual-beyond-advance.md), and the 30-pulse pull-in wait lets it slip before the first decision. The tracking bandwidth at GAIN 4 spans 223 to 671 kHz over N and corners, because the DAC's step at the settle point varies by a factor of 3.2, so no single GAIN holds 240 to 360 kHz everywhere (GAIN 3 halves it and GAIN 5 doubles it).
+Every run flagged, but none within 15 us at tt and ss. The slow residual of one count lies beyond the pull's advance side at tt and ss at every N (doc/failures/model-slow-residual-beyond-advance.md), and the 30-pulse pull-in wait lets it slip before the first decision. The tracking bandwidth at GAIN 4 spans 223 to 671 kHz over N and corners, because the DAC's step at the settle point varies by a factor of 3.2, so no single GAIN holds 240 to 360 kHz everywhere (GAIN 3 halves it and GAIN 5 doubles it). These figures are the logic of that run; the logic as built now, with its lock times, is under Lock time below. The tracking bandwidth depends only on GAIN and the plant, so its figures stand.
 
 ![Model lock transient](plots/lock_model_tt.png) ![Loop bench, transistors](plots/lock_tt.png)
 
-The left figure is the model at tt, N = 16, residual +1 count, injection at phase 0, with the logic's own constants (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
+The left figure is the model at tt, N = 16, residual +1 count around the aim, injection at phase 0, with the logic as built (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
 
 ## The ring bench's settle points
 
@@ -123,18 +123,26 @@ The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about
 
 ## Lock time
 
-The worst start at tt with the constants recommended below and the alignment moved to the 12th pulse (N = 13 and 14, residual -1 count), in reference cycles from power-up:
+The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition), `make model-lock` on the committed plant files (model, with plant parameters that the model bench measured on the schematic). Worst flag at each corner over N = 12 to 16, both residuals and 16 injection-on phases, and the worst lock time:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (worst N) | 9.92 (N = 14) | 9.56 (N = 12) | 9.42 (N = 14) |
+| lock_flag_us (worst N) | 14.94 (N = 13 and 14) | 13.72 (N = 14) | 13.42 (N = 14) |
+| runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
+
+The latest flag at tt (N = 13, residual +1 count around the aim, injection at phase 0), in reference cycles from power-up:
 
 | Step | Cycles | Reached at |
 |---|---|---|
-| reset, its synchroniser, the write of N and the regulator wait | 57 | 57 |
-| band search, 3 counts of 16 and 2 of 32 with a tie recounted at 32 (147 without the tie) | 225 | 282 |
-| fine search, 2 counts of 64 with 12 cycles of settling each, and the divider | 169 | 451 |
-| injection, pull-in wait of 12, alignment and acquisition to the final gear | 34 | 485 |
-| phase within 10 ps of its final value (lock_time, limit 750) | 17 | 502 (10.06 us) |
-| lock window | 256 | 741 (14.82 us) |
+| reset, its synchroniser, the write of N and the regulator wait | 56 | 56 |
+| band search, 3 counts of 16 and 2 of 32 with a tie recounted at 32 (147 without the tie) | 225 | 281 |
+| fine search, 2 counts of 64 with 12 cycles of settling each, and the divider | 169 | 450 |
+| injection, pull-in wait of 12, alignment and acquisition to the second held reversal | 41 | 491 |
+| phase within 10 ps of its final value (lock_time, limit 750) | 3 | 494 (9.90 us) |
+| lock window | 256 | 747 (14.94 us) |
 
-The plan's table had 130 cycles for the band search, 150 for the fine search, 30 for injection and 90 for acquisition, and the flag at 706. The measured steps make the band search longer when it recounts a tie, while acquisition at 8 LSB a decision takes a third of the plan's, so the flag keeps 9 cycles (0.18 us) of margin at tt.
+The plan's table had 130 cycles for the band search, 150 for the fine search, 30 for injection and 90 for acquisition, and the flag at 706. The measured steps make the band search longer when it recounts a tie, while acquisition at 8 LSB a decision takes under half of the plan's, so the flag keeps 3 cycles (0.06 us) of margin at tt, at the starts whose band search recounts a tie. Without the tie (N = 12, 15 and 16) the flag comes by 13.44 us.
 
 ## Sizing
 
@@ -199,6 +207,14 @@ With the RTL's alignment the script keeps ACQ 10 and a wait of 8, the best at ff
 | alignment pulse (fixed in the RTL) | 8 | 12 |
 
 With all four, tt (14.82 us) and ff (13.20 us) hold the flag within 15 us and ss does not (28.34 us). With the first three alone the flag comes at 18.76, 28.34 and 13.18 us. ss needs a design change: the slow residual must stay off the pull's advance side, or the advance side must reach one count.
+
+The table above was run before three changes to the logic, which it led to:
+
+- the fine search aims 5/16 of a count above 16N, so that its residual lies mostly on the delay side of the pull (doc/failures/model-slow-residual-beyond-advance.md);
+- a slip in the acquisition gear aligns the divider again at once, instead of at the watchdog's 200th count (doc/failures/logic-slip-after-alignment.md);
+- the acquisition gear ends on the second held reversal, because a ring still pulling in can make the first (doc/failures/logic-acquisition-transit-reversal.md, which gives the sweeps of pull-in wait and aim with and without it).
+
+With them the alignment stays on the 8th pulse, and ACQ 10, a pull-in wait of 12 and a fine settle of 12 are the logic's reset values; the lock-time table above is theirs. The grid's rows are not rerun with the new logic; `make model-lock` runs the logic's own constants alone.
 
 ## Not in the model
 

@@ -12,7 +12,7 @@ After reset CTRL reads 2h, so the sequencer starts by itself:
 
 1. WAIT: the ring's regulator is on, injection is off, and `band` and `dac` show the BAND and DAC presets for `REG_WAIT` cycles (50, 1 us).
 2. BAND: with injection off and the DAC at 512, a successive approximation over the five band bits counts `div4` and picks the band nearest the target.
-3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for N times the reference is interpolated.
+3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count 5/16 above 16N is interpolated.
 4. TRACK: injection turns on, the integrator starts from the band and code found, and `lock` rises after a good window in the final gear.
 
 With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 368 (the twin on a monotonic band table, tests/test_twin.py). A tie adds two counts of 39 cycles.
@@ -47,7 +47,9 @@ A count that does not arrive reads as 0, which keeps every bit, so a ring that d
 
 At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (12) the ring is counted over 64 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 16N.
 
-The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is round((T - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((2 x 1023 (T - c0) + d) / 2d) with d = c1 - c0. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
+The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is the one for a count `FINE_OFFSET` sixteenths above T (5): round((T + 5/16 - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((1023 (16 (T - c0) + 5) + 8d) / 16d) with d = c1 - c0, and held at 1023 when the aim lies past the upper end. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and a quotient of 1024 or more leaves every bit set. TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
+
+The aim puts the count's residual of one count either way at 0.69 of a count slow to 1.31 counts fast, because the pull that the injection gives is lopsided: at N = 16 it holds 0.27 % of a slow ring at ss, against 0.69 % of a fast one, and one count is 0.39 % (doc/failures/model-slow-residual-beyond-advance.md).
 
 ## Frequency counter
 
@@ -65,10 +67,11 @@ The reference domain toggles a flop every cycle. The `div4` domain synchronises 
 
 TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 bits and 1000000b below, the middle of the LSB. `dac` is the accumulator's top 10 bits.
 
-- Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
-- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (30), nor at the two edges after the align cycle. With the default wait the first decision is taken at the edge of pulse 32 and is the detector's result for pulse 31.
+- Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge, and again after any slip in the acquisition gear. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
+- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (12), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 14 and is the detector's result for pulse 13.
 - From then on every rising edge expects a decision. `early` high steps the accumulator down and low steps it up.
-- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 6, which is 64 or half a DAC LSB). It ends on a reversal that holds for four decisions, as described below, and the final gear then steps 2^GAIN (GAIN[2:0], reset 4).
+- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 10, which is 1024 or 8 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then steps 2^GAIN (GAIN[2:0], reset 4).
+- The reset step is sized by the model for the fine search's residual, about 100 codes at the band where N settles. The transistor decks start from a preset a few codes from the null and write GAIN with the half-LSB step of ACQ 6 first.
 - The accumulator saturates at 0 and at 1FFFFh and never wraps.
 
 | Edge after entry (pulse) | Logic |
@@ -77,9 +80,9 @@ TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 
 | 8 | `align_req` rises for one cycle |
 | 9 and 10 | alignment holdoff |
 | up to `PULL_IN_WAIT` + 1 | pull-in wait, `early` and `valid` ignored |
-| from `PULL_IN_WAIT` + 2 | a decision or a slip at every edge |
+| from `PULL_IN_WAIT` + 2 | a decision or a slip at every edge; a slip in the acquisition gear is followed by an align cycle and two edges of holdoff |
 
-With a wait of 9 or more the alignment holdoff falls inside it. A shorter wait still never uses a decision before the holdoff has ended.
+With a wait of 9 or more the first alignment's holdoff falls inside it. A shorter wait still never uses a decision before the holdoff has ended.
 
 ### Detector inputs
 
@@ -93,19 +96,20 @@ Acquisition must not end on a reversal caused by pull-in or on a lone wrong deci
 - A decision of the opposite sign, with no candidate open, opens a candidate and sets REVERSAL. The accumulator value from before that decision's step is kept as the mark.
 - Every decision while the candidate is open counts towards its four, whatever its sign.
 - A decision whose step takes the accumulator back past the mark ends the candidate. After a reversal upwards that is a value below the mark, and after a reversal downwards a value above it. The run keeps its old sign, so the next decision of the opposite sign opens a new candidate.
-- If the fourth decision also leaves the accumulator on the new side of the mark or exactly at it, the gear changes to final after it. That decision still steps by the acquisition step.
+- If the fourth decision also leaves the accumulator on the new side of the mark or exactly at it, the reversal has held. That decision still steps by the acquisition step.
+- The first held reversal leaves the gear as it is. Its run, of the new sign, becomes the run that the next reversal is judged against. The second held reversal changes the gear to final after its fourth decision. A ring still pulling in can give a short run of the wrong sign and one held reversal before its phase settles, with the DAC a whole residual from the null (doc/failures/logic-acquisition-transit-reversal.md); the run after it then goes on at the acquisition step.
 
 Returning exactly to the mark keeps the candidate open, so a reversal upwards followed by down, up, down holds. One decision up followed by three down does not hold, because the third decision of the candidate goes below the mark. A lone reversed decision in a slew is ended in the same way by the two decisions of the old sign after it. Note that a lone reversed decision is not ignored. It steps the accumulator the wrong way like any other decision in acquisition.
 
-The comparison uses the saturated value that the accumulator takes, and a step that cannot move at a DAC end counts as staying at the mark. While the DAC is pinned at an end, one reversed decision followed by decisions into that end therefore completes the hold. The loop then sits at the end in the final gear, where the end limit below catches it.
+The comparison uses the saturated value that the accumulator takes, and a step that cannot move at a DAC end counts as staying at the mark. While the DAC is pinned at an end, one reversed decision followed by decisions into that end therefore completes a hold. That is the first, and the run into the end brings no second, so the watchdog below fails the attempt. Built with one held reversal (`ACQ_REVERSALS` = 1), as the Icarus self-test is, the loop would sit at the end in the final gear, where the end limit below catches it.
 
 The run is forgotten at each alignment and at each slip, because the counted edge moves in both cases. An open candidate ends with it. The first decision after either starts a new run, and only a later change of sign can open a candidate.
 
 ### Slips and the acquisition watchdog
 
-An edge that expects a decision and finds `valid` low is a slip. A slip never steps the accumulator. It increments the SLIPS register, which saturates at 255 and is cleared when TRACK is entered. `valid` low during the pull-in wait or the alignment holdoff is not a slip.
+An edge that expects a decision and finds `valid` low is a slip. A slip never steps the accumulator. It increments the SLIPS register, which saturates at 255 and is cleared when TRACK is entered. `valid` low during the pull-in wait or an alignment holdoff is not a slip. In the acquisition gear a slip issues `align_req` at once, because the ring's counted edge has left the detector's window, as when a ring still pulling in crosses a period after the first alignment (doc/failures/logic-slip-after-alignment.md). With `valid` held low a slip therefore comes every third edge.
 
-The watchdog counts the edges that expect a decision in the acquisition gear since the last alignment, and decisions and slips count alike. A divider whose window misses the counted edge gives no decisions at all, so the count of slips alone must also lead to re-alignment. If the 200th count is the decision that completes a held reversal, the gear changes and no alignment is issued. At the 200th count `align_req` is issued once more, the next two edges take no decision and the count starts again. After another 200 counts the attempt has failed (ACQ_FAIL, below).
+The watchdog counts the edges that expect a decision in the acquisition gear since TRACK was entered, and decisions and slips count alike, so a divider that never gives a decision still fails the attempt. If the 200th count is the decision that completes the second held reversal, the gear changes and the watchdog stops. At the 200th count `align_req` is issued once more, REALIGNED is set, the next two edges take no decision and the count starts again. After another 200 counts the attempt has failed (ACQ_FAIL, below).
 
 ## Lock and loss of lock
 
@@ -131,7 +135,7 @@ A restart comes from reset release and from a write of CTRL, N (an accepted valu
 
 A restart in TRACK reloads the accumulator, returns to the acquisition gear, clears REVERSAL, REALIGNED and the slip count, and restarts the pulse count. Injection stays on through it, so `align_req` is issued again on the 8th pulse and the pull-in wait runs again. Writes of DAC_LO, GAIN, STATUS and EVENTS never restart.
 
-A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the write of DAC_HI commits {DAC_HI[1:0], staged byte} to the preset in one edge and restarts, so the DAC never shows a torn code. The transistor decks write N, BAND and the DAC preset (both bytes when it is not 512) and then CTRL = 3, all within the first 10 cycles and so inside the regulator's wait.
+A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the write of DAC_HI commits {DAC_HI[1:0], staged byte} to the preset in one edge and restarts, so the DAC never shows a torn code. The transistor decks write GAIN, N, BAND and the DAC preset (both bytes when it is not 512) and then CTRL = 3, all within the first 10 cycles and so inside the regulator's wait. The loop deck writes GAIN = 64h (half an LSB in acquisition); the ripple deck writes 04h, a step of one unit, so its DAC holds the null over the deck.
 
 ## Register map
 
@@ -142,7 +146,7 @@ A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the w
 | 2h | BAND | R/W | [4:0] | 16 | Band preset. A write restarts. |
 | 3h | DAC_LO | R/W | [7:0] | 00h | Staged low byte of the DAC preset. Reads the staged byte. No restart. |
 | 4h | DAC_HI | R/W | [1:0] | 2h | DAC preset bits [9:8]. A write commits them with the staged byte and restarts (reset preset 512). |
-| 5h | GAIN | R/W | [7:4], [2:0] | 64h | [2:0] final-gear step of 2^GAIN accumulator units (1/128 DAC LSB each). [7:4] acquisition step of 2^ACQ units. No restart. |
+| 5h | GAIN | R/W | [7:4], [2:0] | A4h | [2:0] final-gear step of 2^GAIN accumulator units (1/128 DAC LSB each). [7:4] acquisition step of 2^ACQ units. No restart. |
 | 6h | STATUS | R, W1C | [7:0] | 00h | Status bits below. Writing 1 to bit 2 clears N_ERROR. |
 | 7h | DAC_NOW_LO | R | [7:0] | 00h | Present DAC code bits [7:0]. |
 | 8h | DAC_NOW_HI | R | [1:0] | 2h | Present DAC code bits [9:8]. |
@@ -157,11 +161,11 @@ Unused bits read as 0. The two bytes of DAC_NOW and of COUNT are not captured to
 
 | STATUS bit | Name | Meaning |
 |---|---|---|
-| 0 | GEAR | 0 = acquisition gear, 1 = final gear (a reversal has held for four decisions without the accumulator going back past its mark) |
+| 0 | GEAR | 0 = acquisition gear, 1 = final gear (a second reversal has held for four decisions without the accumulator going back past its mark) |
 | 1 | REVERSAL | A reversal candidate has been opened since TRACK was entered, whether or not it held |
 | 2 | N_ERROR | A write of N was refused (sticky until cleared) |
-| 3 | ACQ_FAIL | No held reversal in 200 counts of the watchdog after the second alignment, since the last restart |
-| 4 | REALIGNED | The second alignment has been issued since TRACK was entered |
+| 3 | ACQ_FAIL | The gear did not change in 200 counts of the watchdog after its alignment, since the last restart |
+| 4 | REALIGNED | The watchdog's alignment at its 200th count has been issued since TRACK was entered |
 | 5 | RUNNING | State is TRACK |
 | 6 | CAL_FAIL | State is FAIL |
 | 7 | LOCK | `lock_flag` |
