@@ -177,12 +177,16 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
    * - 18
      - Acquisition could end on a reversal caused by pull-in, dropping the gear 39 to 44 LSB off.
      - blocks lock_time for some starts
-     - A pull-in wait of 30 cycles and a reversal that must hold for four decisions. The hold is
-       judged on the accumulator, because four decisions of one sign are rarely seen near the
-       null once beta reaches 0.4 (doc/failures/logic-reversal-hold.md).
-     - Icarus self-test (wait and hold cases); lock_time rows over residuals and injection-on
-       phases (model bench); logic bench lock cases against the twin
-     - yes; lock rows unmet, listed
+     - A pull-in wait and a reversal that must hold for four decisions. The hold is judged on the
+       accumulator, because four decisions of one sign are rarely seen near the null once beta
+       reaches 0.4 (doc/failures/logic-reversal-hold.md). The model's sweep then found starts near
+       the pull's unstable point that still made one held reversal whatever the wait, so the gear
+       ends on the second held reversal and the wait is 12 pulses
+       (doc/failures/logic-acquisition-transit-reversal.md).
+     - Icarus self-test (wait and hold cases); twin tests of the second reversal; lock_time rows
+       over residuals and injection-on phases (model bench); logic bench lock cases against the
+       twin
+     - yes; lock rows met in the model (make model-lock at 3f17864, and the model bench at ss)
    * - 19
      - Without re-alignment the counted edge sits anywhere among N positions, so a slip moves it by
        one ring period and up to N slips pass unseen.
@@ -290,7 +294,9 @@ copy and not kept. No limit was eased.
        corner, and the lock-time table is redone from it (doc/model.md).
      - lock_time and lock_flag_time rows over residuals of plus and minus one count, injection-on
        phases over the ring period and every N (model bench); logic bench lock cases
-     - yes; both rows unmet (model bench: 16.9, 25.4 and 14.5 us to phase settled, 22.4, 30.9 and 19.8 us to the flag at tt, ss and ff), listed
+     - yes; both rows met in the model with ACQ 10 (8 LSB a decision), the fine search aimed 5/16
+       of a count above 16N and the second held reversal: 9.92, 9.56 and 9.42 us to phase settled,
+       14.94, 13.72 and 13.42 us to the flag at tt, ss and ff (make model-lock at 3f17864)
    * - 25
      - The single-ended injection's lock point sits 10.0, 2.9 and 30.9 ps after stage 1's rising
        crossing at tt, ss and ff, and no share of stage 2 holds the 4-code window at both tt and ff.

@@ -23,7 +23,7 @@ A second deck runs in a parallel ngspice process of the same command: the same b
 
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 24 settling cycles and one whole ripple period, without the loop deck's phase trim. Within that time the tracking loop takes no decision (its pull-in wait is longer), so the DAC holds the null, which is how a settled 300 kHz loop sees a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
+The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 24 settling cycles and one whole ripple period, without the loop deck's phase trim. The deck writes GAIN = 04h, an acquisition step of one accumulator unit (1/128 LSB), so the DAC holds the null through the decisions that come after the 12-pulse pull-in wait, which is how a settled 300 kHz loop sees a 5 MHz ripple. Before the logic's wait came down from 30 pulses the deck took no decision at all. The loop deck writes GAIN = 64h, half an LSB a decision in acquisition, because it starts 4 LSB from the null, where the logic's reset step of 8 LSB would overshoot. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
 
 ## Regulator restart
 
