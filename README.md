@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 3c2cfab, on the schematic (no block is drawn yet), except the ripple row (`make ripple` at a703ac5). Later sign-off runs of a917ceb (44.7 min wall on 8 cores, 166 CPU min) and of 82e99d3 (44.6 min wall, with two other loop decks on the same machine for most of it), both SIGNOFF OPEN, changed the loop and pull figures given in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit f5d3e0d, on the schematic (no block is drawn yet): SIGNOFF OPEN in 59.2 min wall on 8 cores and 250 CPU min, over the 200 that the project allows (doc/failures/ci-cpu-budget.md). The ring, cell and regulator rows read the same as in the runs of 3c2cfab and later. Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,22 +31,22 @@ The table below comes from `bash .ci/run` in a clean clone of commit 3c2cfab, on
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| detector_offset (the project's own) | -20 to 20 ps | 59.1 | 3.4 | 17.8 | pull | unmet at tt, listed |
-| lock_range (the project's own) | at least 0.507 % | 0.377 | 0.310 | 0.526 | pull | unmet at tt and ss, listed |
-| lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet, attempt 3: DAC ended 5 codes above the null, listed |
+| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 28.5 | 14.6 | pull | unmet at tt and ss, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.268 | 0.523 | pull | unmet at tt and ss, listed |
+| lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet: DAC ended 9.3 codes above the whole deck's null, listed |
 | lock_corners | 1 at every corner | 0 | not run | not run | loop | listed: the whole deck runs at tt only |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -36.7 | not run | not run | loop | met at tt; ss and ff listed |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -35.9 | not run | not run | loop | met at tt; ss and ff listed |
 | power at 800 MHz from 1.8 V | at most 10 mW | 6.83 | | | loop | met |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.4 | 19.0 | ripple | met (make ripple on the lengthened deck; the sign-off run of 3c2cfab, on the shorter deck, read 36.6, 188 and 54.4 ps) |
-| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 9.92 | 9.56 | 9.42 | model | met (make model-lock at 3f17864; the model bench at ss read the same) |
-| lock_flag_time | at most 15 us | 14.94 | 13.72 | 13.42 | model | met, by 0.06 us at tt (same runs) |
-| tracking_bandwidth | 240 to 360 kHz | 247 to 377 | 223 to 366 | up to 671 | model | unmet, listed |
-| logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met (make logic at 3f17864) |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.2 | 27.7 | 19.1 | ripple | met; stretch (20 ps) missed at tt and ss |
+| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 9.92 | 9.56 | 9.42 | model | met |
+| lock_flag_time | at most 15 us | 14.94 | 13.72 | 13.42 | model | met, by 0.06 us at tt |
+| tracking_bandwidth, worst of N | 240 to 360 kHz | 377.1 | 223.4 | 671.4 | model | unmet, listed |
+| logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
 | duty, jitter, model_agreement, flow rows | | | | | | not built, listed in signoff/pending |
 
-The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner (tests/cases/logic/plant_*.json), and the model bench's own run at ss at 3f17864 gave the same lock figures. The tracking bandwidth is from the model bench runs of 643fe39 (doc/model.md). The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
+The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner (tests/cases/logic/plant_*.json) and gives the same lock figures as the sign-off run. The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
 
 The loop figures are from the whole transistor deck with the logic in d_cosim, judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). From the band table's null plus 4 LSB and an initial phase error of -310 ps the ring pulled in and stayed injection-locked, and over the last 24 cycles every reference cycle held exactly 16 output cycles and a decision, the phase stayed within 1.8 ps of its median and drifted 2.4 ps, and the DAC ended at 463, 3.3 codes from the null. But every decision of the last 37 cycles read late and the final gear was still stepping up a code every 8 cycles, so the loop had not settled, and loop.locked reads 0 because the window holds decisions of one sign (doc/failures/loop-final-gear-one-sign.md). The loop deck took 34.2 CPU minutes for 86 reference cycles at tt, over the 30 a corner that the specification allows a run to settle, and the two-run split that it prescribes beyond that is not built, so the sign-off run does not run the deck at ss and ff; `make loop` ran them (doc/loop.md). The power excludes the logic, which runs in d_cosim, and the reference source.
 
@@ -65,10 +65,10 @@ Other figures of the same run:
 | VREG at the top band and code | 1.4992 V | 1.4991 V | 1.4994 V | ring |
 | ring core current near 800 MHz | 1.69 mA | 1.90 mA | 1.66 mA | ring |
 | band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | pull |
-| pull slope at the lock point (beta) | 0.47 | 0.28 | 0.56 | pull |
-| spur from the pulse alone, estimate | -34.5 dBc | -39.0 dBc | -34.7 dBc | pull |
-| o1n below the ring's own low during a pulse | 0.30 V | 0.24 V | 0.32 V | pull |
-| pulse width | 295 ps | 311 ps | 272 ps | pull |
+| pull slope at the lock point (beta) | 0.49 | 0.27 | 0.56 | pull |
+| spur from the pulse alone, estimate | -33.5 dBc | -33.9 dBc | -34.1 dBc | pull |
+| o1n below the ring's own low during a pulse | 0.29 V | 0.24 V | 0.33 V | pull |
+| pulse width | 295 ps | 309 ps | 272 ps | pull |
 | cell bandwidth with R over without at equal swing | 0.995 | 0.950 | 1.146 | cell |
 | cell bandwidth with R | 0.93 GHz | 0.82 GHz | 0.93 GHz | cell |
 | first pole, second pole and zero from `model/cell.py` | 0.96, 15.5, 11.4 GHz | 0.84, 11.1, 8.3 GHz | 0.97, 21.1, 15.6 GHz | cell |
