@@ -16,7 +16,7 @@ T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
 
 # LOOP DECK
-# The run to settle costs about 34 CPU minutes a corner (tt), over the 30 that the specification allows.
+# The run to settle costs 34 to 51 CPU minutes a corner (tt, doc/loop.md), over the 30 that the specification allows.
 # The sign-off run keeps it at tt alone, and `make loop` runs it at any corner.
 WHOLE_DECK_CORNERS = ("tt",)
 PRESET_OFFSET_LSB = 4
@@ -485,7 +485,7 @@ def loop_bench(cfg):
     loop_settings(cfg, "loop")
     corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
     if cfg["corner"] not in corners:
-        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: its run to settle takes about 34 CPU "
+        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: its run to settle takes 34 to 51 CPU "
                          "minutes a corner, over the 30 that the specification allows, and the two-run split that serves in its place "
                          f"is not built; `make loop CORNER={cfg['corner']}` runs the whole deck")
     with_step = os.environ.get("STEP_DECK", "0") == "1"

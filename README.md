@@ -90,7 +90,7 @@ make loop CORNER=tt N=16                 # closed loop on transistors, logic in 
 make check                               # logic build, self-test, pytest, signoff run on every configuration, open list
 ```
 
-`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes about 34 CPU minutes at tt, with the whole deck's null (about 9) beside it and the band table's null search (about 3) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because a run to settle takes over the 30 CPU minutes a corner that the specification allows before its two-run split serves (doc/loop.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
+`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes 34 to 51 CPU minutes at tt in the runs of doc/loop.md, with the whole deck's null (7 to 10) beside it and the band table's null search (3 to 4.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because a run to settle takes over the 30 CPU minutes a corner that the specification allows before its two-run split serves (doc/loop.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
 `make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows and the tracking bandwidth. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 

@@ -40,6 +40,8 @@ All figures are from the schematic at N = 16.
 | Run | Corner | Figures |
 |---|---|---|
 | `bash .ci/run` in a clean clone of f5d3e0d (the logic's pull-in wait of 12 pulses, a new alignment after a slip in acquisition, the gear on the second held reversal; the deck writes GAIN = 64h, half an LSB a decision), detector on five sixths of stage 1 and one sixth of stage 2, 86 cycles | tt | locked 0: whole-deck null 459.7; DAC 462 down to 457 in acquisition, then up to 474 and back to 469 at the end (9.3 codes above the null), 31 early and 33 late decisions, no slip; counts and a decision in every window cycle, phase within 4.3 ps, drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 51.0 CPU minutes for the loop deck, 10.4 for the null deck, 4.5 for the null search. Every bench of that CI run took about 30 % more CPU time than in earlier runs (pull bench 11.2 against 8.1 at tt), so the loop deck's increase over 38.0 minutes cannot be told apart from the machine's |
+| `signoff sim ... loop` at f5d3e0d's logic (as `make loop`, without the phase-step deck), same detector, 86 cycles, beside the clean-clone run above for its last 30 minutes | ss | locked 0: whole-deck null 714.4; DAC 726 down to 711, then up to 728 at the end (13.6 codes above the null), 29 early and 34 late decisions with one sign in the window, no slip; drift -11.2 ps (over 5), phase within 5.7 ps, spur -36.6 dBc, power 6.68 mW, initial phase error -239 ps; 45.9 CPU minutes for the loop deck, 8.8 for the null deck |
+| same | ff | locked 0: whole-deck null 367.8; DAC 364 down to 347, then up to 353 at the end (14.8 codes below the null), 45 early and 18 late decisions, no slip; drift -6.4 ps, phase within 7.4 ps, spur -37.6 dBc, power 7.51 mW, initial phase error +340 ps; 52.5 CPU minutes for the loop deck, 9.5 for the null deck |
 | `bash .ci/run` in a clean clone of 82e99d3 (DAC bits steered into a dump diode), detector on five sixths of stage 1 and one sixth of stage 2 | tt | locked 0: whole-deck null 459.7; DAC 462 down to 458 in acquisition (1.7 below the null), then up to 464 (4.3 above) in the final gear, 29 early and 39 late decisions, every decision of the last 39 cycles late; 16 output cycles and a decision in every window cycle, phase within 2.4 ps, drift -3.9 ps, spur -36.7 dBc, power 6.83 mW, initial phase error -294 ps; 38.0 CPU minutes for the loop deck, 7.3 for the null deck, 2.9 for the null search (the ss and ff rows above ran on the same machine at the same time) |
 | `signoff sim ... loop` at 82e99d3 (as `make loop`, without the phase-step deck) (DAC bits steered into a dump diode), detector on five sixths of stage 1 and one sixth of stage 2, 86 cycles | ss | whole-deck null 714.4; DAC 726 down to 712 in acquisition (2.4 below the null, against 11 below or more before the fix), then up to 715 (0.6 above) with the last 19 decisions late; both signs in the window only because the acquisition's last early decisions fall in it; drift 8.0 ps (over 5), spur -36.3 dBc, power 6.67 mW, initial phase error +376 ps; 37.9 CPU minutes for the loop deck |
 | same | ff | whole-deck null 367.8; DAC 364 down to 347, then up to 350 (17.8 below), 54 early and 13 late decisions; drift 5.5 ps, spur -35.1 dBc, power 7.51 mW, initial phase error -276 ps; 44.8 CPU minutes for the loop deck |
