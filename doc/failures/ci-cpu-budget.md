@@ -20,7 +20,18 @@ Every bench took more CPU time than in earlier runs of the same decks: the pull 
 
 ## What was tried
 
-- KLU in place of ngspice's default solver (`options = "method=trap klu"`), on a copy of the configuration: the pull bench at tt gave every figure the same to the printed digits in 8.3 CPU minutes against 10.0 beside it. The model bench at tt and ss moved, though: lock_us 10.36 and 9.46 us against 9.92 and 9.56, the flag 14.96 and 13.66 us against 14.94 and 13.72, and the tracking bandwidth 371.2 and 205.6 kHz against 377.1 and 223.4. A solver that moves the model's figures by up to 8 % and takes 17 % off is not adopted without a run of every bench; it is recorded here.
+KLU in place of ngspice's default solver (`options = "method=trap klu"`), each bench through `signoff sim` on a copy of the configuration, with the benches and logic of f5d3e0d:
+
+| Bench, corner | Default solver | KLU |
+|---|---|---|
+| pull, tt, side by side | 9.96 CPU minutes; beta 0.49332, lock range 0.36917 %, offset 38.102 ps | 8.30 CPU minutes; the same figures to the printed digits |
+| ring, tt, side by side | 531 s of wall time; range_high 1131.86 MHz, overlap 1.40827 % | 463 s; 1131.87 MHz, 1.40623 % |
+| cell, ss | bw_ratio 1.19353 (sign-off run) | 1.19353 |
+| ldo, ss, with its ten samples | PSRR 34.9245 dB, VREG 1.49897 V, worst sample 34.6903 dB (sign-off run) | the same |
+| ripple, tt | 29.1623 ps, 27.2 CPU minutes (sign-off run, under its load) | 29.1306 ps, 17.4 CPU minutes |
+| model, tt, ss and ff | lock_us 9.92, 9.56, 9.42; flag 14.94, 13.72, 13.42 us; worst tracking bandwidth 377.1, 223.4, 671.4 kHz | lock_us 10.36, 9.46, 9.36; flag 14.96, 13.66, 13.40 us; 371.2, 205.6, 672.8 kHz; 8.0, 7.9 and 9.8 CPU minutes |
+
+The model bench's figures come from fits to the points of its pull deck (the slope at the detector's zero, the pull-in extremes), which move with the solver's rounding by up to 8 % at ss in the tracking bandwidth; every row keeps its verdict. The configurations now use KLU. The committed plant files (tests/cases/logic/plant_*.json) stay those of the default solver at 643fe39, so `make model-lock` and the logic bench run on them, while the sign-off run's model bench measures its own plant with KLU.
 
 ## What would bring it down
 
