@@ -16,8 +16,10 @@ T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
 
 # LOOP DECK
-# The run to settle costs 34 to 51 CPU minutes a corner (tt, doc/loop.md), over the 30 that the specification allows.
-# The sign-off run keeps it at tt alone, and `make loop` runs it at any corner.
+# With KLU the bench costs about 34 CPU minutes a corner (26 for the loop deck, 5 for the whole-deck null and
+# 2.5 for the null search at tt); with the default solver 34 to 51 for the loop deck alone (doc/loop.md). At ss
+# and ff as well it would take the sign-off run over the 200 CPU minutes that CI allows, so the sign-off run
+# keeps it at tt alone, and `make loop` runs it at any corner.
 WHOLE_DECK_CORNERS = ("tt",)
 PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
@@ -485,9 +487,10 @@ def loop_bench(cfg):
     loop_settings(cfg, "loop")
     corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
     if cfg["corner"] not in corners:
-        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']}: its run to settle takes 34 to 51 CPU "
-                         "minutes a corner, over the 30 that the specification allows, and the two-run split that serves in its place "
-                         f"is not built; `make loop CORNER={cfg['corner']}` runs the whole deck")
+        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']} in the sign-off run: the bench takes about "
+                         "34 CPU minutes a corner, and at ss and ff as well it would take the sign-off run over the 200 CPU minutes "
+                         "that CI allows, while the two-run split is not built; "
+                         f"`make loop CORNER={cfg['corner']}` runs the whole deck")
     with_step = os.environ.get("STEP_DECK", "0") == "1"
     before = children_seconds()
     null = prepare(cfg)

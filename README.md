@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit f5d3e0d, on the schematic (no block is drawn yet): SIGNOFF OPEN in 59.2 min wall on 8 cores and 250 CPU min, over the 200 that the project allows (doc/failures/ci-cpu-budget.md). The ring, cell and regulator rows read the same as in the runs of 3c2cfab and later. Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on the schematic (no block is drawn yet): SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and gave every figure of the ring, pull, cell, regulator, ripple and loop benches within 0.15 % and the model's within 8 % (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,22 +31,22 @@ The table below comes from `bash .ci/run` in a clean clone of commit f5d3e0d, on
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 28.5 | 14.6 | pull | unmet at tt and ss, listed |
-| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.268 | 0.523 | pull | unmet at tt and ss, listed |
+| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 29.0 | 14.6 | pull | unmet at tt and ss, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | pull | unmet at tt and ss, listed |
 | lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet: DAC ended 9.3 codes above the whole deck's null, listed |
 | lock_corners | 1 at every corner | 0 | not run | not run | loop | listed: the whole deck runs at tt only |
 | spur at 50 MHz, N = 16 | at most -32 dBc | -35.9 | not run | not run | loop | met at tt; ss and ff listed |
 | power at 800 MHz from 1.8 V | at most 10 mW | 6.83 | | | loop | met |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.2 | 27.7 | 19.1 | ripple | met; stretch (20 ps) missed at tt and ss |
-| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 9.92 | 9.56 | 9.42 | model | met |
-| lock_flag_time | at most 15 us | 14.94 | 13.72 | 13.42 | model | met, by 0.06 us at tt |
-| tracking_bandwidth, worst of N | 240 to 360 kHz | 377.1 | 223.4 | 671.4 | model | unmet, listed |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.7 | 19.0 | ripple | met; stretch (20 ps) missed at tt and ss |
+| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.36 | 9.46 | 9.36 | model | met |
+| lock_flag_time | at most 15 us | 14.96 | 13.66 | 13.40 | model | met, by 0.04 us at tt |
+| tracking_bandwidth, worst of N | 240 to 360 kHz | 371.2 | 205.6 | 672.8 | model | unmet, listed |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
 | duty, jitter, model_agreement, flow rows | | | | | | not built, listed in signoff/pending |
 
-The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner (tests/cases/logic/plant_*.json) and gives the same lock figures as the sign-off run. The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
+The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner with the default solver at 643fe39 (tests/cases/logic/plant_*.json): 9.92, 9.56 and 9.42 us to phase settled and 14.94, 13.72 and 13.42 us to the flag, as the sign-off run of f5d3e0d gave. The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
 
 The loop figures are from the whole transistor deck with the logic in d_cosim, judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). From the band table's null plus 4 LSB and an initial phase error of -310 ps the ring pulled in and stayed injection-locked, and over the last 24 cycles every reference cycle held exactly 16 output cycles and a decision, the phase stayed within 1.8 ps of its median and drifted 2.4 ps, and the DAC ended at 463, 3.3 codes from the null. But every decision of the last 37 cycles read late and the final gear was still stepping up a code every 8 cycles, so the loop had not settled, and loop.locked reads 0 because the window holds decisions of one sign (doc/failures/loop-final-gear-one-sign.md). The loop deck took 34.2 CPU minutes for 86 reference cycles at tt, over the 30 a corner that the specification allows a run to settle, and the two-run split that it prescribes beyond that is not built, so the sign-off run does not run the deck at ss and ff; `make loop` ran them (doc/loop.md). The power excludes the logic, which runs in d_cosim, and the reference source.
 
@@ -60,12 +60,12 @@ Other figures of the same run:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| DAC LSB as a share of frequency, codes 512 to 528 (at most 0.011 %) | 0.0095 % | 0.0094 % | 0.0092 % | ring |
+| DAC LSB as a share of frequency, codes 512 to 528 (at most 0.011 %) | 0.0094 % | 0.0094 % | 0.0092 % | ring |
 | K_vreg, (df/f)/dVREG near 800 MHz | 0.072 /V | 0.018 /V | 0.114 /V | ring |
 | VREG at the top band and code | 1.4992 V | 1.4991 V | 1.4994 V | ring |
 | ring core current near 800 MHz | 1.69 mA | 1.90 mA | 1.66 mA | ring |
 | band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | pull |
-| pull slope at the lock point (beta) | 0.49 | 0.27 | 0.56 | pull |
+| pull slope at the lock point (beta) | 0.49 | 0.28 | 0.56 | pull |
 | spur from the pulse alone, estimate | -33.5 dBc | -33.9 dBc | -34.1 dBc | pull |
 | o1n below the ring's own low during a pulse | 0.29 V | 0.24 V | 0.33 V | pull |
 | pulse width | 295 ps | 309 ps | 272 ps | pull |
@@ -90,7 +90,7 @@ make loop CORNER=tt N=16                 # closed loop on transistors, logic in 
 make check                               # logic build, self-test, pytest, signoff run on every configuration, open list
 ```
 
-`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes 34 to 51 CPU minutes at tt in the runs of doc/loop.md, with the whole deck's null (7 to 10) beside it and the band table's null search (3 to 4.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because a run to settle takes over the 30 CPU minutes a corner that the specification allows before its two-run split serves (doc/loop.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
+`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes 26 CPU minutes at tt with KLU (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search (2.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because at ss and ff as well it would take the run over the 200 CPU minutes that CI allows, and the two-run split is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
 `make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows and the tracking bandwidth. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 

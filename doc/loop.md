@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
-The whole deck costs about 0.54 CPU minutes a reference cycle at tt (46.5 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. The split is not built, so the sign-off run keeps the whole deck at tt alone and prints an error at ss and ff, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step deck beside it, and its results are recorded below.
+With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. With KLU (sign-off run of 44741d7) it took 26.0 minutes, and the bench 33.7 with its null deck and null search, but at ss and ff as well the sign-off run would go over the 200 CPU minutes that CI allows. The split is not built, so the sign-off run keeps the whole deck at tt alone and prints an error at ss and ff, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step deck beside it, and its results are recorded below.
 
 ## Sequence
 
@@ -39,6 +39,7 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `bash .ci/run` in a clean clone of 44741d7, the same logic and deck as f5d3e0d below, ngspice with KLU | tt | every loop figure as in the run of f5d3e0d (DAC ended 469, 9.28 codes above the whole-deck null 459.7; spur -35.9 dBc; power 6.83 mW; initial phase error -169 ps); 26.0 CPU minutes for the loop deck, 5.2 for the null deck, 2.5 for the null search; the whole run 30.8 minutes of wall time and 142.7 CPU minutes |
 | `bash .ci/run` in a clean clone of f5d3e0d (the logic's pull-in wait of 12 pulses, a new alignment after a slip in acquisition, the gear on the second held reversal; the deck writes GAIN = 64h, half an LSB a decision), detector on five sixths of stage 1 and one sixth of stage 2, 86 cycles | tt | locked 0: whole-deck null 459.7; DAC 462 down to 457 in acquisition, then up to 474 and back to 469 at the end (9.3 codes above the null), 31 early and 33 late decisions, no slip; counts and a decision in every window cycle, phase within 4.3 ps, drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 51.0 CPU minutes for the loop deck, 10.4 for the null deck, 4.5 for the null search. Every bench of that CI run took about 30 % more CPU time than in earlier runs (pull bench 11.2 against 8.1 at tt), so the loop deck's increase over 38.0 minutes cannot be told apart from the machine's |
 | `signoff sim ... loop` at f5d3e0d's logic (as `make loop`, without the phase-step deck), same detector, 86 cycles, beside the clean-clone run above for its last 30 minutes | ss | locked 0: whole-deck null 714.4; DAC 726 down to 711, then up to 728 at the end (13.6 codes above the null), 29 early and 34 late decisions with one sign in the window, no slip; drift -11.2 ps (over 5), phase within 5.7 ps, spur -36.6 dBc, power 6.68 mW, initial phase error -239 ps; 45.9 CPU minutes for the loop deck, 8.8 for the null deck |
 | same | ff | locked 0: whole-deck null 367.8; DAC 364 down to 347, then up to 353 at the end (14.8 codes below the null), 45 early and 18 late decisions, no slip; drift -6.4 ps, phase within 7.4 ps, spur -37.6 dBc, power 7.51 mW, initial phase error +340 ps; 52.5 CPU minutes for the loop deck, 9.5 for the null deck |

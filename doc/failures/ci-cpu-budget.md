@@ -1,4 +1,4 @@
-# The sign-off run is over its CPU budget
+# The sign-off run went over its CPU budget
 
 The clean-clone run of `bash .ci/run` at f5d3e0d ended SIGNOFF OPEN in 59.2 minutes of wall time on 8 cores and took 250.4 CPU minutes of user time and 1.9 of system time, against 60 minutes and 200 CPU minutes. The run of 1b0be98 had taken 50.6 minutes and 199.3 CPU minutes, on the same benches but for the logic bench's failing cases.
 
@@ -31,8 +31,21 @@ KLU in place of ngspice's default solver (`options = "method=trap klu"`), each b
 | ripple, tt | 29.1623 ps, 27.2 CPU minutes (sign-off run, under its load) | 29.1306 ps, 17.4 CPU minutes |
 | model, tt, ss and ff | lock_us 9.92, 9.56, 9.42; flag 14.94, 13.72, 13.42 us; worst tracking bandwidth 377.1, 223.4, 671.4 kHz | lock_us 10.36, 9.46, 9.36; flag 14.96, 13.66, 13.40 us; 371.2, 205.6, 672.8 kHz; 8.0, 7.9 and 9.8 CPU minutes |
 
-The model bench's figures come from fits to the points of its pull deck (the slope at the detector's zero, the pull-in extremes), which move with the solver's rounding by up to 8 % at ss in the tracking bandwidth; every row keeps its verdict. The configurations now use KLU. The committed plant files (tests/cases/logic/plant_*.json) stay those of the default solver at 643fe39, so `make model-lock` and the logic bench run on them, while the sign-off run's model bench measures its own plant with KLU.
+The model bench's figures come from fits to the points of its pull deck (the slope at the detector's zero, the pull-in extremes), which move with the solver's rounding by up to 8 % at ss in the tracking bandwidth; every row keeps its verdict. The committed plant files (tests/cases/logic/plant_*.json) stay those of the default solver at 643fe39, so `make model-lock` and the logic bench run on them, while the sign-off run's model bench measures its own plant with KLU.
 
 ## What would bring it down
 
 Two benches take 60 % of it: the ripple deck at three corners (84 CPU minutes) and the whole tt loop (66). The specification replaces a run to settle of over 30 minutes a corner by its two-run split, a settling run on the behavioural model fitted at the corner and two ten-cycle transistor decks started in lock, which is not built (loop_split in signoff/pending). The bracket decks (`make bracket`) are its transistor half and took 21 CPU minutes at tt with their null search, and the sampled loop model is its settling run. The split at tt alone would save about 40 CPU minutes; at all three corners it would cost about what the tt deck costs now, and give lock_corners its runs. The ripple deck needs its 24 settling cycles for the pull-in at ss, and no other bench was found that could be cut without changing a figure.
+
+## Fix
+
+Both configurations (signoff/oshen_tick.toml and benches/long.toml) now run ngspice with KLU. The clean-clone run of 44741d7 ended SIGNOFF OPEN in 30.8 minutes of wall time and 141.4 CPU minutes of user time and 1.3 of system time. Its benches printed:
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| loop (null search 2.5, whole-deck null 5.2, loop deck 26.0) | 33.7 | not run | not run | 33.7 |
+| ripple | 14.5 | 14.0 | 15.6 | 44.0 |
+| model | 7.1 | 6.6 | 7.5 | 21.2 |
+| pull | 7.0 | 7.0 | 6.9 | 20.8 |
+
+The loop and ripple decks, which carry the logic in d_cosim, gained the most. Every figure of the ring, pull, cell, regulator, ripple and loop benches read within 0.15 % of the run of f5d3e0d, and the model bench's as in the table above. Running the whole deck at ss and ff as well would add about 68 CPU minutes, over the budget, so they stay out of the sign-off run until the two-run split is built.
