@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on the schematic (no block is drawn yet): SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and gave every figure of the ring, pull, cell, regulator, ripple and loop benches within 0.15 % and the model's within 8 % (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on the schematic (no block is drawn yet): SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and its figures differ from this run's by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|

@@ -131,7 +131,7 @@ The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8t
 | lock_flag_us (worst N) | 14.94 (N = 13 and 14) | 13.72 (N = 14) | 13.42 (N = 14) |
 | runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
 
-The sign-off configuration runs ngspice with KLU, and its model bench measures its own plant, which moves the fitted figures a little: lock_us 10.36, 9.46 and 9.36 us, the flag 14.96, 13.66 and 13.40 us, the worst tracking bandwidth 371.2, 205.6 and 672.8 kHz (`signoff sim ... model` at each corner with KLU, doc/failures/ci-cpu-budget.md). The committed plant files stay those of the default solver.
+The sign-off configuration runs ngspice with KLU, and its model bench measures its own plant, which moves the fitted figures (at ss the pull deck's lock point by 12 ps and the detector offset it reads from 19.2 to 47.6 ps, a sign that 80 steps a period are too coarse there): lock_us 10.36, 9.46 and 9.36 us, the flag 14.96, 13.66 and 13.40 us, the worst tracking bandwidth 371.2, 205.6 and 672.8 kHz (`signoff sim ... model` at each corner with KLU, doc/failures/ci-cpu-budget.md). The committed plant files stay those of the default solver.
 
 The latest flag at tt (N = 13, residual +1 count around the aim, injection at phase 0), in reference cycles from power-up:
 

@@ -31,7 +31,7 @@ KLU in place of ngspice's default solver (`options = "method=trap klu"`), each b
 | ripple, tt | 29.1623 ps, 27.2 CPU minutes (sign-off run, under its load) | 29.1306 ps, 17.4 CPU minutes |
 | model, tt, ss and ff | lock_us 9.92, 9.56, 9.42; flag 14.94, 13.72, 13.42 us; worst tracking bandwidth 377.1, 223.4, 671.4 kHz | lock_us 10.36, 9.46, 9.36; flag 14.96, 13.66, 13.40 us; 371.2, 205.6, 672.8 kHz; 8.0, 7.9 and 9.8 CPU minutes |
 
-The model bench's figures come from fits to the points of its pull deck (the slope at the detector's zero, the pull-in extremes), which move with the solver's rounding by up to 8 % at ss in the tracking bandwidth; every row keeps its verdict. The committed plant files (tests/cases/logic/plant_*.json) stay those of the default solver at 643fe39, so `make model-lock` and the logic bench run on them, while the sign-off run's model bench measures its own plant with KLU.
+The model bench's figures come from fits to the points of its pull deck (the lock point, the slope at the detector's zero, the pull-in extremes), which move with the solver's rounding (below). The committed plant files (tests/cases/logic/plant_*.json) stay those of the default solver at 643fe39, so `make model-lock` and the logic bench run on them, while the sign-off run's model bench measures its own plant with KLU.
 
 ## What would bring it down
 
@@ -48,4 +48,4 @@ Both configurations (signoff/oshen_tick.toml and benches/long.toml) now run ngsp
 | model | 7.1 | 6.6 | 7.5 | 21.2 |
 | pull | 7.0 | 7.0 | 6.9 | 20.8 |
 
-The loop and ripple decks, which carry the logic in d_cosim, gained the most. Every figure of the ring, pull, cell, regulator, ripple and loop benches read within 0.15 % of the run of f5d3e0d, and the model bench's as in the table above. Running the whole deck at ss and ff as well would add about 68 CPU minutes, over the budget, so they stay out of the sign-off run until the two-run split is built.
+The loop and ripple decks, which carry the logic in d_cosim, gained the most. Against the run of f5d3e0d, every printed figure of the cell, ldo, ripple and loop benches moved by 0.5 % or less, the ring bench's by 0.5 % or less but for its LSB steps at the settle points at tt (up to 2.5 %, 0.00501 to 0.00489 % at N = 16), and the pull bench's by 0 at tt and ff and up to 1.8 % at ss (offset 28.5 to 29.0 ps, beta 0.271 to 0.275). The model bench moved more. At ss its pull deck, at 80 steps a period where the pull bench takes 100, put the lock point at 27.2 ps after the crossing against 39.7, so the detector offset it reads went from 19.2 to 47.6 ps, and the tracking bandwidth at N = 12 to 16 fell by 4 to 9 %; at tt lock_us at N = 13 went from 9.90 to 10.36 us. The model's lock point at ss therefore depends on the solver by about 12 ps, which says that its pull deck's step count is too coarse there; every row kept its verdict. Running the whole deck at ss and ff as well would add about 68 CPU minutes, over the budget, so they stay out of the sign-off run until the two-run split is built.
