@@ -109,7 +109,7 @@ The run is forgotten at each alignment and at each slip, because the counted edg
 
 An edge that expects a decision and finds `valid` low is a slip. A slip never steps the accumulator. It increments the SLIPS register, which saturates at 255 and is cleared when TRACK is entered. `valid` low during the pull-in wait or an alignment holdoff is not a slip. In the acquisition gear a slip issues `align_req` at once, because the ring's counted edge has left the detector's window, as when a ring still pulling in crosses a period after the first alignment (doc/failures/logic-slip-after-alignment.md). With `valid` held low a slip therefore comes every third edge.
 
-The watchdog counts the edges that expect a decision in the acquisition gear since TRACK was entered, and decisions and slips count alike, so a divider that never gives a decision still fails the attempt. If the 200th count is the decision that completes the second held reversal, the gear changes and the watchdog stops. At the 200th count `align_req` is issued once more, REALIGNED is set, the next two edges take no decision and the count starts again. After another 200 counts the attempt has failed (ACQ_FAIL, below).
+The watchdog counts the edges that expect a decision in the acquisition gear since TRACK was entered, and decisions and slips count alike, so a divider that never gives a decision still fails the attempt. An edge whose decision completes a held reversal is not counted; if that reversal is the second, the gear changes and the watchdog stops. At the 200th count `align_req` is issued once more, REALIGNED is set, the next two edges take no decision and the count starts again. After another 200 counts the attempt has failed (ACQ_FAIL, below).
 
 ## Lock and loss of lock
 
