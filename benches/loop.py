@@ -277,9 +277,9 @@ def phase_delay(cfg):
     return REF_DELAY + trim
 
 
-def loop_deck(cfg, band, preset, cycles, name, delay):
+def loop_deck(cfg, band, preset, cycles, name, delay, gain=LOOP_GAIN):
     bus = cfg["dir"] / f"{name}_bus.txt"
-    bus_file(bus, start_writes(cfg, band, preset, gain=RIPPLE_GAIN if name == "ripple" else LOOP_GAIN))
+    bus_file(bus, start_writes(cfg, band, preset, gain=gain))
     control = reference(reference_edges(cycles, delay), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
     return full_deck(cfg, f"closed loop at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
@@ -560,7 +560,8 @@ def ripple_bench(cfg):
     _, frequency = cfg["ripple"]
     cycles = RIPPLE_SETTLE_CYCLES + math.ceil(F_REF / frequency) + 1
     # no phase trim here: the ripple deck starts as close to lock as the free-running ring allows
-    deck.run(cfg["dir"] / "ripple.sp", loop_deck(cfg, null["band"], null["code"], cycles, "ripple", REF_DELAY))
+    text = loop_deck(cfg, null["band"], null["code"], cycles, "ripple", REF_DELAY, RIPPLE_GAIN)
+    deck.run(cfg["dir"] / "ripple.sp", text)
     figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", SAVED))
     figures["band"] = null["band"]
     figures["code"] = null["code"]

@@ -203,7 +203,7 @@ def model_figures(parameters, constants=lock.Constants()):
 
         slow, fast = lock.pull_in_limits(parameters, n)
         one = loop.count_share(n)
-        aim = lock.Constants().aim
+        aim = constants.aim
         slowest, fastest = loop.count_share(n, 1 - aim), loop.count_share(n, 1 + aim)
         log(f"N = {n}: injection pulls in from {100 * slow:.3f} % slow (advance) and {100 * fast:.3f} % fast "
             f"(delay), one count is {100 * one:.3f} %, and the fine search leaves the ring from "

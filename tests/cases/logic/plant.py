@@ -30,11 +30,11 @@ class Plant:
     def __init__(self, case):
         try:
             from model import loop
-            from model import twin
+            from model import lock
         except ImportError as error:
             raise PlantError(f"the loop model cannot be imported ({error})") from None
         self.loop = loop
-        self.aim = twin.FINE_OFFSET / 16       # counts above 16N at which the fine search aims
+        self.aim = lock.Constants().aim        # counts above 16N at which the fine search aims
         try:
             parameters = loop.PlantParameters.load(HERE / f"plant_{case.corner}.json")
             self.model = loop.Plant(parameters, case.n)
