@@ -71,7 +71,7 @@ MODEL_RUN ?= build/signoff/oshen_tick.sim.model/spec/model
 MODEL_RUNS ?= $(MODEL_RUN)/tt $(MODEL_RUN)/ss $(MODEL_RUN)/ff
 
 model: $(VENV_STAMP)
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	N=$(N) signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Plant parameters for the logic bench, from model bench runs at the three corners
 # (signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 2 leaves all three in MODEL_RUN)

@@ -6,13 +6,16 @@ import sys
 
 import numpy as np
 
+import os
+
 import deck
+import noise
 import pull
 import ring
 from deck import BenchError, log
 from measure import step as step_fit
 from measure import waveform as wf
-from model import lock, loop
+from model import jitter, lock, loop
 
 NS = loop.N_RANGE
 PULL_STEPS = 80            # time steps a ring period in the pull deck, 100 in the pull bench, for the CPU budget
@@ -30,6 +33,7 @@ GUESS_MARGIN = 1.15
 FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
 TRACK_TARGET_KHZ = 300.0
 PLANT_FILE = "plant.json"
+JITTER_FILE = "jitter.json"
 
 
 class Missing(Exception):
@@ -184,7 +188,57 @@ def cpu_minutes():
     return deck.cpu_minutes() + (usage.ru_utime + usage.ru_stime) / 60
 
 
-def model_figures(parameters, constants=lock.Constants()):
+# JITTER
+# The ring's own devices act through its impulse sensitivity, the bias, DAC and regulator through the
+# ring's sensitivity to its bias inputs, the reference path on the pulse's timing and the output path on
+# the output's edges (benches/noise.py). The sampled loop shapes the ring's and the reference's noise.
+
+def jitter_figures(cfg, parameters, n):
+    settle = parameters.settle.get(n)
+    if settle is None:
+        raise BenchError(f"N = {n} has no settle point, so the ring's noise has no operating point")
+    band, code = settle["band"], int(round(settle["code"]))
+    ring_part = noise.ring_noise(cfg, band, code)
+    reference_part = noise.reference_noise(cfg)
+    frequency = ring_part["frequency"]
+    rates = {name: jitter.log_interpolator(frequency, density) for name, density in ring_part["rate"].items()}
+    reference = jitter.log_interpolator(reference_part["frequency"], reference_part["density"])
+    output = jitter.log_interpolator(frequency, ring_part["output"])
+    result = jitter.estimate(parameters, n, rates, reference, output, 1 / ring_part["period"])
+
+    figures = {"jitter_rms_ps": result["total"] * 1e12, "jitter_n": n,
+               "detector_timing_ps": result["detector_rms"] * 1e12}
+    for name, value in result["by_source"].items():
+        figures[f"jitter_{name}_ps"] = value * 1e12
+    total_rate = sum(ring_part["rate"].values())
+    carrier = 1 / ring_part["period"]
+    for offset in (1e5, 1e6, 1e7):
+        figures[f"free_running_dbc_hz_{offset / 1e6:g}meg"] = float(jitter.free_running_phase_noise(
+            lambda f: np.interp(f, frequency, total_rate), [offset], carrier)[0])
+    figures["ring_flicker_corner_mhz"] = jitter.flicker_corner(frequency, ring_part["rate"]["ring"]) / 1e6
+    for node, value in ring_part["sensitivity"].items():
+        figures[f"rate_per_v_{node}"] = value
+    figures[f"rate_per_v_{noise.CHECK_NODE}_transient"] = ring_part["check"]
+    figures["rate_per_v_vreg_with_bias"] = ring_part["vreg_rate"]
+    carrier = n * deck.F_REF
+    record = {"note": f"model bench (benches/model.py) at corner {cfg['corner']}, schematic, N = {n}; an estimate "
+                      "from .noise and impulse sensitivity through the sampled loop model",
+              "carrier_hz": carrier, "jitter_ps": {name: value * 1e12 for name, value in result["by_source"].items()},
+              "total_ps": result["total"] * 1e12,
+              "free_running": {"frequency_hz": list(map(float, frequency)),
+                               "dbc_hz": list(map(float, jitter.free_running_phase_noise(
+                                   lambda f: np.interp(f, frequency, total_rate), frequency, carrier)))},
+              "output": {name: {"frequency_hz": list(map(float, f)),
+                                "dbc_hz": list(map(float, jitter.phase_noise_dbc(d, carrier)))}
+                         for name, (f, d) in result["spectra"].items()}}
+    (cfg["dir"] / JITTER_FILE).write_text(json.dumps(record) + "\n")
+    log("integrated jitter, 10 kHz to 25 MHz, estimate from .noise and impulse sensitivity through the "
+        f"sampled loop at N = {n}: {result['total'] * 1e12:.2f} ps rms; by source " + ", ".join(
+            f"{name} {value * 1e12:.2f} ps" for name, value in result["by_source"].items()))
+    return figures, result["detector_rms"]
+
+
+def model_figures(parameters, constants=lock.Constants(), timing_noise=lock.TIMING_NOISE):
     figures = {}
     worst = lock.sweep(parameters, constants, [n for n in NS if n in parameters.settle], log=log)
     for n in NS:
@@ -217,7 +271,7 @@ def model_figures(parameters, constants=lock.Constants()):
 
         plant = loop.Plant(parameters, n)
         slope = parameters.curve.slope(plant.zero_share())
-        bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain) / 1e3
+        bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain, timing_noise) / 1e3
         figures[f"track_bw_khz_n{n}"] = bandwidth
         figures[f"lsb_pct_n{n}"] = parameters.settle[n]["lsb_pct"]
         figures[f"settle_band_n{n}"] = parameters.settle[n]["band"]
@@ -260,7 +314,10 @@ def bench(cfg):
     log(f"pull curve: lock {curve['lock_s'] * 1e12:.1f} ps, beta {curve['beta']:.3f} (the model's local fit "
         f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
 
-    figures = model_figures(parameters)
+    n = deck.division_ratio(os.environ.get("N", "16"))
+    noise_figures, detector = jitter_figures(cfg, parameters, n)
+    figures = model_figures(parameters, timing_noise=detector)
+    figures.update(noise_figures)
     if table.estimated:
         log("bands interpolated from their neighbours in searches after a failed attempt: "
             + ", ".join(str(b) for b in sorted(table.estimated)))

@@ -82,7 +82,9 @@ class Run:
 # next. The detector's outputs for the pulse at an edge are taken by the logic one edge later.
 
 def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=RUN_LIMIT, plant=None,
-        after_flag=RUN_AFTER_FLAG, stop_at_track=False):
+        after_flag=RUN_AFTER_FLAG, stop_at_track=False, disturbance=None):
+    """disturbance, if given, is called with the cycle count from the flag on and returns the ring's
+    kick in ring cycles and the cycle's length in seconds."""
     plant = plant or Plant(parameters, n)
     twin = constants.twin()
     writes = list(constants.register_writes())
@@ -128,11 +130,16 @@ def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=R
                     plant.next_phase = phase
         previous = out
 
-        early, valid, edges = plant.step(out.band, out.dac, out.inj_en, out.align_req, ldo_en=out.ldo_en)
+        period = T_REF
+        if disturbance is not None and result.flag_cycle is not None:
+            kick, period = disturbance(edge - result.flag_cycle)
+            plant.kick += kick
+        early, valid, edges = plant.step(out.band, out.dac, out.inj_en, out.align_req, ldo_en=out.ldo_en,
+                                         period=period)
         held, latest = latest, (early, valid)
         start = ref_edges[-1]
         div4_edges.extend(start + t for t in edges)
-        ref_edges.append(start + T_REF)
+        ref_edges.append(start + period)
 
         if gate_length is not None:
             count, ready_edge = logic.frequency_count(div4_edges, ref_edges, gate_edge, gate_length)
