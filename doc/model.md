@@ -218,6 +218,30 @@ The table above was run before three changes to the logic, which it led to:
 
 With them the alignment stays on the 8th pulse, and ACQ 10, a pull-in wait of 12 and a fine settle of 12 are the logic's reset values; the lock-time table above is theirs. The grid's rows are not rerun with the new logic; `make model-lock` runs the logic's own constants alone.
 
+## Planted fault
+
+The circuit fault that the sign-off configuration plants for the model rows (`tests/faults/ring_injection_tail_digit.patch`, entry ring_injection_tail_digit) sets the injection tail in ring_core to m=12 where the design has m=22. The unit count is a bare number on the tail's device line, so a mistyped digit there is an easy slip, and the model bench still runs every deck with it. Each pulse then carries 12 units of tail current, and the pull shrinks on both sides.
+
+- The pull deck's advance extreme falls to 26 to 28 ps (54 to 101 ps clean), so the slow-side pull-in (0.13 to 0.18 % over N) lies below the fine search's slow residual (0.27 % at N = 16, 0.36 % at N = 12) at every N and corner. At ss the fast side (0.44 % at N = 16) also falls below the fast residual (0.51 %).
+- Starts outside the pull-in limits need the acquisition gear to bring the frequency in. The latest flag comes 4.98 us later at tt, 8.56 us at ss and 5.00 us at ff, from a slow start at tt and ff and a fast one at ss.
+- lock_flag_time is missed at every corner, and the entry names that row. lock_time is missed at ss only, and tt keeps it by 0.78 us.
+
+The runs below are the model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 1cbdd98 with KLU, each corner with its own `--out`, clean and in a copy with the patch applied. The pull figures come from the bench's pull deck on the schematic (80 steps a period, N = 16's settle point), and the lock times and pull-in limits from the model on that plant.
+
+| Figure, clean / fault | tt | ss | ff |
+|---|---|---|---|
+| lock_us (us) | 10.36 / 14.22 | 9.46 / 20.60 | 9.36 / 13.40 |
+| lock_flag_us (us) | 14.96 / 19.94 | 13.66 / 22.22 | 13.40 / 18.40 |
+| beta | 0.593 / 0.393 | 0.432 / 0.235 | 0.528 / 0.356 |
+| lock_range_pct (%) | 0.373 / 0.132 | 0.267 / 0.137 | 0.503 / 0.132 |
+| pull deck, delay and advance extremes (ps) | 189, 75 / 114, 26 | 138, 54 / 89, 28 | 218, 101 / 119, 26 |
+| pull-in at N = 16, slow and fast (%) | 0.373, 0.944 / 0.132, 0.568 | 0.267, 0.688 / 0.137, 0.442 | 0.503, 1.090 / 0.131, 0.592 |
+| pull-in at N = 12, slow and fast (%) | 0.497, 1.258 / 0.176, 0.758 | 0.355, 0.917 / 0.183, 0.591 | 0.670, 1.454 / 0.175, 0.789 |
+| track_bw_khz | 371.2 / 567.6 | 205.6 / 583.9 | 672.8 / 908.4 |
+| cpu_minutes | 6.18 / 6.28 | 5.83 / 5.77 | 6.73 / 6.78 |
+
+The clean flag at tt has 0.04 us of margin, and the fault's check needs the clean row to hold. A dropped digit (m=2) is no use as a fault. In a copy with m=2 at tt every pulse of the pull deck delayed the ring, by 13 to 40 ps, so the pull never crossed zero, the deck found no lock point and the bench stopped without figures.
+
 ## Not in the model
 
 - Random jitter: the model.jitter_rms_ps row needs the ring's .noise and impulse sensitivity, which are not built.
