@@ -11,7 +11,7 @@ T_REF = 1 / deck.F_REF
 RING_NODES = [f"o{k}{side}" for k in range(1, 5) for side in "pn"]
 KICKED = ("o1p", "o1n")
 STAGES = 4
-STEPS_PER_CYCLE = 120
+STEPS_PER_CYCLE = 100
 SETTLE = 50e-9              # the ring's own start-up drifts its frequency for about 50 ns
 KICKS_PER_NODE = 16
 KICK_GAP = 3                # ring periods from one ring kick to the next, for the amplitude to settle
@@ -233,7 +233,7 @@ def edge_density(frequency, total, width, rate):
 # BIAS SENSITIVITY CHECK
 CHECK_NODE = "vbp"
 CHECK_STEP = 0.01
-CHECK_STOP = 150e-9
+CHECK_STOP = 100e-9
 
 
 def transient_sensitivity(cfg, band, code, node=CHECK_NODE):
@@ -249,7 +249,7 @@ def transient_sensitivity(cfg, band, code, node=CHECK_NODE):
 .ic v(o1p)=1.5 v(o1n)=1.1
 .control
 set num_threads=1
-tran 10p {CHECK_STOP:g} 0 10p
+tran 20p {CHECK_STOP:g} 0 20p
 {deck.wrdata(name + '.txt', ['v(o1p)', 'v(o1n)'])}
 .endc
 .end

@@ -36,9 +36,10 @@ def main():
         if name not in ("output",):
             values = 10 * np.log10(smooth(10 ** (values / 10)))
         label = f"{name} ({record['jitter_ps'].get(name, record['total_ps']):.2f} ps)"
-        style = {"color": "k", "lw": 1.6} if name == "total" else {"lw": 1.0}
+        style = {"color": "k", "lw": 1.6, "zorder": 1} if name == "total" else {"lw": 1.0, "zorder": 2}
         axis.semilogx(curve["frequency_hz"], values, label=label, **style)
     axis.set_xlim(1e4, 25e6)
+    axis.set_ylim(-160, -40)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz), estimate")
     axis.set_title(f"Output phase noise by source at {record['carrier_hz'] / 1e6:.0f} MHz, rms over 10 kHz to 25 MHz",

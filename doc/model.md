@@ -38,7 +38,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 - A band step reaches the ring at once. The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
 - The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
 - The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
-- The ring, reference and detector are noiseless, so a decision is exact. The timing noise appears only in the tracking bandwidth below.
+- The lock sweep runs noiseless, so a decision is exact. Noise enters only the jitter estimate below, which also gives the detector's timing noise for the tracking bandwidth.
 - The model bench's pull deck runs at 80 steps a period to keep the bench within 10 CPU minutes. At tt, from code 451, it gave beta 0.59, offset 28.0 ps and lock range 0.373 %, where 100 steps gave 0.52, 35.5 ps and 0.368 %. At 100 steps a start one code higher gave 0.45, 21.7 ps and 0.366 %, so the step count moves these figures about as much as the pulse pattern does.
 
 ## Plant interface
@@ -78,7 +78,44 @@ For a phase x at the detector in Gaussian timing noise sigma, the decision's mea
 
 bandwidth = f_ref / (2 pi) x (2^GAIN / 128) lsb T_ref sqrt(2 / pi) / (sigma s).
 
-sigma is `lock.TIMING_NOISE`, 4.1 ps, until the jitter estimate exists. It is the root sum of squares of the plan's jitter budget for the terms the detector sees against the pulse: the ring after injection shaping (3.5 ps), the reference path (1.5 ps) and the bias, DAC and regulator (1.5 ps). The output path and the tracking dither are outside the detector's view. model.track_bw_khz is the value furthest from 300 kHz over N.
+sigma is the rms of the pulse phase at the detector in the jitter estimate's closed-loop run with every source on (detector_timing_ps), at the corner. `lock.TIMING_NOISE`, 4.1 ps, the plan's budget for the terms the detector sees, is used only where no estimate is given (the sizing scripts). The estimate's sigma of 22 to 30 ps, against 4.1 ps, cuts the bandwidth by the same factor, so model.track_bw_khz fell from 371, 206 and 673 kHz to 40, 38 and 70 kHz (the value furthest from 300 kHz over N). The output path and the tracking dither are outside the detector's view.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the integrated jitter is an estimate from .noise and impulse sensitivity, carried through the sampled loop. `benches/noise.py` measures the sources at N's settle point (band and code) and `model/jitter.py` shapes them. Every figure here comes from the model fed by schematic benches.
+
+Sources:
+
+- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 16 phases each, three periods apart, and a second transient runs without kicks. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
+- **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
+- **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density.
+- **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
+
+The loop: the bit-true twin and the plant lock from power-up (residual 0, injection at phase 0), and at the flag a seeded noise sequence starts. Each reference cycle the ring gains a timing step whose density is T_ref^2 S(f), and the pulse moves by the reference path's timing. The pull acts on the noisy phase, the detector decides on it and the integrator follows, so the injection's shaping, the tracking loop and its dither are all in the run. After 1024 cycles, 32768 cycles of the output timing (the pulse phase less the reference path's timing) give a Welch spectrum, integrated from 10 kHz to 25 MHz. Each source runs alone, the noiseless loop gives the dither, and all together give model.jitter_rms_ps, with the output path added in quadrature. For a white ring noise of 2e-15 /Hz at tt the run gave 4.70 ps against 4.61 to 4.90 ps from the linear shaping S T_ref^2 / |1 - (1 - beta) z^-1|^2 with beta between the local fit's 0.59 and the slope at the detector's zero, 0.76.
+
+Model bench at 2ec4894, `signoff sim signoff/oshen_tick.toml model --corner C`, N = 16, schematic blocks, estimate:
+
+| Source | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| ring core | 4.46 | 4.54 | 4.22 |
+| bias (ring_bias) | 24.37 | 21.26 | 29.39 |
+| DAC and its code drivers | 0.85 | 0.79 | 1.58 |
+| regulator (ring) | 3.52 | 4.56 | 2.49 |
+| reference path | 2.28 | 1.33 | 3.48 |
+| output path | 0.61 | 0.60 | 0.60 |
+| tracking dither | 0.41 | 0.24 | 0.82 |
+| **model.jitter_rms_ps** | **25.21** | **22.22** | **30.00** |
+| timing noise at the detector | 25.35 | 22.39 | 30.22 |
+| free-running ring, L(1 MHz), every source (dBc/Hz) | -74.4 | -77.0 | -74.0 |
+| ring core's flicker corner (MHz) | 0.18 | 0.10 | 0.10 |
+
+The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the bias is the whole of the miss: without it the other sources add to 6.2, 6.6 and 6.3 ps. Its noise reaches the ring through vbp, to which the ring's rate is about 10 /V, and it comes from the replica half-cell and its swing reference (xmsw, xmq3, xmq12, xmq2 and the amplifier's input pair xmla1 and xmla2, in that order at 10 kHz), whose quarter-size devices carry flicker well above the ring's own. The bias's share runs from 6 ps in 10 to 100 kHz up to 16 ps in 5 to 25 MHz, where the replica loop's bandwidth still passes it (doc/failures/jitter-bias-replica-noise.md).
+
+![Phase noise by source](plots/phase_noise_tt.png)
+
+`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here the tt run above. The free-running line includes every source.
+
+What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
 ## Figures
 
@@ -244,6 +281,5 @@ The clean flag at tt has 0.04 us of margin, and the fault's check needs the clea
 
 ## Not in the model
 
-- Random jitter: the model.jitter_rms_ps row needs the ring's .noise and impulse sensitivity, which are not built.
 - The agreement with the transistors' response to a reference phase step (model_agreement): the loop bench's phase-step deck was not run for this model.
 - Noise on the decisions, the detector's hysteresis (design review row 27) and the faster part of the DAC's step at a segment boundary.
