@@ -40,7 +40,7 @@ cell ring ldo pull: $(VENV_STAMP)
 # ripple jitter are all printed; the target then fails with the first non-zero status.
 loop: logic-lib $(VENV_STAMP)
 	@status=0; \
-	N=$(N) LOOP_CORNERS=$(CORNER) STEP_DECK=1 signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	N=$(N) LOOP_CORNERS=$(CORNER) signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	if [ -n "$(RIPPLE)" ]; then \
 	  N=$(N) RIPPLE=$(RIPPLE) signoff sim $(CONFIG) ripple --corner $(CORNER) || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
 	fi; \

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -157,6 +158,49 @@ def finish(started):
         tail = "\n".join(output.splitlines()[-15:])
         raise BenchError(f"ngspice failed on {deck.name} (exit {code}):\n{tail}")
     return output
+
+
+def stop(started):
+    """Ends a deck that start() began and that is no longer wanted."""
+    _, process, log_file = started
+    if process.poll() is None:
+        process.kill()
+    process.wait()
+    log_file.close()
+
+
+def run_lanes(lanes, poll=1.0):
+    """Runs decks side by side, one ngspice process a lane, each lane's decks in turn.
+
+    lanes is a list of lists of (path, text). Returns the CPU minutes of each deck by path. A failed
+    deck stops the others and raises.
+    """
+    queues = [list(lane) for lane in lanes]
+    running, minutes = {}, {}
+    try:
+        while True:
+            for index, queue in enumerate(queues):
+                if index not in running and queue:
+                    path, text = queue.pop(0)
+                    running[index] = start(path, text)
+            if not running:
+                return minutes
+            ended = False
+            for index in list(running):
+                # poll reaps the process, so its CPU time is taken around the poll
+                before = cpu_minutes()
+                if running[index][1].poll() is None:
+                    continue
+                spent = cpu_minutes() - before
+                started = running.pop(index)
+                ended = True
+                finish(started)
+                minutes[started[0]] = spent
+            if not ended:
+                time.sleep(poll)
+    finally:
+        for started in running.values():
+            stop(started)
 
 
 def read(path, columns=()):

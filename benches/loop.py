@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
+import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
 import deck
+import pull
 from deck import BenchError, log
+from measure import pull as pull_fit
+from measure import recovery
 from measure import waveform as wf
+from model import step as model_step
 
 F_REF = deck.F_REF
 T_REF = 1.0 / F_REF
@@ -28,9 +34,10 @@ SPUR_CYCLES = 16
 
 # PHASE-STEP DECK
 STEP_AT_CYCLES = 12
-STEP_CYCLES = 24
-STEP_S = 100e-12
 STEP_SHOWN = 12
+STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
+STEP_S = model_step.STEP_S
+PULL_STEPS = 80             # the model bench's pull deck
 
 # IN-DECK NULL
 # The band table's null comes from a light free-running deck at a 20 ps step. The whole deck at the
@@ -312,7 +319,7 @@ def deck_null(cfg, null, wave):
 
 
 def step_deck(cfg, band, code):
-    edges = reference_edges(STEP_CYCLES, REF_DELAY)
+    edges = reference_edges(STEP_AT_CYCLES + STEP_SHOWN, REF_DELAY)
     edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
     return static_deck(cfg, band, code, edges, "reference phase step", "step")
 
@@ -416,22 +423,32 @@ def measure_loop(cfg, wave, null, judged):
 
 
 def measure_step(cfg, wave):
+    """Ring phase against the reference grid of before the step, half a reference cycle after each pulse,
+    where the ring has long settled from it and no pulse has yet moved it."""
     period = cfg["period"]
     t = wave["time"]
-    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
-    ref_edges = ref_edges[ref_edges < t[-1] - period]
-    ring = ring_edges(wave)
-    if len(ref_edges) < STEP_AT_CYCLES + STEP_SHOWN:
-        raise BenchError(f"only {len(ref_edges)} reference edges in the step run")
-    start = STEP_AT_CYCLES - 1
-    # the step moves the reference edges, so phase errors are taken on the ideal grid against the
-    # last cycle before the step, by which the ring has settled from the alignment
-    grid = REF_DELAY + T_REF * np.arange(start, len(ref_edges))
-    errors = wf.phase_errors(grid, ring, period)
-    response = (errors - errors[0])[1:1 + STEP_SHOWN]
+    first = STEP_AT_CYCLES - STEP_SETTLE_SHOWN
+    last = STEP_AT_CYCLES + STEP_SHOWN - 1
+    samples = REF_DELAY + T_REF * (np.arange(first - 1, last + 1) + 0.5)
+    if t[-1] < samples[-1] + period:
+        raise BenchError(f"the step run ends at {t[-1] * 1e9:.1f} ns, before its last sample")
+
+    # one pulse in the first quarter of each cycle read, so that the ring has settled from it
+    pulses = wf.crossings(t, wave["v(pulse)"], 0.75, "rise")
+    for early, late in zip(samples[:-1], samples[1:]):
+        inside = pulses[(pulses > early) & (pulses < late)]
+        if len(inside) != 1 or not late - 0.5 * T_REF < inside[0] < late - 0.25 * T_REF:
+            raise BenchError(f"{len(inside)} pulses between {early * 1e9:.1f} and {late * 1e9:.1f} ns, "
+                             "one in the first quarter of the cycle expected")
+
+    errors = wf.phase_errors(samples[1:], ring_edges(wave), period)
+    errors = errors - errors[STEP_SETTLE_SHOWN - 1]
+    settling, response = errors[:STEP_SETTLE_SHOWN], errors[STEP_SETTLE_SHOWN:]
     figures = {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
     figures["step_final_ps"] = response[-1] * 1e12
-    log(f"ring phase after a {STEP_S * 1e12:.0f} ps reference step (ps): {np.round(response * 1e12, 1).tolist()}")
+    figures["step_settle_ps"] = (settling[-1] - settling[-2]) * 1e12
+    log(f"ring phase over the {STEP_SETTLE_SHOWN} cycles before the step (ps): {np.round(settling * 1e12, 2).tolist()}")
+    log(f"ring phase after a {STEP_S * 1e12:.0f} ps reference step (ps): {np.round(response * 1e12, 2).tolist()}")
     return figures
 
 
@@ -470,8 +487,64 @@ def measure_restart(cfg, wave):
     }
 
 
+# PHASE-STEP COMPARISON
+def deciding_pull(curve):
+    """The pull deck's curve from the pulses that come with the window open. Its last pulses come with
+    the window low, so the detector's tail stays off and its kickback on stages 1 and 2 leaves the pull,
+    which near the lock point moves the shift by up to 18 ps (doc/failures/pull-window-low-pulses.md).
+    Every pulse of the phase-step deck comes with the window open."""
+    phase = np.asarray(curve["phase_s"])[:-pull.WINDOW_OFF]
+    shift = np.asarray(curve["shift_s"])[:-pull.WINDOW_OFF]
+    try:
+        lock, beta, _ = pull_fit.lock_point(phase, shift, curve["period_s"])
+    except ValueError as error:
+        raise BenchError(f"pull with the window open: {error}") from None
+    return {**curve, "phase_s": phase, "shift_s": shift, "lock_s": lock, "beta": beta}
+
+
+def measured_response(measured):
+    return np.array([measured[f"step_phase_ps_{k}"] for k in range(STEP_SHOWN)]) * 1e-12
+
+
+def predicted_step(cfg, band, code, curve):
+    params = model_step.parameters(curve, band, code, cfg["n"], cfg["corner"])
+    return model_step.step_response(params, band, code, STEP_SHOWN, cfg["n"], STEP_S)
+
+
+def compare_step(cfg, band, code, curve, measured):
+    """The sampled loop model's recovery from the same step, at the same band and code, with the pull
+    curve measured at that code, against the transistors' recovery."""
+    predicted = predicted_step(cfg, band, code, curve)
+    transistors = measured_response(measured)
+    try:
+        result = recovery.compare(predicted, transistors, STEP_S)
+    except ValueError as error:
+        raise BenchError(f"phase-step comparison: {error}") from None
+    ours, theirs = result["model"], result["transistors"]
+    log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
+    log(f"first pulse corrects {100 * theirs['first']:.1f} % of the step on transistors, {100 * ours['first']:.1f} % "
+        f"in the model; decay constant {theirs['decay_cycles']:.3f} cycles on transistors over "
+        f"{theirs['fitted']} cycles, {ours['decay_cycles']:.3f} in the model over {ours['fitted']}")
+    (cfg["dir"] / "step_comparison.json").write_text(json.dumps({
+        "band": band, "code": code, "step_s": STEP_S,
+        "transistors_s": transistors.tolist(), "model_s": predicted.tolist(),
+        "pull": {key: (np.asarray(value).tolist()) for key, value in curve.items()},
+    }, indent=1) + "\n")
+    figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
+    figures.update({
+        "first_correction_pct": 100 * theirs["first"],
+        "model_first_correction_pct": 100 * ours["first"],
+        "decay_cycles": theirs["decay_cycles"],
+        "model_decay_cycles": ours["decay_cycles"],
+        "first_diff_pct": result["first_pct"],
+        "decay_diff_pct": result["decay_pct"],
+        "agreement_pct": result["agreement_pct"],
+    })
+    return figures
+
+
 # BENCHES
-def prepare(cfg):
+def compile_logic(cfg):
     # ngspice folds a .model line to lower case, so the image is named from the run folder, where
     # every deck runs, and never by a path that may hold capitals
     cfg["vvp"] = cfg["dir"] / "logic.vvp"
@@ -480,44 +553,89 @@ def prepare(cfg):
         raise BenchError("no RTL found in rtl/")
     subprocess.run(["iverilog", "-g2012", "-s", "oshen_tick_cosim", "-o", str(cfg["vvp"])] + sources,
                    check=True)
+
+
+def prepare(cfg):
+    compile_logic(cfg)
     return deck.find_null(cfg, cfg["n"])
 
 
+def own_cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def loop_bench(cfg):
+    """The phase-step deck and the pull deck at the band table's null, the model's prediction and the
+    comparison at every corner; the whole deck and its null deck beside them where it runs."""
     loop_settings(cfg, "loop")
     corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
-    if cfg["corner"] not in corners:
-        raise BenchError(f"the whole transistor deck is not run at {cfg['corner']} in the sign-off run: the bench takes about "
-                         "34 CPU minutes a corner, and at ss and ff as well it would take the sign-off run over the 200 CPU minutes "
-                         "that CI allows, while the two-run split is not built; "
-                         f"`make loop CORNER={cfg['corner']}` runs the whole deck")
-    with_step = os.environ.get("STEP_DECK", "0") == "1"
-    before = children_seconds()
-    null = prepare(cfg)
-    search = children_seconds() - before
-    preset = null["code"] + PRESET_OFFSET_LSB
-    cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
-    # the two decks run side by side, and each figure says which deck made it
-    step = deck.start(cfg["dir"] / "step.sp", step_deck(cfg, null["band"], null["code"])) if with_step else None
-    free = deck.start(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
-    loop = deck.start(cfg["dir"] / "loop.sp", loop_deck(cfg, null["band"], preset, cycles, "loop", phase_delay(cfg)))
-    deck.finish(free)
-    free_cpu = children_seconds() - before - search
-    in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
-    deck.finish(loop)
-    loop_cpu = children_seconds() - before - search - free_cpu
-    figures = measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null, in_deck["null_deck"])
-    figures.update(in_deck)
-    figures["preset_from_null"] = preset - in_deck["null_deck"]
-    figures["cpu_minutes_null"] = free_cpu / 60
-    if step:
-        deck.finish(step)
-        figures["cpu_minutes_step"] = (children_seconds() - before - search - free_cpu - loop_cpu) / 60
-        figures.update(measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED)))
-    figures["lsb_pct"] = 100 * null["lsb_hz"] / (cfg["n"] * F_REF)
-    figures["cpu_minutes_search"] = search / 60
-    figures["cpu_minutes_loop"] = loop_cpu / 60
-    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    whole = cfg["corner"] in corners
+    if cfg["n"] != pull.N and not whole:
+        raise BenchError(f"the phase-step comparison runs at N = {pull.N}, and the whole deck is not run at "
+                         f"{cfg['corner']}, so N = {cfg['n']} leaves nothing to run")
+    start = deck.cpu_minutes()
+    if whole:
+        compile_logic(cfg)
+    null = deck.find_null(cfg, cfg["n"])
+    band, code = null["band"], null["code"]
+    figures = {"band": band, "code": code, "lsb_pct": 100 * null["lsb_hz"] / (cfg["n"] * F_REF),
+               "cpu_minutes_search": deck.cpu_minutes() - start}
+
+    # DECKS
+    # Two ngspice processes at most: the whole deck holds one lane for its run, and the shorter decks
+    # follow one another in the other.
+    paths = {name: cfg["dir"] / f"{name}.sp" for name in ("step", "pull", "free", "loop")}
+    short, whole_lane = [], []
+    if cfg["n"] == pull.N:
+        pull_text, measure_pull = pull.pull_run(cfg, band, code, PULL_STEPS)
+        short += [(paths["step"], step_deck(cfg, band, code)), (paths["pull"], pull_text)]
+    else:
+        log(f"the phase-step comparison runs at N = {pull.N} only, so the step and pull decks are not run")
+    if whole:
+        preset = code + PRESET_OFFSET_LSB
+        cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
+        whole_lane.append((paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg))))
+        short.append((paths["free"], free_deck(cfg, band, code, "free")))
+    if whole:
+        lanes = [whole_lane, short]
+    else:
+        lanes = [short[:1], short[1:]]
+    minutes = deck.run_lanes(lanes)
+    for name, path in paths.items():
+        if path in minutes:
+            figures[f"cpu_minutes_{name}"] = minutes[path]
+
+    # PHASE STEP
+    if cfg["n"] == pull.N:
+        measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED))
+        pull_figures, every = measure_pull()
+        curve = deciding_pull(every)
+        log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f} and lock point {curve['lock_s'] * 1e12:.1f} ps "
+            f"with the window open, {every['beta']:.3f} and {every['lock_s'] * 1e12:.1f} ps from every pulse")
+        figures.update(measured)
+        figures.update({"pull_beta": curve["beta"], "pull_beta_every_pulse": every["beta"]})
+        figures.update(compare_step(cfg, band, code, curve, measured))
+
+        # the model with the curve of every pulse, as the pull and model benches take it, for the record
+        try:
+            result = recovery.compare(predicted_step(cfg, band, code, every), measured_response(measured), STEP_S)
+            figures["agreement_every_pulse_pct"] = result["agreement_pct"]
+        except ValueError as error:
+            log(f"the model with the curve of every pulse: {error}")
+
+    # WHOLE DECK
+    if whole:
+        in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
+        figures.update(measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null, in_deck["null_deck"]))
+        figures.update(in_deck)
+        figures["preset_from_null"] = preset - in_deck["null_deck"]
+    else:
+        log(f"the whole deck is not run at {cfg['corner']} in the sign-off run: it takes about 34 CPU minutes a "
+            "corner, and at ss and ff as well it would take the sign-off run over the 200 CPU minutes that CI "
+            "allows, while the two-run split is not built; the bench prints no lock, spur or power figures here, "
+            f"and `make loop CORNER={cfg['corner']}` runs the whole deck")
+    figures["cpu_minutes"] = deck.cpu_minutes() - start + own_cpu_minutes()
     return figures
 
 

@@ -220,13 +220,24 @@ def measure(cfg, wave, edges, stop):
     return {**figures, "offset_ps": flip * 1e12}, curve
 
 
-def run_pull(cfg, band, code, steps=STEPS_PER_CYCLE):
-    """The pull deck at one band and code; returns the figures and the measured pull points."""
+def pull_run(cfg, band, code, steps=STEPS_PER_CYCLE):
+    """The pull deck's text at one band and code, and a function that measures its output once it has
+    run as pull.sp in the run folder: the figures and the measured pull points."""
     edges = reference_edges()
     stop = edges[-1] + GAP_PERIODS * T0
-    deck.run(cfg["dir"] / "pull.sp", pull_deck(cfg, band, code, edges, stop, steps))
-    wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
-    return measure(cfg, wave, edges, stop)
+
+    def measured():
+        wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
+        return measure(cfg, wave, edges, stop)
+
+    return pull_deck(cfg, band, code, edges, stop, steps), measured
+
+
+def run_pull(cfg, band, code, steps=STEPS_PER_CYCLE):
+    """The pull deck at one band and code; returns the figures and the measured pull points."""
+    text, measured = pull_run(cfg, band, code, steps)
+    deck.run(cfg["dir"] / "pull.sp", text)
+    return measured()
 
 
 def bench(cfg):

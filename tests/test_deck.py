@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -337,3 +338,60 @@ def test_main_fails_on_a_bench_error(signoff_env, capsys):
 
     assert deck.main(broken, "unit") == 1
     assert "ring did not oscillate" in capsys.readouterr().err
+
+
+# DECKS SIDE BY SIDE
+# A stand-in for ngspice logs when each deck starts and ends; a deck's second line gives its run time
+# in seconds, and a deck holding FAIL exits 1.
+
+FAKE_NGSPICE = """#!/bin/sh
+name=$2
+echo "start $name $(date +%s.%N)" >> lanes.log
+sleep $(sed -n 2p "$name")
+if grep -q FAIL "$name"; then echo "error: fake failure"; exit 1; fi
+echo "end $name $(date +%s.%N)" >> lanes.log
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    return runs
+
+
+def events(runs):
+    rows = [line.split() for line in (runs / "lanes.log").read_text().splitlines()]
+    return [(kind, name, float(time)) for kind, name, time in rows]
+
+
+def test_lanes_run_side_by_side_and_in_turn(fake_ngspice):
+    runs = fake_ngspice
+    long, first, second = (runs / f"{name}.sp" for name in ("long", "first", "second"))
+    minutes = deck.run_lanes([[(long, "* long\n0.6\n")], [(first, "* first\n0.2\n"), (second, "* second\n0.2\n")]],
+                             poll=0.05)
+    assert set(minutes) == {long, first, second}
+    log = events(runs)
+    times = {(kind, name): time for kind, name, time in log}
+    # the second lane's decks follow one another while the first lane's runs
+    assert times[("start", "second.sp")] >= times[("end", "first.sp")]
+    assert times[("start", "first.sp")] < times[("end", "long.sp")]
+    assert times[("end", "second.sp")] < times[("end", "long.sp")]
+    running = 0
+    for kind, _, _ in sorted(log, key=lambda row: row[2]):
+        running += 1 if kind == "start" else -1
+        assert running <= 2
+
+
+def test_a_failed_deck_stops_the_other_lane(fake_ngspice):
+    runs = fake_ngspice
+    long, bad = runs / "long.sp", runs / "bad.sp"
+    with pytest.raises(BenchError, match="bad.sp"):
+        deck.run_lanes([[(long, "* long\n2\n")], [(bad, "* bad\n0.1\nFAIL\n")]], poll=0.05)
+    assert ("end", "long.sp") not in {(kind, name) for kind, name, _ in events(runs)}

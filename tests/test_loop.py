@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -7,9 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))  # the model package, ahead of benches/model.py
 
 import loop  # noqa: E402
 from deck import BenchError  # noqa: E402
+from measure import pull as measure_pull  # noqa: E402
+from model import step as model_step  # noqa: E402
 
 T_REF = loop.T_REF
 N = 16
@@ -100,40 +104,106 @@ def test_bus_file_rows(tmp_path):
 
 # SYNTHETIC WAVEFORMS
 
-def ring_wave(phase, stop, step=5e-12):
-    """o1p, o1n and a square reference at REF_DELAY + k T_REF; phase(t) shifts the ring in seconds."""
+def ring_wave(phase, stop, step=5e-12, pulses=None):
+    """o1p, o1n, a square reference at REF_DELAY + k T_REF and a 300 ps pulse 1 ns after each of its
+    edges, or at the times given; phase(t) shifts the ring in seconds."""
     t = np.arange(0.0, stop, step)
     angle = 2 * np.pi * (t - phase(t)) / T0
     ref_phase = ((t - loop.REF_DELAY) % T_REF) / T_REF
+    if pulses is None:
+        pulses = loop.REF_DELAY + 1e-9 + T_REF * np.arange(int(stop / T_REF) + 1)
+    pulse = np.zeros_like(t)
+    for time in pulses:
+        pulse[(t >= time) & (t < time + 300e-12)] = 1.5
     return {"time": t, "v(o1p)": 1.3 + 0.2 * np.sin(angle), "v(o1n)": 1.3 - 0.2 * np.sin(angle),
-            "v(ref_src)": np.where(ref_phase < 0.5, VDD, 0.0)}
+            "v(ref_src)": np.where(ref_phase < 0.5, VDD, 0.0), "v(pulse)": pulse}
+
+
+STEP_AT = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
+STEP_STOP = (loop.STEP_AT_CYCLES + loop.STEP_SHOWN) * T_REF
+
+
+def halving(t):
+    """The ring follows a 100 ps step, half the remaining error at each pulse."""
+    cycles = np.clip((t - STEP_AT) / T_REF, 0, None)
+    return np.where(t > STEP_AT, 100e-12 * (1 - 0.5 ** np.ceil(cycles)), 0.0)
 
 
 def test_step_response_follows_a_known_decay():
-    step_at = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
-
-    def phase(t):
-        cycles = np.clip((t - step_at) / T_REF, 0, None)
-        return np.where(t > step_at, 100e-12 * (1 - 0.5 ** np.ceil(cycles)), 0.0)
-
-    wave = ring_wave(phase, loop.STEP_CYCLES * T_REF)
-    figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
+    figures = loop.measure_step({"period": T0, "vdd": VDD}, ring_wave(halving, STEP_STOP))
     expected = [100 * (1 - 0.5 ** (k + 1)) for k in range(loop.STEP_SHOWN)]
     got = [figures[f"step_phase_ps_{k}"] for k in range(loop.STEP_SHOWN)]
     assert got == pytest.approx(expected, abs=0.05)
+    assert figures["step_settle_ps"] == pytest.approx(0, abs=0.05)
 
 
 def test_step_response_sign_follows_the_ring():
-    step_at = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
-    wave = ring_wave(lambda t: np.where(t > step_at, -30e-12, 0.0), loop.STEP_CYCLES * T_REF)
+    wave = ring_wave(lambda t: np.where(t > STEP_AT, -30e-12, 0.0), STEP_STOP)
     figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
     assert figures["step_final_ps"] == pytest.approx(-30, abs=0.05)
+
+
+def test_step_response_reads_a_ring_still_settling_before_the_step():
+    # 8 ps a cycle later until the step
+    wave = ring_wave(lambda t: 8e-12 * np.floor(np.minimum(t, STEP_AT) / T_REF), STEP_STOP)
+    figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
+    assert figures["step_settle_ps"] == pytest.approx(8, abs=0.05)
 
 
 def test_step_response_rejects_a_short_run():
     wave = ring_wave(lambda t: 0 * t, (loop.STEP_AT_CYCLES + 3) * T_REF)
     with pytest.raises(BenchError):
         loop.measure_step({"period": T0, "vdd": VDD}, wave)
+
+
+def test_step_response_rejects_a_missing_pulse():
+    pulses = loop.REF_DELAY + 1e-9 + T_REF * np.arange(loop.STEP_AT_CYCLES + loop.STEP_SHOWN + 1)
+    wave = ring_wave(halving, STEP_STOP, pulses=np.delete(pulses, loop.STEP_AT_CYCLES + 2))
+    with pytest.raises(BenchError, match="0 pulses"):
+        loop.measure_step({"period": T0, "vdd": VDD}, wave)
+
+
+def test_step_response_rejects_a_pulse_late_in_its_cycle():
+    # a pulse after the middle of its cycle would move the ring after the phase is read
+    pulses = loop.REF_DELAY + 12e-9 + T_REF * np.arange(loop.STEP_AT_CYCLES + loop.STEP_SHOWN + 1)
+    with pytest.raises(BenchError, match="first quarter"):
+        loop.measure_step({"period": T0, "vdd": VDD}, ring_wave(halving, STEP_STOP, pulses=pulses))
+
+
+# PHASE-STEP COMPARISON
+
+def sine_curve(amplitude, points=64, lock=10e-12):
+    phase = (np.arange(points) + 0.5) / points * T0
+    shift = amplitude * T0 * np.sin(2 * np.pi * (phase - lock) / T0)
+    return {"phase_s": phase, "shift_s": shift, "period_s": T0, "lock_s": lock, "offset_s": 0.0, "beta": 0.5}
+
+
+def model_figures(curve):
+    params = model_step.parameters(curve, 16, 458)
+    response = model_step.step_response(params, 16, 458, loop.STEP_SHOWN)
+    return {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
+
+
+def test_compare_step_agrees_with_the_model_itself(tmp_path):
+    curve = sine_curve(0.08)
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, curve, model_figures(curve))
+    assert figures["agreement_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["model_step_phase_ps_0"] == pytest.approx(1e12 * 0.08 * T0 * np.sin(2 * np.pi * 0.08), rel=1e-3)
+    saved = json.loads((tmp_path / "step_comparison.json").read_text())
+    assert len(saved["transistors_s"]) == len(saved["model_s"]) == loop.STEP_SHOWN
+
+
+def test_compare_step_catches_a_pull_twice_as_strong(tmp_path):
+    measured = model_figures(sine_curve(0.04))
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
+    assert figures["first_diff_pct"] > 80
+    assert figures["agreement_pct"] > 20
+
+
+def test_compare_step_refuses_a_recovery_of_the_wrong_sign(tmp_path):
+    measured = {name: -value for name, value in model_figures(sine_curve(0.08)).items()}
+    with pytest.raises(BenchError, match="transistors"):
+        loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
 
 
 def clock_wave(deviation, stop, step=2e-12):
@@ -157,3 +227,18 @@ def test_ripple_jitter_rejects_a_run_shorter_than_a_ripple_period():
     wave = clock_wave(lambda t: 0 * t, (loop.RIPPLE_SETTLE_CYCLES + 5) * T_REF)
     with pytest.raises(BenchError):
         loop.measure_ripple(cfg, wave)
+
+
+def test_deciding_pull_leaves_out_the_pulses_with_the_window_low():
+    clean = sine_curve(0.08)
+    # two pulses near the lock point that pull 15 ps less, as the pull deck's last pulses do
+    extra = np.array([20e-12, 50e-12])
+    shift = 0.08 * T0 * np.sin(2 * np.pi * (extra - 10e-12) / T0) - 15e-12
+    every = {**clean, "phase_s": np.concatenate([clean["phase_s"], extra]),
+             "shift_s": np.concatenate([clean["shift_s"], shift])}
+    kept = loop.deciding_pull(every)
+    assert len(kept["phase_s"]) == len(clean["phase_s"])
+    assert kept["beta"] == pytest.approx(2 * np.pi * 0.08, rel=0.01)
+    assert kept["lock_s"] == pytest.approx(10e-12, abs=0.1e-12)
+    # with them the local fit's slope falls
+    assert measure_pull.lock_point(every["phase_s"], every["shift_s"], T0)[1] < 0.95 * kept["beta"]
