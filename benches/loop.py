@@ -33,8 +33,10 @@ WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
 
 # PHASE-STEP DECK
+# The recovery falls below a tenth of the step within 4 cycles at every corner, so 8 cycles after the step
+# hold the decay fit with room to spare. 12 cycles ahead of it let the ring pull in from any phase.
 STEP_AT_CYCLES = 12
-STEP_SHOWN = 12
+STEP_SHOWN = 8
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
 PULL_STEPS = 80             # the model bench's pull deck
@@ -511,7 +513,7 @@ def predicted_step(cfg, band, code, curve):
     return model_step.step_response(params, band, code, STEP_SHOWN, cfg["n"], STEP_S)
 
 
-def compare_step(cfg, band, code, curve, measured):
+def compare_step(cfg, band, code, curve, measured, every=None):
     """The sampled loop model's recovery from the same step, at the same band and code, with the pull
     curve measured at that code, against the transistors' recovery."""
     predicted = predicted_step(cfg, band, code, curve)
@@ -528,7 +530,8 @@ def compare_step(cfg, band, code, curve, measured):
     (cfg["dir"] / "step_comparison.json").write_text(json.dumps({
         "band": band, "code": code, "step_s": STEP_S,
         "transistors_s": transistors.tolist(), "model_s": predicted.tolist(),
-        "pull": {key: (np.asarray(value).tolist()) for key, value in curve.items()},
+        "pull": {key: np.asarray(value).tolist() for key, value in curve.items()},
+        "pull_every_pulse": {key: np.asarray(value).tolist() for key, value in (every or {}).items()},
     }, indent=1) + "\n")
     figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
     figures.update({
@@ -609,13 +612,13 @@ def loop_bench(cfg):
     # PHASE STEP
     if cfg["n"] == pull.N:
         measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED))
-        pull_figures, every = measure_pull()
+        _, every = measure_pull()
         curve = deciding_pull(every)
         log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f} and lock point {curve['lock_s'] * 1e12:.1f} ps "
             f"with the window open, {every['beta']:.3f} and {every['lock_s'] * 1e12:.1f} ps from every pulse")
         figures.update(measured)
         figures.update({"pull_beta": curve["beta"], "pull_beta_every_pulse": every["beta"]})
-        figures.update(compare_step(cfg, band, code, curve, measured))
+        figures.update(compare_step(cfg, band, code, curve, measured, every))
 
         # the model with the curve of every pulse, as the pull and model benches take it, for the record
         try:
