@@ -33,8 +33,8 @@ WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
 
 # PHASE-STEP DECK
-# The recovery falls below a tenth of the step within 4 cycles at every corner, so 8 cycles after the step
-# hold the decay fit with room to spare. 12 cycles ahead of it let the ring pull in from any phase.
+# The remaining error falls below a tenth of the step by the fourth pulse after it at every corner, so 8
+# cycles after the step hold the decay fit with room to spare. 12 cycles ahead of it let the ring pull in from any phase.
 STEP_AT_CYCLES = 12
 STEP_SHOWN = 8
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
@@ -493,7 +493,7 @@ def measure_restart(cfg, wave):
 def deciding_pull(curve):
     """The pull deck's curve from the pulses that come with the window open. Its last pulses come with
     the window low, so the detector's tail stays off and its kickback on stages 1 and 2 leaves the pull,
-    which near the lock point moves the shift by up to 18 ps (doc/failures/pull-window-low-pulses.md).
+    which near the lock point moves the shift by up to 23 ps (doc/failures/pull-window-low-pulses.md).
     Every pulse of the phase-step deck comes with the window open."""
     phase = np.asarray(curve["phase_s"])[:-pull.WINDOW_OFF]
     shift = np.asarray(curve["shift_s"])[:-pull.WINDOW_OFF]

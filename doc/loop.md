@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
-With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. With KLU (sign-off run of 44741d7) it took 26.0 minutes, and the bench 33.7 with its null deck and null search, but at ss and ff as well the sign-off run would go over the 200 CPU minutes that CI allows. The split is not built, so the sign-off run keeps the whole deck at tt alone and prints an error at ss and ff, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step deck beside it, and its results are recorded below.
+With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. With KLU (sign-off run of 44741d7) it took 26.0 minutes, and the bench 33.7 with its null deck and null search, but at ss and ff as well the sign-off run would go over the 200 CPU minutes that CI allows. The split is not built, so the sign-off run keeps the whole deck at tt alone, and at ss and ff the bench runs only the phase-step comparison below, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
 
 ## Sequence
 
@@ -19,7 +19,51 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-A second deck runs in a parallel ngspice process of the same command: the same blocks with static codes at the null in place of the logic, injection on from the start and one align request. After 12 reference cycles the reference edges move 100 ps later. The bench prints the ring's phase against the old reference grid, taken from the last cycle before the step, for the 12 cycles after it (step_phase_ps_0 to step_phase_ps_11), which the sampled loop model is to match.
+The loop bench runs at every corner. At tt it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
+
+- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 8 cycles more (20 in all).
+- The pull deck of the pull bench at the same band and code, at 80 steps a period as the model bench runs it.
+
+The bench runs at most two ngspice processes at once. At tt the loop deck holds one for its whole run, and the phase-step, pull and null decks follow one another in the other. At ss and ff the phase-step and pull decks run side by side. There the bench prints no lock, spur or power figures, and says in its log that the whole deck was not run.
+
+The ring's phase is read half a reference cycle after each pulse, on the reference grid of before the step, and taken against the last cycle before the step. The ring has settled from its pulse by then, and the next pulse has not yet come, so the reading at cycle k holds exactly k + 1 pulses after the step. The bench checks that every cycle read has one pulse in its first quarter. step_settle_ps is the phase's move over the last cycle before the step.
+
+The model (`model/step.py`) runs the plant of `model/loop.py` at N = 16, at the same band and code, with injection on and the pull curve that the pull deck measured. It settles for 64 cycles from the lock point, takes one cycle of 20 ns + 100 ps and reads the ring's phase in the same way. The model's ring runs at exactly 16 x 50 MHz. The phase-step deck runs at the band table's null, where the whole deck runs -85 ppm off at tt (the run below) and +206 and -557 ppm at ss and ff (doc/failures/loop-null-deck.md), but the bench measures that error only where the whole deck runs. With those errors imposed on the model, the agreement of the runs below moves by 0.4 points at tt (20.5 to 20.1 %), 1.7 at ss and 0.1 at ff, though at ff the first correction's difference grows from 2 to 16 %.
+
+The model takes the pull only from the pulses with the window open. The pull deck's last two pulses come with the window low, the detector then does not sample, and near the lock point those pulses pull up to 23 ps less (doc/failures/pull-window-low-pulses.md). Every pulse of the phase-step deck after the alignment, and every pulse of a locked loop, comes with the window open.
+
+### What is compared
+
+The remaining error is the step less the ring's phase. Two figures describe its recovery, and agreement_pct is the larger of their differences, model against transistors, in percent of the transistors' figure:
+
+- the first correction, the share of the step that the first pulse removes (first_correction_pct), which is the pull 100 ps from the lock point;
+- the decay constant in reference cycles (decay_cycles), from a geometric fit to the remaining error over the leading cycles in which it exceeds 10 % of the step.
+
+The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, so 8 cycles after the step hold the fit with room to spare. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
+
+### Figures
+
+Loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C` at 3910f98, schematic, one corner at a time, tt with the whole deck beside the comparison. The transistors' figures come from the phase-step deck, the model's from `model/step.py` with the pull curve of the pull deck in the same run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band and code of the band table's null | 16, 458 | 31, 722 | 8, 360 |
+| transistors' phase after the step, cycles 0 to 7 (ps) | 58.31, 82.72, 91.08, 96.18, 97.97, 98.49, 98.59, 98.58 | 48.21, 75.10, 88.16, 94.19, 96.90, 98.07, 98.53, 98.68 | 53.59, 82.48, 93.74, 97.62, 98.92, 99.35, 99.48, 99.53 |
+| model's phase after the step (ps) | 64.86, 88.40, 96.07, 98.66, 99.54, 99.84, 99.95, 99.98 | 46.23, 74.98, 88.32, 94.53, 97.43, 98.79, 99.43, 99.73 | 54.69, 86.11, 95.79, 98.72, 99.61, 99.88, 99.96, 99.99 |
+| first correction, transistors and model (%) | 58.3, 64.9 | 48.2, 46.2 | 53.6, 54.7 |
+| decay constant, transistors and model (cycles), cycles fitted | 1.135, 0.902, 2 | 1.355, 1.310, 3 | 1.027, 0.846, 2 |
+| first_diff_pct, decay_diff_pct | +11.2, -20.5 | -4.1, -3.3 | +2.1, -17.6 |
+| agreement_pct (at most 20) | 20.5, missed | 4.1 | 17.6 |
+| pull beta, window open and every pulse | 0.656, 0.459 | 0.529, 0.373 | 0.695, 0.476 |
+| agreement_every_pulse_pct | 11.1 | 66.3 | 4578 |
+| step_settle_ps | 0.10 | 0.46 | -0.03 |
+| CPU minutes: null search, phase-step deck, pull deck | 2.34, 6.32, 3.92 | 2.50, 6.21, 3.41 | 2.46, 6.09, 3.68 |
+| CPU minutes: whole-deck null, loop deck | 4.98, 26.90 | not run | not run |
+| CPU minutes of the bench (cpu_minutes) | 44.58 | 12.14 | 12.26 |
+
+With the curve of every pulse the model's ring stalls about 50 ps short of the step at ff, where that curve is flat, so its decay constant reads 48 cycles. At tt the curve of every pulse reads closer (11.1 %), but it is not the pull that the phase-step deck's pulses see, and its slope near the lock point (0.459) lies far from the window-open one (0.656). The tt run also gave every whole-deck figure of the sign-off run of 44741d7 (locked 0, DAC ended at 469 against the whole deck's null 459.7, spur -35.9 dBc, power 6.83 mW), and its wall time was under 30 minutes, set by the loop deck. Against the sign-off run of 44741d7 the loop bench costs 10.9 CPU minutes more at tt and about 12 at each of ss and ff, so about 35 in all.
+
+The model agrees at ss. At tt and ff its pull is stronger than the transistors' in the step deck: the first pulse removes 65 % of the step in the model at tt against 58 % on transistors, and from one cycle to the next the model's remaining error keeps 0.33 of itself at tt and 0.31 at ff, the transistors' 0.41 and 0.38. The pull deck's time step does not explain it. With the pull deck at 200 steps a period in place of 80 (a run at tt not kept), the model's first correction read 65.3 % and its decay constant 0.928 cycles, and the agreement 18.3 %. The two decks differ in the loads on the ring's outputs (the output buffer and divider against capacitors) and in the pulses that come before each pulse, and neither has been run apart.
 
 ## Ripple
 
@@ -39,6 +83,10 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim ... loop` at 3910f98, the whole deck beside the phase-step comparison (phase-step, pull and null decks in turn in a second ngspice process) | tt | whole deck as in the run of 44741d7 below: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.7), drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 26.9 CPU minutes for the loop deck, 5.0 for the null deck, 2.3 for the null search, 44.6 for the bench; agreement 20.5 % (Phase step) |
+| `signoff sim ... loop` at 3910f98, phase-step comparison alone | ss, ff | agreement 4.1 and 17.6 %; 12.1 and 12.3 CPU minutes for the bench (Phase step) |
+| `signoff sim ... loop` at 6ee3087, the model with the pull of every pulse | ss | agreement 66.3 %, which led to doc/failures/pull-window-low-pulses.md |
+| `signoff sim ... loop` with LOOP_CORNERS=none (no whole deck) at 3910f98, with the pull deck at 200 steps a period, a variant not kept | tt | model's first correction 65.3 %, decay constant 0.928 cycles; transistors' phases as at 80 steps to 0.01 ps; agreement 18.3 %; 7.5 CPU minutes for the pull deck |
 | `bash .ci/run` in a clean clone of 44741d7, the same logic and deck as f5d3e0d below, ngspice with KLU | tt | every loop figure as in the run of f5d3e0d (DAC ended 469, 9.28 codes above the whole-deck null 459.7; spur -35.9 dBc; power 6.83 mW; initial phase error -169 ps); 26.0 CPU minutes for the loop deck, 5.2 for the null deck, 2.5 for the null search; the whole run 30.8 minutes of wall time and 142.7 CPU minutes |
 | `bash .ci/run` in a clean clone of f5d3e0d (the logic's pull-in wait of 12 pulses, a new alignment after a slip in acquisition, the gear on the second held reversal; the deck writes GAIN = 64h, half an LSB a decision), detector on five sixths of stage 1 and one sixth of stage 2, 86 cycles | tt | locked 0: whole-deck null 459.7; DAC 462 down to 457 in acquisition, then up to 474 and back to 469 at the end (9.3 codes above the null), 31 early and 33 late decisions, no slip; counts and a decision in every window cycle, phase within 4.3 ps, drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 51.0 CPU minutes for the loop deck, 10.4 for the null deck, 4.5 for the null search. Every bench of that CI run took about 30 % more CPU time than in earlier runs (pull bench 11.2 against 8.1 at tt), so the loop deck's increase over 38.0 minutes cannot be told apart from the machine's |
 | `signoff sim ... loop` at f5d3e0d's logic (as `make loop`, without the phase-step deck), same detector, 86 cycles, beside the clean-clone run above for its last 30 minutes | ss | locked 0: whole-deck null 714.4; DAC 726 down to 711, then up to 728 at the end (13.6 codes above the null), 29 early and 34 late decisions with one sign in the window, no slip; drift -11.2 ps (over 5), phase within 5.7 ps, spur -36.6 dBc, power 6.68 mW, initial phase error -239 ps; 45.9 CPU minutes for the loop deck, 8.8 for the null deck |

@@ -221,5 +221,4 @@ With them the alignment stays on the 8th pulse, and ACQ 10, a pull-in wait of 12
 ## Not in the model
 
 - Random jitter: the model.jitter_rms_ps row needs the ring's .noise and impulse sensitivity, which are not built.
-- The agreement with the transistors' response to a reference phase step (model_agreement): the loop bench's phase-step deck was not run for this model.
 - Noise on the decisions, the detector's hysteresis (design review row 27) and the faster part of the DAC's step at a segment boundary.
