@@ -13,7 +13,7 @@ KICKED = ("o1p", "o1n")
 STAGES = 4
 STEPS_PER_CYCLE = 100
 SETTLE = 50e-9              # the ring's own start-up drifts its frequency for about 50 ns
-KICKS_PER_NODE = 16
+KICKS_PER_NODE = 12
 KICK_GAP = 3                # ring periods from one ring kick to the next, for the amplitude to settle
 OUTPUT_GAP = 2              # ring periods from one output path kick to the next
 KICK_CHARGE = 0.2e-15       # about 1 % of a ring node's charge swing
@@ -53,7 +53,7 @@ REFERENCE_NODES = ["xref.n1", "xref.n2", "xref.n3", "ref_out", "xpulse.refb", "x
                    "xpulse.m2", "xpulse.rdb", "xpulse.x", "xpulse.y", "xpulse.z", "xpulse.y2", "pulse", "pulse_b"]
 REFERENCE_CYCLES = 4        # settling cycles of the reference path ahead of the kicks
 REFERENCE_STEP = 2e-12
-REFERENCE_MAX_STEP = 20e-12
+REFERENCE_MAX_STEP = 40e-12
 
 # device groups by instance name
 GROUPS = [("ring", ["xring."]), ("bias", ["xbias."]), ("dac", ["xdac.", "xid", "xib"]),

@@ -281,5 +281,4 @@ The clean flag at tt has 0.04 us of margin, and the fault's check needs the clea
 
 ## Not in the model
 
-- The agreement with the transistors' response to a reference phase step (model_agreement): the loop bench's phase-step deck was not run for this model.
 - Noise on the decisions, the detector's hysteresis (design review row 27) and the faster part of the DAC's step at a segment boundary.
