@@ -10,8 +10,10 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# The root goes first even when PYTHONPATH already holds it (signoff's copies set it), so that
+# "from model import ..." finds the model package and not benches/model.py, the script's own folder.
+if sys.path[:1] != [str(ROOT)]:
+    sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if entry != str(ROOT)]
 
 from measure import waveform  # noqa: E402
 

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import json
 import math
+import os
 import resource
 import sys
 
 import numpy as np
-
-import os
 
 import deck
 import noise

@@ -395,3 +395,16 @@ def test_a_failed_deck_stops_the_other_lane(fake_ngspice):
     with pytest.raises(BenchError, match="bad.sp"):
         deck.run_lanes([[(long, "* long\n2\n")], [(bad, "* bad\n0.1\nFAIL\n")]], poll=0.05)
     assert ("end", "long.sp") not in {(kind, name) for kind, name, _ in events(runs)}
+
+
+# IMPORT ORDER
+
+def test_model_package_ahead_of_model_bench_with_root_on_pythonpath():
+    """signoff's copies put the root on PYTHONPATH, behind the script's own folder, benches/."""
+    import subprocess
+    script = ("import sys; sys.path.insert(0, 'benches'); import deck; "
+              "from model import lock; import model; print(model.__file__)")
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert Path(done.stdout.strip()) == ROOT / "model" / "__init__.py"
