@@ -1,5 +1,6 @@
 CORNER ?= tt
 N ?= 16
+NOISE_CHECK ?= 0
 RIPPLE ?=
 CONFIG := signoff/oshen_tick.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,8 +33,12 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # BENCHES AT ONE CORNER
-cell ring ldo pull: $(VENV_STAMP)
+cell ring ldo: $(VENV_STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The pull deck alone; the sign-off run has it inside the loop bench
+pull: $(VENV_STAMP)
+	signoff sim benches/long.toml pull --corner $(CORNER)
 
 # The whole deck at any corner with the phase-step deck beside it. With RIPPLE set, the ripple
 # bench follows at the same corner even when a loop row is missed, so that spur, lock state and
@@ -70,8 +75,9 @@ logic: $(VENV_STAMP)
 MODEL_RUN ?= build/signoff/oshen_tick.sim.model/spec/model
 MODEL_RUNS ?= $(MODEL_RUN)/tt $(MODEL_RUN)/ss $(MODEL_RUN)/ff
 
+# NOISE_CHECK=1 adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out
 model: $(VENV_STAMP)
-	N=$(N) signoff sim $(CONFIG) model --corner $(CORNER)
+	N=$(N) NOISE_CHECK=$(NOISE_CHECK) signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Plant parameters for the logic bench, from model bench runs at the three corners
 # (signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 2 leaves all three in MODEL_RUN)

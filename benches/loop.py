@@ -39,7 +39,7 @@ STEP_AT_CYCLES = 12
 STEP_SHOWN = 8
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
-PULL_STEPS = 80             # the model bench's pull deck
+PULL_STEPS = pull.STEPS_PER_CYCLE  # the pull deck as the pull bench runs it, whose figures this bench prints
 
 # IN-DECK NULL
 # The band table's null comes from a light free-running deck at a 20 ps step. The whole deck at the
@@ -612,12 +612,15 @@ def loop_bench(cfg):
     # PHASE STEP
     if cfg["n"] == pull.N:
         measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED))
-        _, every = measure_pull()
+        pull_figures, every = measure_pull()
         curve = deciding_pull(every)
         log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f} and lock point {curve['lock_s'] * 1e12:.1f} ps "
             f"with the window open, {every['beta']:.3f} and {every['lock_s'] * 1e12:.1f} ps from every pulse")
         figures.update(measured)
-        figures.update({"pull_beta": curve["beta"], "pull_beta_every_pulse": every["beta"]})
+        # the pull bench's figures from the same deck (its null search, band, code and step), as the
+        # detector_offset and lock_range rows read them
+        figures.update({f"pull_{name}": value for name, value in pull_figures.items()})
+        figures["pull_beta_window_open"] = curve["beta"]
         figures.update(compare_step(cfg, band, code, curve, measured, every))
 
         # the model with the curve of every pulse, as the pull and model benches take it, for the record

@@ -217,7 +217,8 @@ def jitter_figures(cfg, parameters, n):
     figures["ring_flicker_corner_mhz"] = jitter.flicker_corner(frequency, ring_part["rate"]["ring"]) / 1e6
     for node, value in ring_part["sensitivity"].items():
         figures[f"rate_per_v_{node}"] = value
-    figures[f"rate_per_v_{noise.CHECK_NODE}_transient"] = ring_part["check"]
+    if ring_part["check"] is not None:
+        figures[f"rate_per_v_{noise.CHECK_NODE}_transient"] = ring_part["check"]
     figures["rate_per_v_vreg_with_bias"] = ring_part["vreg_rate"]
     carrier = n * deck.F_REF
     record = {"note": f"model bench (benches/model.py) at corner {cfg['corner']}, schematic, N = {n}; an estimate "

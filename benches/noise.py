@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -411,9 +412,16 @@ def ring_noise(cfg, band, code):
         + ", ".join(f"{v:.3g}" for v in white[::4]) + "; flicker with sign "
         + ", ".join(f"{v:.3g}" for v in coherent[::4]) + "; flicker without sign (bound) "
         + ", ".join(f"{v:.3g}" for v in bound[::4]))
-    check = transient_sensitivity(cfg, band, code)
-    log(f"ring timing rate per volt at {CHECK_NODE} from two transients: {check:.4g}, from the frozen points: "
-        f"{sensitivity[CHECK_NODE]:.4g}")
+    # The check costs about half a CPU minute a corner, and the fault run repeats the model bench, so
+    # the sign-off run leaves it out; `make model NOISE_CHECK=1` runs it (doc/model.md, Jitter estimate).
+    check = None
+    if os.environ.get("NOISE_CHECK", "0") == "1":
+        check = transient_sensitivity(cfg, band, code)
+        log(f"ring timing rate per volt at {CHECK_NODE} from two transients: {check:.4g}, from the frozen "
+            f"points: {sensitivity[CHECK_NODE]:.4g}")
+    else:
+        log(f"the transient check of the rate per volt at {CHECK_NODE} is not run (NOISE_CHECK=1 runs it); "
+            f"from the frozen points: {sensitivity[CHECK_NODE]:.4g}")
     return {"frequency": frequency, "rate": rates, "output": edges, "period": period, "isf": isf,
             "check": check,
             "events": output, "sensitivity": sensitivity, "flicker_bound": bound, "vreg_rate": vreg_rate}

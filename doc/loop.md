@@ -22,7 +22,7 @@ The reference source is delayed per corner so that the first pulse lands about a
 The loop bench runs at every corner. At tt it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
 
 - The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 8 cycles more (20 in all).
-- The pull deck of the pull bench at the same band and code, at 80 steps a period as the model bench runs it.
+- The pull deck of the pull bench at the same band and code. Since 2026-12-23 it runs at 100 steps a period, as the pull bench runs it, and the bench prints that deck's figures as loop.pull_* (pull_offset_ps, pull_lock_range_pct, pull_beta and the rest), which the detector_offset and lock_range rows read. The pull bench's null search and deck are the loop bench's own, so the sign-off run no longer runs the pull bench by itself; `make pull` still does (benches/long.toml). The runs in the table below took the deck at 80 steps a period. pull_beta is now beta from every pulse, as the pull bench prints it, and pull_beta_window_open the beta that the model takes.
 
 The bench runs at most two ngspice processes at once. At tt the loop deck holds one for its whole run, and the phase-step, pull and null decks follow one another in the other. At ss and ff the phase-step and pull decks run side by side. There the bench prints no lock, spur or power figures, and says in its log that the whole deck was not run.
 

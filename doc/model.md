@@ -87,7 +87,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 Sources:
 
 - **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 16 phases each, three periods apart, and a second transient runs without kicks. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
-- **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
+- **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff (model bench at 2ec4894). The check costs about half a CPU minute a corner, and the fault check runs the model bench again at every corner, so since 2026-12-23 the sign-off run leaves it out and logs that it was not run; `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
 - **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density.
 - **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
 

@@ -49,3 +49,16 @@ Both configurations (signoff/oshen_tick.toml and benches/long.toml) now run ngsp
 | pull | 7.0 | 7.0 | 6.9 | 20.8 |
 
 The loop and ripple decks, which carry the logic in d_cosim, gained the most. Against the run of f5d3e0d, every printed figure of the cell, ldo, ripple and loop benches moved by 0.5 % or less, the ring bench's by 0.5 % or less but for its LSB steps at the settle points at tt (up to 2.5 %, 0.00501 to 0.00489 % at N = 16), and the pull bench's by 0 at tt and ff and up to 1.8 % at ss (offset 28.5 to 29.0 ps, beta 0.271 to 0.275). The model bench moved more. At ss its pull deck, at 80 steps a period where the pull bench takes 100, put the lock point at 27.2 ps after the crossing against 39.7, so the detector offset it reads went from 19.2 to 47.6 ps, and the tracking bandwidth at N = 12 to 16 fell by 4 to 9 %; at tt lock_us at N = 13 went from 9.90 to 10.36 us. The model's lock point at ss therefore depends on the solver by about 12 ps, which says that its pull deck's step count is too coarse there; every row kept its verdict. Running the whole deck at ss and ff as well would add about 68 CPU minutes, over the budget, so they stay out of the sign-off run until the two-run split is built.
+
+## Second pass: the model fault
+
+The model's circuit fault (tests/faults/ring_injection_tail_digit.patch) makes signoff run the model bench again in a patched copy at all three corners. In the clean-clone run of dca4697 that run crashed at import (benches/model.py shadowed the model package, because signoff's copy puts the root on PYTHONPATH behind the script's folder; fixed in benches/deck.py), so that run's 185.9 CPU minutes of user time and 1.9 of system time hold it for under a minute. Run in full it would add about three times the model bench's 10.8 CPU minutes a corner, about 220 in all, over the 200 that CI allows.
+
+Two cuts, estimated from the CPU minutes that the benches printed in earlier runs on the machine of dca4697's run (not measured together in one run):
+
+- The pull bench is no longer a bench of the sign-off run. The loop bench already ran the pull bench's deck, at the same null search, band and code, for its phase-step comparison; it now runs it at the pull bench's 100 steps a period in place of 80 and prints its figures as loop.pull_*, which the detector_offset and lock_range rows read. About 21 CPU minutes less (the pull bench took 7.0, 7.0 and 6.9 in the run of 44741d7), and about 3 more for the loop bench's pull deck at 100 steps.
+- The model bench's transient check of the rate per volt at vbp (two 100 ns transients) is left out of the sign-off run, about 0.5 CPU minutes a corner, run six times with the fault. `make model NOISE_CHECK=1` runs it.
+
+That leaves about 199 CPU minutes, with no margin against a slower machine, so the budget is still at risk.
+
+Tried and not kept: the ripple deck at 100 time steps a ring period in place of 200, which would have saved about 18 CPU minutes over the three corners, stopped at ss after 106 ns with "time reversal ... in Icarus Shim VPI" from d_cosim (`signoff sim ... ripple` on a copy, 2026-12-23), so the loop decks keep 200 steps.
