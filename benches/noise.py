@@ -54,7 +54,7 @@ REFERENCE_NODES = ["xref.n1", "xref.n2", "xref.n3", "ref_out", "xpulse.refb", "x
                    "xpulse.m2", "xpulse.rdb", "xpulse.x", "xpulse.y", "xpulse.z", "xpulse.y2", "pulse", "pulse_b"]
 REFERENCE_CYCLES = 4        # settling cycles of the reference path ahead of the kicks
 REFERENCE_STEP = 2e-12
-REFERENCE_MAX_STEP = 40e-12
+REFERENCE_MAX_STEP = 20e-12    # 40 ps read the reference path 2.6 to 3.5 times higher (doc/model.md, Jitter estimate)
 
 # device groups by instance name
 GROUPS = [("ring", ["xring."]), ("bias", ["xbias."]), ("dac", ["xdac.", "xid", "xib"]),

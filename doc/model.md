@@ -88,7 +88,7 @@ Sources:
 
 - **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 16 phases each, three periods apart, and a second transient runs without kicks. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
 - **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff (model bench at 2ec4894). The check costs about half a CPU minute a corner, and the fault check runs the model bench again at every corner, so since 2026-12-23 the sign-off run leaves it out and logs that it was not run; `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
-- **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density.
+- **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density. The reference deck's largest time step is 20 ps. The clean-clone run of 277fe59 took it at 40 ps, to save CPU time, and read the reference path at 5.92, 4.58 and 12.14 ps at tt, ss and ff against 2.28, 1.33 and 3.48 ps at 20 ps (model bench at 2ec4894), and the totals at 25.03, 22.57 and 31.97 ps against 25.21, 22.22 and 30.00. So the reference line is not converged at 40 ps, and 20 ps is back; no run at 10 ps was made, so whether 20 ps is converged is not known.
 - **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
 
 The loop: the bit-true twin and the plant lock from power-up (residual 0, injection at phase 0), and at the flag a seeded noise sequence starts. Each reference cycle the ring gains a timing step whose density is T_ref^2 S(f), and the pulse moves by the reference path's timing. The pull acts on the noisy phase, the detector decides on it and the integrator follows, so the injection's shaping, the tracking loop and its dither are all in the run. After 1024 cycles, 32768 cycles of the output timing (the pulse phase less the reference path's timing) give a Welch spectrum, integrated from 10 kHz to 25 MHz. Each source runs alone, the noiseless loop gives the dither, and all together give model.jitter_rms_ps, with the output path added in quadrature. For a white ring noise of 2e-15 /Hz at tt the run gave 4.70 ps against 4.61 to 4.90 ps from the linear shaping S T_ref^2 / |1 - (1 - beta) z^-1|^2 with beta between the local fit's 0.59 and the slope at the detector's zero, 0.76.
