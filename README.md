@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on the schematic (no block is drawn yet): SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and its figures differ from this run's by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit 277fe59, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs, so its time (5428 s for the spec check alone) says nothing of the budget; doc/failures/ci-cpu-budget.md estimates the CPU time on the earlier machine. Its spec check failed only on the pending row of model_agreement, which the run met at every corner and which is now removed. Every figure of the ring, cell, regulator, ripple, loop and lock rows equals that of the run of 44741d7 to the printed digits. That run of 44741d7 ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and its figures differ from this run's by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 29.0 | 14.6 | pull | unmet at tt and ss, listed |
-| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | pull | unmet at tt and ss, listed |
+| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 29.0 | 14.6 | loop (the pull bench's deck) | unmet at tt and ss, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | loop (the pull bench's deck) | unmet at tt and ss, listed |
 | lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet: DAC ended 9.3 codes above the whole deck's null, listed |
 | lock_corners | 1 at every corner | 0 | not run | not run | loop | listed: the whole deck runs at tt only |
 | spur at 50 MHz, N = 16 | at most -32 dBc | -35.9 | not run | not run | loop | met at tt; ss and ff listed |
@@ -40,9 +40,9 @@ The table below comes from `bash .ci/run` in a clean clone of commit 44741d7, on
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.7 | 19.0 | ripple | met; stretch (20 ps) missed at tt and ss |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.36 | 9.46 | 9.36 | model | met |
 | lock_flag_time | at most 15 us | 14.96 | 13.66 | 13.40 | model | met, by 0.04 us at tt; the model fault (injection tail m=12 for 22) misses it at every corner |
-| tracking_bandwidth, worst of N | 240 to 360 kHz | 371.2 | 205.6 | 672.8 | model | unmet, listed; 40, 38 and 70 kHz at the jitter estimate's timing noise (model bench at 2ec4894) |
-| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 25.2 | 22.2 | 30.0 | model | unmet, listed: the bias replica's noise on vbp; model bench at 2ec4894, not in this table's run |
-| model_agreement, 100 ps reference step | at most 20 % | 20.5 | 4.1 | 17.6 | loop | unmet at tt, listed; `signoff sim` at 3910f98, not in this table's run |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 40.8 | 37.5 | 68.6 | model | unmet, listed (371, 206 and 673 kHz at the plan's assumed 4.1 ps) |
+| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 25.0 | 22.6 | 32.0 | model | unmet, listed: the bias replica's noise on vbp; this run took the reference deck at a 40 ps step, which read the reference path high, and with the committed 20 ps the model bench at 2ec4894 gave 25.2, 22.2 and 30.0 |
+| model_agreement, 100 ps reference step | at most 20 % | 19.0 | 6.3 | 12.5 | loop | met (20.5, 4.1 and 17.6 with the pull deck at 80 steps a period, `signoff sim` at 3910f98) |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
@@ -66,11 +66,11 @@ Other figures of the same run:
 | K_vreg, (df/f)/dVREG near 800 MHz | 0.072 /V | 0.018 /V | 0.114 /V | ring |
 | VREG at the top band and code | 1.4992 V | 1.4991 V | 1.4994 V | ring |
 | ring core current near 800 MHz | 1.69 mA | 1.90 mA | 1.66 mA | ring |
-| band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | pull |
-| pull slope at the lock point (beta) | 0.49 | 0.28 | 0.56 | pull |
-| spur from the pulse alone, estimate | -33.5 dBc | -33.9 dBc | -34.1 dBc | pull |
-| o1n below the ring's own low during a pulse | 0.29 V | 0.24 V | 0.33 V | pull |
-| pulse width | 295 ps | 309 ps | 272 ps | pull |
+| band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | loop (pull deck) |
+| pull slope at the lock point (beta), every pulse | 0.49 | 0.28 | 0.56 | loop (pull deck) |
+| spur from the pulse alone, estimate | -33.5 dBc | -33.9 dBc | -34.1 dBc | loop (pull deck) |
+| o1n below the ring's own low during a pulse | 0.29 V | 0.24 V | 0.33 V | loop (pull deck) |
+| pulse width | 295 ps | 309 ps | 272 ps | loop (pull deck) |
 | cell bandwidth with R over without at equal swing | 0.995 | 0.950 | 1.146 | cell |
 | cell bandwidth with R | 0.93 GHz | 0.82 GHz | 0.93 GHz | cell |
 | first pole, second pole and zero from `model/cell.py` | 0.96, 15.5, 11.4 GHz | 0.84, 11.1, 8.3 GHz | 0.97, 21.1, 15.6 GHz | cell |
@@ -94,7 +94,7 @@ make check                               # logic build, self-test, pytest, signo
 
 `make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes 26 CPU minutes at tt with KLU (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search (2.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because at ss and ff as well it would take the run over the 200 CPU minutes that CI allows, and the two-run split is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes). `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The sign-off run has no pull bench of its own: the loop bench runs the pull bench's deck at every corner for its phase-step comparison and prints its figures as loop.pull_*, and `make pull` runs it alone (`benches/long.toml`). `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 
 `.ci/run` installs the system packages it uses (make, python3-venv, ca-certificates), checks that the machine's tools and kit are present, and calls `make check`.
 

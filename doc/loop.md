@@ -43,6 +43,26 @@ The decay constant is what the loop depends on. Each pulse removes a share 1 - e
 
 ### Figures
 
+`bash .ci/run` in a clean clone of 277fe59, schematic, the pull deck at 100 steps a period (the pull bench's), every figure else as in the runs of 3910f98 below. The transistors' phases are those of 3910f98 to the printed digits; the model's moved with the pull curve.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model's phase after the step, cycles 0 to 7 (ps) | 64.86, 88.15, 95.95, 98.60, 99.52, 99.83, 99.94, 99.98 | 51.27, 77.30, 89.51, 95.14, 97.75, 98.96, 99.52, 99.77 | 55.24, 85.29, 95.39, 98.56, 99.55, 99.86, 99.96, 99.99 |
+| first correction, transistors and model (%) | 58.3, 64.9 | 48.2, 51.3 | 53.6, 55.2 |
+| decay constant, transistors and model (cycles) | 1.135, 0.920 | 1.355, 1.302 | 1.027, 0.899 |
+| first_diff_pct, decay_diff_pct | +11.2, -19.0 | +6.3, -3.9 | +3.1, -12.5 |
+| agreement_pct (at most 20) | 19.0, met | 6.3, met | 12.5, met |
+| pull beta, window open and every pulse | 0.654, 0.493 | 0.536, 0.275 | 0.689, 0.560 |
+| agreement_every_pulse_pct | 16.7 | 73.9 | 40.6 |
+| detector offset and lock range of the same deck (loop.pull_offset_ps, loop.pull_lock_range_pct) | 38.1 ps, 0.369 % | 29.0 ps, 0.269 % | 14.6 ps, 0.522 % |
+| CPU minutes: null search, phase-step deck, pull deck (a machine about three times slower than that of 3910f98, every core busy) | 8.22, 19.40, 15.52 | 9.77, 19.16, 14.88 | 10.03, 20.69, 16.22 |
+| CPU minutes: whole-deck null, loop deck, bench | 14.48, 72.92, 130.72 | not run, 43.85 for the bench | not run, 46.99 for the bench |
+
+At 100 steps the model's first correction and decay constant come closer to the transistors' at tt and ff and move away at ss, and agreement_pct is met at every corner, by 1.0 point at tt. The detector offset and lock range equal the pull bench's figures of earlier runs to the printed digits.
+
+The runs at 80 steps a period:
+
+
 Loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C` at 3910f98, schematic, one corner at a time, tt with the whole deck beside the comparison. The transistors' figures come from the phase-step deck, the model's from `model/step.py` with the pull curve of the pull deck in the same run.
 
 | Figure | tt | ss | ff |
@@ -83,6 +103,8 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `bash .ci/run` in a clean clone of 277fe59, pull deck at 100 steps a period, on a machine about three times slower than that of the runs below | tt | whole deck as in the run of 44741d7: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.72), drift 0.74 ps, spur -35.9 dBc, power 6.83 mW; agreement 19.0 % (Phase step); 72.9 CPU minutes for the loop deck, 130.7 for the bench; the sign-off run ended at 5428 s for its spec check |
+| same run | ss, ff | agreement 6.3 and 12.5 %; 43.9 and 47.0 CPU minutes for the bench |
 | `signoff sim ... loop` at 3910f98, the whole deck beside the phase-step comparison (phase-step, pull and null decks in turn in a second ngspice process) | tt | whole deck as in the run of 44741d7 below: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.7), drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 26.9 CPU minutes for the loop deck, 5.0 for the null deck, 2.3 for the null search, 44.6 for the bench; agreement 20.5 % (Phase step) |
 | `signoff sim ... loop` at 3910f98, phase-step comparison alone | ss, ff | agreement 4.1 and 17.6 %; 12.1 and 12.3 CPU minutes for the bench (Phase step) |
 | `signoff sim ... loop` at 6ee3087, the model with the pull of every pulse | ss | agreement 66.3 %, which led to doc/failures/pull-window-low-pulses.md |
