@@ -269,15 +269,19 @@ def model_figures(parameters, constants=lock.Constants(), timing_noise=lock.TIMI
         figures[f"pullin_advance_pct_n{n}"] = 100 * slow
         figures[f"pullin_delay_pct_n{n}"] = 100 * fast
 
-        plant = loop.Plant(parameters, n)
-        slope = parameters.curve.slope(plant.zero_share())
-        bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain, timing_noise) / 1e3
-        figures[f"track_bw_khz_n{n}"] = bandwidth
+        if timing_noise is not None:
+            plant = loop.Plant(parameters, n)
+            slope = parameters.curve.slope(plant.zero_share())
+            bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain,
+                                             timing_noise) / 1e3
+            figures[f"track_bw_khz_n{n}"] = bandwidth
         figures[f"lsb_pct_n{n}"] = parameters.settle[n]["lsb_pct"]
         figures[f"settle_band_n{n}"] = parameters.settle[n]["band"]
         figures[f"settle_code_n{n}"] = parameters.settle[n]["code"]
     figures["lock_us"] = max(figures[f"lock_us_n{n}"] for n in NS)
     figures["lock_flag_us"] = max(figures[f"lock_flag_us_n{n}"] for n in NS)
+    if timing_noise is None:
+        return figures
     bandwidths = [figures[f"track_bw_khz_n{n}"] for n in NS if f"track_bw_khz_n{n}" in figures]
     if not bandwidths:
         raise BenchError("no N has a settle point, so the tracking bandwidth has no value")
@@ -315,7 +319,15 @@ def bench(cfg):
         f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
 
     n = deck.division_ratio(os.environ.get("N", "16"))
-    noise_figures, detector = jitter_figures(cfg, parameters, n)
+    try:
+        noise_figures, detector = jitter_figures(cfg, parameters, n)
+    except jitter.NoiseError as error:
+        # A loop that slips or loses its pulses under the estimated noise has no finite jitter. The lock
+        # rows do not depend on the estimate, so they are still printed; the jitter and tracking
+        # bandwidth rows get no figure and fail.
+        log(f"jitter estimate at N = {n}: {error}; the bench prints no jitter figures and no tracking "
+            "bandwidth, so those rows fail")
+        noise_figures, detector = {}, None
     figures = model_figures(parameters, timing_noise=detector)
     figures.update(noise_figures)
     if table.estimated:

@@ -65,3 +65,13 @@ def test_missing_point_names_itself():
     with pytest.raises(bench.Missing) as raised:
         loop.RingTable(measure=bench.missing).require(7, 0)
     assert raised.value.point == (7, 0)
+
+
+def test_without_a_jitter_estimate_the_lock_rows_stay_and_the_bandwidth_goes():
+    """A loop that loses its pulses under the estimated noise leaves the jitter and tracking bandwidth
+    rows without a figure, and the lock rows still printed."""
+    import json
+    plant = loop.PlantParameters.from_json(json.loads((ROOT / "tests/cases/logic/plant_tt.json").read_text()))
+    figures = bench.model_figures(plant, timing_noise=None)
+    assert "lock_flag_us" in figures and "lock_us" in figures
+    assert not any(name.startswith("track_bw_khz") for name in figures)
