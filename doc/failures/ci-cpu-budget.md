@@ -64,3 +64,5 @@ That leaves about 199 CPU minutes, with no margin against a slower machine, so t
 Tried and not kept: the ripple deck at 100 time steps a ring period in place of 200, which would have saved about 18 CPU minutes over the three corners, stopped at ss after 106 ns with "time reversal ... in Icarus Shim VPI" from d_cosim (`signoff sim ... ripple` on a copy, 2026-12-23), so the loop decks keep 200 steps.
 
 The machine of 2026-12-23 ran the same decks about three times slower: with every core busy, the loop bench at ss printed 38.1 CPU minutes against 12.1, the ripple bench at tt 40.4 against 14.5 and the model bench at tt 34.2 against 10.8 (clean clone of 5e47dc9, stopped before its end). The tt loop deck would then pass the loop bench's 90-minute time-out and the ripple bench come close to its 60, so these time-outs, which only guard against a hang, are now 120 and 90 minutes.
+
+The clean-clone run of 277fe59 on that slower machine took 118 minutes of wall time and 598.3 CPU minutes of user time and 3.6 of system time, with every core busy. The earlier machine ran the same decks about three times faster, so the run says nothing of the 200 CPU minutes there, and the estimate above is not measured.
