@@ -262,7 +262,7 @@ The circuit fault that the sign-off configuration plants for the model rows (`te
 - The pull deck's advance extreme falls to 26 to 28 ps (54 to 101 ps clean), so the slow-side pull-in (0.13 to 0.18 % over N) lies below the fine search's slow residual (0.27 % at N = 16, 0.36 % at N = 12) at every N and corner. At ss the fast side (0.44 % at N = 16) also falls below the fast residual (0.51 %).
 - Starts outside the pull-in limits need the acquisition gear to bring the frequency in. The latest flag comes 4.98 us later at tt, 8.56 us at ss and 5.00 us at ff, from a slow start at tt and ff and a fast one at ss.
 - lock_flag_time is missed at every corner, and the entry names that row. lock_time is missed at ss only, and tt keeps it by 0.78 us.
-- The fault check of the clean-clone run of 277fe59 (with the jitter estimate, the reference deck then at a 40 ps step) read lock_flag_us 19.94 at tt and 22.22 at ss under the fault. At ff the faulted loop lost its pulses under the estimated noise and the bench exited 1, so that corner gave no figure. The bench now leaves the jitter and tracking bandwidth figures out when the loop is lost under noise, so those rows fail for want of a figure, and it still prints the lock rows. The fault check has not run again since that change.
+- The fault check of the clean-clone run of 277fe59 (with the jitter estimate, the reference deck then at a 40 ps step) read lock_flag_us 19.94 at tt and 22.22 at ss under the fault. At ff the faulted loop lost its pulses under the estimated noise and the bench exited 1, so that corner gave no figure. The bench now leaves the jitter and tracking bandwidth figures out when the loop is lost under noise, so those rows fail for want of a figure, and it still prints the lock rows. The fault check has not run again since that change. The model bench at ff in a patched copy of the commit after it (`signoff sim ... model --corner ff`, reference deck at 20 ps) kept its pulses under noise and read lock_flag_us 18.4 (missed, as the fault must) and jitter 37.6 ps.
 
 The runs below are the model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 1cbdd98 with KLU, each corner with its own `--out`, clean and in a copy with the patch applied. The pull figures come from the bench's pull deck on the schematic (80 steps a period, N = 16's settle point), and the lock times and pull-in limits from the model on that plant.
 
