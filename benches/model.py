@@ -321,7 +321,7 @@ def bench(cfg):
     n = deck.division_ratio(os.environ.get("N", "16"))
     try:
         noise_figures, detector = jitter_figures(cfg, parameters, n)
-    except jitter.NoiseError as error:
+    except jitter.LoopLostError as error:
         # A loop that slips or loses its pulses under the estimated noise has no finite jitter. The lock
         # rows do not depend on the estimate, so they are still printed; the jitter and tracking
         # bandwidth rows get no figure and fail.

@@ -18,6 +18,10 @@ class NoiseError(ValueError):
     pass
 
 
+class LoopLostError(NoiseError):
+    """The closed loop has no finite jitter: it never locked, lost its pulses or slipped under noise."""
+
+
 def log_interpolator(frequency, density):
     """density(f) through the points, log-log; below the first point the first segment's slope
     continues, above the last the last value holds (white)."""
@@ -89,15 +93,15 @@ def closed_loop(parameters, n, ring=None, reference=None, seed=SEED, constants=l
     result = lock.run(parameters, n, 0, 0.0, constants, limit=lock.RUN_LIMIT + total + 10,
                       after_flag=total, disturbance=disturbance)
     if result.flag_cycle is None:
-        raise NoiseError(f"the loop at N = {n} never raised the lock flag, so it has no jitter")
+        raise LoopLostError(f"the loop at N = {n} never raised the lock flag, so it has no jitter")
     phases = np.array(result.phases[result.flag_cycle + 1:])
     if len(phases) < SETTLE_CYCLES + cycles or not np.all(np.isfinite(phases)):
-        raise NoiseError("the loop lost its pulses while noise was applied")
+        raise LoopLostError("the loop lost its pulses while noise was applied")
     # phases[k] is taken at the pulse that ends cycle k, whose edge moved by edges[k + 1]
     detector = phases[SETTLE_CYCLES:SETTLE_CYCLES + cycles]
     output = detector - edges[SETTLE_CYCLES + 1:SETTLE_CYCLES + cycles + 1]
     if result.slips:
-        raise NoiseError(f"the loop slipped {result.slips} times under noise")
+        raise LoopLostError(f"the loop slipped {result.slips} times under noise")
     return output, detector
 
 

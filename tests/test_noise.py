@@ -139,6 +139,13 @@ def test_log_interpolator_extends():
         jitter.log_interpolator([1e4, 1e3], [1.0, 1.0])
 
 
+def test_a_bad_density_is_no_lost_loop():
+    """The model bench keeps its lock rows only when the loop is lost; a bad measurement still fails it."""
+    with pytest.raises(jitter.NoiseError) as raised:
+        jitter.log_interpolator([1e4, 1e5], [1.0, -1.0])
+    assert not isinstance(raised.value, jitter.LoopLostError)
+
+
 def test_flicker_corner():
     f = np.geomspace(1e3, 1e8, 51)
     assert jitter.flicker_corner(f, 1.0 + 1e6 / f) == pytest.approx(1e6, rel=0.3)
