@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -91,7 +92,10 @@ def kit_inverter(cfg):
                       re.MULTILINE | re.DOTALL)
     if not match:
         raise BenchError(f"sky130_fd_sc_hd__inv_1 not found in {source}")
-    target.write_text(match.group(0) + "\n")
+    # decks started side by side may ask at once, so the copy lands whole or not at all
+    partial = target.with_name(f"kit_inv.{os.getpid()}.{threading.get_ident()}.tmp")
+    partial.write_text(match.group(0) + "\n")
+    os.replace(partial, target)
     return target
 
 
@@ -174,8 +178,9 @@ def stop(started):
 def run_lanes(lanes, poll=1.0):
     """Runs decks side by side, one ngspice process a lane, each lane's decks in turn.
 
-    lanes is a list of lists of (path, text). Returns the CPU minutes of each deck by path. A failed
-    deck stops the others and raises.
+    lanes is a list of lists of (path, text), or of functions that return (path, text) when the lane
+    comes to them, or None while a deck that they need has not finished. Returns the CPU minutes of
+    each deck by path. A failed deck stops the others and raises.
     """
     queues = [list(lane) for lane in lanes]
     running, minutes = {}, {}
@@ -183,9 +188,16 @@ def run_lanes(lanes, poll=1.0):
         while True:
             for index, queue in enumerate(queues):
                 if index not in running and queue:
-                    path, text = queue.pop(0)
-                    running[index] = start(path, text)
+                    entry = queue[0]
+                    if callable(entry):
+                        entry = entry()
+                        if entry is None:
+                            continue
+                    queue.pop(0)
+                    running[index] = start(*entry)
             if not running:
+                if any(queues):
+                    raise BenchError("a deck waits for one that no lane runs")
                 return minutes
             ended = False
             for index in list(running):

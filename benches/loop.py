@@ -22,11 +22,12 @@ T_REF = 1.0 / F_REF
 STEPS_PER_CYCLE = 200
 
 # LOOP DECK
-# With KLU the bench costs about 34 CPU minutes a corner (26 for the loop deck, 5 for the whole-deck null and
-# 2.5 for the null search at tt); with the default solver 34 to 51 for the loop deck alone (doc/loop.md). At ss
-# and ff as well it would take the sign-off run over the 200 CPU minutes that CI allows, so the sign-off run
-# keeps it at tt alone, and `make loop` runs it at any corner.
-WHOLE_DECK_CORNERS = ("tt",)
+# The whole deck's run to settle took 26.0 CPU minutes at tt with KLU on the machine of 44741d7's run and
+# 72.9 on the machine of 277fe59's, over the 30 a corner past which the specification's two-run split
+# serves in its place (doc/failures/ci-cpu-budget.md). The sign-off run therefore runs the split's
+# transistor half (the bracket decks below) at tt, and `make loop` runs the whole deck at any corner
+# (LOOP_CORNERS).
+SPLIT_CORNERS = ("tt",)
 PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
@@ -52,7 +53,10 @@ NULL_CYCLES = 16
 NULL_MEASURED = 4
 
 # BRACKET DECKS
-BRACKET_CYCLES = 16
+# The split's transistor half: static codes at the whole deck's null plus and minus 4 LSB, injection on
+# and one align request. From cycle 8 on, every cycle must hold N output cycles and every decision point
+# back to the null; the spur's 16-cycle window starts there, so the decks run 25 cycles.
+BRACKET_CYCLES = 25
 BRACKET_FROM = 8            # first cycle judged, after the alignment
 
 # RIPPLE DECK
@@ -570,13 +574,15 @@ def own_cpu_minutes():
 
 def loop_bench(cfg):
     """The phase-step deck and the pull deck at the band table's null, the model's prediction and the
-    comparison at every corner; the whole deck and its null deck beside them where it runs."""
+    comparison at every corner; beside them the whole deck and its null deck where LOOP_CORNERS names the
+    corner (make loop), or else the split's transistor half where it runs."""
     loop_settings(cfg, "loop")
-    corners = os.environ.get("LOOP_CORNERS", ",".join(WHOLE_DECK_CORNERS)).split(",")
+    corners = [name for name in os.environ.get("LOOP_CORNERS", "").split(",") if name]
     whole = cfg["corner"] in corners
-    if cfg["n"] != pull.N and not whole:
-        raise BenchError(f"the phase-step comparison runs at N = {pull.N}, and the whole deck is not run at "
-                         f"{cfg['corner']}, so N = {cfg['n']} leaves nothing to run")
+    split = not whole and cfg["corner"] in SPLIT_CORNERS
+    if cfg["n"] != pull.N and not (whole or split):
+        raise BenchError(f"the phase-step comparison runs at N = {pull.N}, and neither the whole deck nor the "
+                         f"split runs at {cfg['corner']}, so N = {cfg['n']} leaves nothing to run")
     start = deck.cpu_minutes()
     if whole:
         compile_logic(cfg)
@@ -586,24 +592,34 @@ def loop_bench(cfg):
                "cpu_minutes_search": deck.cpu_minutes() - start}
 
     # DECKS
-    # Two ngspice processes at most: the whole deck holds one lane for its run, and the shorter decks
-    # follow one another in the other.
-    paths = {name: cfg["dir"] / f"{name}.sp" for name in ("step", "pull", "free", "loop")}
-    short, whole_lane = [], []
+    # One ngspice process a lane. The bracket decks need the whole deck's null, so they follow the null
+    # deck: one in its lane, the other in a lane of its own that waits for it.
+    names = ("step", "pull", "free", "loop", "above", "below")
+    paths = {name: cfg["dir"] / f"{name}.sp" for name in names}
+    lanes = []
     if cfg["n"] == pull.N:
         pull_text, measure_pull = pull.pull_run(cfg, band, code, PULL_STEPS)
-        short += [(paths["step"], step_deck(cfg, band, code)), (paths["pull"], pull_text)]
+        lanes += [[(paths["step"], step_deck(cfg, band, code))], [(paths["pull"], pull_text)]]
     else:
         log(f"the phase-step comparison runs at N = {pull.N} only, so the step and pull decks are not run")
+    in_deck = {}
+
+    def deck_centre():
+        if not in_deck:
+            in_deck.update(deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED)))
+        return int(round(in_deck["null_deck"]))
+
+    def bracket(name, sign):
+        return (paths[name], bracket_deck(cfg, band, deck_centre() + sign * PRESET_OFFSET_LSB, name))
+
     if whole:
         preset = code + PRESET_OFFSET_LSB
         cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
-        whole_lane.append((paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg))))
-        short.append((paths["free"], free_deck(cfg, band, code, "free")))
-    if whole:
-        lanes = [whole_lane, short]
-    else:
-        lanes = [short[:1], short[1:]]
+        lanes.insert(0, [(paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg)))])
+        lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
+    elif split:
+        lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above", 1)])
+        lanes.append([lambda: bracket("below", -1) if in_deck else None])
     minutes = deck.run_lanes(lanes)
     for name, path in paths.items():
         if path in minutes:
@@ -630,28 +646,70 @@ def loop_bench(cfg):
         except ValueError as error:
             log(f"the model with the curve of every pulse: {error}")
 
-    # WHOLE DECK
+    # WHOLE DECK OR THE SPLIT'S TRANSISTOR HALF
     if whole:
-        in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
+        deck_centre()
         figures.update(measure_loop(cfg, deck.read(cfg["dir"] / "loop.txt", SAVED), null, in_deck["null_deck"]))
         figures.update(in_deck)
         figures["preset_from_null"] = preset - in_deck["null_deck"]
+    elif split:
+        results = {}
+        for name in ("above", "below"):
+            results[name] = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
+            result = results[name]
+            log(f"bracket deck {name} the null: {result['early']} early, {result['late']} late, {result['none']} "
+                f"without a decision; worst count error {result['count_error']}; spur {result['spur_dbc']:.1f} dBc, "
+                f"power {result['power_mw']:.2f} mW")
+        figures.update(in_deck)
+        figures.update(bracket_figures(results))
+        log("spur and power come from the split's transistor half (the worse bracket deck); the split's "
+            "settling run is not built, so the bench prints no lock figure")
     else:
-        log(f"the whole deck is not run at {cfg['corner']} in the sign-off run: it takes about 34 CPU minutes a "
-            "corner, and at ss and ff as well it would take the sign-off run over the 200 CPU minutes that CI "
-            "allows, while the two-run split is not built; the bench prints no lock, spur or power figures here, "
+        log(f"neither the whole deck nor the split's transistor half runs at {cfg['corner']} in the sign-off run "
+            "(CPU time, doc/failures/ci-cpu-budget.md); the bench prints no lock, spur or power figures here, "
             f"and `make loop CORNER={cfg['corner']}` runs the whole deck")
     figures["cpu_minutes"] = deck.cpu_minutes() - start + own_cpu_minutes()
     return figures
 
 
 def measure_bracket(cfg, wave):
-    """Detector results from BRACKET_FROM on: counts of early, late and cycles without a decision."""
+    """From BRACKET_FROM on: the detector's early, late and missing decisions, the output's count in
+    each reference cycle, and the spur and power over the 16 cycles from there."""
     t = wave["time"]
-    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
+    vdd = cfg["vdd"]
+    ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
     ref_edges = ref_edges[(ref_edges > BRACKET_FROM * T_REF) & (ref_edges < t[-1] - 2e-9)]
     detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], ref_edges - 1e-9, 0.75)
-    return [int(np.count_nonzero(detector == value)) for value in (1, -1, 0)]
+    early, late, none = (int(np.count_nonzero(detector == value)) for value in (1, -1, 0))
+    out_edges = wf.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    start = ref_edges[0]
+    try:
+        verdict = wf.lock_verdict(ref_edges, out_edges, cfg["n"], cfg["period"], 0, 0, detector,
+                                  len(ref_edges) - 1)
+        spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], start)
+        power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], start, start + SPUR_CYCLES * T_REF)
+    except ValueError as error:
+        raise BenchError(f"bracket deck: {error}") from None
+    return {"early": early, "late": late, "none": none, "count_error": verdict["worst_count_error"],
+            "phase_dev_ps": verdict["max_phase_dev_s"] * 1e12, "drift_ps": verdict["drift_s"] * 1e12,
+            "spur_dbc": spur, "power_mw": power}
+
+
+def bracket_figures(results):
+    """results: the two decks' measures by 'above' and 'below'. The worse deck's spur and power are the
+    most that a loop settled between the two codes can show."""
+    above, below = results["above"], results["below"]
+    figures = {}
+    for name, result in results.items():
+        figures.update({f"bracket_{name}_{key}": value for key, value in result.items()})
+    towards = above["late"] == 0 and above["none"] == 0 and below["early"] == 0 and below["none"] == 0
+    counts = above["count_error"] == 0 and below["count_error"] == 0
+    figures["bracket_towards_null"] = int(towards)
+    figures["bracket_counts_ok"] = int(counts)
+    figures["bracket_ok"] = int(towards and counts)
+    figures["spur_dbc"] = max(above["spur_dbc"], below["spur_dbc"])
+    figures["power_mw"] = max(above["power_mw"], below["power_mw"])
+    return figures
 
 
 def bracket_bench(cfg):
@@ -662,17 +720,12 @@ def bracket_bench(cfg):
     deck.run(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
     in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
     centre = int(round(in_deck["null_deck"]))
-    runs = {}
-    for sign, name in ((1, "above"), (-1, "below")):
-        code = centre + sign * PRESET_OFFSET_LSB
-        runs[name] = deck.start(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], code, name))
+    lanes = [[(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], centre + sign * PRESET_OFFSET_LSB, name))]
+             for sign, name in ((1, "above"), (-1, "below"))]
+    deck.run_lanes(lanes)
     figures = {"band": null["band"], "code": null["code"], "null_deck": in_deck["null_deck"]}
-    for name, started in runs.items():
-        deck.finish(started)
-        early, late, none = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
-        figures.update({f"{name}_early": early, f"{name}_late": late, f"{name}_none": none})
-    figures["towards_null"] = int(figures["above_late"] == 0 and figures["above_none"] == 0
-                                  and figures["below_early"] == 0 and figures["below_none"] == 0)
+    figures.update(bracket_figures({name: measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
+                                    for name in ("above", "below")}))
     figures["cpu_minutes"] = (children_seconds() - before) / 60
     return figures
 

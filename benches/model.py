@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,6 +32,10 @@ BAND_STEP = 0.035          # rough share of frequency from one band to the next,
 GUESS_MARGIN = 1.15
 FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
 TRACK_TARGET_KHZ = 300.0
+# Ring points of one batch run in up to this many ngspice processes side by side, and the DAC step, the
+# pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
+# same; the bench's wall time is what a circuit fault's three reruns wait for.
+PROCESSES = 4
 PLANT_FILE = "plant.json"
 JITTER_FILE = "jitter.json"
 
@@ -60,7 +65,14 @@ def guess(table, band, code):
 def measure_points(cfg, table, points, name):
     runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True), guess(table, band, code))
             for band, code in points]
-    waves = ring.run_batch(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES)
+    # each run is its own transient in its own session or shared, with the same result either way
+    shares = [runs[k::PROCESSES] for k in range(min(PROCESSES, len(runs)))]
+    with ThreadPoolExecutor(len(shares)) as pool:
+        parts = [pool.submit(ring.run_batch, cfg, name if len(shares) == 1 else f"{name}_{k}", share,
+                             kit_drive=True, cycles=RING_CYCLES) for k, share in enumerate(shares)]
+        waves = {}
+        for part in parts:
+            waves.update(part.result())
     for (band, code), (label, _, _) in zip(points, runs):
         table.add(band, code, waves[label]["f"])
         log(f"ring at band {band:2d}, code {code:4d}: {waves[label]['f'] / 1e6:.3f} MHz")
@@ -192,13 +204,14 @@ def cpu_minutes():
 # ring's sensitivity to its bias inputs, the reference path on the pulse's timing and the output path on
 # the output's edges (benches/noise.py). The sampled loop shapes the ring's and the reference's noise.
 
-def jitter_figures(cfg, parameters, n):
-    settle = parameters.settle.get(n)
-    if settle is None:
+def noise_point(settle, n):
+    point = settle.get(n)
+    if point is None:
         raise BenchError(f"N = {n} has no settle point, so the ring's noise has no operating point")
-    band, code = settle["band"], int(round(settle["code"]))
-    ring_part = noise.ring_noise(cfg, band, code)
-    reference_part = noise.reference_noise(cfg)
+    return point["band"], int(round(point["code"]))
+
+
+def jitter_figures(cfg, parameters, n, ring_part, reference_part):
     frequency = ring_part["frequency"]
     rates = {name: jitter.log_interpolator(frequency, density) for name, density in ring_part["rate"].items()}
     reference = jitter.log_interpolator(reference_part["frequency"], reference_part["density"])
@@ -300,12 +313,21 @@ def bench(cfg):
     if 16 not in settle:
         raise BenchError("N = 16 has no settle point, so the pull deck has no start")
     band, code = settle[16]["band"], int(round(settle[16]["code"]))
-    kvreg = vreg_sensitivity(cfg, band, code)
-    log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
 
-    # DAC STEP AND PULL AT N = 16
-    lag = dac_lag(cfg, band, code)
-    pull_figures, curve = pull.run_pull(cfg, band, code, PULL_STEPS)
+    # DAC STEP AND PULL AT N = 16, RING AND REFERENCE NOISE AT N
+    n = deck.division_ratio(os.environ.get("N", "16"))
+    noise_band, noise_code = noise_point(settle, n)
+    with ThreadPoolExecutor(5) as pool:
+        kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
+        lag_run = pool.submit(dac_lag, cfg, band, code)
+        pull_run = pool.submit(pull.run_pull, cfg, band, code, PULL_STEPS)
+        ring_run = pool.submit(noise.ring_noise, cfg, noise_band, noise_code)
+        reference_run = pool.submit(noise.reference_noise, cfg)
+        kvreg = kvreg_run.result()
+        lag = lag_run.result()
+        pull_figures, curve = pull_run.result()
+        ring_part, reference_part = ring_run.result(), reference_run.result()
+    log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
 
     # PLANT
     # A search after a failed attempt can visit a band that no first search did. The budget of the
@@ -318,9 +340,8 @@ def bench(cfg):
     log(f"pull curve: lock {curve['lock_s'] * 1e12:.1f} ps, beta {curve['beta']:.3f} (the model's local fit "
         f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
 
-    n = deck.division_ratio(os.environ.get("N", "16"))
     try:
-        noise_figures, detector = jitter_figures(cfg, parameters, n)
+        noise_figures, detector = jitter_figures(cfg, parameters, n, ring_part, reference_part)
     except jitter.LoopLostError as error:
         # A loop that slips or loses its pulses under the estimated noise has no finite jitter. The lock
         # rows do not depend on the estimate, so they are still printed; the jitter and tracking

@@ -397,6 +397,31 @@ def test_a_failed_deck_stops_the_other_lane(fake_ngspice):
     assert ("end", "long.sp") not in {(kind, name) for kind, name, _ in events(runs)}
 
 
+def test_a_deferred_deck_waits_for_the_one_it_needs(fake_ngspice):
+    """A lane's entry may be a function that names its deck only once another lane's deck has ended."""
+    runs = fake_ngspice
+    first, after, beside = (runs / f"{name}.sp" for name in ("first", "after", "beside"))
+    done = {}
+
+    def after_first():
+        done["first"] = True
+        return after, "* after\n0.1\n"
+
+    def beside_after():
+        return (beside, "* beside\n0.1\n") if done else None
+
+    minutes = deck.run_lanes([[(first, "* first\n0.3\n"), after_first], [beside_after]], poll=0.05)
+    assert set(minutes) == {first, after, beside}
+    times = {(kind, name): time for kind, name, time in events(runs)}
+    assert times[("start", "after.sp")] >= times[("end", "first.sp")]
+    assert times[("start", "beside.sp")] >= times[("end", "first.sp")]
+
+
+def test_a_deck_that_waits_for_nothing_that_runs_fails(fake_ngspice):
+    with pytest.raises(BenchError, match="waits"):
+        deck.run_lanes([[lambda: None]], poll=0.05)
+
+
 # IMPORT ORDER
 
 def test_model_package_ahead_of_model_bench_with_root_on_pythonpath():

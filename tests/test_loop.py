@@ -242,3 +242,36 @@ def test_deciding_pull_leaves_out_the_pulses_with_the_window_low():
     assert kept["lock_s"] == pytest.approx(10e-12, abs=0.1e-12)
     # with them the local fit's slope falls
     assert measure_pull.lock_point(every["phase_s"], every["shift_s"], T0)[1] < 0.95 * kept["beta"]
+
+
+# BRACKET DECKS
+
+def bracket(early, late, none=0, count_error=0, spur=-36.0, power=6.8):
+    return {"early": early, "late": late, "none": none, "count_error": count_error, "phase_dev_ps": 1.0,
+            "drift_ps": 0.0, "spur_dbc": spur, "power_mw": power}
+
+
+def test_bracket_holds_when_every_decision_points_back_to_the_null():
+    # above the null the ring runs fast, its edge comes early, and an early decision steps the DAC down
+    figures = loop.bracket_figures({"above": bracket(16, 0, spur=-37.1, power=6.85),
+                                    "below": bracket(0, 16, spur=-36.0, power=6.84)})
+    assert figures["bracket_ok"] == 1
+    # the worse deck gives the spur and the power
+    assert figures["spur_dbc"] == -36.0 and figures["power_mw"] == 6.85
+    assert figures["bracket_above_early"] == 16
+
+
+@pytest.mark.parametrize("above, below", [
+    (bracket(15, 1), bracket(0, 16)),             # one decision away from the null above it
+    (bracket(16, 0), bracket(0, 15, none=1)),     # a cycle without a decision below it
+    (bracket(16, 0), bracket(16, 0)),             # every decision early on both sides: the zero lies below
+])
+def test_bracket_fails_on_a_decision_away_from_the_null(above, below):
+    figures = loop.bracket_figures({"above": above, "below": below})
+    assert figures["bracket_towards_null"] == 0 and figures["bracket_ok"] == 0
+
+
+def test_bracket_fails_on_a_wrong_count():
+    figures = loop.bracket_figures({"above": bracket(16, 0, count_error=1), "below": bracket(0, 16)})
+    assert figures["bracket_towards_null"] == 1
+    assert figures["bracket_counts_ok"] == 0 and figures["bracket_ok"] == 0

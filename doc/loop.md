@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
-With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle), over the 30 minutes a corner that the specification allows before its two-run split serves. With KLU (sign-off run of 44741d7) it took 26.0 minutes, and the bench 33.7 with its null deck and null search, but at ss and ff as well the sign-off run would go over the 200 CPU minutes that CI allows. The split is not built, so the sign-off run keeps the whole deck at tt alone, and at ss and ff the bench runs only the phase-step comparison below, which leaves lock_corners and the spur at those corners open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
+With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle). With KLU it took 26.0 minutes (sign-off run of 44741d7), and on the slower machine of 277fe59's run 72.9, with the bench at 130.7 and about 90 minutes of wall time, which held the whole sign-off run past CI's limit (doc/failures/ci-cpu-budget.md). Both are over the 30 minutes a corner past which the specification's two-run split serves in place of the run to settle. So the sign-off run no longer runs the whole deck: at tt the loop bench runs the split's transistor half (Bracket decks, below), from which the spur and power rows take their figures, and at ss and ff the phase-step comparison alone. The split's settling run is not built, so no sign-off run prints loop.locked, and lock_typical and lock_corners stay open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
 
 ## Sequence
 
@@ -95,7 +95,13 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Bracket decks
 
-`make bracket CORNER=tt` runs the whole deck's null first and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on, one align request and 16 reference cycles, and counts the detector's decisions from cycle 8 on. Every decision must point back to the null (towards_null = 1). They are the transistor half of the specification's two-run split, and they set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md).
+The transistor half of the specification's two-run split. The loop bench runs it at tt in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` at any corner. The whole deck's null comes first (the null deck above), and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on (16 cycles):
+
+- every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
+- every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
+- the spur (the larger 50 MHz sideband of CLK_OUT) and the power from the 1.8 V source are taken over the same 16 cycles, and loop.spur_dbc and loop.power_mw are the worse of the two decks, which is the most that a loop settled between the two codes can show.
+
+bracket_ok is 1 when both hold, and the project's row split_bracket holds it at tt. The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
 
 ## Runs
 

@@ -66,3 +66,15 @@ Tried and not kept: the ripple deck at 100 time steps a ring period in place of 
 The machine of 2026-12-23 ran the same decks about three times slower: with every core busy, the loop bench at ss printed 38.1 CPU minutes against 12.1, the ripple bench at tt 40.4 against 14.5 and the model bench at tt 34.2 against 10.8 (clean clone of 5e47dc9, stopped before its end). The tt loop deck would then pass the loop bench's 90-minute time-out and the ripple bench come close to its 60, so these time-outs, which only guard against a hang, are now 120 and 90 minutes.
 
 The clean-clone run of 277fe59 on that slower machine took 118 minutes of wall time and 598.3 CPU minutes of user time and 3.6 of system time, with every core busy. The earlier machine ran the same decks about three times faster, so the run says nothing of the 200 CPU minutes there, and the estimate above is not measured.
+
+## Third pass: CI's limit
+
+The project's CI run of 4ab70d2 did not finish within CI's 120 minutes: its spec check ended, with every figure of the run of 277fe59, and the fault check was stopped while it ran the model bench again in the patched copy. On the machine of 277fe59's run the spec check alone took 5428 s, held up by the loop bench at tt (about 90 minutes of wall time: the null search, then the whole deck's 72.9 CPU minutes in one ngspice process), and the model bench, which ran its decks one after another, took about 35 minutes of wall time at each corner, which the fault check waits for once more.
+
+Measured on that machine with nothing else running, one ring deck of the model bench's search took 12.1 s alone, 14 to 16 s two at a time, 15 to 18 s four at a time and 18 to 24 s eight at a time, so the CPU minutes that a bench prints under a full sign-off run are about 1.7 times those of the same deck run alone, and the total is what limits the wall time.
+
+Changes:
+
+- The whole deck's run to settle took 72.9 CPU minutes at tt on that machine and 26.0 on the earlier one, both over the 30 minutes a corner past which the specification's two-run split serves in its place. The sign-off run's loop bench at tt now runs the split's transistor half in its place: the whole deck's null deck and then the two bracket decks at that null plus and minus 4 LSB (25 reference cycles each, side by side), from which the spur and power rows take their figures. The split's settling run is not built, so loop.locked is not printed and lock_typical stays open. `make loop` runs the whole deck.
+- The loop bench runs its decks in up to four ngspice processes (phase step, pull, null deck then one bracket deck, and the other bracket deck once the null is known) in place of two.
+- The model bench runs the ring points of each search batch in up to four ngspice processes, and the DAC step, K_vreg, the pull deck and the two noise decks side by side once the settle points are known. Its CPU time does not change; its wall time, which the circuit fault's three reruns wait for, does.
