@@ -95,7 +95,7 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Bracket decks
 
-The transistor half of the specification's two-run split. The loop bench runs it at tt in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` at any corner. The whole deck's null comes first (the null deck above), and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on (16 cycles):
+The transistor half of the specification's two-run split. The loop bench runs it at tt in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` at any corner. The whole deck's null comes first (the null deck above), and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
 
 - every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
 - every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
@@ -109,6 +109,7 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim ... loop` at c89b73b's benches (the split_bracket row was added to the configuration after the run started), beside the model bench at tt for its first 16 minutes, on the machine of 277fe59's run | tt | split's transistor half: whole-deck null 459.72, bracket decks at 464 and 456; above, 17 early, 0 late, 0 without a decision; below, 0 early, 17 late, 0 without; every cycle 16 output cycles (bracket_ok 1); spur -37.1 and -36.0 dBc, power 6.85 and 6.85 mW, phase within 3.7 and 4.8 ps, drift -0.56 and -0.07 ps; phase step and pull as in the run of 277fe59 (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %); CPU minutes: null search 7.7, step 16.7, pull 13.2, null deck 13.5, bracket decks 17.9 and 17.8; 39.3 minutes of wall time for the bench |
 | `bash .ci/run` in a clean clone of 277fe59, pull deck at 100 steps a period, on a machine about three times slower than that of the runs below | tt | whole deck as in the run of 44741d7: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.72), drift 0.74 ps, spur -35.9 dBc, power 6.83 mW; agreement 19.0 % (Phase step); 72.9 CPU minutes for the loop deck, 130.7 for the bench; the sign-off run ended at 5428 s for its spec check |
 | same run | ss, ff | agreement 6.3 and 12.5 %; 43.9 and 47.0 CPU minutes for the bench |
 | `signoff sim ... loop` at 3910f98, the whole deck beside the phase-step comparison (phase-step, pull and null decks in turn in a second ngspice process) | tt | whole deck as in the run of 44741d7 below: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.7), drift 0.7 ps, spur -35.9 dBc, power 6.83 mW, initial phase error -169 ps; 26.9 CPU minutes for the loop deck, 5.0 for the null deck, 2.3 for the null search, 44.6 for the bench; agreement 20.5 % (Phase step) |

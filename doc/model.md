@@ -144,6 +144,8 @@ Every run flagged, but none within 15 us at tt and ss. The slow residual of one 
 
 The left figure is the model at tt, N = 16, residual +1 count around the aim, injection at phase 0, with the logic as built (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
 
+Since c89b73b the bench runs the ring points of each search batch in up to four ngspice processes, and K_vreg, the DAC step, the pull deck and the ring and reference noise decks side by side once the settle points are known, so that the circuit fault's three reruns wait less. `signoff sim signoff/oshen_tick.toml model --corner tt` at c89b73b, on the machine of 277fe59's run and beside the loop bench, took 15.8 minutes of wall time against about 35 in that run, and 32.6 CPU minutes of user time. Every figure it printed equals that run's but the reference path's, which that run took at a 40 ps step: 2.28 ps in place of 5.92, and 24.43 ps rms in all in place of 25.03 (estimate from .noise and impulse sensitivity through the sampled loop, schematic).
+
 ## The ring bench's settle points
 
 The ring bench prints, for each N, the band whose mid-code frequency (read off the band's line between its DAC ends) is nearest N x 50 MHz, the code on that line, and the DAC's step from two runs 8 codes either side (settle_band_nNN, settle_code_nNN, lsb_pct_nNN). Runs: `signoff sim signoff/oshen_tick.toml ring` at 0c6427a (tt) and at 99c4f74 (ss and ff, each with its own `--out`), schematic.
