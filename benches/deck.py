@@ -121,6 +121,17 @@ def word(prefix, width, value):
 
 
 # NGSPICE
+# Niceness that this process gives the ngspice runs it starts. Benches of short decks that may run side by
+# side raise it, so that where the sign-off run has more decks than cores, the loop decks, which are the
+# longest single runs, keep their share of a core.
+NICENESS = 0
+
+
+def _command(deck):
+    prefix = ["nice", "-n", str(NICENESS)] if NICENESS else []
+    return prefix + ["ngspice", "-b", deck.name]
+
+
 def run(deck, text, timeout=None):
     """Write and run one deck in batch mode, return its log; any failure raises."""
     deck = pathlib.Path(deck)
@@ -128,10 +139,10 @@ def run(deck, text, timeout=None):
     log_path = deck.with_suffix(".log")
     try:
         with open(log_path, "w") as log_file:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log_file,
+            result = subprocess.run(_command(deck), cwd=deck.parent, stdout=log_file,
                                     stderr=subprocess.STDOUT, timeout=timeout)
     except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
+        raise BenchError(f"{_command(deck)[0]} is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {deck.name}") from None
     output = log_path.read_text(errors="replace")
@@ -147,11 +158,11 @@ def start(deck, text):
     deck.write_text(text)
     log_file = open(deck.with_suffix(".log"), "w")
     try:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log_file,
+        process = subprocess.Popen(_command(deck), cwd=deck.parent, stdout=log_file,
                                    stderr=subprocess.STDOUT)
     except FileNotFoundError:
         log_file.close()
-        raise BenchError("ngspice is not on PATH") from None
+        raise BenchError(f"{_command(deck)[0]} is not on PATH") from None
     return deck, process, log_file
 
 

@@ -65,14 +65,7 @@ def guess(table, band, code):
 def measure_points(cfg, table, points, name):
     runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True), guess(table, band, code))
             for band, code in points]
-    # each run is its own transient in its own session or shared, with the same result either way
-    shares = [runs[k::PROCESSES] for k in range(min(PROCESSES, len(runs)))]
-    with ThreadPoolExecutor(len(shares)) as pool:
-        parts = [pool.submit(ring.run_batch, cfg, name if len(shares) == 1 else f"{name}_{k}", share,
-                             kit_drive=True, cycles=RING_CYCLES) for k, share in enumerate(shares)]
-        waves = {}
-        for part in parts:
-            waves.update(part.result())
+    waves = ring.run_shared(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES, processes=PROCESSES)
     for (band, code), (label, _, _) in zip(points, runs):
         table.add(band, code, waves[label]["f"])
         log(f"ring at band {band:2d}, code {code:4d}: {waves[label]['f'] / 1e6:.3f} MHz")
@@ -131,7 +124,7 @@ def vreg_sensitivity(cfg, band, code):
     for index, vreg in enumerate((1.5 - ring.VREG_STEP / 2, 1.5 + ring.VREG_STEP / 2)):
         runs.append((f"kvreg_{index}", ring.settings(cfg, band, code, kit_drive=True) + [f"alter vreg dc = {vreg:g}"],
                      deck.F_REF * 16 * 1.2))
-    waves = ring.run_batch(cfg, "kvreg", runs, ideal_vreg=True, kit_drive=True, cycles=RING_CYCLES)
+    waves = ring.run_shared(cfg, "kvreg", runs, ideal_vreg=True, kit_drive=True, cycles=RING_CYCLES)
     low, high = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
     return (high - low) / (0.5 * (high + low)) / ring.VREG_STEP
 
@@ -370,4 +363,5 @@ def bench(cfg):
 
 
 if __name__ == "__main__":
+    deck.NICENESS = 5
     sys.exit(deck.main(bench, "model"))

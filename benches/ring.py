@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -155,6 +156,21 @@ def run_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
     return waves
 
 
+def run_shared(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None, processes=4):
+    """run_batch with the runs dealt out to up to `processes` ngspice sessions side by side. Each run is a
+    transient of its own from its own operating point, so a run gives the same result in any session."""
+    shares = [runs[k::processes] for k in range(min(processes, len(runs)))]
+    if len(shares) == 1:
+        return run_batch(cfg, name, runs, ideal_vreg, kit_drive, cycles)
+    with ThreadPoolExecutor(len(shares)) as pool:
+        parts = [pool.submit(run_batch, cfg, f"{name}_{k}", share, ideal_vreg, kit_drive, cycles)
+                 for k, share in enumerate(shares)]
+    waves = {}
+    for part in parts:
+        waves.update(part.result())
+    return waves
+
+
 # SETTLE POINTS
 # The band search counts at mid code. Its frequency is read off the band's line between the DAC ends,
 # which is within a few tenths of a percent of a run at code 512 and costs none.
@@ -196,7 +212,7 @@ def bench(cfg):
 
     # BAND SWEEP
     # the two ends of the range set the step estimate of every other run
-    ends = run_batch(cfg, "ends", [("end_lo", settings_at(0, 0), 0.7e9),
+    ends = run_shared(cfg, "ends", [("end_lo", settings_at(0, 0), 0.7e9),
                                    ("end_hi", settings_at(BANDS - 1, CODE_TOP), 2.0e9)])
     bottom, top = ends["end_lo"]["f"], ends["end_hi"]["f"]
 
@@ -208,7 +224,7 @@ def bench(cfg):
     for band in range(BANDS):
         runs.append(("b%02d_lo" % band, settings_at(band, 0), estimate(band, 0)))
         runs.append(("b%02d_hi" % band, settings_at(band, CODE_TOP), estimate(band, CODE_TOP)))
-    waves = run_batch(cfg, "bands", runs)
+    waves = run_shared(cfg, "bands", runs)
     table = {}
     for band in range(BANDS):
         low, high = waves["b%02d_lo" % band], waves["b%02d_hi" % band]
@@ -228,7 +244,7 @@ def bench(cfg):
     for band in lsb_bands:
         for code in LSB_CODES:
             runs.append(("lsb_b%02d_c%04d" % (band, code), settings_at(band, code), table[band][1]["f"] * 1.05))
-    waves = run_batch(cfg, "lsb", runs)
+    waves = run_shared(cfg, "lsb", runs)
     lsb_shares = []
     for band in lsb_bands:
         first = waves["lsb_b%02d_c%04d" % (band, LSB_CODES[0])]["f"]
@@ -242,7 +258,7 @@ def bench(cfg):
     for index, vreg in enumerate((1.5 - VREG_STEP / 2, 1.5 + VREG_STEP / 2)):
         alters = settings_at(target_band, target_code) + ["alter vreg dc = %g" % vreg]
         runs.append(("kvreg_%d" % index, alters, target["f"] * 1.1))
-    waves = run_batch(cfg, "kvreg", runs, ideal_vreg=True)
+    waves = run_shared(cfg, "kvreg", runs, ideal_vreg=True)
     low_f, high_f = waves["kvreg_0"]["f"], waves["kvreg_1"]["f"]
     kvreg = (high_f - low_f) / (0.5 * (high_f + low_f)) / VREG_STEP
 
@@ -253,7 +269,7 @@ def bench(cfg):
     for n, (band, code) in points.items():
         for end, slope_code in zip(("lo", "hi"), slope_codes(code)):
             runs.append(("settle_n%d_%s" % (n, end), settings_at(band, slope_code), table[band][1]["f"] * 1.05))
-    waves = run_batch(cfg, "settle", runs)
+    waves = run_shared(cfg, "settle", runs)
     settle_figures = {}
     for n, (band, code) in points.items():
         low, high = slope_codes(code)
@@ -297,4 +313,5 @@ def bench(cfg):
 
 
 if __name__ == "__main__":
+    deck.NICENESS = 5
     sys.exit(deck.main(bench, "ring"))

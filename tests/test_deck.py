@@ -433,3 +433,12 @@ def test_model_package_ahead_of_model_bench_with_root_on_pythonpath():
     done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert Path(done.stdout.strip()) == ROOT / "model" / "__init__.py"
+
+
+# NICENESS
+
+def test_decks_start_at_the_bench_niceness(monkeypatch, tmp_path):
+    monkeypatch.setattr(deck, "NICENESS", 0)
+    assert deck._command(tmp_path / "a.sp") == ["ngspice", "-b", "a.sp"]
+    monkeypatch.setattr(deck, "NICENESS", 5)
+    assert deck._command(tmp_path / "a.sp") == ["nice", "-n", "5", "ngspice", "-b", "a.sp"]

@@ -73,3 +73,25 @@ def test_alter_bits_kit_drive_inverts():
     kit = ring.alter_bits("d", 3, 0b101, 1.8, kit_drive=True)
     assert plain == ["alter vd0 dc = 1.8", "alter vd1 dc = 0", "alter vd2 dc = 1.8"]
     assert kit == ["alter vd0_a dc = 0", "alter vd1_a dc = 1.8", "alter vd2_a dc = 0"]
+
+
+def test_run_shared_deals_every_run_to_one_session(monkeypatch):
+    sessions = {}
+
+    def fake_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
+        sessions[name] = [label for label, _, _ in runs]
+        return {label: {"f": guess} for label, _, guess in runs}
+
+    monkeypatch.setattr(ring, "run_batch", fake_batch)
+    runs = [(f"r{k}", [], 1e9 + k) for k in range(10)]
+    waves = ring.run_shared({}, "bands", runs, processes=4)
+    assert waves == {f"r{k}": {"f": 1e9 + k} for k in range(10)}
+    assert sorted(sessions) == ["bands_0", "bands_1", "bands_2", "bands_3"]
+    assert sorted(label for labels in sessions.values() for label in labels) == sorted(waves)
+
+
+def test_run_shared_keeps_a_lone_run_in_one_named_session(monkeypatch):
+    names = []
+    monkeypatch.setattr(ring, "run_batch", lambda cfg, name, runs, *rest: names.append(name) or {})
+    ring.run_shared({}, "ends", [("end_lo", [], 7e8)])
+    assert names == ["ends"]

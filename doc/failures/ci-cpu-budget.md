@@ -77,4 +77,6 @@ Changes:
 
 - The whole deck's run to settle took 72.9 CPU minutes at tt on that machine and 26.0 on the earlier one, both over the 30 minutes a corner past which the specification's two-run split serves in its place. The sign-off run's loop bench at tt now runs the split's transistor half in its place: the whole deck's null deck and then the two bracket decks at that null plus and minus 4 LSB (25 reference cycles each, side by side), from which the spur and power rows take their figures. The split's settling run is not built, so loop.locked is not printed and lock_typical stays open. `make loop` runs the whole deck.
 - The loop bench runs its decks in up to four ngspice processes (phase step, pull, null deck then one bracket deck, and the other bracket deck once the null is known) in place of two.
+- The ring bench deals its band ends, LSB steps and settle points out to four ngspice sessions side by side (`ring.run_shared`): its wall time had been about 25 minutes in one session, and the benches queued behind the first eight (a ripple bench among them) waited for it.
+- The ring and model benches start their ngspice runs at niceness 5, so that where the sign-off run has more decks than cores, the loop and ripple decks, the longest single runs, keep their share of a core.
 - The model bench runs the ring points of each search batch in up to four ngspice processes, and the DAC step, K_vreg, the pull deck and the two noise decks side by side once the settle points are known. Its CPU time does not change; its wall time, which the circuit fault's three reruns wait for, does.
