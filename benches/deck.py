@@ -121,9 +121,10 @@ def word(prefix, width, value):
 
 
 # NGSPICE
-# Niceness that this process gives the ngspice runs it starts. Benches of short decks that may run side by
-# side raise it, so that where the sign-off run has more decks than cores, the loop decks, which are the
-# longest single runs, keep their share of a core.
+# Niceness that this process gives the ngspice runs it starts. The model bench raises it, so that where the
+# sign-off run has more decks than cores, the loop and ripple decks, which are the longest single runs, keep
+# their share of a core. The ring bench keeps 0: it holds one of the sign-off run's first eight places, and
+# at niceness 5 it took 25 minutes and kept a ripple bench waiting (doc/failures/ci-cpu-budget.md).
 NICENESS = 0
 
 

@@ -313,5 +313,4 @@ def bench(cfg):
 
 
 if __name__ == "__main__":
-    deck.NICENESS = 5
     sys.exit(deck.main(bench, "ring"))

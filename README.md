@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 277fe59, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs, so its time (5428 s for the spec check alone) says nothing of the budget; doc/failures/ci-cpu-budget.md estimates the CPU time on the earlier machine. Its spec check failed only on the pending row of model_agreement, which the run met at every corner and which is now removed. Every figure of the ring, cell, regulator, ripple, loop and lock rows equals that of the run of 44741d7 to the printed digits. That run of 44741d7 ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min. It is the first run with ngspice's KLU solver; the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, over the 200 that the project allows, and its figures differ from this run's by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Earlier sign-off runs of a917ceb (44.7 min wall, 166 CPU min) and of 82e99d3 (44.6 min wall), both SIGNOFF OPEN, gave the loop figures in the paragraphs below the table; doc/loop.md holds them by run. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out.
+The table below comes from `bash .ci/run` in a clean clone of commit c89b73b, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs: 100.5 minutes of wall time on 8 cores and 613 CPU minutes, against the project's 60 and 200 (doc/failures/ci-cpu-budget.md). Its ring bench at ff passed its 30-minute time-out, since raised to 60; the ring figures at ff are those of the run of 277fe59, and the ring bench, since dealt out to four ngspice sessions, gave every figure of that run at tt. Since c89b73b the sign-off run no longer runs the whole transistor deck's run to settle, which took 72.9 CPU minutes at tt on this machine, over the 30 a corner past which the specification's two-run split serves: the loop bench at tt runs the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). The ring, cell, regulator, ripple, phase-step, pull and model figures equal those of the runs of 277fe59 and 44741d7 to the printed digits, but for the jitter estimate's reference path, which the run of 277fe59 took at a 40 ps step. The run of 44741d7 on the earlier machine ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min; it is the first run with ngspice's KLU solver, and the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, with figures that differ by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -33,16 +33,17 @@ The table below comes from `bash .ci/run` in a clean clone of commit 277fe59, on
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
 | detector_offset (the project's own) | -20 to 20 ps | 38.1 | 29.0 | 14.6 | loop (the pull bench's deck) | unmet at tt and ss, listed |
 | lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | loop (the pull bench's deck) | unmet at tt and ss, listed |
-| lock_typical, closed loop on transistors | 1 | 0 | | | loop | unmet: DAC ended 9.3 codes above the whole deck's null, listed |
-| lock_corners | 1 at every corner | 0 | not run | not run | loop | listed: the whole deck runs at tt only |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -35.9 | not run | not run | loop | met at tt; ss and ff listed |
-| power at 800 MHz from 1.8 V | at most 10 mW | 6.83 | | | loop | met |
+| lock_typical, closed loop on transistors | 1 | not printed | | | loop | listed: the split's settling run is not built; the last whole deck at tt (277fe59) ended 9.3 codes above its null |
+| lock_corners | 1 at every corner | not printed | not run | not run | loop | listed |
+| split_bracket (the project's own), the split's transistor half | 1 | 1 | | | loop | met: every decision towards the null and 16 output cycles in each of 16 cycles, 4 LSB above and below |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -36.0 | not run | not run | loop (the worse bracket deck) | met at tt; ss and ff listed |
+| power at 800 MHz from 1.8 V | at most 10 mW | 6.85 | | | loop (the worse bracket deck) | met |
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.7 | 19.0 | ripple | met; stretch (20 ps) missed at tt and ss |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.36 | 9.46 | 9.36 | model | met |
-| lock_flag_time | at most 15 us | 14.96 | 13.66 | 13.40 | model | met, by 0.04 us at tt; the model fault (injection tail m=12 for 22) misses it at every corner |
-| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 40.8 | 37.5 | 68.6 | model | unmet, listed (371, 206 and 673 kHz at the plan's assumed 4.1 ps) |
-| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 25.0 | 22.6 | 32.0 | model | unmet, listed: the bias replica's noise on vbp; this run took the reference deck at a 40 ps step, which read the reference path high, and with the committed 20 ps the model bench at 2ec4894 gave 25.2, 22.2 and 30.0 |
-| model_agreement, 100 ps reference step | at most 20 % | 19.0 | 6.3 | 12.5 | loop | met (20.5, 4.1 and 17.6 with the pull deck at 80 steps a period, `signoff sim` at 3910f98) |
+| lock_flag_time | at most 15 us | 14.96 | 13.66 | 13.40 | model | met, by 0.04 us at tt; the model fault (injection tail m=12 for 22) misses it at every corner (19.94, 22.22, 18.4 us) and is caught |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 41.2 | 37.8 | 70.6 | model | unmet, listed (371, 206 and 673 kHz at the plan's assumed 4.1 ps) |
+| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 24.4 | 22.1 | 29.8 | model | unmet, listed: the bias replica's noise on vbp (23.6, 21.0 and 29.2 ps of it) |
+| model_agreement, 100 ps reference step | at most 20 % | 19.0 | 6.3 | 12.5 | loop | met |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
@@ -50,7 +51,7 @@ The table below comes from `bash .ci/run` in a clean clone of commit 277fe59, on
 
 The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner with the default solver at 643fe39 (tests/cases/logic/plant_*.json): 9.92, 9.56 and 9.42 us to phase settled and 14.94, 13.72 and 13.42 us to the flag, as the sign-off run of f5d3e0d gave. The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
 
-The loop figures are from the whole transistor deck with the logic in d_cosim, judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). From the band table's null plus 4 LSB and an initial phase error of -310 ps the ring pulled in and stayed injection-locked, and over the last 24 cycles every reference cycle held exactly 16 output cycles and a decision, the phase stayed within 1.8 ps of its median and drifted 2.4 ps, and the DAC ended at 463, 3.3 codes from the null. But every decision of the last 37 cycles read late and the final gear was still stepping up a code every 8 cycles, so the loop had not settled, and loop.locked reads 0 because the window holds decisions of one sign (doc/failures/loop-final-gear-one-sign.md). The loop deck took 34.2 CPU minutes for 86 reference cycles at tt, over the 30 a corner that the specification allows a run to settle, and the two-run split that it prescribes beyond that is not built, so the sign-off run does not run the deck at ss and ff; `make loop` ran them (doc/loop.md). The power excludes the logic, which runs in d_cosim, and the reference source.
+The whole transistor deck with the logic in d_cosim (`make loop`) is judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). Its last sign-off run at tt (clean clone of 277fe59, as 44741d7 and f5d3e0d) stepped the DAC from 462 down to 457 and up to 474 at half an LSB a decision and ended at 469, 9.3 codes above that null, so it read locked 0; earlier runs and the runs at ss and ff are in doc/loop.md. The split's transistor half that replaced it in the sign-off run holds static codes at 464 and 456: above the null every decision read early and below it every decision late, each of the 16 judged cycles held 16 output cycles, and the worse deck gave -36.0 dBc and 6.85 mW. The power excludes the logic, which runs in d_cosim, and the reference source.
 
 The sign-off run of 82e99d3 is the first with tail_dac's LSB bits steered into a dump diode, which removed a glitch of about 32 LSB at a major carry that had kicked the tt loop's phase by up to 25 ps (doc/failures/dac-lsb-carry-glitch.md). Its tt loop stopped acquisition 1.7 codes below the null instead of 3 or more, then stepped up to 464, 4.3 codes above, with every decision of the last 39 cycles late: locked 0, drift -3.9 ps, spur -36.7 dBc, power 6.83 mW, 38.0 CPU minutes for the loop deck. One DAC code moves the settled phase by under 1 ps at tt, so 4 LSB is about 3.5 ps of detector zero (doc/failures/loop-detector-zero-per-code.md).
 
@@ -92,9 +93,9 @@ make loop CORNER=tt N=16                 # closed loop on transistors, logic in 
 make check                               # logic build, self-test, pytest, signoff run on every configuration, open list
 ```
 
-`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step deck in a second ngspice process beside it. The loop deck takes 26 CPU minutes at tt with KLU (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search (2.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run keeps the whole deck at tt, because at ss and ff as well it would take the run over the 200 CPU minutes that CI allows, and the two-run split is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
+`make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step, pull and null decks in ngspice processes of their own beside it. The loop deck takes 26 CPU minutes at tt with KLU on the machine of 44741d7's run and 72.9 on the slower one of 277fe59's (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search (2.5) ahead of both. With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run no longer runs the whole deck: at tt its loop bench runs the split's transistor half in its place (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The sign-off run has no pull bench of its own: the loop bench runs the pull bench's deck at every corner for its phase-step comparison and prints its figures as loop.pull_*, and `make pull` runs it alone (`benches/long.toml`). `make bracket`, `make restart` and `make divider` run the longer decks that the sign-off run leaves out (`benches/long.toml`), whose results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The sign-off run has no pull bench of its own: the loop bench runs the pull bench's deck at every corner for its phase-step comparison and prints its figures as loop.pull_*, and `make pull` runs it alone (`benches/long.toml`). `make bracket` runs the split's transistor half alone at any corner, and `make restart` and `make divider` run longer decks that the sign-off run leaves out (`benches/long.toml`); their results are recorded in doc/loop.md. `make model N=16` runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 
 `.ci/run` installs the system packages it uses (make, python3-venv, ca-certificates), checks that the machine's tools and kit are present, and calls `make check`.
 

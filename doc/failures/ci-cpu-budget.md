@@ -78,9 +78,9 @@ Changes:
 - The whole deck's run to settle took 72.9 CPU minutes at tt on that machine and 26.0 on the earlier one, both over the 30 minutes a corner past which the specification's two-run split serves in its place. The sign-off run's loop bench at tt now runs the split's transistor half in its place: the whole deck's null deck and then the two bracket decks at that null plus and minus 4 LSB (25 reference cycles each, side by side), from which the spur and power rows take their figures. The split's settling run is not built, so loop.locked is not printed and lock_typical stays open. `make loop` runs the whole deck.
 - The loop bench runs its decks in up to four ngspice processes (phase step, pull, null deck then one bracket deck, and the other bracket deck once the null is known) in place of two.
 - The ring bench deals its band ends, LSB steps and settle points out to four ngspice sessions side by side (`ring.run_shared`): its wall time had been about 25 minutes in one session, and the benches queued behind the first eight (a ripple bench among them) waited for it.
-- The ring and model benches start their ngspice runs at niceness 5, so that where the sign-off run has more decks than cores, the loop and ripple decks, the longest single runs, keep their share of a core.
+- The model bench starts its ngspice runs at niceness 5, so that where the sign-off run has more decks than cores, the loop and ripple decks, the longest single runs, keep their share of a core.
 - The model bench runs the ring points of each search batch in up to four ngspice processes, and the DAC step, K_vreg, the pull deck and the two noise decks side by side once the settle points are known. Its CPU time does not change; its wall time, which the circuit fault's three reruns wait for, does.
 
 The clean-clone run of c89b73b (the split at tt, the loop and model benches side by side, the ring bench still in one session) on the machine of 277fe59's run took 100.5 minutes of wall time, 613.2 CPU minutes of user time and 3.7 of system time. The spec check took 4876 s, with up to 17 ngspice runs at once on 8 cores: the ring bench at ff passed its default 30-minute time-out, which failed three rows, and the ripple bench at ff, queued behind the first eight benches, started its deck after 44 minutes and held the spec check alone for its last 15. The fault check took 1077 s and caught both faults: the logic fault by logic_bench, and the circuit fault by lock_flag_time at every corner (19.94, 22.22 and 18.4 us). CPU minutes that the benches printed: loop 108.3 at tt (null search 7.7, phase step, pull, null deck and the two bracket decks), 44.8 at ss and 48.5 at ff; ripple 42.9, 42.9 and 42.2; model 36.4, 35.6 and 37.7; the fault's model runs 33.5, 33.2 and 36.9. So the cuts moved the wall time, not the work: on this machine the sign-off run still takes about three times the 200 CPU minutes that the project allows, and no cut of the benches' work was made that would not leave a row of the specification unmeasured at a corner.
 
-After it, the ring bench deals its runs out to four sessions (6.0 minutes of wall time at tt, every figure the same as in that run) and has a 60-minute time-out, and the ring and model benches run their decks at niceness 5.
+After it, the ring bench deals its runs out to four sessions (6.0 minutes of wall time at tt, every figure the same as in that run) and has a 60-minute time-out. A clean-clone run of e53add9, which also ran the ring bench's decks at niceness 5, was stopped after 30 minutes: starved under a load of 17, the ring benches took 25 minutes in their four sessions each, and the ripple bench at ff, queued behind them, started its null search only then. The ring bench now runs at niceness 0 and the model bench alone at 5.
