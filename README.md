@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit c89b73b, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs: 100.5 minutes of wall time on 8 cores and 613 CPU minutes, against the project's 60 and 200 (doc/failures/ci-cpu-budget.md). Its ring bench at ff passed its 30-minute time-out, since raised to 60; the ring figures at ff are those of the run of 277fe59, and the ring bench, since dealt out to four ngspice sessions, gave every figure of that run at tt. Since c89b73b the sign-off run no longer runs the whole transistor deck's run to settle, which took 72.9 CPU minutes at tt on this machine, over the 30 a corner past which the specification's two-run split serves: the loop bench at tt runs the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). The ring, cell, regulator, ripple, phase-step, pull and model figures equal those of the runs of 277fe59 and 44741d7 to the printed digits, but for the jitter estimate's reference path, which the run of 277fe59 took at a 40 ps step. The run of 44741d7 on the earlier machine ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min; it is the first run with ngspice's KLU solver, and the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, with figures that differ by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
+The table below comes from `bash .ci/run` in a clean clone of commit c89b73b, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs: 100.5 minutes of wall time on 8 cores and 613 CPU minutes, against the project's 60 and 200 (doc/failures/ci-cpu-budget.md). Its ring bench at ff passed its 30-minute time-out, since raised to 60; the ring figures at ff are those of the run of 277fe59, and the ring bench, since dealt out to four ngspice sessions, gave every figure of that run at tt. The clean-clone run of 3635374 ended SIGNOFF OPEN (exit 0) in 84.1 minutes and 589 CPU minutes with every figure of the table, the ring's at ff included. Since c89b73b the sign-off run no longer runs the whole transistor deck's run to settle, which took 72.9 CPU minutes at tt on this machine, over the 30 a corner past which the specification's two-run split serves: the loop bench at tt runs the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). The ring, cell, regulator, ripple, phase-step, pull and model figures equal those of the runs of 277fe59 and 44741d7 to the printed digits, but for the jitter estimate's reference path, which the run of 277fe59 took at a 40 ps step. The run of 44741d7 on the earlier machine ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min; it is the first run with ngspice's KLU solver, and the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, with figures that differ by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|

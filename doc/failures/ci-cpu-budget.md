@@ -84,3 +84,5 @@ Changes:
 The clean-clone run of c89b73b (the split at tt, the loop and model benches side by side, the ring bench still in one session) on the machine of 277fe59's run took 100.5 minutes of wall time, 613.2 CPU minutes of user time and 3.7 of system time. The spec check took 4876 s, with up to 17 ngspice runs at once on 8 cores: the ring bench at ff passed its default 30-minute time-out, which failed three rows, and the ripple bench at ff, queued behind the first eight benches, started its deck after 44 minutes and held the spec check alone for its last 15. The fault check took 1077 s and caught both faults: the logic fault by logic_bench, and the circuit fault by lock_flag_time at every corner (19.94, 22.22 and 18.4 us). CPU minutes that the benches printed: loop 108.3 at tt (null search 7.7, phase step, pull, null deck and the two bracket decks), 44.8 at ss and 48.5 at ff; ripple 42.9, 42.9 and 42.2; model 36.4, 35.6 and 37.7; the fault's model runs 33.5, 33.2 and 36.9. So the cuts moved the wall time, not the work: on this machine the sign-off run still takes about three times the 200 CPU minutes that the project allows, and no cut of the benches' work was made that would not leave a row of the specification unmeasured at a corner.
 
 After it, the ring bench deals its runs out to four sessions (6.0 minutes of wall time at tt, every figure the same as in that run) and has a 60-minute time-out. A clean-clone run of e53add9, which also ran the ring bench's decks at niceness 5, was stopped after 30 minutes: starved under a load of 17, the ring benches took 25 minutes in their four sessions each, and the ripple bench at ff, queued behind them, started its null search only then. The ring bench now runs at niceness 0 and the model bench alone at 5.
+
+The clean-clone run of 3635374 (ring bench in four sessions at niceness 0, model bench at 5) on the same machine ended SIGNOFF OPEN with exit 0 in 84.1 minutes of wall time, 589.0 CPU minutes of user time and 3.4 of system time. The spec check took 3942 s and the fault check 1041 s, which caught both faults. Every figure of the ring, model and loop benches equals that of the runs of 277fe59 (ring) and c89b73b (model, loop) to the printed digits. The ripple bench at ff started 12 minutes into the spec check and held it alone for its last minutes. The margin against CI's 120 minutes is about 36 minutes on this machine, and the project's 60 minutes and 200 CPU minutes are still not met here.
