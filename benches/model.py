@@ -32,8 +32,8 @@ BAND_STEP = 0.035          # rough share of frequency from one band to the next,
 GUESS_MARGIN = 1.15
 FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
 TRACK_TARGET_KHZ = 300.0
-# Ring points of one batch run in up to this many ngspice processes side by side, and the DAC step, the
-# pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
+# Ring points of one batch run in up to this many ngspice processes side by side, and K_vreg, the DAC step,
+# the pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
 # same; the bench's wall time is what a circuit fault's three reruns wait for.
 PROCESSES = 4
 PLANT_FILE = "plant.json"
