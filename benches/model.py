@@ -276,22 +276,26 @@ def model_figures(parameters, constants=lock.Constants(), timing_noise=lock.TIMI
         figures[f"pullin_delay_pct_n{n}"] = 100 * fast
 
         if timing_noise is not None:
-            plant = loop.Plant(parameters, n)
-            slope = parameters.curve.slope(plant.zero_share())
-            bandwidth = lock.track_bandwidth(parameters.settle[n]["lsb_pct"], slope, constants.gain,
-                                             timing_noise) / 1e3
-            figures[f"track_bw_khz_n{n}"] = bandwidth
+            figures[f"track_bw_khz_n{n}"] = lock.settle_bandwidth(parameters, n, constants.gain, timing_noise) / 1e3
+        figures[f"track_bw_6ps_khz_n{n}"] = lock.settle_bandwidth(parameters, n, constants.gain,
+                                                                   lock.TABLE_NOISE) / 1e3
+        figures[f"final_step_n{n}"] = lock.settle_step(parameters, n, constants.gain)
         figures[f"lsb_pct_n{n}"] = parameters.settle[n]["lsb_pct"]
         figures[f"settle_band_n{n}"] = parameters.settle[n]["band"]
         figures[f"settle_code_n{n}"] = parameters.settle[n]["code"]
     figures["lock_us"] = max(figures[f"lock_us_n{n}"] for n in NS)
     figures["lock_flag_us"] = max(figures[f"lock_flag_us_n{n}"] for n in NS)
-    if timing_noise is None:
-        return figures
-    bandwidths = [figures[f"track_bw_khz_n{n}"] for n in NS if f"track_bw_khz_n{n}" in figures]
-    if not bandwidths:
-        raise BenchError("no N has a settle point, so the tracking bandwidth has no value")
-    figures["track_bw_khz"] = max(bandwidths, key=lambda bw: abs(math.log(bw / TRACK_TARGET_KHZ)))
+
+    # worst of N, furthest from the target on a log scale
+    def worst(name):
+        bandwidths = [figures[f"{name}_n{n}"] for n in NS if f"{name}_n{n}" in figures]
+        if not bandwidths:
+            raise BenchError("no N has a settle point, so the tracking bandwidth has no value")
+        return max(bandwidths, key=lambda bw: abs(math.log(bw / TRACK_TARGET_KHZ)))
+
+    figures["track_bw_6ps_khz"] = worst("track_bw_6ps_khz")
+    if timing_noise is not None:
+        figures["track_bw_khz"] = worst("track_bw_khz")
     return figures
 
 

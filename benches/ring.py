@@ -294,6 +294,7 @@ def bench(cfg):
         low, high = table[band]
         figures["f_b%02d_lo_mhz" % band] = low["f"] * 1e-6
         figures["f_b%02d_hi_mhz" % band] = high["f"] * 1e-6
+        figures["lsb_pct_b%02d" % band] = lsb_share(low["f"], high["f"], CODE_TOP)
         figures["swing_b%02d_v" % band] = max((low["swing"], high["swing"]), key=lambda value: abs(value - 0.4))
     figures["kvreg_per_v"] = kvreg
     figures["lsb_pct"] = max(lsb_shares)

@@ -15,6 +15,7 @@ PHASES = 16
 RESIDUALS = (-1, 1)            # counts of the 64-cycle fine count around the fine search's aim
 RESET_CYCLES = 2
 TIMING_NOISE = 4.1e-12         # rms at the detector, see doc/model.md
+TABLE_NOISE = 6e-12            # rms at the detector that the final gear's table is sized for
 PULL_IN_CYCLES = 256
 PULL_IN_PHASES = 32
 
@@ -278,12 +279,28 @@ def pull_in_limits(parameters, n, resolution=1e-5, phases=PULL_IN_PHASES, cycles
 # timing noise sigma, the pull settles the phase at drift / slope, and one decision moves the drift
 # by the final gear's step. The loop is then a single integrator with this crossover.
 
-def track_bandwidth(lsb_pct, slope, gain, noise=TIMING_NOISE):
-    if not lsb_pct > 0 or not slope > 0 or not noise > 0:
-        raise ValueError(f"lsb {lsb_pct} %, slope {slope}, noise {noise}: all must be positive")
-    step = (1 << gain) / 128 * lsb_pct / 100 * T_REF
+def track_bandwidth(lsb_pct, slope, step, noise=TIMING_NOISE):
+    """step: the final gear's step in accumulator units (1/128 LSB), as model.twin.final_step gives it."""
+    if not lsb_pct > 0 or not slope > 0 or not noise > 0 or not step > 0:
+        raise ValueError(f"lsb {lsb_pct} %, slope {slope}, step {step}, noise {noise}: all must be positive")
+    step = step / 128 * lsb_pct / 100 * T_REF
     per_cycle = step * math.sqrt(2 / math.pi) / noise / slope
     return per_cycle * F_REF / (2 * math.pi)
+
+
+def settle_step(parameters, n, gain):
+    """The final gear's step in accumulator units at the band where N settles."""
+    point = parameters.settle.get(n)
+    if point is None:
+        raise ValueError(f"N = {n} has no settle point at corner {parameters.corner}")
+    return logic.final_step(gain, point["band"])
+
+
+def settle_bandwidth(parameters, n, gain, noise):
+    """Tracking bandwidth in Hz at the band and code where N settles, with the step the logic takes there."""
+    step = settle_step(parameters, n, gain)
+    slope = parameters.curve.slope(Plant(parameters, n).zero_share())
+    return track_bandwidth(parameters.settle[n]["lsb_pct"], slope, step, noise)
 
 
 def residual_share(n, counts=1):

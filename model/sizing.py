@@ -1,7 +1,11 @@
+import json
+import math
 import multiprocessing
+import pathlib
+import re
 import sys
 
-from model import lock
+from model import lock, loop
 from model import twin as logic
 from model.loop import ParameterError, PlantParameters
 
@@ -16,6 +20,105 @@ LATER_ACQ = (9, 10)
 TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 16N
 LIMIT_US = 15.0
 WORKERS = 2
+
+# FINAL GEAR BY BAND
+TABLE_TARGET_KHZ = 300.0
+TABLE_SPREAD = 1.5         # widest ratio of steps on one band that 240 to 360 kHz can hold
+TABLE_GAIN = 4             # GAIN at which an entry is the step itself
+TABLE_TOP = 63             # six bits
+RING_FIGURE = re.compile(r"^f_b(\d\d)_(lo|hi)_mhz = (\S+)$")
+
+
+# FINAL GEAR BY BAND
+# Every band whose DAC reaches N x 50 MHz at a corner gets the step that gives the target bandwidth
+# there, from the DAC's step in % at that frequency (the band's ends from the ring bench) and the
+# pull's slope at the corner. A band reached at two corners takes the geometric middle of their
+# steps, and a band reached at none is interpolated between its neighbours.
+
+def read_ring_bands(path):
+    """Band ends in Hz from the figures of a ring bench log: band -> (code 0, code 1023)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such file")
+    ends = {}
+    for line in path.read_text().splitlines():
+        match = RING_FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[3])
+        except ValueError:
+            raise ParameterError(f"{path}: garbled figure {line.strip()!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"{path}: {line.strip()!r} is not a frequency")
+        ends.setdefault(int(match[1]), {})[match[2]] = value * 1e6
+    missing = [band for band in range(loop.BANDS) if set(ends.get(band, {})) != {"lo", "hi"}]
+    if missing:
+        raise ParameterError(f"{path}: no f_bXX_lo_mhz and f_bXX_hi_mhz for bands {missing}")
+    return {band: (ends[band]["lo"], ends[band]["hi"]) for band in range(loop.BANDS)}
+
+
+def band_needs(ring_bands, plants, noise=lock.TABLE_NOISE, target_khz=TABLE_TARGET_KHZ):
+    """Step in accumulator units that each (band, corner, N) needs: band -> [(step, corner, n)]."""
+    needs = {}
+    for corner, bands in ring_bands.items():
+        parameters = plants[corner]
+        for n in loop.N_RANGE:
+            frequency = n * loop.F_REF
+            slope = parameters.curve.slope(loop.Plant(parameters, n).zero_share())
+            for band, (low, high) in bands.items():
+                if not low <= frequency <= high:
+                    continue
+                lsb_pct = (high - low) / loop.DAC_TOP / frequency * 100
+                unit = lock.track_bandwidth(lsb_pct, slope, 1, noise) / 1e3
+                needs.setdefault(band, []).append((target_khz / unit, corner, n))
+    return needs
+
+
+def band_table(needs):
+    """Entries at GAIN = 4 for every band, and the bands whose steps spread past TABLE_SPREAD."""
+    if not needs:
+        raise ParameterError("no band reaches any N at any corner")
+    middle = {band: math.sqrt(min(s for s, _, _ in rows) * max(s for s, _, _ in rows))
+              for band, rows in needs.items()}
+    known = sorted(middle)
+    table = []
+    for band in range(loop.BANDS):
+        below = [b for b in known if b <= band]
+        above = [b for b in known if b >= band]
+        if not below or not above:
+            value = middle[above[0] if above else below[-1]]
+        elif below[-1] == above[0]:
+            value = middle[band]
+        else:
+            first, second = below[-1], above[0]
+            share = (band - first) / (second - first)
+            value = math.exp(math.log(middle[first]) * (1 - share) + math.log(middle[second]) * share)
+        table.append(min(max(round(value), 1), TABLE_TOP))
+    spread = {band: max(s for s, _, _ in rows) / min(s for s, _, _ in rows) for band, rows in needs.items()}
+    return table, {band: ratio for band, ratio in spread.items() if ratio > TABLE_SPREAD}
+
+
+def print_table(ring_logs, plant_paths):
+    plants = {}
+    for path in plant_paths:
+        parameters = PlantParameters.load(path)
+        plants[parameters.corner] = parameters
+    ring_bands = {}
+    for corner, path in ring_logs.items():
+        if corner not in plants:
+            raise ParameterError(f"no plant file for corner {corner}")
+        ring_bands[corner] = read_ring_bands(path)
+    needs = band_needs(ring_bands, plants)
+    table, wide = band_table(needs)
+    for band in range(loop.BANDS):
+        rows = ", ".join(f"{corner} N = {n} {step:.1f}" for step, corner, n in sorted(needs.get(band, []),
+                                                                                  key=lambda r: r[1:]))
+        print(f"band {band:2d}: {table[band]:2d}" + (f" ({rows})" if rows else " (interpolated)"))
+    print("FINAL_STEP = (" + ", ".join(str(value) for value in table) + ")")
+    for band, ratio in wide.items():
+        print(f"band {band}: steps spread {ratio:.2f} times, over the {TABLE_SPREAD:g} that one entry can hold")
+    return table, wide
 
 
 def job(arguments):
@@ -92,6 +195,19 @@ def current(paths, corners, pool):
 def main(arguments):
     # --later skips the grid with the RTL's alignment, which takes about an hour; --current runs the
     # logic's own constants alone
+    # --table CORNER=RING_LOG ... sizes the final gear's table from ring bench logs
+    if "--table" in arguments:
+        logs = dict(a.split("=", 1) for a in arguments if "=" in a)
+        plant_paths = [a for a in arguments if a != "--table" and "=" not in a]
+        if not logs or not plant_paths:
+            print("usage: python3 -m model.sizing --table CORNER=RING_LOG ... PLANT_JSON ...", file=sys.stderr)
+            return 2
+        try:
+            _, wide = print_table(logs, plant_paths)
+        except ParameterError as error:
+            print(f"model-sizing: {error}", file=sys.stderr)
+            return 1
+        return 1 if wide else 0
     later_only = "--later" in arguments
     only_current = "--current" in arguments
     paths = [a for a in arguments if a not in ("--later", "--current")]

@@ -21,7 +21,7 @@ REG_WAIT = 50
 BAND_SETTLE = 4
 FINE_SETTLE = 12
 COUNT_TIMEOUT = 6
-LOCK_WINDOW = 256
+LOCK_WINDOW = 128
 END_LIMIT = 64
 FINE_OFFSET = 5             # sixteenths of a count that the fine search aims above 16N
 ACQ_REVERSALS = 2           # held reversals that end the acquisition gear
@@ -39,6 +39,10 @@ COUNT_TOP = 1023
 ERROR_NONE = 2047           # search's starting error, above any count's
 DIVIDE_BITS = 10
 N_MIN, N_MAX = 12, 16
+
+# Final-gear step by band at GAIN = 4, accumulator units (1/128 LSB); sized by `python3 -m model.sizing --table`
+FINAL_STEP = (11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28, 23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33)
+FINAL_GAIN = 4
 
 # Search trials: 0 to 4 successive approximation, 5 band 0, 6 and 7 the recount of a tie
 TRIAL_ZERO = 5
@@ -78,6 +82,13 @@ class Outputs:
 
 
 OUTPUT_NAMES = tuple(field.name for field in fields(Outputs))
+
+
+def final_step(gain, band):
+    """Final gear's step in accumulator units: the band's entry scaled by 2^(GAIN - 4), never below one unit."""
+    if not 0 <= gain <= 7 or not 0 <= band < len(FINAL_STEP):
+        raise ValueError(f"GAIN {gain!r} or band {band!r} outside the logic's range")
+    return max((FINAL_STEP[band] << gain) >> FINAL_GAIN, 1)
 
 
 def search_length(trial):
@@ -256,7 +267,7 @@ class Twin:
                        and self.pulse_count >= ALIGN_PULSE)
         s["decide"] = s["expect"] and valid
         s["slip"] = s["expect"] and not valid
-        step = (1 << self.gain) if self.gear else (1 << self.acq)
+        step = final_step(self.gain, self.band) if self.gear else (1 << self.acq)
         if early:
             stepped = 0 if self.acc < step else self.acc - step
         else:

@@ -7,7 +7,7 @@ module oshen_tick_logic #(
   parameter int BAND_SETTLE   = 4,     // cycles from a band change to its count
   parameter int FINE_SETTLE   = 12,    // cycles from a DAC change to its count
   parameter int COUNT_TIMEOUT = 6,     // cycles after the gate falls that wait for a count
-  parameter int LOCK_WINDOW   = 256,   // final-gear cycles of a lock window
+  parameter int LOCK_WINDOW   = 128,   // final-gear cycles of a lock window
   parameter int END_LIMIT     = 64,    // final-gear cycles at a DAC end that lose lock
   parameter int FINE_OFFSET   = 5,     // sixteenths of a count that the fine search aims above 16N
   parameter int ACQ_REVERSALS = 2      // held reversals that end the acquisition gear (1 to 3)
@@ -168,6 +168,7 @@ module oshen_tick_logic #(
     .early           (early),
     .valid           (valid),
     .dac_preset      (dac_load),
+    .band            (band),
     .gain            (gain),
     .acq_gain        (acq_gain),
     .dac             (dac),

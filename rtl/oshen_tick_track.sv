@@ -14,6 +14,7 @@ module oshen_tick_track #(
   input  logic       early,
   input  logic       valid,
   input  logic [9:0] dac_preset,
+  input  logic [4:0] band,
   input  logic [2:0] gain,
   input  logic [3:0] acq_gain,
   output logic [9:0] dac,
@@ -49,6 +50,8 @@ module oshen_tick_track #(
   logic [1:0]             reversals_held; // held reversals so far in this acquisition
 
   logic [16:0] step;
+  logic [16:0] scaled;
+  logic [16:0] final_step;
   logic [17:0] raised;
   logic [16:0] stepped;
   logic        opposite;
@@ -70,7 +73,52 @@ module oshen_tick_track #(
   assign decide = expect_decision && valid;
   assign slip   = expect_decision && !valid;
 
-  assign step   = gear ? (17'd1 << gain) : (17'd1 << acq_gain);
+  // FINAL GEAR BY BAND
+  // An entry is the step at GAIN = 4 that gives 300 kHz of tracking bandwidth at 6 ps of timing noise
+  // at the detector. The DAC's step is a smaller share of a higher band's frequency, and the band in use
+  // also tells which corner's pull slope the loop sees. GAIN scales an entry by 2^(GAIN - 4), and the
+  // step never falls below one unit.
+  function automatic logic [5:0] band_step(input logic [4:0] index);
+    case (index)
+      5'd0:  band_step = 6'd11;
+      5'd1:  band_step = 6'd11;
+      5'd2:  band_step = 6'd11;
+      5'd3:  band_step = 6'd11;
+      5'd4:  band_step = 6'd12;
+      5'd5:  band_step = 6'd12;
+      5'd6:  band_step = 6'd13;
+      5'd7:  band_step = 6'd16;
+      5'd8:  band_step = 6'd14;
+      5'd9:  band_step = 6'd20;
+      5'd10: band_step = 6'd21;
+      5'd11: band_step = 6'd23;
+      5'd12: band_step = 6'd23;
+      5'd13: band_step = 6'd25;
+      5'd14: band_step = 6'd25;
+      5'd15: band_step = 6'd28;
+      5'd16: band_step = 6'd23;
+      5'd17: band_step = 6'd20;
+      5'd18: band_step = 6'd21;
+      5'd19: band_step = 6'd22;
+      5'd20: band_step = 6'd22;
+      5'd21: band_step = 6'd23;
+      5'd22: band_step = 6'd24;
+      5'd23: band_step = 6'd25;
+      5'd24: band_step = 6'd26;
+      5'd25: band_step = 6'd27;
+      5'd26: band_step = 6'd28;
+      5'd27: band_step = 6'd29;
+      5'd28: band_step = 6'd30;
+      5'd29: band_step = 6'd31;
+      5'd30: band_step = 6'd32;
+      default: band_step = 6'd33;   // band 31
+    endcase
+  endfunction
+
+  assign scaled     = {11'd0, band_step(band)} << gain;
+  assign final_step = scaled[16:4] == 13'd0 ? 17'd1 : {4'd0, scaled[16:4]};
+
+  assign step   = gear ? final_step : (17'd1 << acq_gain);
   assign raised = {1'b0, acc} + {1'b0, step};
 
   // Saturate at the DAC ends

@@ -271,12 +271,16 @@ def test_impose_residual_sets_counts_of_frequency():
 # LOCK FIGURES
 
 def test_track_bandwidth_known_answer():
-    # one eighth of 0.005 % at 20 ns is 0.125 ps a decision
+    # 16 units (one eighth of an LSB) of 0.005 % at 20 ns is 0.125 ps a decision
     expected = 0.125e-12 * math.sqrt(2 / math.pi) / 4e-12 / 0.5 * 50e6 / (2 * math.pi)
-    assert lock.track_bandwidth(0.005, 0.5, 4, 4e-12) == pytest.approx(expected)
-    assert lock.track_bandwidth(0.005, 0.5, 3, 4e-12) == pytest.approx(expected / 2)
-    with pytest.raises(ValueError):
-        lock.track_bandwidth(0.005, -0.5, 4)
+    assert expected == pytest.approx(396.8e3, rel=1e-3)
+    assert lock.track_bandwidth(0.005, 0.5, 16, 4e-12) == pytest.approx(expected)
+    assert lock.track_bandwidth(0.005, 0.5, 8, 4e-12) == pytest.approx(expected / 2)
+    assert lock.track_bandwidth(0.005, 0.5, 16, 8e-12) == pytest.approx(expected / 2)
+    assert lock.track_bandwidth(0.005, 0.25, 16, 4e-12) == pytest.approx(2 * expected)
+    for bad in ((0.005, -0.5, 16), (0.005, 0.5, 0), (0.0, 0.5, 16)):
+        with pytest.raises(ValueError):
+            lock.track_bandwidth(*bad)
 
 
 def test_pull_in_limits_of_a_sine():

@@ -363,8 +363,8 @@ def test_lock_after_a_good_window():
     bench, ring = preset_track()
     final = ring.run_until(lambda out: out.gear)
     ring.run_until(lambda out: out.lock_flag)
-    # the window is the 256 edges after the one that changed the gear
-    assert bench.edge - final == 256
+    # the window is the 128 edges after the one that changed the gear
+    assert bench.edge - final == 128
     assert bench.read(twin.STATUS) & 0x80 and bench.read(twin.EVENTS) == 0
 
 
@@ -373,7 +373,7 @@ def test_window_with_one_sign_does_not_lock():
     ring.run_until(lambda out: out.gear)
     ring.force_early = False
     bench.early = 0
-    for _ in range(300):
+    for _ in range(3 * twin.LOCK_WINDOW):
         ring.step()
     assert not bench.out.lock_flag and bench.out.state == twin.TRACK
 

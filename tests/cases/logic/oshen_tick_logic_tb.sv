@@ -133,6 +133,17 @@ module oshen_tick_logic_tb;
   // the detector holds its decision from one strobe to the next.
   localparam real PULL = 0.3;
 
+  // FINAL GEAR BY BAND
+  // The logic's table written out again: the step at GAIN = 4 for each band, in accumulator units
+  int band_steps [32] = '{11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28,
+                        23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33};
+
+  function automatic int final_step_ref(input int gain_now, input int band_now);
+    int scaled;
+    scaled = (band_steps[band_now] << gain_now) >> 4;
+    return scaled < 1 ? 1 : scaled;
+  endfunction
+
   int    null_code = 500;
   real   phase = 0.0;
   int    slip_cycles = 0;         // next cycles with valid forced low
@@ -270,7 +281,7 @@ module oshen_tick_logic_tb;
         ref_holdoff--;
       end else if (pulses > PULL_IN_WAIT && pulses >= ALIGN_PULSE) begin
         if (valid) begin
-          step = ref_gear ? (1 << dut.gain) : (1 << dut.acq_gain);
+          step = ref_gear ? final_step_ref(int'(dut.gain), int'(band)) : (1 << dut.acq_gain);
           from = ref_acc;
           ref_acc = early ? ref_acc - step : ref_acc + step;
           if (ref_acc < 0) ref_acc = 0;
@@ -393,6 +404,8 @@ module oshen_tick_logic_tb;
   int reversal_decisions;
   int reversal_step;
   int final_steps_ok;
+  int table_misses;
+  int table_gains [4] = '{0, 3, 4, 7};
   int final_steps_bad;
   int first_decision_pulse;
   int moves_in_wait;
@@ -466,7 +479,8 @@ module oshen_tick_logic_tb;
       wait_decision_edge();
       acc_before = dut.track.acc;
       @(negedge clk);
-      if ((int'(dut.track.acc) - int'(acc_before) == 16 || int'(dut.track.acc) - int'(acc_before) == -16)
+      delta = int'(dut.track.acc) - int'(acc_before);
+      if ((delta == final_step_ref(int'(dut.gain), int'(band)) || delta == -final_step_ref(int'(dut.gain), int'(band)))
           && dac >= 10'(null_code - 1) && dac <= 10'(null_code + 1))
         final_steps_ok++;
       else
@@ -616,7 +630,7 @@ module oshen_tick_logic_tb;
           "held reversal: gear changes on the 4th decision up, which steps half an LSB (%0d decisions, step %0d)",
           reversal_decisions, reversal_step));
     check(final_steps_ok == 100 && final_steps_bad == 0, $sformatf(
-          "final gear: 100 steps of 2^GAIN within 1 LSB of the null (%0d good, %0d bad)",
+          "final gear: 100 steps of band 9's 20 units within 1 LSB of the null (%0d good, %0d bad)",
           final_steps_ok, final_steps_bad));
     bus_read(ADDR_STATUS, value);
     check(value[STATUS_GEAR] === 1'b1 && value[STATUS_REVERSAL] === 1'b1 && value[STATUS_RUNNING] === 1'b1
@@ -988,8 +1002,8 @@ module oshen_tick_logic_tb;
       guard++;
     end while (lock !== 1'b1 && guard < 1000);
     bus_peek(ADDR_STATUS, value);
-    check(lock_at - gear_at == 256 && value[STATUS_LOCK] === 1'b1, $sformatf(
-          "lock rises 256 edges after the gear changes (%0d)", lock_at - gear_at));
+    check(lock_at - gear_at == 128 && value[STATUS_LOCK] === 1'b1, $sformatf(
+          "lock rises 128 edges after the gear changes (%0d)", lock_at - gear_at));
     play("S");
     wait_played(1);
     bus_peek(ADDR_EVENTS, value);
@@ -1013,6 +1027,24 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_EVENTS, value);
     check(lock === 1'b0 && dut.lock_flag === 1'b0 && value === 8'h09 && dut.state == STATE_TRACK,
           "reference back: LOST and REFERENCE set, tracking enters again");
+
+    // FINAL GEAR TABLE
+    // Every band on the preset path, at GAIN 0, 3, 4 and 7. At GAIN 0 the entries of 11 to 15 units
+    // fall to the floor of one unit.
+    table_misses = 0;
+    foreach (table_gains[k]) begin
+      bus_write(ADDR_GAIN, 8'h60 | 8'(table_gains[k]));
+      for (int index = 0; index < 32; index++) begin
+        bus_write(ADDR_BAND, 8'(index));
+        wait_restart();
+        if (band !== 5'(index) || int'(dut.track.final_step) != final_step_ref(table_gains[k], index))
+          table_misses++;
+      end
+    end
+    check(table_misses == 0 && final_step_ref(0, 0) == 1 && final_step_ref(4, 31) == 33
+          && final_step_ref(7, 16) == 184, $sformatf(
+          "final step of every band at GAIN 0, 3, 4 and 7 as the table gives it (%0d misses)", table_misses));
+    bus_write(ADDR_GAIN, 8'h64);
 
     // CALIBRATION THAT CANNOT SUCCEED
     // With div4 stopped every count times out and reads 0. Every band ties, so bands 30 and 31 are

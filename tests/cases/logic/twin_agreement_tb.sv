@@ -8,7 +8,7 @@ module twin_agreement_tb;
   parameter int BAND_SETTLE   = 4;
   parameter int FINE_SETTLE   = 12;
   parameter int COUNT_TIMEOUT = 6;
-  parameter int LOCK_WINDOW   = 256;
+  parameter int LOCK_WINDOW   = 128;
   parameter int END_LIMIT     = 64;
   parameter int FINE_OFFSET   = 5;
   parameter int ACQ_REVERSALS = 2;
