@@ -162,28 +162,28 @@ The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about
 
 ## Lock time
 
-The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition), `make model-lock` on the committed plant files (model, with plant parameters that the model bench measured on the schematic). Worst flag at each corner over N = 12 to 16, both residuals and 16 injection-on phases, and the worst lock time:
+The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition, a lock window of 128 cycles and the final gear's table by band), `make model-lock` at commit cf9802d on the committed plant files (model, with plant parameters that the model bench measured on the schematic with the default solver). Worst at each corner over N = 12 to 16, both residuals and 16 injection-on phases:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us (worst N) | 9.92 (N = 14) | 9.56 (N = 12) | 9.42 (N = 14) |
-| lock_flag_us (worst N) | 14.94 (N = 13 and 14) | 13.72 (N = 14) | 13.42 (N = 14) |
+| lock_us (worst N) | 9.92 (N = 14) | 9.36 (N = 12) | 9.74 (N = 14) |
+| lock_flag_us (worst N) | 12.38 (N = 13 and 14) | 11.16 (N = 14) | 10.86 (N = 14) |
 | runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
 
-The sign-off configuration runs ngspice with KLU, and its model bench measures its own plant, which moves the fitted figures (at ss the pull deck's lock point by 12 ps and the detector offset it reads from 19.2 to 47.6 ps, a sign that 80 steps a period are too coarse there): lock_us 10.36, 9.46 and 9.36 us, the flag 14.96, 13.66 and 13.40 us, the worst tracking bandwidth 371.2, 205.6 and 672.8 kHz (`signoff sim ... model` at each corner with KLU, doc/failures/ci-cpu-budget.md). The committed plant files stay those of the default solver.
+The steps of the latest flag at each corner, from `lock.milestones()`, in reference cycles from power-up (the first reference edge, with reset low for two edges):
 
-The latest flag at tt (N = 13, residual +1 count around the aim, injection at phase 0), in reference cycles from power-up:
+| Step | tt, N = 13, +1 count, phase 0 | ss, N = 14, +1 count, phase 0.875 | ff, N = 14, +1 count, phase 0.438 |
+|---|---|---|---|
+| reset, the write of N and the regulator wait | 56 | 56 | 56 |
+| band search | 225, at 281 | 147, at 203 | 147, at 203 |
+| fine search, two counts of 64 with 12 cycles of settling each, and the divider | 169, at 450 | 169, at 372 | 169, at 372 |
+| injection on, pull-in wait, alignment and acquisition to the final gear | 41, at 491 | 58, at 430 | 43, at 415 |
+| phase within 10 ps of its final value (lock_time, limit 750) | at 494 (9.90 us) | at 447 (8.96 us) | at 486 (9.74 us) |
+| lock window of 128 cycles, flag (lock_flag_time, limit 750) | at 619 (12.38 us) | at 558 (11.16 us) | at 543 (10.86 us) |
 
-| Step | Cycles | Reached at |
-|---|---|---|
-| reset, its synchroniser, the write of N and the regulator wait | 56 | 56 |
-| band search, 3 counts of 16 and 2 of 32 with a tie recounted at 32 (147 without the tie) | 225 | 281 |
-| fine search, 2 counts of 64 with 12 cycles of settling each, and the divider | 169 | 450 |
-| injection, pull-in wait of 12, alignment and acquisition to the second held reversal | 41 | 491 |
-| phase within 10 ps of its final value (lock_time, limit 750) | 3 | 494 (9.90 us) |
-| lock window | 256 | 747 (14.94 us) |
+The band search at tt, N = 13 and 14 recounts a tie at 32 cycles, which costs 78 cycles, and that start gives the latest flag. Its flag keeps 131 cycles (2.62 us) within the lock_flag_time limit and 56 cycles (1.12 us) within 13.5 us. The tie's recount is the next lever if more margin is needed. At ff, N = 14 the phase settles 71 cycles into the final gear, after the gear change, because the injection-on phase of 0.438 of a period starts the ring near the pull's unstable point.
 
-The plan's table had 130 cycles for the band search, 150 for the fine search, 30 for injection and 90 for acquisition, and the flag at 706. The measured steps make the band search longer when it recounts a tie, while acquisition at 8 LSB a decision takes under half of the plan's, so the flag keeps 3 cycles (0.06 us) of margin at tt, at the starts whose band search recounts a tie. Without the tie (N = 12, 15 and 16) the flag comes by 13.44 us.
+With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The sign-off run has not been repeated with the new logic.
 
 ## Sizing
 

@@ -70,7 +70,7 @@ TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 
 - Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge, and again after any slip in the acquisition gear. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
 - No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (12), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 14 and is the detector's result for pulse 13.
 - From then on every rising edge expects a decision. `early` high steps the accumulator down and low steps it up.
-- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 10, which is 1024 or 8 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then steps 2^GAIN (GAIN[2:0], reset 4).
+- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 10, which is 1024 or 8 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then takes its step from the band table below, scaled by GAIN[2:0] (reset 4).
 - The reset step is sized by the model for the fine search's residual, about 100 codes at the band where N settles. The transistor decks start from a preset a few codes from the null and write GAIN with the half-LSB step of ACQ 6 first.
 - The accumulator saturates at 0 and at 1FFFFh and never wraps.
 
@@ -83,6 +83,18 @@ TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 
 | from `PULL_IN_WAIT` + 2 | a decision or a slip at every edge; a slip in the acquisition gear is followed by an align cycle and two edges of holdoff |
 
 With a wait of 9 or more the first alignment's holdoff falls inside it. A shorter wait still never uses a decision before the holdoff has ended.
+
+### Final gear by band
+
+The DAC's current is a fixed amount, so its step is a smaller share of frequency at a higher band, and the corner that lands in a band sets the pull's slope that the loop sees there. The final gear therefore takes its step from a table of the band in use, `band_step` in `oshen_tick_track` and `FINAL_STEP` in the twin. An entry is the step in accumulator units at GAIN[2:0] = 4, and another GAIN scales it by 2^(GAIN - 4), truncated, with a floor of one unit:
+
+step = max(1, floor(entry x 2^GAIN / 16))
+
+| Bands | 0 to 7 | 8 to 15 | 16 to 23 | 24 to 31 |
+|---|---|---|---|---|
+| Entries | 11 11 11 11 12 12 13 16 | 14 20 21 23 23 25 25 28 | 23 20 21 22 22 23 24 25 | 26 27 28 29 30 31 32 33 |
+
+An entry gives 300 kHz of tracking bandwidth at 6 ps rms of timing noise at the detector for the N and corner that settle in the band (`python3 -m model.sizing --table`, doc/model.md). GAIN = 4 with any ACQ, as the transistor decks write it (64h and 04h), keeps the table's steps. The band is the one in use in TRACK: the searched band, or the BAND preset on the preset path.
 
 ### Detector inputs
 
@@ -113,7 +125,7 @@ The watchdog counts the edges that expect a decision in the acquisition gear sin
 
 ## Lock and loss of lock
 
-Lock is armed only in TRACK with the final gear. The lock window is `LOCK_WINDOW` consecutive edges that expect a decision (256), starting at the first edge of the final gear. A window is good when every one of its edges had a decision, decisions of both signs were seen, and the DAC code before each edge was never 0 or 1023. At the end of a good window `lock_flag` rises and stays. A bad window just starts the next one. In the final gear every edge expects a decision, so `lock_flag` rises exactly 256 edges after the edge that changed the gear.
+Lock is armed only in TRACK with the final gear. The lock window is `LOCK_WINDOW` consecutive edges that expect a decision (128), starting at the first edge of the final gear. A window is good when every one of its edges had a decision, decisions of both signs were seen, and the DAC code before each edge was never 0 or 1023. At the end of a good window `lock_flag` rises and stays. A bad window just starts the next one. In the final gear every edge expects a decision, so `lock_flag` rises exactly 128 edges after the edge that changed the gear. 128 edges span several periods of the final gear's limit cycle, and a slip in the final gear is a loss, so a ring that slips within every window never raises `lock_flag`.
 
 In the final gear each of these is a loss:
 
@@ -146,7 +158,7 @@ A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the w
 | 2h | BAND | R/W | [4:0] | 16 | Band preset. A write restarts. |
 | 3h | DAC_LO | R/W | [7:0] | 00h | Staged low byte of the DAC preset. Reads the staged byte. No restart. |
 | 4h | DAC_HI | R/W | [1:0] | 2h | DAC preset bits [9:8]. A write commits them with the staged byte and restarts (reset preset 512). |
-| 5h | GAIN | R/W | [7:4], [2:0] | A4h | [2:0] final-gear step of 2^GAIN accumulator units (1/128 DAC LSB each). [7:4] acquisition step of 2^ACQ units. No restart. |
+| 5h | GAIN | R/W | [7:4], [2:0] | A4h | [2:0] scale of the final gear's band table, 2^(GAIN - 4) (reset 4 takes each band's entry as it is). [7:4] acquisition step of 2^ACQ accumulator units (1/128 DAC LSB each). No restart. |
 | 6h | STATUS | R, W1C | [7:0] | 00h | Status bits below. Writing 1 to bit 2 clears N_ERROR. |
 | 7h | DAC_NOW_LO | R | [7:0] | 00h | Present DAC code bits [7:0]. |
 | 8h | DAC_NOW_HI | R | [1:0] | 2h | Present DAC code bits [9:8]. |
@@ -183,13 +195,15 @@ Every parameter is a parameter of `oshen_tick_logic` and a keyword of `model.twi
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `PULL_IN_WAIT` | 30 | pulses after injection on whose decisions are not used |
+| `PULL_IN_WAIT` | 12 | pulses after injection on whose decisions are not used |
 | `REG_WAIT` | 50 | cycles of the ring regulator's wait |
 | `BAND_SETTLE` | 4 | cycles from a band change to its count's gate |
 | `FINE_SETTLE` | 12 | cycles from a DAC change to its count's gate |
 | `COUNT_TIMEOUT` | 6 | edges after the gate falls that wait for `count_ready` |
-| `LOCK_WINDOW` | 256 | final-gear edges of a lock window |
+| `LOCK_WINDOW` | 128 | final-gear edges of a lock window |
 | `END_LIMIT` | 64 | final-gear edges at a DAC end that lose lock |
+| `FINE_OFFSET` | 5 | sixteenths of a count that the fine search aims above 16N |
+| `ACQ_REVERSALS` | 2 | held reversals that end the acquisition gear (1 to 3) |
 
 ## Crossings seen by the reference domain
 
@@ -214,7 +228,7 @@ In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one i
 
 ## Tests
 
-- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock and its loss by a slip and by a stopped reference, and a search with `div4` stopped. The run on the commit that added this section printed `100 passed, 0 failed`.
+- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock 128 edges after the gear changes and its loss by a slip and by a stopped reference, the final gear's step at every band at GAIN 0, 3, 4 and 7 against a copy of the table written out in the bench, and a search with `div4` stopped. `make rtl-check` at the commit that brought the band table printed `102 passed, 0 failed`.
 - tests/test_twin.py holds the twin's rules with known answers, and tests/test_twin_agreement.py runs four Icarus runs of random and scripted stimulus (20000 and 15000 edges, default and short parameters) and compares every output of the RTL with the twin at every edge. It also runs the logic with `div4` at 11 fixed periods and phases, some with edges on the reference's edges, and checks that `frequency_count` gives the RTL's count and the edge of its `count_ready` for every window.
 - `benches/reset.py` (bench `reset`) holds 12 input patterns through reset, with `div4` running and stopped, and reads every output bit and every register for X or Z, during reset and after the synchroniser's release. `signoff sim signoff/oshen_tick.toml reset --corner tt` printed `unknown_outputs = 0` and `outputs_checked = 4656`.
 
@@ -253,15 +267,12 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 
 `signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
 
-`signoff sim signoff/oshen_tick.toml logic --corner tt` at commit af4a9f6, on the model's plant parameters from the schematic (`make plant-json`), printed `failures = 22` and `cases = 128` in 1.0 CPU minutes. Every tt and ff lock case passed, and 19 of the 40 at ss. The RTL agreed with the twin at every edge of every case, and every count was within one `div4` edge of its gate. The misses, kept as listed misses:
-
-- lock_ss with a residual of minus one count (20 cases) and lock_ss_n14_plus_p0: no lock flag within 1500 cycles, 17 of the 21 ending in FAIL after two attempts. A ring one count slow at ss needs more advance from the pulse than the ss pull gives (the lock_range row is unmet at ss).
-- reference_stop: `lock` fell on the 97th `div4` rising edge after the first missing reference edge, one over 8N = 96, because `lock_block` is a flop that follows `ref_missing` one `div4` edge later. When the reference returned, the first decision expected was a slip, so EVENTS read LOST and slip (03h), without the reference bit.
+`signoff sim signoff/oshen_tick.toml logic --corner tt` (`make logic`) at commit cf9802d, on the committed plant files, printed `failures = 0` and `cases = 128` in 0.74 CPU minutes. The RTL agreed with the twin at every edge of every case, and every count was within one `div4` edge of its gate. The harmonic case reached FAIL at 65.96 us with lock never high, reference_stop dropped lock within 96 `div4` edges, and dac_end lost lock after exactly 64 cycles at 1023.
 
 | Corner | Lock cases passed | Latest settled phase | Latest lock flag |
 |---|---|---|---|
-| tt | 40 of 40 | 17.02 us (lock_tt_n13_minus_p0) | 22.46 us (lock_tt_n13_minus_p0) |
-| ss | 19 of 40 | 12.64 us (lock_ss_n14_plus_p90) | 18.22 us (lock_ss_n16_plus_p0) |
-| ff | 40 of 40 | 12.00 us (lock_ff_n14_minus_p0) | 17.34 us (lock_ff_n14_minus_p0) |
+| tt | 40 of 40 | 10.10 us (lock_tt_n13_plus_p0) | 12.42 us (lock_tt_n13_plus_p0) |
+| ss | 40 of 40 | 9.50 us (lock_ss_n12_plus_p270) | 11.10 us (lock_ss_n12_plus_p270) |
+| ff | 40 of 40 | 11.26 us (lock_ff_n14_plus_p0) | 12.36 us (lock_ff_n14_plus_p0) |
 
-These times are the logic's defaults (pull-in wait 30, ACQ 6, lock window 256) on the model, and the latest flags lie over the 15 us of the lock rows, which the model bench judges.
+These are the logic's defaults (pull-in wait 12, ACQ 10, lock window 128, the band table) on the model. The bench takes its times from reset release and settles the phase on its own rule (10 ps of the last value), so they differ a little from the model bench's lock rows, which judge them.
