@@ -183,6 +183,11 @@ module oshen_tick_logic_tb;
 
   always @(posedge clk) if (dut.track.slip === 1'b1) slip_edges++;
 
+  // Window position of the last slip taken in the final gear
+  int final_slip_window = -1;
+
+  always @(posedge clk) if (dut.track.slip === 1'b1 && dut.track.gear === 1'b1) final_slip_window = int'(dut.seq.window);
+
   // MONITORS
   int   pulses = 0;               // rising edges with inj_en high since the last entry
   int   align_cycles = 0;
@@ -990,6 +995,17 @@ module oshen_tick_logic_tb;
     check(ldo_en === 1'b0 && inj_en === 1'b0 && dut.state == 0, "OFF again: ring regulator and injection off");
 
     // LOCK AND LOSS OF LOCK
+    // A slip on the window's last edge but one: the window never ends good, and the attempt ends
+    bus_write(ADDR_CTRL, 8'd3);
+    wait_restart();
+    do @(negedge clk); while (dut.track.gear !== 1'b1);
+    repeat (125) @(negedge clk);
+    play("S");
+    wait_played(1);
+    check(lock === 1'b0 && dut.lock_flag === 1'b0 && dut.track.gear === 1'b0 && dut.seq.attempts === 1'b1
+          && final_slip_window == 126, $sformatf(
+          "slip at edge 127 of the first window: no lock, the attempt ends, tracking enters again (edge %0d)",
+          final_slip_window + 1));
     bus_write(ADDR_CTRL, 8'd3);
     wait_restart();
     gear_at = -1;

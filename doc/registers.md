@@ -228,7 +228,7 @@ In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one i
 
 ## Tests
 
-- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock 128 edges after the gear changes and its loss by a slip and by a stopped reference, the final gear's step at every band at GAIN 0, 3, 4 and 7 against a copy of the table written out in the bench, and a search with `div4` stopped. `make rtl-check` at the commit that brought the band table printed `102 passed, 0 failed`.
+- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock 128 edges after the gear changes, no lock after a slip at edge 127 of the first window, loss of lock by a slip and by a stopped reference, the final gear's step at every band at GAIN 0, 3, 4 and 7 against a copy of the table written out in the bench, and a search with `div4` stopped. `make rtl-check` at the commit that added the window's slip check printed `103 passed, 0 failed`.
 - tests/test_twin.py holds the twin's rules with known answers, and tests/test_twin_agreement.py runs four Icarus runs of random and scripted stimulus (20000 and 15000 edges, default and short parameters) and compares every output of the RTL with the twin at every edge. It also runs the logic with `div4` at 11 fixed periods and phases, some with edges on the reference's edges, and checks that `frequency_count` gives the RTL's count and the edge of its `count_ready` for every window.
 - `benches/reset.py` (bench `reset`) holds 12 input patterns through reset, with `div4` running and stopped, and reads every output bit and every register for X or Z, during reset and after the synchroniser's release. `signoff sim signoff/oshen_tick.toml reset --corner tt` printed `unknown_outputs = 0` and `outputs_checked = 4656`.
 
