@@ -213,3 +213,13 @@ def test_no_flag_at_a_neighbouring_harmonic(corner):
         result = lock.run(parameters, 14, 1, 0.0, plant=Held(parameters, 14, harmonic=harmonic), limit=4000)
         assert result.flag_cycle is None and not any(result.flags)
         assert result.cal_fail and result.searches == 2
+
+
+def test_table_command_prints_the_twin_table_and_fails_on_bad_input(tmp_path, capsys):
+    logs = [f"{corner}={CASES / f'ring_bands_{corner}.txt'}" for corner in CORNERS]
+    plants = [str(CASES / f"plant_{corner}.json") for corner in CORNERS]
+    assert sizing.main(["--table"] + logs + plants) == 0
+    assert "FINAL_STEP = (" + ", ".join(map(str, twin.FINAL_STEP)) + ")" in capsys.readouterr().out
+    assert sizing.main(["--table"] + plants) == 2
+    assert sizing.main(["--table", f"tt={tmp_path / 'none.log'}"] + plants) == 1
+    assert sizing.main(["--table", logs[0], str(tmp_path / "none.json")]) == 1
