@@ -183,7 +183,7 @@ The steps of the latest flag at each corner, from `lock.milestones()`, in refere
 
 The band search at tt, N = 13 and 14 recounts a tie at 32 cycles, which costs 78 cycles, and that start gives the latest flag. Its flag keeps 131 cycles (2.62 us) within the lock_flag_time limit and 56 cycles (1.12 us) within 13.5 us. The tie's recount is the next lever if more margin is needed. At ff, N = 14 the phase settles 71 cycles into the final gear, after the gear change, because the injection-on phase of 0.438 of a period starts the ring near the pull's unstable point.
 
-With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The sign-off run has not been repeated with the new logic.
+With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The model bench with KLU at f859d3e, run in a copy whose bench ran its decks in two processes in place of four to keep to two cores (`signoff sim signoff/oshen_tick.toml model --corner C`, schematic), measured its own plant and read lock_us 10.28, 9.24 and 9.68 us and the flag 12.40, 11.10 and 10.84 us at tt, ss and ff. The whole sign-off run has not been repeated with the new logic.
 
 ## Sizing
 
