@@ -1,4 +1,3 @@
-import json
 import math
 import multiprocessing
 import pathlib
@@ -21,10 +20,8 @@ TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 16N
 LIMIT_US = 15.0
 WORKERS = 2
 
-# FINAL GEAR BY BAND
 TABLE_TARGET_KHZ = 300.0
 TABLE_SPREAD = 1.5         # widest ratio of steps on one band that 240 to 360 kHz can hold
-TABLE_GAIN = 4             # GAIN at which an entry is the step itself
 TABLE_TOP = 63             # six bits
 RING_FIGURE = re.compile(r"^f_b(\d\d)_(lo|hi)_mhz = (\S+)$")
 
@@ -194,8 +191,7 @@ def current(paths, corners, pool):
 
 def main(arguments):
     # --later skips the grid with the RTL's alignment, which takes about an hour; --current runs the
-    # logic's own constants alone
-    # --table CORNER=RING_LOG ... sizes the final gear's table from ring bench logs
+    # logic's own constants alone; --table CORNER=RING_LOG ... sizes the final gear's table by band
     if "--table" in arguments:
         logs = dict(a.split("=", 1) for a in arguments if "=" in a)
         plant_paths = [a for a in arguments if a != "--table" and "=" not in a]

@@ -40,8 +40,9 @@ ERROR_NONE = 2047           # search's starting error, above any count's
 DIVIDE_BITS = 10
 N_MIN, N_MAX = 12, 16
 
-# Final-gear step by band at GAIN = 4, accumulator units (1/128 LSB); sized by `python3 -m model.sizing --table`
-FINAL_STEP = (11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28, 23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33)
+# Final gear's step by band at GAIN = 4, accumulator units (1/128 LSB), from `python3 -m model.sizing --table`
+FINAL_STEP = (11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28,
+              23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33)
 FINAL_GAIN = 4
 
 # Search trials: 0 to 4 successive approximation, 5 band 0, 6 and 7 the recount of a tie
