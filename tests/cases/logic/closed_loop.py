@@ -519,7 +519,8 @@ async def dac_end_case(bench):
     await start(bench)
     if not await settle_lock(bench, case_figures=False):
         return
-    # A code a decision in the final gear lets the loop follow a drift of most of a code a cycle
+    # GAIN 7 takes eight times the band's entry (1.3 LSB a decision at tt's band 10), so the loop
+    # follows a drift of most of a code a cycle
     bench.write(GAIN, read(bench, GAIN) & 0xF0 | 7)
     drifted = bench.now_ps
     bench.plant.drift(-DRIFT_CODES * bench.plant.lsb(bench.outputs["band"]))

@@ -262,7 +262,7 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 | write_n | tt, N = 16. After lock N = 13 is written | `div_n` is 13, lock low, the sequencer restarts from WAIT and locks again |
 | write_dac | tt, N = 15. After lock DAC_LO is written, and DAC_HI 16 cycles later | DAC_LO alone restarts nothing and reads back the staged byte, WAIT shows exactly the new preset, no code made of one byte of each preset appears in OFF or WAIT, and the loop locks again |
 | reference_stop | tt, N = 12. After lock 64 reference edges are left out while the ring runs on | lock falls within 8N `div4` rising edges of the first missing edge; after the return lock stays low until the search has run, the search runs within 16 cycles, EVENTS holds LOST and reference, and the loop locks again |
-| dac_end | tt, N = 13. After lock GAIN is set to a code a decision and the ring drifts 0.8 codes a cycle towards the top of the DAC, 25 cycles past the end, then holds | lock falls after exactly 64 cycles at 1023, EVENTS holds LOST and end without slip, and the search runs again |
+| dac_end | tt, N = 13. After lock GAIN[2:0] is set to 7 (eight times band 10's entry, 1.3 LSB a decision) and the ring drifts 0.8 codes a cycle towards the top of the DAC, 25 cycles past the end, then holds | lock falls after exactly 64 cycles at 1023, EVENTS holds LOST and end without slip, and the search runs again |
 | bad_n | tt, N = 16. After lock N = 11, 17, 0 and 255 are written, each followed by a W1C of N_ERROR | N_ERROR sets and clears each time, `div_n` stays 16, and the loop stays in TRACK with lock high |
 
 `signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
