@@ -185,6 +185,8 @@ The band search at tt, N = 13 and 14 recounts a tie at 32 cycles, which costs 78
 
 With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The model bench with KLU at f859d3e, run in a copy whose bench ran its decks in two processes in place of four to keep to two cores (`signoff sim signoff/oshen_tick.toml model --corner C`, schematic), measured its own plant and read lock_us 10.28, 9.24 and 9.68 us and the flag 12.40, 11.10 and 10.84 us at tt, ss and ff. The whole sign-off run has not been repeated with the new logic.
 
+The model's circuit fault (ring_injection_tail_digit, below) still misses lock_flag_time at every corner with the shorter window: the model bench in a copy of cf9802d with the patch applied (same command, two processes) read lock_flag_us 15.06, 22.22 and 18.40 us at tt, ss and ff. At tt it misses by 0.06 us only (N = 13, 753 cycles, the faulted ring's first 128-cycle window failing and its second passing), where the 256-cycle window gave 19.94 us. The same runs read model.track_bw_6ps_khz 480, 524 and 438 kHz, because the weaker pull has a smaller slope, so the tracking_bandwidth_6ps row misses under the fault at every corner as well.
+
 ## Sizing
 
 `make model-sizing` sweeps candidate constants over the three committed plant files at every N, residual and phase (about 80 minutes on two processes). The table below is its run at 8c19d3e. An alignment on a later pulse is not a parameter of the logic, so the rows that try it set the twin's module constant in the sizing process only. The table gives the worst lock and flag times in us.
