@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -204,6 +205,26 @@ def noise_point(settle, n):
     return point["band"], int(round(point["code"]))
 
 
+def ring_noise(cfg, settle, n):
+    band, code = noise_point(settle, n)
+    return noise.ring_noise(cfg, band, code, n)
+
+
+def estimate_jitter(cfg, parameters, n, ring_run, reference_run):
+    """The jitter figures and the timing noise at the detector, or none of them when the estimate fails."""
+    try:
+        return jitter_figures(cfg, parameters, n, ring_run.result(), reference_run.result())
+    except Exception as error:
+        # The lock rows do not depend on the estimate, so a failed noise deck or a loop that slips under
+        # the estimated noise leaves them printed. The jitter and tracking bandwidth rows get no figure
+        # and fail. An error that is not a bench's own keeps its traceback in the log.
+        if not isinstance(error, (BenchError, jitter.NoiseError)):
+            log("".join(traceback.format_exception(error)).rstrip())
+        log(f"jitter estimate at N = {n} failed ({type(error).__name__}: {error}); the bench prints no jitter "
+            "figures and no tracking bandwidth, so those rows fail")
+        return {}, None
+
+
 def jitter_figures(cfg, parameters, n, ring_part, reference_part):
     frequency = ring_part["frequency"]
     rates = {name: jitter.log_interpolator(frequency, density) for name, density in ring_part["rate"].items()}
@@ -309,17 +330,15 @@ def bench(cfg):
 
     # DAC STEP AND PULL AT N = 16, RING AND REFERENCE NOISE AT N
     n = deck.division_ratio(os.environ.get("N", "16"))
-    noise_band, noise_code = noise_point(settle, n)
     with ThreadPoolExecutor(5) as pool:
         kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
         lag_run = pool.submit(dac_lag, cfg, band, code)
         pull_run = pool.submit(pull.run_pull, cfg, band, code, PULL_STEPS)
-        ring_run = pool.submit(noise.ring_noise, cfg, noise_band, noise_code)
+        ring_run = pool.submit(ring_noise, cfg, settle, n)
         reference_run = pool.submit(noise.reference_noise, cfg)
         kvreg = kvreg_run.result()
         lag = lag_run.result()
         pull_figures, curve = pull_run.result()
-        ring_part, reference_part = ring_run.result(), reference_run.result()
     log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
 
     # PLANT
@@ -333,15 +352,7 @@ def bench(cfg):
     log(f"pull curve: lock {curve['lock_s'] * 1e12:.1f} ps, beta {curve['beta']:.3f} (the model's local fit "
         f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
 
-    try:
-        noise_figures, detector = jitter_figures(cfg, parameters, n, ring_part, reference_part)
-    except jitter.LoopLostError as error:
-        # A loop that slips or loses its pulses under the estimated noise has no finite jitter. The lock
-        # rows do not depend on the estimate, so they are still printed; the jitter and tracking
-        # bandwidth rows get no figure and fail.
-        log(f"jitter estimate at N = {n}: {error}; the bench prints no jitter figures and no tracking "
-            "bandwidth, so those rows fail")
-        noise_figures, detector = {}, None
+    noise_figures, detector = estimate_jitter(cfg, parameters, n, ring_run, reference_run)
     figures = model_figures(parameters, timing_noise=detector)
     figures.update(noise_figures)
     if table.estimated:

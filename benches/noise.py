@@ -98,8 +98,8 @@ cdiv clk_div 0 15f
 {deck.DETECTOR_LOAD}"""
 
 
-def ring_deck(cfg, band, code, kicks, stop, data):
-    step = 1 / (16 * deck.F_REF) / STEPS_PER_CYCLE
+def ring_deck(cfg, band, code, kicks, stop, data, period):
+    step = period / STEPS_PER_CYCLE
     sources = "\n".join(kick_source(node, times, KICK_CHARGE) for node, times in kicks.items() if times)
     vectors = [f"v({node})" for node in RING_NODES + OUTPUT_NODES]
     return f"""* ring with charge kicks at band {band}, code {code}
@@ -267,12 +267,25 @@ tran 20p {CHECK_STOP:g} 0 20p
 
 
 # RING AND OUTPUT PATH
-def ring_noise(cfg, band, code):
-    period_guess = 1 / (16 * deck.F_REF)
-    plan, end = kick_plan(period_guess, SETTLE)
+def ring_plan(n):
+    """Ring period at N x F_REF, the ring's kicks, their end and the plain run's stop."""
+    if not deck.N_RANGE[0] <= n <= deck.N_RANGE[1]:
+        raise BenchError(f"N = {n} is outside {deck.N_RANGE[0]} to {deck.N_RANGE[1]}")
+    period = 1 / (n * deck.F_REF)
+    plan, end = kick_plan(period, SETTLE)
     # the plain run covers the output path's kicks too, at most two crossings a node
-    stop = end + (2 * len(OUTPUT_NODES) + 4) * OUTPUT_GAP * period_guess
-    deck.run(cfg["dir"] / "isf_plain.sp", ring_deck(cfg, band, code, {}, stop, "isf_plain.txt"))
+    stop = kicked_stop(end + 2 * period, 2 * len(OUTPUT_NODES), period) + 2 * OUTPUT_GAP * period
+    return period, plan, end, stop
+
+
+def kicked_stop(first, events, period):
+    """End of the kicked run whose output path kicks start ahead of the output edge at first."""
+    return first + (events + 1) * OUTPUT_GAP * period
+
+
+def ring_noise(cfg, band, code, n):
+    period_guess, plan, end, stop = ring_plan(n)
+    deck.run(cfg["dir"] / "isf_plain.sp", ring_deck(cfg, band, code, {}, stop, "isf_plain.txt", period_guess))
     vectors = [f"v({node})" for node in RING_NODES + OUTPUT_NODES]
     wave = deck.read(cfg["dir"] / "isf_plain.txt", vectors)
     t = wave["time"]
@@ -288,10 +301,11 @@ def ring_noise(cfg, band, code):
     for index, (node, time, _) in enumerate(events):
         output_times.append(time + index * OUTPUT_GAP * period)
         kicks.setdefault(node, []).append(output_times[-1])
-    stop_kicked = first + (len(events) + 1) * OUTPUT_GAP * period
+    stop_kicked = kicked_stop(first, len(events), period)
     if stop_kicked > t[-1]:
         raise BenchError(f"{len(events)} output path crossings need a longer plain run")
-    deck.run(cfg["dir"] / "isf_kicked.sp", ring_deck(cfg, band, code, kicks, stop_kicked, "isf_kicked.txt"))
+    deck.run(cfg["dir"] / "isf_kicked.sp", ring_deck(cfg, band, code, kicks, stop_kicked, "isf_kicked.txt",
+                                                     period_guess))
     kicked = deck.read(cfg["dir"] / "isf_kicked.txt", vectors)
     kicked_rises = wf.crossings(kicked["time"], differential(kicked), 0.0, "rise")
     kicked_out = wf.crossings(kicked["time"], kicked["v(clk_out)"], cfg["vdd"] / 2, "rise")

@@ -168,7 +168,8 @@ def run(parameters, n, residual=None, phase=None, constants=Constants(), limit=R
 
 
 def settled_cycle(result):
-    """First cycle from which the pulse phase stays within the tolerance of its final value."""
+    """First cycle from which the pulse phase stays within the tolerance of its final value, or None
+    when a pulse of the last SETTLED_CYCLES, which give that value, lies outside it."""
     if result.flag_cycle is None:
         return None
     phases = np.array(result.phases)
@@ -179,7 +180,11 @@ def settled_cycle(result):
     final = angle / (2 * np.pi) * result.period
     away = np.abs((phases - final + result.period / 2) % result.period - result.period / 2)
     outside = np.flatnonzero(~(away <= LOCK_TOLERANCE))
-    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(outside) == 0:
+        return 0
+    if outside[-1] >= len(phases) - SETTLED_CYCLES:
+        return None
+    return int(outside[-1]) + 1
 
 
 def milestones(result):

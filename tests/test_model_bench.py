@@ -1,5 +1,6 @@
 import importlib.util
 import sys
+from concurrent.futures import Future
 from pathlib import Path
 
 import pytest
@@ -75,3 +76,44 @@ def test_without_a_jitter_estimate_the_lock_rows_stay_and_the_bandwidth_goes():
     figures = bench.model_figures(plant, timing_noise=None)
     assert "lock_flag_us" in figures and "lock_us" in figures
     assert not any(name.startswith("track_bw_khz") for name in figures)
+
+
+def failed(error):
+    future = Future()
+    future.set_exception(error)
+    return future
+
+
+def done(value):
+    future = Future()
+    future.set_result(value)
+    return future
+
+
+@pytest.mark.parametrize("error", [bench.BenchError("23 output path crossings need a longer plain run"),
+                                   bench.jitter.NoiseError("a density must be finite and not negative"),
+                                   bench.jitter.LoopLostError("the loop slipped 2 times under noise"),
+                                   IndexError("index 2500 is out of bounds")])
+def test_any_failure_of_the_estimate_leaves_no_jitter_figure(capsys, error):
+    figures, detector = bench.estimate_jitter({}, None, 12, failed(error), done({}))
+    assert (figures, detector) == ({}, None)
+    logged = capsys.readouterr().err
+    assert "N = 12" in logged and str(error) in logged
+    # an error that is not the bench's own keeps its traceback
+    assert ("Traceback" in logged) == isinstance(error, IndexError)
+
+
+def test_a_failed_reference_deck_leaves_no_jitter_figure():
+    error = bench.BenchError("14 pulses from 5 reference edges")
+    assert bench.estimate_jitter({}, None, 16, done({}), failed(error)) == ({}, None)
+
+
+def test_the_ring_noise_runs_at_the_n_in_use(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench.noise, "ring_noise", lambda cfg, band, code, n: calls.append((band, code, n)))
+    settle = {12: {"band": 7, "code": 524.6, "lsb_pct": 0.007}, 16: {"band": 16, "code": 451.2, "lsb_pct": 0.005}}
+    bench.ring_noise({}, settle, 12)
+    bench.ring_noise({}, settle, 16)
+    assert calls == [(7, 525, 12), (16, 451, 16)]
+    with pytest.raises(bench.BenchError, match="N = 13 has no settle point"):
+        bench.ring_noise({}, settle, 13)
