@@ -31,7 +31,10 @@ STEP_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 
 TAU_GUESS = 50e-9          # the DAC's RC filter
 BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
 GUESS_MARGIN = 1.15
-FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
+# Band 16 at mid code runs at about 590 MHz at ss, 800 at tt and 1050 at ff. A run sized for a guess g
+# measures 0.66 g to g without a rerun, so ss takes a first guess of its own.
+FIRST_GUESS = {"ss": 0.65e9}
+FIRST_GUESS_OTHER = 1.1e9
 TRACK_TARGET_KHZ = 300.0
 # Ring points of one batch run in up to this many ngspice processes side by side, and K_vreg, the DAC step,
 # the pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
@@ -54,9 +57,9 @@ def missing(band, code):
 # RING DECKS
 # The ring bench's deck with the codes through kit inverters on VREG, as the logic drives them.
 
-def guess(table, band, code):
+def guess(table, band, code, corner=None):
     if not table.points:
-        return FIRST_GUESS
+        return FIRST_GUESS.get(corner, FIRST_GUESS_OTHER)
     nearest = min(table.points, key=lambda b: (abs(b - band), b))
     rows = table.points[nearest]
     closest = min(rows, key=lambda c: abs(c - code))
@@ -64,7 +67,8 @@ def guess(table, band, code):
 
 
 def measure_points(cfg, table, points, name):
-    runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True), guess(table, band, code))
+    runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True),
+             guess(table, band, code, cfg["corner"]))
             for band, code in points]
     waves = ring.run_shared(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES, processes=PROCESSES)
     for (band, code), (label, _, _) in zip(points, runs):

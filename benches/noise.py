@@ -13,10 +13,10 @@ RING_NODES = [f"o{k}{side}" for k in range(1, 5) for side in "pn"]
 KICKED = ("o1p", "o1n")
 STAGES = 4
 STEPS_PER_CYCLE = 100
-SETTLE = 50e-9              # the ring's own start-up drifts its frequency for about 50 ns
+SETTLE = 25e-9              # the ring still drifts slowly after this, which the plain run cancels
 KICKS_PER_NODE = 12
-KICK_GAP = 3                # ring periods from one ring kick to the next, for the amplitude to settle
-OUTPUT_GAP = 2              # ring periods from one output path kick to the next
+KICK_GAP = 2                # ring periods from one ring kick to the next, for the amplitude to settle
+OUTPUT_GAP = 1              # ring periods from one output path kick to the next
 KICK_CHARGE = 0.2e-15       # about 1 % of a ring node's charge swing
 KICK_WIDTH = 4e-12
 BIAS_POINTS = 8             # operating points a ring period, a multiple of 2 * STAGES
@@ -52,7 +52,7 @@ OUTPUT_WINDOW = 0.9         # of a period ahead of the output edge in which cros
 # reference path nodes whose crossings set the pulse's centre
 REFERENCE_NODES = ["xref.n1", "xref.n2", "xref.n3", "ref_out", "xpulse.refb", "xpulse.refd", "xpulse.mid",
                    "xpulse.m2", "xpulse.rdb", "xpulse.x", "xpulse.y", "xpulse.z", "xpulse.y2", "pulse", "pulse_b"]
-REFERENCE_CYCLES = 4        # settling cycles of the reference path ahead of the kicks
+REFERENCE_CYCLES = 2        # settling cycles of the reference path ahead of the kicks
 REFERENCE_STEP = 2e-12
 REFERENCE_MAX_STEP = 20e-12    # 40 ps read the reference path 2.6 to 3.5 times higher (doc/model.md, Jitter estimate)
 

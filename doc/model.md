@@ -66,7 +66,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 
 The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count around the fine search's aim and 16 injection-on phases over the ring period (160 runs a corner). The search aims 5/16 of a count above 16N (doc/registers.md, Fine search), so the ring starts 0.69 of a count slow or 1.31 counts fast. At the first entry to TRACK that share is imposed on the searched code (one count is 0.39 % at N = 16 and 0.52 % at N = 12) and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
 
-- model.lock_us is the worst time from power-up (the first reference edge, with reset low for two edges) to the pulse from which the pulse phase stays within 10 ps of its final value, the circular mean of the last 64 cycles. The run goes on for 192 cycles after the flag.
+- model.lock_us is the worst time from power-up (the first reference edge, with reset low for two edges) to the pulse from which the pulse phase stays within 10 ps of its final value, the circular mean of the last 64 cycles. The run goes on for 192 cycles after the flag. A run with a pulse outside that band among its last 64 has not settled, and counts as a run without lock.
 - model.lock_flag_us is the worst time from power-up to the lock flag.
 - A run without the flag in 2500 cycles (50 us) prints 999.
 
@@ -86,7 +86,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Sources:
 
-- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 16 phases each, three periods apart, and a second transient runs without kicks. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
+- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 12 phases each, KICK_GAP periods apart, and a second transient runs without kicks. The deck takes the ring's period, its time step (100 a period) and every run length from the N in use. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
 - **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff (model bench at 2ec4894). The check costs about half a CPU minute a corner, and the fault check runs the model bench again at every corner, so since 2026-12-23 the sign-off run leaves it out and logs that it was not run; `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
 - **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density. The reference deck's largest time step is 20 ps. The clean-clone run of 277fe59 took it at 40 ps, to save CPU time, and read the reference path at 5.92, 4.58 and 12.14 ps at tt, ss and ff against 2.28, 1.33 and 3.48 ps at 20 ps (model bench at 2ec4894), and the totals at 25.03, 22.57 and 31.97 ps against 25.21, 22.22 and 30.00. So the reference line is not converged at 40 ps, and 20 ps is back; no run at 10 ps was made, so whether 20 ps is converged is not known.
 - **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
@@ -264,7 +264,7 @@ The circuit fault that the sign-off configuration plants for the model rows (`te
 - The pull deck's advance extreme falls to 26 to 28 ps (54 to 101 ps clean), so the slow-side pull-in (0.13 to 0.18 % over N) lies below the fine search's slow residual (0.27 % at N = 16, 0.36 % at N = 12) at every N and corner. At ss the fast side (0.44 % at N = 16) also falls below the fast residual (0.51 %).
 - Starts outside the pull-in limits need the acquisition gear to bring the frequency in. The latest flag comes 4.98 us later at tt, 8.56 us at ss and 5.00 us at ff, from a slow start at tt and ff and a fast one at ss.
 - lock_flag_time is missed at every corner, and the entry names that row. lock_time is missed at ss only, and tt keeps it by 0.78 us.
-- The fault check of the clean-clone run of 277fe59 (with the jitter estimate, the reference deck then at a 40 ps step) read lock_flag_us 19.94 at tt and 22.22 at ss under the fault. At ff the faulted loop lost its pulses under the estimated noise and the bench exited 1, so that corner gave no figure. The bench now leaves the jitter and tracking bandwidth figures out when the loop is lost under noise, so those rows fail for want of a figure, and it still prints the lock rows. The fault check has not run again since that change. The model bench at ff in a patched copy of the commit after it (`signoff sim ... model --corner ff`, reference deck at 20 ps) kept its pulses under noise and read lock_flag_us 18.4 (missed, as the fault must) and jitter 37.6 ps.
+- The fault check of the clean-clone run of 277fe59 (with the jitter estimate, the reference deck then at a 40 ps step) read lock_flag_us 19.94 at tt and 22.22 at ss under the fault. At ff the faulted loop lost its pulses under the estimated noise and the bench exited 1, so that corner gave no figure. The bench now leaves the jitter and tracking bandwidth figures out whenever the estimate fails (a noise deck, a bad density, a loop lost under noise or a crash), so those rows fail for want of a figure, and it still prints the lock rows. The fault check has not run again since that change. The model bench at ff in a patched copy of the commit after it (`signoff sim ... model --corner ff`, reference deck at 20 ps) kept its pulses under noise and read lock_flag_us 18.4 (missed, as the fault must) and jitter 37.6 ps.
 
 The runs below are the model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 1cbdd98 with KLU, each corner with its own `--out`, clean and in a copy with the patch applied. The pull figures come from the bench's pull deck on the schematic (80 steps a period, N = 16's settle point), and the lock times and pull-in limits from the model on that plant.
 
