@@ -31,7 +31,7 @@ STEP_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 
 TAU_GUESS = 50e-9          # the DAC's RC filter
 BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
 GUESS_MARGIN = 1.15
-# Band 16 at mid code runs at about 590 MHz at ss, 800 at tt and 1050 at ff. A run sized for a guess g
+# Band 16 at mid code runs at about 590 MHz at ss, 803 at tt and 1069 at ff. A run sized for a guess g
 # measures 0.66 g to g without a rerun, so ss takes a first guess of its own.
 FIRST_GUESS = {"ss": 0.65e9}
 FIRST_GUESS_OTHER = 1.1e9

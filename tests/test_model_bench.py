@@ -119,7 +119,7 @@ def test_the_ring_noise_runs_at_the_n_in_use(monkeypatch):
         bench.ring_noise({}, settle, 13)
 
 
-@pytest.mark.parametrize("corner, band_16", [("ss", 590e6), ("tt", 803e6), ("ff", 1050e6)])
+@pytest.mark.parametrize("corner, band_16", [("ss", 590e6), ("tt", 803e6), ("ff", 1069e6)])
 def test_the_first_guess_measures_band_16_without_a_rerun(corner, band_16):
     """A ring run sized for a guess g holds its 14 cycles from 0.66 g and reruns above g."""
     first = bench.guess(loop.RingTable(measure=bench.missing), 16, 512, corner)

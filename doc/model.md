@@ -86,7 +86,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Sources:
 
-- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 12 phases each, KICK_GAP periods apart, and a second transient runs without kicks. The deck takes the ring's period, its time step (100 a period) and every run length from the N in use. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
+- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 12 phases each, two periods apart, and a second transient runs without kicks. The deck takes the ring's period, its time step (100 a period) and every run length from the N in use. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
 - **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff (model bench at 2ec4894). The check costs about half a CPU minute a corner, and the fault check runs the model bench again at every corner, so since 2026-12-23 the sign-off run leaves it out and logs that it was not run; `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
 - **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density. The reference deck's largest time step is 20 ps. The clean-clone run of 277fe59 took it at 40 ps, to save CPU time, and read the reference path at 5.92, 4.58 and 12.14 ps at tt, ss and ff against 2.28, 1.33 and 3.48 ps at 20 ps (model bench at 2ec4894), and the totals at 25.03, 22.57 and 31.97 ps against 25.21, 22.22 and 30.00. So the reference line is not converged at 40 ps, and 20 ps is back; no run at 10 ps was made, so whether 20 ps is converged is not known.
 - **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
@@ -145,6 +145,37 @@ Every run flagged, but none within 15 us at tt and ss. The slow residual of one 
 The left figure is the model at tt, N = 16, residual +1 count around the aim, injection at phase 0, with the logic as built (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
 
 Since c89b73b the bench runs the ring points of each search batch in up to four ngspice processes, and K_vreg, the DAC step, the pull deck and the ring and reference noise decks side by side once the settle points are known, so that the circuit fault's three reruns wait less. `signoff sim signoff/oshen_tick.toml model --corner tt` at c89b73b, on the machine of 277fe59's run and beside the loop bench, took 15.8 minutes of wall time against about 35 in that run, and 32.6 CPU minutes of user time. Every figure it printed equals that run's but the reference path's, which that run took at a 40 ps step: 2.28 ps in place of 5.92, and 24.43 ps rms in all in place of 25.03 (estimate from .noise and impulse sensitivity through the sampled loop, schematic).
+
+## Bench cost
+
+The model bench runs at every corner in the sign-off run, and again at every corner under its circuit fault. The table gives each deck's CPU minutes at tt, read from the ngspice processes of `signoff sim signoff/oshen_tick.toml model --corner tt` at f8e64ff and at 7f24ab0 (the second with the shorter noise decks below), both on one machine that other benches loaded fully at the same time, so a deck's time moves by up to 10 % from run to run for no reason of its own.
+
+| Deck | Runs | f8e64ff | 7f24ab0 |
+|---|---|---|---|
+| search batches | 22 ring points in 19 sessions over 7 batches | 2.05 | 1.95 |
+| settle batch | 10 ring points in 4 sessions | 0.90 | 0.99 |
+| K_vreg | 2 ring points | 0.15 | 0.15 |
+| DAC step | one 220 ns transient | 0.65 | 0.70 |
+| pull deck | 44 pulses 16 periods apart, 80 steps a period | 4.56 | 4.08 |
+| ring noise, transients | plain and kicked runs | 1.81 | 1.14 |
+| ring noise, .noise | ring, output path and slow decks | 0.94 | 0.82 |
+| reference noise, transients | one short and two long runs | 1.25 | 1.08 |
+| reference noise, .noise | one deck | 0.09 | 0.10 |
+| all ngspice decks | | 12.40 | 11.02 |
+| bench's cpu_minutes, with the Python model | | 12.99 | 11.54 |
+
+The pull deck and the ring points set the plant, and with it the lock rows, whose flag has 0.04 us of margin at tt, so we left them alone:
+
+- The pull deck at 64 steps a period in place of 80 cost no less (4.26 CPU minutes in that run) and moved beta from 0.593 to 0.584, the detector offset from 28.5 to 29.1 ps and lock_us from 10.36 to 10.46 us. A step count is no saving there.
+- A ring point costs about 5 s whichever session runs it, and a session about 1 s more. Every point is one that the sequencer or the settle point reads.
+- At ss the first point (band 16 at mid code, 590 MHz) was run for the tt guess of 1.1 GHz, came out short and ran again. ss now starts from 650 MHz, which saves that run (about 0.13 CPU minutes) and one batch of wall time.
+
+The noise decks feed only the jitter estimate and the tracking bandwidth, whose rows miss by a factor of three or more, so their lengths were cut:
+
+- The ring deck starts kicking after 25 ns in place of 50, kicks every 2 periods in place of 3 and kicks the output path every period in place of every second. The ring's slow drift after 25 ns is the same in both runs and cancels. Its runs fell from about 168 to 97 ring periods at N = 16.
+- The reference deck settles 2 cycles ahead of its kicks in place of 4.
+
+At tt every lock, plant and pull figure stayed the same to the printed digit. The jitter estimate moved by 0.3 % (24.43 to 24.50 ps rms), its sources by 0.2 to 1.2 %, and the tracking bandwidth by -0.3 % (41.19 to 41.06 kHz). The regulator's line moved by 7 % (3.11 to 3.33 ps), because its rate per volt with the bias following is a small difference of two terms (0.508 to 0.548 /V), as noted under Jitter estimate.
 
 ## The ring bench's settle points
 
