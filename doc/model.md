@@ -177,7 +177,7 @@ The noise decks feed only the jitter estimate and the tracking bandwidth, whose 
 
 At tt every lock, plant and pull figure stayed the same to the printed digit. The jitter estimate moved by 0.3 % (24.43 to 24.50 ps rms), its sources by 0.2 to 1.2 %, and the tracking bandwidth by -0.3 % (41.19 to 41.06 kHz). The regulator's line moved by 7 % (3.11 to 3.33 ps), because its rate per volt with the bias following is a small difference of two terms (0.508 to 0.548 /V), as noted under Jitter estimate.
 
-At ff (the same command at 7f24ab0 against the clean-clone sign-off run of f8e64ff) every lock, plant and pull figure again stayed the same. The estimate moved more than at tt: the jitter by -3.4 % (29.79 to 28.78 ps), the bias's line by -3.4 %, the regulator's by -14 % (2.83 to 2.43 ps), the rate per volt at vbn by 17 % (-1.90 to -1.57 /V) and the tracking bandwidth by +3.5 % (70.6 to 73.1 kHz), and the ring's flicker corner fell one grid point, from 0.1 to 0.056 MHz. `make model N=12 CORNER=ss` at 7f24ab0 against the same at 33a2f38 kept every lock and plant figure and moved the jitter by -2.0 % (32.87 to 32.20 ps) and the tracking bandwidth by +2.1 % (25.44 to 25.97 kHz). The ring deck at 2 periods a kick is therefore good to a few percent, which the estimate's own assumptions exceed.
+At ss (the same command at 7f24ab0 and at f8e64ff, one machine) every lock, plant and pull figure stayed the same, the first guess of its own included. The jitter moved by 0.9 % (22.12 to 22.32 ps), the regulator's line by 7.3 % (5.16 to 5.54 ps) and the tracking bandwidth by -0.9 % (37.83 to 37.48 kHz), and the search batches fell from 1.85 to 1.69 CPU minutes. At ff (the same command at 7f24ab0 against the clean-clone sign-off run of f8e64ff) every lock, plant and pull figure again stayed the same. The estimate moved more than at tt: the jitter by -3.4 % (29.79 to 28.78 ps), the bias's line by -3.4 %, the regulator's by -14 % (2.83 to 2.43 ps), the rate per volt at vbn by 17 % (-1.90 to -1.57 /V) and the tracking bandwidth by +3.5 % (70.6 to 73.1 kHz), and the ring's flicker corner fell one grid point, from 0.1 to 0.056 MHz. `make model N=12 CORNER=ss` at 7f24ab0 against the same at 33a2f38 kept every lock and plant figure and moved the jitter by -2.0 % (32.87 to 32.20 ps) and the tracking bandwidth by +2.1 % (25.44 to 25.97 kHz). The ring deck at 2 periods a kick is therefore good to a few percent, which the estimate's own assumptions exceed.
 
 The model bench with the circuit fault (`tests/faults/ring_injection_tail_digit.patch` applied to a copy of bca4c8c, `signoff sim signoff/oshen_tick.toml model --corner tt`) read lock_flag_us 19.94 and lock_us 14.22 us, as before the change, so the fault is still caught.
 
