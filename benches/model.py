@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import sys
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -30,7 +31,10 @@ STEP_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 
 TAU_GUESS = 50e-9          # the DAC's RC filter
 BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
 GUESS_MARGIN = 1.15
-FIRST_GUESS = 1.1e9        # band 16 at mid code, from 0.7 to 1.1 GHz in one run
+# Band 16 at mid code runs at about 590 MHz at ss, 803 at tt and 1069 at ff. A run sized for a guess g
+# measures 0.66 g to g without a rerun, so ss takes a first guess of its own.
+FIRST_GUESS = {"ss": 0.65e9}
+FIRST_GUESS_OTHER = 1.1e9
 TRACK_TARGET_KHZ = 300.0
 # Ring points of one batch run in up to this many ngspice processes side by side, and K_vreg, the DAC step,
 # the pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
@@ -53,9 +57,9 @@ def missing(band, code):
 # RING DECKS
 # The ring bench's deck with the codes through kit inverters on VREG, as the logic drives them.
 
-def guess(table, band, code):
+def guess(table, band, code, corner=None):
     if not table.points:
-        return FIRST_GUESS
+        return FIRST_GUESS.get(corner, FIRST_GUESS_OTHER)
     nearest = min(table.points, key=lambda b: (abs(b - band), b))
     rows = table.points[nearest]
     closest = min(rows, key=lambda c: abs(c - code))
@@ -63,7 +67,8 @@ def guess(table, band, code):
 
 
 def measure_points(cfg, table, points, name):
-    runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True), guess(table, band, code))
+    runs = [(f"m_b{band:02d}_c{code:04d}", ring.settings(cfg, band, code, kit_drive=True),
+             guess(table, band, code, cfg["corner"]))
             for band, code in points]
     waves = ring.run_shared(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES, processes=PROCESSES)
     for (band, code), (label, _, _) in zip(points, runs):
@@ -204,6 +209,26 @@ def noise_point(settle, n):
     return point["band"], int(round(point["code"]))
 
 
+def ring_noise(cfg, settle, n):
+    band, code = noise_point(settle, n)
+    return noise.ring_noise(cfg, band, code, n)
+
+
+def estimate_jitter(cfg, parameters, n, ring_run, reference_run):
+    """The jitter figures and the timing noise at the detector, or none of them when the estimate fails."""
+    try:
+        return jitter_figures(cfg, parameters, n, ring_run.result(), reference_run.result())
+    except Exception as error:
+        # The lock rows do not depend on the estimate, so a failed noise deck or a loop that slips under
+        # the estimated noise leaves them printed. The jitter and tracking bandwidth rows get no figure
+        # and fail. An error that is not a bench's own keeps its traceback in the log.
+        if not isinstance(error, (BenchError, jitter.NoiseError)):
+            log("".join(traceback.format_exception(error)).rstrip())
+        log(f"jitter estimate at N = {n} failed ({type(error).__name__}: {error}); the bench prints no jitter "
+            "figures and no tracking bandwidth, so those rows fail")
+        return {}, None
+
+
 def jitter_figures(cfg, parameters, n, ring_part, reference_part):
     frequency = ring_part["frequency"]
     rates = {name: jitter.log_interpolator(frequency, density) for name, density in ring_part["rate"].items()}
@@ -313,17 +338,15 @@ def bench(cfg):
 
     # DAC STEP AND PULL AT N = 16, RING AND REFERENCE NOISE AT N
     n = deck.division_ratio(os.environ.get("N", "16"))
-    noise_band, noise_code = noise_point(settle, n)
     with ThreadPoolExecutor(5) as pool:
         kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
         lag_run = pool.submit(dac_lag, cfg, band, code)
         pull_run = pool.submit(pull.run_pull, cfg, band, code, PULL_STEPS)
-        ring_run = pool.submit(noise.ring_noise, cfg, noise_band, noise_code)
+        ring_run = pool.submit(ring_noise, cfg, settle, n)
         reference_run = pool.submit(noise.reference_noise, cfg)
         kvreg = kvreg_run.result()
         lag = lag_run.result()
         pull_figures, curve = pull_run.result()
-        ring_part, reference_part = ring_run.result(), reference_run.result()
     log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
 
     # PLANT
@@ -337,15 +360,7 @@ def bench(cfg):
     log(f"pull curve: lock {curve['lock_s'] * 1e12:.1f} ps, beta {curve['beta']:.3f} (the model's local fit "
         f"{parameters.curve.beta:.3f}), detector offset {curve['offset_s'] * 1e12:.1f} ps")
 
-    try:
-        noise_figures, detector = jitter_figures(cfg, parameters, n, ring_part, reference_part)
-    except jitter.LoopLostError as error:
-        # A loop that slips or loses its pulses under the estimated noise has no finite jitter. The lock
-        # rows do not depend on the estimate, so they are still printed; the jitter and tracking
-        # bandwidth rows get no figure and fail.
-        log(f"jitter estimate at N = {n}: {error}; the bench prints no jitter figures and no tracking "
-            "bandwidth, so those rows fail")
-        noise_figures, detector = {}, None
+    noise_figures, detector = estimate_jitter(cfg, parameters, n, ring_run, reference_run)
     figures = model_figures(parameters, timing_noise=detector)
     figures.update(noise_figures)
     if table.estimated:

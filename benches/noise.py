@@ -13,10 +13,10 @@ RING_NODES = [f"o{k}{side}" for k in range(1, 5) for side in "pn"]
 KICKED = ("o1p", "o1n")
 STAGES = 4
 STEPS_PER_CYCLE = 100
-SETTLE = 50e-9              # the ring's own start-up drifts its frequency for about 50 ns
+SETTLE = 25e-9              # the ring still drifts slowly after this, which the plain run cancels
 KICKS_PER_NODE = 12
-KICK_GAP = 3                # ring periods from one ring kick to the next, for the amplitude to settle
-OUTPUT_GAP = 2              # ring periods from one output path kick to the next
+KICK_GAP = 2                # ring periods from one ring kick to the next, for the amplitude to settle
+OUTPUT_GAP = 1              # ring periods from one output path kick to the next
 KICK_CHARGE = 0.2e-15       # about 1 % of a ring node's charge swing
 KICK_WIDTH = 4e-12
 BIAS_POINTS = 8             # operating points a ring period, a multiple of 2 * STAGES
@@ -52,7 +52,7 @@ OUTPUT_WINDOW = 0.9         # of a period ahead of the output edge in which cros
 # reference path nodes whose crossings set the pulse's centre
 REFERENCE_NODES = ["xref.n1", "xref.n2", "xref.n3", "ref_out", "xpulse.refb", "xpulse.refd", "xpulse.mid",
                    "xpulse.m2", "xpulse.rdb", "xpulse.x", "xpulse.y", "xpulse.z", "xpulse.y2", "pulse", "pulse_b"]
-REFERENCE_CYCLES = 4        # settling cycles of the reference path ahead of the kicks
+REFERENCE_CYCLES = 2        # settling cycles of the reference path ahead of the kicks
 REFERENCE_STEP = 2e-12
 REFERENCE_MAX_STEP = 20e-12    # 40 ps read the reference path 2.6 to 3.5 times higher (doc/model.md, Jitter estimate)
 
@@ -98,8 +98,8 @@ cdiv clk_div 0 15f
 {deck.DETECTOR_LOAD}"""
 
 
-def ring_deck(cfg, band, code, kicks, stop, data):
-    step = 1 / (16 * deck.F_REF) / STEPS_PER_CYCLE
+def ring_deck(cfg, band, code, kicks, stop, data, period):
+    step = period / STEPS_PER_CYCLE
     sources = "\n".join(kick_source(node, times, KICK_CHARGE) for node, times in kicks.items() if times)
     vectors = [f"v({node})" for node in RING_NODES + OUTPUT_NODES]
     return f"""* ring with charge kicks at band {band}, code {code}
@@ -267,12 +267,25 @@ tran 20p {CHECK_STOP:g} 0 20p
 
 
 # RING AND OUTPUT PATH
-def ring_noise(cfg, band, code):
-    period_guess = 1 / (16 * deck.F_REF)
-    plan, end = kick_plan(period_guess, SETTLE)
+def ring_plan(n):
+    """Ring period at N x F_REF, the ring's kicks, their end and the plain run's stop."""
+    if not deck.N_RANGE[0] <= n <= deck.N_RANGE[1]:
+        raise BenchError(f"N = {n} is outside {deck.N_RANGE[0]} to {deck.N_RANGE[1]}")
+    period = 1 / (n * deck.F_REF)
+    plan, end = kick_plan(period, SETTLE)
     # the plain run covers the output path's kicks too, at most two crossings a node
-    stop = end + (2 * len(OUTPUT_NODES) + 4) * OUTPUT_GAP * period_guess
-    deck.run(cfg["dir"] / "isf_plain.sp", ring_deck(cfg, band, code, {}, stop, "isf_plain.txt"))
+    stop = kicked_stop(end + 2 * period, 2 * len(OUTPUT_NODES), period) + 2 * OUTPUT_GAP * period
+    return period, plan, end, stop
+
+
+def kicked_stop(first, events, period):
+    """End of the kicked run whose output path kicks start ahead of the output edge at first."""
+    return first + (events + 1) * OUTPUT_GAP * period
+
+
+def ring_noise(cfg, band, code, n):
+    period_guess, plan, end, stop = ring_plan(n)
+    deck.run(cfg["dir"] / "isf_plain.sp", ring_deck(cfg, band, code, {}, stop, "isf_plain.txt", period_guess))
     vectors = [f"v({node})" for node in RING_NODES + OUTPUT_NODES]
     wave = deck.read(cfg["dir"] / "isf_plain.txt", vectors)
     t = wave["time"]
@@ -288,10 +301,11 @@ def ring_noise(cfg, band, code):
     for index, (node, time, _) in enumerate(events):
         output_times.append(time + index * OUTPUT_GAP * period)
         kicks.setdefault(node, []).append(output_times[-1])
-    stop_kicked = first + (len(events) + 1) * OUTPUT_GAP * period
+    stop_kicked = kicked_stop(first, len(events), period)
     if stop_kicked > t[-1]:
         raise BenchError(f"{len(events)} output path crossings need a longer plain run")
-    deck.run(cfg["dir"] / "isf_kicked.sp", ring_deck(cfg, band, code, kicks, stop_kicked, "isf_kicked.txt"))
+    deck.run(cfg["dir"] / "isf_kicked.sp", ring_deck(cfg, band, code, kicks, stop_kicked, "isf_kicked.txt",
+                                                     period_guess))
     kicked = deck.read(cfg["dir"] / "isf_kicked.txt", vectors)
     kicked_rises = wf.crossings(kicked["time"], differential(kicked), 0.0, "rise")
     kicked_out = wf.crossings(kicked["time"], kicked["v(clk_out)"], cfg["vdd"] / 2, "rise")
