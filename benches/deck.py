@@ -322,10 +322,22 @@ def main(bench, name):
 F_REF = 50e6
 BANDS = 32
 CODES = 1024
+FREE_STOP = 120e-9
+
+# The band search reads each band's mid code from a deck a third as long as the others, whose frequency
+# lies within PROBE_TOLERANCE of the full deck's. Where two bands come closer to the target than twice
+# that, both are run again at full length, so the band is the one that full decks give.
+PROBE_STOP = 40e-9
+PROBE_TOLERANCE = 0.003
+
+# First guess at the mid code, start + band x step in MHz, fitted to the band search of the sign-off
+# run of f8e64ff at each corner. A corner not listed takes tt's.
+MID_CODE_MHZ = {"tt": (459.2, 21.45), "ss": (357.6, 14.56), "ff": (554.0, 32.20)}
 
 
-def free_running(cfg, band, code, tag, stop=120e-9):
-    """Frequency of the free-running ring at one band and code, injection off.
+def free_running(cfg, band, code, tag, stop=FREE_STOP):
+    """Frequency of the free-running ring at one band and code, injection off, over the second half of
+    the run.
 
     The ring runs from the ldo with its bias and DAC, the codes reach the switches
     through kit inverters on VREG, stage 1 carries both d2s loads, and stages 1 and 2
@@ -356,50 +368,96 @@ tran 20p {stop} 0 20p
 .endc
 .end
 """
+    before = cpu_minutes()
     run(cfg["dir"] / f"free_{tag}.sp", text)
     wave = read(data, ["v(o1p)", "v(o1n)"])
-    return waveform.frequency(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, stop / 2, stop)
+    try:
+        frequency = waveform.frequency(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, stop / 2, stop)
+    except ValueError as error:
+        raise BenchError(f"free_{tag}: {error}") from None
+    log(f"band {band} at code {code}, {stop * 1e9:.0f} ns: {frequency / 1e6:.3f} MHz, "
+        f"{60 * (cpu_minutes() - before):.1f} CPU s")
+    return frequency
 
 
 # VREG stands in for the clock rail, both at 1.5 V
 DETECTOR_LOAD = "xpd vreg 0 o1p o1n o2p o2n 0 0 pd_early pd_valid bbpd"
 
 
+def band_guess(corner, target):
+    start, step = MID_CODE_MHZ.get(corner, MID_CODE_MHZ["tt"])
+    return math.ceil((target / 1e6 - start) / step), step * 1e6
+
+
+def nearest_band(measure, target, guess, step):
+    """Of the two bands whose mid-code frequencies bracket the target, the nearer one.
+
+    measure(band, full) is a band's mid-code frequency from a probe, or from a full deck with full set.
+    guess is the first band probed and step the guessed frequency step from one band to the next. The
+    mid-code frequency rises with the band. A target below band 0 gives band 0, and above band 31 the
+    nearer of bands 30 and 31.
+    """
+    probes = {}
+    below, above = -1, BANDS
+    band = min(max(guess, 0), BANDS - 1)
+    while True:
+        probes[band] = measure(band, False)
+        if probes[band] < target:
+            below = band
+        else:
+            above = band
+        if above - below <= 1:
+            break
+
+        # secant through the two probes nearest the target, the guessed step while only one is known
+        nearest = sorted(probes, key=lambda b: abs(probes[b] - target))[:2]
+        if len(nearest) == 2 and nearest[0] != nearest[1]:
+            (b1, f1), (b2, f2) = ((b, probes[b]) for b in nearest)
+            step = (f2 - f1) / (b2 - b1)
+        if not step > 0:
+            raise BenchError(f"mid-code frequency does not rise with the band: {probes}")
+        estimate = math.ceil(nearest[0] + (target - probes[nearest[0]]) / step)
+        band = min(max(estimate, below + 1), above - 1)
+
+    low = min(above, BANDS - 1)
+    candidates = [b for b in (low - 1, low) if b >= 0]
+    for b in candidates:
+        if b not in probes:
+            probes[b] = measure(b, False)
+    distance = {b: abs(probes[b] - target) for b in candidates}
+    if len(candidates) == 2 and abs(distance[candidates[0]] - distance[candidates[1]]) < 2 * PROBE_TOLERANCE * target:
+        log(f"bands {candidates[0]} and {candidates[1]} lie within the probes' tolerance of equal distance, "
+            "so both run again at full length")
+        distance = {b: abs(measure(b, True) - target) for b in candidates}
+    return min(candidates, key=lambda b: distance[b])
+
+
 def find_null(cfg, n, margin=4):
     """Band and DAC code where the free-running ring runs at n times the reference.
 
-    A binary search over bands at mid code, the nearer of the two bracketing bands,
-    then two corrections of the code along the band's line. Returns band, code and
-    the band's end frequencies. The code keeps margin codes from either end.
+    The band from short probes at mid code, then both ends of the band and one
+    correction of the code along the band's line, on full decks. Returns band, code,
+    the unrounded code, the band's end frequencies and the slope. The code keeps margin
+    codes from either end.
     """
     target = n * F_REF
-    table = {}
 
-    def at_mid(band):
-        if band not in table:
-            table[band] = free_running(cfg, band, CODES // 2, f"b{band}_mid")
-            log(f"band {band} at code {CODES // 2}: {table[band] / 1e6:.2f} MHz")
-        return table[band]
+    def mid_code(band, full):
+        if full:
+            return free_running(cfg, band, CODES // 2, f"b{band}_mid")
+        return free_running(cfg, band, CODES // 2, f"b{band}_probe", PROBE_STOP)
 
-    low, high = 0, BANDS - 1
-    while low < high:
-        middle = (low + high) // 2
-        if at_mid(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
-    band = min(candidates, key=lambda b: abs(at_mid(b) - target))
+    guess, step = band_guess(cfg["corner"], target)
+    band = nearest_band(mid_code, target, guess, step)
     f_low = free_running(cfg, band, 0, f"b{band}_lo")
     f_high = free_running(cfg, band, CODES - 1, f"b{band}_hi")
-    log(f"band {band}: {f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz")
     if not f_low <= target <= f_high:
         raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz "
                          f"and misses {target / 1e6:.1f} MHz")
     slope = (f_high - f_low) / (CODES - 1)
-    code = int(round((target - f_low) / slope))
-    f_code = free_running(cfg, band, code, f"b{band}_null")
-    code = int(round(code + (target - f_code) / slope))
-    code = min(max(code, margin), CODES - 1 - margin)
-    log(f"null: band {band}, code {code} ({f_code / 1e6:.3f} MHz one correction before)")
-    return {"band": band, "code": code, "f_low": f_low, "f_high": f_high, "lsb_hz": slope}
+    first = int(round((target - f_low) / slope))
+    f_code = free_running(cfg, band, first, f"b{band}_null")
+    exact = first + (target - f_code) / slope
+    code = min(max(int(round(exact)), margin), CODES - 1 - margin)
+    log(f"null: band {band}, code {code} ({exact:.2f} before rounding, {f_code / 1e6:.3f} MHz at code {first})")
+    return {"band": band, "code": code, "code_exact": exact, "f_low": f_low, "f_high": f_high, "lsb_hz": slope}

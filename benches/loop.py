@@ -459,17 +459,40 @@ def measure_step(cfg, wave):
 
 
 def measure_ripple(cfg, wave):
+    """Peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock over one ripple period from
+    RIPPLE_SETTLE_CYCLES on, and the drift of the output's phase over that period: the mean deviation of
+    one reference cycle's edges one window later less that at the window's start. The drift is printed
+    where the window holds a whole number of ripple periods, so that both cycles see the same ripple."""
     t = wave["time"]
     vdd = cfg["vdd"]
     _, frequency = cfg["ripple"]
     out_edges = wf.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     start = RIPPLE_SETTLE_CYCLES * T_REF
-    span = math.ceil(F_REF / frequency) * T_REF
+    cycles = math.ceil(F_REF / frequency)
+    span = cycles * T_REF
     if t[-1] < start + span:
         raise BenchError("the ripple run is shorter than one ripple period after settling")
     edges = out_edges[(out_edges >= start) & (out_edges <= start + span)]
-    return {"jitter_pp_ps": wf.jitter_pp(edges, cfg["period"]) * 1e12,
-            "measured_ripple_periods": span * frequency}
+    try:
+        figures = {"jitter_pp_ps": wf.jitter_pp(edges, cfg["period"]) * 1e12,
+                   "measured_ripple_periods": span * frequency}
+    except ValueError as error:
+        raise BenchError(f"ripple window: {error}") from None
+    if abs(span * frequency - round(span * frequency)) > 1e-6:
+        log(f"the window of {cycles} reference cycles holds {span * frequency:.3f} ripple periods, "
+            "so no drift is printed")
+        return figures
+
+    n = int(round(T_REF / cfg["period"]))
+    later = out_edges[out_edges >= start][:cycles * n + n]
+    if len(later) < cycles * n + n:
+        raise BenchError("the ripple run ends before one reference cycle past the window")
+    index = np.round((later - later[0]) / cfg["period"])
+    if np.any(index != np.arange(len(later))):
+        raise BenchError("the output slipped a cycle in the ripple run")
+    deviation = later - later[0] - index * cfg["period"]
+    figures["drift_ps"] = (deviation[-n:].mean() - deviation[:n].mean()) * 1e12
+    return figures
 
 
 def measure_restart(cfg, wave):
@@ -731,18 +754,20 @@ def bracket_bench(cfg):
 
 
 def ripple_bench(cfg):
+    """The whole deck with static codes at the band table's null in place of the logic, injection on from
+    the start, one align request and a sine on the 1.8 V source: the output's jitter over one ripple
+    period once the ring has pulled in."""
     loop_settings(cfg, "ripple")
-    before = children_seconds()
-    null = prepare(cfg)
+    before = deck.cpu_minutes()
+    null = deck.find_null(cfg, cfg["n"])
+    searched = deck.cpu_minutes()
     _, frequency = cfg["ripple"]
     cycles = RIPPLE_SETTLE_CYCLES + math.ceil(F_REF / frequency) + 1
-    # no phase trim here: the ripple deck starts as close to lock as the free-running ring allows
-    text = loop_deck(cfg, null["band"], null["code"], cycles, "ripple", REF_DELAY, RIPPLE_GAIN)
-    deck.run(cfg["dir"] / "ripple.sp", text)
-    figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", SAVED))
-    figures["band"] = null["band"]
-    figures["code"] = null["code"]
-    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    edges = reference_edges(cycles, REF_DELAY)
+    deck.run(cfg["dir"] / "ripple.sp", static_deck(cfg, null["band"], null["code"], edges, "supply ripple", "ripple"))
+    figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", ["v(clk_out)"]))
+    figures.update({"band": null["band"], "code": null["code"], "cpu_minutes_search": searched - before,
+                    "cpu_minutes_deck": deck.cpu_minutes() - searched, "cpu_minutes": deck.cpu_minutes() - before})
     return figures
 
 
