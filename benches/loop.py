@@ -489,7 +489,7 @@ def measure_ripple(cfg, wave):
         raise BenchError("the ripple run ends before one reference cycle past the window")
     index = np.round((later - later[0]) / cfg["period"])
     if np.any(index != np.arange(len(later))):
-        raise BenchError("the output slipped a cycle in the ripple run")
+        raise BenchError("output edges in the ripple run are not one period apart")
     deviation = later - later[0] - index * cfg["period"]
     figures["drift_ps"] = (deviation[-n:].mean() - deviation[:n].mean()) * 1e12
     return figures
