@@ -61,7 +61,7 @@ BRACKET_FROM = 8            # first cycle judged, after the alignment
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
-RIPPLE_SETTLE_CYCLES = 24        # pull-in at ss takes about 15 cycles from injection on
+RIPPLE_SETTLE_CYCLES = 12        # pulled in from the start by cycle 10 at ss, align request at 4.5
 
 # RESTART DECK
 RESTART_OFF_AT = 10
