@@ -324,9 +324,10 @@ BANDS = 32
 CODES = 1024
 FREE_STOP = 120e-9
 
-# The band search reads each band's mid code from a deck a third as long as the others, whose frequency
-# lies within PROBE_TOLERANCE of the full deck's. Where two bands come closer to the target than twice
-# that, both are run again at full length, so the band is the one that full decks give.
+# The band search reads each band's mid code from a deck a third as long as the others. Such a probe read
+# 0.03, 0.07 and 0.17 % below the full deck at ff, tt and ss (the sign-off run of f8e64ff against signoff sim
+# of the ripple bench at 4a9001e). Where two bands lie within twice PROBE_TOLERANCE of equal distance from
+# the target, both run again at full length, so the band is always the one that full decks give.
 PROBE_STOP = 40e-9
 PROBE_TOLERANCE = 0.003
 
