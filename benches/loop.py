@@ -461,8 +461,8 @@ def measure_step(cfg, wave):
 def measure_ripple(cfg, wave):
     """Peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock over one ripple period from
     RIPPLE_SETTLE_CYCLES on, and the drift of the output's phase over that period: the mean deviation of
-    one reference cycle's edges one window later less that at the window's start. The drift is printed
-    where the window holds a whole number of ripple periods, so that both cycles see the same ripple."""
+    one reference cycle's edges at the window's end less that at its start. The drift is printed where the
+    window holds a whole number of ripple periods, so that both cycles see the same ripple."""
     t = wave["time"]
     vdd = cfg["vdd"]
     _, frequency = cfg["ripple"]
