@@ -12,6 +12,7 @@ import numpy as np
 import deck
 import pull
 from deck import BenchError, log
+from measure import bracket
 from measure import pull as pull_fit
 from measure import recovery
 from measure import waveform as wf
@@ -25,9 +26,9 @@ STEPS_PER_CYCLE = 200
 # The whole deck's run to settle took 26.0 CPU minutes at tt with KLU on the machine of 44741d7's run and
 # 72.9 on the machine of 277fe59's, over the 30 a corner past which the specification's two-run split
 # serves in its place (doc/failures/ci-cpu-budget.md). The sign-off run therefore runs the split's
-# transistor half (the bracket decks below) at tt, and `make loop` runs the whole deck at any corner
-# (LOOP_CORNERS).
-SPLIT_CORNERS = ("tt",)
+# transistor half (the bracket decks below) at every corner, and `make loop` runs the whole deck at any
+# corner (LOOP_CORNERS).
+SPLIT_CORNERS = ("tt", "ss", "ff")
 PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
@@ -58,6 +59,7 @@ NULL_MEASURED = 4
 # back to the null; the spur's 16-cycle window starts there, so the decks run 25 cycles.
 BRACKET_CYCLES = 25
 BRACKET_FROM = 8            # first cycle judged, after the alignment
+BRACKET_SIGNS = {"above": 1, "below": -1}
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
@@ -250,6 +252,7 @@ SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(o2p)",
 
 
 STEP_SAVED = [name for name in SAVED if name != "v(lock)"]
+BRACKET_SAVED = STEP_SAVED + ["v(vbp)", "v(vbn)"]
 FREE_SAVED = ["v(ref_src)", "v(o1p)", "v(o1n)", "v(vreg)"]
 
 
@@ -298,11 +301,11 @@ def loop_deck(cfg, band, preset, cycles, name, delay, gain=LOOP_GAIN):
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
 
 
-def static_deck(cfg, band, code, edges, title, name):
+def static_deck(cfg, band, code, edges, title, name, saved=STEP_SAVED):
     """Static codes in place of the logic, injection on from the start and one align request."""
     control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
     return full_deck(cfg, f"{title} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
-                     control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
+                     control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", saved)
 
 
 def free_deck(cfg, band, code, name):
@@ -331,7 +334,8 @@ def step_deck(cfg, band, code):
 
 
 def bracket_deck(cfg, band, code, name):
-    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name)
+    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name,
+                       BRACKET_SAVED)
 
 
 # MEASUREMENT
@@ -592,8 +596,8 @@ def loop_bench(cfg):
                "cpu_minutes_search": deck.cpu_minutes() - start}
 
     # DECKS
-    # One ngspice process a lane. The bracket decks need the whole deck's null, so they follow the null
-    # deck: one in its lane, the other in a lane of its own that waits for it.
+    # One ngspice process a lane, three at most. The bracket decks need the whole deck's null, so one
+    # follows the null deck in its lane and the other follows the pull deck once that null is known.
     names = ("step", "pull", "free", "loop", "above", "below")
     paths = {name: cfg["dir"] / f"{name}.sp" for name in names}
     lanes = []
@@ -609,8 +613,8 @@ def loop_bench(cfg):
             in_deck.update(deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED)))
         return int(round(in_deck["null_deck"]))
 
-    def bracket(name, sign):
-        return (paths[name], bracket_deck(cfg, band, deck_centre() + sign * PRESET_OFFSET_LSB, name))
+    def bracket(name):
+        return (paths[name], bracket_deck(cfg, band, deck_centre() + BRACKET_SIGNS[name] * PRESET_OFFSET_LSB, name))
 
     if whole:
         preset = code + PRESET_OFFSET_LSB
@@ -618,8 +622,12 @@ def loop_bench(cfg):
         lanes.insert(0, [(paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg)))])
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
     elif split:
-        lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above", 1)])
-        lanes.append([lambda: bracket("below", -1) if in_deck else None])
+        below = [lambda: bracket("below") if in_deck else None]
+        if lanes:
+            lanes[-1] += below
+        else:
+            lanes.append(below)
+        lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above")])
     minutes = deck.run_lanes(lanes)
     for name, path in paths.items():
         if path in minutes:
@@ -653,15 +661,8 @@ def loop_bench(cfg):
         figures.update(in_deck)
         figures["preset_from_null"] = preset - in_deck["null_deck"]
     elif split:
-        results = {}
-        for name in ("above", "below"):
-            results[name] = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
-            result = results[name]
-            log(f"bracket deck {name} the null: {result['early']} early, {result['late']} late, {result['none']} "
-                f"without a decision; worst count error {result['count_error']}; spur {result['spur_dbc']:.1f} dBc, "
-                f"power {result['power_mw']:.2f} mW")
         figures.update(in_deck)
-        figures.update(bracket_figures(results))
+        figures.update(split_figures(cfg, deck_centre()))
         log("spur and power come from the split's transistor half (the worse bracket deck); the split's "
             "settling run is not built, so the bench prints no lock figure")
     else:
@@ -674,7 +675,8 @@ def loop_bench(cfg):
 
 def measure_bracket(cfg, wave):
     """From BRACKET_FROM on: the detector's early, late and missing decisions, the output's count in
-    each reference cycle, and the spur and power over the 16 cycles from there."""
+    each reference cycle, the spur and power over the 16 cycles from there, the pulse's settled phase
+    and shift as the pull deck reads them, and vbp's drift."""
     t = wave["time"]
     vdd = cfg["vdd"]
     ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
@@ -688,16 +690,43 @@ def measure_bracket(cfg, wave):
                                   len(ref_edges) - 1)
         spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], start)
         power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], start, start + SPUR_CYCLES * T_REF)
+        phase, shift, period, residual = settled_pulses(cfg, wave, start)
+        vbp = bracket.cycle_means(t, wave["v(vbp)"], ref_edges)
+        vbp_drift, vbp_dev = bracket.drift(vbp)
     except ValueError as error:
         raise BenchError(f"bracket deck: {error}") from None
+    log(f"settled pulse phase after the ring's rising crossing (ps): {np.round(phase * 1e12, 2).tolist()}")
+    log(f"shift a pulse (ps): {np.round(shift * 1e12, 2).tolist()}; period {period * 1e12:.3f} ps, "
+        f"worst fit residual {residual * 1e12:.2f} ps")
+    log(f"vbp over each judged cycle (V): {np.round(vbp, 6).tolist()}")
     return {"early": early, "late": late, "none": none, "count_error": verdict["worst_count_error"],
             "phase_dev_ps": verdict["max_phase_dev_s"] * 1e12, "drift_ps": verdict["drift_s"] * 1e12,
-            "spur_dbc": spur, "power_mw": power}
+            "spur_dbc": spur, "power_mw": power,
+            "pulse_phase_ps": float(np.median(phase)) * 1e12, "pulse_phase_drift_ps": (phase[-1] - phase[0]) * 1e12,
+            "pulse_shift_ps": float(np.median(shift)) * 1e12, "fit_residual_ps": residual * 1e12,
+            "vbp_v": float(np.mean(vbp)), "vbp_drift_uv": vbp_drift * 1e6, "vbp_dev_uv": vbp_dev * 1e6}
 
 
-def bracket_figures(results):
-    """results: the two decks' measures by 'above' and 'below'. The worse deck's spur and power are the
-    most that a loop settled between the two codes can show."""
+def settled_pulses(cfg, wave, start):
+    """Phase and shift of the pulses from start on, read from the ring's crossings between them."""
+    t = wave["time"]
+    vregc = float(np.median(wave["v(vregc)"]))
+    up = wf.crossings(t, wave["v(pulse)"], vregc / 2, "rise")
+    down = wf.crossings(t, wave["v(pulse)"], vregc / 2, "fall")
+    down = down[down > up[0]]
+    count = min(len(up), len(down))
+    centres = (up[:count] + down[:count]) / 2
+    # the pulse ahead of the first judged cycle anchors its gap
+    centres = centres[centres > start - T_REF]
+    stage = wave["v(o1p)"] - wave["v(o1n)"]
+    scale = cfg["period"] / pull.T0
+    return bracket.settled_pulses(wf.crossings(t, stage, 0.0, "rise"), wf.crossings(t, stage, 0.0, "fall"), centres,
+                                  cfg["period"], pull.SETTLE * scale, pull.GUARD * scale)
+
+
+def bracket_figures(results, codes):
+    """results: the two decks' measures by 'above' and 'below', codes their DAC codes. The worse
+    deck's spur and power are the most that a loop settled between the two codes can show."""
     above, below = results["above"], results["below"]
     figures = {}
     for name, result in results.items():
@@ -709,23 +738,63 @@ def bracket_figures(results):
     figures["bracket_ok"] = int(towards and counts)
     figures["spur_dbc"] = max(above["spur_dbc"], below["spur_dbc"])
     figures["power_mw"] = max(above["power_mw"], below["power_mw"])
+
+    # DETECTOR ZERO
+    decks = {name: {"phase": result["pulse_phase_ps"] * 1e-12, "shift": result["pulse_shift_ps"] * 1e-12}
+             for name, result in results.items()}
+    try:
+        for name, result in results.items():
+            decks[name]["sign"] = bracket.deck_sign(result["early"], result["late"])
+        zero = bracket.detector_zero(decks["above"], decks["below"])
+    except ValueError as error:
+        raise BenchError(f"bracket decks: {error}") from None
+    figures["bracket_lock_ps"] = zero["lock_s"] * 1e12
+    figures["bracket_beta"] = zero["beta"]
+    figures["bracket_zero_ps"] = zero["zero_s"] * 1e12
+    figures["bracket_zero_side"] = zero["side"]
+    figures["bracket_ps_per_code"] = (above["pulse_phase_ps"] - below["pulse_phase_ps"]) / (codes["above"] - codes["below"])
+
+    # VBP
+    per_code = (above["vbp_v"] - below["vbp_v"]) / (codes["above"] - codes["below"])
+    figures["bracket_vbp_uv_per_code"] = per_code * 1e6
+    if per_code != 0:
+        worst = max(abs(above["vbp_drift_uv"]), abs(below["vbp_drift_uv"]))
+        figures["bracket_vbp_drift_codes"] = worst / abs(per_code * 1e6)
+    side = {bracket.BETWEEN: "between the decks", bracket.BELOW_BOTH: "below both decks (a bound)",
+            bracket.ABOVE_BOTH: "above both decks (a bound)", bracket.REVERSED: "between, with the decisions reversed"}
+    log(f"detector's zero {figures['bracket_zero_ps']:.1f} ps from the bracket decks' lock point, "
+        f"{side[zero['side']]}; lock point {figures['bracket_lock_ps']:.1f} ps after the ring's rising crossing, "
+        f"slope {zero['beta']:.3f}, {figures['bracket_ps_per_code']:.2f} ps a code; vbp "
+        f"{figures['bracket_vbp_uv_per_code']:.2f} uV a code, drift {above['vbp_drift_uv']:.1f} and "
+        f"{below['vbp_drift_uv']:.1f} uV over the judged cycles")
     return figures
+
+
+def split_figures(cfg, centre):
+    """The bracket decks' figures, from their runs at the whole deck's null plus and minus 4 LSB."""
+    results, codes = {}, {}
+    for name, sign in BRACKET_SIGNS.items():
+        codes[name] = centre + sign * PRESET_OFFSET_LSB
+        results[name] = result = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", BRACKET_SAVED))
+        log(f"bracket deck {name} the null at code {codes[name]}: {result['early']} early, {result['late']} late, "
+            f"{result['none']} without a decision; worst count error {result['count_error']}; spur "
+            f"{result['spur_dbc']:.1f} dBc, power {result['power_mw']:.2f} mW; pulse {result['pulse_phase_ps']:.1f} ps "
+            f"after the ring's crossing, shift {result['pulse_shift_ps']:.2f} ps")
+    return bracket_figures(results, codes)
 
 
 def bracket_bench(cfg):
     """Static codes at the null plus and minus 4 LSB: every decision must point back to the null."""
     loop_settings(cfg, "bracket")
     before = children_seconds()
-    null = prepare(cfg)
+    null = deck.find_null(cfg, cfg["n"])
     deck.run(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
     in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
     centre = int(round(in_deck["null_deck"]))
-    lanes = [[(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], centre + sign * PRESET_OFFSET_LSB, name))]
-             for sign, name in ((1, "above"), (-1, "below"))]
-    deck.run_lanes(lanes)
-    figures = {"band": null["band"], "code": null["code"], "null_deck": in_deck["null_deck"]}
-    figures.update(bracket_figures({name: measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
-                                    for name in ("above", "below")}))
+    deck.run_lanes([[(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], centre + sign * PRESET_OFFSET_LSB,
+                                                                name))] for name, sign in BRACKET_SIGNS.items()])
+    figures = {"band": null["band"], "code": null["code"], **in_deck}
+    figures.update(split_figures(cfg, centre))
     figures["cpu_minutes"] = (children_seconds() - before) / 60
     return figures
 

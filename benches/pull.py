@@ -201,6 +201,7 @@ def measure(cfg, wave, edges, stop):
 
     figures = {
         "beta": beta,
+        "lock_ps": lock * 1e12,
         "lock_range_pct": 100 * fraction,
         "undershoot_v": dips[worst],
         "spur_pulse_dbc": spur,

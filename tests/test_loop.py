@@ -246,32 +246,116 @@ def test_deciding_pull_leaves_out_the_pulses_with_the_window_low():
 
 # BRACKET DECKS
 
-def bracket(early, late, none=0, count_error=0, spur=-36.0, power=6.8):
+CODES = {"above": 464, "below": 456}
+
+
+def bracket(early, late, none=0, count_error=0, spur=-36.0, power=6.8, phase=20.0, shift=2.0, vbp=0.9):
     return {"early": early, "late": late, "none": none, "count_error": count_error, "phase_dev_ps": 1.0,
-            "drift_ps": 0.0, "spur_dbc": spur, "power_mw": power}
+            "drift_ps": 0.0, "spur_dbc": spur, "power_mw": power, "pulse_phase_ps": phase,
+            "pulse_shift_ps": shift, "vbp_v": vbp, "vbp_drift_uv": 1.0}
+
+
+def fast(early=16, late=0, **extra):
+    return bracket(early, late, phase=24.0, shift=3.0, vbp=0.90004, **extra)
+
+
+def slow(early=0, late=16, **extra):
+    return bracket(early, late, phase=18.0, shift=-1.0, vbp=0.90000, **extra)
 
 
 def test_bracket_holds_when_every_decision_points_back_to_the_null():
     # above the null the ring runs fast, its edge comes early, and an early decision steps the DAC down
-    figures = loop.bracket_figures({"above": bracket(16, 0, spur=-37.1, power=6.85),
-                                    "below": bracket(0, 16, spur=-36.0, power=6.84)})
+    figures = loop.bracket_figures({"above": fast(spur=-37.1, power=6.85), "below": slow(spur=-36.0, power=6.84)},
+                                   CODES)
     assert figures["bracket_ok"] == 1
     # the worse deck gives the spur and the power
     assert figures["spur_dbc"] == -36.0 and figures["power_mw"] == 6.85
     assert figures["bracket_above_early"] == 16
+    # shift zero a quarter of the way from the slow deck's phase to the fast one's
+    assert figures["bracket_lock_ps"] == pytest.approx(19.5)
+    assert figures["bracket_beta"] == pytest.approx(4 / 6)
+    assert figures["bracket_zero_ps"] == pytest.approx(21.0 - 19.5)
+    assert figures["bracket_zero_side"] == 0
+    assert figures["bracket_ps_per_code"] == pytest.approx(6 / 8)
+    assert figures["bracket_vbp_uv_per_code"] == pytest.approx(5.0)
+    assert figures["bracket_vbp_drift_codes"] == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("above, below", [
-    (bracket(15, 1), bracket(0, 16)),             # one decision away from the null above it
-    (bracket(16, 0), bracket(0, 15, none=1)),     # a cycle without a decision below it
-    (bracket(16, 0), bracket(16, 0)),             # every decision early on both sides: the zero lies below
+    (fast(15, 1), slow()),                        # one decision away from the null above it
+    (fast(), slow(0, 15, none=1)),                # a cycle without a decision below it
+    (fast(), slow(16, 0)),                        # every decision early on both sides: the zero lies below
 ])
 def test_bracket_fails_on_a_decision_away_from_the_null(above, below):
-    figures = loop.bracket_figures({"above": above, "below": below})
+    figures = loop.bracket_figures({"above": above, "below": below}, CODES)
     assert figures["bracket_towards_null"] == 0 and figures["bracket_ok"] == 0
 
 
 def test_bracket_fails_on_a_wrong_count():
-    figures = loop.bracket_figures({"above": bracket(16, 0, count_error=1), "below": bracket(0, 16)})
+    figures = loop.bracket_figures({"above": fast(count_error=1), "below": slow()}, CODES)
     assert figures["bracket_towards_null"] == 1
     assert figures["bracket_counts_ok"] == 0 and figures["bracket_ok"] == 0
+
+
+@pytest.mark.parametrize("above, below, zero, side", [
+    (fast(), slow(16, 0), 18.0, -1),              # both early: the zero lies below the slow deck's phase
+    (fast(0, 16), slow(), 24.0, 1),               # both late: above the fast deck's phase
+    (fast(0, 16), slow(16, 0), 21.0, 2),          # each away from the null
+    (fast(8, 8), slow(), 24.0, 0),                # both signs at the fast deck: the zero sits at its phase
+])
+def test_bracket_zero_by_the_signs_of_the_decks(above, below, zero, side):
+    figures = loop.bracket_figures({"above": above, "below": below}, CODES)
+    assert figures["bracket_zero_ps"] == pytest.approx(zero - 19.5)
+    assert figures["bracket_zero_side"] == side
+
+
+def test_bracket_zero_refuses_decks_in_the_wrong_order():
+    with pytest.raises(BenchError):
+        loop.bracket_figures({"above": slow(16, 0), "below": fast(0, 16)}, CODES)
+
+
+def locked_wave(phase, shift, cycles=loop.BRACKET_CYCLES, early=1, vbp_ramp=0.0):
+    """A locked bracket deck: ring crossings phase after each pulse's free-running crossing, each pulse
+    moving the ring by shift, one decision a cycle, 16 output cycles a reference cycle."""
+    free = (T_REF - shift) / N
+    step = T0 / 200
+    t = np.arange(0, cycles * T_REF, step)
+    centres = loop.REF_DELAY + 0.3e-9 + T_REF * np.arange(cycles)
+    # anchor of the ring's rising crossing in the gap after each pulse
+    anchors = centres - phase + shift
+    index = np.clip(np.searchsorted(centres, t) - 1, 0, None)
+    anchor = np.where(t < centres[0], centres[0] - phase, anchors[index])
+    ring = np.sin(2 * np.pi * (t - anchor) / free)
+    # 300 ps pulses with 50 ps edges
+    away = np.abs(((t - loop.REF_DELAY - 0.3e-9 + T_REF / 2) % T_REF) - T_REF / 2)
+    pulse = 1.5 * np.clip((175e-12 - away) / 50e-12, 0, 1)
+    ref = np.where(((t - loop.REF_DELAY) % T_REF) < T_REF / 2, VDD, 0.0) * (t > loop.REF_DELAY - 1e-9)
+    clk = np.where(np.sin(2 * np.pi * (t - anchor) / free) > 0, VDD, 0.0)
+    return {"time": t, "v(ref_src)": ref, "v(o1p)": 1.3 + ring / 4, "v(o1n)": 1.3 - ring / 4, "v(pulse)": pulse,
+            "v(vregc)": np.full_like(t, 1.5), "v(early)": np.full_like(t, 1.5 * early), "v(valid)": np.full_like(t, 1.5),
+            "v(clk_out)": clk, "v(vdd)": np.full_like(t, VDD), "v(vbp)": 0.9 + vbp_ramp * t / t[-1],
+            "i(vdd)": np.full_like(t, -3.8e-3)}
+
+
+def test_measure_bracket_reads_the_settled_pulse_phase():
+    cfg = {"vdd": VDD, "n": N, "period": T0}
+    result = loop.measure_bracket(cfg, locked_wave(30e-12, 4e-12, vbp_ramp=25e-6))
+    assert result["pulse_phase_ps"] == pytest.approx(30.0, abs=0.3)
+    assert result["pulse_shift_ps"] == pytest.approx(4.0, abs=0.2)
+    assert result["early"] == loop.BRACKET_CYCLES - loop.BRACKET_FROM and result["late"] == 0
+    assert result["count_error"] == 0
+    # vbp's ramp over the judged cycles' centres, of the whole deck's 25 cycles
+    judged = (result["early"] - 2) / loop.BRACKET_CYCLES
+    assert result["vbp_drift_uv"] == pytest.approx(25 * judged, rel=0.05)
+    slow_deck = loop.measure_bracket(cfg, locked_wave(20e-12, -4e-12, early=0))
+    assert slow_deck["pulse_phase_ps"] == pytest.approx(20.0, abs=0.3)
+    assert slow_deck["pulse_shift_ps"] == pytest.approx(-4.0, abs=0.2)
+    assert slow_deck["late"] == result["early"]
+
+
+def test_measure_bracket_without_vbp_fails():
+    cfg = {"vdd": VDD, "n": N, "period": T0}
+    wave = locked_wave(30e-12, 4e-12)
+    del wave["v(vbp)"]
+    with pytest.raises(KeyError):
+        loop.measure_bracket(cfg, wave)
