@@ -753,6 +753,9 @@ def bracket_figures(results, codes):
     figures["bracket_zero_ps"] = zero["zero_s"] * 1e12
     figures["bracket_zero_side"] = zero["side"]
     figures["bracket_ps_per_code"] = (above["pulse_phase_ps"] - below["pulse_phase_ps"]) / (codes["above"] - codes["below"])
+    # the code at which the pulses would leave no shift, against the null deck's null with injection off
+    figures["bracket_shift_null"] = codes["below"] - below["pulse_shift_ps"] * (codes["above"] - codes["below"]) / (
+        above["pulse_shift_ps"] - below["pulse_shift_ps"])
 
     # VBP
     per_code = (above["vbp_v"] - below["vbp_v"]) / (codes["above"] - codes["below"])

@@ -277,6 +277,7 @@ def test_bracket_holds_when_every_decision_points_back_to_the_null():
     assert figures["bracket_zero_ps"] == pytest.approx(21.0 - 19.5)
     assert figures["bracket_zero_side"] == 0
     assert figures["bracket_ps_per_code"] == pytest.approx(6 / 8)
+    assert figures["bracket_shift_null"] == pytest.approx(458)
     assert figures["bracket_vbp_uv_per_code"] == pytest.approx(5.0)
     assert figures["bracket_vbp_drift_codes"] == pytest.approx(0.2)
 
