@@ -65,6 +65,15 @@ BRACKET_SIGNS = {"above": 1, "below": -1}
 RIPPLE_DEFAULT = "10m@5meg"
 RIPPLE_SETTLE_CYCLES = 24        # pull-in at ss takes about 15 cycles from injection on
 
+# PHASE SWEEP DECK
+# Static code at the band table's null and one align request. After SWEEP_SETTLE cycles the reference
+# period steps from SWEEP_RATE_PS below T_REF to as far above it and back, in SWEEP_STEPS steps each way,
+# so the pulse's phase walks through the detector's zero once in each direction at the loop's own pulse
+# spacing. A decision that stays with the previous one shows as a flip that moves with the direction.
+SWEEP_SETTLE = 8
+SWEEP_RATE_PS = 20.0
+SWEEP_STEPS = 17
+
 # RESTART DECK
 RESTART_OFF_AT = 10
 RESTART_ON_AT = 40
@@ -802,6 +811,59 @@ def bracket_bench(cfg):
     return figures
 
 
+def sweep_deck(cfg, band, code):
+    rates = np.linspace(-SWEEP_RATE_PS, SWEEP_RATE_PS, SWEEP_STEPS) * 1e-12
+    periods = [T_REF] * SWEEP_SETTLE + [T_REF + rate for rate in np.concatenate((rates, rates[::-1][1:]))] + [T_REF] * 2
+    edges = REF_DELAY + np.concatenate(([0.0], np.cumsum(periods)))
+    return static_deck(cfg, band, code, list(edges), "reference period swept up and down", "sweep", BRACKET_SAVED)
+
+
+def measure_sweep(cfg, wave):
+    """Each swept pulse's phase, shift and decision; the decision flip on the way up and on the way
+    down, from the lock point of the pulses that read late, and the kick of an early decision."""
+    t = wave["time"]
+    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
+    swept = 2 * SWEEP_STEPS - 1
+    if len(ref_edges) < SWEEP_SETTLE + swept + 1:
+        raise BenchError(f"{len(ref_edges)} reference edges in the sweep run, {SWEEP_SETTLE + swept + 1} expected")
+    # a pulse's decision is read just ahead of the next reference edge
+    samples = ref_edges[SWEEP_SETTLE + 1:SWEEP_SETTLE + swept + 1] - 1e-9
+    detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], samples, 0.75)
+    if np.any(detector == 0):
+        raise BenchError(f"a swept pulse without a decision: {detector.tolist()}")
+    early = (detector == 1).astype(int)
+    try:
+        phase, shift, period, residual = settled_pulses(cfg, wave, ref_edges[SWEEP_SETTLE])
+        phase, shift = phase[:swept], shift[:swept]
+        beta, lock, kick = bracket.decision_kick(phase, shift, early)
+        up = pull_fit.decision_flip(phase[:SWEEP_STEPS], early[:SWEEP_STEPS], lock, period)
+        down = pull_fit.decision_flip(phase[SWEEP_STEPS - 1:], early[SWEEP_STEPS - 1:], lock, period)
+    except ValueError as error:
+        raise BenchError(f"sweep deck: {error}") from None
+    for k in range(swept):
+        log(f"  pulse {k:2d} ({'up' if k < SWEEP_STEPS else 'down'}): phase {phase[k] * 1e12:7.2f} ps, "
+            f"shift {shift[k] * 1e12:6.2f} ps, {'early' if early[k] else 'late'}")
+    log(f"lock point {lock * 1e12:.1f} ps after the ring's rising crossing (late pulses), slope {beta:.3f}, "
+        f"kick of an early decision {kick * 1e12:+.2f} ps; flip {up[0] * 1e12:.1f} ps from the lock point on the "
+        f"way up ({up[1]} out of order), {down[0] * 1e12:.1f} ps on the way down ({down[1]} out of order); "
+        f"worst fit residual {residual * 1e12:.2f} ps")
+    return {"sweep_lock_ps": lock * 1e12, "sweep_beta": beta, "sweep_kick_ps": kick * 1e12,
+            "sweep_flip_up_ps": up[0] * 1e12, "sweep_flip_down_ps": down[0] * 1e12,
+            "sweep_hysteresis_ps": (up[0] - down[0]) * 1e12, "sweep_fit_residual_ps": residual * 1e12}
+
+
+def sweep_bench(cfg):
+    """The pulse's phase swept through the detector's zero in both directions on the whole deck."""
+    loop_settings(cfg, "sweep")
+    before = children_seconds()
+    null = deck.find_null(cfg, cfg["n"])
+    deck.run(cfg["dir"] / "sweep.sp", sweep_deck(cfg, null["band"], null["code"]))
+    figures = {"band": null["band"], "code": null["code"]}
+    figures.update(measure_sweep(cfg, deck.read(cfg["dir"] / "sweep.txt", BRACKET_SAVED)))
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
 def ripple_bench(cfg):
     loop_settings(cfg, "ripple")
     before = children_seconds()
@@ -835,7 +897,8 @@ def restart_bench(cfg):
     return figures
 
 
-MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench, "--bracket": bracket_bench}
+MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench, "--bracket": bracket_bench,
+         "--sweep": sweep_bench}
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"

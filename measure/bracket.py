@@ -18,8 +18,10 @@ def settled_pulses(rises, falls, pulses, period_guess, settle, guard):
     The ring's free-running crossings in the gap ahead of each pulse are extrapolated to it:
     the phase is the pulse centre less the ring's last rising crossing, and the shift is the
     move that the pulse leaves on the ring's phase (positive when it delays the ring). The
-    first pulse only anchors the gap after it. Returns phase, shift (seconds, one a pulse
-    after the first), the fitted period and the worst fit residual.
+    first pulse only anchors the gap after it. Phases are kept within half a period of their
+    circular mean, which lies within half a period of the crossing, so a deck settled near the
+    crossing reads slightly negative phases rather than nearly a period. Returns phase, shift
+    (seconds, one a pulse after the first), the fitted period and the worst fit residual.
     """
     pulses = edge_times(pulses, "pulses")
     if len(pulses) < 3:
@@ -27,7 +29,9 @@ def settled_pulses(rises, falls, pulses, period_guess, settle, guard):
     anchors, period, _, residual = pull.segment_phases(rises, falls, pulses[1:], period_guess, settle, guard,
                                                        pulses[0] + settle)
     phase, shift = pull.pull_points(anchors, pulses[1:], period)
-    return phase, shift, period, residual
+    # phases near the crossing stay on one side of it, around their circular mean
+    centre = pull.wrap(period * np.angle(np.mean(np.exp(2j * np.pi * phase / period))) / (2 * np.pi), period)
+    return centre + pull.wrap(phase - centre, period), shift, period, residual
 
 
 def deck_sign(early, late):
@@ -99,3 +103,29 @@ def drift(means):
     index = np.arange(len(means))
     slope, intercept = np.polyfit(index, means, 1)
     return float(slope * (len(means) - 1)), float(np.max(np.abs(means - (slope * index + intercept))))
+
+
+# PHASE SWEEP
+
+def decision_kick(phase, shift, early):
+    """Straight-line pull with a step between the two decisions: shift = beta (phase - lock) + kick early.
+
+    phase and shift are each pulse's, early its own decision (1 early, 0 late). Returns beta, the
+    lock point of the pulses that read late and the kick (seconds), the extra shift that a pulse
+    leaves when it reads early; a kick that delays the ring after an early decision is positive.
+    """
+    phase = np.asarray(phase, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    early = np.asarray(early)
+    if not (phase.shape == shift.shape == early.shape) or phase.ndim != 1:
+        raise ValueError("phase, shift and early must be 1-D arrays of one length")
+    if not np.all(np.isin(early, (0, 1))):
+        raise ValueError("early must hold only 0 and 1")
+    if np.count_nonzero(early == 1) < 2 or np.count_nonzero(early == 0) < 2:
+        raise ValueError("at least two pulses of each decision needed")
+    # in picoseconds, so the fit stays well conditioned
+    matrix = np.stack([np.ones_like(phase), phase * 1e12, early.astype(float)], axis=1)
+    (intercept, beta, kick), *_ = np.linalg.lstsq(matrix, shift * 1e12, rcond=None)
+    if not beta > 0:
+        raise ValueError(f"the shift falls with phase (slope {beta:.3g})")
+    return float(beta), float(-intercept / beta) * 1e-12, float(kick) * 1e-12

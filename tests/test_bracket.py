@@ -144,3 +144,35 @@ def test_drift_needs_finite_means():
         bracket.drift([0.9, np.nan, 0.9])
     with pytest.raises(ValueError):
         bracket.drift([0.9, 0.9])
+
+
+# PHASE SWEEP
+
+@pytest.mark.parametrize("kick", [6e-12, -6e-12, 0.0])
+def test_decision_kick_of_a_known_step(kick):
+    phase = np.linspace(-40e-12, 40e-12, 33)
+    early = (phase > 5e-12).astype(int)
+    shift = 0.4 * (phase - 2e-12) + kick * early
+    beta, lock, got = bracket.decision_kick(phase, shift, early)
+    assert beta == pytest.approx(0.4)
+    assert lock == pytest.approx(2e-12)
+    assert got == pytest.approx(kick, abs=1e-18)
+
+
+@pytest.mark.parametrize("early", [np.zeros(9, int), np.array([0, 0, 0, 0, 0, 0, 0, 0, 1]), np.full(9, 2)])
+def test_decision_kick_needs_both_decisions(early):
+    phase = np.linspace(-40e-12, 40e-12, 9)
+    with pytest.raises(ValueError):
+        bracket.decision_kick(phase, 0.4 * phase, early)
+
+
+def test_decision_kick_refuses_a_falling_pull():
+    phase = np.linspace(-40e-12, 40e-12, 9)
+    with pytest.raises(ValueError):
+        bracket.decision_kick(phase, -0.4 * phase, (phase > 0).astype(int))
+
+
+def test_settled_pulses_keep_phases_near_the_crossing_on_one_side():
+    rises, falls, pulses = locked_edges(-3e-12, -2e-12)
+    phase, _, _, _ = bracket.settled_pulses(rises, falls, pulses, T0, SETTLE, GUARD)
+    assert phase == pytest.approx(np.full(len(pulses) - 1, -3e-12), abs=1e-15)

@@ -360,3 +360,58 @@ def test_measure_bracket_without_vbp_fails():
     del wave["v(vbp)"]
     with pytest.raises(KeyError):
         loop.measure_bracket(cfg, wave)
+
+
+# PHASE SWEEP DECK
+
+def swept_wave(phases, shifts, early):
+    """A deck whose ring meets pulse k at phases[k] after its crossing and leaves it moved by shifts[k],
+    the reference edges 0.3 ns ahead of the pulses, and early set by each pulse until the next."""
+    free = T_REF / N
+    centres = [loop.REF_DELAY + 0.3e-9]
+    for k in range(len(phases) - 1):
+        centres.append(centres[k] - phases[k] + shifts[k] + N * free + phases[k + 1])
+    centres = np.array(centres)
+    t = np.arange(0, centres[-1] + T_REF, T0 / 200)
+    index = np.clip(np.searchsorted(centres, t) - 1, 0, None)
+    anchor = np.where(t < centres[0], centres[0] - phases[0], centres[index] - phases[index] + shifts[index])
+    ring = np.sin(2 * np.pi * (t - anchor) / free)
+    away = np.min(np.abs(t[:, None] - centres[None, :]), axis=1)
+    edges = centres - 0.3e-9
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref = np.where((t >= edge) & (t < edge + T_REF / 2), VDD, ref)
+    decided = np.where(t < centres[0] + 0.2e-9, 0, np.asarray(early)[np.clip(np.searchsorted(centres + 0.2e-9, t) - 1, 0, None)])
+    return {"time": t, "v(ref_src)": ref, "v(o1p)": 1.3 + ring / 4, "v(o1n)": 1.3 - ring / 4,
+            "v(pulse)": 1.5 * np.clip((175e-12 - away) / 50e-12, 0, 1), "v(vregc)": np.full_like(t, 1.5),
+            "v(early)": 1.5 * decided, "v(valid)": np.full_like(t, 1.5)}
+
+
+@pytest.mark.parametrize("hysteresis", [0.0, 12e-12])
+def test_measure_sweep_reads_the_flip_each_way_and_the_kick(hysteresis):
+    cfg = {"vdd": VDD, "n": N, "period": T0}
+    swept = 2 * loop.SWEEP_STEPS - 1
+    up = np.linspace(-30e-12, 30e-12, loop.SWEEP_STEPS)
+    phase = np.concatenate((np.zeros(loop.SWEEP_SETTLE), up, up[::-1][1:], [0.0, 0.0])) + 20e-12
+    # flips 5 ps after the lock point at 20 ps, half the hysteresis either way
+    early = np.zeros(len(phase), int)
+    sweep = slice(loop.SWEEP_SETTLE, loop.SWEEP_SETTLE + swept)
+    rising = np.arange(len(phase)) < loop.SWEEP_SETTLE + loop.SWEEP_STEPS
+    early[sweep] = (phase[sweep] - 20e-12 > 5e-12 + np.where(rising[sweep], 1, -1) * hysteresis / 2)
+    shift = 0.5 * (phase - 20e-12) + 3e-12 * early
+    figures = loop.measure_sweep(cfg, swept_wave(phase, shift, early))
+    assert figures["sweep_lock_ps"] == pytest.approx(20.0, abs=0.3)
+    assert figures["sweep_beta"] == pytest.approx(0.5, abs=0.02)
+    assert figures["sweep_kick_ps"] == pytest.approx(3.0, abs=0.2)
+    # the steps are 3.75 ps apart, so each flip is read to within half a step
+    assert figures["sweep_flip_up_ps"] == pytest.approx(5 + hysteresis * 1e12 / 2, abs=2.0)
+    assert figures["sweep_flip_down_ps"] == pytest.approx(5 - hysteresis * 1e12 / 2, abs=2.0)
+    assert figures["sweep_hysteresis_ps"] == pytest.approx(hysteresis * 1e12, abs=4.0)
+
+
+def test_measure_sweep_refuses_a_short_run():
+    cfg = {"vdd": VDD, "n": N, "period": T0}
+    phase = np.full(loop.SWEEP_SETTLE + 10, 20e-12)
+    early = np.arange(len(phase)) % 2
+    with pytest.raises(BenchError):
+        loop.measure_sweep(cfg, swept_wave(phase, 0 * phase, early))
