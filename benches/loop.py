@@ -35,10 +35,12 @@ WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
 
 # PHASE-STEP DECK
-# The remaining error falls below a tenth of the step by the fourth pulse after it at every corner, so 8
-# cycles after the step hold the decay fit with room to spare. 12 cycles ahead of it let the ring pull in from any phase.
+# The decay fit stops at the first cycle whose remaining error is under a tenth of the step, which came
+# by the fourth pulse after it at every corner, model and transistors alike, in the runs of 277fe59 and
+# f8e64ff, so 5 cycles after the step give every figure of the comparison that 8 gave. 12 cycles ahead of it let the ring pull in from
+# any phase: the untrimmed start at ss still moved the ring by 0.5 ps in the last of them.
 STEP_AT_CYCLES = 12
-STEP_SHOWN = 8
+STEP_SHOWN = 5
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
 PULL_STEPS = pull.STEPS_PER_CYCLE  # the pull deck as the pull bench runs it, whose figures this bench prints
