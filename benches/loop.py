@@ -704,6 +704,9 @@ def measure_bracket(cfg, wave):
         phase, shift, period, residual = settled_pulses(cfg, wave, start)
         vbp = bracket.cycle_means(t, wave["v(vbp)"], ref_edges)
         vbp_drift, vbp_dev = bracket.drift(vbp)
+        load_drift, _ = bracket.drift(bracket.cycle_means(t, wave["v(vreg)"] - wave["v(vbp)"], ref_edges))
+        # the ring's own slip against the reference in each cycle, whatever the pulse does to it
+        slip_drift, _ = bracket.drift(shift[:-1] + np.diff(phase))
     except ValueError as error:
         raise BenchError(f"bracket deck: {error}") from None
     log(f"settled pulse phase after the ring's rising crossing (ps): {np.round(phase * 1e12, 2).tolist()}")
@@ -715,7 +718,8 @@ def measure_bracket(cfg, wave):
             "spur_dbc": spur, "power_mw": power,
             "pulse_phase_ps": float(np.median(phase)) * 1e12, "pulse_phase_drift_ps": (phase[-1] - phase[0]) * 1e12,
             "pulse_shift_ps": float(np.median(shift)) * 1e12, "fit_residual_ps": residual * 1e12,
-            "vbp_v": float(np.mean(vbp)), "vbp_drift_uv": vbp_drift * 1e6, "vbp_dev_uv": vbp_dev * 1e6}
+            "vbp_v": float(np.mean(vbp)), "vbp_drift_uv": vbp_drift * 1e6, "vbp_dev_uv": vbp_dev * 1e6,
+            "vreg_less_vbp_drift_uv": load_drift * 1e6, "slip_drift_ps": slip_drift * 1e12}
 
 
 def settled_pulses(cfg, wave, start):
@@ -774,13 +778,19 @@ def bracket_figures(results, codes):
     if per_code != 0:
         worst = max(abs(above["vbp_drift_uv"]), abs(below["vbp_drift_uv"]))
         figures["bracket_vbp_drift_codes"] = worst / abs(per_code * 1e6)
+    # the ring's frequency drift over the judged cycles, in DAC codes of the two decks' own difference
+    per_code = (above["pulse_shift_ps"] - below["pulse_shift_ps"]) / (codes["above"] - codes["below"])
+    if per_code > 0:
+        figures["bracket_slip_drift_codes"] = max(abs(above["slip_drift_ps"]), abs(below["slip_drift_ps"])) / per_code
     side = {bracket.BETWEEN: "between the decks", bracket.BELOW_BOTH: "below both decks (a bound)",
             bracket.ABOVE_BOTH: "above both decks (a bound)", bracket.REVERSED: "between, with the decisions reversed"}
     log(f"detector's zero {figures['bracket_zero_ps']:.1f} ps from the bracket decks' lock point, "
         f"{side[zero['side']]}; lock point {figures['bracket_lock_ps']:.1f} ps after the ring's rising crossing, "
         f"slope {zero['beta']:.3f}, {figures['bracket_ps_per_code']:.2f} ps a code; vbp "
         f"{figures['bracket_vbp_uv_per_code']:.2f} uV a code, drift {above['vbp_drift_uv']:.1f} and "
-        f"{below['vbp_drift_uv']:.1f} uV over the judged cycles")
+        f"{below['vbp_drift_uv']:.1f} uV over the judged cycles ({above['vreg_less_vbp_drift_uv']:.1f} and "
+        f"{below['vreg_less_vbp_drift_uv']:.1f} uV against vreg), the ring's slip a cycle {above['slip_drift_ps']:+.2f} "
+        f"and {below['slip_drift_ps']:+.2f} ps")
     return figures
 
 

@@ -252,7 +252,8 @@ CODES = {"above": 464, "below": 456}
 def bracket(early, late, none=0, count_error=0, spur=-36.0, power=6.8, phase=20.0, shift=2.0, vbp=0.9):
     return {"early": early, "late": late, "none": none, "count_error": count_error, "phase_dev_ps": 1.0,
             "drift_ps": 0.0, "spur_dbc": spur, "power_mw": power, "pulse_phase_ps": phase,
-            "pulse_shift_ps": shift, "vbp_v": vbp, "vbp_drift_uv": 1.0}
+            "pulse_shift_ps": shift, "vbp_v": vbp, "vbp_drift_uv": 1.0, "vreg_less_vbp_drift_uv": -1.0,
+            "slip_drift_ps": -0.25}
 
 
 def fast(early=16, late=0, **extra):
@@ -280,6 +281,8 @@ def test_bracket_holds_when_every_decision_points_back_to_the_null():
     assert figures["bracket_shift_null"] == pytest.approx(458)
     assert figures["bracket_vbp_uv_per_code"] == pytest.approx(5.0)
     assert figures["bracket_vbp_drift_codes"] == pytest.approx(0.2)
+    # half an LSB of shift a code
+    assert figures["bracket_slip_drift_codes"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("above, below", [
@@ -335,7 +338,7 @@ def locked_wave(phase, shift, cycles=loop.BRACKET_CYCLES, early=1, vbp_ramp=0.0)
     return {"time": t, "v(ref_src)": ref, "v(o1p)": 1.3 + ring / 4, "v(o1n)": 1.3 - ring / 4, "v(pulse)": pulse,
             "v(vregc)": np.full_like(t, 1.5), "v(early)": np.full_like(t, 1.5 * early), "v(valid)": np.full_like(t, 1.5),
             "v(clk_out)": clk, "v(vdd)": np.full_like(t, VDD), "v(vbp)": 0.9 + vbp_ramp * t / t[-1],
-            "i(vdd)": np.full_like(t, -3.8e-3)}
+            "v(vreg)": np.full_like(t, 1.5), "i(vdd)": np.full_like(t, -3.8e-3)}
 
 
 def test_measure_bracket_reads_the_settled_pulse_phase():
@@ -348,6 +351,8 @@ def test_measure_bracket_reads_the_settled_pulse_phase():
     # vbp's ramp over the judged cycles' centres, of the whole deck's 25 cycles
     judged = (result["early"] - 2) / loop.BRACKET_CYCLES
     assert result["vbp_drift_uv"] == pytest.approx(25 * judged, rel=0.05)
+    assert result["vreg_less_vbp_drift_uv"] == pytest.approx(-25 * judged, rel=0.05)
+    assert result["slip_drift_ps"] == pytest.approx(0, abs=0.05)
     slow_deck = loop.measure_bracket(cfg, locked_wave(20e-12, -4e-12, early=0))
     assert slow_deck["pulse_phase_ps"] == pytest.approx(20.0, abs=0.3)
     assert slow_deck["pulse_shift_ps"] == pytest.approx(-4.0, abs=0.2)
