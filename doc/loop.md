@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
-With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle). With KLU it took 26.0 minutes (sign-off run of 44741d7), and on the slower machine of 277fe59's run 72.9, with the bench at 130.7 and about 90 minutes of wall time, which held the whole sign-off run past CI's limit (doc/failures/ci-cpu-budget.md). Both are over the 30 minutes a corner past which the specification's two-run split serves in place of the run to settle. So the sign-off run no longer runs the whole deck: at tt the loop bench runs the split's transistor half (Bracket decks, below), from which the spur and power rows take their figures, and at ss and ff the phase-step comparison alone. The split's settling run is not built, so no sign-off run prints loop.locked, and lock_typical and lock_corners stay open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
+With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle). With KLU it took 26.0 minutes (sign-off run of 44741d7), and on the slower machine of 277fe59's run 72.9, with the bench at 130.7 and about 90 minutes of wall time, which held the whole sign-off run past CI's limit (doc/failures/ci-cpu-budget.md). Both are over the 30 minutes a corner past which the specification's two-run split serves in place of the run to settle. So the sign-off run no longer runs the whole deck: at every corner the loop bench runs the split's transistor half (Bracket decks, below), from which the spur and power rows take their figures, beside the phase-step comparison. The split's settling run is not built, so no sign-off run prints loop.locked, and lock_typical and lock_corners stay open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
 
 ## Sequence
 
@@ -19,12 +19,12 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-The loop bench runs at every corner. At tt it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
+The loop bench runs at every corner. With LOOP_CORNERS naming the corner (`make loop`) it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
 
-- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 8 cycles more (20 in all).
+- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 5 cycles more (17 in all; 8 more until 2026-12-24).
 - The pull deck of the pull bench at the same band and code. Since 2026-12-23 it runs at 100 steps a period, as the pull bench runs it, and the bench prints that deck's figures as loop.pull_* (pull_offset_ps, pull_lock_range_pct, pull_beta and the rest), which the detector_offset and lock_range rows read. The pull bench's null search and deck are the loop bench's own, so the sign-off run no longer runs the pull bench by itself; `make pull` still does (benches/long.toml). The runs in the table below took the deck at 80 steps a period. pull_beta is now beta from every pulse, as the pull bench prints it, and pull_beta_window_open the beta that the model takes.
 
-The bench runs at most two ngspice processes at once. At tt the loop deck holds one for its whole run, and the phase-step, pull and null decks follow one another in the other. At ss and ff the phase-step and pull decks run side by side. There the bench prints no lock, spur or power figures, and says in its log that the whole deck was not run.
+The bench runs at most three ngspice processes at once: the phase-step deck in one, the pull deck and then the lower bracket deck in the second, and the null deck and then the upper bracket deck in the third. A bracket deck waits for the null deck, whose null sets its code. With the whole deck (`make loop`), the loop deck takes a process of its own and the null deck another, and no bracket deck runs.
 
 The ring's phase is read half a reference cycle after each pulse, on the reference grid of before the step, and taken against the last cycle before the step. The ring has settled from its pulse by then, and the next pulse has not yet come, so the reading at cycle k holds exactly k + 1 pulses after the step. The bench checks that every cycle read has one pulse in its first quarter. step_settle_ps is the phase's move over the last cycle before the step.
 
@@ -39,7 +39,7 @@ The remaining error is the step less the ring's phase. Two figures describe its 
 - the first correction, the share of the step that the first pulse removes (first_correction_pct), which is the pull 100 ps from the lock point;
 - the decay constant in reference cycles (decay_cycles), from a geometric fit to the remaining error over the leading cycles in which it exceeds 10 % of the step.
 
-The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, so 8 cycles after the step hold the fit with room to spare. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
+The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, model and transistors alike, so 5 cycles after the step hold every cycle of the fit. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
 
 ### Figures
 
@@ -95,13 +95,28 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Bracket decks
 
-The transistor half of the specification's two-run split. The loop bench runs it at tt in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` at any corner. The whole deck's null comes first (the null deck above), and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
+The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
 
 - every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
 - every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
 - the spur (the larger 50 MHz sideband of CLK_OUT) and the power from the 1.8 V source are taken over the same 16 cycles, and loop.spur_dbc and loop.power_mw are the worse of the two decks, which is the most that a loop settled between the two codes can show.
 
-bracket_ok is 1 when both hold, and the project's row split_bracket holds it at tt. The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
+bracket_ok is 1 when both hold, and the project's row split_bracket holds it at every corner (at tt alone until 2026-12-24). The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
+
+Each deck also reads the pulse as the pull deck reads it. In the gap ahead of each judged pulse the ring's rising and falling zero crossings of o1p - o1n, from 3.2 ring periods after the pulse before to 0.35 of a period ahead of it, are fitted with one period for the whole deck and one anchor a gap. The pulse's phase is its centre less the extrapolated last rising crossing, and its shift is the move that it leaves on the anchors (positive when it delays the ring). The bench prints, per deck and for the pair:
+
+| Figure | Meaning |
+|---|---|
+| bracket_NAME_pulse_phase_ps, _pulse_shift_ps | median phase and shift over the judged pulses |
+| bracket_NAME_pulse_phase_drift_ps | last judged pulse's phase less the first one's |
+| bracket_lock_ps, bracket_beta | phase at which the shift, interpolated between the decks, is zero, and the slope of shift against phase there |
+| bracket_zero_ps, bracket_zero_side | the detector's zero less that lock point: midway between the decks (side 0) when the upper deck reads early and the lower late, at a deck's phase when its decisions hold both signs (side 0), the lower deck's phase when both read early (side -1, the zero lies below it), the upper deck's when both read late (side 1), midway with side 2 when each reads away from the null |
+| bracket_ps_per_code, bracket_shift_null | phase per DAC code between the decks, and the code at which the pulses would leave no shift |
+| bracket_NAME_vbp_drift_uv, _vreg_less_vbp_drift_uv | change of vbp, and of vreg less vbp (the loads' gate drive), over the judged cycles, from a straight line through the cycle means |
+| bracket_vbp_uv_per_code, bracket_vbp_drift_codes | vbp's difference between the decks per code, and the larger drift in those codes |
+| bracket_NAME_slip_drift_ps, bracket_slip_drift_codes | change of the ring's own slip against the reference per cycle (shift plus the next phase's change) over the judged cycles, and in codes of the decks' shift difference |
+
+A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
 
 ## Runs
 
