@@ -118,6 +118,53 @@ Each deck also reads the pulse as the pull deck reads it. In the gap ahead of ea
 
 A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
 
+## Detector's zero
+
+Three decks read the detector's zero, each against its own lock point (the pulse phase at which the pulse leaves no shift on the ring), and all three read phase the same way, as the pulse centre less the ring's last rising crossing of o1p - o1n extrapolated from the gap before the pulse:
+
+- the pull deck (pull_offset_ps, the detector_offset row): single pulses 16 ring periods apart, walking through the period and then finely around the lock point from the late side, the flip taken midway across the adjacent pair that best splits the decisions;
+- the bracket decks: two locked decks 8 codes apart, the zero between or beyond their settled phases (bracket_zero_ps, above);
+- the sweep deck (`signoff sim benches/long.toml sweep --corner C`, `benches/loop.py --sweep`): the whole deck at the band table's null code, static codes, injection on and one align request as in the phase-step deck, with the reference period stepped from 20 ps below 20 ns to 20 ps above it and back in 2.5 ps steps after 8 cycles, so the pulse's phase walks up through the zero and then down. It prints the flip in each direction from the lock point of the late pulses (sweep_flip_up_ps, sweep_flip_down_ps), their difference (sweep_hysteresis_ps), and the extra shift that an early decision leaves (sweep_kick_ps) from one straight line of shift against phase with a step between the decisions.
+
+At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps after it on the way down (sweep deck at 70ee220, schematic): the detector keeps its last decision over 11.2 ps of phase. The pull deck approaches its flip from the late side, and its figure of 38.1 ps at tt is the midpoint of a 47 ps gap between its pulses at 24.6 and 71.7 ps after the crossing, with its lock point at 10.0 ps. The bracket decks pull in from the early side, and their 4 LSB either side of the null put the zero at +0.5 to +8.9 ps of their lock point (16.7 ps after the crossing). The whole deck that stepped up with late decisions ended 9.3 codes above its null, about 18 ps at 1.97 ps a code. So at tt neither the pull deck's 38.1 ps nor the brackets' "within 4 LSB" is the detector's zero: it has two, one for each direction, and doc/failures/detector-zero-hysteresis.md gives the runs. The pull deck's ring had settled between pulses (a fit from 9 periods after each pulse in place of 3.2 moved its flip by 0.6 ps), so its figure's error is the gap at the flip, which a different pulse pattern moves (44.0 ps with 36 pulses).
+
+| Corner | pull deck: lock point, flip, detector_offset (ps after the crossing) | bracket decks: lock point, decisions, zero from the lock point | sweep deck: flip up, flip down from the lock point |
+|---|---|---|---|
+| tt | 10.0, between 24.6 (late) and 71.7 (early), 38.1 | 16.7; early at 26.0, late at 10.3; +0.5 to +8.9 (@TTB) | +17.4, +6.2 (lock point 15.0) |
+| ss | 2.6, between 29.5 (late) and 33.6 (early), 29.0 | 12.8; early at 17.8, late at 4.1 after 2 early in the pull-in; -8.7 (early at 17.5, late from 14.6) | not run |
+| ff | 30.9, between 44.5 (late) and 46.4 (early), 14.6 | 45.0; early at 69.4 and at 52.1; below +7.1 (both decks above the code that the pulses hold, doc/failures/bracket-centre-off-lock-ff.md) | not run |
+
+The lock points of the pull deck and of the whole deck differ by 6.7 ps at tt, 10.2 ps at ss and 14.1 ps at ff, the whole deck's later. The two decks differ in the loads on the ring (output buffer and divider against capacitors), in the window (held open in the pull deck, opened around the pulse in the whole deck, where it falls 740 to 935 ps after the strobe) and in the pulses that come before each pulse; they were not run apart.
+
+The detector's redesign is to be judged on the sweep deck at every corner: both flips within the detector_offset row's 20 ps of the lock point, and their difference well under a code's phase (about 2 ps at tt).
+
+## Cost
+
+CPU minutes of each deck as the loop bench prints them (cpu_minutes_*), on one machine with every core busy: before, the clean-clone sign-off run of f8e64ff; after, `signoff sim signoff/oshen_tick.toml loop --corner C` one corner at a time beside that run (ss at 2bfdc25 and ff at cca2037 with the 8-cycle phase-step deck, tt at 70ee220 with 5 cycles after the step).
+
+| Deck | cycles | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| null search (light decks, one at a time) | | 3.37 | @S | 3.61 | 3.16 | 3.54 | 2.63 |
+| phase-step deck | 20, now 17 | 10.34 | @ST | 10.25 | 9.17 | 11.33 | 9.08 |
+| pull deck (100 steps a period) | 45 | 7.29 | @P | 7.14 | 6.19 | 8.05 | 6.13 |
+| null deck | 16 | 8.49 | @F | not run | 7.51 | not run | 7.01 |
+| bracket deck above | 25 | 11.92 | @A | not run | 9.18 | not run | 11.15 |
+| bracket deck below | 25 | 11.72 | @B | not run | 8.87 | not run | 10.93 |
+| bench (cpu_minutes) | | 53.21 | @T | 21.03 | 44.15 | 22.95 | 47.03 |
+
+The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench as a whole about 47 over the three corners. The cuts made:
+
+- The phase-step deck runs 5 cycles after the step in place of 8. The decay fit stops at the first cycle under a tenth of the step, which came by the fourth pulse at every corner, model and transistors alike, so every figure of the comparison stays (agreement 18.99, 6.33 and 12.46 % at tt, ss and ff). It saves 3 of 20 cycles, about 1.5 CPU minutes a corner.
+- The bench runs three ngspice processes at most in place of four, with the lower bracket deck after the pull deck. That costs wall time, not CPU time.
+
+What was looked at and not cut:
+
+- The null deck is still settling at its end: at ss its frequency rose by 2.8 ppm (0.1 code) over the last cycle, and over cycles 4 to 8 it read 121 ppm (4.4 codes) below its final figure, with VREG still rising by 20 uV a cycle. A shorter deck would move the bracket decks' codes.
+- The phase-step deck's 12 cycles ahead of the step: with no trim the first pulse lands 195 to 343 ps from the lock point, and at ss the ring still moved 0.46 ps in the twelfth cycle. A reference delay per corner that starts the static decks at the lock point (as PHASE_TRIM_PS does for the whole deck) would let the step come after about 8 cycles and would settle the bracket decks before their judged window (doc/failures/bracket-pull-in-judged-ss.md). About 2 CPU minutes a corner, with the agreement moving by the ring's start; not run.
+- The pull deck: its offset and lock range rows sit within 5.4 ps and 0.015 % of their limits at ff and the agreement within 1.0 point at tt, and a different pulse pattern moved the offset by up to 17 ps, so no cut was made without runs at every corner.
+- The null search (`deck.find_null`) runs its light decks one at a time, 2.6 to 3.6 CPU minutes; its two band ends could run side by side, which saves wall time only.
+- The bracket decks' judged window is 16 cycles from cycle 8, so they keep 25 cycles.
+
 ## Runs
 
 All figures are from the schematic at N = 16.
