@@ -130,7 +130,7 @@ At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps a
 
 | Corner | pull deck: lock point, flip, detector_offset (ps after the crossing) | bracket decks: lock point, decisions, zero from the lock point | sweep deck: flip up, flip down from the lock point |
 |---|---|---|---|
-| tt | 10.0, between 24.6 (late) and 71.7 (early), 38.1 | 16.7; early at 26.0, late at 10.3; +0.5 to +8.9 (@TTB) | +17.4, +6.2 (lock point 15.0) |
+| tt | 10.0, between 24.6 (late) and 71.7 (early), 38.1 | 16.7; early at 26.0, late at 10.3; +0.5 to +8.9 (1.5 midway) | +17.4, +6.2 (lock point 15.0) |
 | ss | 2.6, between 29.5 (late) and 33.6 (early), 29.0 | 12.8; early at 17.8, late at 4.1 after 2 early in the pull-in; -8.7 (early at 17.5, late from 14.6) | not run |
 | ff | 30.9, between 44.5 (late) and 46.4 (early), 14.6 | 45.0; early at 69.4 and at 52.1; below +7.1 (both decks above the code that the pulses hold, doc/failures/bracket-centre-off-lock-ff.md) | not run |
 
@@ -144,15 +144,15 @@ CPU minutes of each deck as the loop bench prints them (cpu_minutes_*), on one m
 
 | Deck | cycles | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|---|
-| null search (light decks, one at a time) | | 3.37 | @S | 3.61 | 3.16 | 3.54 | 2.63 |
-| phase-step deck | 20, now 17 | 10.34 | @ST | 10.25 | 9.17 | 11.33 | 9.08 |
-| pull deck (100 steps a period) | 45 | 7.29 | @P | 7.14 | 6.19 | 8.05 | 6.13 |
-| null deck | 16 | 8.49 | @F | not run | 7.51 | not run | 7.01 |
-| bracket deck above | 25 | 11.92 | @A | not run | 9.18 | not run | 11.15 |
-| bracket deck below | 25 | 11.72 | @B | not run | 8.87 | not run | 10.93 |
-| bench (cpu_minutes) | | 53.21 | @T | 21.03 | 44.15 | 22.95 | 47.03 |
+| null search (light decks, one at a time) | | 3.37 | 2.71 | 3.61 | 3.16 | 3.54 | 2.63 |
+| phase-step deck | 20, now 17 | 10.34 | 5.72 | 10.25 | 9.17 | 11.33 | 9.08 |
+| pull deck (100 steps a period) | 45 | 7.29 | 5.00 | 7.14 | 6.19 | 8.05 | 6.13 |
+| null deck | 16 | 8.49 | 5.73 | not run | 7.51 | not run | 7.01 |
+| bracket deck above | 25 | 11.92 | 8.60 | not run | 9.18 | not run | 11.15 |
+| bracket deck below | 25 | 11.72 | 8.60 | not run | 8.87 | not run | 10.93 |
+| bench (cpu_minutes) | | 53.21 | 36.43 | 21.03 | 44.15 | 22.95 | 47.03 |
 
-The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench as a whole about 47 over the three corners. The cuts made:
+The tt runs before and after met different loads on the machine, so decks are best compared against the pull deck, which did not change: the phase-step deck took 1.42 times the pull deck before and 1.14 after (17 cycles of 20 would give 1.21), the null deck 1.16 and 1.15, the bracket decks 1.61 to 1.64 and 1.72. Every figure of the tt run after equals the one before to the printed digits, the bracket decks' included (the five phases after the step, agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, spur -36.0 dBc, power 6.85 mW). The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench as a whole about 47 over the three corners. The cuts made:
 
 - The phase-step deck runs 5 cycles after the step in place of 8. The decay fit stops at the first cycle under a tenth of the step, which came by the fourth pulse at every corner, model and transistors alike, so every figure of the comparison stays (agreement 18.99, 6.33 and 12.46 % at tt, ss and ff). It saves 3 of 20 cycles, about 1.5 CPU minutes a corner.
 - The bench runs three ngspice processes at most in place of four, with the lower bracket deck after the pull deck. That costs wall time, not CPU time.
