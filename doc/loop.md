@@ -118,6 +118,27 @@ Each deck also reads the pulse as the pull deck reads it. In the gap ahead of ea
 
 A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
 
+The decks of the runs in the table below (loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C`, schematic, one corner at a time; the ss and ff figures that their benches did not yet print were read from their waveforms with the bench's measures at 70ee220):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| whole deck's null, codes of the decks | 459.7; 464, 456 | 714.4; 718, 710 | 367.8; 372, 364 |
+| decisions above (early, late, none), below | 17, 0, 0; 0, 17, 0 | 17, 0, 0; 2, 15, 0 | 17, 0, 0; 17, 0, 0 |
+| worst count error, bracket_ok | 0, 1 | 0, 0 | 0, 0 |
+| spur above, below (dBc) | -37.1, -36.0 | -37.0, -35.7 | -36.3, -40.0 |
+| power (mW) | 6.85 | 6.69 | 7.52 |
+| pulse phase above, below (ps after the crossing) | 26.0, 10.3 | 17.8, 4.1 | 69.4, 52.1 |
+| pulse shift above, below (ps) | +4.70, -3.19 | +1.67, -2.92 | +15.67, +4.58 |
+| phase change over the judged pulses above, below (ps) | -5.6, -6.8 | -13.5, -18.1 | -8.3, -6.8 |
+| lock point (ps after the crossing), slope, ps a code | 16.7, 0.502, 1.97 | 12.8, 0.336, 1.71 | 45.0, 0.641, 2.16 |
+| detector's zero from the lock point (ps) | +1.5 midway | -8.7 midway | below +7.1 |
+| code of no shift (bracket_shift_null) | 459.2 | 715.1 | 360.7 |
+| vbp's drift over the judged cycles (uV), in vbp's step a code | 144, 18.9 | 293, 43.0 | 56, 6.5 |
+| vreg less vbp, drift (uV) | -0.8 | -4.9 | +0.8 |
+| the ring's slip a cycle, drift (ps), in codes | +0.34, 0.35 | +0.18, 0.32 | +0.19, 0.14 |
+
+vbp drifts by 56 to 293 uV over the judged cycles, 6 to 43 times the 6.8 to 8.7 uV by which one DAC code moves it, but it follows VREG, which is still settling: the loads' gate drive (vreg less vbp) moves by under 5 uV, and the ring's own slip against the reference by 0.18 to 0.34 ps a cycle, 0.14 to 0.35 codes. So the decks carry up to about a third of a code of the deck's history. The phase change over the judged pulses is the end of the pull-in from an untrimmed start, which at ss still held the first five judged pulses (doc/failures/bracket-pull-in-judged-ss.md). At ff both decks sit above the code at which the pulses leave no shift (doc/failures/bracket-centre-off-lock-ff.md).
+
 ## Detector's zero
 
 Three decks read the detector's zero, each against its own lock point (the pulse phase at which the pulse leaves no shift on the ring), and all three read phase the same way, as the pulse centre less the ring's last rising crossing of o1p - o1n extrapolated from the gap before the pulse:
@@ -152,7 +173,7 @@ CPU minutes of each deck as the loop bench prints them (cpu_minutes_*), on one m
 | bracket deck below | 25 | 11.72 | 8.60 | not run | 8.87 | not run | 10.93 |
 | bench (cpu_minutes) | | 53.21 | 36.43 | 21.03 | 44.15 | 22.95 | 47.03 |
 
-The tt runs before and after met different loads on the machine, so decks are best compared against the pull deck, which did not change: the phase-step deck took 1.42 times the pull deck before and 1.14 after (17 cycles of 20 would give 1.21), the null deck 1.16 and 1.15, the bracket decks 1.61 to 1.64 and 1.72. Every figure of the tt run after equals the one before to the printed digits, the bracket decks' included (the five phases after the step, agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, spur -36.0 dBc, power 6.85 mW). The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench as a whole about 47 over the three corners. The cuts made:
+The tt runs before and after met different loads on the machine, so decks are best compared against the pull deck, which did not change: the phase-step deck took 1.42 times the pull deck before and 1.14 after (17 cycles of 20 would give 1.21), the null deck 1.16 and 1.15, the bracket decks 1.61 to 1.64 and 1.72. Every figure of the tt run after equals the one before to the printed digits, the bracket decks' included (the five phases after the step, agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, spur -36.0 dBc, power 6.85 mW). The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench 23 and 24 CPU minutes more at ss and ff. The cuts made:
 
 - The phase-step deck runs 5 cycles after the step in place of 8. The decay fit stops at the first cycle under a tenth of the step, which came by the fourth pulse at every corner, model and transistors alike, so every figure of the comparison stays (agreement 18.99, 6.33 and 12.46 % at tt, ss and ff). It saves 3 of 20 cycles, about 1.5 CPU minutes a corner.
 - The bench runs three ngspice processes at most in place of four, with the lower bracket deck after the pull deck. That costs wall time, not CPU time.
@@ -171,6 +192,11 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim benches/long.toml sweep` at 70ee220 | tt | band table's null 16, 458; lock point of the late pulses 15.0 ps after the crossing, slope 0.650, an early decision leaving 2.4 ps less delay; flip +17.4 ps from the lock point on the way up (one early decision out of order in the first swept cycle), +6.2 ps on the way down, hysteresis 11.2 ps; 20.8 CPU minutes with its null search |
+| `signoff sim ... loop` at 70ee220, bracket decks at every corner, 5 cycles after the step, beside the clean-clone run of f8e64ff | tt | every figure of f8e64ff's run to the printed digits (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, bracket_ok 1, spur -36.0 dBc, power 6.85 mW); bracket figures in the table above; CPU minutes: search 2.7, step 5.7, pull 5.0, null deck 5.7, bracket decks 8.6 and 8.6, bench 36.4 |
+| `signoff sim ... loop` at 2bfdc25 (ss) and cca2037 (ff), bracket decks at every corner, beside the clean-clone run of f8e64ff | ss, ff | agreement 6.33 and 12.46 %, pull offset 29.0 and 14.6 ps, lock range 0.269 and 0.522 %, as in f8e64ff's run; split_bracket 0 at both; spur -35.7 and -36.3 dBc, power 6.69 and 7.52 mW; CPU minutes: search 3.2 and 2.6, step 9.2 and 9.1, pull 6.2 and 6.1, null deck 7.5 and 7.0, bracket decks 9.2, 8.9 and 11.2, 10.9, bench 44.1 and 47.0, about 26 minutes of wall time each |
+| `bash .ci/run` in a clean clone of f8e64ff, on a machine with every core busy | tt | bracket decks at 464 and 456 as in the run below (bracket_ok 1, spur -36.0 dBc, power 6.85 mW), pulse phases 26.0 and 10.3 ps after the ring's crossing (read later from its waveforms); CPU minutes: search 3.4, step 10.3, pull 7.3, null deck 8.5, bracket decks 11.9 and 11.7, bench 53.2 |
+| same run | ss, ff | agreement 6.33 and 12.46 %; CPU minutes: search 3.6 and 3.5, step 10.2 and 11.3, pull 7.1 and 8.1, bench 21.0 and 23.0 |
 | `signoff sim ... loop` at c89b73b's benches (the split_bracket row was added to the configuration after the run started), beside the model bench at tt for its first 16 minutes, on the machine of 277fe59's run | tt | split's transistor half: whole-deck null 459.72, bracket decks at 464 and 456; above, 17 early, 0 late, 0 without a decision; below, 0 early, 17 late, 0 without; every cycle 16 output cycles (bracket_ok 1); spur -37.1 and -36.0 dBc, power 6.85 and 6.85 mW, phase within 3.7 and 4.8 ps, drift -0.56 and -0.07 ps; phase step and pull as in the run of 277fe59 (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %); CPU minutes: null search 7.7, step 16.7, pull 13.2, null deck 13.5, bracket decks 17.9 and 17.8; 39.3 minutes of wall time for the bench |
 | `bash .ci/run` in a clean clone of 277fe59, pull deck at 100 steps a period, on a machine about three times slower than that of the runs below | tt | whole deck as in the run of 44741d7: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.72), drift 0.74 ps, spur -35.9 dBc, power 6.83 mW; agreement 19.0 % (Phase step); 72.9 CPU minutes for the loop deck, 130.7 for the bench; the sign-off run ended at 5428 s for its spec check |
 | same run | ss, ff | agreement 6.3 and 12.5 %; 43.9 and 47.0 CPU minutes for the bench |
