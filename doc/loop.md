@@ -147,13 +147,13 @@ Three decks read the detector's zero, each against its own lock point (the pulse
 - the bracket decks: two locked decks 8 codes apart, the zero between or beyond their settled phases (bracket_zero_ps, above);
 - the sweep deck (`signoff sim benches/long.toml sweep --corner C`, `benches/loop.py --sweep`): the whole deck at the band table's null code, static codes, injection on and one align request as in the phase-step deck, with the reference period stepped from 20 ps below 20 ns to 20 ps above it and back in 2.5 ps steps after 8 cycles, so the pulse's phase walks up through the zero and then down. It prints the flip in each direction from the lock point of the late pulses (sweep_flip_up_ps, sweep_flip_down_ps), their difference (sweep_hysteresis_ps), and the extra shift that an early decision leaves (sweep_kick_ps) from one straight line of shift against phase with a step between the decisions.
 
-At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps after it on the way down (sweep deck at 70ee220, schematic): the detector keeps its last decision over 11.2 ps of phase. At ss it flips at +15.1 and +5.2 ps, 9.9 ps apart. The pull deck approaches its flip from the late side, and its figure of 38.1 ps at tt is the midpoint of a 47 ps gap between its pulses at 24.6 and 71.7 ps after the crossing, with its lock point at 10.0 ps. The bracket decks pull in from the early side, and their 4 LSB either side of the null put the zero at +0.5 to +8.9 ps of their lock point (16.7 ps after the crossing). The whole deck that stepped up with late decisions ended 9.3 codes above its null, about 18 ps at 1.97 ps a code. So at tt neither the pull deck's 38.1 ps nor the brackets' "within 4 LSB" is the detector's zero: it has two, one for each direction, and doc/failures/detector-zero-hysteresis.md gives the runs. The pull deck's ring had settled between pulses (a fit from 9 periods after each pulse in place of 3.2 moved its flip by 0.6 ps), so its figure's error is the gap at the flip, which a different pulse pattern moves (44.0 ps with 36 pulses).
+At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps after it on the way down (sweep deck at 70ee220, schematic): the detector keeps its last decision over 11.2 ps of phase. At ss it flips at +15.1 and +5.2 ps, 9.9 ps apart, and at ff at -13.2 and -28.2 ps, 15.0 ps apart. The pull deck approaches its flip from the late side, and its figure of 38.1 ps at tt is the midpoint of a 47 ps gap between its pulses at 24.6 and 71.7 ps after the crossing, with its lock point at 10.0 ps. The bracket decks pull in from the early side, and their 4 LSB either side of the null put the zero at +0.5 to +8.9 ps of their lock point (16.7 ps after the crossing). The whole deck that stepped up with late decisions ended 9.3 codes above its null, about 18 ps at 1.97 ps a code. So at tt neither the pull deck's 38.1 ps nor the brackets' "within 4 LSB" is the detector's zero: it has two, one for each direction, and doc/failures/detector-zero-hysteresis.md gives the runs. The pull deck's ring had settled between pulses (a fit from 9 periods after each pulse in place of 3.2 moved its flip by 0.6 ps), so its figure's error is the gap at the flip, which a different pulse pattern moves (44.0 ps with 36 pulses).
 
 | Corner | pull deck: lock point, flip, detector_offset (ps after the crossing) | bracket decks: lock point, decisions, zero from the lock point | sweep deck: flip up, flip down from the lock point |
 |---|---|---|---|
 | tt | 10.0, between 24.6 (late) and 71.7 (early), 38.1 | 16.7; early at 26.0, late at 10.3; +0.5 to +8.9 (1.5 midway) | +17.4, +6.2 (lock point 15.0) |
 | ss | 2.6, between 29.5 (late) and 33.6 (early), 29.0 | 12.8; early at 17.8, late at 4.1 after 2 early in the pull-in; -8.7 (early at 17.5, late from 14.6) | +15.1, +5.2 (lock point 9.4) |
-| ff | 30.9, between 44.5 (late) and 46.4 (early), 14.6 | 45.0; early at 69.4 and at 52.1; below +7.1 (both decks above the code that the pulses hold, doc/failures/bracket-centre-off-lock-ff.md) | not run |
+| ff | 30.9, between 44.5 (late) and 46.4 (early), 14.6 | 45.0; early at 69.4 and at 52.1; below +7.1 (both decks above the code that the pulses hold, doc/failures/bracket-centre-off-lock-ff.md) | -13.2, -28.2 (lock point 49.4) |
 
 The lock points of the pull deck and of the whole deck differ by 6.7 ps at tt, 10.2 ps at ss and 14.1 ps at ff, the whole deck's later. The two decks differ in the loads on the ring (output buffer and divider against capacitors), in the window (held open in the pull deck, opened around the pulse in the whole deck, where it falls 740 to 935 ps after the strobe) and in the pulses that come before each pulse; they were not run apart.
 
@@ -192,6 +192,7 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim benches/long.toml sweep` at 70ee220 | ff | band table's null 8, 360; lock point 49.4 ps after the crossing, slope 0.656, an early decision leaving 2.7 ps more delay; flip -13.2 ps up, -28.2 ps down, hysteresis 15.0 ps; 23.3 CPU minutes |
 | `signoff sim benches/long.toml sweep` at 70ee220 | ss | band table's null 31, 722; lock point 9.4 ps after the crossing, slope 0.530, an early decision leaving 2.7 ps less delay; flip +15.1 ps up (late at 22.1, early at 26.8 ps after the crossing), +5.2 ps down (early at 16.9, late at 12.3), hysteresis 9.9 ps; 21.6 CPU minutes |
 | `signoff sim benches/long.toml sweep` at 70ee220 | tt | band table's null 16, 458; lock point of the late pulses 15.0 ps after the crossing, slope 0.650, an early decision leaving 2.4 ps less delay; flip +17.4 ps from the lock point on the way up (one early decision out of order in the first swept cycle), +6.2 ps on the way down, hysteresis 11.2 ps; 20.8 CPU minutes with its null search |
 | `signoff sim ... loop` at 70ee220, bracket decks at every corner, 5 cycles after the step, beside the clean-clone run of f8e64ff | tt | every figure of f8e64ff's run to the printed digits (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, bracket_ok 1, spur -36.0 dBc, power 6.85 mW); bracket figures in the table above; CPU minutes: search 2.7, step 5.7, pull 5.0, null deck 5.7, bracket decks 8.6 and 8.6, bench 36.4 |

@@ -22,7 +22,7 @@ So the decision flips 11.2 ps later when the last decisions were late than when 
 - The bracket decks start above their settled phase and pull in from the early side. At tt the upper deck read early at 25.6 to 26.2 ps after the crossing and the lower one late at 10.3 to 17.2 ps, around their own lock point at 16.7 ps (f8e64ff's clean-clone run). That puts the zero within 0.5 to 8.9 ps of the lock point from the early side, in line with the sweep's +6.2 ps. Approached from the late side, 25.6 ps would read late.
 - The pull deck's fine pulses walk up from the late side, and read late up to 24.6 ps (14.6 ps from its lock point), in line with the sweep's +17.4 ps.
 - The last whole deck at tt stepped up from below the null with late decisions and ended 9.3 codes above it. The bracket decks move the pulse by 1.97 ps a code at tt, so 9.3 codes is about 18 ps, where the sweep puts the flip from the late side.
-- At ss the pull deck read late up to 29.5 ps after the crossing after late decisions, and the bracket decks read early down to 17.5 ps and late from 14.6 ps after early ones. The sweep deck at ss (same bench and commit) flips at 24.5 ps after the crossing on the way up and 14.6 ps on the way down, 15.1 and 5.2 ps from its lock point at 9.4 ps: 9.9 ps of hysteresis, with an early decision again leaving 2.7 ps less delay.
+- At ss the pull deck read late up to 29.5 ps after the crossing after late decisions, and the bracket decks read early down to 17.5 ps and late from 14.6 ps after early ones. The sweep deck at ss (same bench and commit) flips at 24.5 ps after the crossing on the way up and 14.6 ps on the way down, 15.1 and 5.2 ps from its lock point at 9.4 ps: 9.9 ps of hysteresis, with an early decision again leaving 2.7 ps less delay. At ff the sweep deck flips at -13.2 ps up and -28.2 ps down from its lock point (49.4 ps), 15.0 ps apart, and there an early decision leaves 2.7 ps more delay.
 
 ## Cause and fix
 
