@@ -12,6 +12,7 @@ import numpy as np
 import deck
 import pull
 from deck import BenchError, log
+from measure import bracket
 from measure import pull as pull_fit
 from measure import recovery
 from measure import waveform as wf
@@ -25,19 +26,21 @@ STEPS_PER_CYCLE = 200
 # The whole deck's run to settle took 26.0 CPU minutes at tt with KLU on the machine of 44741d7's run and
 # 72.9 on the machine of 277fe59's, over the 30 a corner past which the specification's two-run split
 # serves in its place (doc/failures/ci-cpu-budget.md). The sign-off run therefore runs the split's
-# transistor half (the bracket decks below) at tt, and `make loop` runs the whole deck at any corner
-# (LOOP_CORNERS).
-SPLIT_CORNERS = ("tt",)
+# transistor half (the bracket decks below) at every corner, and `make loop` runs the whole deck at any
+# corner (LOOP_CORNERS).
+SPLIT_CORNERS = ("tt", "ss", "ff")
 PRESET_OFFSET_LSB = 4
 LOOP_CYCLES = 86
 WINDOW_CYCLES = 24          # 8 cycles ahead of the 16-cycle spur window
 SPUR_CYCLES = 16
 
 # PHASE-STEP DECK
-# The remaining error falls below a tenth of the step by the fourth pulse after it at every corner, so 8
-# cycles after the step hold the decay fit with room to spare. 12 cycles ahead of it let the ring pull in from any phase.
+# The decay fit stops at the first cycle whose remaining error is under a tenth of the step, which came
+# by the fourth pulse after it at every corner, model and transistors alike, in the runs of 277fe59 and
+# f8e64ff, so 5 cycles after the step give every figure of the comparison that 8 gave. 12 cycles ahead of it let the ring pull in from
+# any phase: the untrimmed start at ss still moved the ring by 0.5 ps in the last of them.
 STEP_AT_CYCLES = 12
-STEP_SHOWN = 8
+STEP_SHOWN = 5
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
 PULL_STEPS = pull.STEPS_PER_CYCLE  # the pull deck as the pull bench runs it, whose figures this bench prints
@@ -58,10 +61,20 @@ NULL_MEASURED = 4
 # back to the null; the spur's 16-cycle window starts there, so the decks run 25 cycles.
 BRACKET_CYCLES = 25
 BRACKET_FROM = 8            # first cycle judged, after the alignment
+BRACKET_SIGNS = {"above": 1, "below": -1}
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
 RIPPLE_SETTLE_CYCLES = 12        # pulled in from the start by cycle 10 at ss, align request at 4.5
+
+# PHASE SWEEP DECK
+# Static code at the band table's null and one align request. After SWEEP_SETTLE cycles the reference
+# period steps from SWEEP_RATE_PS below T_REF to as far above it and back, in SWEEP_STEPS steps each way,
+# so the pulse's phase walks through the detector's zero once in each direction at the loop's own pulse
+# spacing. A decision that stays with the previous one shows as a flip that moves with the direction.
+SWEEP_SETTLE = 8
+SWEEP_RATE_PS = 20.0
+SWEEP_STEPS = 17
 
 # RESTART DECK
 RESTART_OFF_AT = 10
@@ -250,6 +263,7 @@ SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(o2p)",
 
 
 STEP_SAVED = [name for name in SAVED if name != "v(lock)"]
+BRACKET_SAVED = STEP_SAVED + ["v(vbp)", "v(vbn)"]
 FREE_SAVED = ["v(ref_src)", "v(o1p)", "v(o1n)", "v(vreg)"]
 
 
@@ -298,11 +312,11 @@ def loop_deck(cfg, band, preset, cycles, name, delay, gain=LOOP_GAIN):
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
 
 
-def static_deck(cfg, band, code, edges, title, name):
+def static_deck(cfg, band, code, edges, title, name, saved=STEP_SAVED):
     """Static codes in place of the logic, injection on from the start and one align request."""
     control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
     return full_deck(cfg, f"{title} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
-                     control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", STEP_SAVED)
+                     control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", saved)
 
 
 def free_deck(cfg, band, code, name):
@@ -331,7 +345,8 @@ def step_deck(cfg, band, code):
 
 
 def bracket_deck(cfg, band, code, name):
-    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name)
+    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name,
+                       BRACKET_SAVED)
 
 
 # MEASUREMENT
@@ -615,8 +630,8 @@ def loop_bench(cfg):
                "cpu_minutes_search": deck.cpu_minutes() - start}
 
     # DECKS
-    # One ngspice process a lane. The bracket decks need the whole deck's null, so they follow the null
-    # deck: one in its lane, the other in a lane of its own that waits for it.
+    # One ngspice process a lane, three at most. The bracket decks need the whole deck's null, so one
+    # follows the null deck in its lane and the other follows the pull deck once that null is known.
     names = ("step", "pull", "free", "loop", "above", "below")
     paths = {name: cfg["dir"] / f"{name}.sp" for name in names}
     lanes = []
@@ -632,8 +647,8 @@ def loop_bench(cfg):
             in_deck.update(deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED)))
         return int(round(in_deck["null_deck"]))
 
-    def bracket(name, sign):
-        return (paths[name], bracket_deck(cfg, band, deck_centre() + sign * PRESET_OFFSET_LSB, name))
+    def bracket(name):
+        return (paths[name], bracket_deck(cfg, band, deck_centre() + BRACKET_SIGNS[name] * PRESET_OFFSET_LSB, name))
 
     if whole:
         preset = code + PRESET_OFFSET_LSB
@@ -641,8 +656,12 @@ def loop_bench(cfg):
         lanes.insert(0, [(paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg)))])
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
     elif split:
-        lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above", 1)])
-        lanes.append([lambda: bracket("below", -1) if in_deck else None])
+        below = [lambda: bracket("below") if in_deck else None]
+        if lanes:
+            lanes[-1] += below
+        else:
+            lanes.append(below)
+        lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above")])
     minutes = deck.run_lanes(lanes)
     for name, path in paths.items():
         if path in minutes:
@@ -676,15 +695,8 @@ def loop_bench(cfg):
         figures.update(in_deck)
         figures["preset_from_null"] = preset - in_deck["null_deck"]
     elif split:
-        results = {}
-        for name in ("above", "below"):
-            results[name] = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
-            result = results[name]
-            log(f"bracket deck {name} the null: {result['early']} early, {result['late']} late, {result['none']} "
-                f"without a decision; worst count error {result['count_error']}; spur {result['spur_dbc']:.1f} dBc, "
-                f"power {result['power_mw']:.2f} mW")
         figures.update(in_deck)
-        figures.update(bracket_figures(results))
+        figures.update(split_figures(cfg, deck_centre()))
         log("spur and power come from the split's transistor half (the worse bracket deck); the split's "
             "settling run is not built, so the bench prints no lock figure")
     else:
@@ -697,7 +709,8 @@ def loop_bench(cfg):
 
 def measure_bracket(cfg, wave):
     """From BRACKET_FROM on: the detector's early, late and missing decisions, the output's count in
-    each reference cycle, and the spur and power over the 16 cycles from there."""
+    each reference cycle, the spur and power over the 16 cycles from there, the pulse's settled phase
+    and shift as the pull deck reads them, and vbp's drift."""
     t = wave["time"]
     vdd = cfg["vdd"]
     ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
@@ -711,16 +724,47 @@ def measure_bracket(cfg, wave):
                                   len(ref_edges) - 1)
         spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], start)
         power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], start, start + SPUR_CYCLES * T_REF)
+        phase, shift, period, residual = settled_pulses(cfg, wave, start)
+        vbp = bracket.cycle_means(t, wave["v(vbp)"], ref_edges)
+        vbp_drift, vbp_dev = bracket.drift(vbp)
+        load_drift, _ = bracket.drift(bracket.cycle_means(t, wave["v(vreg)"] - wave["v(vbp)"], ref_edges))
+        # the ring's own slip against the reference in each cycle, whatever the pulse does to it
+        slip_drift, _ = bracket.drift(shift[:-1] + np.diff(phase))
     except ValueError as error:
         raise BenchError(f"bracket deck: {error}") from None
+    log(f"settled pulse phase after the ring's rising crossing (ps): {np.round(phase * 1e12, 2).tolist()}")
+    log(f"shift a pulse (ps): {np.round(shift * 1e12, 2).tolist()}; period {period * 1e12:.3f} ps, "
+        f"worst fit residual {residual * 1e12:.2f} ps")
+    log(f"vbp over each judged cycle (V): {np.round(vbp, 6).tolist()}")
     return {"early": early, "late": late, "none": none, "count_error": verdict["worst_count_error"],
             "phase_dev_ps": verdict["max_phase_dev_s"] * 1e12, "drift_ps": verdict["drift_s"] * 1e12,
-            "spur_dbc": spur, "power_mw": power}
+            "spur_dbc": spur, "power_mw": power,
+            "pulse_phase_ps": float(np.median(phase)) * 1e12, "pulse_phase_drift_ps": (phase[-1] - phase[0]) * 1e12,
+            "pulse_shift_ps": float(np.median(shift)) * 1e12, "fit_residual_ps": residual * 1e12,
+            "vbp_v": float(np.mean(vbp)), "vbp_drift_uv": vbp_drift * 1e6, "vbp_dev_uv": vbp_dev * 1e6,
+            "vreg_less_vbp_drift_uv": load_drift * 1e6, "slip_drift_ps": slip_drift * 1e12}
 
 
-def bracket_figures(results):
-    """results: the two decks' measures by 'above' and 'below'. The worse deck's spur and power are the
-    most that a loop settled between the two codes can show."""
+def settled_pulses(cfg, wave, start):
+    """Phase and shift of the pulses from start on, read from the ring's crossings between them."""
+    t = wave["time"]
+    vregc = float(np.median(wave["v(vregc)"]))
+    up = wf.crossings(t, wave["v(pulse)"], vregc / 2, "rise")
+    down = wf.crossings(t, wave["v(pulse)"], vregc / 2, "fall")
+    down = down[down > up[0]]
+    count = min(len(up), len(down))
+    centres = (up[:count] + down[:count]) / 2
+    # the pulse ahead of the first judged cycle anchors its gap
+    centres = centres[centres > start - T_REF]
+    stage = wave["v(o1p)"] - wave["v(o1n)"]
+    scale = cfg["period"] / pull.T0
+    return bracket.settled_pulses(wf.crossings(t, stage, 0.0, "rise"), wf.crossings(t, stage, 0.0, "fall"), centres,
+                                  cfg["period"], pull.SETTLE * scale, pull.GUARD * scale)
+
+
+def bracket_figures(results, codes):
+    """results: the two decks' measures by 'above' and 'below', codes their DAC codes. The worse
+    deck's spur and power are the most that a loop settled between the two codes can show."""
     above, below = results["above"], results["below"]
     figures = {}
     for name, result in results.items():
@@ -732,23 +776,125 @@ def bracket_figures(results):
     figures["bracket_ok"] = int(towards and counts)
     figures["spur_dbc"] = max(above["spur_dbc"], below["spur_dbc"])
     figures["power_mw"] = max(above["power_mw"], below["power_mw"])
+
+    # DETECTOR ZERO
+    decks = {name: {"phase": result["pulse_phase_ps"] * 1e-12, "shift": result["pulse_shift_ps"] * 1e-12}
+             for name, result in results.items()}
+    try:
+        for name, result in results.items():
+            decks[name]["sign"] = bracket.deck_sign(result["early"], result["late"])
+        zero = bracket.detector_zero(decks["above"], decks["below"])
+    except ValueError as error:
+        raise BenchError(f"bracket decks: {error}") from None
+    figures["bracket_lock_ps"] = zero["lock_s"] * 1e12
+    figures["bracket_beta"] = zero["beta"]
+    figures["bracket_zero_ps"] = zero["zero_s"] * 1e12
+    figures["bracket_zero_side"] = zero["side"]
+    figures["bracket_ps_per_code"] = (above["pulse_phase_ps"] - below["pulse_phase_ps"]) / (codes["above"] - codes["below"])
+    # the code at which the pulses would leave no shift, against the null deck's null with injection off
+    figures["bracket_shift_null"] = codes["below"] - below["pulse_shift_ps"] * (codes["above"] - codes["below"]) / (
+        above["pulse_shift_ps"] - below["pulse_shift_ps"])
+
+    # VBP
+    per_code = (above["vbp_v"] - below["vbp_v"]) / (codes["above"] - codes["below"])
+    figures["bracket_vbp_uv_per_code"] = per_code * 1e6
+    if per_code != 0:
+        worst = max(abs(above["vbp_drift_uv"]), abs(below["vbp_drift_uv"]))
+        figures["bracket_vbp_drift_codes"] = worst / abs(per_code * 1e6)
+    # the ring's frequency drift over the judged cycles, in DAC codes of the two decks' own difference
+    per_code = (above["pulse_shift_ps"] - below["pulse_shift_ps"]) / (codes["above"] - codes["below"])
+    if per_code > 0:
+        figures["bracket_slip_drift_codes"] = max(abs(above["slip_drift_ps"]), abs(below["slip_drift_ps"])) / per_code
+    side = {bracket.BETWEEN: "between the decks", bracket.BELOW_BOTH: "below both decks (a bound)",
+            bracket.ABOVE_BOTH: "above both decks (a bound)", bracket.REVERSED: "between, with the decisions reversed"}
+    log(f"detector's zero {figures['bracket_zero_ps']:.1f} ps from the bracket decks' lock point, "
+        f"{side[zero['side']]}; lock point {figures['bracket_lock_ps']:.1f} ps after the ring's rising crossing, "
+        f"slope {zero['beta']:.3f}, {figures['bracket_ps_per_code']:.2f} ps a code; vbp "
+        f"{figures['bracket_vbp_uv_per_code']:.2f} uV a code, drift {above['vbp_drift_uv']:.1f} and "
+        f"{below['vbp_drift_uv']:.1f} uV over the judged cycles ({above['vreg_less_vbp_drift_uv']:.1f} and "
+        f"{below['vreg_less_vbp_drift_uv']:.1f} uV against vreg), the ring's slip a cycle {above['slip_drift_ps']:+.2f} "
+        f"and {below['slip_drift_ps']:+.2f} ps")
     return figures
+
+
+def split_figures(cfg, centre):
+    """The bracket decks' figures, from their runs at the whole deck's null plus and minus 4 LSB."""
+    results, codes = {}, {}
+    for name, sign in BRACKET_SIGNS.items():
+        codes[name] = centre + sign * PRESET_OFFSET_LSB
+        results[name] = result = measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", BRACKET_SAVED))
+        log(f"bracket deck {name} the null at code {codes[name]}: {result['early']} early, {result['late']} late, "
+            f"{result['none']} without a decision; worst count error {result['count_error']}; spur "
+            f"{result['spur_dbc']:.1f} dBc, power {result['power_mw']:.2f} mW; pulse {result['pulse_phase_ps']:.1f} ps "
+            f"after the ring's crossing, shift {result['pulse_shift_ps']:.2f} ps")
+    return bracket_figures(results, codes)
 
 
 def bracket_bench(cfg):
     """Static codes at the null plus and minus 4 LSB: every decision must point back to the null."""
     loop_settings(cfg, "bracket")
     before = children_seconds()
-    null = prepare(cfg)
+    null = deck.find_null(cfg, cfg["n"])
     deck.run(cfg["dir"] / "free.sp", free_deck(cfg, null["band"], null["code"], "free"))
     in_deck = deck_null(cfg, null, deck.read(cfg["dir"] / "free.txt", FREE_SAVED))
     centre = int(round(in_deck["null_deck"]))
-    lanes = [[(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], centre + sign * PRESET_OFFSET_LSB, name))]
-             for sign, name in ((1, "above"), (-1, "below"))]
-    deck.run_lanes(lanes)
-    figures = {"band": null["band"], "code": null["code"], "null_deck": in_deck["null_deck"]}
-    figures.update(bracket_figures({name: measure_bracket(cfg, deck.read(cfg["dir"] / f"{name}.txt", STEP_SAVED))
-                                    for name in ("above", "below")}))
+    deck.run_lanes([[(cfg["dir"] / f"{name}.sp", bracket_deck(cfg, null["band"], centre + sign * PRESET_OFFSET_LSB,
+                                                                name))] for name, sign in BRACKET_SIGNS.items()])
+    figures = {"band": null["band"], "code": null["code"], **in_deck}
+    figures.update(split_figures(cfg, centre))
+    figures["cpu_minutes"] = (children_seconds() - before) / 60
+    return figures
+
+
+def sweep_deck(cfg, band, code):
+    rates = np.linspace(-SWEEP_RATE_PS, SWEEP_RATE_PS, SWEEP_STEPS) * 1e-12
+    periods = [T_REF] * SWEEP_SETTLE + [T_REF + rate for rate in np.concatenate((rates, rates[::-1][1:]))] + [T_REF] * 2
+    edges = REF_DELAY + np.concatenate(([0.0], np.cumsum(periods)))
+    return static_deck(cfg, band, code, list(edges), "reference period swept up and down", "sweep", BRACKET_SAVED)
+
+
+def measure_sweep(cfg, wave):
+    """Each swept pulse's phase, shift and decision; the decision flip on the way up and on the way
+    down, from the lock point of the pulses that read late, and the kick of an early decision."""
+    t = wave["time"]
+    ref_edges = wf.crossings(t, wave["v(ref_src)"], cfg["vdd"] / 2, "rise")
+    swept = 2 * SWEEP_STEPS - 1
+    if len(ref_edges) < SWEEP_SETTLE + swept + 1:
+        raise BenchError(f"{len(ref_edges)} reference edges in the sweep run, {SWEEP_SETTLE + swept + 1} expected")
+    # a pulse's decision is read just ahead of the next reference edge
+    samples = ref_edges[SWEEP_SETTLE + 1:SWEEP_SETTLE + swept + 1] - 1e-9
+    detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], samples, 0.75)
+    if np.any(detector == 0):
+        raise BenchError(f"a swept pulse without a decision: {detector.tolist()}")
+    early = (detector == 1).astype(int)
+    try:
+        phase, shift, period, residual = settled_pulses(cfg, wave, ref_edges[SWEEP_SETTLE])
+        phase, shift = phase[:swept], shift[:swept]
+        beta, lock, kick = bracket.decision_kick(phase, shift, early)
+        up = pull_fit.decision_flip(phase[:SWEEP_STEPS], early[:SWEEP_STEPS], lock, period)
+        down = pull_fit.decision_flip(phase[SWEEP_STEPS - 1:], early[SWEEP_STEPS - 1:], lock, period)
+    except ValueError as error:
+        raise BenchError(f"sweep deck: {error}") from None
+    for k in range(swept):
+        log(f"  pulse {k:2d} ({'up' if k < SWEEP_STEPS else 'down'}): phase {phase[k] * 1e12:7.2f} ps, "
+            f"shift {shift[k] * 1e12:6.2f} ps, {'early' if early[k] else 'late'}")
+    log(f"lock point {lock * 1e12:.1f} ps after the ring's rising crossing (late pulses), slope {beta:.3f}, "
+        f"kick of an early decision {kick * 1e12:+.2f} ps; flip {up[0] * 1e12:.1f} ps from the lock point on the "
+        f"way up ({up[1]} out of order), {down[0] * 1e12:.1f} ps on the way down ({down[1]} out of order); "
+        f"worst fit residual {residual * 1e12:.2f} ps")
+    return {"sweep_lock_ps": lock * 1e12, "sweep_beta": beta, "sweep_kick_ps": kick * 1e12,
+            "sweep_flip_up_ps": up[0] * 1e12, "sweep_flip_down_ps": down[0] * 1e12,
+            "sweep_hysteresis_ps": (up[0] - down[0]) * 1e12, "sweep_fit_residual_ps": residual * 1e12}
+
+
+def sweep_bench(cfg):
+    """The pulse's phase swept through the detector's zero in both directions on the whole deck."""
+    loop_settings(cfg, "sweep")
+    before = children_seconds()
+    null = deck.find_null(cfg, cfg["n"])
+    deck.run(cfg["dir"] / "sweep.sp", sweep_deck(cfg, null["band"], null["code"]))
+    figures = {"band": null["band"], "code": null["code"]}
+    figures.update(measure_sweep(cfg, deck.read(cfg["dir"] / "sweep.txt", BRACKET_SAVED)))
     figures["cpu_minutes"] = (children_seconds() - before) / 60
     return figures
 
@@ -788,7 +934,8 @@ def restart_bench(cfg):
     return figures
 
 
-MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench, "--bracket": bracket_bench}
+MODES = {"loop": loop_bench, "--ripple": ripple_bench, "--restart": restart_bench, "--bracket": bracket_bench,
+         "--sweep": sweep_bench}
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"

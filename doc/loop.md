@@ -2,7 +2,7 @@
 
 The loop bench (`benches/loop.py`, `make loop`) runs the whole IP in one ngspice transient: both regulators, ring_bias, tail_dac, ring_core, ref_buffer, pulse_gen, both d2s, out_buffer into 200 fF, tspc_div and bbpd as transistors, with the logic in d_cosim (Icarus, one instance). Every logic output reaches its block through a kit inverter (sky130_fd_sc_hd__inv_1) on the supply of the block it drives. The reference is a 0 to VDD source through 1 kOhm with 1 ns edges. The time step is held at 1/200 of the ring period with trap integration. The clock path's regulator has its enable tied to VDD, as in the product, and CTRL[1] drives only the ring's regulator.
 
-With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle). With KLU it took 26.0 minutes (sign-off run of 44741d7), and on the slower machine of 277fe59's run 72.9, with the bench at 130.7 and about 90 minutes of wall time, which held the whole sign-off run past CI's limit (doc/failures/ci-cpu-budget.md). Both are over the 30 minutes a corner past which the specification's two-run split serves in place of the run to settle. So the sign-off run no longer runs the whole deck: at tt the loop bench runs the split's transistor half (Bracket decks, below), from which the spur and power rows take their figures, and at ss and ff the phase-step comparison alone. The split's settling run is not built, so no sign-off run prints loop.locked, and lock_typical and lock_corners stay open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
+With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference cycle at tt (34 to 51 minutes for the 86 cycles of a run to settle). With KLU it took 26.0 minutes (sign-off run of 44741d7), and on the slower machine of 277fe59's run 72.9, with the bench at 130.7 and about 90 minutes of wall time, which held the whole sign-off run past CI's limit (doc/failures/ci-cpu-budget.md). Both are over the 30 minutes a corner past which the specification's two-run split serves in place of the run to settle. So the sign-off run no longer runs the whole deck: at every corner the loop bench runs the split's transistor half (Bracket decks, below), from which the spur and power rows take their figures, beside the phase-step comparison. The split's settling run is not built, so no sign-off run prints loop.locked, and lock_typical and lock_corners stay open. `make loop CORNER=ss` runs the whole deck at any corner, with the phase-step comparison beside it, and its results are recorded below.
 
 ## Sequence
 
@@ -19,12 +19,12 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-The loop bench runs at every corner. At tt it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
+The loop bench runs at every corner. With LOOP_CORNERS naming the corner (`make loop`) it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
 
-- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 8 cycles more (20 in all).
+- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 5 cycles more (17 in all; 8 more until 2026-12-24).
 - The pull deck of the pull bench at the same band and code. Since 2026-12-23 it runs at 100 steps a period, as the pull bench runs it, and the bench prints that deck's figures as loop.pull_* (pull_offset_ps, pull_lock_range_pct, pull_beta and the rest), which the detector_offset and lock_range rows read. The pull bench's null search and deck are the loop bench's own, so the sign-off run no longer runs the pull bench by itself; `make pull` still does (benches/long.toml). The runs in the table below took the deck at 80 steps a period. pull_beta is now beta from every pulse, as the pull bench prints it, and pull_beta_window_open the beta that the model takes.
 
-The bench runs at most two ngspice processes at once. At tt the loop deck holds one for its whole run, and the phase-step, pull and null decks follow one another in the other. At ss and ff the phase-step and pull decks run side by side. There the bench prints no lock, spur or power figures, and says in its log that the whole deck was not run.
+The bench runs at most three ngspice processes at once: the phase-step deck in one, the pull deck and then the lower bracket deck in the second, and the null deck and then the upper bracket deck in the third. A bracket deck waits for the null deck, whose null sets its code. With the whole deck (`make loop`), the loop deck takes a process of its own and the null deck another, and no bracket deck runs.
 
 The ring's phase is read half a reference cycle after each pulse, on the reference grid of before the step, and taken against the last cycle before the step. The ring has settled from its pulse by then, and the next pulse has not yet come, so the reading at cycle k holds exactly k + 1 pulses after the step. The bench checks that every cycle read has one pulse in its first quarter. step_settle_ps is the phase's move over the last cycle before the step.
 
@@ -39,7 +39,7 @@ The remaining error is the step less the ring's phase. Two figures describe its 
 - the first correction, the share of the step that the first pulse removes (first_correction_pct), which is the pull 100 ps from the lock point;
 - the decay constant in reference cycles (decay_cycles), from a geometric fit to the remaining error over the leading cycles in which it exceeds 10 % of the step.
 
-The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, so 8 cycles after the step hold the fit with room to spare. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
+The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, model and transistors alike, so 5 cycles after the step hold every cycle of the fit. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
 
 ### Figures
 
@@ -95,13 +95,96 @@ The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) ru
 
 ## Bracket decks
 
-The transistor half of the specification's two-run split. The loop bench runs it at tt in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` at any corner. The whole deck's null comes first (the null deck above), and then two decks side by side with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
+The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
 
 - every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
 - every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
 - the spur (the larger 50 MHz sideband of CLK_OUT) and the power from the 1.8 V source are taken over the same 16 cycles, and loop.spur_dbc and loop.power_mw are the worse of the two decks, which is the most that a loop settled between the two codes can show.
 
-bracket_ok is 1 when both hold, and the project's row split_bracket holds it at tt. The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
+bracket_ok is 1 when both hold, and the project's row split_bracket holds it at every corner (at tt alone until 2026-12-24). The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
+
+Each deck also reads the pulse as the pull deck reads it. In the gap ahead of each judged pulse the ring's rising and falling zero crossings of o1p - o1n, from 3.2 ring periods after the pulse before to 0.35 of a period ahead of it, are fitted with one period for the whole deck and one anchor a gap. The pulse's phase is its centre less the extrapolated last rising crossing, and its shift is the move that it leaves on the anchors (positive when it delays the ring). The bench prints, per deck and for the pair:
+
+| Figure | Meaning |
+|---|---|
+| bracket_NAME_pulse_phase_ps, _pulse_shift_ps | median phase and shift over the judged pulses |
+| bracket_NAME_pulse_phase_drift_ps | last judged pulse's phase less the first one's |
+| bracket_lock_ps, bracket_beta | phase at which the shift, interpolated between the decks, is zero, and the slope of shift against phase there |
+| bracket_zero_ps, bracket_zero_side | the detector's zero less that lock point: midway between the decks (side 0) when the upper deck reads early and the lower late, at a deck's phase when its decisions hold both signs (side 0), the lower deck's phase when both read early (side -1, the zero lies below it), the upper deck's when both read late (side 1), midway with side 2 when each reads away from the null |
+| bracket_ps_per_code, bracket_shift_null | phase per DAC code between the decks, and the code at which the pulses would leave no shift |
+| bracket_NAME_vbp_drift_uv, _vreg_less_vbp_drift_uv | change of vbp, and of vreg less vbp (the loads' gate drive), over the judged cycles, from a straight line through the cycle means |
+| bracket_vbp_uv_per_code, bracket_vbp_drift_codes | vbp's difference between the decks per code, and the larger drift in those codes |
+| bracket_NAME_slip_drift_ps, bracket_slip_drift_codes | change of the ring's own slip against the reference per cycle (shift plus the next phase's change) over the judged cycles, and in codes of the decks' shift difference |
+
+A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
+
+The decks of the runs in the table below (loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C`, schematic, one corner at a time; the ss and ff figures that their benches did not yet print were read from their waveforms with the bench's measures at 70ee220):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| whole deck's null, codes of the decks | 459.7; 464, 456 | 714.4; 718, 710 | 367.8; 372, 364 |
+| decisions above (early, late, none), below | 17, 0, 0; 0, 17, 0 | 17, 0, 0; 2, 15, 0 | 17, 0, 0; 17, 0, 0 |
+| worst count error, bracket_ok | 0, 1 | 0, 0 | 0, 0 |
+| spur above, below (dBc) | -37.1, -36.0 | -37.0, -35.7 | -36.3, -40.0 |
+| power (mW) | 6.85 | 6.69 | 7.52 |
+| pulse phase above, below (ps after the crossing) | 26.0, 10.3 | 17.8, 4.1 | 69.4, 52.1 |
+| pulse shift above, below (ps) | +4.70, -3.19 | +1.67, -2.92 | +15.67, +4.58 |
+| phase change over the judged pulses above, below (ps) | -5.6, -6.8 | -13.5, -18.1 | -8.3, -6.8 |
+| lock point (ps after the crossing), slope, ps a code | 16.7, 0.502, 1.97 | 12.8, 0.336, 1.71 | 45.0, 0.641, 2.16 |
+| detector's zero from the lock point (ps) | +1.5 midway | -8.7 midway | below +7.1 |
+| code of no shift (bracket_shift_null) | 459.2 | 715.1 | 360.7 |
+| vbp's drift over the judged cycles (uV), in vbp's step a code | 144, 18.9 | 293, 43.0 | 56, 6.5 |
+| vreg less vbp, drift (uV) | -0.8 | -4.9 | +0.8 |
+| the ring's slip a cycle, drift (ps), in codes | +0.34, 0.35 | +0.18, 0.32 | +0.19, 0.14 |
+
+vbp drifts by 56 to 293 uV over the judged cycles, 6 to 43 times the 6.8 to 8.7 uV by which one DAC code moves it, but it follows VREG, which is still settling: the loads' gate drive (vreg less vbp) moves by under 5 uV, and the ring's own slip against the reference by 0.18 to 0.34 ps a cycle, 0.14 to 0.35 codes. So the decks carry up to about a third of a code of the deck's history. The phase change over the judged pulses is the end of the pull-in from an untrimmed start, which at ss still held the first five judged pulses (doc/failures/bracket-pull-in-judged-ss.md). At ff both decks sit above the code at which the pulses leave no shift (doc/failures/bracket-centre-off-lock-ff.md).
+
+## Detector's zero
+
+Three decks read the detector's zero, each against its own lock point (the pulse phase at which the pulse leaves no shift on the ring), and all three read phase the same way, as the pulse centre less the ring's last rising crossing of o1p - o1n extrapolated from the gap before the pulse:
+
+- the pull deck (pull_offset_ps, the detector_offset row): single pulses 16 ring periods apart, walking through the period and then finely around the lock point from the late side, the flip taken midway across the adjacent pair that best splits the decisions;
+- the bracket decks: two locked decks 8 codes apart, the zero between or beyond their settled phases (bracket_zero_ps, above);
+- the sweep deck (`signoff sim benches/long.toml sweep --corner C`, `benches/loop.py --sweep`): the whole deck at the band table's null code, static codes, injection on and one align request as in the phase-step deck, with the reference period stepped from 20 ps below 20 ns to 20 ps above it and back in 2.5 ps steps after 8 cycles, so the pulse's phase walks up through the zero and then down. It prints the flip in each direction from the lock point of the late pulses (sweep_flip_up_ps, sweep_flip_down_ps), their difference (sweep_hysteresis_ps), and the extra shift that an early decision leaves (sweep_kick_ps) from one straight line of shift against phase with a step between the decisions.
+
+At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps after it on the way down (sweep deck at 70ee220, schematic): the detector keeps its last decision over 11.2 ps of phase. At ss it flips at +15.1 and +5.2 ps, 9.9 ps apart, and at ff at -13.2 and -28.2 ps, 15.0 ps apart. The pull deck approaches its flip from the late side, and its figure of 38.1 ps at tt is the midpoint of a 47 ps gap between its pulses at 24.6 and 71.7 ps after the crossing, with its lock point at 10.0 ps. The bracket decks pull in from the early side, and their 4 LSB either side of the null put the zero at +0.5 to +8.9 ps of their lock point (16.7 ps after the crossing). The whole deck that stepped up with late decisions ended 9.3 codes above its null, about 18 ps at 1.97 ps a code. So at tt neither the pull deck's 38.1 ps nor the brackets' "within 4 LSB" is the detector's zero: it has two, one for each direction, and doc/failures/detector-zero-hysteresis.md gives the runs. The pull deck's ring had settled between pulses (a fit from 9 periods after each pulse in place of 3.2 moved its flip by 0.6 ps), so its figure's error is the gap at the flip, which a different pulse pattern moves (44.0 ps with 36 pulses).
+
+| Corner | pull deck: lock point, flip, detector_offset (ps after the crossing) | bracket decks: lock point, decisions, zero from the lock point | sweep deck: flip up, flip down from the lock point |
+|---|---|---|---|
+| tt | 10.0, between 24.6 (late) and 71.7 (early), 38.1 | 16.7; early at 26.0, late at 10.3; +0.5 to +8.9 (1.5 midway) | +17.4, +6.2 (lock point 15.0) |
+| ss | 2.6, between 29.5 (late) and 33.6 (early), 29.0 | 12.8; early at 17.8, late at 4.1 after 2 early in the pull-in; -8.7 (early at 17.5, late from 14.6) | +15.1, +5.2 (lock point 9.4) |
+| ff | 30.9, between 44.5 (late) and 46.4 (early), 14.6 | 45.0; early at 69.4 and at 52.1; below +7.1 (both decks above the code that the pulses hold, doc/failures/bracket-centre-off-lock-ff.md) | -13.2, -28.2 (lock point 49.4) |
+
+The lock points of the pull deck and of the whole deck differ by 6.7 ps at tt, 10.2 ps at ss and 14.1 ps at ff, the whole deck's later. The two decks differ in the loads on the ring (output buffer and divider against capacitors), in the window (held open in the pull deck, opened around the pulse in the whole deck, where it falls 740 to 935 ps after the strobe) and in the pulses that come before each pulse; they were not run apart.
+
+The detector's redesign is to be judged on the sweep deck at every corner: both flips within the detector_offset row's 20 ps of the lock point, and their difference well under a code's phase (about 2 ps at tt).
+
+## Cost
+
+CPU minutes of each deck as the loop bench prints them (cpu_minutes_*), on one machine with every core busy: before, the clean-clone sign-off run of f8e64ff; after, `signoff sim signoff/oshen_tick.toml loop --corner C` one corner at a time beside that run (ss at 2bfdc25 and ff at cca2037 with the 8-cycle phase-step deck, tt at 70ee220 with 5 cycles after the step).
+
+| Deck | cycles | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| null search (light decks, one at a time) | | 3.37 | 2.71 | 3.61 | 3.16 | 3.54 | 2.63 |
+| phase-step deck | 20, now 17 | 10.34 | 5.72 | 10.25 | 9.17 | 11.33 | 9.08 |
+| pull deck (100 steps a period) | 45 | 7.29 | 5.00 | 7.14 | 6.19 | 8.05 | 6.13 |
+| null deck | 16 | 8.49 | 5.73 | not run | 7.51 | not run | 7.01 |
+| bracket deck above | 25 | 11.92 | 8.60 | not run | 9.18 | not run | 11.15 |
+| bracket deck below | 25 | 11.72 | 8.60 | not run | 8.87 | not run | 10.93 |
+| bench (cpu_minutes) | | 53.21 | 36.43 | 21.03 | 44.15 | 22.95 | 47.03 |
+
+The tt runs before and after met different loads on the machine, so decks are best compared against the pull deck, which did not change: the phase-step deck took 1.42 times the pull deck before and 1.14 after (17 cycles of 20 would give 1.21), the null deck 1.16 and 1.15, the bracket decks 1.61 to 1.64 and 1.72. Every figure of the tt run after equals the one before to the printed digits, the bracket decks' included (the five phases after the step, agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, spur -36.0 dBc, power 6.85 mW). The bracket decks at ss and ff add their null deck and two decks, about 25 CPU minutes a corner, and the bench 23 and 24 CPU minutes more at ss and ff. The cuts made:
+
+- The phase-step deck runs 5 cycles after the step in place of 8. The decay fit stops at the first cycle under a tenth of the step, which came by the fourth pulse at every corner, model and transistors alike, so every figure of the comparison stays (agreement 18.99, 6.33 and 12.46 % at tt, ss and ff). It saves 3 of 20 cycles, about 1.5 CPU minutes a corner.
+- The bench runs three ngspice processes at most in place of four, with the lower bracket deck after the pull deck. That costs wall time, not CPU time.
+
+What was looked at and not cut:
+
+- The null deck is still settling at its end: at ss its frequency rose by 2.8 ppm (0.1 code) over the last cycle, and over cycles 4 to 8 it read 121 ppm (4.4 codes) below its final figure, with VREG still rising by 20 uV a cycle. A shorter deck would move the bracket decks' codes.
+- The phase-step deck's 12 cycles ahead of the step: with no trim the first pulse lands 195 to 343 ps from the lock point, and at ss the ring still moved 0.46 ps in the twelfth cycle. A reference delay per corner that starts the static decks at the lock point (as PHASE_TRIM_PS does for the whole deck) would let the step come after about 8 cycles and would settle the bracket decks before their judged window (doc/failures/bracket-pull-in-judged-ss.md). About 2 CPU minutes a corner, with the agreement moving by the ring's start; not run.
+- The pull deck: its offset and lock range rows sit within 5.4 ps and 0.015 % of their limits at ff and the agreement within 1.0 point at tt, and a different pulse pattern moved the offset by up to 17 ps, so no cut was made without runs at every corner.
+- The null search (`deck.find_null`) runs its light decks one at a time, 2.6 to 3.6 CPU minutes; its two band ends could run side by side, which saves wall time only.
+- The bracket decks' judged window is 16 cycles from cycle 8, so they keep 25 cycles.
 
 ## Runs
 
@@ -109,6 +192,13 @@ All figures are from the schematic at N = 16.
 
 | Run | Corner | Figures |
 |---|---|---|
+| `signoff sim benches/long.toml sweep` at 70ee220 | ff | band table's null 8, 360; lock point 49.4 ps after the crossing, slope 0.656, an early decision leaving 2.7 ps more delay; flip -13.2 ps up, -28.2 ps down, hysteresis 15.0 ps; 23.3 CPU minutes |
+| `signoff sim benches/long.toml sweep` at 70ee220 | ss | band table's null 31, 722; lock point 9.4 ps after the crossing, slope 0.530, an early decision leaving 2.7 ps less delay; flip +15.1 ps up (late at 22.1, early at 26.8 ps after the crossing), +5.2 ps down (early at 16.9, late at 12.3), hysteresis 9.9 ps; 21.6 CPU minutes |
+| `signoff sim benches/long.toml sweep` at 70ee220 | tt | band table's null 16, 458; lock point of the late pulses 15.0 ps after the crossing, slope 0.650, an early decision leaving 2.4 ps less delay; flip +17.4 ps from the lock point on the way up (one early decision out of order in the first swept cycle), +6.2 ps on the way down, hysteresis 11.2 ps; 20.8 CPU minutes with its null search |
+| `signoff sim ... loop` at 70ee220, bracket decks at every corner, 5 cycles after the step, beside the clean-clone run of f8e64ff | tt | every figure of f8e64ff's run to the printed digits (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %, bracket_ok 1, spur -36.0 dBc, power 6.85 mW); bracket figures in the table above; CPU minutes: search 2.7, step 5.7, pull 5.0, null deck 5.7, bracket decks 8.6 and 8.6, bench 36.4 |
+| `signoff sim ... loop` at 2bfdc25 (ss) and cca2037 (ff), bracket decks at every corner, beside the clean-clone run of f8e64ff | ss, ff | agreement 6.33 and 12.46 %, pull offset 29.0 and 14.6 ps, lock range 0.269 and 0.522 %, as in f8e64ff's run; split_bracket 0 at both; spur -35.7 and -36.3 dBc, power 6.69 and 7.52 mW; CPU minutes: search 3.2 and 2.6, step 9.2 and 9.1, pull 6.2 and 6.1, null deck 7.5 and 7.0, bracket decks 9.2, 8.9 and 11.2, 10.9, bench 44.1 and 47.0, about 26 minutes of wall time each |
+| `bash .ci/run` in a clean clone of f8e64ff, on a machine with every core busy | tt | bracket decks at 464 and 456 as in the run below (bracket_ok 1, spur -36.0 dBc, power 6.85 mW), pulse phases 26.0 and 10.3 ps after the ring's crossing (read later from its waveforms); CPU minutes: search 3.4, step 10.3, pull 7.3, null deck 8.5, bracket decks 11.9 and 11.7, bench 53.2 |
+| same run | ss, ff | agreement 6.33 and 12.46 %; CPU minutes: search 3.6 and 3.5, step 10.2 and 11.3, pull 7.1 and 8.1, bench 21.0 and 23.0 |
 | `signoff sim ... loop` at c89b73b's benches (the split_bracket row was added to the configuration after the run started), beside the model bench at tt for its first 16 minutes, on the machine of 277fe59's run | tt | split's transistor half: whole-deck null 459.72, bracket decks at 464 and 456; above, 17 early, 0 late, 0 without a decision; below, 0 early, 17 late, 0 without; every cycle 16 output cycles (bracket_ok 1); spur -37.1 and -36.0 dBc, power 6.85 and 6.85 mW, phase within 3.7 and 4.8 ps, drift -0.56 and -0.07 ps; phase step and pull as in the run of 277fe59 (agreement 18.99 %, pull offset 38.1 ps, lock range 0.369 %); CPU minutes: null search 7.7, step 16.7, pull 13.2, null deck 13.5, bracket decks 17.9 and 17.8; 39.3 minutes of wall time for the bench |
 | `bash .ci/run` in a clean clone of 277fe59, pull deck at 100 steps a period, on a machine about three times slower than that of the runs below | tt | whole deck as in the run of 44741d7: locked 0, DAC ended 469 (9.28 codes above the whole-deck null 459.72), drift 0.74 ps, spur -35.9 dBc, power 6.83 mW; agreement 19.0 % (Phase step); 72.9 CPU minutes for the loop deck, 130.7 for the bench; the sign-off run ended at 5428 s for its spec check |
 | same run | ss, ff | agreement 6.3 and 12.5 %; 43.9 and 47.0 CPU minutes for the bench |
