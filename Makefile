@@ -17,7 +17,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo pull divider loop ripple restart bracket model plant-json model-sizing model-lock logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart bracket sweep model plant-json model-sizing model-lock logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -51,7 +51,7 @@ loop: logic-lib $(VENV_STAMP)
 	fi; \
 	exit $$status
 
-ripple: logic-lib $(VENV_STAMP)
+ripple: $(VENV_STAMP)
 	N=$(N) RIPPLE=$(or $(RIPPLE),10m@5meg) signoff sim $(CONFIG) ripple --corner $(CORNER)
 
 # LONG RUNS
@@ -62,8 +62,11 @@ restart: logic-lib $(VENV_STAMP)
 divider: $(VENV_STAMP)
 	signoff sim benches/long.toml divider --corner $(CORNER)
 
-bracket: logic-lib $(VENV_STAMP)
+bracket: $(VENV_STAMP)
 	signoff sim benches/long.toml bracket --corner $(CORNER)
+
+sweep: $(VENV_STAMP)
+	signoff sim benches/long.toml sweep --corner $(CORNER)
 
 # LOGIC
 # cocotb in Icarus, once, since no analog corner bears on the logic

@@ -92,13 +92,11 @@ CTRL_TRACK = 0x3            # track, ring regulator on
 CTRL_OFF = 0x0
 RESET_VALUES = {REG_N: 16, REG_BAND: 16}
 DAC_RESET = 512
-# GAIN: acquisition step in bits 7:4 (2^ACQ accumulator units, 128 to an LSB), final gear in bits 2:0.
-# The logic's reset (ACQ 10, 8 LSB a decision) is sized for the fine search's residual of about 100
-# codes. The decks start from a preset 4 LSB or less from the null, where the loop takes half an LSB
-# a decision, as a start near lock calls for. The ripple deck takes a step of one unit (1/128 LSB),
-# so that its DAC holds the null over the deck, as a settled 300 kHz loop does against a 5 MHz ripple.
+# GAIN: acquisition step in bits 7:4 (2^ACQ accumulator units, 128 to an LSB), final gear's scale of
+# the band table in bits 2:0 (4 takes the table as it is). The logic's reset (ACQ 10, 8 LSB a decision)
+# is sized for the fine search's residual of about 100 codes. The loop deck starts from a preset 4 LSB
+# from the null, where the loop takes half an LSB a decision, as a start near lock calls for.
 LOOP_GAIN = 0x64
-RIPPLE_GAIN = 0x04
 REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
@@ -304,9 +302,9 @@ def phase_delay(cfg):
     return REF_DELAY + trim
 
 
-def loop_deck(cfg, band, preset, cycles, name, delay, gain=LOOP_GAIN):
+def loop_deck(cfg, band, preset, cycles, name, delay):
     bus = cfg["dir"] / f"{name}_bus.txt"
-    bus_file(bus, start_writes(cfg, band, preset, gain=gain))
+    bus_file(bus, start_writes(cfg, band, preset))
     control = reference(reference_edges(cycles, delay), cfg["vdd"]) + "\n" + logic(cfg, bus.name)
     return full_deck(cfg, f"closed loop at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")

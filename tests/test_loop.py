@@ -61,10 +61,10 @@ def test_start_writes_preset_at_reset_value():
     assert [(addr, data) for _, addr, data in writes][1:3] == [(loop.REG_DAC_LO, 0), (loop.REG_DAC_HI, 3)]
 
 
-def test_start_writes_gain_of_the_ripple_deck():
-    # acquisition step of one accumulator unit, final gear 4
-    writes = loop.start_writes({"n": 16}, 16, 512, gain=loop.RIPPLE_GAIN)
-    assert writes[0][1:] == (loop.REG_GAIN, 0x04)
+def test_start_writes_gain_of_the_loop_deck():
+    # half an LSB a decision in acquisition, the band table as it is in the final gear
+    writes = loop.start_writes({"n": 16}, 16, 512)
+    assert writes[0][1:] == (loop.REG_GAIN, 0x64)
 
 
 @pytest.mark.parametrize("dac", [-1, 1024])

@@ -6,7 +6,7 @@ With the default solver the whole deck cost 0.40 to 0.59 CPU minutes a reference
 
 ## Sequence
 
-1. The band table's null is found on a light free-running deck with injection off (`deck.find_null`): a binary search over the bands at mid DAC code, both DAC ends of the chosen band, interpolation, and one more run to correct the code. The codes reach the switches through the same kit inverters as in the loop. Beside the closed deck, a third ngspice process runs the whole deck at that code with injection off for 16 reference cycles, and the null that the loop is judged against (`null_deck`) comes from its frequency over the last 4 cycles and the band's slope. The two nulls differ by 2 to 8 codes, because the light deck runs at a 20 ps step and holds the detector in precharge (doc/failures/loop-null-deck.md).
+1. The band table's null is found on a light free-running deck with injection off (`deck.find_null`). A guessed band for the corner, and then a line through the readings so far, pick the bands to read at mid DAC code on 40 ns probe decks. The nearer of the two bands that bracket N times the reference is taken, and both are run again at full length where they lie within 0.3 % of equal distance. Both DAC ends of the band, interpolation and one more run to correct the code follow on 120 ns decks. The codes reach the switches through the same kit inverters as in the loop. Beside the closed deck, a third ngspice process runs the whole deck at that code with injection off for 16 reference cycles, and the null that the loop is judged against (`null_deck`) comes from its frequency over the last 4 cycles and the band's slope. The two nulls differ by 2 to 8 codes, because the light deck runs at a 20 ps step and holds the detector in precharge (doc/failures/loop-null-deck.md).
 2. The closed deck starts with the regulators settled and the logic in reset.
 3. Through the register bus the bench writes N, the band and the DAC preset (the band table's null plus 4 LSB), each only where it differs from its reset value, and then CTRL = 3.
 4. The logic turns injection on at the next falling reference edge and raises align_req on the 8th pulse. tspc_div arms its retimer, the next strobe launches the restart, and from then on the window is open around the ring edge under each pulse.
@@ -87,7 +87,17 @@ The model agrees at ss. At tt and ff its pull is stronger than the transistors' 
 
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, or `make loop RIPPLE=10m@5meg`) runs the closed deck with its preset at the null and a sine of 10 mV peak at 5 MHz on the 1.8 V source, for 24 settling cycles and one whole ripple period, without the loop deck's phase trim. The deck writes GAIN = 04h, an acquisition step of one accumulator unit (1/128 LSB), so the DAC holds the null through the decisions that come after the 12-pulse pull-in wait, which is how a settled 300 kHz loop sees a 5 MHz ripple. Before the logic's wait came down from 30 pulses the deck took no decision at all. The loop deck writes GAIN = 64h, half an LSB a decision in acquisition, because it starts 4 LSB from the null, where the logic's reset step of 8 LSB would overshoot. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period.
+The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the null, as a settled loop of about 300 kHz does against a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the pull-in.
+
+Until f8e64ff the deck carried the logic in d_cosim. It was started at the null by register writes with GAIN = 04h (one accumulator unit a decision) and ran 24 settling cycles, because injection came on only at cycle 8 to 9. In a 35-cycle static run at ss the drift over the window fell from 31.7 ps for a window from cycle 6 to 2.1 ps from cycle 9, and stayed between -1.4 and -0.3 ps from cycle 10 to 24. The figure read 26.4 to 27.7 ps for windows from cycle 8 to 24, and the old deck read 25.3 to 27.7 ps for windows from cycle 19 to 24. Without d_cosim the deck did not get cheaper per cycle: at ss the static deck took 14.6 CPU minutes for 35 cycles against 11.6 for the old deck, likely because its pulses and detector run from cycle 0 (not tested). The saving comes from the 12 fewer cycles and the shorter search.
+
+| Run | Corner | Figures |
+|---|---|---|
+| `make ripple` at 4a9001e, static codes, 12 settling cycles | tt | 29.25 ps, drift -1.48 ps; band 16, code 458; CPU minutes 1.06 search, 8.02 deck, 9.09 bench |
+| the same | ss | 26.39 ps, drift -1.41 ps; band 31, code 722; 1.21, 9.42, 10.64 |
+| the same | ff | 19.24 ps, drift -0.35 ps; band 8, code 360; 1.57, 8.70, 10.27 |
+| `signoff sim ... ripple` at f8e64ff (d_cosim, 24 settling cycles), in a clone, just before the ss row above | ss | 27.68 ps; 2.87 CPU minutes search, 11.62 deck, 14.49 bench |
+| `signoff sim ... ripple` at 5b1e6ab, static codes, 24 settling cycles, not kept | ss | 27.23 ps, drift -0.34 ps; 1.20, 14.57 |
 
 ## Regulator restart
 

@@ -147,7 +147,7 @@ A restart comes from reset release and from a write of CTRL, N (an accepted valu
 
 A restart in TRACK reloads the accumulator, returns to the acquisition gear, clears REVERSAL, REALIGNED and the slip count, and restarts the pulse count. Injection stays on through it, so `align_req` is issued again on the 8th pulse and the pull-in wait runs again. Writes of DAC_LO, GAIN, STATUS and EVENTS never restart.
 
-A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the write of DAC_HI commits {DAC_HI[1:0], staged byte} to the preset in one edge and restarts, so the DAC never shows a torn code. The transistor decks write GAIN, N, BAND and the DAC preset (both bytes when it is not 512) and then CTRL = 3, all within the first 10 cycles and so inside the regulator's wait. The loop deck writes GAIN = 64h (half an LSB in acquisition); the ripple deck writes 04h, a step of one unit, so its DAC holds the null over the deck.
+A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the write of DAC_HI commits {DAC_HI[1:0], staged byte} to the preset in one edge and restarts, so the DAC never shows a torn code. The transistor decks write GAIN, N, BAND and the DAC preset (both bytes when it is not 512) and then CTRL = 3, all within the first 10 cycles and so inside the regulator's wait. The loop deck writes GAIN = 64h (half an LSB in acquisition). The ripple, phase-step and bracket decks hold static codes in place of the logic.
 
 ## Register map
 
