@@ -74,11 +74,11 @@ The bench also prints, at each N, the largest frequency error on each side from 
 
 ## Tracking bandwidth
 
-For a phase x at the detector in Gaussian timing noise sigma, the decision's mean is sqrt(2 / pi) x / sigma. The pull settles the phase at the drift over the pull's slope s at the detector's zero, and one final-gear decision moves the drift by 2^GAIN / 128 of an LSB, an LSB being lsb T_ref seconds a cycle at the settle point. The loop is then one integrator, and
+For a phase x at the detector in Gaussian timing noise sigma, the decision's mean is sqrt(2 / pi) x / sigma. The pull settles the phase at the drift over the pull's slope s at the detector's zero, and one final-gear decision moves the drift by step / 128 of an LSB, an LSB being lsb T_ref seconds a cycle at the settle point. The step is `twin.final_step(GAIN, band)`, the entry of the logic's table for the band where N settles scaled by 2^(GAIN - 4) (doc/registers.md). The loop is then one integrator, and
 
-bandwidth = f_ref / (2 pi) x (2^GAIN / 128) lsb T_ref sqrt(2 / pi) / (sigma s).
+bandwidth = f_ref / (2 pi) x (step / 128) lsb T_ref sqrt(2 / pi) / (sigma s).
 
-sigma is the rms of the pulse phase at the detector in the jitter estimate's closed-loop run with every source on (detector_timing_ps), at the corner. `lock.TIMING_NOISE`, 4.1 ps, the plan's budget for the terms the detector sees, is used only where no estimate is given (the sizing scripts). The estimate's sigma of 22 to 30 ps, against 4.1 ps, cuts the bandwidth by the same factor, so model.track_bw_khz fell from 371, 206 and 673 kHz to 40, 38 and 70 kHz (the value furthest from 300 kHz over N). The output path and the tracking dither are outside the detector's view.
+sigma is the rms of the pulse phase at the detector in the jitter estimate's closed-loop run with every source on (detector_timing_ps), at the corner. `lock.TIMING_NOISE`, 4.1 ps, the plan's budget for the terms the detector sees, is used only where no estimate is given (the sizing scripts). The estimate's sigma of 22 to 30 ps, against 4.1 ps, cuts the bandwidth by the same factor, so model.track_bw_khz fell from 371, 206 and 673 kHz to 40, 38 and 70 kHz (the value furthest from 300 kHz over N). The bench also prints the same bandwidth at 6 ps of timing noise at the detector (track_bw_6ps_khz and its value at each N), where the loop will sit once the bias is quiet, and the project's row tracking_bandwidth_6ps holds it to 240 to 360 kHz. With the table it read 242.3 to 306.2 kHz at tt, 283.3 to 289.7 at ss and 285.0 to 331.8 at ff (signoff sim of the model bench at f859d3e), while model.track_bw_khz read 59.8, 77.5 and 56.7 kHz. The output path and the tracking dither are outside the detector's view.
 
 ## Jitter estimate
 
