@@ -356,3 +356,73 @@ copy and not kept. No limit was eased.
        low), sized by the model's lock sweep.
      - pull bench each side; model lock rows
      - no, with the detector's redesign
+   * - 32
+     - The clean-clone sign-off run took 38.7 minutes and 263 CPU minutes on one machine and 84.1
+       minutes and 589 CPU minutes on a slower one, against CI's cut at 120 minutes, before the
+       bracket decks at ss and ff, the extracted ring core and the flow are added.
+     - blocks every later landing
+     - The work is cut, not the rows: the ripple deck holds static codes in place of d_cosim and
+       settles 12 cycles, the band search reads probes from a guessed band, the model bench's noise
+       decks are shorter, the phase-step deck runs 5 cycles after its step.
+     - clean-clone .ci/run CPU minutes against f8e64ff's on one machine; each bench's cpu_minutes
+       (doc/failures/ci-cpu-budget.md, Fourth pass)
+     - yes
+   * - 33
+     - The split's transistor half ran at tt alone, so the spur row had no value at ss and ff. Run
+       at every corner, the bracket decks miss at ss (the first two judged decisions still pull in)
+       and at ff (both decks sit above the code that the pulses hold, 7.1 codes from the null deck's
+       null).
+     - blocks spur at ss and ff, and split_bracket there
+     - The bracket decks run at every corner on transistors alone. A start in lock by a
+       per-corner reference delay and brackets centred on the code that the pulses hold are the
+       next fix.
+     - loop bench at three corners: spur_dbc, power_mw, bracket_ok (row split_bracket),
+       bracket_shift_null, cpu_minutes
+     - yes; split_bracket is listed as missed at ss and ff
+   * - 35
+     - The tracking bandwidth at 4.1 ps spanned 206 to 673 kHz over N and corner, because the DAC's
+       step at the settle point (0.0029 to 0.0093 % a code) and the pull's slope both vary.
+     - blocks tracking_bandwidth
+     - The final gear's step comes from a table by band in the logic (band_step), mirrored in the
+       twin (FINAL_STEP) and scaled by 2^(GAIN - 4), sized by ``model.sizing --table`` from the ring
+       bench's band ends at three corners. At 6 ps it gives 242 to 332 kHz. The row at the
+       estimate's noise waits for the bias's noise to come down (row 34).
+     - tracking_bandwidth_6ps at every corner; tests/test_final_gear.py; the Icarus self-test's
+       sweep of the table; the logic bench edge by edge against the twin
+     - yes
+   * - 38
+     - The lock flag came at 747 cycles (14.94 us) at tt, N = 13 and 14, 3 cycles inside 15 us,
+       and the plan's lock-time table was not the design's.
+     - blocks lock_flag_time
+     - A lock window of 128 cycles. The flag comes at 619 cycles (12.38 us, ``make model-lock``).
+       The lock-time table is rebuilt from the model's milestones. The tie recount stays as the
+       next lever.
+     - lock_flag_time; the pytest worst case at most 13.5 us; a slipping ring and a neighbouring
+       harmonic raise no lock (pytest, Icarus self-test, logic bench); the circuit fault still caught
+     - yes
+   * - 40
+     - A node with a long time constant would make the bracket decks measure their own history.
+       vbp drifts 144, 293 and 56 uV over the judged cycles at tt, ss and ff, following VREG, while
+       vreg - vbp moves under 5 uV and the ring's slip under 0.35 codes.
+     - costs margin on the brackets
+     - Time constants on the nodes that the loop moves within 8 cycles, with the bias's redesign.
+     - bracket decks print vbp's drift, vreg - vbp's drift and the slip drift in codes
+     - the figures yes; the fix with the bias
+   * - 41
+     - At tt the brackets put the detector's zero within about 4 ps of the lock point while the pull
+       deck read 38.1 ps. The sweep deck shows the detector flipping +17.4 ps from the lock point on
+       the way up and +6.2 ps on the way down at tt (9.9 and 15.0 ps of hysteresis at ss and ff).
+       The pull deck reads the late side, the brackets the early side.
+     - misleads the detector's redesign; costs the lock rows
+     - The detector's redesign is judged on the sweep deck at every corner, both flips and the
+       hysteresis, and its decision memory (latch load, precharge timing) is removed.
+     - ``make sweep`` at every corner (benches/long.toml); doc/failures/detector-zero-hysteresis.md
+     - the measure yes; the fix with the detector's redesign
+   * - 42
+     - A run whose last pulse was still outside the 10 ps band made the settled-cycle search return
+       one past the last cycle, and the lock rows crashed with an IndexError.
+     - blocks the lock rows' figures
+     - A run with any pulse outside the band among its last 64 cycles has not settled and prints
+       999 us.
+     - tests/test_settled_cycle.py; ``make model-lock``
+     - yes
