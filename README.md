@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit c89b73b, on the schematic (no block is drawn yet), on a machine that ran every deck about three times slower than that of the earlier runs: 100.5 minutes of wall time on 8 cores and 613 CPU minutes, against the project's 60 and 200 (doc/failures/ci-cpu-budget.md). Its ring bench at ff passed its 30-minute time-out, since raised to 60; the ring figures at ff are those of the run of 277fe59, and the ring bench, since dealt out to four ngspice sessions, gave every figure of that run at tt. The clean-clone run of 3635374 ended SIGNOFF OPEN (exit 0) in 84.1 minutes and 589 CPU minutes with every figure of the table, the ring's at ff included. Since c89b73b the sign-off run no longer runs the whole transistor deck's run to settle, which took 72.9 CPU minutes at tt on this machine, over the 30 a corner past which the specification's two-run split serves: the loop bench at tt runs the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). The ring, cell, regulator, ripple, phase-step, pull and model figures equal those of the runs of 277fe59 and 44741d7 to the printed digits, but for the jitter estimate's reference path, which the run of 277fe59 took at a 40 ps step. The run of 44741d7 on the earlier machine ended SIGNOFF OPEN in 30.8 min wall on 8 cores and 142.7 CPU min; it is the first run with ngspice's KLU solver, and the run of f5d3e0d before it, with the default solver, took 59.2 min and 252 CPU min, with figures that differ by up to 0.5 % on the cell, regulator, ripple and loop benches, 2.5 % on the ring bench's LSB steps, 1.8 % on the pull bench and 8 % on the model's tracking bandwidth (doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
+The table below comes from `bash .ci/run` in a clean clone of commit e2adf19, on the schematic (no block is drawn yet), with an empty HOME and nothing else running: SIGNOFF OPEN, both faults caught, 49.2 minutes of wall time on 8 cores and 336.1 CPU minutes of user time and 2.9 of system time. The same run of f8e64ff on this machine, beside other work for part of it, took 48.6 minutes and 283.9 and 2.9 CPU minutes, so the sign-off run now costs 1.18 times as much (doc/failures/ci-cpu-budget.md, Fourth pass). Since f8e64ff the bracket decks run at every corner, the ripple deck holds static codes in place of the logic, the logic's lock window is 128 cycles and its final gear takes its step from a table by band. The cell, ldo, ring range, pull and phase-step figures equal those of f8e64ff's run. The whole transistor deck's run to settle takes over the specification's 30 CPU minutes a corner, so the sign-off run uses the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -35,14 +35,15 @@ The table below comes from `bash .ci/run` in a clean clone of commit c89b73b, on
 | lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | loop (the pull bench's deck) | unmet at tt and ss, listed |
 | lock_typical, closed loop on transistors | 1 | not printed | | | loop | listed: the split's settling run is not built; the last whole deck at tt (277fe59) ended 9.3 codes above its null |
 | lock_corners | 1 at every corner | not printed | not run | not run | loop | listed |
-| split_bracket (the project's own), the split's transistor half | 1 | 1 | | | loop | met: every decision towards the null and 16 output cycles in each of 16 cycles, 4 LSB above and below |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -36.0 | not run | not run | loop (the worse bracket deck) | met at tt; ss and ff listed |
-| power at 800 MHz from 1.8 V | at most 10 mW | 6.85 | | | loop (the worse bracket deck) | met |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.1 | 27.7 | 19.0 | ripple | met; stretch (20 ps) missed at tt and ss |
-| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.36 | 9.46 | 9.36 | model | met |
-| lock_flag_time | at most 15 us | 14.96 | 13.66 | 13.40 | model | met, by 0.04 us at tt; the model fault (injection tail m=12 for 22) misses it at every corner (19.94, 22.22, 18.4 us) and is caught |
-| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 41.2 | 37.8 | 70.6 | model | unmet, listed (371, 206 and 673 kHz at the plan's assumed 4.1 ps) |
-| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 24.4 | 22.1 | 29.8 | model | unmet, listed: the bias replica's noise on vbp (23.6, 21.0 and 29.2 ps of it) |
+| split_bracket (the project's own), the split's transistor half | 1 | 1 | 0 | 0 | loop | met at tt; missed at ss (the first two judged decisions still pulling in) and ff (both decks above the code that the pulses hold), listed |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -36.0 | -35.7 | -36.3 | loop (the worse bracket deck) | met |
+| power at 800 MHz from 1.8 V | at most 10 mW | 6.85 | | | loop (the worse bracket deck) | met (6.69 at ss and 7.52 at ff, not judged) |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.3 | 26.4 | 19.2 | ripple (static codes) | met; stretch (20 ps) missed at tt and ss |
+| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.28 | 9.24 | 9.68 | model | met |
+| lock_flag_time | at most 15 us | 12.40 | 11.10 | 10.84 | model | met, lock window of 128 cycles; the model fault (injection tail m=12 for 22) misses it and is caught |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 59.6 | 76.8 | 58.7 | model | unmet, listed |
+| tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 242.3 | 283.3 | 331.8 | model | met, with the final gear's table by band |
+| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 24.3 | 21.9 | 28.9 | model | unmet, listed: the bias replica's noise on vbp |
 | model_agreement, 100 ps reference step | at most 20 % | 19.0 | 6.3 | 12.5 | loop | met |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |

@@ -86,3 +86,19 @@ The clean-clone run of c89b73b (the split at tt, the loop and model benches side
 After it, the ring bench deals its runs out to four sessions (6.0 minutes of wall time at tt, every figure the same as in that run) and has a 60-minute time-out. A clean-clone run of e53add9, which also ran the ring bench's decks at niceness 5, was stopped after 30 minutes: starved under a load of 17, the ring benches took 25 minutes in their four sessions each, and the ripple bench at ff, queued behind them, started its null search only then. The ring bench now runs at niceness 0 and the model bench alone at 5.
 
 The clean-clone run of 3635374 (ring bench in four sessions at niceness 0, model bench at 5) on the same machine ended SIGNOFF OPEN with exit 0 in 84.1 minutes of wall time, 589.0 CPU minutes of user time and 3.4 of system time. The spec check took 3942 s and the fault check 1041 s, which caught both faults. Every figure of the ring, model and loop benches equals that of the runs of 277fe59 (ring) and c89b73b (model, loop) to the printed digits. The ripple bench at ff started 12 minutes into the spec check and held it alone for its last minutes. The margin against CI's 120 minutes is about 36 minutes on this machine, and the project's 60 minutes and 200 CPU minutes are still not met here.
+
+## Fourth pass: the bracket decks at every corner
+
+The bracket decks now run at ss and ff as well, so the spur row has a figure at every corner. To pay for them, the ripple deck holds static codes in place of the logic and settles 12 cycles in place of 24, the band search reads 40 ns probes from a guessed band, the model bench's noise decks are shorter and the phase-step deck runs 5 cycles after its step. Both runs below are `bash .ci/run` in a clean clone with an empty HOME on one machine (8 cores). The run of f8e64ff had other benches beside it for part of its time, which can only have raised its CPU minutes.
+
+| Bench, CPU minutes | f8e64ff tt | ss | ff | e2adf19 tt | ss | ff |
+|---|---|---|---|---|---|---|
+| loop | 52.0 | 20.2 | 21.9 | 54.3 | 54.3 | 56.4 |
+| of it, null search | 3.2 | 3.5 | 3.5 | 1.8 | 1.6 | 1.9 |
+| of it, null deck and two bracket decks | 31.0 | not run | not run | 35.6 | 36.0 | 36.5 |
+| ripple | 20.6 | 20.1 | 22.0 | 14.2 | 13.9 | 15.2 |
+| model | 16.7 | 16.7 | 15.9 | 18.4 | 17.2 | 17.3 |
+| whole run, user and system | 286.8 | | | 339.0 | | |
+| wall time | 48.6 min | | | 49.2 min | | |
+
+The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s, fault check 514 s). It costs 1.18 times the CPU minutes of f8e64ff's run on the same machine, so the target of no more than f8e64ff's is missed. The bracket decks at ss and ff add about 72 CPU minutes, and the cuts take back about 19 on the ripple deck and 5 on the band searches. The ripple deck without d_cosim did not get cheaper per cycle (14.6 CPU minutes for 35 cycles at ss against 11.6 with the logic), so its saving comes from its shorter run alone. Left for the next pass, from the loop bench's notes (doc/loop.md, Cost): a start in lock by a per-corner reference delay, which would shorten the phase-step deck's 12 cycles before the step and the bracket decks' 8 before judging, and a shorter null deck once its drift at the end (2.8 ppm in the last cycle at ss) is removed.
