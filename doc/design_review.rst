@@ -366,7 +366,8 @@ copy and not kept. No limit was eased.
        decks are shorter, the phase-step deck runs 5 cycles after its step.
      - clean-clone .ci/run CPU minutes against f8e64ff's on one machine; each bench's cpu_minutes
        (doc/failures/ci-cpu-budget.md, Fourth pass)
-     - yes
+     - the runs yes; the run of e2adf19 costs 1.18 times f8e64ff's CPU minutes, so the target is
+       missed
    * - 33
      - The split's transistor half ran at tt alone, so the spur row had no value at ss and ff. Run
        at every corner, the bracket decks miss at ss (the first two judged decisions still pull in)
