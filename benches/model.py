@@ -39,7 +39,9 @@ TRACK_TARGET_KHZ = 300.0
 # Ring points of one batch run in up to this many ngspice processes side by side, and K_vreg, the DAC step,
 # the pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
 # same; the bench's wall time is what a circuit fault's three reruns wait for.
-PROCESSES = 4
+PROCESSES = ring.PROCESSES
+# BENCH_PROCESSES below 4 also runs the five plant and noise decks in turn, since each can start two processes
+SIDE_BY_SIDE = 5 if PROCESSES >= 4 else max(1, PROCESSES // 2)
 PLANT_FILE = "plant.json"
 JITTER_FILE = "jitter.json"
 
@@ -338,7 +340,7 @@ def bench(cfg):
 
     # DAC STEP AND PULL AT N = 16, RING AND REFERENCE NOISE AT N
     n = deck.division_ratio(os.environ.get("N", "16"))
-    with ThreadPoolExecutor(5) as pool:
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
         kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
         lag_run = pool.submit(dac_lag, cfg, band, code)
         pull_run = pool.submit(pull.run_pull, cfg, band, code, PULL_STEPS)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,6 +19,8 @@ SETTLE_N = range(12, 17)
 SETTLE_SPAN = 8             # codes either side of a settle point for its local slope
 VREG_STEP = 0.03
 VECTORS = ["v(o1p)", "v(o1n)", "i(vcore)", "v(vreg)"]
+# ngspice processes side by side; the sign-off run takes 4, and BENCH_PROCESSES sets fewer on a shared machine
+PROCESSES = int(os.environ.get("BENCH_PROCESSES") or 4)
 
 
 # DECKS
@@ -156,9 +159,10 @@ def run_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
     return waves
 
 
-def run_shared(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None, processes=4):
+def run_shared(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None, processes=None):
     """run_batch with the runs dealt out to up to `processes` ngspice sessions side by side. Each run is a
     transient of its own from its own operating point, so a run gives the same result in any session."""
+    processes = processes or PROCESSES
     shares = [runs[k::processes] for k in range(min(processes, len(runs)))]
     if len(shares) == 1:
         return run_batch(cfg, name, runs, ideal_vreg, kit_drive, cycles)
