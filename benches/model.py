@@ -14,21 +14,11 @@ import noise
 import pull
 import ring
 from deck import BenchError, log
-from measure import step as step_fit
-from measure import waveform as wf
 from model import jitter, lock, loop
 
 NS = loop.N_RANGE
 PULL_STEPS = 80            # time steps a ring period in the pull deck, 100 in the pull bench, for the CPU budget
 RING_CYCLES = (6, 8)       # settling and measured cycles of each ring run, two fewer than the ring bench's
-SEGMENT = 64               # the lag deck steps across the LSB bits of the segment that holds N = 16's settle point
-STEP_AT = 70e-9            # the ring's own start-up drifts its frequency for about 60 ns
-STEP_STOP = 220e-9
-STEP_TIME = 25e-12
-STEP_LIMIT = 24e-12        # a largest step equal to the print step ended runs over 60 ns with 'timestep too small'
-FIT_FROM = 55e-9
-STEP_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 ns
-TAU_GUESS = 50e-9          # the DAC's RC filter
 BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
 GUESS_MARGIN = 1.15
 # Band 16 at mid code runs at about 590 MHz at ss, 803 at tt and 1069 at ff. A run sized for a guess g
@@ -43,7 +33,14 @@ PROCESSES = ring.PROCESSES
 # BENCH_PROCESSES below 4 also runs the five plant and noise decks in turn, since each can start two processes
 SIDE_BY_SIDE = 5 if PROCESSES >= 4 else max(1, PROCESSES // 2)
 PLANT_FILE = "plant.json"
+PN_OFFSET = 1e6
+SLOW_GROUPS = ("bias", "dac", "regulator")
+DEVICES_LOGGED = 8
 JITTER_FILE = "jitter.json"
+
+
+# ring core power (W) from VREG at each measured point, for the figure of merit
+CORE_POWER = {}
 
 
 class Missing(Exception):
@@ -75,6 +72,7 @@ def measure_points(cfg, table, points, name):
     waves = ring.run_shared(cfg, name, runs, kit_drive=True, cycles=RING_CYCLES, processes=PROCESSES)
     for (band, code), (label, _, _) in zip(points, runs):
         table.add(band, code, waves[label]["f"])
+        CORE_POWER[(band, code)] = waves[label]["current"] * waves[label]["vreg"]
         log(f"ring at band {band:2d}, code {code:4d}: {waves[label]['f'] / 1e6:.3f} MHz")
     return [waves[label]["f"] for label, _, _ in runs]
 
@@ -126,6 +124,16 @@ def settle_points(cfg, table, entries):
     return settle
 
 
+def core_power(point):
+    """Ring core power from VREG at a settle point, the mean of the measured codes either side of it."""
+    codes = sorted(code for band, code in CORE_POWER if band == point["band"])
+    below = [code for code in codes if code <= point["code"]]
+    above = [code for code in codes if code >= point["code"]]
+    if not below or not above:
+        raise BenchError(f"band {point['band']}: no measured power either side of code {point['code']:.1f}")
+    return 0.5 * (CORE_POWER[(point["band"], below[-1])] + CORE_POWER[(point["band"], above[0])])
+
+
 def vreg_sensitivity(cfg, band, code):
     runs = []
     for index, vreg in enumerate((1.5 - ring.VREG_STEP / 2, 1.5 + ring.VREG_STEP / 2)):
@@ -137,60 +145,11 @@ def vreg_sensitivity(cfg, band, code):
 
 
 # DAC STEP
-def dac_step_deck(cfg, band, before, after):
-    vdd = cfg["vdd"]
-    bands = deck.code_drive(deck.word("b", 5, band), "vreg", vdd)
-    bits = []
-    for k in range(10):
-        # the source ahead of each kit inverter holds the inverse level
-        first, second = (0.0 if (value >> k) & 1 else vdd for value in (before, after))
-        bits.append(f"vd{k}_a d{k}_a 0 pwl(0 {first:g} {STEP_AT:.4e} {first:g} {STEP_AT + 30e-12:.4e} {second:g})")
-        bits.append(f"xid{k} d{k}_a 0 0 vreg vreg d{k} sky130_fd_sc_hd__inv_1")
-    return f"""* DAC code step from {before} to {after} at band {band}
-{deck.includes(cfg)}
-.option num_threads=1 method=trap
-vdd vdd 0 {vdd}
-vref vref 0 {cfg['vref']}
-xldo vdd 0 vref vdd vreg ldo
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
-{bands}
-{chr(10).join(bits)}
-{deck.ring()}
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
-{deck.DETECTOR_LOAD}
-.ic v(o1p)=1.5 v(o1n)=1.1
-.control
-set num_threads=1
-tran {STEP_TIME:.4g} {STEP_STOP:.4g} 0 {STEP_LIMIT:.4g}
-{deck.wrdata('dac_step.txt', ['v(o1p)', 'v(o1n)'])}
-.endc
-.end
-"""
-
-
 def dac_lag(cfg, band, code):
-    before = code // SEGMENT * SEGMENT
-    after = before + SEGMENT - 1
-    deck.run(cfg["dir"] / "dac_step.sp", dac_step_deck(cfg, band, before, after))
-    wave = deck.read(cfg["dir"] / "dac_step.txt", ["v(o1p)", "v(o1n)"])
-    rises = wf.crossings(wave["time"], wave["v(o1p)"] - wave["v(o1n)"], 0.0, "rise")
-    times, frequency = step_fit.instantaneous_frequency(rises)
-    keep = times > FIT_FROM
-    try:
-        start, change, delay, tau, direct, residual = step_fit.fit_lag(times[keep], frequency[keep], STEP_AT,
-                                                                      TAU_GUESS, STEP_GLITCH)
-    except ValueError as error:
-        raise BenchError(f"DAC step: {error}") from None
-    log(f"DAC step {before} to {after} at band {band}: {start / 1e6:.3f} MHz up {change / 1e6:.3f} MHz, "
-        f"delay {delay * 1e9:.2f} ns, {100 * direct:.0f} % at once and the rest with a time constant of "
-        f"{tau * 1e9:.2f} ns, fit {residual / 1e3:.1f} kHz rms")
-    if change <= 0:
+    path = ring.dac_path(cfg, band, code)
+    if path["step_pct_per_code"] <= 0:
         raise BenchError("DAC step: the ring slowed down for a higher code")
-    return {"delay_cycles": delay / loop.T_REF, "tau_cycles": tau / loop.T_REF, "direct_share": direct}
+    return {key: path[key] for key in ("delay_cycles", "tau_cycles", "direct_share", "wrong_way_share", "step_at_ns")}
 
 
 # MODEL
@@ -248,6 +207,13 @@ def jitter_figures(cfg, parameters, n, ring_part, reference_part):
         figures[f"free_running_dbc_hz_{offset / 1e6:g}meg"] = float(jitter.free_running_phase_noise(
             lambda f: np.interp(f, frequency, total_rate), [offset], carrier)[0])
     figures["ring_flicker_corner_mhz"] = jitter.flicker_corner(frequency, ring_part["rate"]["ring"]) / 1e6
+    figures["pn_1mhz_dbc"] = figures["free_running_dbc_hz_1meg"]
+    power = core_power(parameters.settle[n])
+    figures["ring_core_mw"] = power * 1e3
+    figures["fom_db"] = jitter.figure_of_merit(carrier, PN_OFFSET, figures["pn_1mhz_dbc"], power)
+    log(f"free-running ring at {carrier / 1e6:.1f} MHz, every source: L(1 MHz) {figures['pn_1mhz_dbc']:.1f} dBc/Hz, "
+        f"ring core {power * 1e3:.3f} mW from VREG, figure of merit {figures['fom_db']:.1f} dB")
+    figures.update(node_figures(ring_part, rates, result))
     for node, value in ring_part["sensitivity"].items():
         figures[f"rate_per_v_{node}"] = value
     if ring_part["check"] is not None:
@@ -257,7 +223,8 @@ def jitter_figures(cfg, parameters, n, ring_part, reference_part):
     record = {"note": f"model bench (benches/model.py) at corner {cfg['corner']}, schematic, N = {n}; an estimate "
                       "from .noise and impulse sensitivity through the sampled loop model",
               "carrier_hz": carrier, "jitter_ps": {name: value * 1e12 for name, value in result["by_source"].items()},
-              "total_ps": result["total"] * 1e12,
+              "total_ps": result["total"] * 1e12, "pn_1mhz_dbc": figures["pn_1mhz_dbc"], "fom_db": figures["fom_db"],
+              "ring_core_mw": figures["ring_core_mw"],
               "free_running": {"frequency_hz": list(map(float, frequency)),
                                "dbc_hz": list(map(float, jitter.free_running_phase_noise(
                                    lambda f: np.interp(f, frequency, total_rate), frequency, carrier)))},
@@ -269,6 +236,30 @@ def jitter_figures(cfg, parameters, n, ring_part, reference_part):
         f"sampled loop at N = {n}: {result['total'] * 1e12:.2f} ps rms; by source " + ", ".join(
             f"{name} {value * 1e12:.2f} ps" for name, value in result["by_source"].items()))
     return figures, result["detector_rms"]
+
+
+def node_figures(ring_part, rates, result):
+    """Shares of the bias, DAC and regulator by the ring input they reach it through, and the bias
+    group's largest devices, each through the loop's shaping of the bias's own run."""
+    frequency = ring_part["frequency"]
+    shaping = jitter.loop_shaping(result["spectra"], rates["bias"], "bias")
+    figures = {}
+    for label, groups in (("node", SLOW_GROUPS), ("bias_node", ("bias",))):
+        voltage = {node: (frequency, sum((parts.get(group, np.zeros_like(frequency)) for group in groups),
+                                         np.zeros_like(frequency)))
+                   for node, parts in ring_part["node_groups"].items()}
+        shares = jitter.node_shares(shaping, ring_part["sensitivity"], voltage, noise.BIAS_NODES)
+        figures.update({f"jitter_{label}_{node}_ps": value * 1e12 for node, value in shares.items()})
+    log("integrated jitter, 10 kHz to 25 MHz, by the ring input it arrives through (bias, DAC and regulator; the "
+        "bias alone): " + ", ".join(f"{node} {figures[f'jitter_node_{node}_ps']:.2f} ps "
+                                    f"({figures[f'jitter_bias_node_{node}_ps']:.2f} ps)" for node in noise.BIAS_NODES)
+        + f"; the bias group together {result['by_source']['bias'] * 1e12:.2f} ps, whose nodes are correlated")
+    devices = {device: jitter.shaped_rms(shaping, jitter.log_interpolator(frequency, density ** 2))
+               for device, density in ring_part["slow_devices"].items() if "xbias." in device}
+    largest = sorted(devices, key=devices.get, reverse=True)[:DEVICES_LOGGED]
+    log("bias group's largest devices, 10 kHz to 25 MHz through the loop: " + ", ".join(
+        f"{device} {devices[device] * 1e12:.2f} ps" for device in largest))
+    return figures
 
 
 def model_figures(parameters, constants=lock.Constants(), timing_noise=lock.TIMING_NOISE):
@@ -355,7 +346,8 @@ def bench(cfg):
     # A search after a failed attempt can visit a band that no first search did. The budget of the
     # bench leaves no room for its decks, so such a band is interpolated from its neighbours and logged.
     table.measure = None
-    parameters = loop.PlantParameters(cfg["corner"], curve, lag, kvreg, None, settle, table=table)
+    parameters = loop.PlantParameters(cfg["corner"], curve, {key: lag[key] for key in loop.LAG_KEYS}, kvreg, None,
+                                      settle, table=table)
     note = (f"model bench (benches/model.py) at corner {cfg['corner']}, schematic; "
             "copied into tests/cases/logic by make plant-json")
     (cfg["dir"] / PLANT_FILE).write_text(json.dumps(parameters.to_json(note), indent=1) + "\n")
@@ -373,6 +365,8 @@ def bench(cfg):
         "dac_delay_cycles": lag["delay_cycles"],
         "dac_tau_cycles": lag["tau_cycles"],
         "dac_direct_share": lag["direct_share"],
+        "dac_wrong_way_share": lag["wrong_way_share"],
+        "dac_step_at_ns": lag["step_at_ns"],
         "kvreg_per_v": kvreg,
         "beta": curve["beta"],
         "offset_ps": curve["offset_s"] * 1e12,

@@ -164,10 +164,11 @@ def edge_events(wave, nodes, target_time, window):
 
 
 # NOISE DECK
-def noise_deck(netlist, forced, points, name, transfers=(), extra="", output=None):
+def noise_deck(netlist, forced, points, name, transfers=(), extra="", output=None, nodes=()):
     """One noise analysis a point. forced lists the nodes held by ideal sources; each point gives
     their voltages and the weight of each forcing source's current in the summed output. transfers
-    names sources whose DC transfer to the summed output is written at each point."""
+    names sources whose DC transfer to the summed output is written at each point. Each of nodes gets
+    a noise analysis of its own voltage at the last point, written as node_NODE_0.raw."""
     lines = [f"vf_{node.replace('.', '_')} {node} 0 dc 0" for node in forced]
     chain = "0"
     for index, node in enumerate(forced):
@@ -189,6 +190,11 @@ def noise_deck(netlist, forced, points, name, transfers=(), extra="", output=Non
             control.append(f"tf v({chain}) {source}")
             control.append(f"write tf_{number}_{source}.raw transfer_function")
             control.append("destroy all")
+    for node in nodes:
+        control.append(f"noise v({node}) vnoise dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1")
+        control.append("setplot noise1")
+        control.append(f"write node_{node}_0.raw")
+        control.append("destroy all")
     return f"""* noise at frozen operating points
 {netlist}
 {extra}
@@ -405,12 +411,20 @@ def ring_noise(cfg, band, code, n):
     netlist = ring_netlist(cfg, band, code).replace("xldo vdd 0 vref vdd vreg ldo",
                                                     "xldo vdd 0 vref vdd vreg_ldo ldo\nvs_ldo vreg vreg_ldo dc 0")
     deck.run(cfg["dir"] / "noise_slow.sp", noise_deck(netlist, RING_NODES, slow_points, "slow", ("vs_ldo",), weights,
-                                                       f"e{len(BIAS_NODES) - 1}"))
+                                                       f"e{len(BIAS_NODES) - 1}", BIAS_NODES))
     vreg_rate = transfer_values(cfg, ["tf_0_vs_ldo"])["tf_0_vs_ldo"]
     log(f"ring timing rate per volt of VREG with the bias following, from the frozen points: {vreg_rate:.4g}")
     _, totals, _ = read_point(cfg, "slow", 0)
-    slow_groups = nz.group_spectra({device: density for device, density in totals.items()
-                                    if not device.startswith(("m.xring.", "r.xring."))}, GROUPS)
+    slow_devices = {device: density for device, density in totals.items()
+                    if not device.startswith(("m.xring.", "r.xring."))}
+    slow_groups = nz.group_spectra(slow_devices, GROUPS)
+
+    # each bias input's own voltage noise from the same sources, by group (V^2/Hz)
+    node_groups = {}
+    for node in BIAS_NODES:
+        node_frequency, node_totals, _ = read_point(cfg, f"node_{node}", 0)
+        node_groups[node] = nz.group_spectra({device: density for device, density in node_totals.items()
+                                              if not device.startswith(("m.xring.", "r.xring."))}, GROUPS)
 
     # output path edges, per edge at the output rate
     edges = np.zeros_like(frequency)
@@ -438,7 +452,8 @@ def ring_noise(cfg, band, code, n):
             f"from the frozen points: {sensitivity[CHECK_NODE]:.4g}")
     return {"frequency": frequency, "rate": rates, "output": edges, "period": period, "isf": isf,
             "check": check,
-            "events": output, "sensitivity": sensitivity, "flicker_bound": bound, "vreg_rate": vreg_rate}
+            "events": output, "sensitivity": sensitivity, "flicker_bound": bound, "vreg_rate": vreg_rate,
+            "slow_devices": slow_devices, "node_groups": node_groups}
 
 
 # REFERENCE PATH

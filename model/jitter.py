@@ -61,6 +61,13 @@ def free_running_phase_noise(rate, offsets, carrier):
     return 10 * np.log10(0.5 * (2 * math.pi * carrier) ** 2 * timing)
 
 
+def figure_of_merit(carrier, offset, dbc_hz, power_w):
+    """FOM = 20 log10(f0 / offset) - L(offset) - 10 log10(P / 1 mW), in dB."""
+    if not carrier > 0 or not offset > 0 or not power_w > 0 or not math.isfinite(dbc_hz):
+        raise NoiseError(f"figure of merit from f0 {carrier}, offset {offset}, L {dbc_hz}, P {power_w}")
+    return 20 * math.log10(carrier / offset) - dbc_hz - 10 * math.log10(power_w / 1e-3)
+
+
 def flicker_corner(frequency, density):
     """Offset below which the density rises above twice its white floor (its value at the top)."""
     frequency = np.asarray(frequency, dtype=float)
@@ -157,6 +164,51 @@ def estimate(parameters, n, rates, reference, output, output_rate, seed=SEED, co
     spectra["total"] = (frequency, density + output(frequency))
     detector_rms = float(np.std(detector))
     return {"total": total, "by_source": by_source, "detector_rms": detector_rms, "spectra": spectra}
+
+
+# SHARES BY NODE AND DEVICE
+# A source that is not run through the loop alone takes the loop's shaping from one that was: the output
+# density of that run, less the noiseless dither, over the ring's timing increment density. This takes
+# the loop as linear at that run's noise level.
+
+def loop_shaping(spectra, rate, source):
+    """|H(f)|^2 from the ring's timing increment to the output, on the Welch grid of spectra[source]."""
+    if source not in spectra or "dither" not in spectra:
+        raise NoiseError(f"no output spectrum of {source!r} or of the dither")
+    frequency, density = spectra[source]
+    _, quiet = spectra["dither"]
+    increment = rate(frequency) * T_REF ** 2
+    if np.any(increment <= 0) or not np.all(np.isfinite(increment)):
+        raise NoiseError(f"{source}: the ring's rate density is not positive on the output grid")
+    return np.asarray(frequency, dtype=float), np.maximum(np.asarray(density) - np.asarray(quiet), 0.0) / increment
+
+
+def shaped_rms(shaping, rate_density):
+    """rms output timing (seconds) in BAND of a ring timing rate density through the loop's shaping.
+    rate_density maps frequencies to 1/Hz."""
+    frequency, gain = shaping
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("the shaping needs a uniform grid of two points or more")
+    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    if np.count_nonzero(inside) < 2:
+        raise NoiseError("the shaping's grid does not cover the band")
+    values = np.asarray(rate_density(frequency[inside]), dtype=float)
+    if np.any(values < 0) or not np.all(np.isfinite(values)):
+        raise NoiseError("a rate density must be finite and not negative")
+    return math.sqrt(float(np.sum(gain[inside] * values)) * T_REF ** 2 * (frequency[1] - frequency[0]))
+
+
+def node_shares(shaping, sensitivity, voltage, nodes):
+    """Output rms in BAND of the noise that reaches the ring through each node: the node's voltage density
+    (V^2/Hz, as (frequency, density)) times the square of the ring's timing rate per volt there."""
+    shares = {}
+    for node in nodes:
+        if node not in sensitivity or node not in voltage:
+            raise NoiseError(f"node {node}: no rate per volt or no voltage noise")
+        frequency, density = voltage[node]
+        through = log_interpolator(frequency, np.asarray(density, dtype=float) * sensitivity[node] ** 2)
+        shares[node] = shaped_rms(shaping, through)
+    return shares
 
 
 def phase_noise_dbc(density, carrier):

@@ -167,12 +167,15 @@ class RingTable:
 
 
 # DAC TO FREQUENCY
-# After a pure delay a share of a code step reaches the ring at once and the rest through the DAC's
-# RC filter, one pole. The code holds from the reference edge for the cycle.
+# After a pure delay a share of a code step reaches the ring at once and the rest through one pole, the
+# DAC's RC filter and vbp's replica loop together. The first share is negative where the ring first moves
+# the wrong way, which a larger tail does at fixed vbp until the replica lowers vbp. The code holds from
+# the reference edge for the cycle.
+LAG_KEYS = ("delay_cycles", "tau_cycles", "direct_share")
 
 class DacLag:
     def __init__(self, delay_cycles, tau_cycles, code=MID_CODE, direct=0.0):
-        if not delay_cycles >= 0 or not tau_cycles > 0 or not 0 <= direct <= 1:
+        if not delay_cycles >= 0 or not tau_cycles > 0 or not -1 <= direct <= 1:
             raise ParameterError(f"DAC delay {delay_cycles}, time constant {tau_cycles} cycles, "
                                  f"direct share {direct}")
         self.delay = float(delay_cycles)
@@ -283,7 +286,7 @@ class PlantParameters:
             raise ParameterError(f"{where}: no dac_lag")
         dac_lag = {"delay_cycles": _number(lag, "delay_cycles", f"{where} dac_lag", 0, 100),
                    "tau_cycles": _number(lag, "tau_cycles", f"{where} dac_lag", 1e-3, 100),
-                   "direct_share": _number(lag, "direct_share", f"{where} dac_lag", 0, 1)}
+                   "direct_share": _number(lag, "direct_share", f"{where} dac_lag", -1, 1)}
         kvreg = _number(data, "kvreg_per_v", where, -10, 10)
         bands = data.get("bands")
         if not isinstance(bands, dict) or not bands:

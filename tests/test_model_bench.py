@@ -124,3 +124,54 @@ def test_the_first_guess_measures_band_16_without_a_rerun(corner, band_16):
     """A ring run sized for a guess g holds its 14 cycles from 0.66 g and reruns above g."""
     first = bench.guess(loop.RingTable(measure=bench.missing), 16, 512, corner)
     assert 0.66 * first < band_16 < first
+
+
+# JITTER BY NODE AND FIGURE OF MERIT
+def ring_part(nodes=("vreg", "vbn", "vbp", "vfine")):
+    import numpy as np
+    frequency = np.geomspace(1e4, 1e8, 17)
+    voltage = {"vreg": 1e-14, "vbn": 1e-13, "vbp": 4e-12, "vfine": 1e-14}
+    return {"frequency": frequency,
+            "sensitivity": {"vreg": 0.5, "vbn": -2.0, "vbp": -10.0, "vfine": 1.0},
+            "node_groups": {node: {"bias": np.full(17, voltage[node]), "dac": np.full(17, voltage[node] / 4)}
+                            for node in nodes},
+            "slow_devices": {"m.xbias.xmq3": np.full(17, 1e-5), "m.xbias.xmsw": np.full(17, 2e-5),
+                             "m.xdac.xmm6": np.full(17, 5e-5)}}
+
+
+def shaping_inputs():
+    import numpy as np
+    grid = np.arange(1, 4097) * 50e6 / 8192
+    rates = {"bias": lambda f: np.full_like(np.asarray(f, dtype=float), 1e-10)}
+    increment = 1e-10 * (20e-9) ** 2
+    result = {"spectra": {"bias": (grid, np.full_like(grid, increment)), "dither": (grid, np.zeros_like(grid))},
+              "by_source": {"bias": 1e-12}}
+    return rates, result
+
+
+def test_node_figures_by_node_and_group():
+    rates, result = shaping_inputs()
+    figures = bench.node_figures(ring_part(), rates, result)
+    # vbp: 4e-12 V^2/Hz at 10 /V against vbn's 1e-13 at 2 /V, 1000 times the power
+    assert figures["jitter_bias_node_vbp_ps"] == pytest.approx(1000 ** 0.5 * figures["jitter_bias_node_vbn_ps"])
+    # vbn alone, 1e-13 V^2/Hz at 2 /V
+    assert figures["jitter_bias_node_vbn_ps"] == pytest.approx(
+        1e12 * bench.jitter.shaped_rms(bench.jitter.loop_shaping(result["spectra"], rates["bias"], "bias"),
+                                       lambda f: 4e-13 + 0 * f), rel=1e-6)
+    # the DAC adds a quarter of the power on every node
+    assert figures["jitter_node_vbp_ps"] == pytest.approx(figures["jitter_bias_node_vbp_ps"] * 1.25 ** 0.5)
+
+
+def test_node_figures_missing_node_fails():
+    rates, result = shaping_inputs()
+    with pytest.raises(bench.jitter.NoiseError, match="vfine"):
+        bench.node_figures(ring_part(("vreg", "vbn", "vbp")), rates, result)
+
+
+def test_core_power_either_side_of_the_settle_point(monkeypatch):
+    monkeypatch.setattr(bench, "CORE_POWER", {(16, 450): 2.4e-3, (16, 466): 2.6e-3, (16, 0): 1e-3, (15, 458): 9.0})
+    assert bench.core_power({"band": 16, "code": 458.0}) == pytest.approx(2.5e-3)
+    with pytest.raises(bench.BenchError):
+        bench.core_power({"band": 17, "code": 458.0})
+    with pytest.raises(bench.BenchError):
+        bench.core_power({"band": 16, "code": 500.0})

@@ -78,7 +78,7 @@ def test_alter_bits_kit_drive_inverts():
 def test_run_shared_deals_every_run_to_one_session(monkeypatch):
     sessions = {}
 
-    def fake_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None):
+    def fake_batch(cfg, name, runs, ideal_vreg=False, kit_drive=False, cycles=None, hold_vbp=False):
         sessions[name] = [label for label, _, _ in runs]
         return {label: {"f": guess} for label, _, guess in runs}
 
