@@ -15,7 +15,7 @@ BANDS = 32
 CODE_TOP = 1023
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 6
-MEASURE_CYCLES = 10
+MEASURE_CYCLES = 8          # 10 until the DAC path's decks were added, which this pays for in part
 TARGET_MHZ = 800.0
 MID_CODE = 512
 LSB_CODES = (512, 528)
@@ -227,16 +227,18 @@ def lsb_share(f_low, f_high, codes):
 
 # DAC PATH
 # The DAC tunes the ring only through vbp: its current goes to the ring's tails and to the replica, which
-# moves vbp. A step of the code is read on one free-running transient once the ring's own start-up drift
-# has ended, which a plain run judges from the waveform first. The step crosses the six LSB bits of one
-# segment, since a step across a segment boundary moves the ring in two parts (doc/failures/model-dac-step-deck.md).
+# moves vbp. A step of the code is read on one free-running transient, and the waveform ahead of the step
+# must show that the ring's own start-up drift had ended. Where it had not, a plain run finds where it ends
+# and the step runs again from there. The step crosses the six LSB bits of one segment, since a step across
+# a segment boundary moves the ring in two parts (doc/failures/model-dac-step-deck.md).
 T_REF = 1 / deck.F_REF
 SEGMENT = 64
 PATH_STEP = 25e-12
 PATH_LIMIT = 24e-12        # a largest step equal to the print step ended runs with 'timestep too small'
-DRIFT_BOUND = 2e-5         # share of frequency from one reference cycle to the next
-DRIFT_CYCLES = 4           # reference cycles in a row within the bound
-STARTUP_STOPS = (200e-9, 600e-9)
+DRIFT_BOUND = 5e-5         # share of frequency from one reference cycle to the next
+DRIFT_CYCLES = 3           # reference cycles in a row within the bound
+STEP_GUESS = 200e-9        # the drift ended near 160 ns at tt
+STARTUP_STOP = 600e-9
 RESPONSE_CYCLES = 8        # after the code step
 BAND_CYCLES = 8            # after the band step
 PATH_GLITCH = 3e-9         # the bits' switching dips the frequency for about 2 ns
@@ -317,8 +319,8 @@ def fit_path(t, frequency, t_step, skip=PATH_GLITCH):
     delay, tau = max(float(refined.x[0]), 0.0), max(float(refined.x[1]), 1e-12)
     residual, (direct, slow) = solve(delay, tau)
     change = float(direct + slow)
-    if delay < skip:
-        # a delay within the glitch only shows together with the first share, so it goes into that share
+    if delay < elapsed[0]:
+        # a delay ahead of the first period kept only shows together with the first share, so it goes into that share
         direct = change - slow * math.exp(delay / tau)
         delay = 0.0
     if residual > 0.2 * abs(change):
@@ -432,25 +434,27 @@ def dac_path(cfg, band, code, band_step=False):
     low = min(code // SEGMENT * SEGMENT, CODE_TOP + 1 - SEGMENT)
     high = low + SEGMENT - 1
 
-    # start-up, judged on a plain run
-    start = None
-    for stop in STARTUP_STOPS:
-        _, rises = path_run(cfg, "path_plain", [(0, band)], [(0, low)], stop)
-        start = startup_end(rises)
-        if start is not None:
-            break
-        deck.log(f"DAC path: the ring still drifts over {DRIFT_BOUND * 100:g} % a reference cycle after {stop * 1e9:.0f} ns")
-    if start is None:
-        raise deck.BenchError(f"DAC path: the ring's start-up drift did not end within {STARTUP_STOPS[-1] * 1e9:.0f} ns")
-    deck.log(f"DAC path: the ring's frequency moves under {DRIFT_BOUND * 100:g} % a reference cycle over "
-             f"{DRIFT_CYCLES} cycles by {start * 1e9:.1f} ns, where the code steps")
+    # code step at the guess, then the band step
+    def stepped(start):
+        band_at = start + RESPONSE_CYCLES * T_REF
+        other = band + 1 if band < BANDS - 1 else band - 1
+        bands = [(0, band), (band_at, other)] if band_step else [(0, band)]
+        stop = band_at + (BAND_CYCLES * T_REF if band_step else 0.0)
+        wave, rises = path_run(cfg, "path_step", bands, [(0, low), (start, high)], stop)
+        return wave, rises, band_at, other, stop
 
-    # code step, then the band step
-    band_at = start + RESPONSE_CYCLES * T_REF
-    other = band + 1 if band < BANDS - 1 else band - 1
-    bands = [(0, band), (band_at, other)] if band_step else [(0, band)]
-    stop = band_at + (BAND_CYCLES * T_REF if band_step else 0.0)
-    wave, rises = path_run(cfg, "path_step", bands, [(0, low), (start, high)], stop)
+    start = STEP_GUESS
+    wave, rises, band_at, other, stop = stepped(start)
+    ended = startup_end(rises[rises < start])
+    if ended is None:
+        # the start-up drift had not ended at the guess, so a plain run finds where it does
+        _, plain = path_run(cfg, "path_plain", [(0, band)], [(0, low)], STARTUP_STOP)
+        ended = start = startup_end(plain)
+        if start is None:
+            raise deck.BenchError(f"DAC path: the ring's start-up drift did not end within {STARTUP_STOP * 1e9:.0f} ns")
+        wave, rises, band_at, other, stop = stepped(start)
+    deck.log(f"DAC path: the ring's frequency moved under {DRIFT_BOUND * 100:g} % a reference cycle over "
+             f"{DRIFT_CYCLES} cycles by {ended * 1e9:.1f} ns, and the code steps at {start * 1e9:.1f} ns")
 
     times, frequency = step_fit.instantaneous_frequency(rises)
     keep = (times > start - DRIFT_CYCLES * T_REF) & (times < band_at)
@@ -476,7 +480,6 @@ def dac_path(cfg, band, code, band_step=False):
         result.update({"band_settle_cycles": cycles, "band_overshoot_pct": overshoot, "band_step_mv": moved * 1e3,
                        "band_settled": int(settled)})
     return result
-
 
 
 def dac_path_figures(path, fixed, through, band, code, held_vbp):

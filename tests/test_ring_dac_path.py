@@ -205,3 +205,55 @@ def test_dac_path_figures_keep_both_signs():
     assert figures["vbp_band_step_mv"] == -38.0
     swapped = ring.dac_path_figures(path, 0.0050, -0.0023, 16, 458, 0.52)
     assert (swapped["dac_fixed_vbp_pct"], swapped["dac_through_vbp_pct"]) == (0.0050, -0.0023)
+
+
+# THE WHOLE PATH ON A SYNTHETIC RING
+def fake_runs(monkeypatch, drift_tau):
+    calls = []
+
+    def fake(cfg, name, bands, codes, stop):
+        calls.append((name, bands, codes, stop))
+        code_at = codes[1][0] if len(codes) > 1 else np.inf
+        band_at = bands[1][0] if len(bands) > 1 else np.inf
+
+        def frequency(t):
+            drift = F0 * (1 + 0.01 * np.exp(-t / drift_tau))
+            code = step.lagged_step(t, 0.0, 2.4e6, code_at, 0.0, 50e-9, -0.3) if np.isfinite(code_at) else 0.0
+            return drift + code + np.where(t > band_at, 0.03 * F0, 0.0)
+
+        t = np.arange(0, stop, 5e-12)
+        vbp = 0.5 - np.where(t > band_at, 0.04 * (1 - np.exp(-np.maximum(t - band_at, 0) / 10e-9)), 0.0)
+        return {"time": t, "v(vbp)": vbp}, rises_of(frequency, stop)
+
+    monkeypatch.setattr(ring, "path_run", fake)
+    return calls
+
+
+def test_dac_path_steps_at_the_guess_once_the_drift_has_ended(monkeypatch):
+    calls = fake_runs(monkeypatch, 20e-9)
+    path = ring.dac_path({}, 16, 458, band_step=True)
+    assert [name for name, *_ in calls] == ["path_step"]
+    assert calls[0][2] == [(0, 448), (ring.STEP_GUESS, 511)]
+    assert path["step_at_ns"] == pytest.approx(ring.STEP_GUESS * 1e9)
+    assert path["tau_cycles"] == pytest.approx(50e-9 / T_REF, rel=0.1)
+    assert path["direct_share"] == pytest.approx(-0.3, abs=0.05)
+    assert -0.3 < path["wrong_way_share"] < -0.1
+    assert path["step_pct_per_code"] == pytest.approx(2.4e6 / F0 / 63 * 100, rel=0.05)
+    assert path["band_settle_cycles"] == pytest.approx(10e-9 * np.log(100) / T_REF, abs=0.1)
+    assert path["band_settled"] == 1
+
+
+def test_dac_path_waits_for_a_slow_drift(monkeypatch):
+    calls = fake_runs(monkeypatch, 80e-9)
+    path = ring.dac_path({}, 16, 458)
+    assert [name for name, *_ in calls] == ["path_step", "path_plain", "path_step"]
+    assert path["step_at_ns"] > ring.STEP_GUESS * 1e9 + 20
+    assert calls[-1][2][1][0] * 1e9 == pytest.approx(path["step_at_ns"])
+    assert path["tau_cycles"] == pytest.approx(50e-9 / T_REF, rel=0.1)
+    assert "band_settle_cycles" not in path
+
+
+def test_dac_path_fails_when_the_drift_never_ends(monkeypatch):
+    fake_runs(monkeypatch, 2e-6)
+    with pytest.raises(BenchError, match="did not end"):
+        ring.dac_path({}, 16, 458)

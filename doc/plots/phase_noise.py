@@ -38,6 +38,10 @@ def main():
         label = f"{name} ({record['jitter_ps'].get(name, record['total_ps']):.2f} ps)"
         style = {"color": "k", "lw": 1.6, "zorder": 1} if name == "total" else {"lw": 1.0, "zorder": 2}
         axis.semilogx(curve["frequency_hz"], values, label=label, **style)
+    if "pn_1mhz_dbc" in record:
+        axis.plot([1e6], [record["pn_1mhz_dbc"]], "o", color="0.4", ms=4)
+        axis.annotate(f"free-running {record['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, FOM {record['fom_db']:.1f} dB",
+                      (1e6, record["pn_1mhz_dbc"]), xytext=(1.2e4, -52), fontsize=7, color="0.3")
     axis.set_xlim(1e4, 25e6)
     axis.set_ylim(-160, -40)
     axis.set_xlabel("offset (Hz)")
