@@ -457,7 +457,8 @@ def dac_path(cfg, band, code, band_step=False):
              f"{DRIFT_CYCLES} cycles by {ended * 1e9:.1f} ns, and the code steps at {start * 1e9:.1f} ns")
 
     times, frequency = step_fit.instantaneous_frequency(rises)
-    keep = (times > start - DRIFT_CYCLES * T_REF) & (times < band_at)
+    # a period that ends after the band step holds its glitch
+    keep = (times > start - DRIFT_CYCLES * T_REF) & (times + 0.5 / frequency < band_at)
     try:
         level, change, delay, tau, first, residual = fit_path(times[keep], frequency[keep], start)
     except ValueError as error:

@@ -219,7 +219,8 @@ def fake_runs(monkeypatch, drift_tau):
         def frequency(t):
             drift = F0 * (1 + 0.01 * np.exp(-t / drift_tau))
             code = step.lagged_step(t, 0.0, 2.4e6, code_at, 0.0, 50e-9, -0.3) if np.isfinite(code_at) else 0.0
-            return drift + code + np.where(t > band_at, 0.03 * F0, 0.0)
+            glitch = np.where((t > band_at) & (t < band_at + 1e-9), 0.1 * F0, 0.0)
+            return drift + code + np.where(t > band_at, 0.03 * F0, 0.0) + glitch
 
         t = np.arange(0, stop, 5e-12)
         vbp = 0.5 - np.where(t > band_at, 0.04 * (1 - np.exp(-np.maximum(t - band_at, 0) / 10e-9)), 0.0)
@@ -229,13 +230,16 @@ def fake_runs(monkeypatch, drift_tau):
     return calls
 
 
-def test_dac_path_steps_at_the_guess_once_the_drift_has_ended(monkeypatch):
+@pytest.mark.parametrize("guess", [200e-9, 200.3e-9, 200.6e-9, 200.9e-9])
+def test_dac_path_steps_at_the_guess_once_the_drift_has_ended(monkeypatch, guess):
+    monkeypatch.setattr(ring, "STEP_GUESS", guess)
     calls = fake_runs(monkeypatch, 20e-9)
     path = ring.dac_path({}, 16, 458, band_step=True)
     assert [name for name, *_ in calls] == ["path_step"]
     assert calls[0][2] == [(0, 448), (ring.STEP_GUESS, 511)]
     assert path["step_at_ns"] == pytest.approx(ring.STEP_GUESS * 1e9)
-    assert path["tau_cycles"] == pytest.approx(50e-9 / T_REF, rel=0.1)
+    # the band step 8 cycles later must not reach the fit
+    assert path["tau_cycles"] == pytest.approx(50e-9 / T_REF, rel=0.01)
     assert path["direct_share"] == pytest.approx(-0.3, abs=0.05)
     assert -0.3 < path["wrong_way_share"] < -0.1
     assert path["step_pct_per_code"] == pytest.approx(2.4e6 / F0 / 63 * 100, rel=0.05)
