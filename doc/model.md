@@ -7,7 +7,7 @@ The loop model (`model/loop.py`) follows the ring once a reference cycle. It car
 The ring's phase psi counts its rising crossings, so a crossing falls at every integer. Reference edge k comes at t_k, and cycle k runs from t_k to t_k+1.
 
 - Drift: psi(t_k+1) = psi(t_k) + f_k T_ref, with f_k = f(band, u_k) (1 + K_vreg dVREG) (1 + e), where u_k is the DAC filter's output averaged over the cycle and e an imposed share of frequency (a residual or a drift).
-- DAC filter: the code c steps at the reference edge. After a delay D a share a of the step reaches the ring at once and the rest through one pole, u = a c(t - D) + (1 - a) v with tau dv/dt = c(t - D) - v. The average over the cycle is computed in closed form.
+- DAC path: the code c steps at the reference edge. After a delay D a share a of the step reaches the ring at once and the rest through one pole, u = a c(t - D) + (1 - a) v with tau dv/dt = c(t - D) - v. a is negative where the ring first moves the wrong way (see DAC path below). The average over the cycle is computed in closed form.
 - Pulse at t_k+1, injection on: the phase share x = frac(psi) and psi is moved back by sigma(x). sigma is the measured shift over the ring period against x, delay positive.
 - Detector: early = 1 when x, less the lock point and the detector's offset, wrapped to half a period either side, is positive.
 - Divider: alignment sets the counted edge to the ring edge nearest the lock point under the pulse that follows align_req. Counted edges then come every N ring edges, and a pulse has a decision (valid) only when the nearest counted edge lies within half a ring period of psi less the lock point. A ring that slips a period therefore leaves the window, and its counted edge stays a period away until the next alignment.
@@ -24,7 +24,7 @@ Every parameter is measured by the model bench at its corner, through $SIGNOFF_H
 | f(band, code) | the ring bench's free-running deck (`ring.run_batch`) with the codes through kit inverters on VREG, 6 settling and 8 measured cycles | the bands the band search visits at code 512, both DAC ends of each band the fine search picks, and two codes 8 either side of each N's settle point (the code where the band's line between its ends meets N x 50 MHz) |
 | K_vreg | the same deck with VREG from an ideal source at 1.485 and 1.515 V | N = 16's settle point |
 | pull curve sigma, lock point, beta, detector offset | the pull bench's deck (`pull.run_pull`, 44 pulses 16 periods apart) at 80 time steps a period, where the pull bench takes 100 | N = 16's settle point, without the pull bench's null search |
-| D, tau, a | a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped at 70 ns across the six LSB bits of the segment that holds N = 16's settle point, 25 ps steps to 220 ns, instantaneous frequency fitted from 55 ns | N = 16's settle point |
+| D, tau, a | the ring bench's DAC path deck (`ring.dac_path`, below) without its band step: a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped across the six LSB bits of the segment that holds N = 16's settle point once the ring's start-up drift has ended, fitted over 8 reference cycles | N = 16's settle point |
 
 The ring points are taken lazily. The sequencer runs from power-up to TRACK at every N, every point it needs stops the runs that need it, and the points are measured in one deck before the runs start again. f(band, code) is piecewise linear through a band's measured codes. A band that the sweep visits without a measurement of its own (only in a search after a failed attempt) is interpolated from its neighbours, and the bench logs it.
 
@@ -115,6 +115,18 @@ The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the
 
 `python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here the tt run above. The free-running line includes every source.
 
+The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
+
+The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB, so the ring is far from the state of the art, almost all of it from the bias on vbp.
+
+Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at COMMIT_MODEL, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+NODE_TABLE
+
+NODE_NOTES
+
 What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
 ## Figures
@@ -194,6 +206,25 @@ The ring bench prints, for each N, the band whose mid-code frequency (read off t
 | 16 | band 16, code 235, 0.00501 % | band 31, code 425, 0.00297 % | band 8, code 249, 0.00775 % |
 
 The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about 1.2 % faster at tt than the same ring with its codes through kit inverters on VREG, as the logic drives them (band 16 at codes 0, 458 and 1023: 791.0, 809.6 and 831.2 MHz against 781.7, 800.3 and 822.1 MHz). Its settle points therefore sit lower than the model bench's, and the model bench measures its own with the kit drive. Where both land in the same band the steps agree within 14 % (ff, N = 13, at codes about 20 apart) and mostly within 5 %.
+
+## DAC path
+
+The DAC tunes the ring only through vbp. Its current goes to the fine tails of the four cells and of the replica, and the replica lowers vbp until the swing is back, which speeds the ring up. At fixed vbp a larger tail slows the ring instead, so the path has a part that acts at once in the wrong direction and a part that waits for the replica. The ring bench measures both at N = 16's settle point (band and code as in the table above) at every corner:
+
+- The step at fixed vbp (dac_fixed_vbp_pct, % a code with sign). The two runs 8 codes either side of the settle point run again with a source holding the ring's vbp at the mean vbp of those runs, while the replica drives a node of its own. The same two runs with vbp following give dac_through_vbp_pct (lsb_pct_n16).
+- The step response through vbp (`ring.dac_path`). A free-running ring with its ldo, bias and DAC, codes through kit inverters, steps its code across the six LSB bits of the segment that holds the settle point. The step comes once the ring's start-up drift has ended, judged from the waveform ahead of it: the frequency over each reference cycle moves by less than 0.005 % from one cycle to the next over 3 cycles in a row. The step comes at 200 ns when that holds there, and otherwise a plain run of 600 ns finds where it holds and the step runs again from there (doc/failures/dac-step-startup-drift.md). After a delay D a share a of the change comes at once and the rest with a time constant tau, fitted over 8 reference cycles to the frequency of each ring period. Periods within 3 ns of the step, where the bits' switching dips the frequency, are left out, so a delay shorter than the first period kept cannot be told apart from a first share. It is taken as zero, with its effect in a. dac_wrong_way_share is read without the fit: the largest mean move against the final change over a quarter of a reference cycle within 2 cycles of the step, as a share of that change, 0 when there is none.
+- vbp's settling after a band step. 8 reference cycles after the code step the band steps up by one (down from band 31). vbp's mean over each ring period is timed to 1 % of its step, with the overshoot in % of the step. vbp_band_settled is 0 when vbp is still outside 1 % in the last reference cycle of the run, and the cycle count is then only a lower bound.
+- The swing, at both DAC ends of every band, from the band table's runs (swing_bNN_v gives the end further from 0.4 V, and the log gives both).
+
+The model bench runs the same code step at its own settle point (codes through kit inverters as in the ring bench's deck, without the band step) and writes D, tau and a to plant.json. The model's DAC path takes a negative a.
+
+Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at COMMIT_RING, schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+RING_TABLE
+
+RING_NOTES
 
 ## Lock time
 
