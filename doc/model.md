@@ -176,6 +176,8 @@ The model bench runs at every corner in the sign-off run, and again at every cor
 | all ngspice decks | | 12.40 | 11.02 |
 | bench's cpu_minutes, with the Python model | | 12.99 | 11.54 |
 
+`BENCH_PROCESSES` (4 when unset, as in the sign-off run) sets how many ngspice processes the ring and model benches run side by side. Below 4 the model bench also runs its five plant and noise decks one after another, since each can start two processes. CPU time is the same either way.
+
 The pull deck and the ring points set the plant, and with it the lock rows, whose flag has 0.04 us of margin at tt, so we left them alone:
 
 - The pull deck at 64 steps a period in place of 80 cost no less (4.26 CPU minutes in that run) and moved beta from 0.593 to 0.584, the detector offset from 28.5 to 29.1 ps and lock_us from 10.36 to 10.46 us. A step count is no saving there.
@@ -218,13 +220,32 @@ The DAC tunes the ring only through vbp. Its current goes to the fine tails of t
 
 The model bench runs the same code step at its own settle point (codes through kit inverters as in the ring bench's deck, without the band step) and writes D, tau and a to plant.json. The model's DAC path takes a negative a.
 
-Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at COMMIT_RING, schematic:
+Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at 2d3290f for tt and at ba7930a for ss and ff (the same benches), two ngspice processes (BENCH_PROCESSES=2), schematic:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-RING_TABLE
+| settle point of N = 16, band and code | 16, 234 | 31, 421 | 8, 249 |
+| DAC step with vbp held (% a code) | -0.00293 | -0.00210 | +0.00117 |
+| DAC step with vbp following, static runs (% a code) | +0.00500 | +0.00285 | +0.00763 |
+| DAC step over the step deck's 63 codes (% a code) | +0.00517 | +0.00288 | +0.00738 |
+| codes of the step deck | 192 to 255 | 384 to 447 | 192 to 255 |
+| delay D (reference cycles) | 0.33 | 0.36 | 0.31 |
+| time constant tau (reference cycles) | 2.99 | 3.34 | 2.53 |
+| first share a | +0.003 | -0.021 | +0.020 |
+| largest move the wrong way within 2 cycles (dac_wrong_way_share) | 0 | 0 | 0 |
+| start-up drift ended, code step at (ns) | 160.9, 200 | 180.9, 200 | 140.8, 200 |
+| band step for vbp's settling | 16 to 17 | 31 to 30 | 8 to 9 |
+| vbp's step (mV) | -4.36 | +3.99 | -4.96 |
+| vbp within 1 % (reference cycles) | 5.71 | 5.44 | 5.35 |
+| vbp's overshoot (% of its step) | 21.7 | 31.5 | 11.7 |
+| swing, lowest and highest over the bands' DAC ends (V) | 0.380, 0.408 | 0.366, 0.425 | 0.391, 0.425 |
+| swing at the settle band, code 0 and 1023 (V) | 0.383, 0.383 | 0.421, 0.425 | 0.405, 0.401 |
+| range_low, range_high (MHz), band_overlap (%) | 406.23, 1131.92, 1.407 | 313.45, 813.41, 1.302 | 528.50, 1550.74, 1.503 |
+| cpu_minutes of the bench | 8.12 | 7.66 | 9.03 |
 
-RING_NOTES
+At tt and ss the ring slows for a higher code when vbp is held, by 0.59 and 0.74 of what it gains with vbp following, and at ff it speeds up by 0.15 of it (doc/failures/dac-step-at-fixed-vbp.md). Through vbp's path the replica is fast enough that no corner shows a move the wrong way: the fitted first share stays within 0.02 of zero, and the quarter-cycle means never fall below the level before the step. The time constant of 2.5 to 3.3 cycles is mostly the DAC's own filter (about 50 ns). vbp's band step is about 4 to 5 mV a band, and vbp comes within 1 % of it after 5.4 to 5.7 reference cycles. The replica dips past its final value by 12 to 32 % within the first cycle and then creeps back, and that slow tail sets the 1 % time. The code step's own tail still moves vbp by a few tenths of a percent of the band step when the band steps, so the 1 % figure is a little pessimistic.
+
+The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt.
 
 ## Lock time
 
