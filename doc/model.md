@@ -113,19 +113,30 @@ The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here the tt run above. The free-running line includes every source.
+`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here `signoff sim signoff/oshen_tick.toml model --corner tt` at 2d3290f (schematic, estimate, the tt column of the table under the node split below: 24.27 ps in all and 23.41 ps from the bias, against 25.21 and 24.37 ps in the table above). The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit.
 
 The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
 
 The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB, so the ring is far from the state of the art, almost all of it from the bias on vbp.
 
-Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at COMMIT_MODEL, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
+Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f for tt and ba7930a for ss and ff (the same benches and model), two ngspice processes, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-NODE_TABLE
+| model.jitter_rms_ps | 24.27 | 21.97 | 28.93 |
+| bias (jitter_bias_ps) | 23.41 | 20.76 | 28.29 |
+| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 10.30, 28.58, 0.18, 1.81 | 12.44, 29.20, 0.23, 1.89 | 3.68, 30.02, 0.07, 1.62 |
+| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 10.33, 60.54, 0.48, 56.11 | 12.51, 56.66, 0.53, 53.01 | 3.69, 58.97, 0.20, 52.61 |
+| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | -4.85, -9.65, -0.18, 10.06 | -4.31, -6.64, -0.14, 7.20 | -1.57, -8.86, -0.07, 9.09 |
+| ring core, DAC, regulator (ps) | 4.50, 0.95, 3.37 | 4.63, 0.99, 5.62 | 4.23, 1.53, 2.39 |
+| bias group's largest devices (ps) | xmsw 13.8, xmq3 10.6, xmq12 9.3, xmq2 7.0, xmla2 5.0, xmla1 4.9 | xmsw 10.6, xmq3 8.2, xmq12 7.1, xmq2 6.1, xmn0 5.9, xmq10 5.0 | xmsw 19.6, xmq3 12.1, xmq10 7.4, xmla2 6.9, xmla1 6.8, xmq2 6.8 |
+| free-running ring, L(1 MHz), every source (model.pn_1mhz_dbc, dBc/Hz) | -74.66 | -76.93 | -74.31 |
+| ring core power from VREG (mW) | 2.50 | 2.85 | 2.45 |
+| model.fom_db (dB) | 128.7 | 130.4 | 128.5 |
 
-NODE_NOTES
+The bias's noise arrives mostly through vbp (28.6 to 30.0 ps alone) and vbn (3.7 to 12.4 ps), and the two partly cancel to the group's 20.8 to 28.3 ps. vbn's share is 2.5 to 8 times its budget line of 1.5 ps. vfine's is within its line, 0.07 to 0.23 ps from the bias and 0.20 to 0.53 ps with the DAC. With the DAC and the regulator added, vbp and VREG each carry 53 to 61 ps. The regulator's noise moves VREG and, through the bias that runs on VREG, vbp the same way, and the ring answers the two with rates of opposite sign, so they cancel to the regulator's own 2.4 to 5.6 ps. Those two node figures are therefore not budgets of their own, and the bias-alone split is the one to read. The swing reference's sink (xmsw) leads at every corner, then the replica's base tail (xmq3) and its band tails, the replica's load (xmq2) and the amplifier's pair (xmla1, xmla2), as in the first estimate.
+
+The figure of merit of 128 to 130 dB lies 20 to 35 dB below published ring oscillators, and the bias makes almost all of the free-running L(1 MHz). These are estimates from .noise and impulse sensitivity (the ring's frozen points and its bias inputs' DC transfers), not a periodic noise analysis, and the split by node and device takes the loop as linear.
 
 What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
