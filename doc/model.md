@@ -119,7 +119,7 @@ The bias, DAC and regulator are also split by the ring input they arrive through
 
 The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB, so the ring is far from the state of the art, almost all of it from the bias on vbp.
 
-Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f for tt and ba7930a for ss and ff (the same benches and model), two ngspice processes, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
+Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f for tt, ba7930a for ss and 3c37d71 for ff (the same benches and model), two ngspice processes, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
