@@ -256,7 +256,7 @@ Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at 2d3290f for
 
 At tt and ss the ring slows for a higher code when vbp is held, by 0.59 and 0.74 of what it gains with vbp following, and at ff it speeds up by 0.15 of it (doc/failures/dac-step-at-fixed-vbp.md). Through vbp's path the replica is fast enough that no corner shows a move the wrong way: the fitted first share stays within 0.02 of zero, and the quarter-cycle means never fall below the level before the step. The time constant of 2.5 to 3.3 cycles is mostly the DAC's own filter (about 50 ns). vbp's band step is about 4 to 5 mV a band, and vbp comes within 1 % of it after 5.4 to 5.7 reference cycles. The replica dips past its final value by 12 to 32 % within the first cycle and then creeps back, and that slow tail sets the 1 % time. The code step's own tail still moves vbp by a few tenths of a percent of the band step when the band steps, so the 1 % figure is a little pessimistic.
 
-The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt.
+The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt. Around the whole `signoff sim` (user time, two processes, one machine), the ring bench took 6.19, 6.47 and 7.37 CPU minutes at tt, ss and ff before the DAC path (c5e51ba, the benches of 7de1ef6 with BENCH_PROCESSES) and 8.09, 7.63 and 8.98 with it, so the net cost is 1.2 to 1.9 CPU minutes a corner.
 
 ## Lock time
 
@@ -282,6 +282,12 @@ The steps of the latest flag at each corner, from `lock.milestones()`, in refere
 The band search at tt, N = 13 and 14 recounts a tie at 32 cycles, which costs 78 cycles, and that start gives the latest flag. Its flag keeps 131 cycles (2.62 us) within the lock_flag_time limit and 56 cycles (1.12 us) within 13.5 us. The tie's recount is the next lever if more margin is needed. At ff, N = 14 the phase settles 71 cycles into the final gear, after the gear change, because the injection-on phase of 0.438 of a period starts the ring near the pull's unstable point.
 
 With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The model bench with KLU at f859d3e, run in a copy whose bench ran its decks in two processes in place of four to keep to two cores (`signoff sim signoff/oshen_tick.toml model --corner C`, schematic), measured its own plant and read lock_us 10.28, 9.24 and 9.68 us and the flag 12.40, 11.10 and 10.84 us at tt, ss and ff. The whole sign-off run has not been repeated with the new logic.
+
+Since the DAC's step comes after the ring's start-up drift (DAC path, above), the model bench measures a slightly slower DAC path, and the lock rows move by up to a few hundred ns. `signoff sim signoff/oshen_tick.toml model --corner C` on two ngspice processes, schematic, model:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+LOCK_TABLE
 
 The model's circuit fault (ring_injection_tail_digit, below) still misses lock_flag_time at every corner with the shorter window: the model bench in a copy of cf9802d with the patch applied (same command, two processes) read lock_flag_us 15.06, 22.22 and 18.40 us at tt, ss and ff. At tt it misses by 0.06 us only (N = 13, 753 cycles, the faulted ring's first 128-cycle window failing and its second passing), where the 256-cycle window gave 19.94 us. The same runs read model.track_bw_6ps_khz 480, 524 and 438 kHz, because the weaker pull has a smaller slope, so the tracking_bandwidth_6ps row misses under the fault at every corner as well.
 
