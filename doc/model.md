@@ -285,9 +285,19 @@ With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) 
 
 Since the DAC's step comes after the ring's start-up drift (DAC path, above), the model bench measures a slightly slower DAC path, and the lock rows move by up to a few hundred ns. `signoff sim signoff/oshen_tick.toml model --corner C` on two ngspice processes, schematic, model:
 
+Every row stays met at every N and corner, and no run went without a flag. `make model-lock` on the committed plant files gives the same figures at c5e51ba and at 3c37d71 (9.92, 9.36 and 9.74 us to phase settled, 12.38, 11.16 and 10.86 us to the flag), since those files keep their old DAC path, and `python3 -m model.sizing --current` on the three plant.json files of the runs below gives exactly the model bench's rows. At ss the worst lock_us moves from N = 12 to N = 14 (8.74 to 9.72 us there), where the DAC's time constant grew from 2.91 to 3.27 cycles and its delay from 0.15 to 0.41 cycles. The bench's CPU time at ss rose by more than the DAC path's 0.35 CPU minutes, and the after run shared the machine with more work, so that rise is not all the bench's own.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-LOCK_TABLE
+| lock_us before, c5e51ba (the benches of 7de1ef6) | 10.28 (N = 13) | 9.24 (N = 12) | 9.68, not rerun (the model bench at f859d3e) |
+| lock_us with the DAC step after the drift, 2d3290f, ba7930a, 3c37d71 | 10.38 (N = 13) | 9.72 (N = 14) | 9.68 (N = 14) |
+| lock_flag_us before | 12.40 (N = 13) | 11.10 (N = 14) | 10.84, not rerun |
+| lock_flag_us after | 12.50 (N = 13) | 11.08 (N = 14) | 10.88 (N = 15) |
+| D, tau, a before | 0.33, 2.72, +0.039 | 0.15, 2.91, +0.041 | 0.24, 2.46, +0.006 (643fe39) |
+| D, tau, a after | 0.32, 2.81, +0.006 | 0.41, 3.27, -0.002 | 0.20, 2.47, -0.013 |
+| step deck starts at (ns), fitted over | 70, 55 to 220 | 70, 55 to 220 | 70, 55 to 220 |
+| step deck starts at (ns), fitted over, after | 200, 140 to 360 | 200, 140 to 360 | 200, 140 to 360 |
+| cpu_minutes of the bench, before and after | 13.12, 13.29 | 11.76, 14.12 | not rerun, 13.69 |
 
 The model's circuit fault (ring_injection_tail_digit, below) still misses lock_flag_time at every corner with the shorter window: the model bench in a copy of cf9802d with the patch applied (same command, two processes) read lock_flag_us 15.06, 22.22 and 18.40 us at tt, ss and ff. At tt it misses by 0.06 us only (N = 13, 753 cycles, the faulted ring's first 128-cycle window failing and its second passing), where the 256-cycle window gave 19.94 us. The same runs read model.track_bw_6ps_khz 480, 524 and 438 kHz, because the weaker pull has a smaller slope, so the tracking_bandwidth_6ps row misses under the fault at every corner as well.
 
