@@ -35,7 +35,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 - The pull at N other than 16 is the N = 16 curve scaled to the ring period: its shift and phase as shares of the period are the same at every N. The detector's offset is a time and is not scaled.
 - The pull curve is the pull bench's smooth fit (three harmonics) away from the lock point and a cubic through the lock point, fitted to the points within a tenth of a period, near it, crossfaded between 0.05 and 0.08 of a period. Its extremes are the fit's, so the pull-in limits follow the lock range as the pull bench computes it. The ring's own settling after a pulse is inside the measured shift.
 - The pulse is centred on the reference edge. The reference path's delay only relabels the phase.
-- A band step reaches the ring at once. The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
+- A band step reaches the ring at once, although the ring bench's band step shows vbp within 1 % of its step only after 5.4 to 5.7 reference cycles (DAC path, below). The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
 - The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
 - The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
 - The lock sweep runs noiseless, so a decision is exact. Noise enters only the jitter estimate below, which also gives the detector's timing noise for the tracking bandwidth.
