@@ -7,7 +7,7 @@ The loop model (`model/loop.py`) follows the ring once a reference cycle. It car
 The ring's phase psi counts its rising crossings, so a crossing falls at every integer. Reference edge k comes at t_k, and cycle k runs from t_k to t_k+1.
 
 - Drift: psi(t_k+1) = psi(t_k) + f_k T_ref, with f_k = f(band, u_k) (1 + K_vreg dVREG) (1 + e), where u_k is the DAC filter's output averaged over the cycle and e an imposed share of frequency (a residual or a drift).
-- DAC filter: the code c steps at the reference edge. After a delay D a share a of the step reaches the ring at once and the rest through one pole, u = a c(t - D) + (1 - a) v with tau dv/dt = c(t - D) - v. The average over the cycle is computed in closed form.
+- DAC path: the code c steps at the reference edge. After a delay D a share a of the step reaches the ring at once and the rest through one pole, u = a c(t - D) + (1 - a) v with tau dv/dt = c(t - D) - v. a is negative where the ring first moves the wrong way (see DAC path below). The average over the cycle is computed in closed form.
 - Pulse at t_k+1, injection on: the phase share x = frac(psi) and psi is moved back by sigma(x). sigma is the measured shift over the ring period against x, delay positive.
 - Detector: early = 1 when x, less the lock point and the detector's offset, wrapped to half a period either side, is positive.
 - Divider: alignment sets the counted edge to the ring edge nearest the lock point under the pulse that follows align_req. Counted edges then come every N ring edges, and a pulse has a decision (valid) only when the nearest counted edge lies within half a ring period of psi less the lock point. A ring that slips a period therefore leaves the window, and its counted edge stays a period away until the next alignment.
@@ -24,7 +24,7 @@ Every parameter is measured by the model bench at its corner, through $SIGNOFF_H
 | f(band, code) | the ring bench's free-running deck (`ring.run_batch`) with the codes through kit inverters on VREG, 6 settling and 8 measured cycles | the bands the band search visits at code 512, both DAC ends of each band the fine search picks, and two codes 8 either side of each N's settle point (the code where the band's line between its ends meets N x 50 MHz) |
 | K_vreg | the same deck with VREG from an ideal source at 1.485 and 1.515 V | N = 16's settle point |
 | pull curve sigma, lock point, beta, detector offset | the pull bench's deck (`pull.run_pull`, 44 pulses 16 periods apart) at 80 time steps a period, where the pull bench takes 100 | N = 16's settle point, without the pull bench's null search |
-| D, tau, a | a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped at 70 ns across the six LSB bits of the segment that holds N = 16's settle point, 25 ps steps to 220 ns, instantaneous frequency fitted from 55 ns | N = 16's settle point |
+| D, tau, a | the ring bench's DAC path deck (`ring.dac_path`, below) without its band step: a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped across the six LSB bits of the segment that holds N = 16's settle point once the ring's start-up drift has ended, fitted over 8 reference cycles | N = 16's settle point |
 
 The ring points are taken lazily. The sequencer runs from power-up to TRACK at every N, every point it needs stops the runs that need it, and the points are measured in one deck before the runs start again. f(band, code) is piecewise linear through a band's measured codes. A band that the sweep visits without a measurement of its own (only in a search after a failed attempt) is interpolated from its neighbours, and the bench logs it.
 
@@ -35,7 +35,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 - The pull at N other than 16 is the N = 16 curve scaled to the ring period: its shift and phase as shares of the period are the same at every N. The detector's offset is a time and is not scaled.
 - The pull curve is the pull bench's smooth fit (three harmonics) away from the lock point and a cubic through the lock point, fitted to the points within a tenth of a period, near it, crossfaded between 0.05 and 0.08 of a period. Its extremes are the fit's, so the pull-in limits follow the lock range as the pull bench computes it. The ring's own settling after a pulse is inside the measured shift.
 - The pulse is centred on the reference edge. The reference path's delay only relabels the phase.
-- A band step reaches the ring at once. The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
+- A band step reaches the ring at once, although the ring bench's band step shows vbp within 1 % of its step only after 5.4 to 5.7 reference cycles (DAC path, below). The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
 - The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
 - The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
 - The lock sweep runs noiseless, so a decision is exact. Noise enters only the jitter estimate below, which also gives the detector's timing noise for the tracking bandwidth.
@@ -113,7 +113,30 @@ The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here the tt run above. The free-running line includes every source.
+`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here `signoff sim signoff/oshen_tick.toml model --corner tt` at 2d3290f (schematic, estimate, the tt column of the table under the node split below: 24.27 ps in all and 23.41 ps from the bias, against 25.21 and 24.37 ps in the table above). The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit.
+
+The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
+
+The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB, so the ring is far from the state of the art, almost all of it from the bias on vbp.
+
+Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f for tt, ba7930a for ss and 3c37d71 for ff (the same benches and model), two ngspice processes, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model.jitter_rms_ps | 24.27 | 21.97 | 28.93 |
+| bias (jitter_bias_ps) | 23.41 | 20.76 | 28.29 |
+| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 10.30, 28.58, 0.18, 1.81 | 12.44, 29.20, 0.23, 1.89 | 3.68, 30.02, 0.07, 1.62 |
+| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 10.33, 60.54, 0.48, 56.11 | 12.51, 56.66, 0.53, 53.01 | 3.69, 58.97, 0.20, 52.61 |
+| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | -4.85, -9.65, -0.18, 10.06 | -4.31, -6.64, -0.14, 7.20 | -1.57, -8.86, -0.07, 9.09 |
+| ring core, DAC, regulator (ps) | 4.50, 0.95, 3.37 | 4.63, 0.99, 5.62 | 4.23, 1.53, 2.39 |
+| bias group's largest devices (ps) | xmsw 13.8, xmq3 10.6, xmq12 9.3, xmq2 7.0, xmla2 5.0, xmla1 4.9 | xmsw 10.6, xmq3 8.2, xmq12 7.1, xmq2 6.1, xmn0 5.9, xmq10 5.0 | xmsw 19.6, xmq3 12.1, xmq10 7.4, xmla2 6.9, xmla1 6.8, xmq2 6.8 |
+| free-running ring, L(1 MHz), every source (model.pn_1mhz_dbc, dBc/Hz) | -74.66 | -76.93 | -74.31 |
+| ring core power from VREG (mW) | 2.50 | 2.85 | 2.45 |
+| model.fom_db (dB) | 128.7 | 130.4 | 128.5 |
+
+The bias's noise arrives mostly through vbp (28.6 to 30.0 ps alone) and vbn (3.7 to 12.4 ps), and the two partly cancel to the group's 20.8 to 28.3 ps. vbn's share is 2.5 to 8 times its budget line of 1.5 ps. vfine's is within its line, 0.07 to 0.23 ps from the bias and 0.20 to 0.53 ps with the DAC. With the DAC and the regulator added, vbp and VREG each carry 53 to 61 ps. The regulator's noise moves VREG and, through the bias that runs on VREG, vbp the same way, and the ring answers the two with rates of opposite sign, so they cancel to the regulator's own 2.4 to 5.6 ps. Those two node figures are therefore not budgets of their own, and the bias-alone split is the one to read. The swing reference's sink (xmsw) leads at every corner, then the replica's base tail (xmq3) and its band tails, the replica's load (xmq2) and the amplifier's pair (xmla1, xmla2), as in the first estimate.
+
+The figure of merit of 128 to 130 dB lies 20 to 35 dB below published ring oscillators, and the bias makes almost all of the free-running L(1 MHz). These are estimates from .noise and impulse sensitivity (the ring's frozen points and its bias inputs' DC transfers), not a periodic noise analysis, and the split by node and device takes the loop as linear.
 
 What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
@@ -164,6 +187,8 @@ The model bench runs at every corner in the sign-off run, and again at every cor
 | all ngspice decks | | 12.40 | 11.02 |
 | bench's cpu_minutes, with the Python model | | 12.99 | 11.54 |
 
+`BENCH_PROCESSES` (4 when unset, as in the sign-off run) sets how many ngspice processes the ring and model benches run side by side. Below 4 the model bench also runs its five plant and noise decks one after another, since each can start two processes. CPU time is the same either way.
+
 The pull deck and the ring points set the plant, and with it the lock rows, whose flag has 0.04 us of margin at tt, so we left them alone:
 
 - The pull deck at 64 steps a period in place of 80 cost no less (4.26 CPU minutes in that run) and moved beta from 0.593 to 0.584, the detector offset from 28.5 to 29.1 ps and lock_us from 10.36 to 10.46 us. A step count is no saving there.
@@ -195,6 +220,44 @@ The ring bench prints, for each N, the band whose mid-code frequency (read off t
 
 The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about 1.2 % faster at tt than the same ring with its codes through kit inverters on VREG, as the logic drives them (band 16 at codes 0, 458 and 1023: 791.0, 809.6 and 831.2 MHz against 781.7, 800.3 and 822.1 MHz). Its settle points therefore sit lower than the model bench's, and the model bench measures its own with the kit drive. Where both land in the same band the steps agree within 14 % (ff, N = 13, at codes about 20 apart) and mostly within 5 %.
 
+## DAC path
+
+The DAC tunes the ring only through vbp. Its current goes to the fine tails of the four cells and of the replica, and the replica lowers vbp until the swing is back, which speeds the ring up. At fixed vbp a larger tail slows the ring instead, so the path has a part that acts at once in the wrong direction and a part that waits for the replica. The ring bench measures both at N = 16's settle point (band and code as in the table above) at every corner:
+
+- The step at fixed vbp (dac_fixed_vbp_pct, % a code with sign). The two runs 8 codes either side of the settle point run again with a source holding the ring's vbp at the mean vbp of those runs, while the replica drives a node of its own. The same two runs with vbp following give dac_through_vbp_pct (lsb_pct_n16).
+- The step response through vbp (`ring.dac_path`). A free-running ring with its ldo, bias and DAC, codes through kit inverters, steps its code across the six LSB bits of the segment that holds the settle point. The step comes once the ring's start-up drift has ended, judged from the waveform ahead of it: the frequency over each reference cycle moves by less than 0.005 % from one cycle to the next over 3 cycles in a row. The step comes at 200 ns when that holds there, and otherwise a plain run of 600 ns finds where it holds and the step runs again from there (doc/failures/dac-step-startup-drift.md). After a delay D a share a of the change comes at once and the rest with a time constant tau, fitted over 8 reference cycles to the frequency of each ring period. Periods within 3 ns of the step, where the bits' switching dips the frequency, are left out, so a delay shorter than the first period kept cannot be told apart from a first share. It is taken as zero, with its effect in a. dac_wrong_way_share is read without the fit: the largest mean move against the final change over a quarter of a reference cycle within 2 cycles of the step, as a share of that change, 0 when there is none.
+- vbp's settling after a band step. 8 reference cycles after the code step the band steps up by one (down from band 31). vbp's mean over each ring period is timed to 1 % of its step, with the overshoot in % of the step. vbp_band_settled is 0 when vbp is still outside 1 % in the last reference cycle of the run, and the cycle count is then only a lower bound.
+- The swing, at both DAC ends of every band, from the band table's runs (swing_bNN_v gives the end further from 0.4 V, and the log gives both).
+
+The model bench runs the same code step at its own settle point (codes through kit inverters as in the ring bench's deck, without the band step) and writes D, tau and a to plant.json. The model's DAC path takes a negative a.
+
+Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at 2d3290f for tt and at ba7930a for ss and ff (the same benches), two ngspice processes (BENCH_PROCESSES=2), schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle point of N = 16, band and code | 16, 234 | 31, 421 | 8, 249 |
+| DAC step with vbp held (% a code) | -0.00293 | -0.00210 | +0.00117 |
+| DAC step with vbp following, static runs (% a code) | +0.00500 | +0.00285 | +0.00763 |
+| DAC step over the step deck's 63 codes (% a code) | +0.00517 | +0.00288 | +0.00738 |
+| codes of the step deck | 192 to 255 | 384 to 447 | 192 to 255 |
+| delay D (reference cycles) | 0.33 | 0.36 | 0.31 |
+| time constant tau (reference cycles) | 2.99 | 3.34 | 2.53 |
+| first share a | +0.003 | -0.021 | +0.020 |
+| largest move the wrong way within 2 cycles (dac_wrong_way_share) | 0 | 0 | 0 |
+| start-up drift ended, code step at (ns) | 160.9, 200 | 180.9, 200 | 140.8, 200 |
+| band step for vbp's settling | 16 to 17 | 31 to 30 | 8 to 9 |
+| vbp's step (mV) | -4.36 | +3.99 | -4.96 |
+| vbp within 1 % (reference cycles) | 5.71 | 5.44 | 5.35 |
+| vbp's overshoot (% of its step) | 21.7 | 31.5 | 11.7 |
+| swing, lowest and highest over the bands' DAC ends (V) | 0.380, 0.408 | 0.366, 0.425 | 0.391, 0.425 |
+| swing at the settle band, code 0 and 1023 (V) | 0.383, 0.383 | 0.421, 0.425 | 0.405, 0.401 |
+| range_low, range_high (MHz), band_overlap (%) | 406.23, 1131.92, 1.407 | 313.45, 813.41, 1.302 | 528.50, 1550.74, 1.503 |
+| cpu_minutes of the bench | 8.12 | 7.66 | 9.03 |
+
+At tt and ss the ring slows for a higher code when vbp is held, by 0.59 and 0.74 of what it gains with vbp following, and at ff it speeds up by 0.15 of it (doc/failures/dac-step-at-fixed-vbp.md). Through vbp's path the replica is fast enough that no corner shows a move the wrong way: the fitted first share stays within 0.02 of zero, and the quarter-cycle means never fall below the level before the step. The time constant of 2.5 to 3.3 cycles is mostly the DAC's own filter (about 50 ns). vbp's band step is about 4 to 5 mV a band, and vbp comes within 1 % of it after 5.4 to 5.7 reference cycles. The replica dips past its final value by 12 to 32 % within the first cycle and then creeps back, and that slow tail sets the 1 % time. The code step's own tail still moves vbp by a few tenths of a percent of the band step when the band steps, so the 1 % figure is a little pessimistic.
+
+The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt. Around the whole `signoff sim` (user time, two processes, one machine), the ring bench took 6.19, 6.47 and 7.37 CPU minutes at tt, ss and ff before the DAC path (c5e51ba, the benches of 7de1ef6 with BENCH_PROCESSES) and 8.09, 7.63 and 8.98 with it, so the net cost is 1.2 to 1.9 CPU minutes a corner.
+
 ## Lock time
 
 The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition, a lock window of 128 cycles and the final gear's table by band), `make model-lock` at commit cf9802d on the committed plant files (model, with plant parameters that the model bench measured on the schematic with the default solver). Worst at each corner over N = 12 to 16, both residuals and 16 injection-on phases:
@@ -219,6 +282,22 @@ The steps of the latest flag at each corner, from `lock.milestones()`, in refere
 The band search at tt, N = 13 and 14 recounts a tie at 32 cycles, which costs 78 cycles, and that start gives the latest flag. Its flag keeps 131 cycles (2.62 us) within the lock_flag_time limit and 56 cycles (1.12 us) within 13.5 us. The tie's recount is the next lever if more margin is needed. At ff, N = 14 the phase settles 71 cycles into the final gear, after the gear change, because the injection-on phase of 0.438 of a period starts the ring near the pull's unstable point.
 
 With a window of 256 cycles the same sweep gave a flag at 747 cycles (14.94 us) at tt, 3 cycles within the limit. The clean-clone sign-off runs with KLU, whose model bench measures its own plant, read lock_us 10.36, 9.46 and 9.36 us and the flag 14.96, 13.66 and 13.40 us with that window (README, Results). The shorter window moves the worst flag at every N and corner 128 cycles (2.56 us) earlier, and the band table moves the worst phase-settled time by -0.20 to +0.32 us. The model bench with KLU at f859d3e, run in a copy whose bench ran its decks in two processes in place of four to keep to two cores (`signoff sim signoff/oshen_tick.toml model --corner C`, schematic), measured its own plant and read lock_us 10.28, 9.24 and 9.68 us and the flag 12.40, 11.10 and 10.84 us at tt, ss and ff. The whole sign-off run has not been repeated with the new logic.
+
+Since the DAC's step comes after the ring's start-up drift (DAC path, above), the model bench measures a slightly slower DAC path, and the lock rows move by up to a few hundred ns. `signoff sim signoff/oshen_tick.toml model --corner C` on two ngspice processes, schematic, model:
+
+Every row stays met at every N and corner, and no run went without a flag. `make model-lock` on the committed plant files gives the same figures at c5e51ba and at 3c37d71 (9.92, 9.36 and 9.74 us to phase settled, 12.38, 11.16 and 10.86 us to the flag), since those files keep their old DAC path, and `python3 -m model.sizing --current` on the three plant.json files of the runs below gives exactly the model bench's rows. At ss the worst lock_us moves from N = 12 to N = 14 (8.74 to 9.72 us there), where the DAC's time constant grew from 2.91 to 3.27 cycles and its delay from 0.15 to 0.41 cycles. The bench's CPU time at ss rose by more than the DAC path's 0.35 CPU minutes, and the after run shared the machine with more work, so that rise is not all the bench's own.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us before, c5e51ba (the benches of 7de1ef6) | 10.28 (N = 13) | 9.24 (N = 12) | 9.68, not rerun (the model bench at f859d3e) |
+| lock_us with the DAC step after the drift, 2d3290f, ba7930a, 3c37d71 | 10.38 (N = 13) | 9.72 (N = 14) | 9.68 (N = 14) |
+| lock_flag_us before | 12.40 (N = 13) | 11.10 (N = 14) | 10.84, not rerun |
+| lock_flag_us after | 12.50 (N = 13) | 11.08 (N = 14) | 10.88 (N = 15) |
+| D, tau, a before | 0.33, 2.72, +0.039 | 0.15, 2.91, +0.041 | 0.24, 2.46, +0.006 (643fe39) |
+| D, tau, a after | 0.32, 2.81, +0.006 | 0.41, 3.27, -0.002 | 0.20, 2.47, -0.013 |
+| step deck starts at (ns), fitted over | 70, 55 to 220 | 70, 55 to 220 | 70, 55 to 220 |
+| step deck starts at (ns), fitted over, after | 200, 140 to 360 | 200, 140 to 360 | 200, 140 to 360 |
+| cpu_minutes of the bench, before and after | 13.12, 13.29 | 11.76, 14.12 | not rerun, 13.69 |
 
 The model's circuit fault (ring_injection_tail_digit, below) still misses lock_flag_time at every corner with the shorter window: the model bench in a copy of cf9802d with the patch applied (same command, two processes) read lock_flag_us 15.06, 22.22 and 18.40 us at tt, ss and ff. At tt it misses by 0.06 us only (N = 13, 753 cycles, the faulted ring's first 128-cycle window failing and its second passing), where the 256-cycle window gave 19.94 us. The same runs read model.track_bw_6ps_khz 480, 524 and 438 kHz, because the weaker pull has a smaller slope, so the tracking_bandwidth_6ps row misses under the fault at every corner as well.
 
