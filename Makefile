@@ -17,7 +17,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff starts every bench as "python3 benches/NAME.py", which must find the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all cell ring ldo pull divider loop ripple restart bracket sweep model plant-json model-sizing model-lock logic ring-gds datasheet test check signoff pending venv clean
+.PHONY: all cell ring ldo pull divider loop ripple restart bracket sweep bias model plant-json model-sizing model-lock logic ring-gds datasheet test check signoff pending venv clean
 
 all: logic-lib
 
@@ -67,6 +67,9 @@ bracket: $(VENV_STAMP)
 
 sweep: $(VENV_STAMP)
 	signoff sim benches/long.toml sweep --corner $(CORNER)
+
+bias: $(VENV_STAMP)
+	signoff sim benches/long.toml bias --corner $(CORNER)
 
 # LOGIC
 # cocotb in Icarus, once, since no analog corner bears on the logic

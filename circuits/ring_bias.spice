@@ -28,24 +28,10 @@ xmndn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.
 xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsw vreg vsw vss sky130_fd_pr__res_high_po w=1 l=68.1
 
-* REPLICA HALF-CELL
-* a quarter of a ring cell with all of its tail current in one side
-* The w=0.5 unit carries about 8 % less than a quarter of the cell unit, which the swing reference absorbs.
-xmq1 y vreg qtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrq y qload sky130_fd_pr__res_generic_po w=1 l=18.52
-xmq2 qload vbp vreg vreg sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xmq3 qtail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=19
-xmq4 q0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmq5 qtail b0 q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq6 q1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xmq7 qtail b1 q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq8 q2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xmq9 qtail b2 q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq10 q3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xmq11 qtail b3 q3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmq12 q4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
-xmq13 qtail b4 q4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq14 qtail vfine vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+* REPLICA
+* A ring cell with its pair fully steered, so the replica follows the cell's load, series R and
+* capacitors and carries the same base, band and fine tails. y is the steered side's drain.
+xrep vreg vss yoff y vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 
 * LOAD AMPLIFIER
 * Single stage whose only high-impedance node is vbp, so the decoupling capacitor sets the dominant pole.
@@ -67,7 +53,6 @@ xmlup vbp en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 cw_g1 g1 vss 3f
 cw_x x vss 3f
 cw_vsw vsw vss 3f
-cw_y y vss 3f
 cw_lm lm vss 3f
 cw_vbp vbp vss 10f
 cw_vbn vbn vss 10f
