@@ -68,8 +68,9 @@ bracket: $(VENV_STAMP)
 sweep: $(VENV_STAMP)
 	signoff sim benches/long.toml sweep --corner $(CORNER)
 
+# PARTS=noise,steps runs some of swing, steps and noise
 bias: $(VENV_STAMP)
-	signoff sim benches/long.toml bias --corner $(CORNER)
+	BIAS_PARTS=$(or $(PARTS),swing,steps,noise) signoff sim benches/long.toml bias --corner $(CORNER)
 
 # LOGIC
 # cocotb in Icarus, once, since no analog corner bears on the logic

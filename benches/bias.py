@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import sys
 
 import numpy as np
@@ -21,11 +22,13 @@ HELD_LEVEL = 1.3            # ring outputs held near their mean in the step and 
 # STEP DECK
 # Each event sets band and code; vbp is judged over the window up to the next event.
 STEP_BAND = 16              # the band that holds 800 MHz at tt
-EVENTS = [(0.0, 15, MID_CODE), (0.2e-6, 16, MID_CODE), (0.6e-6, 15, MID_CODE),
-          (1.0e-6, 28, MID_CODE), (1.4e-6, 4, MID_CODE), (1.8e-6, STEP_BAND, MID_CODE),
-          (2.2e-6, STEP_BAND, 0), (2.6e-6, STEP_BAND, CODE_TOP), (3.0e-6, STEP_BAND, MID_CODE)]
-STEP_STOP = 3.4e-6
-STEP_MAX = 0.1e-9
+# The bias is enabled at ENABLE_AT and must settle within the regulator's wait of 1 us.
+ENABLE_AT = 0.1e-6
+EVENTS = [(ENABLE_AT, 15, MID_CODE), (1.5e-6, 16, MID_CODE), (1.9e-6, 15, MID_CODE),
+          (2.3e-6, 28, MID_CODE), (2.7e-6, 4, MID_CODE), (3.1e-6, STEP_BAND, MID_CODE),
+          (3.5e-6, STEP_BAND, 0), (3.9e-6, STEP_BAND, CODE_TOP), (4.3e-6, STEP_BAND, MID_CODE)]
+STEP_STOP = 4.7e-6
+STEP_MAX = 0.5e-9
 EDGE = 30e-12
 BEFORE = 20e-9              # mean ahead of a step gives its start
 TAIL = 40e-9                # mean at the window's end gives its final value
@@ -61,14 +64,14 @@ def step_response(t, v, t_step, t_end, tolerance=TOLERANCE):
     if abs(change) < SMALLEST_STEP:
         raise BenchError(f"the step at {t_step:.4g} s moved {change * 1e6:.2f} uV, too little to judge")
     band = tolerance * abs(change)
-    if np.ptp(v[tail]) > band:
-        raise BenchError(f"the step at {t_step:.4g} s has not settled to {100 * tolerance:g} % by {t_end:.4g} s")
     after = (t >= t_step) & (t <= t_end)
     overshoot = max(0.0, float(np.max(math.copysign(1.0, change) * (v[after] - final)))) / abs(change)
     outside = np.flatnonzero(after & (np.abs(v - final) > band))
     settle = 0.0 if len(outside) == 0 else (t[outside[-1]] - t_step) / T_REF
+    # a node still moving at the window's end has no final value to settle to
     return {"start": start, "final": final, "change": change, "overshoot_pct": 100 * overshoot,
-            "settle_cycles": settle}
+            "settle_cycles": settle, "settled": bool(np.ptp(v[tail]) <= band),
+            "tail_drift_pct": 100 * float(np.ptp(v[tail])) / abs(change)}
 
 
 def band_noise(frequency, density, band=NOISE_BAND):
@@ -86,7 +89,7 @@ def contributors(frequency, totals, prefix="xbias.", count=CONTRIBUTORS, band=NO
 
 
 # DECKS
-def held_netlist(cfg, drive):
+def held_netlist(cfg, drive, enable="vdd"):
     """ldo, bias, DAC and ring core with the ring's outputs held, so that the ring cannot run."""
     held = "\n".join(f"vh_{node} {node} 0 {HELD_LEVEL}" for node in RING_NODES)
     return f"""{deck.includes(cfg)}
@@ -96,7 +99,7 @@ xldo vdd 0 vref vdd vreg ldo
 vpulse pulse 0 0
 vpulse_b pulse_b 0 1.5
 {drive}
-{deck.ring().replace('xbias vreg ', 'xbias vreg_bias ')}
+{deck.ring(enable).replace('xbias vreg ', 'xbias vreg_bias ')}
 vbias vreg vreg_bias 0
 xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
 xd2s_div vdd 0 o1p o1n vbn clk_div d2s
@@ -122,13 +125,15 @@ def stepped_drive(vdd, events):
 
 
 def step_deck(cfg):
-    return f"""* vbp through band and DAC steps
-{held_netlist(cfg, stepped_drive(cfg['vdd'], EVENTS))}
+    enable = f"ven en 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {cfg['vdd']:g})"
+    return f"""* vbp from enable and through band and DAC steps
+{held_netlist(cfg, stepped_drive(cfg['vdd'], EVENTS), "en")}
+{enable}
 .option num_threads=1 method=trap
 .control
 set num_threads=1
 tran {STEP_MAX:.4g} {STEP_STOP:.4g} 0 {STEP_MAX:.4g}
-{deck.wrdata('steps.txt', ['v(vbp)', 'v(vbn)', 'v(vfine)', 'i(vbias)'])}
+{deck.wrdata('steps.txt', ['v(vbp)', 'v(vreg)', 'v(vbn)', 'v(vfine)', 'i(vbias)'])}
 .endc
 .end
 """
@@ -142,11 +147,28 @@ def weighted_sum():
     return "\n".join(lines), previous
 
 
+# nodes of the bias whose operating point is logged
+OP_NODES = ["vbn", "vbp", "vfine", "xbias.vsw", "xbias.y", "xbias.la1", "xbias.la2", "xbias.ltail", "xbias.lm"]
+
+
+def op_deck(netlist):
+    return f"""* operating point of the bias
+{netlist}
+.option num_threads=1
+.control
+set num_threads=1
+op
+{chr(10).join(f"print v({node})" for node in OP_NODES)}
+.endc
+.end
+"""
+
+
 def noise_decks(cfg, band, code):
     drive = deck.code_drive({**deck.word("b", 5, band), **deck.word("d", 10, code)}, "vreg", cfg["vdd"])
     netlist = held_netlist(cfg, drive)
     weights, output = weighted_sum()
-    decks = []
+    decks = [(cfg["dir"] / "bias_op.sp", op_deck(netlist))]
     for name, node in (("rate", output), ("vbp", "vbp"), ("vbn", "vbn")):
         text = noise.noise_deck(netlist, [], [({}, {})], f"bias_{name}", extra=weights, output=node)
         decks.append((cfg["dir"] / f"bias_{name}.sp", text))
@@ -170,28 +192,47 @@ def swings(cfg):
 
 
 def steps(cfg):
-    wave = deck.read(cfg["dir"] / "steps.txt", ["v(vbp)", "v(vbn)", "i(vbias)"])
+    wave = deck.read(cfg["dir"] / "steps.txt", ["v(vbp)", "v(vreg)", "i(vbias)"])
     t = wave["time"]
+    # the loads see VREG less vbp, and VREG itself settles after every current step
+    drive = wave["v(vreg)"] - wave["v(vbp)"]
     figures, band_worst, dac_worst = {}, [], []
     ends = [event[0] for event in EVENTS[1:]] + [STEP_STOP]
+    unsettled = []
+
+    def judged(name, start, end):
+        result = step_response(t, drive, start, end)
+        log(f"VREG less vbp, {name.replace('_', ' ')}: {result['start']:.4f} to {result['final']:.4f} V, overshoot "
+            f"{result['overshoot_pct']:.1f} %, settles to 1 % in {result['settle_cycles']:.2f} cycles, still "
+            f"moving {result['tail_drift_pct']:.2f} % of the step over the last {TAIL * 1e9:.0f} ns")
+        if not result["settled"]:
+            unsettled.append(name)
+        return result
+
+    enabled = judged("enable", ENABLE_AT, EVENTS[1][0])
+    figures["enable_settle_cycles"] = enabled["settle_cycles"]
     for (time, band, code), end, previous in zip(EVENTS[1:], ends[1:], EVENTS):
-        result = step_response(t, wave["v(vbp)"], time, end)
         kind = "band" if band != previous[1] else "dac"
         name = f"{kind}_{previous[1] if kind == 'band' else previous[2]}_{band if kind == 'band' else code}"
-        log(f"vbp, {kind} step {name}: {result['start']:.4f} to {result['final']:.4f} V, overshoot "
-            f"{result['overshoot_pct']:.1f} %, settles to 1 % in {result['settle_cycles']:.2f} cycles")
+        result = judged(name, time, end)
         figures[f"{name}_overshoot_pct"] = result["overshoot_pct"]
         figures[f"{name}_settle_cycles"] = result["settle_cycles"]
         (band_worst if kind == "band" else dac_worst).append(result)
     for kind, results in (("band", band_worst), ("dac", dac_worst)):
         figures[f"{kind}_overshoot_pct"] = max(r["overshoot_pct"] for r in results)
         figures[f"{kind}_settle_cycles"] = max(r["settle_cycles"] for r in results)
+    if unsettled:
+        raise BenchError(f"vbp has not settled to 1 % by the end of its window after: {', '.join(unsettled)}")
     settled = (t >= EVENTS[-1][0] - TAIL) & (t < EVENTS[-1][0])
     figures["bias_current_ma"] = float(np.mean(wave["i(vbias)"][settled])) * 1e3
     return figures
 
 
 def noise_figures(cfg):
+    output = (cfg["dir"] / "bias_op.log").read_text(errors="replace")
+    levels = deck.values(output, [f"v({node})" for node in OP_NODES])
+    log("operating point at band %d, code %d: " % (STEP_BAND, MID_CODE)
+        + ", ".join(f"{node} {level:.4f} V" for node, level in zip(OP_NODES, levels)))
     figures = {}
     for name in ("rate", "vbp", "vbn"):
         frequency, totals, _ = noise.read_point(cfg, f"bias_{name}", 0)
@@ -209,13 +250,32 @@ def noise_figures(cfg):
     return figures
 
 
+PARTS = ("swing", "steps", "noise")
+
+
+def parts():
+    """The parts to run, all by default; BIAS_PARTS=noise,steps runs some while designing."""
+    wanted = [part.strip() for part in os.environ.get("BIAS_PARTS", ",".join(PARTS)).split(",") if part.strip()]
+    unknown = [part for part in wanted if part not in PARTS]
+    if unknown or not wanted:
+        raise BenchError(f"BIAS_PARTS must name some of {', '.join(PARTS)}, got {os.environ.get('BIAS_PARTS')!r}")
+    return wanted
+
+
 def bench(cfg):
     before = deck.cpu_minutes()
-    lanes = [[(cfg["dir"] / "steps.sp", step_deck(cfg))], noise_decks(cfg, STEP_BAND, MID_CODE)]
+    wanted = parts()
+    lanes = []
+    if "steps" in wanted:
+        lanes.append([(cfg["dir"] / "steps.sp", step_deck(cfg))])
+    if "noise" in wanted:
+        lanes.append(noise_decks(cfg, STEP_BAND, MID_CODE))
     minutes = deck.run_lanes(lanes)
-    figures = swings(cfg)
-    figures.update(steps(cfg))
-    figures.update(noise_figures(cfg))
+    figures = swings(cfg) if "swing" in wanted else {}
+    if "steps" in wanted:
+        figures.update(steps(cfg))
+    if "noise" in wanted:
+        figures.update(noise_figures(cfg))
     log("CPU minutes by deck: " + ", ".join(f"{path.name} {value:.2f}" for path, value in minutes.items()))
     figures["cpu_minutes"] = deck.cpu_minutes() - before
     return figures

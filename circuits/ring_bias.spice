@@ -13,40 +13,45 @@ xmra4 g1 ra1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 xmra5 rtail en rten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrra rten vss vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 10 uA of amplifier tail
 xmr1 x g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low threshold, 0.3 V of headroom below vreg
-xmr2 vbn g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmr2 vbn g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four times I_REF
 xrr1 x r1 vss sky130_fd_pr__res_high_po w=1 l=60.4
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=60.4
 xrr3 r2 vss vss sky130_fd_pr__res_high_po w=1 l=60.4
 xmrc g1 vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the reference loop, 0.8 pF
 xmrup g1 en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias convention diode
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ bias convention diode, 8 units
 xmndn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SWING REFERENCE
-* I_REF in 1.13 reference units sets the replica drop near 0.5 V, which gives about 0.4 V of swing
-* in the running ring. The drop follows VREF, not the sheet resistance.
-xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsw vreg vsw vss sky130_fd_pr__res_high_po w=1 l=68.1
+* Sixteen tail units at l = 2 (about 0.22 mA at tt) through 2.5 kOhm drop about 0.57 V, which gives
+* 0.4 V of swing in the running ring.
+* The drop follows VREF, not the sheet resistance. vsw is left unfiltered on purpose: it must follow
+* the noise of vbn's generator, which every tail sees at once (doc/bias.md).
+xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xrsw vreg vsw vss sky130_fd_pr__res_high_po w=8 l=62
 
 * REPLICA
-* A ring cell with its pair fully steered, so the replica follows the cell's load, series R and
-* capacitors and carries the same base, band and fine tails. y is the steered side's drain.
+* Two ring cells with their pairs fully steered, so the replica follows the cell's load, series R and
+* capacitors and carries the same base, band and fine tails. y is the steered side's drain. The replica's
+* tail noise reaches every ring cell at once, and a second cell halves its power.
 xrep vreg vss yoff y vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
+xrep2 vreg vss yoff y vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 
 * LOAD AMPLIFIER
 * Single stage whose only high-impedance node is vbp, so the decoupling capacitor sets the dominant pole.
-* Both output branches are current mirrors, so vbp can go from 0.15 V to 1.3 V.
-xmla1 la1 vsw ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla2 la2 y ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla3 la1 la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla4 la2 la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 33 uA, slews vbp across the band range in 20 ns
+* The wide input pair runs in weak inversion and the long mirrors in strong inversion, so the mirrors add
+* little to the input noise.
+xmla1 la1 vsw ltail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmla2 la2 y ltail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmla3 la1 la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla4 la2 la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ 66 uA
 * Tying vbp to vreg keeps the load gate drive free of VREG ripple and of the ring's kickback.
-xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ 11 pF, a loop crossover well below the mirrors' poles
 xmlup vbp en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
