@@ -41,6 +41,7 @@ SMALLEST_STEP = 20e-6       # volts; a smaller step cannot be judged against the
 # the ring sees it, with the correlation between the inputs kept.
 RATE_PER_V = {"vreg": 10.06, "vbn": -4.85, "vbp": -9.65, "vfine": -0.183}
 NOISE_BAND = (300e3, 5e6)   # the budget's band for the noise on vbp
+WIDE_BAND = (300e3, 25e6)   # the injection passes a share of the noise up to the jitter band's top
 CONTRIBUTORS = 8
 
 
@@ -234,19 +235,18 @@ def noise_figures(cfg):
     log("operating point at band %d, code %d: " % (STEP_BAND, MID_CODE)
         + ", ".join(f"{node} {level:.4f} V" for node, level in zip(OP_NODES, levels)))
     figures = {}
-    for name in ("rate", "vbp", "vbn"):
+    for name, unit in (("rate", "ppm"), ("vbp", "uv"), ("vbn", "uv")):
         frequency, totals, _ = noise.read_point(cfg, f"bias_{name}", 0)
         total = np.sqrt(sum(density ** 2 for density in totals.values()))
         bias = np.sqrt(sum(density ** 2 for device, density in totals.items() if "xbias." in device))
-        scale = 1e6
-        figures[f"{name}_noise_{'ppm' if name == 'rate' else 'uv'}"] = band_noise(frequency, total) * scale
-        figures[f"{name}_bias_{'ppm' if name == 'rate' else 'uv'}"] = band_noise(frequency, bias) * scale
+        for suffix, band in (("", NOISE_BAND), ("_wide", WIDE_BAND)):
+            figures[f"{name}_noise{suffix}_{unit}"] = band_noise(frequency, total, band) * 1e6
+            figures[f"{name}_bias{suffix}_{unit}"] = band_noise(frequency, bias, band) * 1e6
         if name == "rate":
-            log(f"bias's frequency noise, {NOISE_BAND[0] / 1e3:g} kHz to {NOISE_BAND[1] / 1e6:g} MHz: "
-                f"{figures['rate_bias_ppm']:.2f} ppm rms; largest devices " + ", ".join(
-                    f"{device} {value * 1e6:.2f}" for value, device in contributors(frequency, totals)))
-            # a slow frequency error y leaves y T_ref / beta at the output, here at beta 0.5
-            figures["rate_bias_ps"] = figures["rate_bias_ppm"] * 1e-6 * T_REF / 0.5 * 1e12
+            for band in (NOISE_BAND, WIDE_BAND):
+                log(f"bias's frequency noise, {band[0] / 1e3:g} kHz to {band[1] / 1e6:g} MHz: "
+                    f"{band_noise(frequency, bias, band) * 1e6:.2f} ppm rms; largest devices " + ", ".join(
+                        f"{device} {value * 1e6:.2f}" for value, device in contributors(frequency, totals, band=band)))
     return figures
 
 

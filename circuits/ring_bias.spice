@@ -20,15 +20,16 @@ xrr3 r2 vss vss sky130_fd_pr__res_high_po w=1 l=60.4
 xmrc g1 vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the reference loop, 0.8 pF
 xmrup g1 en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ bias convention diode, 8 units
+xmcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ 40 pF, about 40 ns with the diode
 xmndn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SWING REFERENCE
-* Sixteen tail units at l = 2 (about 0.22 mA at tt) through 2.5 kOhm drop about 0.57 V, which gives
+* Thirty-two tail units at l = 2 (about 0.45 mA at tt) through 1.2 kOhm drop about 0.57 V, which gives
 * 0.4 V of swing in the running ring.
 * The drop follows VREF, not the sheet resistance. vsw is left unfiltered on purpose: it must follow
 * the noise of vbn's generator, which every tail sees at once (doc/bias.md).
-xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xrsw vreg vsw vss sky130_fd_pr__res_high_po w=8 l=62
+xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xrsw vreg vsw vss sky130_fd_pr__res_high_po w=16 l=62
 
 * REPLICA
 * Two ring cells with their pairs fully steered, so the replica follows the cell's load, series R and
@@ -49,9 +50,9 @@ xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ 66 uA
+xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 88 uA, slews vbp from enable within the regulator's wait
 * Tying vbp to vreg keeps the load gate drive free of VREG ripple and of the ring's kickback.
-xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ 11 pF, a loop crossover well below the mirrors' poles
+xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, a loop crossover well below the mirrors' poles
 xmlup vbp en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
