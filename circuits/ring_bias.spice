@@ -24,12 +24,13 @@ xmcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 xmndn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SWING REFERENCE
-* Thirty-two tail units at l = 2 (about 0.45 mA at tt) through 1.2 kOhm drop about 0.57 V, which gives
-* 0.4 V of swing in the running ring.
-* The drop follows VREF, not the sheet resistance. vsw is left unfiltered on purpose: it must follow
-* the noise of vbn's generator, which every tail sees at once (doc/bias.md).
-xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-xrsw vreg vsw vss sky130_fd_pr__res_high_po w=16 l=62
+* Thirty-two tail units (about 0.35 mA at tt) through 1.7 kOhm of generic poly drop about 0.6 V, which
+* gives 0.4 V of swing in the running ring. The sink matches the tail units, so the drop follows VREF and
+* the ratio of generic to high poly. That ratio rises with temperature, which partly makes up for the
+* running ring's swing falling against the replica's drop at ss and rising at ff. vsw is left unfiltered
+* on purpose: it must follow the noise of vbn's generator, which every tail sees at once (doc/bias.md).
+xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrsw vreg vsw sky130_fd_pr__res_generic_po w=2 l=68.6
 
 * REPLICA
 * Two ring cells with their pairs fully steered, so the replica follows the cell's load, series R and
