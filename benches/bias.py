@@ -160,6 +160,7 @@ def op_deck(netlist):
 set num_threads=1
 op
 {chr(10).join(f"print v({node})" for node in OP_NODES)}
+print i(vbias)
 .endc
 .end
 """
@@ -231,10 +232,11 @@ def steps(cfg):
 
 def noise_figures(cfg):
     output = (cfg["dir"] / "bias_op.log").read_text(errors="replace")
-    levels = deck.values(output, [f"v({node})" for node in OP_NODES])
+    levels = deck.values(output, [f"v({node})" for node in OP_NODES] + ["i(vbias)"])
     log("operating point at band %d, code %d: " % (STEP_BAND, MID_CODE)
-        + ", ".join(f"{node} {level:.4f} V" for node, level in zip(OP_NODES, levels)))
-    figures = {}
+        + ", ".join(f"{node} {level:.4f} V" for node, level in zip(OP_NODES, levels))
+        + f", the bias's supply current {levels[-1] * 1e3:.3f} mA")
+    figures = {"bias_op_current_ma": levels[-1] * 1e3}
     for name, unit in (("rate", "ppm"), ("vbp", "uv"), ("vbn", "uv")):
         frequency, totals, _ = noise.read_point(cfg, f"bias_{name}", 0)
         total = np.sqrt(sum(density ** 2 for density in totals.values()))

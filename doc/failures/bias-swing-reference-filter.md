@@ -8,4 +8,4 @@ Every ring tail, the replica's tails and the swing reference's sink are mirrors 
 
 ## Fix
 
-vsw is not filtered. Its noise is cut at the source instead: the sink carries eight times the old current (16 tail units at l = 2) into a resistor an eighth the size, and vbn's generator runs at four times the current. The swing reference's share fell to 84 ppm and the generator's diode to 65 ppm (doc/bias.md).
+vsw is not filtered. Its noise is cut at the source instead: the sink carries 16 times the old current (32 tail units) into a resistor a sixteenth of the old value, and vbn's generator runs at four times the current, with 40 pF on vbn for the generator's noise above about 3 MHz, ahead of every mirror. In the bias bench at 0699626 (tt, schematic) the sink's share is 99 ppm and the diode's 40 ppm, against 186 and 132 ppm in the first trial (doc/bias.md).

@@ -8,4 +8,4 @@ The sink mirrors vbn, which is set by tail units at l = 1. At the same gate volt
 
 ## Fix
 
-The sink is kept at l = 2 (w 64, nf 8), where the ratio moved by about a quarter, and the resistor was set from the measured swing in the running ring. The amplifier's PMOS mirrors went from W/L 2 at l 4 to W/L 8 at l 2, so their gate-source voltage leaves the pair's drain above its source. The bias bench logs the operating point (vsw, y, the amplifier's nodes) at every run so that a lost tail shows at once.
+The amplifier's PMOS mirrors went from W/L 2 at l 4 to W/L 8 at l 2, so their gate-source voltage leaves the pair's drain above its source, and the bias bench logs the operating point (vsw, y, the amplifier's nodes) at every run so that a lost tail shows at once. The sink was first kept at l = 2 (w 64, nf 8) with its resistor set from the measured swing at tt. That held tt but not the corners (doc/failures/bias-swing-reference-corners.md), and the sink is now made of tail units at l = 1 like the generator's diode.
