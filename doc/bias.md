@@ -1,0 +1,87 @@
+# Ring bias
+
+ring_bias sets the ring's two bias voltages. vbn is the tails' gate voltage, from a reference current that VREF forces across kit poly resistors. vbp is the triode loads' gate voltage, which a replica loop sets so that a fully steered cell drops a fixed voltage across its load. The drop, and so the ring's swing, follows VREF and the ratio of two poly resistors, not the sheet resistance. The DAC reaches the ring only through vbp: its current runs through the fine tails of the ring and the replica alike, and the replica moves vbp to keep the swing.
+
+The bias's noise reaches the output almost whole. Injection turns a slow frequency error y into a timing offset y T_ref / beta, so whatever moves the ring's frequency passes flat from the tracking loop's bandwidth up to the injection's (about 4 MHz at beta 0.5), and the ring moves by about -9.6 /V of vbp and -4.6 /V of vbn at tt. The design below cuts the noise at its sources. A low-pass between the replica and the ring would also delay the DAC, and a trial with one no longer locked (design review, row 42).
+
+## Design
+
+| Part | Devices | Reason |
+|---|---|---|
+| replica | two delay_cell instances, inp at VREG and inn at VSS, outn (y) read by the amplifier | The replica follows the cell's load, series R and capacitors whatever they become. Its tails' noise moves the loads of all four ring cells at once, so two cells halve its power |
+| vbn generator | I_REF of 20 uA from VREF across 60 kOhm, copied four times (xmr2 w 80) into eight diode units (xmn0 w 4 l 1, m 4), 40 pF of MOS capacitance on vbn | Four times the current and the diode halve the generator's relative noise. The capacitor and the diode's 1/gm make a corner of about 3 MHz (about 55 ns), which cuts the generator's noise above the band where the swing reference cancels it |
+| swing reference | 32 tail units at l = 1 (xmsw w 64, about 0.35 mA at tt) into about 1.7 kOhm of generic poly (w 2 l 68.6) from VREG | vsw follows vbn at once and is not filtered, so the generator's noise moves the swing reference and every tail by the same share, and the replica keeps the load's resistance (doc/failures/bias-swing-reference-filter.md). The sink's own thermal noise falls with its current. Units at l = 1 track the tails over corners, and generic poly against the reference's high poly makes up part of the running ring's swing against the replica's drop over temperature (doc/failures/bias-swing-reference-corners.md) |
+| load amplifier | input pair w 32 l 1 in weak inversion, PMOS mirrors w 16 l 2, NMOS mirror w 8 l 4, 88 uA of tail | The mirrors' transconductance is small beside the pair's, so they add little input noise. The tail current slews vbp from enable within the regulator's wait |
+| vbp capacitor | 34 pF of MIM to VREG | It sets the replica loop's crossover well below the mirrors' poles, and it keeps VREG ripple common to the loads' sources and gates |
+
+The replica shares vbn, vfine and b0..b4 with the ring, and its amplifier holds y at vsw. Every time constant on vbp and vbn is within 8 reference cycles: the replica loop's about 1 cycle, vbn's capacitor about 3, and tail_dac's own filter 2.5. No switch was added, so the fine search counts every step that the band switches leave.
+
+## Noise
+
+We chose among the candidates on the bias bench's noise deck (below), which is the model bench's deck of the bias, DAC and regulator restricted to the bias's devices, and confirmed each step with the model bench at tt. The model's bias line is the output of the sampled loop, so the ppm figures here rank sources rather than add to its total.
+
+| Source (model bench at tt, N = 16, schematic) | Before: e2adf19, clean-clone sign-off run | After: 0699626, `make model CORNER=tt` |
+|---|---|---|
+| bias's frequency noise, 300 kHz to 5 MHz | 582 ppm rms | 190 ppm rms |
+| bias's jitter (jitter_bias_ps), 10 kHz to 25 MHz | 23.41 ps | 7.83 ps |
+| swing reference sink (xmsw) | 345 ppm, 13.4 ps | 100 ppm, 4.0 ps |
+| replica tails (quarter-size xmq3, xmq12; full-size xm5, xm14 in each of two cells) | 264, 230 ppm; 10.4, 9.0 ps | 68, 60 ppm in each cell; 2.7, 2.4 ps in each cell |
+| replica load (xmq2; xm3 in each cell) | 161 ppm, 6.9 ps | 41 ppm, 1.7 ps in each cell |
+| amplifier pair (xmla1, xmla2) | 128, 130 ppm; 4.8 ps each | 30 ppm, 1.3 ps each |
+| amplifier mirrors (xmla7, xmla8) | 87, 89 ppm; 3.4 ps each | under 30 ppm |
+| vbn's diode (xmn0) | 96 ppm, 3.4 ps | 40 ppm, 1.5 ps |
+
+The ppm figures are each device's share of the ring's frequency noise from 300 kHz to 5 MHz, read back from the model bench's noise deck (slow_0.raw in its run folder). The ps figures pass each device's spectrum through the bias line's own transfer in the same run (the bias's jitter spectrum over its frequency noise spectrum), so they are an estimate, and in quadrature they come within 3 % of the model's bias line (22.8 against 23.4 ps before, 7.6 against 7.8 ps after). The bias's jitter by decade (10 to 100 kHz, to 1 MHz, to 10 MHz, to 25 MHz) moved from 5.1, 11.2, 16.1 and 11.6 ps to 0.8, 3.7, 5.8 and 3.6 ps.
+
+The swing reference's sink and the replica's tails are now the largest sources. The replica's tails are the cell's own tail devices (w 2 l 1 units). Their noise moves the load resistance of every ring cell at once, so the replica's two cells give about 5.5 ps while the ring's own devices, its four cells' tails among them, give 4.7 ps in all. The sink is 32 units at l = 1, which keeps its current in step with the tails over corners. At db24830 it was 32 units at l = 2, which gave 2.3 ps in place of 4.0 and a bias line of 6.7 ps at tt, but moved the swing over corners (doc/failures/bias-swing-reference-corners.md).
+
+## Figures
+
+Model bench, `make model CORNER=C` (signoff sim of the model bench, schematic, N = 16 for the jitter), with the circuits of 0699626. Before: the clean-clone sign-off run of e2adf19.
+
+| Figure | Limit | tt | ss | ff | tt before | ss before | ff before |
+|---|---|---|---|---|---|---|---|
+| jitter_rms_ps | at most 8 (stretch 6) | 9.96 | 10.07 | 10.47 | 24.25 | 21.9 | 28.9 |
+| jitter_bias_ps | 3 (the budget) | 7.83 | 6.92 | 8.91 | 23.41 | 20.73 | 28.29 |
+| jitter_ring_ps | | 4.72 | 4.98 | 4.32 | 4.49 | 4.61 | 4.23 |
+| jitter_regulator_ps | | 3.68 | 5.38 | 1.71 | 3.36 | 5.60 | 2.39 |
+| jitter_reference_ps | | 2.20 | 1.35 | 3.37 | 2.27 | 1.36 | 3.50 |
+| jitter_dac_ps | | 1.34 | 0.99 | 2.04 | 0.92 | 0.93 | 1.53 |
+| jitter_dither_ps | | 0.60 | 0.70 | 1.36 | 0.53 | 0.51 | 0.82 |
+| jitter_output_ps | | 0.60 | 0.61 | 0.61 | 0.61 | 0.62 | 0.65 |
+| lock_us | at most 15 | 10.00 | 24.72 | 10.44 | 10.28 | 9.24 | 9.68 |
+| lock_flag_us | at most 15 | 10.94 | 27.96 | 13.44 | 12.40 | 11.10 | 10.84 |
+| track_bw_khz | 240 to 360 | 188.9 | 162.7 | 180.9 | 59.6 | 76.8 | 58.7 |
+| track_bw_6ps_khz | 240 to 360 | 442.6 | 451.5 | 476.3 | 242.3 | 283.3 | 331.8 |
+| dac_delay_cycles | | 0.81 | 0.92 | 0.52 | 0.33 | 0.15 | 0.23 |
+| dac_tau_cycles | | 2.90 | 3.41 | 2.67 | 2.7 | 2.91 | 2.47 |
+| beta (the model's pull deck) | | 0.41 | 0.40 | 0.51 | 0.59 | 0.43 | 0.53 |
+| detector offset (the model's pull deck) | | 57.1 ps | 35.3 ps | 16.3 ps | 28.5 ps | 47.6 ps | 15.5 ps |
+| band where N = 16 settles | | 16 | 28 | 10 | 16 | 31 | 8 |
+| cpu_minutes | | 11.7 | 12.8 | 14.9 | 18.4 | 17.2 | 17.3 |
+
+The bias's line fell by 3.0, 3.0 and 3.2 times at tt, ss and ff, and the total by 2.4, 2.2 and 2.8 times, but the jitter row (8 ps) is still missed at every corner, by the bias alone (7 to 9 ps against its budget of 3). Three other rows moved the wrong way:
+
+- lock_time and lock_flag_time at ss: 24.72 and 27.96 us at N = 14 (limit 15). In that run the fine search took from cycle 203 to cycle 1103, where it takes about 170 cycles at the other N, and N = 14 settles at code 837 of band 20. The bands at ss moved (N = 16 settles in band 28 where it took band 31), and the DAC's step response at ss slowed from 0.15 cycles of delay and a 2.9-cycle time constant to 0.92 and 3.4. Which of the two lengthens the search was not found.
+- track_bw_6ps_khz now reads 443, 452 and 476 kHz (limit 240 to 360). The bandwidth scales with the DAC's step in % at the settle point and falls with the pull's slope where the detector's zero lies. The final gear's table by band was fitted to the old bands, and the model's pull deck now reads beta 0.40 to 0.51 with the detector offset at 16 to 57 ps.
+- The DAC's step response has about half a cycle more delay than before (0.52 to 0.92 cycles). The 34 pF on vbp slows the replica loop, which the DAC reaches through.
+
+RING_SECTION
+
+BIAS_SECTION
+
+## Bias bench
+
+`benches/bias.py` (`make bias CORNER=C`, `signoff sim benches/long.toml bias --corner C`) runs the bias with tail_dac, the ring core, both d2s loads and the detector's load from the ring's ldo. It has three parts, which `PARTS=noise,steps` selects while designing:
+
+- Swing: a free-running ring at every band at mid code (the ring bench's deck, 8 settling and 4 measured periods), with the peak-to-peak swing of o1p.
+- Steps: one transient with the ring's outputs held at 1.3 V, so that the ring cannot run and VREG less vbp is all that moves. The bias is enabled at 0.1 us, then steps band 15 to 16, 16 to 15, 15 to 28, 28 to 4 and 4 to 16 at mid code, then the code from 512 to 0, 0 to 1023 and back to 512 at band 16, 0.4 us apart. Each step gives its overshoot past the final value in % of the step and its settling time to 1 % of the step in reference cycles, and the bench fails if a node is still moving by more than 1 % over the last 40 ns of its window. It also prints the bias's own supply current.
+- Noise: the same held netlist at band 16 and mid code, .noise of the ring's rates per volt times vbp, vbn, vfine and VREG (the model bench's weights from its tt run at e2adf19), with the bias's share from 300 kHz to 5 MHz and to 25 MHz in ppm and its largest devices in the log, and the bias's operating point.
+
+BIAS_COST
+
+## Not done
+
+- The bias's share is 6.7 ps at tt against its budget of 3 ps. The replica's tails set the floor, and they belong to the cell. Longer tail and load channels in the cell would cut both their flicker and the ring's sensitivity to vbp (from -9.6 to -6.5 /V with loads at l = 0.3 in the design review's trial), and a third replica cell would take about another 0.4 mA.
+- The sign-off run's loop bench, which gives the power row, was not run with this bias. The bias draws BIAS_MA mA at tt against BEFORE_MA mA before, so the power row's 6.85 mW at tt becomes about POWER_MW mW (the limit is 10).
+- ripple_jitter was not rerun. vbp's capacitor still goes to VREG, and the replica loop holds VREG less vbp.
