@@ -69,8 +69,9 @@ sweep: $(VENV_STAMP)
 	signoff sim benches/long.toml sweep --corner $(CORNER)
 
 # PARTS=noise,steps runs some of swing, steps and noise
+BIAS_PARTS := swing,steps,noise
 bias: $(VENV_STAMP)
-	BIAS_PARTS=$(or $(PARTS),swing,steps,noise) signoff sim benches/long.toml bias --corner $(CORNER)
+	BIAS_PARTS=$(or $(PARTS),$(BIAS_PARTS)) signoff sim benches/long.toml bias --corner $(CORNER)
 
 # LOGIC
 # cocotb in Icarus, once, since no analog corner bears on the logic
