@@ -66,9 +66,35 @@ The bias's line fell by 3.0, 3.0 and 3.2 times at tt, ss and ff, and the total b
 - track_bw_6ps_khz now reads 443, 452 and 476 kHz (limit 240 to 360). The bandwidth scales with the DAC's step in % at the settle point and falls with the pull's slope where the detector's zero lies. The final gear's table by band was fitted to the old bands, and the model's pull deck now reads beta 0.40 to 0.51 with the detector offset at 16 to 57 ps.
 - The DAC's step response has about half a cycle more delay than before (0.52 to 0.92 cycles). The 34 pF on vbp slows the replica loop, which the DAC reaches through.
 
-RING_SECTION
+Ring bench, `make ring CORNER=C` (schematic), with the circuits of 0699626 (run at 452f0ae and ffe6c96, which changed only the benches and notes). Before: the clean-clone sign-off run of e2adf19.
 
-BIAS_SECTION
+| Figure | Limit | tt | ss | ff | tt before | ss before | ff before |
+|---|---|---|---|---|---|---|---|
+| ring.fmin_mhz | at most 600 | 387.0 | 324.3 | 480.2 | 406.2 | 313.5 | 528.5 |
+| ring.fmax_mhz | at least 800 | 1142.7 | 858.8 | 1473.0 | 1131.9 | 813.4 | 1550.7 |
+| ring.overlap_pct | at least 0.5 | 1.48 | 1.29 | 1.68 | 1.41 | 1.31 | 1.50 |
+| lsb_pct, codes 512 to 528 | at most 0.011 | 0.0100 | 0.0099 | 0.0095 | 0.0094 | 0.0094 | 0.0092 |
+| kvreg_per_v | | 0.018 | -0.029 | 0.044 | 0.072 | 0.018 | 0.114 |
+| icore_800_ma | | 1.69 | 1.77 | 1.75 | 1.69 | 1.90 | 1.66 |
+| wall time | | 140 s | 139 s | 143 s | | | |
+
+The ring bench prints no CPU minutes. Its four sessions ran side by side, so its CPU time is at most four times its wall time. At ss the swing is smaller than before (0.34 to 0.39 V against 0.37 to 0.43 V), which lifts the top band to 859 MHz from 813 MHz, and at ff it is larger (0.43 to 0.48 V against 0.39 to 0.43 V), which lowers every band.
+
+Bias bench, `make bias CORNER=C` (schematic), at 09678a2 (the circuits of 0699626):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| swing at mid code over the 32 bands | 0.384 to 0.417 V | 0.344 to 0.390 V | BFF_SW |
+| band steps, largest overshoot of VREG less vbp | 4.7 % | 9.6 % | BFF_BO |
+| band steps, longest settling to 1 % | 3.9 cycles | 7.2 cycles | BFF_BS |
+| DAC steps (512 to 0, 0 to 1023, 1023 to 512), largest overshoot | 0.1 % | 0.2 % | BFF_DO |
+| DAC steps, longest settling to 1 % | 14.4 cycles | 15.7 cycles | BFF_DS |
+| settling from enable to 1 % | 41.2 cycles | 49.6 cycles | BFF_EN |
+| bias's supply current at band 16, mid code | 1.36 mA | 1.14 mA | BFF_I |
+| bias's frequency noise, 300 kHz to 5 MHz and to 25 MHz | 187, 308 ppm | 208, 350 ppm | BFF_N |
+| cpu_minutes | 6.2 | 5.7 | BFF_C |
+
+The band steps settle in 3 to 4 cycles with a few percent of overshoot, where the trial with 1.8 pF on vbp overshot 65 to 94 % (doc/failures/bias-replica-loop-ringing.md). The DAC steps settle in 13 to 14 cycles because tail_dac's own 50 ns filter sets them (4.6 time constants to 1 %), and the model's DAC step deck sees the ring's frequency follow with a delay of 0.5 to 0.9 cycles and a time constant of 2.7 to 3.4 cycles. The bias is settled 41 cycles after enable at tt, within the regulator's wait of 50, but at ss it takes 49.6 cycles, which leaves no margin, and a band step there overshoots 9.6 % and takes 7.2 cycles.
 
 ## Bias bench
 
@@ -78,7 +104,7 @@ BIAS_SECTION
 - Steps: one transient with the ring's outputs held at 1.3 V, so that the ring cannot run and VREG less vbp is all that moves. The bias is enabled at 0.1 us, then steps band 15 to 16, 16 to 15, 15 to 28, 28 to 4 and 4 to 16 at mid code, then the code from 512 to 0, 0 to 1023 and back to 512 at band 16, 0.4 us apart. Each step gives its overshoot past the final value in % of the step and its settling time to 1 % of the step in reference cycles, and the bench fails if a node is still moving by more than 1 % over the last 40 ns of its window. It also prints the bias's own supply current.
 - Noise: the same held netlist at band 16 and mid code, .noise of the ring's rates per volt times vbp, vbn, vfine and VREG (the model bench's weights from its tt run at e2adf19), with the bias's share from 300 kHz to 5 MHz and to 25 MHz in ppm and its largest devices in the log, and the bias's operating point.
 
-BIAS_COST
+At tt the bench took 6.2 CPU minutes (the step deck 3.6, the 32 swing runs about 2.5 in four sessions, the noise and operating-point decks 0.1), over the 2 CPU minutes a corner that the sign-off run could carry, so it stays in `benches/long.toml`. The noise part alone (`make bias PARTS=noise`) takes under 10 CPU seconds and is the one to run while designing.
 
 ## Not done
 
