@@ -13,61 +13,53 @@ xmra4 g1 ra1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 xmra5 rtail en rten vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrra rten vss vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 10 uA of amplifier tail
 xmr1 x g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low threshold, 0.3 V of headroom below vreg
-xmr2 vbn g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmr2 vbn g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four times I_REF
 xrr1 x r1 vss sky130_fd_pr__res_high_po w=1 l=60.4
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=1 l=60.4
 xrr3 r2 vss vss sky130_fd_pr__res_high_po w=1 l=60.4
 xmrc g1 vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the reference loop, 0.8 pF
 xmrup g1 en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias convention diode
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ bias convention diode, 8 units
+xmcbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ 40 pF, about 40 ns with the diode
 xmndn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * SWING REFERENCE
-* I_REF in 1.13 reference units sets the replica drop near 0.5 V, which gives about 0.4 V of swing
-* in the running ring. The drop follows VREF, not the sheet resistance.
-xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsw vreg vsw vss sky130_fd_pr__res_high_po w=1 l=68.1
+* Thirty-two tail units (about 0.35 mA at tt) through 1.7 kOhm of generic poly drop about 0.6 V, which
+* gives 0.4 V of swing in the running ring. The sink matches the tail units, so the drop follows VREF and
+* the ratio of generic to high poly. That ratio rises with temperature, which partly makes up for the
+* running ring's swing falling against the replica's drop at ss and rising at ff. vsw is left unfiltered
+* on purpose: it must follow the noise of vbn's generator, which every tail sees at once (doc/bias.md).
+xmsw vsw vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrsw vreg vsw sky130_fd_pr__res_generic_po w=2 l=68.6
 
-* REPLICA HALF-CELL
-* a quarter of a ring cell with all of its tail current in one side
-* The w=0.5 unit carries about 8 % less than a quarter of the cell unit, which the swing reference absorbs.
-xmq1 y vreg qtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrq y qload sky130_fd_pr__res_generic_po w=1 l=18.52
-xmq2 qload vbp vreg vreg sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xmq3 qtail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=19
-xmq4 q0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmq5 qtail b0 q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq6 q1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xmq7 qtail b1 q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq8 q2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xmq9 qtail b2 q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq10 q3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xmq11 qtail b3 q3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmq12 q4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
-xmq13 qtail b4 q4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq14 qtail vfine vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+* REPLICA
+* Two ring cells with their pairs fully steered, so the replica follows the cell's load, series R and
+* capacitors and carries the same base, band and fine tails. y is the steered side's drain. The replica's
+* tail noise reaches every ring cell at once, and a second cell halves its power.
+xrep vreg vss yoff y vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
+xrep2 vreg vss yoff y vreg vss vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 
 * LOAD AMPLIFIER
 * Single stage whose only high-impedance node is vbp, so the decoupling capacitor sets the dominant pole.
-* Both output branches are current mirrors, so vbp can go from 0.15 V to 1.3 V.
-xmla1 la1 vsw ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla2 la2 y ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla3 la1 la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla4 la2 la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ 33 uA, slews vbp across the band range in 20 ns
+* The wide input pair runs in weak inversion and the long mirrors in strong inversion, so the mirrors add
+* little to the input noise.
+xmla1 la1 vsw ltail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmla2 la2 y ltail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmla3 la1 la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla4 la2 la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 88 uA, slews vbp from enable within the regulator's wait
 * Tying vbp to vreg keeps the load gate drive free of VREG ripple and of the ring's kickback.
-xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, a loop crossover well below the mirrors' poles
 xmlup vbp en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_g1 g1 vss 3f
 cw_x x vss 3f
 cw_vsw vsw vss 3f
-cw_y y vss 3f
 cw_lm lm vss 3f
 cw_vbp vbp vss 10f
 cw_vbn vbn vss 10f
