@@ -12,13 +12,16 @@ VREG = 1.5
 INPUT_CM = 1.3
 SWING = 0.4
 BAND = 16  # b4 alone, a mid band near 800 MHz
-I_REF = 20e-6
 VBP_FLOOR = 0.2  # lowest vbp that ring_bias drives at the top band
 WIRE = "8f"  # as on every ring_core output
 PORTS = "inp inn outp outn vreg vss vbn vbp vfine b0 b1 b2 b3 b4".split()
 AC_SWEEP = "dec 100 1e5 1e11"
 CURRENT_TOLERANCE = 0.02  # tail currents of the two variants
 PROBE_TOLERANCE = 0.02  # R seen by the probes against the netlist
+GAIN_SPAN = (-0.2, 0.5)  # vbp from the equal-swing point, start and width of the equal-gain sweep
+GAIN_STEP = 0.002
+RATE_STEP = 0.02  # vbp step of the bandwidth's rate per volt
+TOP_BAND = 31
 
 
 # NETLIST
@@ -87,6 +90,33 @@ def series_resistors(lines, start, end):
     return placed
 
 
+def bias_devices(lines, start, end, load_nets):
+    """The loads whose gate is vbp, by their load-side net, and the tail whose gate is vbn and whose
+    drain is the pair's common source, each as (instance, model)."""
+    devices = [found for found in (device(lines[i]) for i in range(start + 1, end)) if found]
+    loads = {}
+    for name, nets, kind in devices:
+        if "pfet" in kind and len(nets) == 4 and nets[1] == "vbp" and nets[0] in load_nets:
+            loads.setdefault(nets[0], (name, kind))
+    if set(loads) != set(load_nets):
+        raise BenchError(f"no load with its gate on vbp on {sorted(set(load_nets) - set(loads))}")
+
+    sources = {nets[2] for _, nets, kind in devices if "nfet" in kind and len(nets) == 4 and nets[1] in ("inp", "inn")}
+    if len(sources) != 1:
+        raise BenchError(f"the input pair has {len(sources)} common sources, expected one")
+    tail = sources.pop()
+    tails = [(name, kind) for name, nets, kind in devices
+             if "nfet" in kind and len(nets) == 4 and nets[0] == tail and nets[1] == "vbn"]
+    if len(tails) != 1:
+        raise BenchError(f"expected one tail with its gate on vbn at {tail}, found {len(tails)}")
+    return loads, tail, tails[0]
+
+
+def inner_device(instance, kind):
+    """ngspice's name for the transistor inside a kit instance of x1."""
+    return f"@m.x1.{instance.lower()}.m{kind}"
+
+
 def shorted_netlist(lines, resistors):
     # Each series resistor becomes a 0 V source, so the pair drain and the load drain are one node.
     edited = list(lines)
@@ -106,10 +136,17 @@ def resistor_geometry(line):
 def bias_lines(vfine, vbp, band, inp, inn, drive=False):
     bits = "\n".join(
         f"vb{bit} b{bit} 0 {VREG if (band >> bit) & 1 else 0}" for bit in range(5))
+    # The reference is vref over three kit resistors mirrored into vbn, as in ring_bias, so that the tail
+    # current and the series resistor move together over the corners as they do in the ring.
     return f"""
 vdut vdut 0 {VREG}
 vreg vreg 0 {VREG}
-iref vreg vbn {I_REF}
+vref vref 0 {{vref}}
+vsense vref r0 0
+xrr1 r0 r1 0 sky130_fd_pr__res_high_po w=1 l=60.4
+xrr2 r1 r2 0 sky130_fd_pr__res_high_po w=1 l=60.4
+xrr3 r2 0 0 sky130_fd_pr__res_high_po w=1 l=60.4
+fref vreg vbn vsense 1
 xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vfine vfine 0 {vfine}
 vbp vbp 0 {vbp}
@@ -210,7 +247,7 @@ def fine_bias(runner, netlist):
 
 def room_for_r(runner, netlist, vfine_top):
     """Largest R that leaves the triode load able to set the swing at the top band with vbp at its floor."""
-    body = bias_lines(vfine_top, VBP_FLOOR, 31, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
+    body = bias_lines(vfine_top, VBP_FLOOR, TOP_BAND, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
     output = runner.run("top_band", netlist, body,
                         "op\nlet itail = -i(vdut)\nlet low = min(v(o1p), v(o1n))\nprint itail\nprint low")
     current, low = deck.values(output, ["itail", "low"])
@@ -221,9 +258,9 @@ def room_for_r(runner, netlist, vfine_top):
     return room
 
 
-def swing_bias(runner, name, netlist, vfine):
+def swing_bias(runner, name, netlist, vfine, band=BAND):
     """vbp at which the low output sits 0.4 V below VREG with the pair fully steered."""
-    body = bias_lines(vfine, 0.5, BAND, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
+    body = bias_lines(vfine, 0.5, band, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
     runner.run(f"{name}_vbp", netlist, body,
                f"dc vbp 0 {VREG - 0.2} 0.002\n"
                f"wrdata {name}_vbp.txt v(o1p) v(o1n)")
@@ -264,8 +301,17 @@ def response(runner, name, netlist, vfine, vbp):
     return gain, width
 
 
-def equal_gain_bias(runner, name, netlist, vfine, target):
-    """vbp at which the cell's DC gain equals target, from a DC sweep of a 2 mV differential step."""
+def equal_gain_bias(runner, name, netlist, vfine, target, near):
+    """vbp at which the cell's DC gain equals target, from a DC sweep of a 2 mV differential step.
+
+    The sweep spans GAIN_SPAN around near, the same cell's vbp at equal swing. A sweep up to VREG - 0.2 V
+    took minutes at ff and could fail to converge once the loads were off.
+    """
+    steps = round(GAIN_SPAN[1] / GAIN_STEP)
+    start = max(0.0, round((near + GAIN_SPAN[0]) / GAIN_STEP) * GAIN_STEP)
+    stop = min(VREG - 0.2, start + steps * GAIN_STEP)
+    steps = round((stop - start) / GAIN_STEP)
+    stop = start + steps * GAIN_STEP
     body = bias_lines(vfine, 0.5, BAND, INPUT_CM, INPUT_CM).replace(
         f"vinp inp 0 dc {INPUT_CM} \nvinn inn 0 dc {INPUT_CM} \n",
         f"vcm cm 0 {INPUT_CM}\nvdiff diff 0 0\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n")
@@ -273,14 +319,14 @@ def equal_gain_bias(runner, name, netlist, vfine, target):
         raise BenchError("could not place the differential input source")
     body += chain()
     runner.run(f"{name}_gain", netlist, body,
-               f"dc vdiff -0.001 0.001 0.002 vbp 0 {VREG - 0.2} 0.002\n"
+               f"dc vdiff -0.001 0.001 0.002 vbp {start:.4f} {stop:.4f} {GAIN_STEP}\n"
                f"let out = v(o1p) - v(o1n)\nwrdata {name}_gain.txt out")
     data = runner.table(f"{name}_gain.txt")
     if data.shape[0] % 2:
         raise BenchError(f"{name}: odd row count in the gain sweep")
     low, high = data[0::2], data[1::2]
-    vbp = np.arange(len(low)) * 0.002  # wrdata keeps only the inner sweep as its scale
-    if abs(vbp[-1] - (VREG - 0.2)) > 1e-6:
+    vbp = start + np.arange(len(low)) * GAIN_STEP  # wrdata keeps only the inner sweep as its scale
+    if len(low) != steps + 1:
         raise BenchError(f"{name}: gain sweep has {len(low)} steps")
     gain = (high[:, 1] - low[:, 1]) / 0.002
     gain = -gain if np.median(gain) < 0 else gain
@@ -290,10 +336,43 @@ def equal_gain_bias(runner, name, netlist, vfine, target):
     above = np.flatnonzero(gain[:best + 1] >= target)
     i = above[0]
     if i == 0:
-        raise BenchError(f"{name}: DC gain above target already at vbp = 0")
+        raise BenchError(f"{name}: DC gain above target already at vbp = {start:.3f} V")
     value = vbp[i - 1] + (target - gain[i - 1]) * (vbp[i] - vbp[i - 1]) / (gain[i] - gain[i - 1])
     log(f"{name}: vbp {value:.4f} V for a DC gain of {target:.4f}")
     return value
+
+
+def low_side_load(runner, netlist, vfine, vbp, loads):
+    """vds and vdsat of the load on the low side, with the pair fully steered at equal swing."""
+    body = bias_lines(vfine, vbp, BAND, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
+    lines, names = ["op"], []
+    for number, (net, (instance, kind)) in enumerate(sorted(loads.items())):
+        lines += [f"let vds{number} = v(vdut) - v(x1.{net})",
+                  f"let vdsat{number} = abs({inner_device(instance, kind)}[vdsat])",
+                  f"print vds{number}", f"print vdsat{number}"]
+        names += [f"vds{number}", f"vdsat{number}"]
+    found = deck.values(runner.run("load_low_side", netlist, body, "\n".join(lines)), names)
+    vds, vdsat = max(zip(found[0::2], found[1::2]))
+    log(f"low-side load: vds {vds:.4f} V, vdsat {vdsat:.4f} V")
+    return vds, vdsat
+
+
+def tail_margin(runner, netlist, vfine, vbp, tail_net, tail):
+    """Base tail's vds less its vdsat at the top band with the inputs balanced, where the tail sits lowest."""
+    body = bias_lines(vfine, vbp, TOP_BAND, INPUT_CM, INPUT_CM) + chain()
+    output = runner.run("tail_margin", netlist, body,
+                        f"op\nlet vtail = v(x1.{tail_net})\nlet vdsat = {inner_device(*tail)}[vdsat]\n"
+                        "print vtail\nprint vdsat")
+    vtail, vdsat = deck.values(output, ["vtail", "vdsat"])
+    log(f"top band: tail at {vtail:.4f} V, tail vdsat {vdsat:.4f} V")
+    return vtail - vdsat
+
+
+def bandwidth_rate(runner, netlist, vfine, vbp, step=RATE_STEP):
+    """d ln(bandwidth) / d vbp of the cell at fixed tail current."""
+    _, low = response(runner, "rate_low", netlist, vfine, vbp - step / 2)
+    _, high = response(runner, "rate_high", netlist, vfine, vbp + step / 2)
+    return 2 * (high - low) / (step * (high + low))
 
 
 def impedances(runner, name, netlist, vfine, vbp, nodes):
@@ -390,6 +469,15 @@ def bench(cfg):
     _, current_r = operating_point(runner, "with_r", netlist_path, vfine, vbp_r)
     gain_r, width_r = response(runner, "with_r", netlist_path, vfine, vbp_r)
 
+    # vbp over the bands, from the least tail current (band 0, no fine current) to the most
+    loads, tail_net, tail = bias_devices(lines, start, end, {r[2] for r in resistors})
+    vbp_top = swing_bias(runner, "top_band", netlist_path, vfine_top, band=TOP_BAND)
+    vbp_bottom = swing_bias(runner, "bottom_band", netlist_path, 0.0, band=0)
+    load_vds, load_vdsat = low_side_load(runner, netlist_path, vfine, vbp_r, loads)
+    margin = tail_margin(runner, netlist_path, vfine_top, vbp_top, tail_net, tail)
+    rate = bandwidth_rate(runner, netlist_path, vfine, vbp_r)
+    log(f"vbp {vbp_top:.4f} V at the top band, {vbp_bottom:.4f} V at band 0; bandwidth {rate:.3f} /V of vbp")
+
     vbp_nor = swing_bias(runner, "without_r", shorted, vfine)
     _, current_nor = operating_point(runner, "without_r", shorted, vfine, vbp_nor)
     gain_nor, width_nor = response(runner, "without_r", shorted, vfine, vbp_nor)
@@ -397,7 +485,7 @@ def bench(cfg):
     # bw_ratio compares the cells at equal tail current and equal DC gain, as the reference paper
     # does in Section II. The equal-swing ratio is printed beside it, because the triode load's
     # curvature turns R into gain there rather than bandwidth.
-    vbp_gain = equal_gain_bias(runner, "equal_gain", shorted, vfine, gain_r)
+    vbp_gain = equal_gain_bias(runner, "equal_gain", shorted, vfine, gain_r, vbp_nor)
     _, current_gain = operating_point(runner, "equal_gain", shorted, vfine, vbp_gain)
     _, width_gain = response(runner, "equal_gain", shorted, vfine, vbp_gain)
 
@@ -442,6 +530,13 @@ def bench(cfg):
         "zero_ghz": model.ghz(zero),
         "r_chosen_ohm": r_chosen,
         "r_used_ohm": r_used,
+        "tail_current_ua": current_r * 1e6,
+        "vbp_top_v": vbp_top,
+        "vbp_bottom_v": vbp_bottom,
+        "load_vds_v": load_vds,
+        "load_vdsat_v": load_vdsat,
+        "tail_margin_v": margin,
+        "bw_rate_per_v": rate,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -7,12 +7,41 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=14.32 ps=21.48
 
 * SERIES RESISTORS
-xr1 outn loadn sky130_fd_pr__res_generic_po w=1 l=4.63 $ 237 ohm at tt, zero near the first pole
-xr2 outp loadp sky130_fd_pr__res_generic_po w=1 l=4.63
+xr1 outn loadn sky130_fd_pr__res_generic_po w=1 l=8.4 $ 428 ohm at tt, R chosen by model/cell.py at ss
+xr2 outp loadp sky130_fd_pr__res_generic_po w=1 l=8.4
 
 * TRIODE LOADS
-xm3 loadn vbp vreg vreg sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.53 pd=16.66 ps=24.99 $ vbp stays between 0.3 V and 0.75 V over bands and corners
-xm4 loadp vbp vreg vreg sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.53 pd=16.66 ps=24.99
+* Low-threshold loads in segments that follow the band tails, 0.4 um of width for each tail unit, so
+* that vbp stays near 0.3 to 0.5 V at every band with about 0.8 V of overdrive and the load stays
+* linear over the 0.4 V swing.
+xm3 loadn vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.6 l=0.35 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36 $ 19 units, beside the base tail
+xm4 loadp vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.6 l=0.35 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+
+* BAND LOADS
+* Each segment's gate is vbp while its band bit is high and vreg while it is low, so no switch sits
+* in the signal path. b0's segment is at the kit's least width, 5 % above its unit.
+xm17 loadn g0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm18 loadp g0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm19 loadn g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm20 loadp g1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm21 loadn g2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm22 loadp g2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm23 loadn g3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm24 loadp g3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xm25 loadn g4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+xm26 loadp g4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+
+* BAND LOAD GATES
+xm27 g0 b0 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm28 g0 b0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm29 g1 b1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm30 g1 b1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm31 g2 b2 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm32 g2 b2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm33 g3 b3 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm34 g3 b3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm35 g4 b4 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm36 g4 b4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FREQUENCY SETTING CAPACITORS
 * Equal capacitors on both sides of R set the band range at the planned current and keep the pole split of R.
