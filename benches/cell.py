@@ -301,17 +301,24 @@ def response(runner, name, netlist, vfine, vbp):
     return gain, width
 
 
+def gain_window(near):
+    """Start, stop and step count of the equal-gain sweep, on the GAIN_STEP grid within 0 to VREG - 0.2 V."""
+    if not math.isfinite(near):
+        raise BenchError(f"no equal-swing vbp to sweep around ({near})")
+    start = min(max(0.0, round((near + GAIN_SPAN[0]) / GAIN_STEP) * GAIN_STEP), VREG - 0.2)
+    steps = round((min(VREG - 0.2, start + GAIN_SPAN[1]) - start) / GAIN_STEP)
+    if steps < 2:
+        raise BenchError(f"vbp {near:.3f} V leaves no room for the equal-gain sweep")
+    return start, start + steps * GAIN_STEP, steps
+
+
 def equal_gain_bias(runner, name, netlist, vfine, target, near):
     """vbp at which the cell's DC gain equals target, from a DC sweep of a 2 mV differential step.
 
     The sweep spans GAIN_SPAN around near, the same cell's vbp at equal swing. A sweep up to VREG - 0.2 V
     took minutes at ff and could fail to converge once the loads were off.
     """
-    steps = round(GAIN_SPAN[1] / GAIN_STEP)
-    start = max(0.0, round((near + GAIN_SPAN[0]) / GAIN_STEP) * GAIN_STEP)
-    stop = min(VREG - 0.2, start + steps * GAIN_STEP)
-    steps = round((stop - start) / GAIN_STEP)
-    stop = start + steps * GAIN_STEP
+    start, stop, steps = gain_window(near)
     body = bias_lines(vfine, 0.5, BAND, INPUT_CM, INPUT_CM).replace(
         f"vinp inp 0 dc {INPUT_CM} \nvinn inn 0 dc {INPUT_CM} \n",
         f"vcm cm 0 {INPUT_CM}\nvdiff diff 0 0\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n")
@@ -352,9 +359,16 @@ def low_side_load(runner, netlist, vfine, vbp, loads):
                   f"print vds{number}", f"print vdsat{number}"]
         names += [f"vds{number}", f"vdsat{number}"]
     found = deck.values(runner.run("load_low_side", netlist, body, "\n".join(lines)), names)
-    vds, vdsat = max(zip(found[0::2], found[1::2]))
+    vds, vdsat = low_side(found[0::2], found[1::2])
     log(f"low-side load: vds {vds:.4f} V, vdsat {vdsat:.4f} V")
     return vds, vdsat
+
+
+def low_side(vds, vdsat):
+    """vds and vdsat of the load that drops the most."""
+    if len(vds) != len(vdsat) or not vds:
+        raise BenchError("load vds and vdsat do not pair up")
+    return max(zip(vds, vdsat), key=lambda pair: pair[0])
 
 
 def tail_margin(runner, netlist, vfine, vbp, tail_net, tail):
@@ -512,9 +526,10 @@ def bench(cfg):
         r_chosen, chosen_width = 0.0, model.bandwidth(0.0, r_on, r_op + r_used, c_n, c_p)
     log(f"model: gm {gm * 1e3:.3f} mS, bandwidth {model_width / 1e9:.4f} GHz, ratio {model_ratio:.4f}, "
         f"R chosen {r_chosen:.1f} ohm for {model.ghz(chosen_width):.4f} GHz")
-    if kind == "sky130_fd_pr__res_generic_po" and "l" in params:
-        length = float(params["l"]) * r_chosen / r_used
-        log(f"model: R chosen as {kind}, w {params.get('w', '1')} l {length:.3f}, at this corner")
+    if "l" not in params:
+        raise BenchError(f"the series resistor {kind} has no length")
+    length = model.resistor_length(r_chosen, r_used, float(params["l"]))
+    log(f"model: R chosen as {kind}, w {params.get('w', '1')} l {length:.3f}, at this corner")
     log(f"ngspice runs: {runner.count}")
 
     figures = {
@@ -530,6 +545,7 @@ def bench(cfg):
         "zero_ghz": model.ghz(zero),
         "r_chosen_ohm": r_chosen,
         "r_used_ohm": r_used,
+        "r_chosen_l_um": length,
         "tail_current_ua": current_r * 1e6,
         "vbp_top_v": vbp_top,
         "vbp_bottom_v": vbp_bottom,

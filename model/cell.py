@@ -164,6 +164,28 @@ def choose_r(r_on, r_load, c_n, c_p, r_max=None, lift=LIFT, points=GRID_POINTS):
     return best_r, best_bandwidth
 
 
+def resistor_length(r_chosen, r_used, length_used):
+    """Length of the kit resistor, at its own width, that gives r_chosen where length_used gives r_used.
+
+    The poly resistor's value is taken as proportional to its length, which holds within a few percent
+    above a few squares.
+    """
+    return _resistor(r_chosen) * _positive("length_used", length_used) / _positive("r_used", r_used)
+
+
+def binding_length(lengths):
+    """Corner and length of the shortest resistor among the corners' choices.
+
+    The load's room for R is least at one corner, and the cell carries one geometry, so the shortest
+    choice is the one that every corner can hold.
+    """
+    if not lengths:
+        raise ValueError("no corner's length given")
+    checked = {corner: _positive(f"length at {corner}", value) for corner, value in lengths.items()}
+    corner = min(checked, key=checked.get)
+    return corner, checked[corner]
+
+
 # COMMAND LINE
 
 def ghz(angular):

@@ -196,3 +196,33 @@ def test_command_line(capsys):
     assert "zero_ghz" in output and "r_chosen_ohm" in output and "=" not in output
     assert cell.main(["--r", "300", "--r-on", "0", "--r-op", "700", "--c-n", "40e-15",
                       "--c-p", "25e-15"]) == 1
+
+
+# RESISTOR GEOMETRY
+
+def test_resistor_length_scales_with_the_value():
+    assert cell.resistor_length(500.0, 250.0, 4.0) == pytest.approx(8.0, rel=1e-12)
+    assert cell.resistor_length(250.0, 500.0, 4.0) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_resistor_length_of_no_resistor_is_zero():
+    assert cell.resistor_length(0.0, 250.0, 4.0) == 0.0
+
+
+@pytest.mark.parametrize("args", [(-1.0, 250.0, 4.0), (500.0, 0.0, 4.0), (500.0, 250.0, -4.0),
+                                  (500.0, None, 4.0), (math.nan, 250.0, 4.0)])
+def test_resistor_length_refuses_bad_values(args):
+    with pytest.raises(ValueError):
+        cell.resistor_length(*args)
+
+
+def test_binding_length_is_the_shortest_in_either_order():
+    assert cell.binding_length({"tt": 9.3, "ss": 8.4, "ff": 9.9}) == ("ss", 8.4)
+    assert cell.binding_length({"ff": 9.9, "ss": 8.4, "tt": 9.3}) == ("ss", 8.4)
+    assert cell.binding_length({"tt": 8.4, "ss": 9.3}) == ("tt", 8.4)
+
+
+@pytest.mark.parametrize("lengths", [{}, {"tt": 0.0}, {"tt": 9.3, "ss": -1.0}, {"tt": math.inf}])
+def test_binding_length_refuses_bad_choices(lengths):
+    with pytest.raises(ValueError):
+        cell.binding_length(lengths)

@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cell  # noqa: E402
+from deck import BenchError  # noqa: E402
+
+NETLIST = (ROOT / "circuits" / "delay_cell.spice").read_text()
+
+
+def parsed(text=NETLIST):
+    lines = cell.logical_lines(text)
+    start, end = cell.delay_cell_body(lines)
+    resistors = cell.series_resistors(lines, start, end)
+    return lines, start, end, {r[2] for r in resistors}
+
+
+# NETLIST
+
+def test_loads_and_tail_of_the_cell():
+    lines, start, end, load_nets = parsed()
+    loads, tail_net, tail = cell.bias_devices(lines, start, end, load_nets)
+    assert loads == {"loadn": ("xm3", "sky130_fd_pr__pfet_01v8_lvt"),
+                     "loadp": ("xm4", "sky130_fd_pr__pfet_01v8_lvt")}
+    assert tail_net == "tail"
+    assert tail == ("xm5", "sky130_fd_pr__nfet_01v8")
+
+
+def test_a_load_off_vbp_is_refused():
+    text = NETLIST.replace("xm4 loadp vbp vreg", "xm4 loadp vfine vreg")
+    lines, start, end, load_nets = parsed(text)
+    with pytest.raises(BenchError, match="loadp"):
+        cell.bias_devices(lines, start, end, load_nets)
+
+
+def test_a_second_tail_on_vbn_is_refused():
+    text = NETLIST.replace("* FINE TAIL", "xm99 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1\n* FINE TAIL")
+    lines, start, end, load_nets = parsed(text)
+    with pytest.raises(BenchError, match="found 2"):
+        cell.bias_devices(lines, start, end, load_nets)
+
+
+def test_inner_device_name():
+    assert cell.inner_device("XM3", "sky130_fd_pr__pfet_01v8_lvt") == "@m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt"
+
+
+# LOW SIDE
+
+def test_low_side_takes_the_larger_drop_in_either_order():
+    assert cell.low_side([0.25, 0.05], [0.58, 0.61]) == (0.25, 0.58)
+    assert cell.low_side([0.05, 0.25], [0.61, 0.58]) == (0.25, 0.58)
+
+
+@pytest.mark.parametrize("vds, vdsat", [([], []), ([0.2], [0.5, 0.6])])
+def test_low_side_refuses_unpaired_values(vds, vdsat):
+    with pytest.raises(BenchError):
+        cell.low_side(vds, vdsat)
+
+
+# EQUAL-GAIN SWEEP
+
+def test_gain_window_around_the_swing_point():
+    start, stop, steps = cell.gain_window(0.5)
+    assert start == pytest.approx(0.3)
+    assert stop == pytest.approx(0.8)
+    assert steps == 250
+
+
+def test_gain_window_is_clipped_at_both_ends():
+    start, stop, steps = cell.gain_window(0.1)
+    assert (start, steps) == (0.0, 250)
+    start, stop, steps = cell.gain_window(1.2)
+    assert start == pytest.approx(1.0)
+    assert stop == pytest.approx(cell.VREG - 0.2)
+    assert steps == 150
+
+
+@pytest.mark.parametrize("near", [float("nan"), 1.6])
+def test_gain_window_refuses_no_room(near):
+    with pytest.raises(BenchError):
+        cell.gain_window(near)
