@@ -14,8 +14,8 @@ xr2 outp loadp sky130_fd_pr__res_generic_po w=1 l=8.4
 * Low-threshold loads in segments that follow the band tails, 0.4 um of width for each tail unit, so
 * that vbp stays near 0.3 to 0.5 V at every band with about 0.8 V of overdrive and the load stays
 * linear over the 0.4 V swing.
-xm3 loadn vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.6 l=0.35 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36 $ 19 units, beside the base tail
-xm4 loadp vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7.6 l=0.35 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36
+xm3 loadn vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96 $ 16 units, beside the base tail
+xm4 loadp vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 
 * BAND LOADS
 * Each segment's gate is vbp while its band bit is high and vreg while it is low, so no switch sits
@@ -45,13 +45,13 @@ xm36 g4 b4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * FREQUENCY SETTING CAPACITORS
 * Equal capacitors on both sides of R set the band range at the planned current and keep the pole split of R.
-xc1 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 loadn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4 loadp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xc2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xc3 loadn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xc4 loadp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * BASE TAIL
-xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=19 $ 19 band units
+xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 16 band units
 
 * BAND TAILS
 xm6 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, about 11 uA at tt
