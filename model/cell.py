@@ -173,19 +173,6 @@ def resistor_length(r_chosen, r_used, length_used):
     return _resistor(r_chosen) * _positive("length_used", length_used) / _positive("r_used", r_used)
 
 
-def binding_length(lengths):
-    """Corner and length of the shortest resistor among the corners' choices.
-
-    The load's room for R is least at one corner, and the cell carries one geometry, so the shortest
-    choice is the one that every corner can hold.
-    """
-    if not lengths:
-        raise ValueError("no corner's length given")
-    checked = {corner: _positive(f"length at {corner}", value) for corner, value in lengths.items()}
-    corner = min(checked, key=checked.get)
-    return corner, checked[corner]
-
-
 # COMMAND LINE
 
 def ghz(angular):

@@ -214,15 +214,3 @@ def test_resistor_length_of_no_resistor_is_zero():
 def test_resistor_length_refuses_bad_values(args):
     with pytest.raises(ValueError):
         cell.resistor_length(*args)
-
-
-def test_binding_length_is_the_shortest_in_either_order():
-    assert cell.binding_length({"tt": 9.3, "ss": 8.4, "ff": 9.9}) == ("ss", 8.4)
-    assert cell.binding_length({"ff": 9.9, "ss": 8.4, "tt": 9.3}) == ("ss", 8.4)
-    assert cell.binding_length({"tt": 8.4, "ss": 9.3}) == ("tt", 8.4)
-
-
-@pytest.mark.parametrize("lengths", [{}, {"tt": 0.0}, {"tt": 9.3, "ss": -1.0}, {"tt": math.inf}])
-def test_binding_length_refuses_bad_choices(lengths):
-    with pytest.raises(ValueError):
-        cell.binding_length(lengths)
