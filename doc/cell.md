@@ -8,7 +8,7 @@ The load is a low-threshold PMOS (pfet_01v8_lvt, l=0.35) cut into segments that 
 
 The load's current per unit of width then changes only with the fine tail and with R times the tail current, so the cell bench finds vbp between 0.20 and 0.52 V at every band, code and corner, where the older loads ran the ring's vbp from 0.3 to 0.75 V. At that vbp the load has about 0.8 V of gate overdrive against about 0.58 V of vdsat on the low side, and it stays in triode over the 0.4 V swing. The gain that R adds at equal swing falls from 1.24 dB at tt to 0.6 to 0.8 dB over the corners, so equal swing comes closer to equal gain.
 
-We chose the load on measured figures. Private copies of the cell bench (`signoff sim` of a configuration in the run folder, the cell bench of 7de1ef6 with the load and R edited, tt, schematic) gave the following. The rate is the cell's bandwidth per volt of vbp at fixed tail current, which the bench now prints as cell.bw_rate_per_v. The vbp span runs from band 31 at the fine tail's top to band 0 without fine current.
+We chose the load on measured figures. Private copies of the cell bench (`signoff sim` of a configuration in the run folder, the cell bench of 7de1ef6 with the load and R edited, tt, schematic) gave the following. The rate is the cell's bandwidth per volt of vbp at fixed tail current, which the bench now prints as cell.bw_rate_per_v. The vbp span runs from band 31 at the fine tail's top to band 0 without fine current. Every row has the base tail at 19 units and the MIM capacitors at 5 um, and the bench's ideal 20 uA reference, which equals the kit reference at tt.
 
 | Load | R (ohm) | Equal-swing ratio | Equal-gain ratio | vbp span (V) | Rate (/V) |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ We chose the load on measured figures. Private copies of the cell bench (`signof
 | lvt segments, 0.4 um a unit | 398 | 1.106 | 1.206 | 0.32 to 0.51 | -2.0 |
 | lvt segments, 0.3 um a unit | 398 | 1.129 | 1.205 | 0.10 to 0.36 | -1.5 |
 
-A single low-threshold device cannot hold its overdrive over the bands, because the top band needs about 1.5 times the mid band's conductance with vbp at its floor, and it stays near 1.07. A kit poly resistor beside a smaller PMOS gives the same trade, since the resistor does not scale with the band. The segments remove the band from the load's bias and leave the trade to the corners. A narrower unit gives more overdrive and a better ratio, but at ss it leaves no vbp at all for the 0.4 V swing at the top band (0.35 um a unit with R at 515 ohm at ss put vbp at 0.146 V). A wider unit leaves ff, where the cold threshold is highest and R lowest, near its threshold. The cell carries 0.4 um a unit.
+A single low-threshold device cannot hold its overdrive over the bands, because the top band needs about 1.5 times the mid band's conductance with vbp at its floor, and its ratio stays near 1.07. A kit poly resistor beside a smaller PMOS was not tried, because its resistor does not scale with the band either. The segments remove the band from the load's bias and leave the trade to the corners. A narrower unit gives more overdrive and a better ratio, but at ss it leaves no vbp at all for the 0.4 V swing at the top band (0.35 um a unit with R at 515 ohm at ss put vbp at 0.146 V). A wider unit leaves ff, where the cold threshold is highest and R lowest, near its threshold. The cell carries 0.4 um a unit.
 
 ## Series resistor
 
