@@ -49,7 +49,7 @@ Cell bench (`make cell CORNER=C`, that is `signoff sim signoff/oshen_tick.toml c
 | R in the cell and the model's choice, ohm | 449, 501 | 581, 582 | 362, 426 |
 | CPU minutes of the bench | 1.3 | 0.5 | 1.3 |
 
-The tail keeps 0.25 V above its vdsat at ss, against the 0.1 V that the cell's budget asks. The older cell's bandwidth rate under the same measure was -8.7 /V at tt, where the model bench read the ring's rate at vbp as -9.65 /V.
+The tail keeps 0.25 V above its vdsat at ss, against the 0.1 V asked of it. The older cell's bandwidth rate under the same measure was -8.7 /V at tt, where the model bench read the ring's rate at vbp as -9.65 /V.
 
 Ring bench with ring_bias's replica as two delay_cell instances (`make ring CORNER=C` on commit 9a92ecc with the bias branch's two commits merged, schematic):
 
