@@ -84,17 +84,17 @@ Bias bench, `make bias CORNER=C` (schematic), at 09678a2 (the circuits of 069962
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| swing at mid code over the 32 bands | 0.384 to 0.417 V | 0.344 to 0.390 V | BFF_SW |
-| band steps, largest overshoot of VREG less vbp | 4.7 % | 9.6 % | BFF_BO |
-| band steps, longest settling to 1 % | 3.9 cycles | 7.2 cycles | BFF_BS |
-| DAC steps (512 to 0, 0 to 1023, 1023 to 512), largest overshoot | 0.1 % | 0.2 % | BFF_DO |
-| DAC steps, longest settling to 1 % | 14.4 cycles | 15.7 cycles | BFF_DS |
-| settling from enable to 1 % | 41.2 cycles | 49.6 cycles | BFF_EN |
-| bias's supply current at band 16, mid code | 1.36 mA | 1.14 mA | BFF_I |
-| bias's frequency noise, 300 kHz to 5 MHz and to 25 MHz | 187, 308 ppm | 208, 350 ppm | BFF_N |
-| cpu_minutes | 6.2 | 5.7 | BFF_C |
+| swing at mid code over the 32 bands | 0.384 to 0.417 V | 0.344 to 0.390 V | 0.424 to 0.476 V |
+| band steps, largest overshoot of VREG less vbp | 4.7 % | 9.6 % | not run |
+| band steps, longest settling to 1 % | 3.9 cycles | 7.2 cycles | not run |
+| DAC steps (512 to 0, 0 to 1023, 1023 to 512), largest overshoot | 0.1 % | 0.2 % | not run |
+| DAC steps, longest settling to 1 % | 14.4 cycles | 15.7 cycles | not run |
+| settling from enable to 1 % | 41.2 cycles | 49.6 cycles | not run |
+| bias's supply current at band 16, mid code | 1.36 mA | 1.14 mA | not run |
+| bias's frequency noise, 300 kHz to 5 MHz and to 25 MHz | 187, 308 ppm | 208, 350 ppm | not run |
+| cpu_minutes | 6.2 | 5.7 | stopped |
 
-The band steps settle in 3 to 4 cycles with a few percent of overshoot, where the trial with 1.8 pF on vbp overshot 65 to 94 % (doc/failures/bias-replica-loop-ringing.md). The DAC steps settle in 13 to 14 cycles because tail_dac's own 50 ns filter sets them (4.6 time constants to 1 %), and the model's DAC step deck sees the ring's frequency follow with a delay of 0.5 to 0.9 cycles and a time constant of 2.7 to 3.4 cycles. The bias is settled 41 cycles after enable at tt, within the regulator's wait of 50, but at ss it takes 49.6 cycles, which leaves no margin, and a band step there overshoots 9.6 % and takes 7.2 cycles.
+At ff the step deck ran 10 CPU minutes without finishing (3.6 at tt) and was stopped, so the bench printed nothing there, and its swing comes from the swing part alone at ffe6c96 (the same circuits). The band steps settle in 3 to 4 cycles at tt with a few percent of overshoot, where the trial with 1.8 pF on vbp overshot 65 to 94 % (doc/failures/bias-replica-loop-ringing.md). The DAC steps settle in 13 to 14 cycles because tail_dac's own 50 ns filter sets them (4.6 time constants to 1 %), and the model's DAC step deck sees the ring's frequency follow with a delay of 0.5 to 0.9 cycles and a time constant of 2.7 to 3.4 cycles. The bias is settled 41 cycles after enable at tt, within the regulator's wait of 50, but at ss it takes 49.6 cycles, which leaves no margin, and a band step there overshoots 9.6 % and takes 7.2 cycles.
 
 ## Bias bench
 
@@ -108,6 +108,9 @@ At tt the bench took 6.2 CPU minutes (the step deck 3.6, the 32 swing runs about
 
 ## Not done
 
-- The bias's share is 6.7 ps at tt against its budget of 3 ps. The replica's tails set the floor, and they belong to the cell. Longer tail and load channels in the cell would cut both their flicker and the ring's sensitivity to vbp (from -9.6 to -6.5 /V with loads at l = 0.3 in the design review's trial), and a third replica cell would take about another 0.4 mA.
-- The sign-off run's loop bench, which gives the power row, was not run with this bias. The bias draws BIAS_MA mA at tt against BEFORE_MA mA before, so the power row's 6.85 mW at tt becomes about POWER_MW mW (the limit is 10).
-- ripple_jitter was not rerun. vbp's capacitor still goes to VREG, and the replica loop holds VREG less vbp.
+- The bias's share is 7 to 9 ps against its budget of 3 ps, and the jitter row (8 ps) is missed at every corner. The replica's tails and the swing reference's sink set the floor. The tails belong to the cell: longer tail and load channels there would cut both their flicker and the ring's sensitivity to vbp (from -9.6 to -6.5 /V with loads at l = 0.3 in the design review's trial). A third replica cell would take about another 0.45 mA, and the sink at l = 2 halves its share but moves the swing over corners.
+- lock_time and lock_flag_time are missed at ss (24.72 and 27.96 us at N = 14), and track_bw_6ps_khz is missed at every corner (443 to 476 kHz). Neither cause was isolated (see Figures).
+- The swing is 0.38 to 0.42 V at tt but 0.34 to 0.39 V at ss and 0.43 to 0.48 V at ff. The generic poly's ratio to high poly makes up only part of the running ring's change over corners.
+- The sign-off run's loop bench, which gives the power row, was not run with this bias. The bias draws 1.36 mA at tt (bias bench, band 16, mid code) against 0.21 mA for the bias of e2adf19 at the same operating point (the bench's noise part, 1.345 against 0.209 mA), so the power row's 6.85 mW at tt would rise by about 2.0 mW, to about 8.9 mW (limit 10).
+- The ripple bench was not rerun. vbp's capacitor still goes to VREG and the replica loop holds VREG less vbp, so ripple_jitter should keep its verdict, but no run shows it.
+- The model bench's transient check of the rate per volt at vbp (NOISE_CHECK=1) was not run.
