@@ -8,4 +8,4 @@ The filter's time constant is about 1.3 us, 65 reference cycles. vbn starts from
 
 ## Fix
 
-No filter on vbn. Its generator runs at four times the current with four times the diode (80 uA), which halves its relative noise, and vsw follows vbn without a filter, so the generator's noise moves the swing reference and the tails together (doc/bias.md).
+No resistor in vbn's path. Its generator runs at four times the current with four times the diode (80 uA), which halves its relative noise, 40 pF of MOS capacitance on vbn against the diode's 1/gm cuts it above about 3 MHz with a time constant of about 55 ns, and vsw follows vbn without a filter, so the generator's noise moves the swing reference and the tails together (doc/bias.md).
