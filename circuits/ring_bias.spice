@@ -49,11 +49,11 @@ xmla3 la1 la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 xmla4 la2 la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmla5 vbp la2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmla6 lm la1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla7 lm lm vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ vdsat near 0.1 V, so the sink stays saturated with vbp at 0.2 V
+xmla8 vbp lm vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmla9 ltail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 88 uA, slews vbp from enable within the regulator's wait
 * Tying vbp to vreg keeps the load gate drive free of VREG ripple and of the ring's kickback.
-xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=130 l=130 $ 34 pF, a loop crossover well below the mirrors' poles
+xmlc vbp vreg sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ 11 pF, as fast as the segmented loads allow without ringing on a band step
 xmlup vbp en vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
