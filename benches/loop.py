@@ -93,8 +93,9 @@ CTRL_OFF = 0x0
 RESET_VALUES = {REG_N: 16, REG_BAND: 16}
 DAC_RESET = 512
 # GAIN: acquisition step in bits 7:4 (2^ACQ accumulator units, 128 to an LSB), final gear's scale of
-# the band table in bits 2:0 (4 takes the table as it is). The logic's reset (ACQ 10, 8 LSB a decision)
-# is sized for the fine search's residual of about 100 codes. The loop deck starts from a preset 4 LSB
+# the band table in bits 2:0 (4 takes the table as it is). The logic's reset (ACQ 8, 2 LSB a decision)
+# is sized by the model's lock sweep for the fine search's residual of about 100 codes and the DAC's
+# path through vbp, about 5 cycles at ss (doc/model.md). The loop deck starts from a preset 4 LSB
 # from the null, where the loop takes half an LSB a decision, as a start near lock calls for.
 LOOP_GAIN = 0x64
 REF_DELAY = 0.25 * T_REF

@@ -16,7 +16,7 @@ EVENT_LOST, EVENT_SLIP, EVENT_END, EVENT_REFERENCE = 1, 2, 4, 8
 
 # PARAMETERS
 # Defaults of the SystemVerilog parameters of oshen_tick_logic
-PULL_IN_WAIT = 12
+PULL_IN_WAIT = 18
 REG_WAIT = 50
 BAND_SETTLE = 4
 FINE_SETTLE = 12
@@ -41,8 +41,8 @@ DIVIDE_BITS = 10
 N_MIN, N_MAX = 12, 16
 
 # Final gear's step by band at GAIN = 4, accumulator units (1/128 LSB), from `python3 -m model.sizing --table`
-FINAL_STEP = (11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28,
-              23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33)
+FINAL_STEP = (14, 15, 17, 17, 19, 17, 17, 16, 16, 16, 17, 18, 19, 19, 20, 20,
+              13, 13, 14, 15, 15, 15, 16, 16, 17, 17, 18, 18, 18, 19, 19, 19)
 FINAL_GAIN = 4
 
 # Search trials: 0 to 4 successive approximation, 5 band 0, 6 and 7 the recount of a tie
@@ -134,7 +134,7 @@ class Twin:
         self.dac_staged = 0
         self.dac_preset = DAC_RESET
         self.gain = 4
-        self.acq = 10
+        self.acq = 8
         self.n_error = 0
         self.restart = 0
         self.events = 0

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module oshen_tick_logic #(
-  parameter int PULL_IN_WAIT  = 12,    // pulses after injection on whose decisions are not used
+  parameter int PULL_IN_WAIT  = 18,    // pulses after injection on whose decisions are not used
   parameter int REG_WAIT      = 50,    // cycles of the ring regulator's wait
   parameter int BAND_SETTLE   = 4,     // cycles from a band change to its count
   parameter int FINE_SETTLE   = 12,    // cycles from a DAC change to its count

@@ -84,7 +84,7 @@ module oshen_tick_regs #(
       dac_staged  <= 8'd0;
       dac_preset  <= DAC_RESET;
       gain        <= 3'd4;
-      acq_gain    <= 4'd10;
+      acq_gain    <= 4'd8;
       n_error     <= 1'b0;
       restart     <= 1'b0;
       events      <= 4'd0;

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))  # the model package, ahead of benches/model.py
 
 import cell  # noqa: E402
 from deck import BenchError  # noqa: E402

@@ -22,12 +22,12 @@ def plant(corner):
 # TABLE IN THE TWIN
 
 def test_final_step_known_answers():
-    assert twin.final_step(4, 0) == 11
-    assert twin.final_step(4, 16) == 23 and twin.final_step(4, 15) == 28
-    assert twin.final_step(5, 31) == 66 and twin.final_step(3, 31) == 16
-    assert twin.final_step(7, 16) == 184
-    # GAIN 0 takes 11 units to 0.69, held at the floor of one unit
-    assert twin.final_step(0, 0) == 1 and twin.final_step(0, 31) == 2
+    assert twin.final_step(4, 0) == 14
+    assert twin.final_step(4, 16) == 13 and twin.final_step(4, 15) == 20
+    assert twin.final_step(5, 31) == 38 and twin.final_step(3, 31) == 9
+    assert twin.final_step(7, 16) == 104
+    # GAIN 0 takes 14 units to 0.875 and 19 to 1.19, both held at the floor of one unit
+    assert twin.final_step(0, 0) == 1 and twin.final_step(0, 31) == 1
 
 
 def test_final_step_refuses_a_band_or_gain_outside_the_logic():
@@ -45,7 +45,7 @@ def test_rtl_table_is_the_twin_table():
 
 
 def test_final_gear_steps_by_the_band_in_use():
-    # preset path at band 3 (11 units) and band 30 (32 units): the same decisions move the accumulator
+    # preset path at band 3 (17 units) and band 30 (19 units): the same decisions move the accumulator
     # by each band's own step once the gear has changed
     moves = {}
     for band in (3, 30):
@@ -62,7 +62,7 @@ def test_final_gear_steps_by_the_band_in_use():
         before = model.acc
         model.step(twin.Inputs(early=1, valid=1))
         moves[band] = before - model.acc
-    assert moves == {3: 11, 30: 32}
+    assert moves == {3: 17, 30: 19}
 
 
 # SIZING

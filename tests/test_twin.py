@@ -98,7 +98,7 @@ def test_reset_values_and_regulator_wait():
     out = bench.out
     assert (out.band, out.dac, out.ldo_en, out.inj_en, out.lock_flag, out.cal_fail, out.state) == \
         (16, 512, 1, 0, 0, 0, twin.WAIT)
-    assert bench.read(twin.GAIN) == 0xA4 and bench.read(twin.CTRL) == 2 and bench.read(twin.DAC_HI) == 2
+    assert bench.read(twin.GAIN) == 0x84 and bench.read(twin.CTRL) == 2 and bench.read(twin.DAC_HI) == 2
     # two edges of the reset synchroniser, then 50 cycles of wait
     bench.run(51)
     assert bench.out.state == twin.WAIT
@@ -431,8 +431,9 @@ def test_second_acquisition_failure_raises_cal_fail():
     # re-entered from the presets after the second alignment's 200 counts
     assert bench.out.state == twin.TRACK and bench.out.dac == 1020 and bench.read(twin.STATUS) & 0x08
     second = ring.run_until(lambda out: out.cal_fail)
-    # from the entry edge: 13 pulses of wait, 200 counts, 2 of holdoff and 200 counts
-    assert first == 6 + 415 and second - first == 415
+    # from the entry edge: PULL_IN_WAIT + 1 pulses of wait (19), 200 counts, 2 of holdoff and 200 counts
+    span = twin.PULL_IN_WAIT + 1 + 200 + 2 + 200
+    assert span == 421 and first == 6 + span and second - first == span
     out = bench.out
     assert (out.state, out.dac, out.band, out.inj_en, out.lock_flag) == (twin.FAIL, 512, 16, 0, 0)
 

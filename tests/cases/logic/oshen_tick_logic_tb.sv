@@ -135,8 +135,8 @@ module oshen_tick_logic_tb;
 
   // FINAL GEAR BY BAND
   // The logic's table written out again: the step at GAIN = 4 for each band, in accumulator units
-  int band_steps [32] = '{11, 11, 11, 11, 12, 12, 13, 16, 14, 20, 21, 23, 23, 25, 25, 28,
-                        23, 20, 21, 22, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33};
+  int band_steps [32] = '{14, 15, 17, 17, 19, 17, 17, 16, 16, 16, 17, 18, 19, 19, 20, 20,
+                        13, 13, 14, 15, 15, 15, 16, 16, 17, 17, 18, 18, 18, 19, 19, 19};
 
   function automatic int final_step_ref(input int gain_now, input int band_now);
     int scaled;
@@ -558,7 +558,7 @@ module oshen_tick_logic_tb;
           "reset: ring regulator on, injection, lock and align low");
     check(div_n === 5'd16 && band === 5'd16 && dac === 10'd512, "reset: N 16, band 16, DAC 512");
     bus_read(ADDR_GAIN, value);
-    check(value === 8'hA4, "reset: GAIN reads A4h, final gear 4 and acquisition 10");
+    check(value === 8'h84, "reset: GAIN reads 84h, final gear 4 and acquisition 8");
     bus_read(ADDR_CTRL, value);
     check(value === 8'd2 && dut.state == STATE_WAIT, "reset: CTRL reads 2, the sequencer waits for the regulator");
     bus_read(ADDR_STATUS, value);
@@ -1057,8 +1057,8 @@ module oshen_tick_logic_tb;
           table_misses++;
       end
     end
-    check(table_misses == 0 && final_step_ref(0, 0) == 1 && final_step_ref(4, 31) == 33
-          && final_step_ref(7, 16) == 184, $sformatf(
+    check(table_misses == 0 && final_step_ref(0, 0) == 1 && final_step_ref(4, 31) == 19
+          && final_step_ref(7, 16) == 104, $sformatf(
           "final step of every band at GAIN 0, 3, 4 and 7 as the table gives it (%0d misses)", table_misses));
     bus_write(ADDR_GAIN, 8'h64);
 

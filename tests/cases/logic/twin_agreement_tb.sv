@@ -3,7 +3,7 @@
 
 module twin_agreement_tb;
 
-  parameter int PULL_IN_WAIT  = 12;
+  parameter int PULL_IN_WAIT  = 18;
   parameter int REG_WAIT      = 50;
   parameter int BAND_SETTLE   = 4;
   parameter int FINE_SETTLE   = 12;
