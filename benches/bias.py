@@ -37,9 +37,10 @@ SMALLEST_STEP = 20e-6       # volts; a smaller step cannot be judged against the
 
 # NOISE DECK
 # The ring's timing rate per volt at each bias input, from the model bench's frozen points at tt
-# (clean-clone sign-off run of e2adf19, N = 16). The weighted sum is the bias's frequency noise as
-# the ring sees it, with the correlation between the inputs kept.
-RATE_PER_V = {"vreg": 10.06, "vbn": -4.85, "vbp": -9.65, "vfine": -0.183}
+# (signoff sim of the model bench at 590f3b0, N = 16, the segmented loads; the older loads of e2adf19
+# gave 10.06, -4.85, -9.65 and -0.183). The weighted sum is the bias's frequency noise as the ring
+# sees it, with the correlation between the inputs kept.
+RATE_PER_V = {"vreg": 2.013, "vbn": 0.187, "vbp": -1.817, "vfine": 0.0075}
 NOISE_BAND = (300e3, 5e6)   # the budget's band for the noise on vbp
 WIDE_BAND = (300e3, 25e6)   # the injection passes a share of the noise up to the jitter band's top
 CONTRIBUTORS = 8

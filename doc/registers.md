@@ -68,10 +68,10 @@ The reference domain toggles a flop every cycle. The `div4` domain synchronises 
 TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 bits and 1000000b below, the middle of the LSB. `dac` is the accumulator's top 10 bits.
 
 - Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge, and again after any slip in the acquisition gear. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
-- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (12), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 14 and is the detector's result for pulse 13.
+- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (18), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 20 and is the detector's result for pulse 19.
 - From then on every rising edge expects a decision. `early` high steps the accumulator down and low steps it up.
-- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 10, which is 1024 or 8 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then takes its step from the band table below, scaled by GAIN[2:0] (reset 4).
-- The reset step is sized by the model for the fine search's residual, about 100 codes at the band where N settles. The transistor decks start from a preset a few codes from the null and write GAIN with the half-LSB step of ACQ 6 first.
+- The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 8, which is 256 or 2 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then takes its step from the band table below, scaled by GAIN[2:0] (reset 4).
+- The reset step and the wait are sized by the model's lock sweep for the fine search's residual, about 100 codes at the band where N settles, and for the DAC's path through vbp, which lags a code by about 5 reference cycles at ss. With 8 LSB a decision the DAC overshot the null by tens of codes within that lag, two held reversals came while the phase still ran, and the loss that followed restarted the search (doc/failures/logic-acquisition-dac-path-lag.md). The transistor decks start from a preset a few codes from the null and write GAIN with the half-LSB step of ACQ 6 first.
 - The accumulator saturates at 0 and at 1FFFFh and never wraps.
 
 | Edge after entry (pulse) | Logic |
@@ -92,7 +92,7 @@ step = max(1, floor(entry x 2^GAIN / 16))
 
 | Bands | 0 to 7 | 8 to 15 | 16 to 23 | 24 to 31 |
 |---|---|---|---|---|
-| Entries | 11 11 11 11 12 12 13 16 | 14 20 21 23 23 25 25 28 | 23 20 21 22 22 23 24 25 | 26 27 28 29 30 31 32 33 |
+| Entries | 14 15 17 17 19 17 17 16 | 16 16 17 18 19 19 20 20 | 13 13 14 15 15 15 16 16 | 17 17 18 18 18 19 19 19 |
 
 An entry gives 300 kHz of tracking bandwidth at 6 ps rms of timing noise at the detector for the N and corner that settle in the band (`python3 -m model.sizing --table`, doc/model.md). GAIN = 4 with any ACQ, as the transistor decks write it (64h and 04h), keeps the table's steps. The band is the one in use in TRACK: the searched band, or the BAND preset on the preset path.
 
@@ -158,7 +158,7 @@ A DAC preset is written as two bytes. DAC_LO only stages the low byte, and the w
 | 2h | BAND | R/W | [4:0] | 16 | Band preset. A write restarts. |
 | 3h | DAC_LO | R/W | [7:0] | 00h | Staged low byte of the DAC preset. Reads the staged byte. No restart. |
 | 4h | DAC_HI | R/W | [1:0] | 2h | DAC preset bits [9:8]. A write commits them with the staged byte and restarts (reset preset 512). |
-| 5h | GAIN | R/W | [7:4], [2:0] | A4h | [2:0] scale of the final gear's band table, 2^(GAIN - 4) (reset 4 takes each band's entry as it is). [7:4] acquisition step of 2^ACQ accumulator units (1/128 DAC LSB each). No restart. |
+| 5h | GAIN | R/W | [7:4], [2:0] | 84h | [2:0] scale of the final gear's band table, 2^(GAIN - 4) (reset 4 takes each band's entry as it is). [7:4] acquisition step of 2^ACQ accumulator units (1/128 DAC LSB each). No restart. |
 | 6h | STATUS | R, W1C | [7:0] | 00h | Status bits below. Writing 1 to bit 2 clears N_ERROR. |
 | 7h | DAC_NOW_LO | R | [7:0] | 00h | Present DAC code bits [7:0]. |
 | 8h | DAC_NOW_HI | R | [1:0] | 2h | Present DAC code bits [9:8]. |
@@ -195,7 +195,7 @@ Every parameter is a parameter of `oshen_tick_logic` and a keyword of `model.twi
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `PULL_IN_WAIT` | 12 | pulses after injection on whose decisions are not used |
+| `PULL_IN_WAIT` | 18 | pulses after injection on whose decisions are not used |
 | `REG_WAIT` | 50 | cycles of the ring regulator's wait |
 | `BAND_SETTLE` | 4 | cycles from a band change to its count's gate |
 | `FINE_SETTLE` | 12 | cycles from a DAC change to its count's gate |
