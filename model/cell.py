@@ -164,6 +164,15 @@ def choose_r(r_on, r_load, c_n, c_p, r_max=None, lift=LIFT, points=GRID_POINTS):
     return best_r, best_bandwidth
 
 
+def resistor_length(r_chosen, r_used, length_used):
+    """Length of the kit resistor, at its own width, that gives r_chosen where length_used gives r_used.
+
+    The poly resistor's value is taken as proportional to its length, which holds within a few percent
+    above a few squares.
+    """
+    return _resistor(r_chosen) * _positive("length_used", length_used) / _positive("r_used", r_used)
+
+
 # COMMAND LINE
 
 def ghz(angular):

@@ -196,3 +196,21 @@ def test_command_line(capsys):
     assert "zero_ghz" in output and "r_chosen_ohm" in output and "=" not in output
     assert cell.main(["--r", "300", "--r-on", "0", "--r-op", "700", "--c-n", "40e-15",
                       "--c-p", "25e-15"]) == 1
+
+
+# RESISTOR GEOMETRY
+
+def test_resistor_length_scales_with_the_value():
+    assert cell.resistor_length(500.0, 250.0, 4.0) == pytest.approx(8.0, rel=1e-12)
+    assert cell.resistor_length(250.0, 500.0, 4.0) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_resistor_length_of_no_resistor_is_zero():
+    assert cell.resistor_length(0.0, 250.0, 4.0) == 0.0
+
+
+@pytest.mark.parametrize("args", [(-1.0, 250.0, 4.0), (500.0, 0.0, 4.0), (500.0, 250.0, -4.0),
+                                  (500.0, None, 4.0), (math.nan, 250.0, 4.0)])
+def test_resistor_length_refuses_bad_values(args):
+    with pytest.raises(ValueError):
+        cell.resistor_length(*args)
