@@ -157,9 +157,15 @@ of the plan added cases A1 to A4. Nothing in this round was eased either.
      - R widens the cell at equal gain but not at the equal swing at which the ring runs, and the
        sizing script picks 570 ohm where the cell carries 236.
      - costs the design's technique
-     - A load that stays linear over the swing and one agreed R, before the core is drawn.
-     - cell bench prints both ratios; layout step
-     - no
+     - A load that stays linear over the swing and one agreed R, before the core is drawn. Built:
+       low-threshold PMOS loads (l 0.35) in segments that follow the band tails, and R of generic
+       poly w 1 l 8.8 (449, 581 and 362 ohm at tt, ss and ff), which is the script's choice at ss,
+       the corner whose room at the top band caps it (582 ohm); at tt and ff the script would take
+       501 and 426 ohm, which would leave ss no vbp for the swing (doc/cell.md).
+     - cell bench prints cell.bw_ratio, cell.bw_ratio_equal_swing and the script's R at each corner
+       (9a92ecc: equal gain 1.191, 1.225 and 1.173, equal swing 1.092, 1.141 and 1.067)
+     - the figures yes; an equal-swing ratio of 1.1 only at ss, listed as cell_equal_swing with
+       its attempts (doc/failures/cell-equal-swing-corners.md)
    * - 16
      - The top band at ss reaches only 6 % over 800 MHz, and an extracted ring runs at 0.45 to
        0.8 of its schematic.
@@ -398,7 +404,8 @@ copy and not kept. No limit was eased.
      - A lock window of 128 cycles. The flag comes at 619 cycles (12.38 us, ``make model-lock``).
        The lock-time table is rebuilt from the model's milestones. The tie recount stays as the
        next lever.
-     - lock_flag_time; the pytest worst case at most 13.5 us; a slipping ring and a neighbouring
+     - lock_flag_time; the pytest worst case (ss, N = 15 since the DAC path slowed, at most
+       14.5 us; tt, N = 13 at most 13.5 us before); a slipping ring and a neighbouring
        harmonic raise no lock (pytest, Icarus self-test, logic bench); the circuit fault still caught
      - yes
    * - 40
@@ -407,8 +414,12 @@ copy and not kept. No limit was eased.
        vreg - vbp moves under 5 uV and the ring's slip under 0.35 codes.
      - costs margin on the brackets
      - Time constants on the nodes that the loop moves within 8 cycles, with the bias's redesign.
-     - bracket decks print vbp's drift, vreg - vbp's drift and the slip drift in codes
-     - the figures yes; the fix with the bias
+       With the segmented loads the replica loop slowed the DAC's path to 21 cycles at ss; the
+       load amplifier's NMOS mirror at w 64 l 2 and 11 pF on vbp bring it to 4.4 cycles
+       (doc/failures/bias-dac-path-segmented-load.md). vbn's corner is about 3 cycles.
+     - bracket decks print vbp's drift, vreg - vbp's drift and the slip drift in codes; the model
+       bench's dac_tau_cycles (590f3b0: 3.00, 4.36 and 2.62 cycles at tt, ss and ff)
+     - yes
    * - 41
      - At tt the brackets put the detector's zero within about 4 ps of the lock point while the pull
        deck read 38.1 ps. The sweep deck shows the detector flipping +17.4 ps from the lock point on
@@ -420,10 +431,99 @@ copy and not kept. No limit was eased.
      - ``make sweep`` at every corner (benches/long.toml); doc/failures/detector-zero-hysteresis.md
      - the measure yes; the fix with the detector's redesign
    * - 42
-     - A run whose last pulse was still outside the 10 ps band made the settled-cycle search return
-       one past the last cycle, and the lock rows crashed with an IndexError.
-     - blocks the lock rows' figures
-     - A run with any pulse outside the band among its last 64 cycles has not settled and prints
-       999 us.
-     - tests/test_settled_cycle.py; ``make model-lock``
+     - Trial, in a copy at tt with the model bench: a low-pass of 3.2 kOhm and 50 pF (1 MHz)
+       between the replica and the ring's vbp cut the bias only from 23.6 to 20.8 ps (16.8 ps with
+       the replica's devices at twice W and L), raised vbn's generator from 3.9 to 11.4 ps, added
+       4.2 ps of the resistor's noise and delayed the DAC's path to 8.3 cycles with an 11.4-cycle
+       time constant, after which the model failed to lock in 3 to 21 of 32 starts at each N. The
+       same trial met a run whose last pulse was still outside the 10 ps band, which made the
+       settled-cycle search return one past the last cycle, and the lock rows crashed with an
+       IndexError.
+     - decides the bias's design; blocks the lock rows' figures
+     - No low-pass between the replica and the ring. The bias is cut at its sources (a full-size
+       replica of two delay cells, the swing reference at 32 long-channel units, vbn's generator at
+       four times the current on 40 pF) and at the ring's sensitivity (segmented loads, -1.8 /V of
+       vbp at tt against -9.6). A run with any pulse outside the band among its last 64 cycles has
+       not settled and prints 999 us.
+     - model bench jitter by source and by bias input at three corners (590f3b0: bias 6.35, 7.22
+       and 5.03 ps, total 7.92, 9.72 and 7.22 ps); ring bench and model bench DAC step response;
+       tests/test_settled_cycle.py; ``make model-lock``
+     - yes; jitter met at tt and ff, missed at ss and listed
+
+Delay cell and bias
+-------------------
+
+The findings below came with the third review, before the ring core is drawn. Each was answered
+with the runs named in its row: the cell bench at 9a92ecc, the ring bench at 42dbc4a and the model
+bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias bench at tt
+(``make bias``, ``benches/long.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - 34
+     - The jitter estimate was 24.4, 22.1 and 29.8 ps against 8 ps, 23.6, 21.0 and 29.2 ps of it
+       from the bias. Injection turns a frequency error y into a timing offset y T_ref / beta, so
+       every frequency source reaches the output flat up to the injection's bandwidth, and the
+       ring moved -9.6 /V of vbp, which sat on 1.8 pF behind a replica loop of several MHz. The
+       free-running ring's figure of merit was about 128.5 dB at tt.
+     - blocks jitter, and tracking_bandwidth through the detector's noise
+     - The ring's rate per volt of vbp cut to -1.8, -1.4 and -2.2 /V by the segmented loads, and
+       the bias's noise cut at its sources (row 42). Jitter 7.92, 9.72 and 7.22 ps, the bias
+       6.35, 7.22 and 5.03 ps of it; vbn 0.25 to 0.81 ps and vfine under 0.02 ps, both under
+       1.5 ps. L(1 MHz) -85.9, -86.7 and -86.0 dBc/Hz, figure of merit 140.5, 140.6 and 140.9 dB.
+     - model bench: jitter_*_ps by source, jitter_node_*_ps and jitter_bias_node_*_ps by bias
+       input, pn_1mhz_dbc and fom_db at three corners (doc/model.md)
+     - yes; jitter missed at ss (bias and regulator), listed
+   * - 36
+     - Over the bands the ring runs as about I^1.02 while the replica moves vbp against the
+       current, so at fixed vbp a larger tail slows the ring at tt and leaves it unchanged at ss:
+       the DAC tunes only through vbp, and any filter on vbp delays it.
+     - blocks every closed-loop row
+     - The DAC keeps its path through vbp, with no filter. The ring bench measures its step at
+       fixed vbp and its step response through vbp at every corner, the model takes delay, time
+       constant, first share and wrong-way share from it, and the model's step deck starts after
+       the ring's start-up drift (200 ns).
+     - ring bench: dac_fixed_vbp_pct, dac_through_vbp_pct, dac_delay_cycles, dac_tau_cycles,
+       dac_first_share, dac_wrong_way_share; model bench (590f3b0): delay 0.50, 0.75 and 0.38
+       cycles, time constant 3.00, 4.36 and 2.62 cycles, no wrong-way share
+     - yes
+   * - 37
+     - A switch shorting a filter during the search would have put 20 pF on the replica's only
+       high-impedance node, with a time constant of about 20 reference cycles against the search's
+       wait of 4.
+     - blocks the band search, or lock_time
+     - No switch and no filter on vbp; the replica loop's band step settles within a few cycles,
+       and with the slower DAC path at ss the acquisition gear steps 2 LSB a decision after a
+       pull-in wait of 18 (doc/failures/logic-acquisition-dac-path-lag.md).
+     - ring bench: vbp_band_step_mv, vbp_band_overshoot_pct, vbp_band_settle_cycles; bias bench
+       band and DAC steps (``make bias``); lock_time and lock_flag_time (590f3b0: flag 13.46,
+       14.36 and 12.86 us)
+     - yes
+   * - 39
+     - A switch opened after the fine search would leave a charge step that the fine search does
+       not count, and at ss a slowing step could take a one-count residual outside the pull-in.
+     - blocks lock_flag_time at ss
+     - No switch was added on vbp or vbn. The band segments' gate switches move with the band
+       bits ahead of the band's count, so the search counts every step they leave.
+     - lock rows at ss (590f3b0: 12.62 us to phase settled, 14.36 us to the flag)
+     - yes
+   * - 43
+     - Second trial at tt: a full-size replica, long-channel references, and loads at l 0.3 cut
+       the bias to 6.8 ps (total 9.3 ps) but dropped the swing to 0.23 to 0.39 V, made the replica
+       overshoot 52 % on a band step, drew 0.47 mA against 0.21 and put the lock flag at 15.04 us.
+     - decides the bias's design
+     - Built in that direction with the swing held: segmented low-threshold loads sized per tail
+       unit, a replica of two whole delay cells, the swing reference at 32 units of l 1 into
+       generic poly, vbp on 11 pF. The swing is 0.41 to 0.50 V at tt over the bands, the bias
+       draws 1.30 mA at tt, and the flag keeps 0.64 us within 15 us at ss.
+     - bias bench swing part and steps at tt; model bench at three corners; the power row of the
+       sign-off run
      - yes

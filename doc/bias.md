@@ -2,7 +2,7 @@
 
 ring_bias sets the ring's two bias voltages. vbn is the tails' gate voltage, from a reference current that VREF forces across kit poly resistors. vbp is the triode loads' gate voltage, which a replica loop sets so that a fully steered cell drops a fixed voltage across its load. The drop, and so the ring's swing, follows VREF and the ratio of two poly resistors, not the sheet resistance. The DAC reaches the ring only through vbp: its current runs through the fine tails of the ring and the replica alike, and the replica moves vbp to keep the swing.
 
-The bias's noise reaches the output almost whole. Injection turns a slow frequency error y into a timing offset y T_ref / beta, so whatever moves the ring's frequency passes flat from the tracking loop's bandwidth up to the injection's (about 4 MHz at beta 0.5), and the ring moves by about -9.6 /V of vbp and -4.6 /V of vbn at tt. The design below cuts the noise at its sources. A low-pass between the replica and the ring would also delay the DAC, and a trial with one no longer locked (design review, row 42).
+The bias's noise reaches the output almost whole. Injection turns a slow frequency error y into a timing offset y T_ref / beta, so whatever moves the ring's frequency passes flat from the tracking loop's bandwidth up to the injection's (about 4 MHz at beta 0.5), and with the older loads the ring moved by about -9.6 /V of vbp and -4.6 /V of vbn at tt. The segmented loads of the delay cell (doc/cell.md) bring that to -1.8 /V of vbp and 0.19 /V of vbn, and the design below cuts the noise at its sources. A low-pass between the replica and the ring would also delay the DAC, and a trial with one no longer locked (design review, row 42).
 
 ## Design
 
@@ -11,10 +11,10 @@ The bias's noise reaches the output almost whole. Injection turns a slow frequen
 | replica | two delay_cell instances, inp at VREG and inn at VSS, outn (y) read by the amplifier | The replica follows the cell's load, series R and capacitors whatever they become. Its tails' noise moves the loads of all four ring cells at once, so two cells halve its power |
 | vbn generator | I_REF of 20 uA from VREF across 60 kOhm, copied four times (xmr2 w 80) into eight diode units (xmn0 w 4 l 1, m 4), 40 pF of MOS capacitance on vbn | Four times the current and the diode halve the generator's relative noise. The capacitor and the diode's 1/gm make a corner of about 3 MHz (about 55 ns), which cuts the generator's noise above the band where the swing reference cancels it |
 | swing reference | 32 tail units at l = 1 (xmsw w 64, about 0.35 mA at tt) into about 1.7 kOhm of generic poly (w 2 l 68.6) from VREG | vsw follows vbn at once and is not filtered, so the generator's noise moves the swing reference and every tail by the same share, and the replica keeps the load's resistance (doc/failures/bias-swing-reference-filter.md). The sink's own thermal noise falls with its current. Units at l = 1 track the tails over corners, and generic poly against the reference's high poly makes up part of the running ring's swing against the replica's drop over temperature (doc/failures/bias-swing-reference-corners.md) |
-| load amplifier | input pair w 32 l 1 in weak inversion, PMOS mirrors w 16 l 2, NMOS mirror w 8 l 4, 88 uA of tail | The mirrors' transconductance is small beside the pair's, so they add little input noise. The tail current slews vbp from enable within the regulator's wait |
-| vbp capacitor | 34 pF of MIM to VREG | It sets the replica loop's crossover well below the mirrors' poles, and it keeps VREG ripple common to the loads' sources and gates |
+| load amplifier | input pair w 32 l 1 in weak inversion, PMOS mirrors w 16 l 2, NMOS mirror w 64 l 2 (nf 4), 88 uA of tail | The mirrors' transconductance is small beside the pair's, so they add little input noise. The NMOS mirror's vdsat is near 0.1 V, so its sink stays saturated with vbp at 0.2 V at the top bands (doc/failures/bias-dac-path-segmented-load.md). The tail current slews vbp from enable within the regulator's wait |
+| vbp capacitor | 11 pF of MIM to VREG (w 74 l 74) | It sets the replica loop's crossover below the mirrors' poles, and it keeps VREG ripple common to the loads' sources and gates. 34 pF, sized against the older, steeper load, slowed the DAC's path to 21 cycles at ss with the segmented loads; 11 pF gives 4.4 cycles there |
 
-The replica shares vbn, vfine and b0..b4 with the ring, and its amplifier holds y at vsw. Every time constant on vbp and vbn is within 8 reference cycles: the replica loop's about 1 cycle, vbn's capacitor about 3, and tail_dac's own filter 2.5. No switch was added, so the fine search counts every step that the band switches leave.
+The replica shares vbn, vfine and b0..b4 with the ring, and its amplifier holds y at vsw. Every time constant on vbp and vbn is within 8 reference cycles: the DAC's path through vbp 3.0, 4.4 and 2.6 cycles at tt, ss and ff (model bench at 590f3b0), vbn's capacitor about 3, and tail_dac's own filter 2.5 of it. No switch was added, so the fine search counts every step that the band switches leave.
 
 ## Noise
 
@@ -35,7 +35,40 @@ The ppm figures are each device's share of the ring's frequency noise from 300 k
 
 The swing reference's sink and the replica's tails are now the largest sources. The replica's tails are the cell's own tail devices (w 2 l 1 units). Their noise moves the load resistance of every ring cell at once, so the replica's two cells give about 5.5 ps while the ring's own devices, its four cells' tails among them, give 4.7 ps in all. The sink is 32 units at l = 1, which keeps its current in step with the tails over corners. At db24830 it was 32 units at l = 2, which gave 2.3 ps in place of 4.0 and a bias line of 6.7 ps at tt, but moved the swing over corners (doc/failures/bias-swing-reference-corners.md).
 
-## Figures
+## Figures with the segmented loads
+
+The design as merged: the bias above with the delay cell's segmented low-threshold loads (doc/cell.md), the logic's acquisition step of 2 LSB a decision and pull-in wait of 18, and the final gear's table from the ring and model runs at 42dbc4a. Model bench, `signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff` at 590f3b0 (schematic, N = 16 for the jitter, two ngspice processes a corner). Jitter and phase noise are estimates from .noise and impulse sensitivity through the sampled loop model.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_rms_ps | at most 8 (stretch 6) | 7.92 | 9.72 | 7.22 |
+| jitter_bias_ps | 3 (the budget) | 6.35 | 7.22 | 5.03 |
+| jitter_ring_ps | | 3.99 | 4.35 | 3.47 |
+| jitter_regulator_ps | | 1.84 | 5.03 | 1.21 |
+| jitter_reference_ps | | 2.09 | 1.37 | 3.72 |
+| jitter_dac_ps | | 1.23 | 1.51 | 0.89 |
+| jitter_dither_ps | | 0.87 | 0.91 | 0.53 |
+| jitter_output_ps | | 0.58 | 0.54 | 0.66 |
+| the bias's share through vbp, vbn and vfine (jitter_bias_node_*_ps) | 1.5 for vbn and vfine | 6.30, 0.25, 0.005 | 7.76, 0.64, 0.012 | 5.64, 0.81, 0.014 |
+| the ring's rate per volt of vbp, vbn and VREG (VREG with the bias following) | | -1.82, 0.19, 2.01 (0.15) | -1.35, -0.28, 1.77 (0.42) | -2.23, -0.93, 2.39 (0.13) |
+| lock_us | at most 15 | 11.00 | 12.62 | 10.32 |
+| lock_flag_us | at most 15 | 13.46 | 14.36 | 12.86 |
+| track_bw_khz | 240 to 360 | 220.6 | 175.1 | 236.2 |
+| track_bw_6ps_khz | 240 to 360 | 343.8 | 283.9 | 261.6 |
+| dac_delay_cycles, dac_tau_cycles | | 0.50, 3.00 | 0.75, 4.36 | 0.38, 2.62 |
+| dac_wrong_way_share | | 0 | 0 | 0 |
+| beta (the model's pull deck) | | 0.51 | 0.32 | 0.64 |
+| pn_1mhz_dbc, free-running, every source | | -85.9 | -86.7 | -86.0 |
+| fom_db | | 140.5 | 140.6 | 140.9 |
+| cpu_minutes | | 13.2 | 14.8 | 14.2 |
+
+The jitter row is met at tt and ff and missed at ss. There the bias (7.2 ps) and the regulator (5.0 ps) are left: the ring's rate per volt of VREG with the bias following is 0.42 /V at ss against 0.15 at tt, so the regulator's noise reaches the ring about three times as strongly. The tracking bandwidth at the estimate's own timing noise is missed at every corner, because the timing noise at the detector is still above the 6 ps for which the final gear's table is sized.
+
+Bias bench at 590f3b0, tt (`make bias CORNER=tt`, schematic): the swing at mid code runs from 0.410 V at band 0 to 0.502 V at band 31; the bias is settled 23.1 cycles after enable; the DAC steps settle to 1 % in 12.8 to 14.4 cycles (tail_dac's own filter) with 0.08 % of overshoot; the band steps settle to 1 % in 8.2 to 11.5 cycles; the bias draws 1.30 mA; 6.2 CPU minutes. With the segmented loads a band step moves VREG less vbp very little, because each band's load segment is switched with its tail: 1.5 mV from band 15 to 16, 22 mV from 15 to 28. The switching of a segment's gate kicks it by 9 to 15 mV for a few cycles, so the bench's overshoot, in % of the step, reads 16 to 978 % (`make bias CORNER=tt PARTS=steps` at 4a035bb, the same circuits). At the ring's -1.8 /V of vbp such a kick is about 2 % of frequency while it lasts, inside the band search's 4 cycles of settling and the first cycles of its count; the model takes the band step as settled and does not see it, and no transistor run of the band search was made on this design. The noise part, with the bench's weights now the rates per volt of the model bench at 590f3b0, gives the bias's frequency noise from 300 kHz to 5 MHz as 139, 158 and 131 ppm at tt, ss and ff (vbp 76, 87 and 71 uV of the bias's own, vbn 31, 36 and 27 uV), and the bias's operating current as 1.28, 1.07 and 1.54 mA. The bias bench was not run at ss or ff with its swing and step parts on this design.
+
+The figures below are the bias's own run on the older cell, before the segmented loads, and stay as its record.
+
+## Figures on the older cell
 
 Model bench, `make model CORNER=C` (signoff sim of the model bench, schematic, N = 16 for the jitter), with the circuits of 0699626. Before: the clean-clone sign-off run of e2adf19.
 
@@ -108,9 +141,8 @@ At tt the bench took 6.2 CPU minutes (the step deck 3.6, the 32 swing runs about
 
 ## Not done
 
-- The bias's share is 7 to 9 ps against its budget of 3 ps, and the jitter row (8 ps) is missed at every corner. The replica's tails and the swing reference's sink set the floor. The tails belong to the cell: longer tail and load channels there would cut both their flicker and the ring's sensitivity to vbp (from -9.6 to -6.5 /V with loads at l = 0.3 in the design review's trial). A third replica cell would take about another 0.45 mA, and the sink at l = 2 halves its share but moves the swing over corners.
-- lock_time and lock_flag_time are missed at ss (24.72 and 27.96 us at N = 14), and track_bw_6ps_khz is missed at every corner (443 to 476 kHz). Neither cause was isolated (see Figures).
-- The swing is 0.38 to 0.42 V at tt but 0.34 to 0.39 V at ss and 0.43 to 0.48 V at ff. The generic poly's ratio to high poly makes up only part of the running ring's change over corners.
-- The sign-off run's loop bench, which gives the power row, was not run with this bias. The bias draws 1.36 mA at tt (bias bench, band 16, mid code) against 0.21 mA for the bias of e2adf19 at the same operating point (the bench's noise part, 1.345 against 0.209 mA), so the power row's 6.85 mW at tt would rise by about 2.0 mW, to about 8.9 mW (limit 10).
-- The ripple bench was not rerun. vbp's capacitor still goes to VREG and the replica loop holds VREG less vbp, so ripple_jitter should keep its verdict, but no run shows it.
+- The jitter row is missed at ss (9.72 ps), where the bias gives 7.2 ps and the regulator 5.0 ps, against the bias's budget of 3 ps. The replica's tails and the swing reference's sink are the largest of the bias's devices. A third replica cell, the sink at l = 2 with the swing held over corners by another means, and a lower rate per volt of VREG at ss are the levers not yet tried.
+- The tracking bandwidth at the estimate's timing noise is missed at every corner (175 to 236 kHz at the worst N).
+- The swing rises with the band, from 0.41 V at band 0 to 0.50 V at band 31 at tt.
+- The bias bench's swing and step parts were run at tt only on this design; its step deck at ff ran 10 CPU minutes without finishing on the older cell and was not tried again.
 - The model bench's transient check of the rate per volt at vbp (NOISE_CHECK=1) was not run.

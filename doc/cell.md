@@ -70,10 +70,27 @@ The equal-swing ratio reaches 1.1 at ss only. The gain that R adds at equal swin
 
 ## Room for the layout
 
-The MIM capacitors are about 40 % of the capacitance that sets the ring's frequency: at ff the bench reads C_N = 118.3 fF and C_P = 58.9 fF at the bandwidth, of which the two 4.2 um capacitors give about 72 fF. An extracted ring that runs at a share k of its schematic has about C / k on these nodes, so removing the capacitors entirely brings it back to the schematic's range for k down to about 0.71. At k = 0.8 the capacitors shrink to about 40 % of their value (about 2.6 um a side). For an extracted ring slower than 0.71 of its schematic, the tail units must grow as well, which raises the power. The range has 5.4 % of margin at ss's top (842.9 MHz) and 2.3 % at ff's bottom (586.0 MHz), and an extracted ring slows both ends alike, so the capacitors are re-centred on the extracted core at ss's top band and then checked at ff's bottom.
+The MIM capacitors are about 40 % of the capacitance that sets the ring's frequency: at ff the bench reads C_N = 118.3 fF and C_P = 58.9 fF at the bandwidth, of which the two 4.2 um capacitors give about 72 fF. An extracted ring that runs at a share k of its schematic has about C / k on these nodes, so removing the capacitors entirely brings it back to the schematic's range for k down to about 0.71. At k = 0.8 the capacitors shrink to about 40 % of their value (about 2.6 um a side). For an extracted ring slower than 0.71 of its schematic, the tail units must grow as well, which raises the power. The range had 5.4 % of margin at ss's top (842.9 MHz) and 2.3 % at ff's bottom (586.0 MHz) before the bias was merged, and has 3.6 % and 1.3 % with it (below), and an extracted ring slows both ends alike, so the capacitors are re-centred on the extracted core at ss's top band and then checked at ff's bottom.
+
+## With the bias as merged
+
+Ring bench in the clean-clone sign-off run of 7bf5ff4 (`bash .ci/run`, schematic), with the bias of doc/bias.md (its NMOS mirror at w 64 l 2 and 11 pF on vbp):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ring.fmin_mhz, band 0 at code 0 (at most 600) | 436.8 | 309.9 | 592.2 |
+| ring.fmax_mhz, band 31 at code 1023 (at least 800) | 1148.1 | 828.7 | 1543.6 |
+| ring.overlap_pct (at least 0.5) | 1.50 | 1.48 | 1.53 |
+| band and code where N = 16 settles | 14, 775 | 30, 412 | 5, 738 |
+| ring core current near 800 MHz, mA | 1.49 | 1.76 | 1.37 |
+| DAC LSB, codes 512 to 528, % | 0.0088 | 0.0089 | 0.0087 |
+| DAC step at fixed vbp and through vbp, % a code | 0.0003, 0.0048 | 0.0001, 0.0032 | -0.0006, 0.0065 |
+| DAC path: delay, time constant (cycles), wrong-way share | 0.59, 2.90, 0 | 0.81, 4.28, 0 | 0.48, 2.50, 0 |
+| CPU minutes of the bench | 13.7 | 14.0 | 15.1 |
+
+The range keeps 3.6 % of margin at ss's top and 1.3 % at ff's bottom. With the segmented loads the DAC has almost no step at fixed vbp (under a tenth of its step through vbp at every corner), so it tunes through vbp alone, and without a wrong-way share. The model bench at 590f3b0 on this cell read the ring's rate per volt of vbp as -1.82, -1.35 and -2.23 /V at tt, ss and ff (against -9.65, -6.64 and -8.86 with the older loads) and the jitter estimate as 7.92, 9.72 and 7.22 ps (doc/bias.md, doc/model.md).
 
 ## Not run
 
-- The model bench was not run on this cell, so the ring's own rate per volt of vbp (the model bench's "ring timing rate per volt at its bias inputs") and the jitter estimate are not measured. The bandwidth's rate per volt above is the cell's, at fixed tail current.
-- The power row was not run. The ring core draws 1.52 mA near 800 MHz at tt (ring bench above), against 1.69 mA for the older cell in the sign-off run of e2adf19, so the cell lowers the power figure by about 0.3 mW before the bias's own changes.
-- The bias bench (swing at every band, vbp's band and DAC steps) was not run on this cell.
+- The equal-swing ratio was not run again after the bias was merged; the cell bench does not include the bias.
+- The series R of res_high_po (doc/failures/cell-equal-swing-corners.md) was not tried.

@@ -113,7 +113,7 @@ The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here `signoff sim signoff/oshen_tick.toml model --corner tt` at 2d3290f (schematic, estimate, the tt column of the table under the node split below: 24.27 ps in all and 23.41 ps from the bias, against 25.21 and 24.37 ps in the table above). The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit.
+`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here `signoff sim signoff/oshen_tick.toml model --corner tt` at 590f3b0 with the segmented loads and the quieter bias (schematic, estimate, the tt column of the last table below: 7.92 ps in all and 6.35 ps from the bias). The figures of the older bias are in the tables above and below it. The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit.
 
 The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
 
@@ -137,6 +137,24 @@ Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f f
 The bias's noise arrives mostly through vbp (28.6 to 30.0 ps alone) and vbn (3.7 to 12.4 ps), and the two partly cancel to the group's 20.8 to 28.3 ps. vbn's share is 2.5 to 8 times its budget line of 1.5 ps. vfine's is within its line, 0.07 to 0.23 ps from the bias and 0.20 to 0.53 ps with the DAC. With the DAC and the regulator added, vbp and VREG each carry 53 to 61 ps. The regulator's noise moves VREG and, through the bias that runs on VREG, vbp the same way, and the ring answers the two with rates of opposite sign, so they cancel to the regulator's own 2.4 to 5.6 ps. Those two node figures are therefore not budgets of their own, and the bias-alone split is the one to read. The swing reference's sink (xmsw) leads at every corner, then the replica's base tail (xmq3) and its band tails, the replica's load (xmq2) and the amplifier's pair (xmla1, xmla2), as in the first estimate.
 
 The figure of merit of 128 to 130 dB lies 20 to 35 dB below published ring oscillators, and the bias makes almost all of the free-running L(1 MHz). These are estimates from .noise and impulse sensitivity (the ring's frozen points and its bias inputs' DC transfers), not a periodic noise analysis, and the split by node and device takes the loop as linear.
+
+With the delay cell's segmented low-threshold loads (doc/cell.md) and the bias of doc/bias.md, the model bench at 590f3b0, `signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 3` with two ngspice processes a corner, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model.jitter_rms_ps | 7.92 | 9.72 | 7.22 |
+| bias (jitter_bias_ps) | 6.35 | 7.22 | 5.03 |
+| ring core, regulator, reference path (ps) | 3.99, 1.84, 2.09 | 4.35, 5.03, 1.37 | 3.47, 1.21, 3.72 |
+| DAC, tracking dither, output path (ps) | 1.23, 0.87, 0.58 | 1.51, 0.91, 0.54 | 0.89, 0.53, 0.66 |
+| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 0.25, 6.30, 0.005, 0.22 | 0.64, 7.76, 0.012, 0.35 | 0.81, 5.64, 0.014, 0.16 |
+| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 0.25, 14.02, 0.03, 14.03 | 0.65, 16.15, 0.05, 18.90 | 0.81, 12.40, 0.09, 11.94 |
+| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | 0.19, -1.82, 0.007, 2.01 | -0.28, -1.35, -0.008, 1.77 | -0.93, -2.23, -0.040, 2.39 |
+| rate per volt at VREG with the bias following (/V) | 0.15 | 0.42 | 0.13 |
+| free-running ring, L(1 MHz), every source (model.pn_1mhz_dbc, dBc/Hz) | -85.95 | -86.70 | -86.03 |
+| model.fom_db (dB) | 140.5 | 140.6 | 140.9 |
+| cpu_minutes | 13.2 | 14.8 | 14.2 |
+
+The loads cut the ring's rate per volt of vbp by 5.3, 4.9 and 4.0 times, and the bias's own devices by about 3 times, so the bias's share fell from 23.4, 20.8 and 28.3 ps to 6.4, 7.2 and 5.0 ps. vbn's share is 0.25 to 0.81 ps and vfine's under 0.02 ps, both under their lines of 1.5 ps. The jitter row (8 ps) is met at tt and ff and missed at ss, where the regulator rose to 5.0 ps: there the VREG and vbp terms cancel less (0.42 /V with the bias following against 0.15 at tt). The stretch figure (6 ps) is missed at every corner. The figure of merit rose by about 12 dB at every corner and is still about 10 dB below the published range.
 
 What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
@@ -259,6 +277,19 @@ At tt and ss the ring slows for a higher code when vbp is held, by 0.59 and 0.74
 The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt. Around the whole `signoff sim` (user time, two processes, one machine), the ring bench took 6.19, 6.47 and 7.37 CPU minutes at tt, ss and ff before the DAC path (c5e51ba, the benches of 7de1ef6 with BENCH_PROCESSES) and 8.09, 7.63 and 8.98 with it, so the net cost is 1.2 to 1.9 CPU minutes a corner.
 
 ## Lock time
+
+The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 18, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a lock window of 128 cycles and the final gear's table by band from the ring and model runs at 42dbc4a. `make model-lock` at 590f3b0 on the committed plant files (model, plant parameters that the model bench measured on the schematic at 42dbc4a, with the segmented loads and the bias of doc/bias.md) gives exactly the model bench's rows at 590f3b0. Worst over both residuals and 16 injection-on phases:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us, N = 12 to 16 | 9.40, 9.34, 9.44, 11.00, 9.32 | 11.40, 10.72, 10.94, 12.62, 10.68 | 9.70, 9.62, 8.82, 8.84, 10.32 |
+| lock_flag_us, N = 12 to 16 | 11.82, 11.82, 11.86, 13.46, 11.82 | 12.74, 12.58, 12.58, 14.36, 12.54 | 12.18, 12.12, 11.34, 11.38, 12.86 |
+| runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
+| latest flag: final gear, lock, flag (cycles) | N = 15: 545, 549, 673 | N = 15: 590, 630, 718 | N = 16: 515, 515, 643 |
+
+Both rows are met at every N and corner. The flag at ss, N = 15 keeps 32 cycles (0.64 us) within 15 us and is later than the 13.5 us that the lock window of 128 cycles was sized to hold: the DAC's slower path through vbp (0.75 cycles of delay and a 4.36-cycle time constant at ss) lengthens the acquisition, and the acquisition step had to come down from 8 LSB a decision, at which the same plant flagged at 24.88 us (doc/failures/logic-acquisition-dac-path-lag.md). The tie's recount in the band search is still the next lever for margin.
+
+The tables below are the earlier logic's.
 
 The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition, a lock window of 128 cycles and the final gear's table by band), `make model-lock` at commit cf9802d on the committed plant files (model, with plant parameters that the model bench measured on the schematic with the default solver). Worst at each corner over N = 12 to 16, both residuals and 16 injection-on phases:
 
