@@ -38,8 +38,12 @@ SPUR_CYCLES = 16
 # The decay fit stops at the first cycle whose remaining error is under a tenth of the step, which came
 # by the fourth pulse after it at every corner, model and transistors alike, in the runs of 277fe59 and
 # f8e64ff, so 5 cycles after the step give every figure of the comparison that 8 gave. 12 cycles ahead of it let the ring pull in from
-# any phase: the untrimmed start at ss still moved the ring by 0.5 ps in the last of them.
+# any phase: the untrimmed start at ss still moved the ring by 0.5 ps in the last of them. With the segmented loads
+# and the bias of 7bf5ff4 the ring at ss starts further from its lock point and the pull's delay side tops out at
+# -64 ps, so after 12 cycles it still moved 14.5 ps a cycle and ran on past the step (doc/failures/loop-step-deck-ss-pull-in.md);
+# ss takes 20 cycles, which at its 0.66 of the error left a pulse brings that under 1 ps.
 STEP_AT_CYCLES = 12
+STEP_AT_CYCLES_BY_CORNER = {"ss": 20}
 STEP_SHOWN = 5
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
@@ -337,9 +341,15 @@ def deck_null(cfg, null, wave):
     return {"null_deck": code, "null_deck_ppm": 1e6 * error / (cfg["n"] * F_REF)}
 
 
+def step_at_cycles(cfg):
+    """Reference cycles ahead of the phase step at the configuration's corner."""
+    return STEP_AT_CYCLES_BY_CORNER.get(cfg.get("corner"), STEP_AT_CYCLES)
+
+
 def step_deck(cfg, band, code):
-    edges = reference_edges(STEP_AT_CYCLES + STEP_SHOWN, REF_DELAY)
-    edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
+    at = step_at_cycles(cfg)
+    edges = reference_edges(at + STEP_SHOWN, REF_DELAY)
+    edges = [edge + (STEP_S if k >= at else 0.0) for k, edge in enumerate(edges)]
     return static_deck(cfg, band, code, edges, "reference phase step", "step")
 
 
@@ -447,8 +457,9 @@ def measure_step(cfg, wave):
     where the ring has long settled from it and no pulse has yet moved it."""
     period = cfg["period"]
     t = wave["time"]
-    first = STEP_AT_CYCLES - STEP_SETTLE_SHOWN
-    last = STEP_AT_CYCLES + STEP_SHOWN - 1
+    at = step_at_cycles(cfg)
+    first = at - STEP_SETTLE_SHOWN
+    last = at + STEP_SHOWN - 1
     samples = REF_DELAY + T_REF * (np.arange(first - 1, last + 1) + 0.5)
     if t[-1] < samples[-1] + period:
         raise BenchError(f"the step run ends at {t[-1] * 1e9:.1f} ns, before its last sample")

@@ -150,6 +150,24 @@ def test_step_response_reads_a_ring_still_settling_before_the_step():
     assert figures["step_settle_ps"] == pytest.approx(8, abs=0.05)
 
 
+def test_step_response_at_ss_reads_after_its_longer_settling():
+    at = loop.STEP_AT_CYCLES_BY_CORNER["ss"]
+    assert at > loop.STEP_AT_CYCLES
+    step_at = loop.REF_DELAY + at * T_REF
+
+    def later(t):
+        cycles = np.clip((t - step_at) / T_REF, 0, None)
+        return np.where(t > step_at, 100e-12 * (1 - 0.5 ** np.ceil(cycles)), 0.0)
+
+    wave = ring_wave(later, (at + loop.STEP_SHOWN) * T_REF)
+    figures = loop.measure_step({"period": T0, "vdd": VDD, "corner": "ss"}, wave)
+    got = [figures[f"step_phase_ps_{k}"] for k in range(loop.STEP_SHOWN)]
+    assert got == pytest.approx([100 * (1 - 0.5 ** (k + 1)) for k in range(loop.STEP_SHOWN)], abs=0.05)
+    # the same wave read on the 12-cycle grid of the other corners sees no step where it looks
+    other = loop.measure_step({"period": T0, "vdd": VDD, "corner": "tt"}, wave)
+    assert other["step_phase_ps_0"] == pytest.approx(0, abs=0.05)
+
+
 def test_step_response_rejects_a_short_run():
     wave = ring_wave(lambda t: 0 * t, (loop.STEP_AT_CYCLES + 3) * T_REF)
     with pytest.raises(BenchError):
