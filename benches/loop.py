@@ -274,7 +274,9 @@ def full_deck(cfg, title, supply, control, stop, steps, data, saved=SAVED):
     step = cfg["period"] / steps
     return f"""* {title}
 {deck.includes(cfg)}
-.option num_threads=1 method=trap
+* rshunt: 1 TOhm from every node to ground (1.5 pA at 1.5 V) lets the operating point converge at ff with
+* injection on, where gmin and source stepping failed (doc/failures/loop-static-deck-op-ff.md)
+.option num_threads=1 method=trap rshunt=1e12
 
 {analog(cfg, supply)}
 {control}
