@@ -572,12 +572,15 @@ def compare_step(cfg, band, code, curve, measured, every=None):
     curve measured at that code, against the transistors' recovery."""
     predicted = predicted_step(cfg, band, code, curve)
     transistors = measured_response(measured)
+    log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
     try:
         result = recovery.compare(predicted, transistors, STEP_S)
     except ValueError as error:
-        raise BenchError(f"phase-step comparison: {error}") from None
+        # the comparison cannot be made, so agreement_pct is not printed and its row fails for want of a
+        # value, while the bench's other figures (spur, power, the pull deck's) are still printed
+        log(f"phase-step comparison not made: {error}")
+        return {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
     ours, theirs = result["model"], result["transistors"]
-    log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
     log(f"first pulse corrects {100 * theirs['first']:.1f} % of the step on transistors, {100 * ours['first']:.1f} % "
         f"in the model; decay constant {theirs['decay_cycles']:.3f} cycles on transistors over "
         f"{theirs['fitted']} cycles, {ours['decay_cycles']:.3f} in the model over {ours['fitted']}")

@@ -218,10 +218,12 @@ def test_compare_step_catches_a_pull_twice_as_strong(tmp_path):
     assert figures["agreement_pct"] > 20
 
 
-def test_compare_step_refuses_a_recovery_of_the_wrong_sign(tmp_path):
+def test_compare_step_prints_no_agreement_for_a_recovery_of_the_wrong_sign(tmp_path, capsys):
+    # the comparison cannot be made: no agreement figure, so its row fails for want of a value, and no crash
     measured = {name: -value for name, value in model_figures(sine_curve(0.08)).items()}
-    with pytest.raises(BenchError, match="transistors"):
-        loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
+    assert "agreement_pct" not in figures and "model_step_phase_ps_0" in figures
+    assert "comparison not made" in capsys.readouterr().err
 
 
 def clock_wave(deviation, stop, step=2e-12):

@@ -79,7 +79,7 @@ Other figures of the same run:
 | series R in the cell, and the model's choice | 236, 570 ohm | 306, 633 ohm | 190, 566 ohm | cell |
 | regulator quiescent current at 3 mA of load | 0.58 mA | 0.55 mA | 0.63 mA | ldo |
 
-The series resistors widen the cell's bandwidth at equal gain and equal tail current, which is the comparison of the reference paper, but not at equal swing at tt and ss: there the triode loads leave triode on the low side, and R buys gain instead (see doc/failures/cell-equal-swing.md). The model picks a larger R than the cell carries, because at equal gain the model's bandwidth only rises with R until the load runs out of room at the top band.
+The series resistors widen the cell's bandwidth at equal gain and equal tail current, which is the comparison of the reference paper, and with the segmented low-threshold loads (doc/cell.md) they also widen it at equal swing, by 1.092, 1.141 and 1.067 at tt, ss and ff; the aim of 1.1 at every corner is met at ss only and stays listed as cell_equal_swing with its attempts (doc/failures/cell-equal-swing-corners.md). The cell carries the R that `model/cell.py` chooses at ss, the corner whose room at the top band caps it, and the bench prints the script's choice at every corner.
 
 ## Tools and set-up
 
