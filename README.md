@@ -20,31 +20,30 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit e2adf19, on the schematic (no block is drawn yet), with an empty HOME and nothing else running: SIGNOFF OPEN, both faults caught, 49.2 minutes of wall time on 8 cores and 336.1 CPU minutes of user time and 2.9 of system time. The same run of f8e64ff on this machine, beside other work for part of it, took 48.6 minutes and 283.9 and 2.9 CPU minutes, so the sign-off run now costs 1.18 times as much (doc/failures/ci-cpu-budget.md, Fourth pass). Since f8e64ff the bracket decks run at every corner, the ripple deck holds static codes in place of the logic, the logic's lock window is 128 cycles and its final gear takes its step from a table by band. The cell, ldo, ring range, pull and phase-step figures equal those of f8e64ff's run. The whole transistor deck's run to settle takes over the specification's 30 CPU minutes a corner, so the sign-off run uses the split's transistor half (two bracket decks at the whole deck's null plus and minus 4 LSB), which gives the spur and power rows, and the split's settling run is not built (doc/loop.md, doc/failures/ci-cpu-budget.md). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them.
+The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: the spec check took 2947 s (49 minutes). It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the ff figures of the pull deck below were measured from the pull deck's output of the clean-clone run of 7bf5ff4 with the bench's own code. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at code 0 | at most 600 MHz | 406.2 | 313.5 | 528.5 | ring | met |
-| range_high, band 31 at code 1023 | at least 800 MHz | 1131.9 | 813.4 | 1550.7 | ring | met |
-| band_overlap | at least 0.5 % | 1.41 | 1.31 | 1.50 | ring | met |
-| cell_bandwidth, with R over without at equal gain and tail current | at least 1.1 | 1.150 | 1.194 | 1.102 | cell | met |
+| range_low, band 0 at code 0 | at most 600 MHz | 436.8 | 309.9 | 592.2 | ring | met |
+| range_high, band 31 at code 1023 | at least 800 MHz | 1148.1 | 828.7 | 1543.6 | ring | met |
+| band_overlap | at least 0.5 % | 1.50 | 1.48 | 1.53 | ring | met |
+| cell_bandwidth, with R over without at equal gain and tail current | at least 1.1 | 1.191 | 1.225 | 1.173 | cell | met |
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| detector_offset (the project's own) | -20 to 20 ps | 38.1 | 29.0 | 14.6 | loop (the pull bench's deck) | unmet at tt and ss, listed |
-| lock_range (the project's own) | at least 0.507 % | 0.369 | 0.269 | 0.522 | loop (the pull bench's deck) | unmet at tt and ss, listed |
-| lock_typical, closed loop on transistors | 1 | not printed | | | loop | listed: the split's settling run is not built; the last whole deck at tt (277fe59) ended 9.3 codes above its null |
-| lock_corners | 1 at every corner | not printed | not run | not run | loop | listed |
-| split_bracket (the project's own), the split's transistor half | 1 | 1 | 0 | 0 | loop | met at tt; missed at ss (the first two judged decisions still pulling in) and ff (both decks above the code that the pulses hold), listed |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -36.0 | -35.7 | -36.3 | loop (the worse bracket deck) | met |
-| power at 800 MHz from 1.8 V | at most 10 mW | 6.85 | | | loop (the worse bracket deck) | met (6.69 at ss and 7.52 at ff, not judged) |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 29.3 | 26.4 | 19.2 | ripple (static codes) | met; stretch (20 ps) missed at tt and ss |
-| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.28 | 9.24 | 9.68 | model | met |
-| lock_flag_time | at most 15 us | 12.40 | 11.10 | 10.84 | model | met, lock window of 128 cycles; the model fault (injection tail m=12 for 22) misses it and is caught |
-| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 59.6 | 76.8 | 58.7 | model | unmet, listed |
-| tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 242.3 | 283.3 | 331.8 | model | met, with the final gear's table by band |
-| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 24.3 | 21.9 | 28.9 | model | unmet, listed: the bias replica's noise on vbp |
-| model_agreement, 100 ps reference step | at most 20 % | 19.0 | 6.3 | 12.5 | loop | met |
+| detector_offset (the project's own) | -20 to 20 ps | 19.5 | 5.9 | 28.4 (7bf5ff4's pull deck) | loop (the pull bench's deck) | unmet at ff, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.480 | 0.319 | 0.761 (7bf5ff4's pull deck) | loop (the pull bench's deck) | unmet at tt and ss, listed |
+| lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
+| split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | no value | loop | missed, listed: every judged decision early in both decks at tt and ss |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -38.2 | no value | loop (the worse bracket deck) | met at tt and ss; no value at ff |
+| power at 800 MHz from 1.8 V | at most 10 mW | 8.59 | | | loop (the worse bracket deck) | met (8.51 at ss, not judged) |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
+| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 11.00 | 12.62 | 10.32 | model | met |
+| lock_flag_time | at most 15 us | 13.46 | 14.36 | 12.86 | model | met |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 220.6 | 175.1 | 236.2 | model | unmet, listed |
+| tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 343.8 | 283.9 | 261.6 | model | met |
+| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.92 | 9.72 | 7.22 | model | met at tt and ff, unmet at ss, listed; stretch missed |
+| model_agreement, 100 ps reference step | at most 20 % | 15.0 | 22.0 | no value | loop | unmet at ss, not measurable at ff, listed |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
@@ -60,23 +59,23 @@ The detector decides on five sixths of stage 1 and one sixth of stage 2. Shares 
 
 doc/plots/tuning.png shows the ring bench's band table at the three corners from the first transistor loop's run, and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop of that run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
 
-Other figures of the same run:
+Other figures of the same run (at ff, the pull deck's figures from the pull deck of 7bf5ff4's run):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| DAC LSB as a share of frequency, codes 512 to 528 (at most 0.011 %) | 0.0094 % | 0.0094 % | 0.0092 % | ring |
-| K_vreg, (df/f)/dVREG near 800 MHz | 0.072 /V | 0.018 /V | 0.114 /V | ring |
-| VREG at the top band and code | 1.4992 V | 1.4991 V | 1.4994 V | ring |
-| ring core current near 800 MHz | 1.69 mA | 1.90 mA | 1.66 mA | ring |
-| band and code of the 800 MHz null, detector loading stage 1 and 2 | 16, 458 | 31, 722 | 8, 360 | loop (pull deck) |
-| pull slope at the lock point (beta), every pulse | 0.49 | 0.28 | 0.56 | loop (pull deck) |
-| spur from the pulse alone, estimate | -33.5 dBc | -33.9 dBc | -34.1 dBc | loop (pull deck) |
-| o1n below the ring's own low during a pulse | 0.29 V | 0.24 V | 0.33 V | loop (pull deck) |
+| DAC LSB as a share of frequency, codes 512 to 528 (at most 0.011 %) | 0.0088 % | 0.0089 % | 0.0087 % | ring |
+| K_vreg, (df/f)/dVREG near 800 MHz | -0.018 /V | 0.057 /V | -0.029 /V | ring |
+| VREG at the top band and code | 1.4991 V | 1.4990 V | 1.4994 V | ring |
+| ring core current near 800 MHz | 1.49 mA | 1.76 mA | 1.37 mA | ring |
+| band and code of the 800 MHz null, detector loading stage 1 and 2 | 15, 369 | 30, 587 | 6, 243 | loop (pull deck) |
+| pull slope at the lock point (beta), every pulse | 0.37 | 0.34 | 0.61 | loop (pull deck) |
+| spur from the pulse alone, estimate | -33.5 dBc | -35.3 dBc | -31.5 dBc | loop (pull deck) |
+| o1n below the ring's own low during a pulse, worst | 0.34 V | 0.25 V | 0.44 V | loop (pull deck) |
 | pulse width | 295 ps | 309 ps | 272 ps | loop (pull deck) |
-| cell bandwidth with R over without at equal swing | 0.995 | 0.950 | 1.146 | cell |
-| cell bandwidth with R | 0.93 GHz | 0.82 GHz | 0.93 GHz | cell |
-| first pole, second pole and zero from `model/cell.py` | 0.96, 15.5, 11.4 GHz | 0.84, 11.1, 8.3 GHz | 0.97, 21.1, 15.6 GHz | cell |
-| series R in the cell, and the model's choice | 236, 570 ohm | 306, 633 ohm | 190, 566 ohm | cell |
+| cell bandwidth with R over without at equal swing | 1.092 | 1.141 | 1.067 | cell |
+| cell bandwidth with R | 0.82 GHz | 0.65 GHz | 1.04 GHz | cell |
+| first pole, second pole and zero from `model/cell.py` | 0.86, 10.5, 8.4 GHz | 0.68, 7.5, 6.0 GHz | 1.10, 14.2, 11.5 GHz | cell |
+| series R in the cell, and the model's choice | 449, 501 ohm | 581, 582 ohm | 362, 426 ohm | cell |
 | regulator quiescent current at 3 mA of load | 0.58 mA | 0.55 mA | 0.63 mA | ldo |
 
 The series resistors widen the cell's bandwidth at equal gain and equal tail current, which is the comparison of the reference paper, and with the segmented low-threshold loads (doc/cell.md) they also widen it at equal swing, by 1.092, 1.141 and 1.067 at tt, ss and ff; the aim of 1.1 at every corner is met at ss only and stays listed as cell_equal_swing with its attempts (doc/failures/cell-equal-swing-corners.md). The cell carries the R that `model/cell.py` chooses at ss, the corner whose room at the top band caps it, and the bench prints the script's choice at every corner.

@@ -102,3 +102,16 @@ The bracket decks now run at ss and ff as well, so the spur row has a figure at 
 | wall time | 48.6 min | | | 49.2 min | | |
 
 The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s, fault check 514 s). It costs 1.18 times the CPU minutes of f8e64ff's run on the same machine, so the target of no more than f8e64ff's is missed. The bracket decks at ss and ff add about 72 CPU minutes, and the cuts take back about 19 on the ripple deck and 5 on the band searches. The ripple deck without d_cosim did not get cheaper per cycle (14.6 CPU minutes for 35 cycles at ss against 11.6 with the logic), so its saving comes from its shorter run alone. Left for the next pass, from the loop bench's notes (doc/loop.md, Cost): a start in lock by a per-corner reference delay, which would shorten the phase-step deck's 12 cycles before the step and the bracket decks' 8 before judging, and a shorter null deck once its drift at the end (2.8 ppm in the last cycle at ss) is removed.
+
+## Fifth pass: the segmented loads and the new bias
+
+`bash .ci/run` in a clean clone of 8d20a0d (empty HOME, 8 cores, the first clean-clone run with the segmented loads, the bias of doc/bias.md and the longer phase-step settling at ss). The spec check took 2947 s, against 2397 s for e2adf19. The loop bench at ff stopped at its phase-step comparison and printed no CPU minutes (doc/failures/loop-static-deck-op-ff.md, signoff/pending under model_agreement). A run of 7bf5ff4 before it, beside other work, hung at ff in the bracket decks' operating point and was stopped.
+
+| Bench, CPU minutes | e2adf19 tt | ss | ff | 8d20a0d tt | ss | ff |
+|---|---|---|---|---|---|---|
+| loop | 54.3 | 54.3 | 56.4 | 63.6 | 67.6 | not printed |
+| ripple | 14.2 | 13.9 | 15.2 | 17.3 | 16.9 | 18.5 |
+| model | 18.4 | 17.2 | 17.3 | 23.4 | 26.2 | 20.2 |
+| ring | | | | 14.7 | 14.7 | 15.7 |
+
+The new circuits cost every transistor bench about 20 % more CPU time a deck: the replica is two whole delay cells where it was a quarter-size half-cell, and each cell has five load segments with their gate switches. The phase-step deck at ss runs 25 cycles in place of 17 (12.2 CPU minutes in a `signoff sim` of the loop bench at ss at 90138e7, against 10.7). The run's whole wall and CPU time are not recorded here because its fault check ran beside a loop bench at ff; the next clean-clone run gives them.
