@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: the spec check took 2947 s (49 minutes). It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the ff figures of the pull deck below were measured from the pull deck's output of the clean-clone run of 7bf5ff4 with the bench's own code. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
+The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: 59.1 minutes of wall time on 8 cores, 418.3 CPU minutes of user time and 3.0 of system time (the spec check 2947 s, the fault check 567 s, which caught both faults and ran beside another loop bench for its last minutes), ending SIGNOFF FAIL. It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the ff figures of the pull deck below were measured from the pull deck's output of the clean-clone run of 7bf5ff4 with the bench's own code. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|

@@ -114,4 +114,4 @@ The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s
 | model | 18.4 | 17.2 | 17.3 | 23.4 | 26.2 | 20.2 |
 | ring | | | | 14.7 | 14.7 | 15.7 |
 
-The new circuits cost every transistor bench about 20 % more CPU time a deck: the replica is two whole delay cells where it was a quarter-size half-cell, and each cell has five load segments with their gate switches. The phase-step deck at ss runs 25 cycles in place of 17 (12.2 CPU minutes in a `signoff sim` of the loop bench at ss at 90138e7, against 10.7). The run's whole wall and CPU time are not recorded here because its fault check ran beside a loop bench at ff; the next clean-clone run gives them.
+The new circuits cost every transistor bench about 20 % more CPU time a deck: the replica is two whole delay cells where it was a quarter-size half-cell, and each cell has five load segments with their gate switches. The phase-step deck at ss runs 25 cycles in place of 17 (12.2 CPU minutes in a `signoff sim` of the loop bench at ss at 90138e7, against 10.7). The whole run took 59.1 minutes of wall time, 418.3 CPU minutes of user time and 3.0 of system time, and ended SIGNOFF FAIL for the loop bench at ff; the fault check (567 s) caught both faults, and ran beside a `signoff sim` of the loop bench at ff for about its last five minutes. Against e2adf19's 49.2 minutes and 339.0 CPU minutes that is 1.20 and 1.23 times as much, inside CI's 120 minutes and just inside the project's 60 on this machine, with the loop bench's ff figures still to be added.
