@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: 59.1 minutes of wall time on 8 cores, 418.3 CPU minutes of user time and 3.0 of system time (the spec check 2947 s, the fault check 567 s, which caught both faults and ran beside another loop bench for its last minutes), ending SIGNOFF FAIL. It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the ff figures of the pull deck below were measured from the pull deck's output of the clean-clone run of 7bf5ff4 with the bench's own code. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
+The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: 59.1 minutes of wall time on 8 cores, 418.3 CPU minutes of user time and 3.0 of system time (the spec check 2947 s, the fault check 567 s, which caught both faults and ran beside another loop bench for its last minutes), ending SIGNOFF FAIL. It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the table's loop figures at ff come from `signoff sim signoff/oshen_tick.toml loop --corner ff` at b1054ba (45.0 CPU minutes), which printed them with model_agreement left without a value. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,19 +31,19 @@ The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
-| detector_offset (the project's own) | -20 to 20 ps | 19.5 | 5.9 | 28.4 (7bf5ff4's pull deck) | loop (the pull bench's deck) | unmet at ff, listed |
-| lock_range (the project's own) | at least 0.507 % | 0.480 | 0.319 | 0.761 (7bf5ff4's pull deck) | loop (the pull bench's deck) | unmet at tt and ss, listed |
+| detector_offset (the project's own) | -20 to 20 ps | 19.5 | 5.9 | 28.4 | loop (the pull bench's deck) | unmet at ff, listed |
+| lock_range (the project's own) | at least 0.507 % | 0.480 | 0.319 | 0.761 | loop (the pull bench's deck) | unmet at tt and ss, listed |
 | lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
-| split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | no value | loop | missed, listed: every judged decision early in both decks at tt and ss |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -38.2 | no value | loop (the worse bracket deck) | met at tt and ss; no value at ff |
-| power at 800 MHz from 1.8 V | at most 10 mW | 8.59 | | | loop (the worse bracket deck) | met (8.51 at ss, not judged) |
+| split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed: every judged decision early in both decks at tt and ss, one early decision below the null at ff |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -38.2 | -36.7 | loop (the worse bracket deck) | met |
+| power at 800 MHz from 1.8 V | at most 10 mW | 8.59 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.18 at ff, not judged) |
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 11.00 | 12.62 | 10.32 | model | met |
 | lock_flag_time | at most 15 us | 13.46 | 14.36 | 12.86 | model | met |
 | tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 220.6 | 175.1 | 236.2 | model | unmet, listed |
 | tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 343.8 | 283.9 | 261.6 | model | met |
 | jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.92 | 9.72 | 7.22 | model | met at tt and ff, unmet at ss, listed; stretch missed |
-| model_agreement, 100 ps reference step | at most 20 % | 15.0 | 22.0 | no value | loop | unmet at ss, not measurable at ff, listed |
+| model_agreement, 100 ps reference step | at most 20 % | 15.0 | 22.0 | no value | loop | unmet at ss; at ff the model's recovery cannot be fitted, so no value; listed |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
@@ -59,7 +59,7 @@ The detector decides on five sixths of stage 1 and one sixth of stage 2. Shares 
 
 doc/plots/tuning.png shows the ring bench's band table at the three corners from the first transistor loop's run, and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop of that run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
 
-Other figures of the same run (at ff, the pull deck's figures from the pull deck of 7bf5ff4's run):
+Other figures of the same run (the loop bench's at ff from its run at b1054ba):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|

@@ -109,7 +109,7 @@ The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s
 
 | Bench, CPU minutes | e2adf19 tt | ss | ff | 8d20a0d tt | ss | ff |
 |---|---|---|---|---|---|---|
-| loop | 54.3 | 54.3 | 56.4 | 63.6 | 67.6 | not printed |
+| loop | 54.3 | 54.3 | 56.4 | 63.6 | 67.6 | 45.0 (signoff sim at b1054ba, beside the fault check for its first minutes) |
 | ripple | 14.2 | 13.9 | 15.2 | 17.3 | 16.9 | 18.5 |
 | model | 18.4 | 17.2 | 17.3 | 23.4 | 26.2 | 20.2 |
 | ring | | | | 14.7 | 14.7 | 15.7 |
