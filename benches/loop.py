@@ -573,13 +573,14 @@ def compare_step(cfg, band, code, curve, measured, every=None):
     predicted = predicted_step(cfg, band, code, curve)
     transistors = measured_response(measured)
     log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
+    figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
     try:
         result = recovery.compare(predicted, transistors, STEP_S)
     except ValueError as error:
         # the comparison cannot be made, so agreement_pct is not printed and its row fails for want of a
         # value, while the bench's other figures (spur, power, the pull deck's) are still printed
         log(f"phase-step comparison not made: {error}")
-        return {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
+        return figures
     ours, theirs = result["model"], result["transistors"]
     log(f"first pulse corrects {100 * theirs['first']:.1f} % of the step on transistors, {100 * ours['first']:.1f} % "
         f"in the model; decay constant {theirs['decay_cycles']:.3f} cycles on transistors over "
@@ -590,7 +591,6 @@ def compare_step(cfg, band, code, curve, measured, every=None):
         "pull": {key: np.asarray(value).tolist() for key, value in curve.items()},
         "pull_every_pulse": {key: np.asarray(value).tolist() for key, value in (every or {}).items()},
     }, indent=1) + "\n")
-    figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
     figures.update({
         "first_correction_pct": 100 * theirs["first"],
         "model_first_correction_pct": 100 * ours["first"],
