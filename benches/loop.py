@@ -562,15 +562,16 @@ def measured_response(measured):
     return np.array([measured[f"step_phase_ps_{k}"] for k in range(STEP_SHOWN)]) * 1e-12
 
 
-def predicted_step(cfg, band, code, curve):
+def predicted_step(cfg, band, code, curve, error):
     params = model_step.parameters(curve, band, code, cfg["n"], cfg["corner"])
-    return model_step.step_response(params, band, code, STEP_SHOWN, cfg["n"], STEP_S)
+    return model_step.step_response(params, band, code, STEP_SHOWN, cfg["n"], STEP_S, error)
 
 
-def compare_step(cfg, band, code, curve, measured, every=None):
+def compare_step(cfg, band, code, curve, measured, error, every=None):
     """The sampled loop model's recovery from the same step, at the same band and code, with the pull
-    curve measured at that code, against the transistors' recovery."""
-    predicted = predicted_step(cfg, band, code, curve)
+    curve measured at that code and the whole deck's free-running error there (error, a share of
+    frequency), against the transistors' recovery."""
+    predicted = predicted_step(cfg, band, code, curve, error)
     transistors = measured_response(measured)
     log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
     figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
@@ -586,7 +587,7 @@ def compare_step(cfg, band, code, curve, measured, every=None):
         f"in the model; decay constant {theirs['decay_cycles']:.3f} cycles on transistors over "
         f"{theirs['fitted']} cycles, {ours['decay_cycles']:.3f} in the model over {ours['fitted']}")
     (cfg["dir"] / "step_comparison.json").write_text(json.dumps({
-        "band": band, "code": code, "step_s": STEP_S,
+        "band": band, "code": code, "step_s": STEP_S, "free_running_error": error,
         "transistors_s": transistors.tolist(), "model_s": predicted.tolist(),
         "pull": {key: np.asarray(value).tolist() for key, value in curve.items()},
         "pull_every_pulse": {key: np.asarray(value).tolist() for key, value in (every or {}).items()},
@@ -677,6 +678,8 @@ def loop_bench(cfg):
         else:
             lanes.append(below)
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above")])
+    elif cfg["n"] == pull.N:
+        lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
     minutes = deck.run_lanes(lanes)
     for name, path in paths.items():
         if path in minutes:
@@ -694,11 +697,16 @@ def loop_bench(cfg):
         # detector_offset and lock_range rows read them
         figures.update({f"pull_{name}": value for name, value in pull_figures.items()})
         figures["pull_beta_window_open"] = curve["beta"]
-        figures.update(compare_step(cfg, band, code, curve, measured, every))
+        # the step deck runs at the band table's null, where the ring runs off N x F_REF by the free deck's error
+        deck_centre()
+        free_error = in_deck["null_deck_ppm"] * 1e-6
+        log(f"free-running error at code {code}: {in_deck['null_deck_ppm']:+.1f} ppm (free deck), given to the model")
+        figures.update(compare_step(cfg, band, code, curve, measured, free_error, every))
 
         # the model with the curve of every pulse, as the pull and model benches take it, for the record
         try:
-            result = recovery.compare(predicted_step(cfg, band, code, every), measured_response(measured), STEP_S)
+            result = recovery.compare(predicted_step(cfg, band, code, every, free_error), measured_response(measured),
+                                      STEP_S)
             figures["agreement_every_pulse_pct"] = result["agreement_pct"]
         except ValueError as error:
             log(f"the model with the curve of every pulse: {error}")

@@ -196,15 +196,15 @@ def sine_curve(amplitude, points=64, lock=10e-12):
     return {"phase_s": phase, "shift_s": shift, "period_s": T0, "lock_s": lock, "offset_s": 0.0, "beta": 0.5}
 
 
-def model_figures(curve):
+def model_figures(curve, error=0.0):
     params = model_step.parameters(curve, 16, 458)
-    response = model_step.step_response(params, 16, 458, loop.STEP_SHOWN)
+    response = model_step.step_response(params, 16, 458, loop.STEP_SHOWN, error=error)
     return {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
 
 
 def test_compare_step_agrees_with_the_model_itself(tmp_path):
     curve = sine_curve(0.08)
-    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, curve, model_figures(curve))
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, curve, model_figures(curve), 0.0)
     assert figures["agreement_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["model_step_phase_ps_0"] == pytest.approx(1e12 * 0.08 * T0 * np.sin(2 * np.pi * 0.08), rel=1e-3)
     saved = json.loads((tmp_path / "step_comparison.json").read_text())
@@ -213,15 +213,26 @@ def test_compare_step_agrees_with_the_model_itself(tmp_path):
 
 def test_compare_step_catches_a_pull_twice_as_strong(tmp_path):
     measured = model_figures(sine_curve(0.04))
-    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured, 0.0)
     assert figures["first_diff_pct"] > 80
     assert figures["agreement_pct"] > 20
+
+
+def test_compare_step_gives_the_model_the_free_running_error(tmp_path):
+    # a ring 800 ppm fast sits off the lock point, where the sine pulls less for the same step
+    curve = sine_curve(0.08)
+    measured = model_figures(curve, 8e-4)
+    held = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, curve, measured, 8e-4)
+    assert held["agreement_pct"] == pytest.approx(0, abs=1e-6)
+    assert json.loads((tmp_path / "step_comparison.json").read_text())["free_running_error"] == 8e-4
+    missed = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, curve, measured, 0.0)
+    assert missed["agreement_pct"] > 3
 
 
 def test_compare_step_prints_no_agreement_for_a_recovery_of_the_wrong_sign(tmp_path, capsys):
     # the comparison cannot be made: no agreement figure, so its row fails for want of a value, and no crash
     measured = {name: -value for name, value in model_figures(sine_curve(0.08)).items()}
-    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured)
+    figures = loop.compare_step({"n": 16, "corner": "tt", "dir": tmp_path}, 16, 458, sine_curve(0.08), measured, 0.0)
     assert "agreement_pct" not in figures and "model_step_phase_ps_0" in figures
     assert "comparison not made" in capsys.readouterr().err
 
