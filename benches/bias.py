@@ -95,18 +95,11 @@ def held_netlist(cfg, drive, enable="vdd"):
     """ldo, bias, DAC and ring core with the ring's outputs held, so that the ring cannot run."""
     held = "\n".join(f"vh_{node} {node} 0 {HELD_LEVEL}" for node in RING_NODES)
     return f"""{deck.includes(cfg)}
-vdd vdd 0 {cfg['vdd']}
-vref vref 0 {cfg['vref']}
-xldo vdd 0 vref vdd vreg ldo
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
+{deck.ring_supplies(cfg)}
 {drive}
 {deck.ring(enable).replace('xbias vreg ', 'xbias vreg_bias ')}
 vbias vreg vreg_bias 0
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
+{deck.D2S_LOADS}
 {deck.DETECTOR_LOAD}
 {held}"""
 

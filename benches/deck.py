@@ -286,6 +286,19 @@ def wrdata(path, vectors):
             f"wrdata {path} {' '.join(vectors)}")
 
 
+def ring_supplies(cfg):
+    """Supply, VREF, the ring's ldo and the injection switches held off."""
+    return (f"vdd vdd 0 {cfg['vdd']}\nvref vref 0 {cfg['vref']}\nxldo vdd 0 vref vdd vreg ldo\n"
+            "vpulse pulse 0 0\nvpulse_b pulse_b 0 1.5")
+
+
+# both d2s on stage 1, each into its next stage's load
+D2S_LOADS = """xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
+xd2s_div vdd 0 o1p o1n vbn clk_div d2s
+cbuf clk_buf 0 10f
+cdiv clk_div 0 15f"""
+
+
 def ring(enable="vdd"):
     """ring_bias, tail_dac and ring_core on VREG, with the codes on nodes b0..b4 and d0..d9."""
     return (f"xbias vreg 0 vref {enable} b0 b1 b2 b3 b4 vfine vbn vbp ring_bias\n"
@@ -349,17 +362,10 @@ def free_running(cfg, band, code, tag, stop=FREE_STOP):
     text = f"""* free-running ring at band {band}, code {code}
 {includes(cfg)}
 .option num_threads=1 method=trap
-vdd vdd 0 {cfg['vdd']}
-vref vref 0 {cfg['vref']}
-xldo vdd 0 vref vdd vreg ldo
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
+{ring_supplies(cfg)}
 {codes}
 {ring()}
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
+{D2S_LOADS}
 {DETECTOR_LOAD}
 .ic v(o1p)=1.5 v(o1n)=1.1
 .control

@@ -83,11 +83,7 @@ def ring_netlist(cfg, band, code, split=False):
         core += [f"vs_{node} {node}_r {node} dc 0" for node in BIAS_NODES]
     core = "\n".join(core)
     return f"""{deck.includes(cfg)}
-vdd vdd 0 {cfg['vdd']}
-vref vref 0 {cfg['vref']}
-xldo vdd 0 vref vdd vreg ldo
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
+{deck.ring_supplies(cfg)}
 {codes}
 {core}
 xd2s_out vdd 0 o1p o1n vbn clk_buf d2s

@@ -69,10 +69,7 @@ xldo_clk vdd 0 vref vdd vregc ldo
 
 * RING
 {deck.ring()}
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
+{deck.D2S_LOADS}
 
 * REFERENCE PATH
 {reference_source(edges, vdd)}

@@ -394,17 +394,10 @@ def path_deck(cfg, name, bands, codes, stop):
     return f"""* DAC path: bands {' '.join(str(v) for _, v in bands)}, codes {' '.join(str(v) for _, v in codes)}
 {deck.includes(cfg)}
 .option num_threads=1 method=trap
-vdd vdd 0 {vdd}
-vref vref 0 {cfg['vref']}
-xldo vdd 0 vref vdd vreg ldo
-vpulse pulse 0 0
-vpulse_b pulse_b 0 1.5
+{deck.ring_supplies(cfg)}
 {sources}
 {deck.ring()}
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-cbuf clk_buf 0 10f
-cdiv clk_div 0 15f
+{deck.D2S_LOADS}
 {deck.DETECTOR_LOAD}
 .ic v(o1p)=1.5 v(o1n)=1.1
 .control
