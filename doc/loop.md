@@ -28,7 +28,7 @@ The bench runs at most three ngspice processes at once: the phase-step deck in o
 
 The ring's phase is read half a reference cycle after each pulse, on the reference grid of before the step, and taken against the last cycle before the step. The ring has settled from its pulse by then, and the next pulse has not yet come, so the reading at cycle k holds exactly k + 1 pulses after the step. The bench checks that every cycle read has one pulse in its first quarter. step_settle_ps is the phase's move over the last cycle before the step.
 
-The model (`model/step.py`) runs the plant of `model/loop.py` at N = 16, at the same band and code, with injection on and the pull curve that the pull deck measured. It settles for 64 cycles from the lock point, takes one cycle of 20 ns + 100 ps and reads the ring's phase in the same way. The model's ring runs at exactly 16 x 50 MHz. The phase-step deck runs at the band table's null, where the whole deck runs -85 ppm off at tt (the run below) and +206 and -557 ppm at ss and ff (doc/failures/loop-null-deck.md), but the bench measures that error only where the whole deck runs. With those errors imposed on the model, the agreement of the runs below moves by 0.4 points at tt (20.5 to 20.1 %), 1.7 at ss and 0.1 at ff, though at ff the first correction's difference grows from 2 to 16 %.
+The model (`model/step.py`) runs the plant of `model/loop.py` at N = 16, at the same band and code, with injection on and the pull curve that the pull deck measured. It settles for 64 cycles from the lock point, takes one cycle of 20 ns + 100 ps and reads the ring's phase in the same way. The phase-step deck runs at the band table's null and not at the whole deck's, so its ring runs off 16 x 50 MHz, and the model's ring runs off by the same share: the free-running error that the free deck measures at that band and code (null_deck_ppm, +4.9, +261 and -148 ppm at tt, ss and ff in the clean-clone run of 8d20a0d). Until 2026-12-25 the model ran at exactly 16 x 50 MHz, which read the agreement at ss at 22.0 % where the error gives 17.0 % (doc/failures/model-step-free-running-error.md).
 
 The model takes the pull only from the pulses with the window open. The pull deck's last two pulses come with the window low, the detector then does not sample, and near the lock point those pulses pull up to 23 ps less (doc/failures/pull-window-low-pulses.md). Every pulse of the phase-step deck after the alignment, and every pulse of a locked loop, comes with the window open.
 
