@@ -136,16 +136,17 @@ def ring_part(nodes=("vreg", "vbn", "vbp", "vfine")):
             "node_groups": {node: {"bias": np.full(17, voltage[node]), "dac": np.full(17, voltage[node] / 4)}
                             for node in nodes},
             "slow_devices": {"m.xbias.xmq3": np.full(17, 1e-5), "m.xbias.xmsw": np.full(17, 2e-5),
-                             "m.xdac.xmm6": np.full(17, 5e-5)}}
+                             "m.xdac.xmm6": np.full(17, 5e-5), "m.xldo.xp1": np.full(17, 3e-5)}}
 
 
 def shaping_inputs():
     import numpy as np
     grid = np.arange(1, 4097) * 50e6 / 8192
-    rates = {"bias": lambda f: np.full_like(np.asarray(f, dtype=float), 1e-10)}
+    rates = {group: lambda f: np.full_like(np.asarray(f, dtype=float), 1e-10) for group in ("bias", "regulator")}
     increment = 1e-10 * (20e-9) ** 2
-    result = {"spectra": {"bias": (grid, np.full_like(grid, increment)), "dither": (grid, np.zeros_like(grid))},
-              "by_source": {"bias": 1e-12}}
+    result = {"spectra": {"bias": (grid, np.full_like(grid, increment)), "regulator": (grid, np.full_like(grid, increment)),
+                          "dither": (grid, np.zeros_like(grid))},
+              "by_source": {"bias": 1e-12, "regulator": 1e-12}}
     return rates, result
 
 
@@ -160,6 +161,15 @@ def test_node_figures_by_node_and_group():
                                        lambda f: 4e-13 + 0 * f), rel=1e-6)
     # the DAC adds a quarter of the power on every node
     assert figures["jitter_node_vbp_ps"] == pytest.approx(figures["jitter_bias_node_vbp_ps"] * 1.25 ** 0.5)
+
+
+def test_largest_devices_by_group(capsys):
+    rates, result = shaping_inputs()
+    bench.node_figures(ring_part(), rates, result)
+    lines = {line.split(" group's")[0]: line for line in capsys.readouterr().err.splitlines() if "largest devices" in line}
+    # xmsw carries twice xmq3's density, and the regulator's listing holds its own device alone
+    assert lines["bias"].index("xmsw") < lines["bias"].index("xmq3") and "xldo" not in lines["bias"]
+    assert "m.xldo.xp1" in lines["regulator"] and "xbias" not in lines["regulator"]
 
 
 def test_node_figures_missing_node_fails():
