@@ -1,4 +1,6 @@
 import math
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -31,6 +33,47 @@ ven_source en_drive 0 1.5
 ren en_drive en 1k
 xdut vdd 0 vref en vreg ldo
 """
+
+
+# LOOP GAIN
+# The amplifier's feedback gate is taken out to its own port and fed from vfb through 1 GH, which
+# closes the loop at DC only; the test signal reaches the gate through 1 F. The gate draws no DC
+# current, so the operating point is that of the closed loop.
+LOOP_GATE = re.compile(r"^(xm2 d2 )vfb( tail .*)$", re.MULTILINE)
+LOOP_LOADS_A = (LOAD_A, 0.0)          # the ring's top band, and the bleed alone
+
+
+def opened_ldo(netlist):
+    """The netlist's ldo as ldo_opened, with vfb and the amplifier's feedback gate vfbx as ports."""
+    if not pathlib.Path(netlist).is_file():
+        raise deck.BenchError(f"{netlist}: no such file")
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\.subckt ldo vdd vss vref en vreg\s*$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise deck.BenchError(f"{netlist}: no ldo subcircuit with ports vdd vss vref en vreg")
+    body, count = LOOP_GATE.subn(r"\1vfbx\2", match.group(1))
+    if count != 1:
+        raise deck.BenchError(f"{netlist}: {count} feedback gates of the form 'xm2 d2 vfb tail' in the ldo, 1 expected")
+    return f".subckt ldo_opened vdd vss vref en vreg vfb vfbx{body}.ends"
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin (degrees) of a loop gain T (complex, on a rising frequency
+    grid, with its phase within 90 degrees of zero at the lowest frequency) at T's first fall through 1."""
+    magnitude = np.abs(loop)
+    phase = np.unwrap(np.angle(loop))
+    if not abs(phase[0]) < math.pi / 2:
+        raise deck.BenchError(f"the loop gain's phase at {frequency[0]:.3g} Hz is {math.degrees(phase[0]):.0f} "
+                              "degrees, so the feedback is not negative there")
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if len(falls) == 0:
+        raise deck.BenchError("the loop gain never falls through 1")
+    k = falls[0]
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    crossing = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
+    # the trim loop lifts the phase above zero below the crossover, so the phase there is taken in (-360, 0]
+    angle = phase[k] + share * (phase[k + 1] - phase[k])
+    return crossing, 180 + math.degrees(-((-angle) % (2 * math.pi)))
 
 
 def run(cfg, name, body):
@@ -114,7 +157,42 @@ linearize {" ".join(vectors)}
              f"vreg ripple {vreg_amplitude * 1e3:.4f} mV peak, "
              f"halves {halves[0] * 1e3:.4f} and {halves[1] * 1e3:.4f} mV")
 
+    # LOOP GAIN
+    stability = {}
+    opened = opened_ldo(cfg["netlist"])
+    for load in LOOP_LOADS_A:
+        name = f"loop_{load * 1e3:g}ma".replace(".", "p")
+        (cfg["dir"] / f"{name}.txt").unlink(missing_ok=True)
+        run(cfg, name, f"""
+.param iref={trim * load / MIRROR_RATIO:.6e}
+vdd_source vdd 0 dc {{vdd}}
+vref_source vref 0 {{vref}}
+ven_source en_drive 0 1.5
+ren en_drive en 1k
+{opened}
+xdut vdd 0 vref en vreg vfb vfbx ldo_opened
+lclose vfb vfbx 1e9
+ctest vfbx vtest 1
+vtest vtest 0 dc 0 ac 1
+{LOAD}
+.control
+set num_threads=1
+ac dec 50 1e4 1e9
+let loopgain = -v(vfb) / v(vfbx)
+set wr_vecnames
+wrdata {name}.txt loopgain
+.endc
+""")
+        data = deck.table(cfg["dir"] / f"{name}.txt")
+        crossing, margin = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+        deck.log(f"loop gain at {load * 1e3:g} mA of load: {20 * math.log10(abs(data[0, 1] + 1j * data[0, 2])):.1f} dB "
+                 f"at {data[0, 0]:.3g} Hz, unity at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
+        stability[load] = (crossing, margin)
+
     return {
+        "unity_mhz": stability[LOAD_A][0] / 1e6,
+        "phase_margin_deg": stability[LOAD_A][1],
+        "phase_margin_bleed_deg": stability[0.0][1],
         "vreg_v": vreg_v,
         "psrr_db": psrr_db,
         "psrr_ac_db": psrr_ac_db,
