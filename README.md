@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on the schematic (no block is drawn yet), with an empty HOME: 59.1 minutes of wall time on 8 cores, 418.3 CPU minutes of user time and 3.0 of system time (the spec check 2947 s, the fault check 567 s, which caught both faults and ran beside another loop bench for its last minutes), ending SIGNOFF FAIL. It is the first run with the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on the new plant. That run did not end SIGNOFF OPEN: the loop bench at ff stopped at its phase-step comparison, whose model could not be fitted there (signoff/pending, model_agreement), so it printed none of its figures at ff and the spur, power, detector_offset, lock_range and split_bracket rows had no value at ff. The bench now prints its other figures when the comparison cannot be made (b1054ba), and that change has not had a clean-clone run yet; the table's loop figures at ff come from `signoff sim signoff/oshen_tick.toml loop --corner ff` at b1054ba (45.0 CPU minutes), which printed them with model_agreement left without a value. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before this change are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
+The table below comes from `bash .ci/run` in a clean clone of commit f11e1d7, on the schematic (no block is drawn yet), with an empty HOME: 69.5 minutes of wall time on 8 cores, 449.7 CPU minutes of user time and 3.4 of system time (the spec check 3285 s, the fault check 854 s, which caught both faults), ending SIGNOFF OPEN with exit 0. That is over the project's 60 minutes on this machine (doc/failures/ci-cpu-budget.md, sixth pass). The circuits are those of the run of 8d20a0d: the delay cell's segmented low-threshold loads (doc/cell.md), the quieter ring bias (doc/bias.md), the logic's acquisition step of 2 LSB a decision with a pull-in wait of 18, and the final gear's table sized on that plant, and every figure they print is that run's to the printed digit. What changed is the phase-step comparison, whose model now runs with the free deck's free-running error (doc/failures/model-step-free-running-error.md), the loop bench at ff, which now prints its figures where the comparison cannot be made, and the ldo bench's loop gain. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). doc/loop.md records the longer runs that the sign-off run leaves out, the whole deck's among them; the figures before the new cell and bias are in the run of e2adf19 (doc/bias.md, doc/cell.md and earlier versions of this table).
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -31,10 +31,12 @@ The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on
 | psrr at 5 MHz | at least 26 dB | 37.9 | 34.9 | 39.1 | ldo | met, with a transistor mirror as the load |
 | regulated_rail | 1.45 to 1.55 V | 1.4992 | 1.4990 | 1.4995 | ldo | met |
 | psrr_mismatch, 10 samples | at least 26 dB | | 34.7 to 35.5 | | ldo | met |
+| ldo_phase_margin (the project's own), fast loop at 3 mA | at least 45 degrees | 56.2 | 58.3 | 55.0 | ldo | met; unity gain at 28.2, 22.1 and 35.0 MHz |
+| ldo_phase_margin_bleed (the project's own), the bleed alone as load | at least 45 degrees | 49.2 | 53.4 | 47.2 | ldo | met |
 | detector_offset (the project's own) | -20 to 20 ps | 19.5 | 5.9 | 28.4 | loop (the pull bench's deck) | unmet at ff, listed |
 | lock_range (the project's own) | at least 0.507 % | 0.480 | 0.319 | 0.761 | loop (the pull bench's deck) | unmet at tt and ss, listed |
 | lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
-| split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed: every judged decision early in both decks at tt and ss, one early decision below the null at ff |
+| split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed: every judged decision early in both decks at tt and ss, all early above the null and one early below it at ff |
 | spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -38.2 | -36.7 | loop (the worse bracket deck) | met |
 | power at 800 MHz from 1.8 V | at most 10 mW | 8.59 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.18 at ff, not judged) |
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
@@ -43,15 +45,15 @@ The table below comes from `bash .ci/run` in a clean clone of commit 8d20a0d, on
 | tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 220.6 | 175.1 | 236.2 | model | unmet, listed |
 | tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 343.8 | 283.9 | 261.6 | model | met |
 | jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.92 | 9.72 | 7.22 | model | met at tt and ff, unmet at ss, listed; stretch missed |
-| model_agreement, 100 ps reference step | at most 20 % | 15.0 | 22.0 | no value | loop | unmet at ss; at ff the model's recovery cannot be fitted, so no value; listed |
+| model_agreement, 100 ps reference step | at most 20 % | 15.0 | 16.9 | no value | loop | met at tt and ss; at ff both recoveries fall under a tenth of the step after one pulse, so no decay can be fitted and no value is printed; listed |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
 | duty, flow rows | | | | | | not built, listed in signoff/pending |
 
-The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner at 42dbc4a (tests/cases/logic/plant_*.json): 11.00, 12.62 and 10.32 us to phase settled and 13.46, 14.36 and 12.86 us to the flag, as the sign-off run of 8d20a0d gave. With the slower DAC path through vbp at ss the acquisition gear steps 2 LSB a decision after a pull-in wait of 18 pulses; at 8 LSB the same plant flagged at 24.88 us at ss (doc/failures/logic-acquisition-dac-path-lag.md). The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
+The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (5/16 of a count above 16N) and 16 injection-on phases. `make model-lock` runs the same sweep on the plant parameters that the model bench wrote at each corner at 42dbc4a (tests/cases/logic/plant_*.json): 11.00, 12.62 and 10.32 us to phase settled and 13.46, 14.36 and 12.86 us to the flag, as the sign-off runs of 8d20a0d and f11e1d7 gave. With the slower DAC path through vbp at ss the acquisition gear steps 2 LSB a decision after a pull-in wait of 18 pulses; at 8 LSB the same plant flagged at 24.88 us at ss (doc/failures/logic-acquisition-dac-path-lag.md). The lock figures hold with the fine search aimed above 16N, a new alignment after a slip in acquisition and the acquisition gear ending on its second held reversal (doc/failures/model-slow-residual-beyond-advance.md, logic-slip-after-alignment.md, logic-acquisition-transit-reversal.md). The logic bench runs the RTL in Icarus under cocotb around the same model, with the plant fitted at tt, ss and ff (tests/cases/logic/plant_*.json, generated by the model bench), and checks the RTL against the twin at every edge.
 
-The whole transistor deck with the logic in d_cosim (`make loop`) is judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). Its last sign-off run at tt (clean clone of 277fe59, as 44741d7 and f5d3e0d) stepped the DAC from 462 down to 457 and up to 474 at half an LSB a decision and ended at 469, 9.3 codes above that null, so it read locked 0; earlier runs and the runs at ss and ff are in doc/loop.md. In the sign-off run of 8d20a0d the split's transistor half that replaced it held static codes 4 LSB either side of the whole deck's null (368.9 at tt): every judged decision read early in both decks at tt and ss, so split_bracket is missed (signoff/pending), each of the 16 judged cycles held 16 output cycles, and the worse deck gave -38.2 dBc and 8.59 mW at tt. The bias draws about 1.3 mA more than the bias of e2adf19, which gave 6.85 mW. The power excludes the logic, which runs in d_cosim, and the reference source.
+The whole transistor deck with the logic in d_cosim (`make loop`) is judged against the null of the whole deck itself (injection off, run beside the loop deck: 459.7 at tt, where the band table's light deck gives 458; doc/failures/loop-null-deck.md). Its last sign-off run at tt (clean clone of 277fe59, as 44741d7 and f5d3e0d) stepped the DAC from 462 down to 457 and up to 474 at half an LSB a decision and ended at 469, 9.3 codes above that null, so it read locked 0; earlier runs and the runs at ss and ff are in doc/loop.md. In the sign-off runs of 8d20a0d and f11e1d7 the split's transistor half that replaced it held static codes 4 LSB either side of the whole deck's null (368.9 at tt): every judged decision read early in both decks at tt and ss, so split_bracket is missed (signoff/pending), each of the 16 judged cycles held 16 output cycles, and the worse deck gave -38.2 dBc and 8.59 mW at tt. The bias draws about 1.3 mA more than the bias of e2adf19, which gave 6.85 mW. The power excludes the logic, which runs in d_cosim, and the reference source.
 
 The sign-off run of 82e99d3 is the first with tail_dac's LSB bits steered into a dump diode, which removed a glitch of about 32 LSB at a major carry that had kicked the tt loop's phase by up to 25 ps (doc/failures/dac-lsb-carry-glitch.md). Its tt loop stopped acquisition 1.7 codes below the null instead of 3 or more, then stepped up to 464, 4.3 codes above, with every decision of the last 39 cycles late: locked 0, drift -3.9 ps, spur -36.7 dBc, power 6.83 mW, 38.0 CPU minutes for the loop deck. One DAC code moves the settled phase by under 1 ps at tt, so 4 LSB is about 3.5 ps of detector zero (doc/failures/loop-detector-zero-per-code.md).
 

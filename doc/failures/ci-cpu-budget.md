@@ -115,3 +115,28 @@ The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s
 | ring | | | | 14.7 | 14.7 | 15.7 |
 
 The new circuits cost every transistor bench about 20 % more CPU time a deck: the replica is two whole delay cells where it was a quarter-size half-cell, and each cell has five load segments with their gate switches. The phase-step deck at ss runs 25 cycles in place of 17 (12.2 CPU minutes in a `signoff sim` of the loop bench at ss at 90138e7, against 10.7). The whole run took 59.1 minutes of wall time, 418.3 CPU minutes of user time and 3.0 of system time, and ended SIGNOFF FAIL for the loop bench at ff; the fault check (567 s) caught both faults, and ran beside a `signoff sim` of the loop bench at ff for about its last five minutes. Against e2adf19's 49.2 minutes and 339.0 CPU minutes that is 1.20 and 1.23 times as much, inside CI's 120 minutes and just inside the project's 60 on this machine, with the loop bench's ff figures still to be added.
+
+## Sixth pass: over 60 minutes again
+
+`bash .ci/run` in a clean clone of f11e1d7 (empty HOME, 8 cores) ended SIGNOFF OPEN with exit 0 in 69.5 minutes of wall time, 449.7 CPU minutes of user time and 3.4 of system time. The spec check took 3285 s and the fault check 854 s, against 2947 s and 567 s for 8d20a0d. That is over the project's 60 minutes on this machine. The circuits are those of 8d20a0d. The loop bench at ff now runs to its end (it stopped at its comparison in 8d20a0d's run after its decks had run), the free deck feeds the model's phase-step comparison, and the ldo bench runs two small AC decks more a sample.
+
+| Bench, CPU minutes | f11e1d7 tt | ss | ff |
+|---|---|---|---|
+| loop | 64.4 | 69.2 | 68.6 |
+| of it, phase step, pull, free, upper and lower bracket deck | 10.1, 9.4, 9.8, 16.1, 16.1 | 16.0, 9.4, 9.7, 15.8, 15.9 | 11.3, 9.4, 10.4, 16.5, 16.8 |
+| ripple | 17.0 | 16.7 | 19.5 |
+| model | 24.6 | 28.0 | 25.1 |
+| ring | 14.7 | 14.7 | 15.7 |
+| the fault's model runs | 23.3 | 22.5 | 23.0 |
+
+Where the time went:
+
+- The benches use 450 CPU minutes, so 8 cores need at least 56 minutes even when every core is busy from start to end.
+- The loop bench at ff took 68.6 CPU minutes here against 45.0 in a `signoff sim` of it alone at b1054ba. With up to 23 ngspice processes on 8 cores in the first 45 minutes, the same decks cost about 1.5 times as much.
+- The model bench at ff queued behind the ripple benches and started 29.5 minutes into the spec check, which it held alone for its last 6 minutes.
+- At ss the model bench's DAC-path deck did not see the start-up drift end by 200 ns, so it ran its 600 ns plain run and a second step deck (13.2 CPU minutes against 4.6 at tt).
+- The fault check runs the model bench at all three corners once more (69 CPU minutes in 854 s).
+
+Tried and not kept: the static decks at 100 time steps a ring period in place of 200. A `signoff sim` of the loop bench in a copy of f11e1d7, changed to run the free deck both ways at tt and ss, put the free-running ring 307 ppm (tt) and 303 ppm (ss) slower at 100 steps, which is 6.6 and 9.8 LSB. The free deck took 4.3 CPU minutes at 100 steps against 7.3 at 200. The bracket decks sit 4 LSB either side of the null that the free deck measures, and the phase-step comparison takes the free deck's error, so every deck that is compared with another must keep one step, and the saving is only 42 % of a deck.
+
+What would bring it down, none of it built: the static decks started in lock by a per-corner reference delay (shorter settling in the phase-step deck at ss and in the bracket decks), the DAC-path deck's step placed after the drift at ss from the start, and fewer ngspice processes at once so that each costs less.

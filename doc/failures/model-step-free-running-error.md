@@ -22,4 +22,4 @@ At ff the transistors recover within two pulses (74.85, 97.97, 102.24, 99.85 and
 
 ## Fix
 
-The loop bench gives the model the free deck's error at the step deck's code (null_deck_ppm), and the free deck runs wherever the phase-step deck runs. The comparison at ff stays without a value.
+The loop bench gives the model the free deck's error at the step deck's code (null_deck_ppm), and the free deck runs wherever the phase-step deck runs. In the clean-clone run of f11e1d7 (`bash .ci/run`, schematic) the model with the free deck's +4.9, +261.4 and -148.4 ppm read the agreement at 14.98 % at tt (first correction 54.8 % against 52.1 %, decay 0.981 against 1.154 cycles) and 16.94 % at ss (37.3 % against 31.9 %, decay 1.921 against 2.086 cycles), and at ff the comparison stays without a value.
