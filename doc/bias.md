@@ -64,7 +64,21 @@ The design as merged: the bias above with the delay cell's segmented low-thresho
 
 The jitter row is met at tt and ff and missed at ss. There the bias (7.2 ps) and the regulator (5.0 ps) are left: the ring's rate per volt of VREG with the bias following is 0.42 /V at ss against 0.15 at tt, so the regulator's noise reaches the ring about three times as strongly. The tracking bandwidth at the estimate's own timing noise is missed at every corner, because the timing noise at the detector is still above the 6 ps for which the final gear's table is sized.
 
-Bias bench at 590f3b0, tt (`make bias CORNER=tt`, schematic): the swing at mid code runs from 0.410 V at band 0 to 0.502 V at band 31; the bias is settled 23.1 cycles after enable; the DAC steps settle to 1 % in 12.8 to 14.4 cycles (tail_dac's own filter) with 0.08 % of overshoot; the band steps settle to 1 % in 8.2 to 11.5 cycles; the bias draws 1.30 mA; 6.2 CPU minutes. With the segmented loads a band step moves VREG less vbp very little, because each band's load segment is switched with its tail: 1.5 mV from band 15 to 16, 22 mV from 15 to 28. The switching of a segment's gate kicks it by 9 to 15 mV for a few cycles, so the bench's overshoot, in % of the step, reads 16 to 978 % (`make bias CORNER=tt PARTS=steps` at 4a035bb, the same circuits). At the ring's -1.8 /V of vbp such a kick is about 2 % of frequency while it lasts, inside the band search's 4 cycles of settling and the first cycles of its count; the model takes the band step as settled and does not see it, and no transistor run of the band search was made on this design. The noise part, with the bench's weights now the rates per volt of the model bench at 590f3b0, gives the bias's frequency noise from 300 kHz to 5 MHz as 139, 158 and 131 ppm at tt, ss and ff (vbp 76, 87 and 71 uV of the bias's own, vbn 31, 36 and 27 uV), and the bias's operating current as 1.28, 1.07 and 1.54 mA. The bias bench was not run at ss or ff with its swing and step parts on this design.
+Bias bench at 590f3b0, tt (`make bias CORNER=tt`, schematic): the swing at mid code runs from 0.410 V at band 0 to 0.502 V at band 31; the bias is settled 23.1 cycles after enable; the DAC steps settle to 1 % in 12.8 to 14.4 cycles (tail_dac's own filter) with 0.08 % of overshoot; the band steps settle to 1 % in 8.2 to 11.5 cycles; the bias draws 1.30 mA; 6.2 CPU minutes. With the segmented loads a band step moves VREG less vbp very little, because each band's load segment is switched with its tail: 1.5 mV from band 15 to 16, 22 mV from 15 to 28. The switching of a segment's gate kicks it by 9 to 15 mV for a few cycles, so the bench's overshoot, in % of the step, reads 16 to 978 % (`make bias CORNER=tt PARTS=steps` at 4a035bb, the same circuits). At the ring's -1.8 /V of vbp such a kick is about 2 % of frequency while it lasts, inside the band search's 4 cycles of settling and the first cycles of its count; the model takes the band step as settled and does not see it, and no transistor run of the band search was made on this design. The noise part, with the bench's weights now the rates per volt of the model bench at 590f3b0, gives the bias's frequency noise from 300 kHz to 5 MHz as 139, 158 and 131 ppm at tt, ss and ff (vbp 76, 87 and 71 uV of the bias's own, vbn 31, 36 and 27 uV), and the bias's operating current as 1.28, 1.07 and 1.54 mA. 
+
+The same parts at ss and ff (`make bias CORNER=C PARTS=swing,steps` at 454eb9f, the same circuits, schematic):
+
+| Figure | tt (590f3b0) | ss | ff |
+|---|---|---|---|
+| swing at mid code, band 0 to band 31 (V) | 0.410 to 0.502 | 0.439 to 0.534 | 0.396 to 0.488 |
+| enable to settled, 1 % (cycles) | 23.1 | 28.2 | 18.6 |
+| DAC steps to 1 % (cycles) | 12.8 to 14.4 | 14.3 to 15.8 | 11.2 to 12.8 |
+| DAC overshoot (%) | 0.08 | 0.18 | 0.03 |
+| band steps to 1 % (cycles) | 8.2 to 11.5 | 10.6 to 15.5 | 5.1 to 9.1 |
+| bias current (mA) | 1.30 | 1.09 | 1.57 |
+| CPU minutes | 6.2 | 6.8 | 15.4 |
+
+The band steps' kick on VREG less vbp is of the same size at ss and ff: from band 16 to 15 the step is 0.7 mV at ss and the overshoot 1420 % of it, about 10 mV, and 300 to 332 % of 3.5 mV at ff. At ss the DAC's path is the slowest, as the model bench's DAC-path deck also reads. The largest band step, from band 15 to 28 (21 mV), takes 10.6 cycles to 1 % at ss and 6.3 at ff, against the band search's 4 cycles of settling; how much of that reaches the search's count was not run on transistors.
 
 The figures below are the bias's own run on the older cell, before the segmented loads, and stay as its record.
 
@@ -144,5 +158,5 @@ At tt the bench took 6.2 CPU minutes (the step deck 3.6, the 32 swing runs about
 - The jitter row is missed at ss (9.72 ps), where the bias gives 7.2 ps and the regulator 5.0 ps, against the bias's budget of 3 ps. The replica's tails and the swing reference's sink are the largest of the bias's devices. A third replica cell, the sink at l = 2 with the swing held over corners by another means, and a lower rate per volt of VREG at ss are the levers not yet tried.
 - The tracking bandwidth at the estimate's timing noise is missed at every corner (175 to 236 kHz at the worst N).
 - The swing rises with the band, from 0.41 V at band 0 to 0.50 V at band 31 at tt.
-- The bias bench's swing and step parts were run at tt only on this design; its step deck at ff ran 10 CPU minutes without finishing on the older cell and was not tried again.
+- The bias bench's swing and step parts ran at tt at 590f3b0 and at ss and ff at 454eb9f (table above); on the older cell its step deck at ff had run 10 CPU minutes without finishing.
 - The model bench's transient check of the rate per volt at vbp (NOISE_CHECK=1) was not run.
