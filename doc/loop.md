@@ -43,6 +43,8 @@ The decay constant is what the loop depends on. Each pulse removes a share 1 - e
 
 ### Figures
 
+The latest figures come from `bash .ci/run` in a clean clone of f11e1d7 (schematic, the segmented loads and the bias of doc/bias.md, the model with the free deck's error): first correction 52.1 % on transistors and 54.8 % in the model at tt, 31.9 and 37.3 % at ss, 74.85 % and 67.8 % at ff; decay constant 1.154 and 0.981 cycles at tt, 2.086 and 1.921 at ss; agreement_pct 15.0 % at tt and 16.9 % at ss, and no value at ff, where both recoveries fall under a tenth of the step after one pulse (doc/failures/model-step-free-running-error.md). The table below is the run of 277fe59 on the older cell and bias.
+
 `bash .ci/run` in a clean clone of 277fe59, schematic, the pull deck at 100 steps a period (the pull bench's), every figure else as in the runs of 3910f98 below. The transistors' phases are those of 3910f98 to the printed digits; the model's moved with the pull curve.
 
 | Figure | tt | ss | ff |
