@@ -27,12 +27,12 @@ vload_probe vreg nsink 0
 cw_nref nref 0 5f
 """
 
-DUT = """
+DRIVE = """
 vref_source vref 0 {vref}
 ven_source en_drive 0 1.5
 ren en_drive en 1k
-xdut vdd 0 vref en vreg ldo
 """
+DUT = DRIVE + "xdut vdd 0 vref en vreg ldo\n"
 
 
 # LOOP GAIN
@@ -165,11 +165,7 @@ linearize {" ".join(vectors)}
         (cfg["dir"] / f"{name}.txt").unlink(missing_ok=True)
         run(cfg, name, f"""
 .param iref={trim * load / MIRROR_RATIO:.6e}
-vdd_source vdd 0 dc {{vdd}}
-vref_source vref 0 {{vref}}
-ven_source en_drive 0 1.5
-ren en_drive en 1k
-{opened}
+vdd_source vdd 0 dc {{vdd}}{DRIVE}{opened}
 xdut vdd 0 vref en vreg vfb vfbx ldo_opened
 lclose vfb vfbx 1e9
 ctest vfbx vtest 1
@@ -184,9 +180,10 @@ wrdata {name}.txt loopgain
 .endc
 """)
         data = deck.table(cfg["dir"] / f"{name}.txt")
-        crossing, margin = phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
-        deck.log(f"loop gain at {load * 1e3:g} mA of load: {20 * math.log10(abs(data[0, 1] + 1j * data[0, 2])):.1f} dB "
-                 f"at {data[0, 0]:.3g} Hz, unity at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
+        frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        crossing, margin = phase_margin(frequency, gain)
+        deck.log(f"loop gain at {load * 1e3:g} mA of load: {20 * math.log10(abs(gain[0])):.1f} dB "
+                 f"at {frequency[0]:.3g} Hz, unity at {crossing / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
         stability[load] = (crossing, margin)
 
     return {

@@ -254,10 +254,12 @@ def node_figures(ring_part, rates, result):
         "bias alone): " + ", ".join(f"{node} {figures[f'jitter_node_{node}_ps']:.2f} ps "
                                     f"({figures[f'jitter_bias_node_{node}_ps']:.2f} ps)" for node in noise.BIAS_NODES)
         + f"; the bias group together {result['by_source']['bias'] * 1e12:.2f} ps, whose nodes are correlated")
-    for group, prefix in (("bias", "xbias."), ("regulator", "xldo")):
+    prefixes = dict(noise.GROUPS)
+    for group in ("bias", "regulator"):
         shaping = jitter.loop_shaping(result["spectra"], rates[group], group)
         devices = {device: jitter.shaped_rms(shaping, jitter.log_interpolator(frequency, density ** 2))
-                   for device, density in ring_part["slow_devices"].items() if prefix in device}
+                   for device, density in ring_part["slow_devices"].items()
+                   if any(prefix in device for prefix in prefixes[group])}
         largest = sorted(devices, key=devices.get, reverse=True)[:DEVICES_LOGGED]
         log(f"{group} group's largest devices, 10 kHz to 25 MHz through the loop: " + ", ".join(
             f"{device} {devices[device] * 1e12:.2f} ps" for device in largest))
