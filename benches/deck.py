@@ -1,3 +1,4 @@
+import fcntl
 import math
 import os
 import pathlib
@@ -5,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 
@@ -133,6 +135,39 @@ def _command(deck):
     return prefix + ["ngspice", "-b", deck.name]
 
 
+# SLOTS
+# No more ngspice processes run at once on the machine than it has cores, whichever bench or run starts
+# them, because every process beyond that slows all of them (about 1.5 times a deck with 23 processes on
+# 8 cores). A slot is a lock on one of the slot files; ngspice inherits the locked descriptor, so the
+# slot frees itself when the process exits, reaped or not.
+SLOT_DIR = pathlib.Path(tempfile.gettempdir()) / "oshen-tick-ngspice-slots"
+SLOT_POLL = 0.5
+
+
+def slot():
+    """A locked slot file's descriptor, once one is free."""
+    SLOT_DIR.mkdir(exist_ok=True)
+    while True:
+        for index in range(len(os.sched_getaffinity(0))):
+            descriptor = os.open(SLOT_DIR / f"slot{index}", os.O_CREAT | os.O_RDWR, 0o666)
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return descriptor
+            except BlockingIOError:
+                os.close(descriptor)
+        time.sleep(SLOT_POLL)
+
+
+def spawn(deck, log_file):
+    """ngspice on one deck in a slot of its own."""
+    descriptor = slot()
+    try:
+        return subprocess.Popen(_command(deck), cwd=deck.parent, stdout=log_file, stderr=subprocess.STDOUT,
+                                pass_fds=(descriptor,))
+    finally:
+        os.close(descriptor)
+
+
 def run(deck, text, timeout=None):
     """Write and run one deck in batch mode, return its log; any failure raises."""
     deck = pathlib.Path(deck)
@@ -140,16 +175,19 @@ def run(deck, text, timeout=None):
     log_path = deck.with_suffix(".log")
     try:
         with open(log_path, "w") as log_file:
-            result = subprocess.run(_command(deck), cwd=deck.parent, stdout=log_file,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
+            process = spawn(deck, log_file)
+            try:
+                code = process.wait(timeout=timeout)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+                raise BenchError(f"ngspice timed out on {deck.name}") from None
     except FileNotFoundError:
         raise BenchError(f"{_command(deck)[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {deck.name}") from None
     output = log_path.read_text(errors="replace")
-    if result.returncode != 0 or FAILURE.search(output):
+    if code != 0 or FAILURE.search(output):
         tail = "\n".join(output.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}):\n{tail}")
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code}):\n{tail}")
     return output
 
 
@@ -159,8 +197,7 @@ def start(deck, text):
     deck.write_text(text)
     log_file = open(deck.with_suffix(".log"), "w")
     try:
-        process = subprocess.Popen(_command(deck), cwd=deck.parent, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
+        process = spawn(deck, log_file)
     except FileNotFoundError:
         log_file.close()
         raise BenchError(f"{_command(deck)[0]} is not on PATH") from None

@@ -361,6 +361,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     script.write_text(FAKE_NGSPICE)
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(deck, "SLOT_DIR", tmp_path / "slots")
     runs = tmp_path / "runs"
     runs.mkdir()
     return runs
@@ -387,6 +388,23 @@ def test_lanes_run_side_by_side_and_in_turn(fake_ngspice):
     for kind, _, _ in sorted(log, key=lambda row: row[2]):
         running += 1 if kind == "start" else -1
         assert running <= 2
+
+
+def test_lanes_wait_for_a_free_core(fake_ngspice, monkeypatch):
+    runs = fake_ngspice
+    monkeypatch.setattr(deck.os, "sched_getaffinity", lambda pid: {0})
+    first, second = runs / "first.sp", runs / "second.sp"
+    deck.run_lanes([[(first, "* first\n0.3\n")], [(second, "* second\n0.1\n")]], poll=0.05)
+    times = {(kind, name): time for kind, name, time in events(runs)}
+    assert times[("start", "second.sp")] >= times[("end", "first.sp")]
+
+
+def test_a_slot_frees_itself_when_its_deck_ends(fake_ngspice, monkeypatch):
+    runs = fake_ngspice
+    monkeypatch.setattr(deck.os, "sched_getaffinity", lambda pid: {0})
+    for name in ("first", "second"):
+        deck.run(runs / f"{name}.sp", f"* {name}\n0.05\n", timeout=10)
+    assert [kind for kind, _, _ in events(runs)] == ["start", "end", "start", "end"]
 
 
 def test_a_failed_deck_stops_the_other_lane(fake_ngspice):
