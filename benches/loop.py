@@ -17,10 +17,9 @@ from measure import pull as pull_fit
 from measure import recovery
 from measure import waveform as wf
 from model import step as model_step
+from netlist import (BRACKET_SAVED, F_REF, FREE_SAVED, REF_DELAY, SAVED, STEP_SAVED, STEPS_PER_CYCLE, T_REF,
+                     drive, full_deck, reference, reference_edges, static_logic, supply_line)
 
-F_REF = deck.F_REF
-T_REF = 1.0 / F_REF
-STEPS_PER_CYCLE = 200
 
 # LOOP DECK
 # The whole deck's run to settle took 26.0 CPU minutes at tt with KLU on the machine of 44741d7's run and
@@ -47,7 +46,7 @@ STEP_AT_CYCLES_BY_CORNER = {"ss": 20}
 STEP_SHOWN = 5
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
-PULL_STEPS = pull.STEPS_PER_CYCLE  # the pull deck as the pull bench runs it, whose figures this bench prints
+DRIFT_FLOOR_PS = 0.5         # the least drift a cycle that the comparison's floor takes
 
 # IN-DECK NULL
 # The band table's null comes from a light free-running deck at a 20 ps step. The whole deck at the
@@ -102,7 +101,6 @@ DAC_RESET = 512
 # path through vbp, about 5 cycles at ss (doc/model.md). The loop deck starts from a preset 4 LSB
 # from the null, where the loop takes half an LSB a decision, as a start near lock calls for.
 LOOP_GAIN = 0x64
-REF_DELAY = 0.25 * T_REF
 FIRST_WRITE = 2.5           # the reset synchroniser holds the registers for two cycles
 
 # Reference delay per corner that puts the first injected pulse about a quarter ring period
@@ -167,56 +165,7 @@ def start_writes(cfg, band, dac, first=FIRST_WRITE, gain=LOOP_GAIN):
     return [(first + index, addr, data) for index, (addr, data) in enumerate(writes)]
 
 
-# NETLIST
-def reference(edges, vdd):
-    """Reference source through 1 kOhm: a PWL of rising edges, 1 ns edges, 50 % duty."""
-    points = ["0 0"]
-    for edge in edges:
-        points.append(f"{edge:.6e} 0 {edge + 1e-9:.6e} {vdd}")
-        points.append(f"{edge + 0.5 * T_REF:.6e} {vdd} {edge + 0.5 * T_REF + 1e-9:.6e} 0")
-    return "vref_src ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 1k"
-
-
-def analog(cfg, supply):
-    divide = " ".join(f"n{k}" for k in range(5))
-    return f"""* SUPPLIES
-{supply}
-vss vss 0 0
-vref vref 0 {cfg['vref']}
-
-* REGULATORS
-* The clock path's regulator is enabled by VDD alone, because the logic runs on its rail.
-xldo_ring vdd 0 vref ldo_en vreg ldo
-xldo_clk vdd 0 vref vdd vregc ldo
-
-* OSCILLATOR
-{deck.ring("ldo_en")}
-
-* REFERENCE PATH
-xref vregc 0 ref_in ref_out ref_buffer
-xpulse vregc 0 ref_out inj_en pulse pulse_b strobe pulse_gen
-
-* OUTPUT AND FEEDBACK PATHS
-xd2s_out vdd 0 o1p o1n vbn clk_buf d2s
-xd2s_div vdd 0 o1p o1n vbn clk_div d2s
-xbuf vdd 0 clk_buf clk_out out_buffer
-cload clk_out 0 200f
-xdiv vregc 0 clk_div {divide} align strobe window div4 tspc_div
-xpd vregc 0 o1p o1n o2p o2n strobe window early valid bbpd
-"""
-
-
-def drive(vdd):
-    """Kit inverters from the logic's inverted outputs to the blocks, on each block's supply."""
-    lines = [f"xib{k} lb{k}_a vss vss vreg vreg b{k} sky130_fd_sc_hd__inv_1" for k in range(5)]
-    lines += [f"xid{k} ld{k}_a vss vss vreg vreg d{k} sky130_fd_sc_hd__inv_1" for k in range(10)]
-    lines += [f"xin{k} ln{k}_a vss vss vregc vregc n{k} sky130_fd_sc_hd__inv_1" for k in range(5)]
-    lines.append("xiinj linj_a vss vss vregc vregc inj_en sky130_fd_sc_hd__inv_1")
-    lines.append("xialign lalign_a vss vss vregc vregc align sky130_fd_sc_hd__inv_1")
-    lines.append("xildo lldo_en_a vss vss vdd vdd ldo_en sky130_fd_sc_hd__inv_1")
-    return "\n".join(lines)
-
-
+# LOGIC IN D_COSIM
 # Nodes of the wrapper's logic_out, most significant bit first; lcal_fail stays a digital node
 LOGIC_OUTPUTS = ([f"lb{k}" for k in range(4, -1, -1)] + [f"ld{k}" for k in range(9, -1, -1)] + ["linj"]
                  + [f"ln{k}" for k in range(4, -1, -1)] + ["lalign", "lldo_en", "llock", "lcal_fail"])
@@ -241,67 +190,6 @@ abr_lock [llock] [lock] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)
 {drive(vdd)}
 """
-
-
-def static_logic(cfg, band, code, align_at):
-    """Levels ahead of the kit inverters in place of the logic: codes, injection on from the start and
-    one align request, or injection off and no align request with align_at None."""
-    vdd = cfg["vdd"]
-    levels = {f"lb{k}_a": (band >> k) & 1 for k in range(5)}
-    levels.update({f"ld{k}_a": (code >> k) & 1 for k in range(10)})
-    levels.update({f"ln{k}_a": (cfg["n"] >> k) & 1 for k in range(5)})
-    levels.update({"linj_a": int(align_at is not None), "lldo_en_a": 1})
-    if align_at is None:
-        levels["lalign_a"] = 0
-    lines = [f"v{name} {name} 0 {0 if bit else vdd}" for name, bit in levels.items()]
-    if align_at is not None:
-        lines.append(f"vlalign_a lalign_a 0 pwl(0 {vdd} {align_at:.4e} {vdd} {align_at + 30e-12:.4e} 0 "
-                     f"{align_at + T_REF:.4e} 0 {align_at + T_REF + 30e-12:.4e} {vdd})")
-    return "* STATIC CODES\n" + "\n".join(lines) + "\n" + drive(vdd) + "\n"
-
-
-SAVED = ["v(ref_src)", "v(ref_out)", "v(clk_out)", "v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(pulse)", "v(strobe)",
-         "v(window)", "v(early)", "v(valid)", "v(inj_en)", "v(align)", "v(lock)", "v(ldo_en)"] \
-    + [f"v(d{k})" for k in range(10)] + ["v(vreg)", "v(vregc)", "v(vdd)", "i(vdd)"]
-
-
-STEP_SAVED = [name for name in SAVED if name != "v(lock)"]
-BRACKET_SAVED = STEP_SAVED + ["v(vbp)", "v(vbn)"]
-FREE_SAVED = ["v(ref_src)", "v(o1p)", "v(o1n)", "v(vreg)"]
-
-
-def full_deck(cfg, title, supply, control, stop, steps, data, saved=SAVED):
-    step = cfg["period"] / steps
-    return f"""* {title}
-{deck.includes(cfg)}
-* rshunt: 1 TOhm from every node to ground (1.5 pA at 1.5 V) lets the operating point converge at ff with
-* injection on, where gmin and source stepping failed (doc/failures/loop-static-deck-op-ff.md)
-.option num_threads=1 method=trap rshunt=1e12
-
-{analog(cfg, supply)}
-{control}
-* Digital nodes sit at 0 through the operating point, which would leave the ring's regulator off.
-* The enable starts at its reset level instead, so the rails start settled.
-.ic v(o1p)=1.5 v(o1n)=1.1 v(ldo_en)={cfg['vdd']}
-.control
-set num_threads=1
-save {' '.join(saved)}
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-{deck.wrdata(data, saved)}
-.endc
-.end
-"""
-
-
-def supply_line(cfg):
-    if cfg["ripple"]:
-        amplitude, frequency = cfg["ripple"]
-        return f"vdd vdd 0 sin({cfg['vdd']} {amplitude} {frequency})"
-    return f"vdd vdd 0 {cfg['vdd']}"
-
-
-def reference_edges(cycles, delay):
-    return [delay + k * T_REF for k in range(cycles + 1)]
 
 
 def phase_delay(cfg):
@@ -544,20 +432,6 @@ def measure_restart(cfg, wave):
 
 
 # PHASE-STEP COMPARISON
-def deciding_pull(curve):
-    """The pull deck's curve from the pulses that come with the window open. Its last pulses come with
-    the window low, so the detector's tail stays off and its kickback on stages 1 and 2 leaves the pull,
-    which near the lock point moves the shift by up to 23 ps (doc/failures/pull-window-low-pulses.md).
-    Every pulse of the phase-step deck comes with the window open."""
-    phase = np.asarray(curve["phase_s"])[:-pull.WINDOW_OFF]
-    shift = np.asarray(curve["shift_s"])[:-pull.WINDOW_OFF]
-    try:
-        lock, beta, _ = pull_fit.lock_point(phase, shift, curve["period_s"])
-    except ValueError as error:
-        raise BenchError(f"pull with the window open: {error}") from None
-    return {**curve, "phase_s": phase, "shift_s": shift, "lock_s": lock, "beta": beta}
-
-
 def measured_response(measured):
     return np.array([measured[f"step_phase_ps_{k}"] for k in range(STEP_SHOWN)]) * 1e-12
 
@@ -567,16 +441,18 @@ def predicted_step(cfg, band, code, curve, error):
     return model_step.step_response(params, band, code, STEP_SHOWN, cfg["n"], STEP_S, error)
 
 
-def compare_step(cfg, band, code, curve, measured, error, every=None):
+def compare_step(cfg, band, code, curve, measured, error):
     """The sampled loop model's recovery from the same step, at the same band and code, with the pull
     curve measured at that code and the whole deck's free-running error there (error, a share of
-    frequency), against the transistors' recovery."""
+    frequency), against the transistors' recovery. The ring's own drift in the last cycle before the
+    step, at least DRIFT_FLOOR_PS, is the floor under which a residual is not told apart."""
     predicted = predicted_step(cfg, band, code, curve, error)
     transistors = measured_response(measured)
     log(f"model's ring phase after the step (ps): {np.round(predicted * 1e12, 2).tolist()}")
     figures = {f"model_step_phase_ps_{k}": value * 1e12 for k, value in enumerate(predicted)}
+    floor = max(abs(measured["step_settle_ps"]), DRIFT_FLOOR_PS) / (STEP_S * 1e12)
     try:
-        result = recovery.compare(predicted, transistors, STEP_S)
+        result = recovery.compare(predicted, transistors, STEP_S, floor)
     except ValueError as error:
         # the comparison cannot be made, so agreement_pct is not printed and its row fails for want of a
         # value, while the bench's other figures (spur, power, the pull deck's) are still printed
@@ -584,23 +460,27 @@ def compare_step(cfg, band, code, curve, measured, error, every=None):
         return figures
     ours, theirs = result["model"], result["transistors"]
     log(f"first pulse corrects {100 * theirs['first']:.1f} % of the step on transistors, {100 * ours['first']:.1f} % "
-        f"in the model; decay constant {theirs['decay_cycles']:.3f} cycles on transistors over "
-        f"{theirs['fitted']} cycles, {ours['decay_cycles']:.3f} in the model over {ours['fitted']}")
+        f"in the model; residual summed over {STEP_SHOWN} cycles with a floor of {100 * floor:.2f} % a cycle "
+        f"{theirs['residual']:.4f} and {ours['residual']:.4f} of the step; decay constant "
+        + (f"{theirs['decay_cycles']:.3f} and {ours['decay_cycles']:.3f} cycles" if "decay_pct" in result
+           else "not compared, since a recovery has fewer than two cycles above a tenth of the step"))
     (cfg["dir"] / "step_comparison.json").write_text(json.dumps({
-        "band": band, "code": code, "step_s": STEP_S, "free_running_error": error,
+        "band": band, "code": code, "step_s": STEP_S, "free_running_error": error, "floor": floor,
         "transistors_s": transistors.tolist(), "model_s": predicted.tolist(),
         "pull": {key: np.asarray(value).tolist() for key, value in curve.items()},
-        "pull_every_pulse": {key: np.asarray(value).tolist() for key, value in (every or {}).items()},
     }, indent=1) + "\n")
     figures.update({
         "first_correction_pct": 100 * theirs["first"],
         "model_first_correction_pct": 100 * ours["first"],
-        "decay_cycles": theirs["decay_cycles"],
-        "model_decay_cycles": ours["decay_cycles"],
+        "residual_sum": theirs["residual"],
+        "model_residual_sum": ours["residual"],
         "first_diff_pct": result["first_pct"],
-        "decay_diff_pct": result["decay_pct"],
+        "residual_diff_pct": result["residual_pct"],
         "agreement_pct": result["agreement_pct"],
     })
+    if "decay_pct" in result:
+        figures.update({"decay_cycles": theirs["decay_cycles"], "model_decay_cycles": ours["decay_cycles"],
+                        "decay_diff_pct": result["decay_pct"]})
     return figures
 
 
@@ -652,7 +532,7 @@ def loop_bench(cfg):
     paths = {name: cfg["dir"] / f"{name}.sp" for name in names}
     lanes = []
     if cfg["n"] == pull.N:
-        pull_text, measure_pull = pull.pull_run(cfg, band, code, PULL_STEPS)
+        pull_text, measure_pull = pull.pull_run(cfg, band, code)
         lanes += [[(paths["step"], step_deck(cfg, band, code))], [(paths["pull"], pull_text)]]
     else:
         log(f"the phase-step comparison runs at N = {pull.N} only, so the step and pull decks are not run")
@@ -688,28 +568,17 @@ def loop_bench(cfg):
     # PHASE STEP
     if cfg["n"] == pull.N:
         measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED))
-        pull_figures, every = measure_pull()
-        curve = deciding_pull(every)
-        log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f} and lock point {curve['lock_s'] * 1e12:.1f} ps "
-            f"with the window open, {every['beta']:.3f} and {every['lock_s'] * 1e12:.1f} ps from every pulse")
+        pull_figures, curve = measure_pull()
+        log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f}, lock point {curve['lock_s'] * 1e12:.1f} ps")
         figures.update(measured)
         # the pull bench's figures from the same deck (its null search, band, code and step), as the
         # detector_offset and lock_range rows read them
         figures.update({f"pull_{name}": value for name, value in pull_figures.items()})
-        figures["pull_beta_window_open"] = curve["beta"]
         # the step deck runs at the band table's null, where the ring runs off N x F_REF by the free deck's error
         deck_centre()
         free_error = in_deck["null_deck_ppm"] * 1e-6
         log(f"free-running error at code {code}: {in_deck['null_deck_ppm']:+.1f} ppm (free deck), given to the model")
-        figures.update(compare_step(cfg, band, code, curve, measured, free_error, every))
-
-        # the model with the curve of every pulse, as the pull and model benches take it, for the record
-        try:
-            result = recovery.compare(predicted_step(cfg, band, code, every, free_error), measured_response(measured),
-                                      STEP_S)
-            figures["agreement_every_pulse_pct"] = result["agreement_pct"]
-        except ValueError as error:
-            log(f"the model with the curve of every pulse: {error}")
+        figures.update(compare_step(cfg, band, code, curve, measured, free_error))
 
     # WHOLE DECK OR THE SPLIT'S TRANSISTOR HALF
     if whole:

@@ -17,7 +17,6 @@ from deck import BenchError, log
 from model import jitter, lock, loop
 
 NS = loop.N_RANGE
-PULL_STEPS = 80            # time steps a ring period in the pull deck, 100 in the pull bench, for the CPU budget
 RING_CYCLES = (6, 8)       # settling and measured cycles of each ring run, two fewer than the ring bench's
 BAND_STEP = 0.035          # rough share of frequency from one band to the next, for step sizes only
 GUESS_MARGIN = 1.15
@@ -150,6 +149,15 @@ def dac_lag(cfg, band, code):
     if path["step_pct_per_code"] <= 0:
         raise BenchError("DAC step: the ring slowed down for a higher code")
     return {key: path[key] for key in ("delay_cycles", "tau_cycles", "direct_share", "wrong_way_share", "step_at_ns")}
+
+
+# PULL
+def pull_at_null(cfg):
+    """The pull deck at the band table's null for N = 16, where the loop bench runs the same deck, so
+    that the model and the comparison read one curve."""
+    null = deck.find_null(cfg, pull.N)
+    log(f"pull deck at the band table's null: band {null['band']}, code {null['code']}")
+    return pull.run_pull(cfg, null["band"], null["code"])
 
 
 # MODEL
@@ -338,7 +346,7 @@ def bench(cfg):
     with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
         kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
         lag_run = pool.submit(dac_lag, cfg, band, code)
-        pull_run = pool.submit(pull.run_pull, cfg, band, code, PULL_STEPS)
+        pull_run = pool.submit(pull_at_null, cfg)
         ring_run = pool.submit(ring_noise, cfg, settle, n)
         reference_run = pool.submit(noise.reference_noise, cfg)
         kvreg = kvreg_run.result()
@@ -374,6 +382,7 @@ def bench(cfg):
         "kvreg_per_v": kvreg,
         "beta": curve["beta"],
         "offset_ps": curve["offset_s"] * 1e12,
+        "lock_ps": curve["lock_s"] * 1e12,
         "lock_range_pct": pull_figures["lock_range_pct"],
         "ring_points": sum(len(rows) for rows in table.points.values()),
         "cpu_minutes": cpu_minutes(),

@@ -6,92 +6,51 @@ import numpy as np
 import deck
 from measure import pull
 from measure import waveform as wf
+from netlist import REF_DELAY, STEPS_PER_CYCLE, T_REF, full_deck, reference, static_logic, supply_line
 
 N = 16
 T0 = 1 / (N * deck.F_REF)
-STEPS_PER_CYCLE = 100
-START = 20e-9              # ldo and bias settled, free-running phase from here
-FIRST_EDGE = 32e-9
-GAP_PERIODS = 16           # ring periods between pulses, the loop's own spacing at N = 16
 SETTLE = 3.2 * T0          # the ring's amplitude recovers within three periods
 GUARD = 0.35 * T0
-HIGH = 3e-9                # reference high time
-WALK = 24                  # pulses walking through the period
-WALK_STEP = 0.382 * T0     # golden fraction, so the phases spread whatever the pull does
-PULL_IN = 6                # pulses at the free-running spacing, which settle on the lock point
-FINE = 14                  # pulses around the lock point
-FINE_SPAN = 0.024 * T0     # spacing change either side, the phase follows it over beta
-SENSED = ("o1p", "o1n", "o2p", "o2n")
-WINDOW_OFF = 2             # last pulses with window low, which must leave early alone and valid low
 STAGES = [(f"o{k}p", f"o{k}n") for k in range(1, 5)]
+
+# REFERENCE PLAN
+# The whole deck at static codes, as the loop runs it: the reference with its own duty and edges, one
+# align request, tspc_div's window and the detector on the ring. After the alignment the walk moves each
+# pulse to a planned offset from the settled phase, up to half a period either way, and never walks
+# through whole periods, so the divider's counted edge stays the ring edge under the pulse. A pulse that
+# lands outside the divider's window pulls with the window closed, as it would in the loop. The offsets
+# follow a golden-ratio sequence, squared towards the lock point so that about half of them fall within
+# a tenth of a period of it for the local slope and the decision flip. The ring's own pull moves every
+# later pulse too, so the offsets reached are measured, never taken from the plan.
+ALIGN_AT = REF_DELAY + 4.5 * T_REF
+# The strobe of pulse 5 launches the divider's restart, and pulse 6 still comes without a window at every
+# corner, so the curve starts at pulse 7.
+ALIGNED = 7
+WALK = 28
+WALK_SPAN = 0.5
+GOLDEN = 0.6180339887
+RETURN = 2                 # pulses at the settled phase after the walk
+SAVED = ([f"v({node})" for pair in STAGES for node in pair]
+         + ["v(ref_out)", "v(pulse)", "v(strobe)", "v(window)", "v(early)", "v(valid)", "v(vregc)"])
+
+
+def planned_offsets():
+    """Offset of each pulse from the settled phase, in ring periods."""
+    u = 2 * ((np.arange(1, WALK + 1) * GOLDEN) % 1.0) - 1
+    walk = WALK_SPAN * np.sign(u) * u ** 2
+    return np.concatenate((np.zeros(ALIGNED), walk, np.zeros(RETURN)))
 
 
 def reference_edges():
-    steps = [WALK_STEP] * WALK + [0.0] * PULL_IN + list(np.linspace(-FINE_SPAN, FINE_SPAN, FINE))
-    spacing = GAP_PERIODS * T0 + np.array(steps)
-    return FIRST_EDGE + np.concatenate(([0.0], np.cumsum(spacing[:-1])))
+    offsets = planned_offsets()
+    return REF_DELAY + T_REF * np.arange(len(offsets)) + offsets * T0
 
 
-def reference_source(edges, vdd):
-    # 1 ns edges centred on each edge time, high for HIGH
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - 0.5e-9, 0.0), (edge + 0.5e-9, vdd),
-                   (edge + HIGH - 0.5e-9, vdd), (edge + HIGH + 0.5e-9, 0.0)]
-    return "vref_src ref_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def pull_deck(cfg, band, code, edges, stop, steps=STEPS_PER_CYCLE):
-    vdd = cfg["vdd"]
-    codes = deck.code_drive({**deck.word("b", 5, band), **deck.word("d", 10, code)}, "vreg", vdd)
-    held = deck.code_drive({"inj_en": 1}, "vregc", vdd)
-    # window drops between the last pulses, through a kit inverter like the divider's logic level
-    off = (edges[-WINDOW_OFF - 1] + edges[-WINDOW_OFF]) / 2
-    window = (f"vwindow_a window_a 0 pwl(0 0 {off:.6e} 0 {off + 50e-12:.6e} {vdd})\n"
-              "xiwindow window_a 0 0 vregc vregc window sky130_fd_sc_hd__inv_1")
-    step = T0 / steps
-    vectors = ([f"v({node})" for pair in STAGES for node in pair]
-               + ["v(ref_in)", "v(pulse)", "v(strobe)", "v(early)", "v(valid)", "v(vregc)"])
-    return f"""* pull against pulse phase at band {band}, code {code}
-{deck.includes(cfg)}
-.option num_threads=1 method=trap
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vref vref 0 {cfg['vref']}
-xldo_ring vdd 0 vref vdd vreg ldo
-xldo_clk vdd 0 vref vdd vregc ldo
-
-* CODES AND STATIC LOGIC
-{codes}
-{held}
-{window}
-
-* RING
-{deck.ring()}
-{deck.D2S_LOADS}
-
-* REFERENCE PATH
-{reference_source(edges, vdd)}
-rref ref_src ref_in 1k
-xref vregc 0 ref_in ref_out ref_buffer
-cref_out ref_out 0 5f
-xpulse vregc 0 ref_out inj_en pulse pulse_b strobe pulse_gen
-
-* DETECTOR
-xpd vregc 0 {" ".join(SENSED)} strobe window early valid bbpd
-* each output drives one logic input
-xle early 0 0 vregc vregc early_l sky130_fd_sc_hd__inv_1
-xlv valid 0 0 vregc vregc valid_l sky130_fd_sc_hd__inv_1
-
-.ic v(o1p)=1.5 v(o1n)=1.1
-.control
-set num_threads=1
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-{deck.wrdata('pull.txt', vectors)}
-.endc
-.end
-"""
+def pull_deck(cfg, band, code, edges, stop):
+    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, ALIGN_AT)
+    return full_deck(cfg, f"pull against pulse phase at band {band}, code {code}, N = {N}, corner {cfg['corner']}",
+                     supply_line(cfg), control, stop, STEPS_PER_CYCLE, "pull.txt", SAVED)
 
 
 def sample(t, v, times):
@@ -115,85 +74,59 @@ def measure(cfg, wave, edges, stop):
         raise deck.BenchError("a pulse falls before it rises")
     centres = (up + down) / 2
     strobes = wf.crossings(t, wave["v(strobe)"], vregc / 2, "rise")
-    ref_rises = wf.crossings(t, wave["v(ref_in)"], cfg["vdd"] / 2, "rise")
+    ref_rises = wf.crossings(t, wave["v(ref_out)"], vregc / 2, "rise")
     if len(strobes) != len(edges) or len(ref_rises) != len(edges):
         raise deck.BenchError(f"{len(strobes)} strobes and {len(ref_rises)} reference edges "
                               f"for {len(edges)} edges")
 
+    # WINDOW
+    # a pulse after the alignment without a decision came with the window closed; it stays in the curve
+    # and leaves the decision flip
+    early = (sample(t, wave["v(early)"], strobes + 1e-9) > vregc / 2).astype(int)
+    valid = (sample(t, wave["v(valid)"], strobes + 1e-9) > vregc / 2).astype(int)
+    deck.log(f"decisions from pulse {ALIGNED} on: valid {valid[ALIGNED:].tolist()}, early {early[ALIGNED:].tolist()}")
+    closed = np.flatnonzero(valid[ALIGNED:] == 0) + ALIGNED
+    deck.log(f"pulses {closed.tolist()} came with the window closed")
+
     # PULL CURVE
     anchors, period, fall_offset, residual = pull.segment_phases(
-        rises, falls, centres, T0, SETTLE, GUARD, START)
+        rises, falls, centres[ALIGNED:], T0, SETTLE, GUARD, centres[ALIGNED - 1] + SETTLE)
     deck.log(f"period {period * 1e12:.3f} ps, rise to fall {fall_offset * 1e12:.2f} ps, "
              f"worst fit residual {residual * 1e12:.2f} ps")
-    phase, shift = pull.pull_points(anchors, centres, period)
+    phase, shift = pull.pull_points(anchors, centres[ALIGNED:], period)
+    decided, windowed = early[ALIGNED:], valid[ALIGNED:] == 1
     lock, beta, local = pull.lock_point(phase, shift, period)
     fraction, delay, advance = pull.lock_range(phase, shift, period, N)
     deck.log(f"lock point {lock * 1e12:.1f} ps after the rising crossing, beta {beta:.3f} "
-             f"from {local} points, pull +{delay * 1e12:.1f} / -{advance * 1e12:.1f} ps")
+             f"from {local} points, pull +{delay * 1e12:.1f} / -{advance * 1e12:.1f} ps, {len(phase)} points")
     for k in np.argsort(phase):
-        deck.log(f"  pulse {k:2d}: phase {phase[k] * 1e12:7.1f} ps, shift {shift[k] * 1e12:7.2f} ps")
-
-    # DECISIONS
-    early = (sample(t, wave["v(early)"], strobes + 1e-9) > vregc / 2).astype(int)
-    valid = (sample(t, wave["v(valid)"], strobes + 1e-9) > vregc / 2).astype(int)
-    if not (np.all(valid[:-WINDOW_OFF] == 1) and np.all(valid[-WINDOW_OFF:] == 0)):
-        raise deck.BenchError(f"valid reads {valid.tolist()}, window was low for the last {WINDOW_OFF}")
-    if not np.all(early[-WINDOW_OFF:] == early[-WINDOW_OFF - 1]):
-        raise deck.BenchError("early moved on a strobe with window low")
-    held_phase, held_early = phase[:-WINDOW_OFF], early[:-WINDOW_OFF]
-    settle = []
-    for edge in ("rise", "fall"):
-        moves = wf.crossings(t, wave["v(early)"], vregc / 2, edge)
-        for move in moves:
-            before = strobes[strobes < move]
-            if len(before):
-                settle.append(move - before[-1])
-    deck.log(f"early settles within {max(settle, default=0) * 1e12:.0f} ps of its strobe")
-    if settle and max(settle) > 1e-9:
-        raise deck.BenchError("early settled later than 1 ns after a strobe")
-    for k in np.argsort(pull.wrap(phase - lock, period)):
-        if abs(pull.wrap(phase[k] - lock, period)) <= pull.DECISION_SPAN * period:
-            deck.log(f"  pulse {k:2d}: {pull.wrap(phase[k] - lock, period) * 1e12:7.1f} ps, early {early[k]}")
+        deck.log(f"  pulse {k + ALIGNED:2d}: phase {phase[k] * 1e12:7.1f} ps, shift {shift[k] * 1e12:7.2f} ps, "
+                 + (f"early {decided[k]}" if windowed[k] else "window closed"))
 
     # STROBE TIMING
     strobe_after_centre = float(np.median(strobes - centres))
     strobe_to_clk = float(pull.wrap(strobe_after_centre + lock, period))
-    for plus, minus in STAGES:
-        stage = wave[f"v({plus})"] - wave[f"v({minus})"]
-        zero = wf.crossings(t, stage, 0.0, "rise")
-        zero = zero[(zero > START) & (zero < edges[0])]
-        lag = float(np.median(pull.wrap(zero - anchors[0], period)))
-        deck.log(f"  {plus}-{minus} rises {lag * 1e12:7.1f} ps after o1p-o1n; strobe at the lock point "
-                 f"sits {pull.wrap(strobe_to_clk - lag, period) * 1e12:7.1f} ps after its rise")
-
-    # IDEAL SAMPLERS
-    # the sign of each stage at the strobe, as a sampler without offset or kickback would see it
-    for plus, minus in STAGES:
-        stage = sample(t, wave[f"v({plus})"] - wave[f"v({minus})"], strobes)
-        for sign, name in ((1, f"{plus}-{minus}"), (-1, f"{minus}-{plus}")):
-            try:
-                ideal, wrong = pull.decision_flip(phase, (sign * stage > 0).astype(int), lock, period, 2)
-                deck.log(f"  ideal sampler on {name}: flips {ideal * 1e12:7.1f} ps from the lock point")
-            except ValueError as error:
-                deck.log(f"  ideal sampler on {name}: {error}")
 
     # UNDERSHOOT
+    # o1n's own low level from the ring's settled gap before the pulse nearest the lock point
     o1n = wave["v(o1n)"]
-    quiet = (t > START) & (t < edges[0])
-    own_low = float(np.min(o1n[quiet]))
-    dips = [own_low - float(np.min(o1n[(t > c - T0 / 2) & (t < c + T0)])) for c in centres]
-    worst = int(np.argmax(dips))
+    pulses = centres[ALIGNED:]
     nearest = int(np.argmin(np.abs(pull.wrap(phase - lock, period))))
+    quiet = (t > pulses[nearest] - T_REF + SETTLE) & (t < pulses[nearest] - GUARD)
+    own_low = float(np.min(o1n[quiet]))
+    dips = [own_low - float(np.min(o1n[(t > c - T0 / 2) & (t < c + T0)])) for c in pulses]
+    worst = int(np.argmax(dips))
     deck.log(f"o1n own low {own_low:.3f} V, undershoot {dips[nearest] * 1e3:.0f} mV at the pulse "
-             f"nearest the lock point, worst {dips[worst] * 1e3:.0f} mV (pulse {worst})")
+             f"nearest the lock point, worst {dips[worst] * 1e3:.0f} mV (pulse {worst + ALIGNED})")
 
     # SPUR FROM THE PULSE
     # the pulse nearest the lock point, its gap's free-running grid from one period before it
-    grid = anchors[nearest] + np.floor((centres[nearest] - anchors[nearest]) / period - 1) * period
-    high = centres[nearest + 1] - GUARD if nearest + 1 < len(centres) else stop
-    after = rises[(rises > grid - period / 2) & (rises < high)]
-    spur = pull.pulse_spur_dbc(after, grid, centres[nearest], shift[nearest], period, N, deck.F_REF)
-    deck.log(f"spur from the pulse {spur:.1f} dBc, from pulse {nearest} at "
+    anchor = anchors[nearest]
+    grid = anchor + np.floor((pulses[nearest] - anchor) / period - 1) * period
+    following = pulses[nearest + 1] - GUARD if nearest + 1 < len(pulses) else stop
+    after = rises[(rises > grid - period / 2) & (rises < following)]
+    spur = pull.pulse_spur_dbc(after, grid, pulses[nearest], shift[nearest], period, N, deck.F_REF)
+    deck.log(f"spur from the pulse {spur:.1f} dBc, from pulse {nearest + ALIGNED} at "
              f"{pull.wrap(phase[nearest] - lock, period) * 1e12:.1f} ps from the lock point")
 
     figures = {
@@ -206,34 +139,37 @@ def measure(cfg, wave, edges, stop):
         "strobe_delay_ps": float(np.median(strobes - ref_rises)) * 1e12,
         "strobe_to_clk_ps": strobe_to_clk * 1e12,
         "period_ps": period * 1e12,
+        "points": len(phase),
+        "window_closed": len(closed),
     }
 
     # DECISION FLIP
     # measured last, so the log keeps every other figure when the detector fails
     deck.log("figures before the decision flip: "
              + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
-    flip, wrong = pull.decision_flip(held_phase, held_early, lock, period)
+    flip, wrong = pull.decision_flip(phase[windowed], decided[windowed], lock, period)
     deck.log(f"decision flips {flip * 1e12:.1f} ps from the lock point, {wrong} decisions out of order")
     curve = {"phase_s": phase, "shift_s": shift, "period_s": period, "lock_s": lock, "offset_s": flip, "beta": beta}
     return {**figures, "offset_ps": flip * 1e12}, curve
 
 
-def pull_run(cfg, band, code, steps=STEPS_PER_CYCLE):
+def pull_run(cfg, band, code):
     """The pull deck's text at one band and code, and a function that measures its output once it has
     run as pull.sp in the run folder: the figures and the measured pull points."""
+    cfg = {**cfg, "n": N, "period": T0, "ripple": None}
     edges = reference_edges()
-    stop = edges[-1] + GAP_PERIODS * T0
+    stop = edges[-1] + 0.5 * T_REF
 
     def measured():
-        wave = deck.read(cfg["dir"] / "pull.txt", ["v(o1p)", "v(o1n)", "v(pulse)", "v(strobe)", "v(early)"])
+        wave = deck.read(cfg["dir"] / "pull.txt", SAVED)
         return measure(cfg, wave, edges, stop)
 
-    return pull_deck(cfg, band, code, edges, stop, steps), measured
+    return pull_deck(cfg, band, code, edges, stop), measured
 
 
-def run_pull(cfg, band, code, steps=STEPS_PER_CYCLE):
+def run_pull(cfg, band, code):
     """The pull deck at one band and code; returns the figures and the measured pull points."""
-    text, measured = pull_run(cfg, band, code, steps)
+    text, measured = pull_run(cfg, band, code)
     deck.run(cfg["dir"] / "pull.sp", text)
     return measured()
 

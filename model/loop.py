@@ -31,9 +31,13 @@ def count_share(n, counts=1):
 
 
 # PULL CURVE
-# The pull is tabulated as a share of the ring period against the phase as a share of the period.
-# At N other than 16 the N = 16 curve is used at that scale, so the shift in seconds follows the
-# ring period. The detector's offset is a time and is not scaled.
+# The pull is tabulated as a share of the ring period against the phase as a share of the period:
+# a cubic through the points near the lock point, and beyond it straight lines between the measured
+# points, around the period. A smooth fit of three harmonics rounded off the pull's knee at ff, where it
+# turns from its steep part near the lock point to its flat part, and took a tenth of the first
+# correction off the phase-step comparison (doc/failures/model-pull-knee.md). At N other than 16 the
+# N = 16 curve is used at that scale, so the shift in seconds follows the ring period. The detector's
+# offset is a time and is not scaled.
 
 class PullCurve:
     def __init__(self, phase, shift, period, lock, offset):
@@ -42,7 +46,8 @@ class PullCurve:
         self.period = float(period)
         self.lock = float(lock) % self.period
         self.offset = float(offset)
-        fourier = pull_fit.fourier_fit(phase, shift, self.period)
+        if len(phase) < 2 or phase.shape != shift.shape:
+            raise ParameterError(f"{len(phase)} pull points, at least 2 needed")
 
         # local cubic through the lock point, from the points the pull bench's own fit takes
         distance = pull_fit.wrap(phase - self.lock, self.period) / self.period
@@ -56,7 +61,8 @@ class PullCurve:
         x = pull_fit.wrap(grid - self.lock / self.period, 1.0)
         weight = np.clip((BLEND[1] - np.abs(x)) / (BLEND[1] - BLEND[0]), 0.0, 1.0)
         cubic = self.local[0] * x + self.local[1] * x ** 2 + self.local[2] * x ** 3
-        self.table = weight * cubic + (1 - weight) * fourier(grid * self.period) / self.period
+        lines = np.interp(grid, np.mod(phase / self.period, 1.0), shift / self.period, period=1.0)
+        self.table = weight * cubic + (1 - weight) * lines
         self.grid = grid
 
     @property

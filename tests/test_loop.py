@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))  # the model package, ahead of benches/model.py
 
 import loop  # noqa: E402
 from deck import BenchError  # noqa: E402
-from measure import pull as measure_pull  # noqa: E402
 from model import step as model_step  # noqa: E402
 
 T_REF = loop.T_REF
@@ -199,7 +198,7 @@ def sine_curve(amplitude, points=64, lock=10e-12):
 def model_figures(curve, error=0.0):
     params = model_step.parameters(curve, 16, 458)
     response = model_step.step_response(params, 16, 458, loop.STEP_SHOWN, error=error)
-    return {f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}
+    return {**{f"step_phase_ps_{k}": value * 1e12 for k, value in enumerate(response)}, "step_settle_ps": 0.0}
 
 
 def test_compare_step_agrees_with_the_model_itself(tmp_path):
@@ -258,21 +257,6 @@ def test_ripple_jitter_rejects_a_run_shorter_than_a_ripple_period():
     wave = clock_wave(lambda t: 0 * t, (loop.RIPPLE_SETTLE_CYCLES + 5) * T_REF)
     with pytest.raises(BenchError):
         loop.measure_ripple(cfg, wave)
-
-
-def test_deciding_pull_leaves_out_the_pulses_with_the_window_low():
-    clean = sine_curve(0.08)
-    # two pulses near the lock point that pull 15 ps less, as the pull deck's last pulses do
-    extra = np.array([20e-12, 50e-12])
-    shift = 0.08 * T0 * np.sin(2 * np.pi * (extra - 10e-12) / T0) - 15e-12
-    every = {**clean, "phase_s": np.concatenate([clean["phase_s"], extra]),
-             "shift_s": np.concatenate([clean["shift_s"], shift])}
-    kept = loop.deciding_pull(every)
-    assert len(kept["phase_s"]) == len(clean["phase_s"])
-    assert kept["beta"] == pytest.approx(2 * np.pi * 0.08, rel=0.01)
-    assert kept["lock_s"] == pytest.approx(10e-12, abs=0.1e-12)
-    # with them the local fit's slope falls
-    assert measure_pull.lock_point(every["phase_s"], every["shift_s"], T0)[1] < 0.95 * kept["beta"]
 
 
 # BRACKET DECKS

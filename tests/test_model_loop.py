@@ -89,6 +89,24 @@ def test_pull_curve_keeps_the_measured_extremes():
     assert curve.beta == pytest.approx(2 * np.pi * 0.1, rel=0.02)
 
 
+def test_pull_curve_keeps_a_knee_beyond_the_lock_point():
+    # steep to a tenth of a period, flat beyond it, as the pull at ff: the table passes through the
+    # measured points past the local fit, where a few harmonics would round the knee off
+    phase = (np.arange(32) + 0.5) / 32 * T16
+    offset = (phase - LOCK + T16 / 2) % T16 - T16 / 2
+    shift = np.where(np.abs(offset) < 0.08 * T16, 0.85 * offset, np.sign(offset) * 0.068 * T16)
+    curve = loop.PullCurve(phase, shift, T16, LOCK, 0.0)
+    far = np.flatnonzero(np.abs(offset) > 0.1 * T16)
+    for k in far:
+        assert curve.shift(phase[k] / T16) == pytest.approx(shift[k] / T16, abs=1e-6)
+    assert curve.beta == pytest.approx(0.85, rel=0.05)
+
+
+def test_pull_curve_refuses_too_few_points():
+    with pytest.raises(loop.ParameterError):
+        loop.PullCurve([LOCK], [0.0], T16, LOCK, 0.0)
+
+
 def test_lopsided_pull_extremes_in_both_orders():
     phase, shift = sine_pull(0.1)
     lopsided = np.where(shift > 0, shift, 0.4 * shift)
