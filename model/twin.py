@@ -45,10 +45,8 @@ FINAL_STEP = (14, 15, 17, 17, 19, 17, 17, 16, 16, 16, 17, 18, 19, 19, 20, 20,
               13, 13, 14, 15, 15, 15, 16, 16, 17, 17, 18, 18, 18, 19, 19, 19)
 FINAL_GAIN = 4
 
-# Search trials: 0 to 4 successive approximation, 5 band 0, 6 and 7 the recount of a tie
+# Search trials: 0 to 4 successive approximation, 5 band 0
 TRIAL_ZERO = 5
-TRIAL_LOW = 6
-TRIAL_HIGH = 7
 
 
 @dataclass
@@ -150,7 +148,6 @@ class Twin:
         self.best_error = ERROR_NONE
         self.tie = 0
         self.tie_band = 0
-        self.recount_error = 0
         self.low_count = 0
         self.remainder = 0
         self.divisor = 0
@@ -380,7 +377,7 @@ class Twin:
     # SEQUENCER, LOCK AND LOSS OF LOCK
     def _sequencer(self, count_ready, count, ref_missing_sync, early, track):
         names = ("state", "step_", "timer", "trial", "kept", "band", "best_band", "best_error", "tie", "tie_band",
-                 "recount_error", "low_count", "remainder", "divisor", "quotient", "count_last", "gate", "attempts",
+                 "low_count", "remainder", "divisor", "quotient", "count_last", "gate", "attempts",
                  "acq_failed", "lock_flag", "window", "window_slip", "window_early", "window_late", "window_end",
                  "end_count")
         d = {name: getattr(self, name) for name in names}
@@ -451,30 +448,19 @@ class Twin:
                 if self.trial <= 4 and normalised <= target8:
                     kept = self.band
                 best_band, best_error, tie, tie_band = self.best_band, self.best_error, self.tie, self.tie_band
-                if self.trial <= TRIAL_ZERO:
-                    if error < best_error:
-                        best_band, best_error, tie = self.band, error, 0
-                    elif error == best_error:
-                        tie_band, best_band, tie = best_band, self.band, 1
+                if error < best_error:
+                    best_band, best_error, tie = self.band, error, 0
+                elif error == best_error:
+                    tie_band, best_band, tie = best_band, self.band, 1
                 d.update(kept=kept, best_band=best_band, best_error=best_error, tie=tie, tie_band=tie_band,
                          step_=SETTLE, timer=0)
-                resolve = False
                 if self.trial < 4:
                     d.update(trial=self.trial + 1, band=kept | (1 << (3 - self.trial)))
                 elif self.trial == 4 and kept == 0:
                     d.update(trial=TRIAL_ZERO, band=0)
-                elif self.trial <= TRIAL_ZERO:
-                    resolve = True
-                elif self.trial == TRIAL_LOW:
-                    d.update(trial=TRIAL_HIGH, recount_error=error, band=max(best_band, tie_band))
                 else:
-                    lower, higher = min(best_band, tie_band), max(best_band, tie_band)
-                    start_fine(lower if self.recount_error < error else higher)
-                if resolve:
-                    if tie:
-                        d.update(trial=TRIAL_LOW, band=min(best_band, tie_band))
-                    else:
-                        start_fine(best_band)
+                    # a tie keeps the higher band
+                    start_fine(max(best_band, tie_band) if tie else best_band)
         elif self.state == FINE:
             if self.step_ == DIVIDE:
                 if self.timer == DIVIDE_BITS:

@@ -57,10 +57,8 @@ module oshen_tick_seq #(
   localparam logic [1:0] STEP_READY  = 2'd2;
   localparam logic [1:0] STEP_DIVIDE = 2'd3;
 
-  // Trials 0 to 4 are the successive approximation, 5 band 0, 6 and 7 the recount of a tie
+  // Trials 0 to 4 are the successive approximation, 5 band 0
   localparam logic [2:0] TRIAL_ZERO = 3'd5;
-  localparam logic [2:0] TRIAL_LOW  = 3'd6;
-  localparam logic [2:0] TRIAL_HIGH = 3'd7;
 
   localparam int          DIVIDE_BITS = 10;
   localparam logic [9:0]  DAC_TOP     = 10'd1023;
@@ -83,7 +81,6 @@ module oshen_tick_seq #(
   logic [10:0]             best_error, best_error_d;
   logic                    tie, tie_d;
   logic [4:0]              tie_band, tie_band_d;
-  logic [10:0]             recount_error, recount_error_d;
   logic [9:0]              low_count, low_count_d;
   logic [24:0]             remainder, remainder_d;
   logic [13:0]             divisor, divisor_d;
@@ -123,8 +120,6 @@ module oshen_tick_seq #(
   logic [10:0]            best_error_now;
   logic                   tie_now;
   logic [4:0]             tie_band_now;
-  logic [4:0]             lower_band;
-  logic [4:0]             higher_band;
   logic [9:0]             target16;
   logic [9:0]             span;
   logic [9:0]             below;
@@ -155,8 +150,6 @@ module oshen_tick_seq #(
   assign numerator   = {1'b0, aim, 10'd0} - {11'd0, aim} + {12'd0, span, 3'd0};
   assign bit_index   = 4'(DIVIDE_BITS - 1) - 4'(timer);
   assign shifted     = {11'd0, divisor} << bit_index;
-  assign lower_band  = best_band < tie_band ? best_band : tie_band;
-  assign higher_band = best_band < tie_band ? tie_band : best_band;
   assign at_end      = dac == 10'd0 || dac == DAC_TOP;
 
   // COUNT TAKEN
@@ -179,7 +172,6 @@ module oshen_tick_seq #(
     best_error_d    = best_error;
     tie_d           = tie;
     tie_band_d      = tie_band;
-    recount_error_d = recount_error;
     low_count_d     = low_count;
     remainder_d     = remainder;
     divisor_d       = divisor;
@@ -266,16 +258,14 @@ module oshen_tick_seq #(
         S_BAND:
           if (taken_valid) begin
             if (trial <= 3'd4 && normalised <= target8) kept_now = band;
-            if (trial <= TRIAL_ZERO) begin
-              if (error < best_error) begin
-                best_now       = band;
-                best_error_now = error;
-                tie_now        = 1'b0;
-              end else if (error == best_error) begin
-                tie_band_now = best_band;
-                best_now     = band;
-                tie_now      = 1'b1;
-              end
+            if (error < best_error) begin
+              best_now       = band;
+              best_error_now = error;
+              tie_now        = 1'b0;
+            end else if (error == best_error) begin
+              tie_band_now = best_band;
+              best_now     = band;
+              tie_now      = 1'b1;
             end
             kept_d       = kept_now;
             best_band_d  = best_now;
@@ -290,21 +280,10 @@ module oshen_tick_seq #(
             end else if (trial == 3'd4 && kept_now == 5'd0) begin
               trial_d = TRIAL_ZERO;
               band_d  = 5'd0;
-            end else if (trial <= TRIAL_ZERO) begin
-              if (tie_now) begin
-                trial_d = TRIAL_LOW;
-                band_d  = best_now < tie_band_now ? best_now : tie_band_now;
-              end else begin
-                go_fine   = 1'b1;
-                fine_band = best_now;
-              end
-            end else if (trial == TRIAL_LOW) begin
-              trial_d         = TRIAL_HIGH;
-              recount_error_d = error;
-              band_d          = higher_band;
             end else begin
+              // a tie keeps the higher band
               go_fine   = 1'b1;
-              fine_band = recount_error < error ? lower_band : higher_band;
+              fine_band = tie_now && tie_band_now > best_now ? tie_band_now : best_now;
             end
           end
 
@@ -458,7 +437,6 @@ module oshen_tick_seq #(
       best_error    <= ERROR_NONE;
       tie           <= 1'b0;
       tie_band      <= 5'd0;
-      recount_error <= 11'd0;
       low_count     <= 10'd0;
       remainder     <= 25'd0;
       divisor       <= 14'd0;
@@ -486,7 +464,6 @@ module oshen_tick_seq #(
       best_error    <= best_error_d;
       tie           <= tie_d;
       tie_band      <= tie_band_d;
-      recount_error <= recount_error_d;
       low_count     <= low_count_d;
       remainder     <= remainder_d;
       divisor       <= divisor_d;

@@ -167,12 +167,12 @@ def test_settle_bandwidth_uses_the_band_step():
 
 # LOCK FLAG
 
-def test_flag_within_15_us_at_the_worst_case_of_the_sweep():
-    # ss, N = 15, one count above the aim, injected at 11/16 of a period: the latest flag of the sweep
-    # with the logic as built (make model-lock, 14.36 us), whose acquisition waits on the DAC's path
-    result = lock.run(plant("ss"), 15, 1, 11 / 16)
+def test_flag_within_13_5_us_at_the_worst_case_of_the_sweep():
+    # ss, N = 12, one count above the aim, injected at 6/16 of a period: the latest flag of the sweep
+    # with the logic as built (make model-lock, 12.74 us), whose acquisition waits on the DAC's path
+    result = lock.run(plant("ss"), 12, 1, 6 / 16)
     steps = lock.milestones(result)
-    assert result.lock_flag_us <= 14.5
+    assert result.lock_flag_us <= 13.5
     assert steps["flag"] - steps["final_gear"] == twin.LOCK_WINDOW
     assert result.lock_us <= 15
 

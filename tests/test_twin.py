@@ -194,22 +194,22 @@ def test_band_search_reaches_tracking_on_the_table():
     assert bench.out.dac == 500 and bench.out.acc == 500 * 128 + 64 and bench.out.band == 15
 
 
-def test_tie_is_recounted_lower_band_first_and_the_nearer_wins():
-    # band 16 reads 132 and band 14 124, both 4 from 128, and the recount reads 14 at 125
-    counts = table_counts({16: 66, 8: 50, 12: 58, 14: 124, 15: 133, (14, 2): 125, (16, 2): 132})
+def test_tie_keeps_the_higher_band_without_a_recount():
+    # band 16 reads 132 and band 14 124, both 4 from 128
+    counts = table_counts({16: 66, 8: 50, 12: 58, 14: 124, 15: 133})
     bench = Bench(counts)
     bench.run_until(lambda out: out.state == twin.FINE)
-    assert [window[0] for window in bench.windows] == [16, 8, 12, 14, 15, 14, 16]
-    assert [window[2] for window in bench.windows] == [16, 16, 16, 32, 32, 32, 32]
-    assert bench.out.band == 14
-
-
-def test_second_tie_keeps_the_higher_band():
-    counts = table_counts({16: 66, 8: 50, 12: 58, 14: 124, 15: 133, (16, 2): 132})
-    bench = Bench(counts)
-    bench.run_until(lambda out: out.state == twin.FINE)
-    assert [window[0] for window in bench.windows] == [16, 8, 12, 14, 15, 14, 16]
+    assert [window[0] for window in bench.windows] == [16, 8, 12, 14, 15]
     assert bench.out.band == 16
+
+
+def test_a_third_band_at_the_same_error_ties_with_the_last():
+    # bands 16, 14 and 15 all read 4 from 128, so the tie is 14 against 15
+    counts = table_counts({16: 66, 8: 50, 12: 58, 14: 124, 15: 132})
+    bench = Bench(counts)
+    bench.run_until(lambda out: out.state == twin.FINE)
+    assert [window[0] for window in bench.windows] == [16, 8, 12, 14, 15]
+    assert bench.out.band == 15
 
 
 def test_no_kept_bit_counts_band_zero():
@@ -225,9 +225,9 @@ def test_no_count_ready_times_out_to_zero_and_fails():
     bench = Bench()
     edge = bench.run_until(lambda out: out.cal_fail)
     # 2 reset edges, 50 of wait, 3 trials of 4 + 16 + 6, 2 of 4 + 32 + 6, every band ties at 128 from
-    # the target so bands 30 and 31 are counted again at 4 + 32 + 6, then 2 fine counts of 12 + 64 + 6
-    assert [window[0] for window in bench.windows] == [16, 24, 28, 30, 31, 30, 31, 31, 31]
-    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 42 + 2 * 82
+    # the target and band 31 is kept, then 2 fine counts of 12 + 64 + 6
+    assert [window[0] for window in bench.windows] == [16, 24, 28, 30, 31, 31, 31]
+    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 82
     out = bench.out
     assert (out.state, out.band, out.dac, out.inj_en, out.lock_flag) == (twin.FAIL, 31, 512, 0, 0)
     assert bench.read(twin.SEQ) == (31 << 3) | twin.FAIL

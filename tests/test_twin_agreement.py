@@ -99,7 +99,7 @@ def test_agreement_runs_cover_the_sequence(agreement):
     for run in agreement:
         events |= run["events"]
     assert states == set(range(6))
-    assert trials >= {0, 1, 2, 3, 4, 6, 7}
+    assert trials == set(range(twin.TRIAL_ZERO + 1))
     assert events == 0xF
     assert all(run["lock"] and run["cal_fail"] and run["counts"] > 20 for run in agreement)
 

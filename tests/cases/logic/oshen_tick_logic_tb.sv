@@ -105,7 +105,7 @@ module oshen_tick_logic_tb;
   // Every period divides 320 ns, so each count window holds an exact number of div4 periods
   // whatever their phase, and every count below is known. At N = 16 the search counts
   // 160, 100 and 128 (normalised) at bands 16, 8 and 12, then 128 and 160 at bands 14 and 15.
-  // Bands 12 and 14 tie at the target, both recount 128, and the higher band 14 is kept. The
+  // Bands 12 and 14 tie at the target, and the higher band 14 is kept without a recount. The
   // fine counts are 250 at code 0 and 320 at 1023, so the code is round(6 x 1023 / 70) = 88.
   bit div4_stopped = 1'b0;
 
@@ -535,10 +535,10 @@ module oshen_tick_logic_tb;
     // counts 250 and 320 at codes 0 and 1023, aim 5/16 of a count above 256: (6 + 5/16) x 1023 / 70 = 92.2
     check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd92 && inj_en === 1'b1 && cal_fail === 1'b0,
           $sformatf("band search on the div4 table: band 14, fine code 92, tracking (band %0d, code %0d)", band, dac));
-    check(windows == 9 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
-          && window_band[4] == 15 && window_band[5] == 12 && window_band[6] == 14 && window_band[7] == 14
-          && window_band[8] == 14, "bands counted: 16, 8, 12, 14, 15, then the tie 12 and 14 again, then 14 twice");
-    check(window_code[0] == 512 && window_code[6] == 512 && window_code[7] == 0 && window_code[8] == 1023,
+    check(windows == 7 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
+          && window_band[4] == 15 && window_band[5] == 14 && window_band[6] == 14,
+          "bands counted: 16, 8, 12, 14, 15, then 14 twice");
+    check(window_code[0] == 512 && window_code[4] == 512 && window_code[5] == 0 && window_code[6] == 1023,
           "code 512 through the band search, 0 and 1023 for the fine counts");
     bus_peek(ADDR_SEQ, value);
     check(value === {5'd14, 3'(STATE_TRACK)}, "SEQ reads tracking at band 14");
@@ -1063,8 +1063,8 @@ module oshen_tick_logic_tb;
     bus_write(ADDR_GAIN, 8'h64);
 
     // CALIBRATION THAT CANNOT SUCCEED
-    // With div4 stopped every count times out and reads 0. Every band ties, so bands 30 and 31 are
-    // counted again, and the fine counts of 0 end in FAIL 460 edges after the restart.
+    // With div4 stopped every count times out and reads 0. Every band ties, the higher band 31 is
+    // kept, and the fine counts of 0 end in FAIL 376 edges after the restart.
     div4_stopped = 1'b1;
     bus_write(ADDR_CTRL, 8'd2);
     wait_restart();
@@ -1073,7 +1073,7 @@ module oshen_tick_logic_tb;
       @(negedge clk);
       guard++;
     end
-    check(guard == 460 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
+    check(guard == 376 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
           && dut.state == STATE_FAIL, $sformatf("div4 stopped: cal_fail at band 31 after %0d edges", guard));
     bus_read(ADDR_COUNT_LO, value);
     check(value === 8'd0, "div4 stopped: counts read as 0");

@@ -15,7 +15,7 @@ After reset CTRL reads 2h, so the sequencer starts by itself:
 3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count 5/16 above 16N is interpolated.
 4. TRACK: injection turns on, the integrator starts from the band and code found, and `lock` rises after a good window in the final gear.
 
-With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 368 (the twin on a monotonic band table, tests/test_twin.py). A tie adds two counts of 39 cycles.
+With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 368 (the twin on a monotonic band table, tests/test_twin.py).
 
 | State | Code | `ldo_en` | `inj_en` | `band` | `dac` | `cal_fail` |
 |---|---|---|---|---|---|---|
@@ -37,11 +37,10 @@ Trial i (0 to 4) sets bit 4 - i on top of the bits kept so far, so the first tri
 | 0 to 2 | kept bits with bit 4 - i set | 16 | 4N | count <= 4N |
 | 3 and 4 | kept bits with bit 4 - i set | 32 | 8N | count <= 8N |
 | band 0, only if no trial kept its bit | 0 | 32 | 8N | |
-| recount of a tie, lower band first | the two tied bands | 32 | 8N | |
 
-Every counted band gets the error e = |count x 32 / L - 8N|, and the search keeps the band with the smallest e. A band whose e equals the smallest so far forms a tie with the band that held it. If a third band reaches the same e, the tie is between the last two bands that reached it. A tie is resolved by counting both bands again at 32 cycles, lower band first. The band with the smaller e then wins, and on a second tie the higher band wins.
+Every counted band gets the error e = |count x 32 / L - 8N|, and the search keeps the band with the smallest e. A band whose e equals the smallest so far forms a tie with the band that held it. If a third band reaches the same e, the tie is between the last two bands that reached it. The higher band of a tie wins, and no band is counted again. Two tied bands lie equally far from the target at the search's resolution, and the fine search checks at both DAC ends that the band it is given reaches the target.
 
-A count that does not arrive reads as 0, which keeps every bit, so a ring that does not run ends the search at band 31 (every band ties at e = 8N, and bands 30 and 31 are counted again).
+A count that does not arrive reads as 0, which keeps every bit, so a ring that does not run ends the search at band 31 (every band ties at e = 8N, and 31 is the higher band of the last tie).
 
 ## Fine search
 
