@@ -527,3 +527,13 @@ bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias ben
      - bias bench swing part and steps at tt; model bench at three corners; the power row of the
        sign-off run
      - yes
+   * - 50
+     - The lock flag read 13.46, 14.36 and 12.86 us at tt, ss and ff after the DAC's slower path
+       through vbp at ss, where the tracking-gear work had left 12.40, 11.10 and 10.84 us.
+     - 0.64 us of margin
+     - A tie in the band search goes to the higher band without a recount, which the latest flag
+       at every corner had paid for (78 cycles). The flag comes at 11.90, 12.74 and 12.18 us
+       (doc/failures/logic-band-tie-recount.md).
+     - lock_flag_time; ``make model-lock`` on the committed plant files (b279743); the pytest
+       worst case (ss, N = 12, at most 13.5 us)
+     - yes

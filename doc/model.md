@@ -278,18 +278,49 @@ The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns
 
 ## Lock time
 
-The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 18, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a lock window of 128 cycles and the final gear's table by band from the ring and model runs at 42dbc4a. `make model-lock` at 590f3b0 on the committed plant files (model, plant parameters that the model bench measured on the schematic at 42dbc4a, with the segmented loads and the bias of doc/bias.md) gives exactly the model bench's rows at 590f3b0. Worst over both residuals and 16 injection-on phases:
+The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 18, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a tie in the band search going to the higher band without a recount, a lock window of 128 cycles and the final gear's table by band from the ring and model runs at 42dbc4a. `make model-lock` at b279743 on the committed plant files (model, plant parameters that the model bench measured on the schematic at 42dbc4a, with the segmented loads and the bias of doc/bias.md). Worst over both residuals and 16 injection-on phases:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us, N = 12 to 16 | 9.40, 9.34, 9.44, 11.00, 9.32 | 11.40, 10.72, 10.94, 12.62, 10.68 | 9.70, 9.62, 8.82, 8.84, 10.32 |
-| lock_flag_us, N = 12 to 16 | 11.82, 11.82, 11.86, 13.46, 11.82 | 12.74, 12.58, 12.58, 14.36, 12.54 | 12.18, 12.12, 11.34, 11.38, 12.86 |
+| lock_us, N = 12 to 16 | 9.40, 9.34, 9.44, 9.44, 9.32 | 11.40, 10.72, 10.94, 10.84, 10.68 | 9.70, 9.62, 8.82, 8.84, 8.76 |
+| lock_flag_us, N = 12 to 16 | 11.82, 11.82, 11.86, 11.90, 11.82 | 12.74, 12.58, 12.58, 12.74, 12.54 | 12.18, 12.12, 11.34, 11.38, 11.30 |
 | runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
-| latest flag: final gear, lock, flag (cycles) | N = 15: 545, 549, 673 | N = 15: 590, 630, 718 | N = 16: 515, 515, 643 |
+| latest flag | N = 15, +1 count, phase 0.312 | N = 12, +1 count, phase 0.375 (N = 15, +1, 0.750 flags at the same cycle) | N = 12, +1 count, phase 0.875 |
 
-Both rows are met at every N and corner. The flag at ss, N = 15 keeps 32 cycles (0.64 us) within 15 us and is later than the 13.5 us that the lock window of 128 cycles was sized to hold: the DAC's slower path through vbp (0.75 cycles of delay and a 4.36-cycle time constant at ss) lengthens the acquisition, and the acquisition step had to come down from 8 LSB a decision, at which the same plant flagged at 24.88 us (doc/failures/logic-acquisition-dac-path-lag.md). The tie's recount in the band search is still the next lever for margin.
+The steps of the latest flag, from `lock.milestones()`, in reference cycles from power-up:
+
+| Step | tt, N = 15 | ss, N = 12 | ff, N = 12 |
+|---|---|---|---|
+| reset, the write of N and the regulator wait | 56 | 56 | 56 |
+| band search | 147, at 203 | 147, at 203 | 186 with band 0, at 242 |
+| fine search and the divider | 169, at 372 | 169, at 372 | 169, at 411 |
+| injection on, pull-in wait, alignment and acquisition to the final gear | 95, at 467 | 137, at 509 | 70, at 481 |
+| phase within 10 ps of its final value (lock_time) | at 471 (9.44 us) | at 569 (11.40 us) | at 484 (9.70 us) |
+| lock window, flag (lock_flag_time) | at 595 (11.90 us) | at 637 (12.74 us) | at 609 (12.18 us) |
+
+Both rows are met at every N and corner, and the flag comes by 13.5 us everywhere, 0.76 us inside it at ss. The recount of a tie had cost 78 cycles at tt and ss, N = 15 and ff, N = 16, which were the latest flags before (13.46, 14.36 and 12.86 us, doc/failures/logic-band-tie-recount.md). At every tie on these files the recount had picked the higher band, so the settle bands and the tracking bandwidth at 6 ps (261.6 to 343.8 kHz over N and corners, `lock.settle_bandwidth` at GAIN 4) stay as they were. At ss the acquisition is now the longest step: the ring starts 1.31 counts fast and the DAC walks about 145 codes at 2 LSB a decision.
+
+The plant files will be taken again from a pull curve measured in the loop's own conditions, so the same sweep was run in the twin with the committed plants' pull scaled and with a slower DAC path (shift and local slope multiplied together, which scales beta and both pull-in limits):
+
+| Plant change | tt flag (us) | ss flag (us) | ff flag (us) |
+|---|---|---|---|
+| pull x 1.15 | 11.86 | 12.60 | 12.14 |
+| pull x 1.3 | 11.86 | 12.58 | 12.10 |
+| pull x 1.5 | 11.78 | 12.58 | 12.10 |
+| pull x 0.9 | 11.90 | 20.02 | 12.20 |
+| pull x 0.85 | 11.96 | 20.28 | 12.14 |
+| DAC delay and time constant x 1.15 | 11.90 | 26.60 | 12.12 |
+
+A steeper pull keeps every corner within 12.6 us. At ss the margin is in the plant, not in the logic:
+
+- With the pull 10 % weaker, 3 of the 160 ss runs search again (N = 12, 13 and 15, one count above the aim). The ring starts near the delay side's reach, its pulses settle close to half a period from the lock point, and the detector's sign there follows the wrap, so the acquisition walks the wrong way before it finds the null. The old logic missed the same way (33 us at x 0.85).
+- With a DAC path 15 % slower, 16 runs at ss, N = 13 (one count below the aim) search again. N = 13 settles at code 896 there, the slow residual moves the null about 85 codes up, and with the slower path the fine search lands at code 1023, short of the null.
+
+Neither is reached on the committed files, and none of the pull-in waits and acquisition steps that we tried removes them (doc/failures/logic-band-tie-recount.md).
 
 The tables below are the earlier logic's.
+
+The logic of 590f3b0 (the same constants, with the tie recounted), `make model-lock` on the committed plant files: lock_us 11.00, 12.62 and 10.32 us and the flag 13.46, 14.36 and 12.86 us at tt, ss and ff, the latest at tt and ss, N = 15 and at ff, N = 16. The acquisition step had come down from 8 LSB a decision to 2, at which the same plant flagged at 24.88 us (doc/failures/logic-acquisition-dac-path-lag.md).
 
 The logic as built (ACQ 10, pull-in wait 12, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a new alignment after a slip in acquisition, a lock window of 128 cycles and the final gear's table by band), `make model-lock` at commit cf9802d on the committed plant files (model, with plant parameters that the model bench measured on the schematic with the default solver). Worst at each corner over N = 12 to 16, both residuals and 16 injection-on phases:
 
