@@ -9,11 +9,15 @@ from deck import BenchError, log
 from model import cell as model
 
 VREG = 1.5
-INPUT_CM = 1.3
-SWING = 0.4
+INPUT_CM = 1.2  # first guess, before the cell's own output common mode is known
 BAND = 16  # b4 alone, a mid band near 800 MHz
+CODE = 512  # mid DAC code
+TOP_BAND, TOP_CODE = 31, 1023  # most tail current, where ring.fmax_mhz is read
+BOTTOM_BAND, BOTTOM_CODE = 0, 0
 VBP_FLOOR = 0.2  # lowest vbp that ring_bias drives at the top band
+BIAS_BLOCKS = ("ring_bias", "tail_dac")
 WIRE = "8f"  # as on every ring_core output
+BIAS_WIRE = "20f"  # ring_core's wires on vbp, vbn and vfine
 PORTS = "inp inn outp outn vreg vss vbn vbp vfine b0 b1 b2 b3 b4".split()
 AC_SWEEP = "dec 100 1e5 1e11"
 CURRENT_TOLERANCE = 0.02  # tail currents of the two variants
@@ -21,7 +25,6 @@ PROBE_TOLERANCE = 0.02  # R seen by the probes against the netlist
 GAIN_SPAN = (-0.2, 0.5)  # vbp from the equal-swing point, start and width of the equal-gain sweep
 GAIN_STEP = 0.002
 RATE_STEP = 0.02  # vbp step of the bandwidth's rate per volt
-TOP_BAND = 31
 
 
 # NETLIST
@@ -133,27 +136,50 @@ def resistor_geometry(line):
 
 # DECKS
 
-def bias_lines(vfine, vbp, band, inp, inn, drive=False):
-    bits = "\n".join(
-        f"vb{bit} b{bit} 0 {VREG if (band >> bit) & 1 else 0}" for bit in range(5))
-    # The reference is vref over three kit resistors mirrored into vbn, as in ring_bias, so that the tail
-    # current and the series resistor move together over the corners as they do in the ring.
-    return f"""
-vdut vdut 0 {VREG}
-vreg vreg 0 {VREG}
-vref vref 0 {{vref}}
-vsense vref r0 0
-xrr1 r0 r1 0 sky130_fd_pr__res_high_po w=1 l=60.4
-xrr2 r1 r2 0 sky130_fd_pr__res_high_po w=1 l=60.4
-xrr3 r2 0 0 sky130_fd_pr__res_high_po w=1 l=60.4
-fref vreg vbn vsense 1
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vfine vfine 0 {vfine}
-vbp vbp 0 {vbp}
-{bits}
-vinp inp 0 dc {inp} {"ac 0.5" if drive else ""}
-vinn inn 0 dc {inn} {"ac 0.5 180" if drive else ""}
-"""
+def bias_lines(band, code, held=None, offset=0.0):
+    """Supplies, codes, ring_bias and tail_dac, with ring_core's own loads on vbp, vbn and vfine.
+
+    The replica drives the cells' vbp unless held gives a source for it or offset puts a source in
+    series; either way the replica keeps a node of its own.
+    """
+    if held is not None and offset:
+        raise BenchError("vbp is either held or offset from the replica, not both")
+    codes = {**deck.word("b", 5, band), **deck.word("d", 10, code)}
+    lines = [f"vdut vdut 0 {VREG}", f"vreg vreg 0 {VREG}", "vref vref 0 {vref}", f"ven en 0 {VREG}"]
+    lines += [f"v{name} {name} 0 {VREG if level else 0}" for name, level in codes.items()]
+    replica = "vbp"
+    if held is not None:
+        lines.append(f"vbp vbp 0 {held:.6g}")
+        replica = "vbp_replica"
+    elif offset:
+        lines.append(f"voffset vbp vbp_replica {offset:.6g}")
+        replica = "vbp_replica"
+    lines += [
+        f"xbias vreg 0 vref en b0 b1 b2 b3 b4 vfine vbn {replica} ring_bias",
+        "xdac vreg 0 vbn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vfine tail_dac",
+        # the injection tail's gate and the bias wires of ring_core; the four cells are in chain()
+        "xinj vreg vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22",
+        f"cw_vbp vbp 0 {BIAS_WIRE}",
+        f"cw_vbn vbn 0 {BIAS_WIRE}",
+        f"cw_vfine vfine 0 {BIAS_WIRE}",
+    ]
+    return "\n" + "\n".join(lines) + "\n"
+
+
+def input_lines(kind, common_mode=None):
+    if kind == "steered":
+        # as the replica's cells, one input at VREG and the other at ground
+        return f"vinp inp 0 {VREG}\nvinn inn 0 0\n"
+    if common_mode is None or not math.isfinite(common_mode) or not 0 < common_mode < VREG:
+        raise BenchError(f"input common mode {common_mode} is not within the supply")
+    if kind == "balanced":
+        return f"vinp inp 0 {common_mode:.6g}\nvinn inn 0 {common_mode:.6g}\n"
+    if kind == "driven":
+        return f"vinp inp 0 dc {common_mode:.6g} ac 0.5\nvinn inn 0 dc {common_mode:.6g} ac 0.5 180\n"
+    if kind == "differential":
+        return (f"vcm cm 0 {common_mode:.6g}\nvdiff diff 0 0\n"
+                "einp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n")
+    raise BenchError(f"unknown input drive {kind!r}")
 
 
 def ring_load(net):
@@ -167,13 +193,15 @@ xmg2_{net} 0 {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 def chain():
     # The device under test (x1) drives x2, its next stage, and x2 drives x3 so that x2 has its
-    # own gain and its Miller load on x1 is that of the ring.
+    # own gain and its Miller load on x1 is that of the ring. x4 makes four cells on the bias
+    # lines, as in ring_core.
     return f"""
 x1 inp inn o1p o1n vdut 0 vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 x2 o1p o1n o2p o2n vreg 0 vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
 x3 o2p o2n o3p o3n vreg 0 vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
-{ring_load("o1p")}{ring_load("o1n")}{ring_load("o2p")}{ring_load("o2n")}cw_o3p o3p 0 {WIRE}
-cw_o3n o3n 0 {WIRE}
+x4 o3p o3n o4p o4n vreg 0 vbn vbp vfine b0 b1 b2 b3 b4 delay_cell
+{ring_load("o1p")}{ring_load("o1n")}{ring_load("o2p")}{ring_load("o2n")}{ring_load("o3p")}{ring_load("o3n")}cw_o4p o4p 0 {WIRE}
+cw_o4n o4n 0 {WIRE}
 """
 
 
@@ -199,13 +227,20 @@ class Runner:
 
     def run(self, name, netlist, body, control):
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
-        includes = deck.includes({**self.cfg, "netlist": netlist}, parents=())
+        includes = deck.includes({**self.cfg, "netlist": netlist}, parents=BIAS_BLOCKS)
         output = deck.run(self.folder / f"{name}.sp", cell_deck(f"cell bench: {name}", includes, body, control))
         self.count += 1
         return output
 
     def table(self, name):
         return deck.table(self.folder / name)
+
+    def values(self, name, netlist, body, expressions):
+        """Named expressions at the operating point."""
+        control = ["op"] + [f"let {key} = {value}" for key, value in expressions.items()]
+        control += [f"print {key}" for key in expressions]
+        found = deck.values(self.run(name, netlist, body, "\n".join(control)), list(expressions))
+        return dict(zip(expressions, found))
 
 
 def crossing(x, y, level):
@@ -219,77 +254,69 @@ def crossing(x, y, level):
 
 # MEASUREMENTS
 
-def fine_bias(runner, netlist):
-    """vfine for one and for two band units of fine tail current, the middle and top of its span."""
-    body = bias_lines(0, 0.5, 0, INPUT_CM, INPUT_CM) + chain()
-    idle, = deck.values(runner.run("unit_off", netlist, body, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
-    body_on = bias_lines(0, 0.5, 1, INPUT_CM, INPUT_CM) + chain()
-    unit_on, = deck.values(runner.run("unit_on", netlist, body_on, "op\nlet itail = -i(vdut)\nprint itail"), ["itail"])
-    unit = unit_on - idle
-    if unit <= 0:
-        raise BenchError("band bit 0 adds no tail current")
-
-    runner.run("fine_sweep", netlist, body,
-               "dc vfine 0 1.2 0.002\nlet itail = -i(vdut)\nwrdata fine_sweep.txt itail")
-    data = runner.table("fine_sweep.txt")
-    added = data[:, 1] - idle
-    levels = []
-    for units in (1, 2):
-        above = np.flatnonzero(added >= units * unit)
-        if above.size == 0 or above[0] == 0:
-            raise BenchError(f"the fine tail never reaches {units} band units")
-        i = above[0]
-        levels.append(data[i - 1, 0] + (units * unit - added[i - 1]) * (data[i, 0] - data[i - 1, 0])
-                      / (added[i] - added[i - 1]))
-    log(f"band unit {unit * 1e6:.3f} uA, vfine {levels[0]:.4f} V for one unit, {levels[1]:.4f} V for two")
-    return levels
+def running_point(runner, netlist):
+    """Bias voltages that ring_bias and tail_dac give at the bench's band and code, and the output
+    common mode of the cell with R, which the bench then takes as its input common mode, as the
+    ring's next stage does."""
+    body = bias_lines(BAND, CODE) + input_lines("balanced", INPUT_CM) + chain()
+    found = runner.values("running_point", netlist, body, {
+        "vbp_dc": "v(vbp)", "vbn_dc": "v(vbn)", "vfine_dc": "v(vfine)", "vsw_dc": "v(xbias.vsw)",
+        "common_mode": "(v(o1p) + v(o1n)) / 2", "itail": "-i(vdut)"})
+    point = {"vbp": found["vbp_dc"], "vbn": found["vbn_dc"], "vfine": found["vfine_dc"],
+             "vsw": found["vsw_dc"], "common_mode": found["common_mode"]}
+    log(f"band {BAND} at code {CODE}: vbp {point['vbp']:.4f} V, vbn {point['vbn']:.4f} V, "
+        f"vfine {point['vfine']:.4f} V, vsw {point['vsw']:.4f} V, output common mode "
+        f"{point['common_mode']:.4f} V, tail current {found['itail'] * 1e6:.2f} uA")
+    return point
 
 
-def room_for_r(runner, netlist, vfine_top):
-    """Largest R that leaves the triode load able to set the swing at the top band with vbp at its floor."""
-    body = bias_lines(vfine_top, VBP_FLOOR, TOP_BAND, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
-    output = runner.run("top_band", netlist, body,
-                        "op\nlet itail = -i(vdut)\nlet low = min(v(o1p), v(o1n))\nprint itail\nprint low")
-    current, low = deck.values(output, ["itail", "low"])
-    drop = VREG - low
-    room = (SWING - drop) / current
-    log(f"top band: {current * 1e6:.1f} uA, triode load alone drops {drop:.4f} V at vbp {VBP_FLOOR} V, "
-        f"room for {room:.1f} ohm of R")
-    return room
+def room(target, drop, current):
+    """Largest R whose drop at current still fits beside the load's own drop within target."""
+    for name, value in (("target", target), ("drop", drop), ("current", current)):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"room for R: {name} is {value}")
+    if current <= 0:
+        raise BenchError(f"room for R: tail current {current} is not positive")
+    return (target - drop) / current
 
 
-def swing_bias(runner, name, netlist, vfine, band=BAND):
-    """vbp at which the low output sits 0.4 V below VREG with the pair fully steered."""
-    body = bias_lines(vfine, 0.5, band, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
-    runner.run(f"{name}_vbp", netlist, body,
-               f"dc vbp 0 {VREG - 0.2} 0.002\n"
-               f"wrdata {name}_vbp.txt v(o1p) v(o1n)")
-    data = runner.table(f"{name}_vbp.txt")
-    vbp, low = data[:, 0], np.minimum(data[:, 1], data[:, 2])
-    target = VREG - SWING
-    rising = np.flatnonzero(low < target)
-    if rising.size == 0 or rising[0] == 0:
-        raise BenchError(f"{name}: no vbp gives {SWING} V swing")
-    i = rising[0]
-    value = vbp[i - 1] + (target - low[i - 1]) * (vbp[i] - vbp[i - 1]) / (low[i] - low[i - 1])
-    log(f"{name}: vbp {value:.4f} V for {SWING} V swing")
+def room_for_r(runner, netlist):
+    """Largest R that leaves the triode load able to hold the replica's drop, VREG - vsw, at the top
+    band and code with vbp at its floor."""
+    body = bias_lines(TOP_BAND, TOP_CODE, held=VBP_FLOOR) + input_lines("steered") + chain()
+    found = runner.values("top_band_room", netlist, body, {
+        "itail": "-i(vdut)", "drop": f"{VREG} - v(o1n)", "target": f"{VREG} - v(xbias.vsw)"})
+    current, target, drop = found["itail"], found["target"], found["drop"]
+    value = room(target, drop, current)
+    log(f"band {TOP_BAND} at code {TOP_CODE}: {current * 1e6:.1f} uA, triode load alone drops {drop:.4f} V "
+        f"at vbp {VBP_FLOOR} V against the replica's {target:.4f} V, room for {value:.1f} ohm of R")
     return value
 
 
-def operating_point(runner, name, netlist, vfine, vbp):
-    body = bias_lines(vfine, vbp, BAND, INPUT_CM, INPUT_CM) + chain()
-    output = runner.run(f"{name}_op", netlist, body, "op\nlet itail = -i(vdut)\nprint v(o1p)\nprint v(o1n)\nprint itail\nprint v(o2p)")
-    outp, outn, current, next_stage = deck.values(output, ["v(o1p)", "v(o1n)", "itail", "v(o2p)"])
-    log(f"{name}: output common mode {(outp + outn) / 2:.4f} V, next stage {next_stage:.4f} V, "
-        f"tail current {current * 1e6:.2f} uA")
-    return (outp + outn) / 2, current
+def band_end(runner, netlist, band, code, common_mode, tail_net=None, tail=None):
+    """The replica's vbp at a band and code, and with a tail given, its vds less its vdsat."""
+    body = bias_lines(band, code) + input_lines("balanced", common_mode) + chain()
+    expressions = {"vbp_dc": "v(vbp)"}
+    if tail is not None:
+        expressions.update(vtail=f"v(x1.{tail_net})", vdsat=f"{inner_device(*tail)}[vdsat]")
+    found = runner.values(f"band{band}_code{code}", netlist, body, expressions)
+    vbp = found["vbp_dc"]
+    if tail is None:
+        log(f"band {band} at code {code}: vbp {vbp:.4f} V")
+        return vbp, None
+    vtail, vdsat = found["vtail"], found["vdsat"]
+    log(f"band {band} at code {code}: vbp {vbp:.4f} V, tail at {vtail:.4f} V, tail vdsat {vdsat:.4f} V")
+    return vbp, vtail - vdsat
 
 
-def response(runner, name, netlist, vfine, vbp):
-    body = bias_lines(vfine, vbp, BAND, INPUT_CM, INPUT_CM, drive=True) + chain()
-    runner.run(f"{name}_ac", netlist, body,
-               f"ac {AC_SWEEP}\nlet gain = (v(o1p) - v(o1n)) / (v(inp) - v(inn))\n"
-               f"wrdata {name}_ac.txt gain")
+def response(runner, name, netlist, common_mode, held=None, offset=0.0):
+    """DC gain and -3 dB frequency of x1, with its tail current and vbp."""
+    body = bias_lines(BAND, CODE, held, offset) + input_lines("driven", common_mode) + chain()
+    output = runner.run(f"{name}_ac", netlist, body,
+                        "op\nlet itail = -i(vdut)\nlet vbp_dc = v(vbp)\nprint itail\nprint vbp_dc\n"
+                        f"ac {AC_SWEEP}\nlet gain = (v(o1p) - v(o1n)) / (v(inp) - v(inn))\n"
+                        f"wrdata {name}_ac.txt gain")
+    current, vbp = deck.values(output, ["itail", "vbp_dc"])
     data = runner.table(f"{name}_ac.txt")
     frequency = data[:, 0]
     magnitude = np.abs(data[:, 1] + 1j * data[:, 2])
@@ -297,8 +324,9 @@ def response(runner, name, netlist, vfine, vbp):
     if abs(magnitude[1] / gain - 1) > 1e-3:
         raise BenchError(f"{name}: response not flat at the first sweep point")
     width = math.exp(crossing(np.log(frequency), magnitude, gain / math.sqrt(2)))
-    log(f"{name}: gain {20 * math.log10(gain):.3f} dB, -3 dB at {width / 1e9:.4f} GHz")
-    return gain, width
+    log(f"{name}: vbp {vbp:.4f} V, tail current {current * 1e6:.2f} uA, gain {20 * math.log10(gain):.3f} dB, "
+        f"-3 dB at {width / 1e9:.4f} GHz")
+    return gain, width, vbp, current
 
 
 def gain_window(near):
@@ -312,19 +340,14 @@ def gain_window(near):
     return start, start + steps * GAIN_STEP, steps
 
 
-def equal_gain_bias(runner, name, netlist, vfine, target, near):
+def equal_gain_bias(runner, name, netlist, common_mode, target, near):
     """vbp at which the cell's DC gain equals target, from a DC sweep of a 2 mV differential step.
 
     The sweep spans GAIN_SPAN around near, the same cell's vbp at equal swing. A sweep up to VREG - 0.2 V
     took minutes at ff and could fail to converge once the loads were off.
     """
     start, stop, steps = gain_window(near)
-    body = bias_lines(vfine, 0.5, BAND, INPUT_CM, INPUT_CM).replace(
-        f"vinp inp 0 dc {INPUT_CM} \nvinn inn 0 dc {INPUT_CM} \n",
-        f"vcm cm 0 {INPUT_CM}\nvdiff diff 0 0\neinp inp cm diff 0 0.5\neinn inn cm diff 0 -0.5\n")
-    if "vdiff" not in body:
-        raise BenchError("could not place the differential input source")
-    body += chain()
+    body = bias_lines(BAND, CODE, held=start) + input_lines("differential", common_mode) + chain()
     runner.run(f"{name}_gain", netlist, body,
                f"dc vdiff -0.001 0.001 0.002 vbp {start:.4f} {stop:.4f} {GAIN_STEP}\n"
                f"let out = v(o1p) - v(o1n)\nwrdata {name}_gain.txt out")
@@ -349,19 +372,21 @@ def equal_gain_bias(runner, name, netlist, vfine, target, near):
     return value
 
 
-def low_side_load(runner, netlist, vfine, vbp, loads):
-    """vds and vdsat of the load on the low side, with the pair fully steered at equal swing."""
-    body = bias_lines(vfine, vbp, BAND, INPUT_CM + SWING / 2, INPUT_CM - SWING / 2) + chain()
-    lines, names = ["op"], []
+def low_side_load(runner, netlist, loads):
+    """vds and vdsat of the load on the low side and the low output's drop, with the pair steered as
+    in the replica."""
+    body = bias_lines(BAND, CODE) + input_lines("steered") + chain()
+    expressions = {"drop": f"{VREG} - min(v(o1p), v(o1n))", "target": f"{VREG} - v(xbias.vsw)"}
     for number, (net, (instance, kind)) in enumerate(sorted(loads.items())):
-        lines += [f"let vds{number} = v(vdut) - v(x1.{net})",
-                  f"let vdsat{number} = abs({inner_device(instance, kind)}[vdsat])",
-                  f"print vds{number}", f"print vdsat{number}"]
-        names += [f"vds{number}", f"vdsat{number}"]
-    found = deck.values(runner.run("load_low_side", netlist, body, "\n".join(lines)), names)
-    vds, vdsat = low_side(found[0::2], found[1::2])
-    log(f"low-side load: vds {vds:.4f} V, vdsat {vdsat:.4f} V")
-    return vds, vdsat
+        expressions[f"vds{number}"] = f"v(vdut) - v(x1.{net})"
+        expressions[f"vdsat{number}"] = f"abs({inner_device(instance, kind)}[vdsat])"
+    found = runner.values("load_low_side", netlist, body, expressions)
+    vds, vdsat = low_side([found[f"vds{n}"] for n in range(len(loads))],
+                          [found[f"vdsat{n}"] for n in range(len(loads))])
+    drop = found["drop"]
+    log(f"steered: low output {drop:.4f} V below VREG against the replica's {found['target']:.4f} V, "
+        f"low-side load vds {vds:.4f} V, vdsat {vdsat:.4f} V")
+    return vds, vdsat, drop
 
 
 def low_side(vds, vdsat):
@@ -371,30 +396,20 @@ def low_side(vds, vdsat):
     return max(zip(vds, vdsat), key=lambda pair: pair[0])
 
 
-def tail_margin(runner, netlist, vfine, vbp, tail_net, tail):
-    """Base tail's vds less its vdsat at the top band with the inputs balanced, where the tail sits lowest."""
-    body = bias_lines(vfine, vbp, TOP_BAND, INPUT_CM, INPUT_CM) + chain()
-    output = runner.run("tail_margin", netlist, body,
-                        f"op\nlet vtail = v(x1.{tail_net})\nlet vdsat = {inner_device(*tail)}[vdsat]\n"
-                        "print vtail\nprint vdsat")
-    vtail, vdsat = deck.values(output, ["vtail", "vdsat"])
-    log(f"top band: tail at {vtail:.4f} V, tail vdsat {vdsat:.4f} V")
-    return vtail - vdsat
-
-
-def bandwidth_rate(runner, netlist, vfine, vbp, step=RATE_STEP):
-    """d ln(bandwidth) / d vbp of the cell at fixed tail current."""
-    _, low = response(runner, "rate_low", netlist, vfine, vbp - step / 2)
-    _, high = response(runner, "rate_high", netlist, vfine, vbp + step / 2)
+def bandwidth_rate(runner, netlist, common_mode, step=RATE_STEP):
+    """d ln(bandwidth) / d vbp of the cell at fixed tail current, with the cells' vbp moved either side
+    of the replica's by a series source."""
+    _, low, _, _ = response(runner, "rate_low", netlist, common_mode, offset=-step / 2)
+    _, high, _, _ = response(runner, "rate_high", netlist, common_mode, offset=step / 2)
     return 2 * (high - low) / (step * (high + low))
 
 
-def impedances(runner, name, netlist, vfine, vbp, nodes):
+def impedances(runner, name, netlist, common_mode, nodes):
     """Differential Z matrix of the pair-side and load-side nodes of x1, column by column."""
     columns = []
     probes = [("n", nodes["pair"]), ("p", nodes["load"])]
     for label, (a, b) in probes:
-        body = bias_lines(vfine, vbp, BAND, INPUT_CM, INPUT_CM) + chain() + f"""
+        body = bias_lines(BAND, CODE) + input_lines("balanced", common_mode) + chain() + f"""
 iprobe_a 0 {a} dc 0 ac 1
 iprobe_b 0 {b} dc 0 ac 1 180
 """
@@ -476,38 +491,34 @@ def bench(cfg):
 
     r_used, kind, params = resistor_value(runner, netlist_path, lines[resistors[0][0]])
 
-    vfine, vfine_top = fine_bias(runner, netlist_path)
-    r_max = room_for_r(runner, shorted, vfine_top)
+    # cell with R, biased by ring_bias and tail_dac
+    point = running_point(runner, netlist_path)
+    common_mode = point["common_mode"]
+    gain_r, width_r, vbp_r, current_r = response(runner, "with_r", netlist_path, common_mode)
 
-    vbp_r = swing_bias(runner, "with_r", netlist_path, vfine)
-    _, current_r = operating_point(runner, "with_r", netlist_path, vfine, vbp_r)
-    gain_r, width_r = response(runner, "with_r", netlist_path, vfine, vbp_r)
-
-    # vbp over the bands, from the least tail current (band 0, no fine current) to the most
     loads, tail_net, tail = bias_devices(lines, start, end, {r[2] for r in resistors})
-    vbp_top = swing_bias(runner, "top_band", netlist_path, vfine_top, band=TOP_BAND)
-    vbp_bottom = swing_bias(runner, "bottom_band", netlist_path, 0.0, band=0)
-    load_vds, load_vdsat = low_side_load(runner, netlist_path, vfine, vbp_r, loads)
-    margin = tail_margin(runner, netlist_path, vfine_top, vbp_top, tail_net, tail)
-    rate = bandwidth_rate(runner, netlist_path, vfine, vbp_r)
+    load_vds, load_vdsat, drop = low_side_load(runner, netlist_path, loads)
+    vbp_top, margin = band_end(runner, netlist_path, TOP_BAND, TOP_CODE, common_mode, tail_net, tail)
+    vbp_bottom, _ = band_end(runner, netlist_path, BOTTOM_BAND, BOTTOM_CODE, common_mode)
+    rate = bandwidth_rate(runner, netlist_path, common_mode)
     log(f"vbp {vbp_top:.4f} V at the top band, {vbp_bottom:.4f} V at band 0; bandwidth {rate:.3f} /V of vbp")
+    r_max = room_for_r(runner, shorted)
 
-    vbp_nor = swing_bias(runner, "without_r", shorted, vfine)
-    _, current_nor = operating_point(runner, "without_r", shorted, vfine, vbp_nor)
-    gain_nor, width_nor = response(runner, "without_r", shorted, vfine, vbp_nor)
+    # Without R at equal swing the replica, built from the same shorted cell, sets vbp, so it holds
+    # the same drop as for the cell with R.
+    gain_nor, width_nor, vbp_nor, current_nor = response(runner, "without_r", shorted, common_mode)
 
     # bw_ratio compares the cells at equal tail current and equal DC gain, as the reference paper
     # does in Section II. The equal-swing ratio is printed beside it, because the triode load's
     # curvature turns R into gain there rather than bandwidth.
-    vbp_gain = equal_gain_bias(runner, "equal_gain", shorted, vfine, gain_r, vbp_nor)
-    _, current_gain = operating_point(runner, "equal_gain", shorted, vfine, vbp_gain)
-    _, width_gain = response(runner, "equal_gain", shorted, vfine, vbp_gain)
+    vbp_gain = equal_gain_bias(runner, "equal_gain", shorted, common_mode, gain_r, vbp_nor)
+    _, width_gain, _, current_gain = response(runner, "equal_gain", shorted, common_mode, held=vbp_gain)
 
     for other in (current_nor, current_gain):
         if abs(other / current_r - 1) > CURRENT_TOLERANCE:
             raise BenchError(f"tail currents differ: {current_r * 1e6:.2f} and {other * 1e6:.2f} uA")
 
-    frequency, columns = impedances(runner, "with_r", netlist_path, vfine, vbp_r, nodes)
+    frequency, columns = impedances(runner, "with_r", netlist_path, common_mode, nodes)
     r_on, r_op, r_series, c_n, c_p, at = small_signal(frequency, columns, width_r)
     log(f"operating point at {at / 1e9:.3g} GHz: r_on {r_on:.1f} ohm, r_op {r_op:.1f} ohm, "
         f"R {r_series:.1f} ohm, C_N {c_n * 1e15:.2f} fF, C_P {c_p * 1e15:.2f} fF")
@@ -522,7 +533,7 @@ def bench(cfg):
     if r_max > 0:
         r_chosen, chosen_width = model.choose_r(r_on, r_op + r_used, c_n, c_p, r_max=r_max)
     else:
-        log("model: the triode load cannot set the swing at the top band even without R")
+        log("model: the triode load cannot hold the replica's drop at the top band even without R")
         r_chosen, chosen_width = 0.0, model.bandwidth(0.0, r_on, r_op + r_used, c_n, c_p)
     log(f"model: gm {gm * 1e3:.3f} mS, bandwidth {model_width / 1e9:.4f} GHz, ratio {model_ratio:.4f}, "
         f"R chosen {r_chosen:.1f} ohm for {model.ghz(chosen_width):.4f} GHz")
@@ -530,7 +541,7 @@ def bench(cfg):
         raise BenchError(f"the series resistor {kind} has no length")
     length = model.resistor_length(r_chosen, r_used, float(params["l"]))
     log(f"model: R chosen as {kind}, w {params.get('w', '1')} l {length:.3f}, at this corner")
-    log(f"ngspice runs: {runner.count}")
+    log(f"ngspice runs: {runner.count}, {deck.cpu_minutes():.2f} CPU minutes")
 
     figures = {
         "bw_ratio": width_r / width_gain,
@@ -546,13 +557,21 @@ def bench(cfg):
         "r_chosen_ohm": r_chosen,
         "r_used_ohm": r_used,
         "r_chosen_l_um": length,
+        "r_room_ohm": r_max,
         "tail_current_ua": current_r * 1e6,
+        "vbp_v": vbp_r,
+        "vbn_v": point["vbn"],
+        "vfine_v": point["vfine"],
+        "common_mode_v": common_mode,
+        "drop_v": drop,
+        "vbp_nor_equal_swing_v": vbp_nor,
         "vbp_top_v": vbp_top,
         "vbp_bottom_v": vbp_bottom,
         "load_vds_v": load_vds,
         "load_vdsat_v": load_vdsat,
         "tail_margin_v": margin,
         "bw_rate_per_v": rate,
+        "cpu_minutes": deck.cpu_minutes(),
     }
     for name, value in figures.items():
         if not math.isfinite(value):

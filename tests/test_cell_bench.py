@@ -84,3 +84,53 @@ def test_gain_window_is_clipped_at_both_ends():
 def test_gain_window_refuses_no_room(near):
     with pytest.raises(BenchError):
         cell.gain_window(near)
+
+
+# BIAS FROM THE BIAS BLOCKS
+
+def test_bias_lines_drive_the_cells_from_the_replica():
+    text = cell.bias_lines(16, 512)
+    assert "xbias vreg 0 vref en b0 b1 b2 b3 b4 vfine vbn vbp ring_bias" in text
+    assert "vb4 b4 0 1.5" in text and "vb3 b3 0 0" in text
+    assert "vd9 d9 0 1.5" in text and "vd8 d8 0 0" in text
+    assert "\nvbp " not in text and "voffset" not in text
+
+
+def test_held_or_offset_vbp_leaves_the_replica_its_own_node():
+    held = cell.bias_lines(31, 1023, held=0.2)
+    assert "vbp vbp 0 0.2" in held and "vfine vbn vbp_replica ring_bias" in held
+    moved = cell.bias_lines(16, 512, offset=-0.01)
+    assert "voffset vbp vbp_replica -0.01" in moved and "vfine vbn vbp_replica ring_bias" in moved
+
+
+@pytest.mark.parametrize("band, code, held, offset", [(32, 512, None, 0.0), (16, 1024, None, 0.0),
+                                                      (16, -1, None, 0.0), (16, 512, 0.5, 0.01)])
+def test_bias_lines_refuse_codes_out_of_range(band, code, held, offset):
+    with pytest.raises(BenchError):
+        cell.bias_lines(band, code, held, offset)
+
+
+def test_input_lines_at_the_common_mode():
+    assert cell.input_lines("balanced", 1.27) == "vinp inp 0 1.27\nvinn inn 0 1.27\n"
+    assert cell.input_lines("steered") == "vinp inp 0 1.5\nvinn inn 0 0\n"
+
+
+@pytest.mark.parametrize("kind, common_mode", [("balanced", None), ("driven", float("nan")),
+                                               ("balanced", 1.6), ("sideways", 1.2)])
+def test_input_lines_refuse_a_bad_drive(kind, common_mode):
+    with pytest.raises(BenchError):
+        cell.input_lines(kind, common_mode)
+
+
+# ROOM FOR R
+
+def test_room_is_the_drop_left_over_the_current():
+    assert cell.room(0.6, 0.2, 500e-6) == pytest.approx(800.0)
+    assert cell.room(0.6, 0.7, 500e-6) == pytest.approx(-200.0)
+
+
+@pytest.mark.parametrize("target, drop, current", [(None, 0.2, 5e-4), (0.6, float("nan"), 5e-4),
+                                                   (0.6, 0.2, 0.0), (0.6, 0.2, -5e-4)])
+def test_room_refuses_missing_or_garbled_values(target, drop, current):
+    with pytest.raises(BenchError):
+        cell.room(target, drop, current)
