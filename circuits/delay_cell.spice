@@ -7,7 +7,7 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=14.32 ps=21.48
 
 * SERIES RESISTORS
-xr1 outn loadn sky130_fd_pr__res_generic_po w=1 l=8.8 $ 449 ohm at tt, R chosen by model/cell.py at ss
+xr1 outn loadn sky130_fd_pr__res_generic_po w=1 l=8.8 $ 449 ohm at tt, under model/cell.py's choice, because l=15.8 lifts band 0 at ff past 600 MHz
 xr2 outp loadp sky130_fd_pr__res_generic_po w=1 l=8.8
 
 * TRIODE LOADS
