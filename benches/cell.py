@@ -22,7 +22,7 @@ PORTS = "inp inn outp outn vreg vss vbn vbp vfine b0 b1 b2 b3 b4".split()
 AC_SWEEP = "dec 100 1e5 1e11"
 CURRENT_TOLERANCE = 0.02  # tail currents of the two variants
 PROBE_TOLERANCE = 0.02  # R seen by the probes against the netlist
-GAIN_SPAN = (-0.2, 0.5)  # vbp from the equal-swing point, start and width of the equal-gain sweep
+GAIN_SPAN = (-0.05, 0.25)  # vbp from the equal-swing point, start and width of the equal-gain sweep
 GAIN_STEP = 0.002
 RATE_STEP = 0.02  # vbp step of the bandwidth's rate per volt
 

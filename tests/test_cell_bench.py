@@ -66,18 +66,18 @@ def test_low_side_refuses_unpaired_values(vds, vdsat):
 
 def test_gain_window_around_the_swing_point():
     start, stop, steps = cell.gain_window(0.5)
-    assert start == pytest.approx(0.3)
-    assert stop == pytest.approx(0.8)
-    assert steps == 250
+    assert start == pytest.approx(0.45)
+    assert stop == pytest.approx(0.7)
+    assert steps == 125
 
 
 def test_gain_window_is_clipped_at_both_ends():
-    start, stop, steps = cell.gain_window(0.1)
-    assert (start, steps) == (0.0, 250)
+    start, stop, steps = cell.gain_window(0.02)
+    assert (start, steps) == (0.0, 125)
     start, stop, steps = cell.gain_window(1.2)
-    assert start == pytest.approx(1.0)
+    assert start == pytest.approx(1.15)
     assert stop == pytest.approx(cell.VREG - 0.2)
-    assert steps == 150
+    assert steps == 75
 
 
 @pytest.mark.parametrize("near", [float("nan"), 1.6])
