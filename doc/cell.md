@@ -42,7 +42,7 @@ The cell does not carry that choice. R stays at generic_po w=1 l=8.8, which give
 
 ## Figures
 
-Cell bench at e9c17c6 (`make cell CORNER=C`, that is `signoff sim signoff/oshen_tick.toml cell --corner C`, schematic):
+Cell bench at 406a67a (`make cell CORNER=C`, that is `signoff sim signoff/oshen_tick.toml cell --corner C`, schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -60,11 +60,11 @@ Cell bench at e9c17c6 (`make cell CORNER=C`, that is `signoff sim signoff/oshen_
 | base tail vds less vdsat at band 31 code 1023, balanced inputs, V | 0.220 | 0.196 | 0.232 |
 | bandwidth's rate per volt of vbp, /V | -2.96 | -2.71 | -3.10 |
 | R in the cell, room for R and the model's choice, ohm | 449, 824, 824 | 581, 1089, 1088 | 362, 653, 653 |
-| CPU minutes of the bench (its cpu_minutes figure) | 1.93 | 1.17 | 1.96 |
+| CPU minutes of the bench (its cpu_minutes figure) | 1.02 | 0.67 | 1.05 |
 
 The poles and zero come from the small-signal model that the bench fits at the bandwidth with R: r_on, r_op, C_N and C_P of 30.3 kOhm, 1152 ohm, 125.2 fF and 61.4 fF at tt. The zero sits near the second pole rather than near the first. On the same elements the model's equal-gain ratio is 1.16 to 1.18, against the bench's 1.12 to 1.13.
 
-The bench takes 1.96 CPU minutes at tt (user and system time of `make cell CORNER=tt`) against 1.15 before it took its bias from the bias blocks (18a0e8f). The equal-gain search takes about 105 of the bench's 118 seconds at ff, because each of its 502 points solves the bias blocks as well.
+The bench takes 1.05 CPU minutes at tt (user and system time of `make cell CORNER=tt`), against 1.15 before it took its bias from the bias blocks (18a0e8f). The equal-gain search takes about 51 of the bench's 63 seconds at ff, because each of its 252 points solves the bias blocks as well. Its sweep now runs from 50 mV below the equal-swing vbp to 200 mV above, where the equal-gain point lies 31 to 37 mV above; the wider sweep gave the same figures at twice the cost.
 
 ## Ring bench
 

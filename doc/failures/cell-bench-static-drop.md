@@ -8,7 +8,7 @@ Every figure of the bench described that wrong point:
 - cell.bw_ratio read 1.191, 1.225 and 1.173. The same cell biased by ring_bias and tail_dac gives 1.124, 1.133 and 1.117.
 - cell.bw_ratio_equal_swing read 1.092, 1.141 and 1.067, and the same cell at the replica's point gives 0.965, 0.970 and 0.960 (doc/failures/cell-equal-swing-running-point.md).
 
-The corrected figures of the same cell (R at l=8.8) come from `signoff sim signoff/oshen_tick.toml cell --corner C` at e9c17c6 (schematic).
+The corrected figures of the same cell (R at l=8.8) come from `signoff sim signoff/oshen_tick.toml cell --corner C` at 406a67a (schematic).
 
 ## Fix
 
