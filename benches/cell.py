@@ -15,7 +15,6 @@ CODE = 512  # mid DAC code
 TOP_BAND, TOP_CODE = 31, 1023  # most tail current, where ring.fmax_mhz is read
 BOTTOM_BAND, BOTTOM_CODE = 0, 0
 VBP_FLOOR = 0.2  # lowest vbp that ring_bias drives at the top band
-BIAS_BLOCKS = ("ring_bias", "tail_dac")
 WIRE = "8f"  # as on every ring_core output
 BIAS_WIRE = "20f"  # ring_core's wires on vbp, vbn and vfine
 PORTS = "inp inn outp outn vreg vss vbn vbp vfine b0 b1 b2 b3 b4".split()
@@ -227,7 +226,7 @@ class Runner:
 
     def run(self, name, netlist, body, control):
         (self.folder / f"{name}.txt").unlink(missing_ok=True)
-        includes = deck.includes({**self.cfg, "netlist": netlist}, parents=BIAS_BLOCKS)
+        includes = deck.includes({**self.cfg, "netlist": netlist}, parents=())
         output = deck.run(self.folder / f"{name}.sp", cell_deck(f"cell bench: {name}", includes, body, control))
         self.count += 1
         return output

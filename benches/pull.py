@@ -16,18 +16,23 @@ STAGES = [(f"o{k}p", f"o{k}n") for k in range(1, 5)]
 
 # REFERENCE PLAN
 # The whole deck at static codes, as the loop runs it: the reference with its own duty and edges, one
-# align request, tspc_div's window and the detector on the ring. After the alignment the walk moves each
-# pulse to a planned offset from the settled phase, up to half a period either way, and never walks
-# through whole periods, so the divider's counted edge stays the ring edge under the pulse. A pulse that
-# lands outside the divider's window pulls with the window closed, as it would in the loop. The offsets
-# follow a golden-ratio sequence, squared towards the lock point so that about half of them fall within
-# a tenth of a period of it for the local slope and the decision flip. The ring's own pull moves every
-# later pulse too, so the offsets reached are measured, never taken from the plan.
-ALIGN_AT = REF_DELAY + 4.5 * T_REF
+# align request, tspc_div's window and the detector on the ring. After the alignment the reference phase
+# moves in two parts, each planned as shares of a ring period, and never walks through whole periods, so
+# the divider's counted edge stays the ring edge under the pulse.
+# - Steps of 0.05, 0.10 and 0.15 up and back, with a pulse between, as a 100 ps phase step is taken: the
+#   step's pulse and its recovery place points every few tens of ps within a tenth of a period of the
+#   lock point, where the local slope, the decision flip and the comparison's first correction are read.
+# - A walk to planned offsets up to half a period either way, a golden-ratio sequence squared towards the
+#   lock point, for the rest of the period. Each pulse there also moves every later one by its own pull,
+#   so the offsets reached are measured, never taken from the plan.
+# A pulse that lands outside the divider's window pulls with the window closed, as it would in the loop.
 # The strobe of pulse 5 launches the divider's restart, and pulse 6 still comes without a window at every
 # corner, so the curve starts at pulse 7.
+ALIGN_AT = REF_DELAY + 4.5 * T_REF
 ALIGNED = 7
-WALK = 28
+STEPS = (0.05, 0.10, 0.15)
+WALK = 18
+WALK_FROM = 3              # start of the golden sequence
 WALK_SPAN = 0.5
 GOLDEN = 0.6180339887
 RETURN = 2                 # pulses at the settled phase after the walk
@@ -36,10 +41,11 @@ SAVED = ([f"v({node})" for pair in STAGES for node in pair]
 
 
 def planned_offsets():
-    """Offset of each pulse from the settled phase, in ring periods."""
-    u = 2 * ((np.arange(1, WALK + 1) * GOLDEN) % 1.0) - 1
+    """Reference phase of each pulse against an even grid, in ring periods."""
+    steps = [offset for step in STEPS for offset in (step, step, 0.0, 0.0)]
+    u = 2 * ((np.arange(1, WALK + 1) + WALK_FROM) * GOLDEN % 1.0) - 1
     walk = WALK_SPAN * np.sign(u) * u ** 2
-    return np.concatenate((np.zeros(ALIGNED), walk, np.zeros(RETURN)))
+    return np.concatenate((np.zeros(ALIGNED), steps, walk, np.zeros(RETURN)))
 
 
 def reference_edges():
