@@ -9,3 +9,5 @@ Not found. The deck holds the ring's outputs at 1.3 V, which at ff and -40 C may
 ## Fix (not made)
 
 The step deck needs a step count or time-out of its own, so that it fails with a clear message rather than holding the bench, and the held level needs checking at ff, for example from the ring's mean output level at each corner.
+
+On the segmented loads the deck finished at ff (`make bias CORNER=ff PARTS=swing,steps` at 454eb9f), but the swing and step parts took 15.4 CPU minutes there against 6.8 at ss. The time-out was not added.
