@@ -19,73 +19,57 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 ## Phase step
 
-The loop bench runs at every corner. With LOOP_CORNERS naming the corner (`make loop`) it runs the whole deck as above, and at every corner it compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %). Two decks at the band table's null serve the comparison:
+The loop bench compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %), at every corner. Two decks at the band table's null serve the comparison, and a third gives the model its free-running error:
 
-- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles the reference edges move 100 ps later, and the deck runs 5 cycles more (17 in all; 8 more until 2026-12-24).
-- The pull deck of the pull bench at the same band and code. Since 2026-12-23 it runs at 100 steps a period, as the pull bench runs it, and the bench prints that deck's figures as loop.pull_* (pull_offset_ps, pull_lock_range_pct, pull_beta and the rest), which the detector_offset and lock_range rows read. The pull bench's null search and deck are the loop bench's own, so the sign-off run no longer runs the pull bench by itself; `make pull` still does (benches/long.toml). The runs in the table below took the deck at 80 steps a period. pull_beta is now beta from every pulse, as the pull bench prints it, and pull_beta_window_open the beta that the model takes.
-
-The bench runs at most three ngspice processes at once: the phase-step deck in one, the pull deck and then the lower bracket deck in the second, and the null deck and then the upper bracket deck in the third. A bracket deck waits for the null deck, whose null sets its code. With the whole deck (`make loop`), the loop deck takes a process of its own and the null deck another, and no bracket deck runs.
+- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles (20 at ss, where the ring pulls in from further away) the reference edges move 100 ps later, and the deck runs 5 cycles more.
+- The pull deck in the loop's own conditions (`benches/pull.py`, Pull deck below), whose curve the model takes. The bench prints that deck's figures as loop.pull_*, which the detector_offset and lock_range rows read. The model bench runs the same deck at the same band and code, so the model rows and the comparison read one curve.
+- The null deck (free-running whole deck at the same code), whose error against 16 x 50 MHz (null_deck_ppm) the model's ring is given.
 
 The ring's phase is read half a reference cycle after each pulse, on the reference grid of before the step, and taken against the last cycle before the step. The ring has settled from its pulse by then, and the next pulse has not yet come, so the reading at cycle k holds exactly k + 1 pulses after the step. The bench checks that every cycle read has one pulse in its first quarter. step_settle_ps is the phase's move over the last cycle before the step.
 
-The model (`model/step.py`) runs the plant of `model/loop.py` at N = 16, at the same band and code, with injection on and the pull curve that the pull deck measured. It settles for 64 cycles from the lock point, takes one cycle of 20 ns + 100 ps and reads the ring's phase in the same way. The phase-step deck runs at the band table's null and not at the whole deck's, so its ring runs off 16 x 50 MHz, and the model's ring runs off by the same share: the free-running error that the free deck measures at that band and code (null_deck_ppm, +4.9, +261 and -148 ppm at tt, ss and ff in the clean-clone run of 8d20a0d). Until 2026-12-25 the model ran at exactly 16 x 50 MHz, which read the agreement at ss at 22.0 % where the error gives 17.0 % (doc/failures/model-step-free-running-error.md).
+The model (`model/step.py`) runs the plant of `model/loop.py` at N = 16, at the same band and code, with injection on, the pull deck's curve and the null deck's error. It settles for 64 cycles from the lock point, takes one cycle of 20 ns + 100 ps and reads the ring's phase in the same way.
 
-The model takes the pull only from the pulses with the window open. The pull deck's last two pulses come with the window low, the detector then does not sample, and near the lock point those pulses pull up to 23 ps less (doc/failures/pull-window-low-pulses.md). Every pulse of the phase-step deck after the alignment, and every pulse of a locked loop, comes with the window open.
+### Pull deck
+
+The pull deck is the whole deck at static codes, as the phase-step deck runs it: the reference through 1 kOhm with 1 ns edges and half a cycle high, ref_buffer and pulse_gen, tspc_div's window after one align request, the detector and both d2s on the ring, out_buffer into 200 fF, 200 time steps a ring period. Its 39 reference edges sit on the 20 ns grid and then move by planned shares of a ring period:
+
+- pulses 0 to 6 on the grid, while the ring pulls in and the divider aligns (the strobe of pulse 5 launches the restart, and pulse 6 still comes without a window at every corner);
+- steps of 0.05, 0.10 and 0.15 of a period up and back, each held for two pulses, as a phase step is taken, so that the step's pulse and its recovery place points within a tenth of a period of the lock point;
+- a walk of 18 pulses to offsets up to half a period either way (a golden-ratio sequence, squared towards the lock point), and two pulses at the grid again.
+
+The phase never walks through whole periods, so the divider's counted edge stays the ring edge under the pulse. Each pulse's phase (pulse centre less the ring's last rising crossing of o1p - o1n) and shift come from the free-running ring in the gaps around it, as in every deck that reads the pull. Every pulse from pulse 7 on enters the curve. A pulse that lands outside the divider's window (3, 4 and 1 of the 32 at tt, ss and ff, all more than a quarter period from the lock point) pulls with the window closed, as it would in the loop, and takes no part in the decision flip. The lock point and beta come from a cubic through the points within a tenth of a period of the lock point, the lock range from a smooth fit of three harmonics, and the detector's offset from the flip of the decisions within an eighth of a period of the lock point.
+
+Until this deck the pull bench's deck served both benches in two recipes: pulses 16 ring periods apart from a reference held high for 3 ns, a window from a source, and the model bench at 80 steps a period on every pulse (beta 0.51, 0.32 and 0.64 at tt, ss and ff) while the loop bench took the pulses with the window open at 100 (0.37, 0.34 and 0.61). A first plan of this deck, a walk of 28 pulses alone, left 115 ps without a point on the delay side at ff, just where the step's first pulse lands, and the comparison read 31.0 % there (doc/failures/model-pull-knee.md).
 
 ### What is compared
 
-The remaining error is the step less the ring's phase. Two figures describe its recovery, and agreement_pct is the larger of their differences, model against transistors, in percent of the transistors' figure:
+The remaining error after each pulse is the step less the ring's phase, as a share of the step. Three figures describe the recovery, and agreement_pct is the largest of their differences, model against transistors, in percent of the transistors' figure (`measure/recovery.py`):
 
-- the first correction, the share of the step that the first pulse removes (first_correction_pct), which is the pull 100 ps from the lock point;
-- the decay constant in reference cycles (decay_cycles), from a geometric fit to the remaining error over the leading cycles in which it exceeds 10 % of the step.
+- the first correction, the share of the step that the first pulse removes (first_correction_pct), which is the pull about 100 ps from the lock point;
+- the summed residual (residual_sum), the magnitude of the remaining error added over the 5 cycles after the step, each cycle's at least the ring's own drift in a cycle (the larger of step_settle_ps and 0.5 ps, as a share of the step), so that an overshoot adds to it and what lies within the drift counts alike on both sides;
+- the decay constant in reference cycles (decay_cycles), from a geometric fit to the remaining error over the leading cycles in which it exceeds a tenth of the step, where both recoveries have at least two such cycles.
 
-The decay constant is what the loop depends on. Each pulse removes a share 1 - exp(-1/tau) of a phase error near the lock point, so the ring's own phase noise is high-pass shaped with a corner near f_ref / (2 pi tau), about 7 MHz at tau = 1.1 cycles, in the jitter estimate. The same decay sets how fast a phase change reaches the detector, since the ring's phase follows the reference with it. The first correction is the large-signal part, which the decay constant does not see: how the pull behaves 100 ps from the lock point, as after a slip or in pull-in. Below 10 % of the step the remaining error is within 1 to 2 ps of the ring's own slow drift (in runs with 12 cycles after the step the transistors stayed 1.3 to 1.6 ps short of the step at tt and ss over the last 6 cycles, still moving by up to 0.04 ps a cycle), so the fit leaves it out. The remaining error falls below 10 % by the fourth pulse after the step at every corner, model and transistors alike, so 5 cycles after the step hold every cycle of the fit. Runs with 12 and 8 cycles after the step gave the same phases to 0.01 ps. 12 cycles ahead of the step let the ring pull in from its free-running phase (the last cycle moved it by under 0.5 ps at every corner).
+The summed residual exists for every recovery, including one that a single pulse finishes or overshoots, as at ff, where the decay constant cannot be fitted. On a slow recovery the decay constant still catches a factor of 2 in the decay and the first correction a quarter off, as before. The tests in `tests/test_recovery.py` hold recoveries with known answers: a factor of 2 in beta at three strengths, a decay twice or half as long, an overshoot against none, a one-pulse recovery, a swapped sign and garbled input.
 
 ### Figures
 
-The latest figures come from `bash .ci/run` in a clean clone of f11e1d7 (schematic, the segmented loads and the bias of doc/bias.md, the model with the free deck's error): first correction 52.1 % on transistors and 54.8 % in the model at tt, 31.9 and 37.3 % at ss, 74.85 % and 67.8 % at ff; decay constant 1.154 and 0.981 cycles at tt, 2.086 and 1.921 at ss; agreement_pct 15.0 % at tt and 16.9 % at ss, and no value at ff, where both recoveries fall under a tenth of the step after one pulse (doc/failures/model-step-free-running-error.md). The table below is the run of 277fe59 on the older cell and bias.
-
-`bash .ci/run` in a clean clone of 277fe59, schematic, the pull deck at 100 steps a period (the pull bench's), every figure else as in the runs of 3910f98 below. The transistors' phases are those of 3910f98 to the printed digits; the model's moved with the pull curve.
+Transistors: the phase-step and null decks of `signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff` at 4a7129b (schematic, in a copy without the bracket decks). Model and pull: the pull deck of `signoff sim benches/long.toml pull --corner tt,ss,ff` at 649c1d2, and the model of `model/step.py` on its curve at the same band and code (the bench's compare_step, run by a script on those two runs' outputs). The loop bench runs the same decks, so the sign-off run's figures are these.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| model's phase after the step, cycles 0 to 7 (ps) | 64.86, 88.15, 95.95, 98.60, 99.52, 99.83, 99.94, 99.98 | 51.27, 77.30, 89.51, 95.14, 97.75, 98.96, 99.52, 99.77 | 55.24, 85.29, 95.39, 98.56, 99.55, 99.86, 99.96, 99.99 |
-| first correction, transistors and model (%) | 58.3, 64.9 | 48.2, 51.3 | 53.6, 55.2 |
-| decay constant, transistors and model (cycles) | 1.135, 0.920 | 1.355, 1.302 | 1.027, 0.899 |
-| first_diff_pct, decay_diff_pct | +11.2, -19.0 | +6.3, -3.9 | +3.1, -12.5 |
-| agreement_pct (at most 20) | 19.0, met | 6.3, met | 12.5, met |
-| pull beta, window open and every pulse | 0.654, 0.493 | 0.536, 0.275 | 0.689, 0.560 |
-| agreement_every_pulse_pct | 16.7 | 73.9 | 40.6 |
-| detector offset and lock range of the same deck (loop.pull_offset_ps, loop.pull_lock_range_pct) | 38.1 ps, 0.369 % | 29.0 ps, 0.269 % | 14.6 ps, 0.522 % |
-| CPU minutes: null search, phase-step deck, pull deck (a machine about three times slower than that of 3910f98, every core busy) | 8.22, 19.40, 15.52 | 9.77, 19.16, 14.88 | 10.03, 20.69, 16.22 |
-| CPU minutes: whole-deck null, loop deck, bench | 14.48, 72.92, 130.72 | not run, 43.85 for the bench | not run, 46.99 for the bench |
+| band and code of the band table's null | 15, 369 | 30, 587 | 6, 243 |
+| free-running error at that code (null deck) | +4.9 ppm | +261.4 ppm | -148.4 ppm |
+| transistors' phase after the step, cycles 0 to 4 (ps) | 52.08, 79.85, 91.62, 96.13, 97.76 | 31.93, 56.10, 72.74, 83.40, 89.93 | 74.85, 97.97, 102.24, 99.85, 99.51 |
+| model's phase after the step (ps) | 50.46, 78.29, 90.98, 96.33, 98.52 | 31.35, 55.94, 72.18, 82.68, 89.32 | 73.39, 96.01, 99.46, 99.92, 99.98 |
+| first_diff_pct, residual_diff_pct, decay_diff_pct | -3.1, +3.5, +5.0 | -1.8, +1.6, +3.0 | -1.9, +5.7, not fitted |
+| agreement_pct (at most 20) | 5.0 | 3.0 | 5.7 |
+| pull deck: lock point (ps after the crossing), beta | 33.3, 0.598 | 44.8, 0.401 | 15.2, 0.866 |
+| pull deck: detector offset, lock range | +12.6 ps, 0.558 % | -38.8 ps, 0.375 % | +2.0 ps, 0.803 % |
+| pull deck: pull extremes, delay and advance (ps) | 165.4, 111.5 | 107.1, 75.1 | 247.8, 160.7 |
+| pull deck: spur from the pulse alone, pulse width | -35.0 dBc, 295 ps | -37.2 dBc, 309 ps | -33.9 dBc, 272 ps |
+| CPU minutes: null search and pull deck (pull bench) | 15.0 | 15.3 | 16.0 |
 
-At 100 steps the model's first correction and decay constant come closer to the transistors' at tt and ff and move away at ss, and agreement_pct is met at every corner, by 1.0 point at tt. The detector offset and lock range equal the pull bench's figures of earlier runs to the printed digits.
-
-The runs at 80 steps a period:
-
-
-Loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C` at 3910f98, schematic, one corner at a time, tt with the whole deck beside the comparison. The transistors' figures come from the phase-step deck, the model's from `model/step.py` with the pull curve of the pull deck in the same run.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band and code of the band table's null | 16, 458 | 31, 722 | 8, 360 |
-| transistors' phase after the step, cycles 0 to 7 (ps) | 58.31, 82.72, 91.08, 96.18, 97.97, 98.49, 98.59, 98.58 | 48.21, 75.10, 88.16, 94.19, 96.90, 98.07, 98.53, 98.68 | 53.59, 82.48, 93.74, 97.62, 98.92, 99.35, 99.48, 99.53 |
-| model's phase after the step (ps) | 64.86, 88.40, 96.07, 98.66, 99.54, 99.84, 99.95, 99.98 | 46.23, 74.98, 88.32, 94.53, 97.43, 98.79, 99.43, 99.73 | 54.69, 86.11, 95.79, 98.72, 99.61, 99.88, 99.96, 99.99 |
-| first correction, transistors and model (%) | 58.3, 64.9 | 48.2, 46.2 | 53.6, 54.7 |
-| decay constant, transistors and model (cycles), cycles fitted | 1.135, 0.902, 2 | 1.355, 1.310, 3 | 1.027, 0.846, 2 |
-| first_diff_pct, decay_diff_pct | +11.2, -20.5 | -4.1, -3.3 | +2.1, -17.6 |
-| agreement_pct (at most 20) | 20.5, missed | 4.1 | 17.6 |
-| pull beta, window open and every pulse | 0.656, 0.459 | 0.529, 0.373 | 0.695, 0.476 |
-| agreement_every_pulse_pct | 11.1 | 66.3 | 4578 |
-| step_settle_ps | 0.10 | 0.46 | -0.03 |
-| CPU minutes: null search, phase-step deck, pull deck | 2.34, 6.32, 3.92 | 2.50, 6.21, 3.41 | 2.46, 6.09, 3.68 |
-| CPU minutes: whole-deck null, loop deck | 4.98, 26.90 | not run | not run |
-| CPU minutes of the bench (cpu_minutes) | 44.58 | 12.14 | 12.26 |
-
-With the curve of every pulse the model's ring stalls about 50 ps short of the step at ff, where that curve is flat, so its decay constant reads 48 cycles. At tt the curve of every pulse reads closer (11.1 %), but it is not the pull that the phase-step deck's pulses see, and its slope near the lock point (0.459) lies far from the window-open one (0.656). The tt run also gave every whole-deck figure of the sign-off run of 44741d7 (locked 0, DAC ended at 469 against the whole deck's null 459.7, spur -35.9 dBc, power 6.83 mW), and its wall time was under 30 minutes, set by the loop deck. Against the sign-off run of 44741d7 the loop bench costs 10.9 CPU minutes more at tt and about 12 at each of ss and ff, so about 35 in all.
-
-The model agrees at ss. At tt and ff its pull is stronger than the transistors' in the step deck: the first pulse removes 65 % of the step in the model at tt against 58 % on transistors, and from one cycle to the next the model's remaining error keeps 0.33 of itself at tt and 0.31 at ff, the transistors' 0.41 and 0.38. The pull deck's time step does not explain it. With the pull deck at 200 steps a period in place of 80 (a run at tt not kept), the model's first correction read 65.3 % and its decay constant 0.928 cycles, and the agreement 18.3 %. The two decks differ in the loads on the ring's outputs (the output buffer and divider against capacitors) and in the pulses that come before each pulse, and neither has been run apart.
+At tt the decision flip lies between pulses at -25 and +44 ps from the lock point, so the detector offset is read across a gap of 64 ps there. The offset moves with the pulse pattern: the first plan of the deck read -28.4, -32.8 and -8.5 ps at tt, ss and ff.
 
 ## Ripple
 

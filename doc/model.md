@@ -23,7 +23,7 @@ Every parameter is measured by the model bench at its corner, through $SIGNOFF_H
 |---|---|---|
 | f(band, code) | the ring bench's free-running deck (`ring.run_batch`) with the codes through kit inverters on VREG, 6 settling and 8 measured cycles | the bands the band search visits at code 512, both DAC ends of each band the fine search picks, and two codes 8 either side of each N's settle point (the code where the band's line between its ends meets N x 50 MHz) |
 | K_vreg | the same deck with VREG from an ideal source at 1.485 and 1.515 V | N = 16's settle point |
-| pull curve sigma, lock point, beta, detector offset | the pull bench's deck (`pull.run_pull`, 44 pulses 16 periods apart) at 80 time steps a period, where the pull bench takes 100 | N = 16's settle point, without the pull bench's null search |
+| pull curve sigma, lock point, beta, detector offset | the pull deck in the loop's own conditions (`pull.run_pull`): the whole deck at static codes, tspc_div's window and the detector on the ring, the reference with the loop's duty and edges, 200 time steps a period, 39 reference edges with the phase moved in steps and a walk (Pull deck, below) | the band table's null for N = 16 (`deck.find_null`), where the loop bench runs the same deck |
 | D, tau, a | the ring bench's DAC path deck (`ring.dac_path`, below) without its band step: a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped across the six LSB bits of the segment that holds N = 16's settle point once the ring's start-up drift has ended, fitted over 8 reference cycles | N = 16's settle point |
 
 The ring points are taken lazily. The sequencer runs from power-up to TRACK at every N, every point it needs stops the runs that need it, and the points are measured in one deck before the runs start again. f(band, code) is piecewise linear through a band's measured codes. A band that the sweep visits without a measurement of its own (only in a search after a failed attempt) is interpolated from its neighbours, and the bench logs it.
@@ -33,13 +33,12 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 ## Assumptions
 
 - The pull at N other than 16 is the N = 16 curve scaled to the ring period: its shift and phase as shares of the period are the same at every N. The detector's offset is a time and is not scaled.
-- The pull curve is the pull bench's smooth fit (three harmonics) away from the lock point and a cubic through the lock point, fitted to the points within a tenth of a period, near it, crossfaded between 0.05 and 0.08 of a period. Its extremes are the fit's, so the pull-in limits follow the lock range as the pull bench computes it. The ring's own settling after a pulse is inside the measured shift.
+- The pull curve is a cubic through the points within a tenth of a period of the lock point, and beyond it straight lines between the measured points, crossfaded between 0.05 and 0.08 of a period. Its extremes are the largest measured shifts. A smooth fit of three harmonics, used before, rounded off the pull's knee at ff (doc/failures/model-pull-knee.md). The ring's own settling after a pulse is inside the measured shift.
 - The pulse is centred on the reference edge. The reference path's delay only relabels the phase.
 - A band step reaches the ring at once, although the ring bench's band step shows vbp within 1 % of its step only after 5.4 to 5.7 reference cycles (DAC path, below). The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
 - The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
 - The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
 - The lock sweep runs noiseless, so a decision is exact. Noise enters only the jitter estimate below, which also gives the detector's timing noise for the tracking bandwidth.
-- The model bench's pull deck runs at 80 steps a period to keep the bench within 10 CPU minutes. At tt, from code 451, it gave beta 0.59, offset 28.0 ps and lock range 0.373 %, where 100 steps gave 0.52, 35.5 ps and 0.368 %. At 100 steps a start one code higher gave 0.45, 21.7 ps and 0.366 %, so the step count moves these figures about as much as the pulse pattern does.
 
 ## Plant interface
 
