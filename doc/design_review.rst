@@ -527,6 +527,54 @@ bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias ben
      - bias bench swing part and steps at tt; model bench at three corners; the power row of the
        sign-off run
      - yes
+   * - 44
+     - Two models. The model bench built the plant behind the lock, tracking and jitter rows from
+       the pull deck's curve of every pulse at 80 steps a period (beta 0.51, 0.32 and 0.64 at tt, ss
+       and ff), while the loop bench compared the model with the transistors on the window-open
+       pulses at 100 steps (0.37, 0.34 and 0.61). That deck's reference stayed high for 3 ns and
+       its window came from a source, and its local slope at ff was about 0.86 against about 1.5
+       in the loop.
+     - invalidates the model rows
+     - One pull deck in the loop's own conditions: the whole deck at static codes, tspc_div's
+       window after one align request, the loop's reference, 200 steps a period, with steps and a
+       walk of the reference phase that stay within half a period (doc/loop.md, Pull deck). The
+       model and loop benches each run it at the band table's null, and detector_offset and
+       lock_range come from it.
+     - model bench and pull bench at 649c1d2 at three corners: the same beta (0.598, 0.401,
+       0.866) and lock point (33.3, 44.8, 15.2 ps); loop.pull_beta and model.beta in every
+       sign-off run
+     - yes
+   * - 45
+     - model_agreement needed two cycles above a tenth of the step, so a recovery that corrects
+       more than about 68 % a pulse, or overshoots, could not be measured, and the row, met at
+       f8e64ff, stood on the pending list with no value at ff. The model also missed there (its
+       first residual 32.2 ps against the transistors' 25.6 ps summed over five cycles).
+     - a met row lost
+     - The comparison takes the first correction, the residual summed over the recovery with the
+       ring's own drift as each cycle's floor, and the decay constant where both recoveries can be
+       fitted (doc/loop.md, What is compared). The model's pull runs on straight lines between
+       the measured points beyond the lock point's cubic, since three harmonics rounded off the
+       knee at ff (doc/failures/model-pull-knee.md).
+     - tests/test_recovery.py (a factor of 2 in beta at three strengths, a decay twice or half as
+       long, an overshoot, a one-pulse recovery, a swapped sign, garbled input); agreement 5.0,
+       3.0 and 5.7 % at tt, ss and ff from the phase-step deck at 4a7129b and the pull deck at
+       649c1d2; the row leaves the pending list
+     - yes
+   * - 48
+     - The cell bench set vbp from a source for a 0.4 V static drop (0.20 to 0.31 V at band 31),
+       while the replica holds VREG - vsw and the running ring sits at vbp 0.47 to 0.60 V.
+       cell_bandwidth, the poles and zero and R's cap described a point where the ring never runs.
+     - cell_bandwidth and R at the wrong point
+     - The cell bench places ring_bias and tail_dac from the sign-off netlist and takes vbp, vbn
+       and vfine from them at band 16 and code 512 (band 31 and code 1023 for R's room). The
+       sizing script then asks for 824, 1088 and 653 ohm. R stays at 449, 581 and 362 ohm
+       (generic_po l 8.8), because the longer resistor put band 0 at ff at 608.2 MHz, over
+       range_low, and slowed the DAC path at ss to 17.5 cycles
+       (doc/failures/cell-r-running-point-range.md).
+     - cell bench at 406a67a: cell.bw_ratio 1.124, 1.133 and 1.117 (at least 1.1), equal-swing
+       ratio 0.965, 0.970 and 0.960 (listed as cell_equal_swing); ring bench with the longer R
+       at three corners
+     - yes
    * - 50
      - The lock flag read 13.46, 14.36 and 12.86 us at tt, ss and ff after the DAC's slower path
        through vbp at ss, where the tracking-gear work had left 12.40, 11.10 and 10.84 us.

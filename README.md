@@ -97,7 +97,9 @@ make check                               # logic build, self-test, pytest, signo
 
 `make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step, pull and null decks in ngspice processes of their own beside it. The loop deck takes 26 CPU minutes at tt with KLU on the machine of 44741d7's run and 72.9 on the slower one of 277fe59's (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search ahead of both (1.1 to 1.6 CPU minutes, where the binary search that it replaced took 2.3 to 3.3). With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run no longer runs the whole deck: at tt its loop bench runs the split's transistor half in its place (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The ripple deck holds static codes at the band table's null in place of the logic and runs 23 reference cycles. The sign-off run has no pull bench of its own: the loop bench runs the pull bench's deck at every corner for its phase-step comparison and prints its figures as loop.pull_*, and `make pull` runs it alone (`benches/long.toml`). `make bracket` runs the split's transistor half alone at any corner, `make sweep` walks the pulse's phase through the detector's zero both ways (doc/failures/detector-zero-hysteresis.md), and `make restart` and `make divider` run longer decks that the sign-off run leaves out (`benches/long.toml`); their results are recorded in doc/loop.md. `make model N=12` (any N from 12 to 16) runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth at the estimate's noise and at 6 ps, and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The ripple deck holds static codes at the band table's null in place of the logic and runs 23 reference cycles. The sign-off run has no pull bench of its own: the pull deck, taken in the loop's own conditions (doc/loop.md, Pull deck), runs in the loop bench for its phase-step comparison, which prints its figures as loop.pull_*, and in the model bench, whose plant takes the same curve; `make pull` runs it alone (`benches/long.toml`). `make bracket` runs the split's transistor half alone at any corner, `make sweep` walks the pulse's phase through the detector's zero both ways (doc/failures/detector-zero-hysteresis.md), and `make restart` and `make divider` run longer decks that the sign-off run leaves out (`benches/long.toml`); their results are recorded in doc/loop.md. `make model N=12` (any N from 12 to 16) runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth at the estimate's noise and at 6 ps, and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+
+No bench starts more ngspice processes at once than the machine has cores: each run holds a lock on one of as many slot files in the system's temporary folder (`benches/deck.py`), so benches started side by side, by signoff or by hand, wait for a free core rather than slow each other down.
 
 `.ci/run` installs the system packages it uses (make, python3-venv, ca-certificates), checks that the machine's tools and kit are present, and calls `make check`.
 
