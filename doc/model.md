@@ -23,7 +23,7 @@ Every parameter is measured by the model bench at its corner, through $SIGNOFF_H
 |---|---|---|
 | f(band, code) | the ring bench's free-running deck (`ring.run_batch`) with the codes through kit inverters on VREG, 6 settling and 8 measured cycles | the bands the band search visits at code 512, both DAC ends of each band the fine search picks, and two codes 8 either side of each N's settle point (the code where the band's line between its ends meets N x 50 MHz) |
 | K_vreg | the same deck with VREG from an ideal source at 1.485 and 1.515 V | N = 16's settle point |
-| pull curve sigma, lock point, beta, detector offset | the pull deck in the loop's own conditions (`pull.run_pull`): the whole deck at static codes, tspc_div's window and the detector on the ring, the reference with the loop's duty and edges, 200 time steps a period, 39 reference edges with the phase moved in steps and a walk (Pull deck, below) | the band table's null for N = 16 (`deck.find_null`), where the loop bench runs the same deck |
+| pull curve sigma, lock point, beta, detector offset | the pull deck in the loop's own conditions (`pull.run_pull`): the whole deck at static codes, tspc_div's window and the detector on the ring, the reference with the loop's duty and edges, 200 time steps a period, 39 reference edges with the phase moved in steps and a walk (doc/loop.md, Phase step, Pull deck) | the band table's null for N = 16 (`deck.find_null`), where the loop bench runs the same deck |
 | D, tau, a | the ring bench's DAC path deck (`ring.dac_path`, below) without its band step: a free-running ring with its ldo, bias and DAC, codes through kit inverters, stepped across the six LSB bits of the segment that holds N = 16's settle point once the ring's start-up drift has ended, fitted over 8 reference cycles | N = 16's settle point |
 
 The ring points are taken lazily. The sequencer runs from power-up to TRACK at every N, every point it needs stops the runs that need it, and the points are measured in one deck before the runs start again. f(band, code) is piecewise linear through a band's measured codes. A band that the sweep visits without a measurement of its own (only in a search after a failed attempt) is interpolated from its neighbours, and the bench logs it.
@@ -35,7 +35,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 - The pull at N other than 16 is the N = 16 curve scaled to the ring period: its shift and phase as shares of the period are the same at every N. The detector's offset is a time and is not scaled.
 - The pull curve is a cubic through the points within a tenth of a period of the lock point, and beyond it straight lines between the measured points, crossfaded between 0.05 and 0.08 of a period. Its extremes are the largest measured shifts. A smooth fit of three harmonics, used before, rounded off the pull's knee at ff (doc/failures/model-pull-knee.md). The ring's own settling after a pulse is inside the measured shift.
 - The pulse is centred on the reference edge. The reference path's delay only relabels the phase.
-- A band step reaches the ring at once, although the ring bench's band step shows vbp within 1 % of its step only after 5.4 to 5.7 reference cycles (DAC path, below). The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
+- A band step reaches the ring at once, although vbp takes several reference cycles to settle after it (the ring bench's vbp_band_settle_cycles, DAC path below). The DAC's filter was measured on LSB steps, and the faster part seen at a segment boundary is left out (doc/failures/model-dac-step-deck.md).
 - The ring runs whenever ldo_en is high, with VREG settled. The regulator's start-up is not modelled.
 - The divider's window is one ring period wide and centred on the lock point. div4 divides the ring by four and is not restarted by the alignment.
 - The lock sweep runs noiseless, so a decision is exact. Noise enters only the jitter estimate below, which also gives the detector's timing noise for the tracking bandwidth.
@@ -51,7 +51,7 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 | `period` | length of the cycle, so a reference phase step is one longer cycle |
 | `n` | a new division ratio from this cycle on |
 | `ldo_en=False` | the ring's regulator is off and the ring stops |
-| `impose_residual(counts, band, code)` | sets the ring's frequency at (band, code) to that many counts of the fine search's 64-cycle count off N x 50 MHz |
+| `impose_residual(counts, band, code)` | sets the ring's frequency at (band, code) to that many counts of the fine search's last count off N x 50 MHz |
 | `kick` | ring periods added at the next pulse (1.0 makes the ring slip) |
 | `harmonic` | +1 or -1 runs the ring at (N + harmonic) / N of its tuned frequency, so injection holds it at a neighbouring harmonic |
 | `drift` | share of frequency added every cycle, which walks the loop to a DAC end |
@@ -63,13 +63,13 @@ The plant's parameter set is written to `plant.json` in the run folder. `make pl
 
 ## Lock sweep
 
-The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count around the fine search's aim and 16 injection-on phases over the ring period (160 runs a corner). The search aims 5/16 of a count above 16N (doc/registers.md, Fine search), so the ring starts 0.69 of a count slow or 1.31 counts fast. At the first entry to TRACK that share is imposed on the searched code (one count is 0.39 % at N = 16 and 0.52 % at N = 12) and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
+The sweep runs, at every N from 12 to 16, fine-count residuals of -1 and +1 count around the fine search's aim and 16 injection-on phases over the ring period (160 runs a corner). The search aims 5/16 of a count above its target (doc/registers.md, Fine search), so the ring starts 0.69 of a count slow or 1.31 counts fast. At the first entry to TRACK that share of frequency is imposed on the searched code and the ring's phase at the first pulse is set. A search after a failed attempt then sees the ring with that offset.
 
 - model.lock_us is the worst time from power-up (the first reference edge, with reset low for two edges) to the pulse from which the pulse phase stays within 10 ps of its final value, the circular mean of the last 64 cycles. The run goes on for 192 cycles after the flag. A run with a pulse outside that band among its last 64 has not settled, and counts as a run without lock.
 - model.lock_flag_us is the worst time from power-up to the lock flag.
 - A run without the flag in 2500 cycles (50 us) prints 999.
 
-The bench also prints, at each N, the largest frequency error on each side from which injection alone pulls in, with the DAC still, from 32 phases within 256 cycles (`pullin_advance_pct` for a slow ring, `pullin_delay_pct` for a fast one), and says where one count lies beyond it.
+The bench also prints, at each N, the largest frequency error on each side from which injection alone pulls in, with the DAC still, from 32 phases within 256 cycles (`pullin_advance_pct` for a slow ring, `pullin_delay_pct` for a fast one). The log gives one count and the fine search's extremes of residual beside them, and says where a side falls short of them.
 
 ## Tracking bandwidth
 
@@ -77,7 +77,7 @@ For a phase x at the detector in Gaussian timing noise sigma, the decision's mea
 
 bandwidth = f_ref / (2 pi) x (step / 128) lsb T_ref sqrt(2 / pi) / (sigma s).
 
-sigma is the rms of the pulse phase at the detector in the jitter estimate's closed-loop run with every source on (detector_timing_ps), at the corner. `lock.TIMING_NOISE`, 4.1 ps, the plan's budget for the terms the detector sees, is used only where no estimate is given (the sizing scripts). The estimate's sigma of 22 to 30 ps, against 4.1 ps, cuts the bandwidth by the same factor, so model.track_bw_khz fell from 371, 206 and 673 kHz to 40, 38 and 70 kHz (the value furthest from 300 kHz over N). The bench also prints the same bandwidth at 6 ps of timing noise at the detector (track_bw_6ps_khz and its value at each N), where the loop will sit once the bias is quiet, and the project's row tracking_bandwidth_6ps holds it to 240 to 360 kHz. With the table it read 242.3 to 306.2 kHz at tt, 283.3 to 289.7 at ss and 285.0 to 331.8 at ff (signoff sim of the model bench at f859d3e), while model.track_bw_khz read 59.8, 77.5 and 56.7 kHz. The output path and the tracking dither are outside the detector's view.
+sigma is the rms of the pulse phase at the detector in the jitter estimate's closed-loop run with every source on (detector_timing_ps), at the corner, and model.track_bw_khz is the value furthest from 300 kHz over N. The bench also prints the same bandwidth at 6 ps of timing noise at the detector (track_bw_6ps_khz, and its value at each N), for which the final gear's table is sized and which the project's row tracking_bandwidth_6ps holds to 240 to 360 kHz. `lock.TIMING_NOISE`, 4.1 ps, the plan's budget for the terms the detector sees, is used only where no estimate is given (the sizing scripts). The output path and the tracking dither are outside the detector's view. The bandwidth figures depend on the final gear's table, so they are given with the logic under Lock time.
 
 ## Jitter estimate
 
@@ -85,195 +85,133 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Sources:
 
-- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 12 phases each, two periods apart, and a second transient runs without kicks. The deck takes the ring's period, its time step (100 a period) and every run length from the N in use. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker would be 20 times larger at 10 kHz, an upper bound that the bench also logs.
-- **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer: -10.3 against -10.0 /V at tt, -7.2 against -6.7 at ss, -9.5 against -9.3 at ff (model bench at 2ec4894). The check costs about half a CPU minute a corner, and the fault check runs the model bench again at every corner, so since 2026-12-23 the sign-off run leaves it out and logs that it was not run; `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. The transfer from the regulator's output with the bias following (0.59, 0.52 and 0.36 /V) is 3 to 9 times the transient K_vreg (0.10, 0.06 and 0.13 /V), because it is a small difference of the VREG and vbp terms, so the regulator's line is the least certain.
-- **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density. The reference deck's largest time step is 20 ps. The clean-clone run of 277fe59 took it at 40 ps, to save CPU time, and read the reference path at 5.92, 4.58 and 12.14 ps at tt, ss and ff against 2.28, 1.33 and 3.48 ps at 20 ps (model bench at 2ec4894), and the totals at 25.03, 22.57 and 31.97 ps against 25.21, 22.22 and 30.00. So the reference line is not converged at 40 ps, and 20 ps is back; no run at 10 ps was made, so whether 20 ps is converged is not known.
+- **Ring core.** One free-running transient (ldo, bias, DAC, ring core, both d2s, out_buffer into 200 fF, the detector's load) kicks o1p and then o1n with 0.2 fC at 12 phases each, two periods apart, and a second transient runs without kicks. The deck takes the ring's period, its time step (100 a period) and every run length from the N in use. Each kick's timing shift, read before the next kick, gives the impulse sensitivity h (seconds of advance a coulomb). Stages 2 to 4 take stage 1's h shifted by an eighth of a period a stage. At 8 operating points a period the eight ring nodes are held at the transient's voltages by ideal sources, and a .noise analysis (default solver, because KLU breaks it) reads the sum of h times each source's current. That sum is the ring's timing rate, whose density S(f) gives the free-running ring's timing density S(f) / (2 pi f)^2. The white part of each device is averaged over the period. A device's flicker is slow, so its parts add with the sign of that device's DC transfer at each point (`tf` through a zero current source across its channel). Without signs the flicker at 10 kHz would be 190 to 320 times larger in the run of 649c1d2, an upper bound that the bench also logs.
+- **Bias, DAC and regulator.** These reach the ring only through vbn, vbp, vfine and VREG. The mean over the period of each point's DC transfer from a zero-volt source on that input gives the ring's timing rate per volt. One .noise of the sum of those four rates times the node voltages keeps the correlation between the nodes, and its device contributions are grouped by block. Two transients with vbp moved by 10 mV check the largest transfer. The check costs about half a CPU minute a corner and the fault check runs the model bench again at every corner, so the sign-off run leaves it out and logs that it was not run. `make model NOISE_CHECK=1` runs it and prints rate_per_v_vbp_transient. On an earlier design, whose rate at vbp was five times larger, it agreed with the frozen points within 7 % at every corner (model bench at 2ec4894, -10.3 against -10.0 /V at tt). It was not run at 649c1d2. The transfer from the regulator's output with the bias following is a small difference of the VREG and vbp terms. At 649c1d2 it is 4 to 11 times the transient K_vreg at tt and ss and of the other sign at ff, so the regulator's line is the least certain.
+- **Reference path.** ref_buffer and pulse_gen on their own regulator (VREGC) are kicked once at every crossing of their nodes between the reference edge and the pulse's end, one kick a reference cycle, and the shift of the pulse's centre gives each crossing's sensitivity. At each crossing every node is held and a .noise reads that node's current times its sensitivity. A crossing of width w (swing over slope) adds w (S_white / f_ref + w S_flicker(f)) to the pulse's timing density. The reference deck's largest time step is 20 ps. At 40 ps an earlier design read the reference path 2.6 to 3.5 times higher than at 20 ps (clean-clone run of 277fe59 against the model bench at 2ec4894), so 40 ps is not converged. No run at 10 ps was made, so whether 20 ps is converged is not known.
 - **Output path.** The same at every crossing of the output d2s and out_buffer nodes ahead of one output edge, the ring's own shift taken out, as a density at the output's edge rate.
 
-The loop: the bit-true twin and the plant lock from power-up (residual 0, injection at phase 0), and at the flag a seeded noise sequence starts. Each reference cycle the ring gains a timing step whose density is T_ref^2 S(f), and the pulse moves by the reference path's timing. The pull acts on the noisy phase, the detector decides on it and the integrator follows, so the injection's shaping, the tracking loop and its dither are all in the run. After 1024 cycles, 32768 cycles of the output timing (the pulse phase less the reference path's timing) give a Welch spectrum, integrated from 10 kHz to 25 MHz. Each source runs alone, the noiseless loop gives the dither, and all together give model.jitter_rms_ps, with the output path added in quadrature. For a white ring noise of 2e-15 /Hz at tt the run gave 4.70 ps against 4.61 to 4.90 ps from the linear shaping S T_ref^2 / |1 - (1 - beta) z^-1|^2 with beta between the local fit's 0.59 and the slope at the detector's zero, 0.76.
+The loop: the bit-true twin and the plant lock from power-up (residual 0, injection at phase 0), and at the flag a seeded noise sequence starts. Each reference cycle the ring gains a timing step whose density is T_ref^2 S(f), and the pulse moves by the reference path's timing. The pull acts on the noisy phase, the detector decides on it and the integrator follows, so the injection's shaping, the tracking loop and its dither are all in the run. After 1024 cycles, 32768 cycles of the output timing (the pulse phase less the reference path's timing) give a Welch spectrum, integrated from 10 kHz to 25 MHz. Each source runs alone, the noiseless loop gives the dither, and all together give model.jitter_rms_ps, with the output path added in quadrature. As a check of the shaping, a white ring noise of 2e-15 /Hz on a tt plant of an earlier design gave 4.70 ps through the loop, against 4.61 to 4.90 ps from the linear shaping S T_ref^2 / |1 - (1 - beta) z^-1|^2 with beta between the local fit's 0.59 and the slope at the detector's zero, 0.76.
 
-Model bench at 2ec4894, `signoff sim signoff/oshen_tick.toml model --corner C`, N = 16, schematic blocks, estimate:
+The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group and of the regulator group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
 
-| Source | tt (ps) | ss (ps) | ff (ps) |
-|---|---|---|---|
-| ring core | 4.46 | 4.54 | 4.22 |
-| bias (ring_bias) | 24.37 | 21.26 | 29.39 |
-| DAC and its code drivers | 0.85 | 0.79 | 1.58 |
-| regulator (ring) | 3.52 | 4.56 | 2.49 |
-| reference path | 2.28 | 1.33 | 3.48 |
-| output path | 0.61 | 0.60 | 0.60 |
-| tracking dither | 0.41 | 0.24 | 0.82 |
-| **model.jitter_rms_ps** | **25.21** | **22.22** | **30.00** |
-| timing noise at the detector | 25.35 | 22.39 | 30.22 |
-| free-running ring, L(1 MHz), every source (dBc/Hz) | -74.4 | -77.0 | -74.0 |
-| ring core's flicker corner (MHz) | 0.18 | 0.10 | 0.10 |
-
-The jitter row (8 ps) and its stretch (6 ps) are missed at every corner, and the bias is the whole of the miss: without it the other sources add to 6.2, 6.6 and 6.3 ps. Its noise reaches the ring through vbp, to which the ring's rate is about 10 /V, and it comes from the replica half-cell and its swing reference (xmsw, xmq3, xmq12, xmq2 and the amplifier's input pair xmla1 and xmla2, in that order at 10 kHz), whose quarter-size devices carry flicker well above the ring's own. The bias's share runs from 6 ps in 10 to 100 kHz up to 16 ps in 5 to 25 MHz, where the replica loop's bandwidth still passes it (doc/failures/jitter-bias-replica-noise.md).
+The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB.
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws it from the jitter.json that the model bench writes, here `signoff sim signoff/oshen_tick.toml model --corner tt` at 590f3b0 with the segmented loads and the quieter bias (schematic, estimate, the tt column of the last table below: 7.92 ps in all and 6.35 ps from the bias). The figures of the older bias are in the tables above and below it. The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit.
-
-The bias, DAC and regulator are also split by the ring input they arrive through. A .noise of each input's own voltage (vbn, vbp, vfine and VREG, the same deck and points) times the square of the ring's rate per volt there gives that input's rate density, and the loop's shaping turns it into a share (jitter_node_vbn_ps and so on for the three groups together, jitter_bias_node_vbn_ps and so on for the bias alone). The shaping is that of the bias's own run through the loop, its output density less the noiseless dither over the ring's timing increment density, so the split takes the loop as linear at the bias's noise level. The inputs are correlated (the replica's fast response on vbp partly cancels vbn's noise), so the node shares do not add in quadrature to jitter_bias_ps. The bench also logs the eight largest devices of the bias group with their shares through the same shaping. The node split serves the budget's lines of 1.5 ps for each of vbn and vfine.
-
-The free-running ring's phase noise at 1 MHz with every source (model.pn_1mhz_dbc) and its figure of merit, FOM = 20 log10(f0 / 1 MHz) - L(1 MHz) - 10 log10(P / 1 mW) (model.fom_db), are printed beside them. f0 is the ring's own frequency in the noise deck, and P is the ring core's power from VREG (its current through the ring core times VREG) at N's settle point, the mean of the two ring runs either side of it, which leaves out the bias, the DAC, the regulator and the output path. Published ring oscillators reach 150 to 165 dB, so the ring is far from the state of the art, almost all of it from the bias on vbp.
-
-Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 2d3290f for tt, ba7930a for ss and 3c37d71 for ff (the same benches and model), two ngspice processes, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| model.jitter_rms_ps | 24.27 | 21.97 | 28.93 |
-| bias (jitter_bias_ps) | 23.41 | 20.76 | 28.29 |
-| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 10.30, 28.58, 0.18, 1.81 | 12.44, 29.20, 0.23, 1.89 | 3.68, 30.02, 0.07, 1.62 |
-| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 10.33, 60.54, 0.48, 56.11 | 12.51, 56.66, 0.53, 53.01 | 3.69, 58.97, 0.20, 52.61 |
-| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | -4.85, -9.65, -0.18, 10.06 | -4.31, -6.64, -0.14, 7.20 | -1.57, -8.86, -0.07, 9.09 |
-| ring core, DAC, regulator (ps) | 4.50, 0.95, 3.37 | 4.63, 0.99, 5.62 | 4.23, 1.53, 2.39 |
-| bias group's largest devices (ps) | xmsw 13.8, xmq3 10.6, xmq12 9.3, xmq2 7.0, xmla2 5.0, xmla1 4.9 | xmsw 10.6, xmq3 8.2, xmq12 7.1, xmq2 6.1, xmn0 5.9, xmq10 5.0 | xmsw 19.6, xmq3 12.1, xmq10 7.4, xmla2 6.9, xmla1 6.8, xmq2 6.8 |
-| free-running ring, L(1 MHz), every source (model.pn_1mhz_dbc, dBc/Hz) | -74.66 | -76.93 | -74.31 |
-| ring core power from VREG (mW) | 2.50 | 2.85 | 2.45 |
-| model.fom_db (dB) | 128.7 | 130.4 | 128.5 |
-
-The bias's noise arrives mostly through vbp (28.6 to 30.0 ps alone) and vbn (3.7 to 12.4 ps), and the two partly cancel to the group's 20.8 to 28.3 ps. vbn's share is 2.5 to 8 times its budget line of 1.5 ps. vfine's is within its line, 0.07 to 0.23 ps from the bias and 0.20 to 0.53 ps with the DAC. With the DAC and the regulator added, vbp and VREG each carry 53 to 61 ps. The regulator's noise moves VREG and, through the bias that runs on VREG, vbp the same way, and the ring answers the two with rates of opposite sign, so they cancel to the regulator's own 2.4 to 5.6 ps. Those two node figures are therefore not budgets of their own, and the bias-alone split is the one to read. The swing reference's sink (xmsw) leads at every corner, then the replica's base tail (xmq3) and its band tails, the replica's load (xmq2) and the amplifier's pair (xmla1, xmla2), as in the first estimate.
-
-The figure of merit of 128 to 130 dB lies 20 to 35 dB below published ring oscillators, and the bias makes almost all of the free-running L(1 MHz). These are estimates from .noise and impulse sensitivity (the ring's frozen points and its bias inputs' DC transfers), not a periodic noise analysis, and the split by node and device takes the loop as linear.
-
-With the delay cell's segmented low-threshold loads (doc/cell.md) and the bias of doc/bias.md, the model bench at 590f3b0, `signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 3` with two ngspice processes a corner, N = 16, schematic, estimate from .noise and impulse sensitivity through the sampled loop:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| model.jitter_rms_ps | 7.92 | 9.72 | 7.22 |
-| bias (jitter_bias_ps) | 6.35 | 7.22 | 5.03 |
-| ring core, regulator, reference path (ps) | 3.99, 1.84, 2.09 | 4.35, 5.03, 1.37 | 3.47, 1.21, 3.72 |
-| DAC, tracking dither, output path (ps) | 1.23, 0.87, 0.58 | 1.51, 0.91, 0.54 | 0.89, 0.53, 0.66 |
-| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 0.25, 6.30, 0.005, 0.22 | 0.64, 7.76, 0.012, 0.35 | 0.81, 5.64, 0.014, 0.16 |
-| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 0.25, 14.02, 0.03, 14.03 | 0.65, 16.15, 0.05, 18.90 | 0.81, 12.40, 0.09, 11.94 |
-| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | 0.19, -1.82, 0.007, 2.01 | -0.28, -1.35, -0.008, 1.77 | -0.93, -2.23, -0.040, 2.39 |
-| rate per volt at VREG with the bias following (/V) | 0.15 | 0.42 | 0.13 |
-| free-running ring, L(1 MHz), every source (model.pn_1mhz_dbc, dBc/Hz) | -85.95 | -86.70 | -86.03 |
-| model.fom_db (dB) | 140.5 | 140.6 | 140.9 |
-| cpu_minutes | 13.2 | 14.8 | 14.2 |
-
-The loads cut the ring's rate per volt of vbp by 5.3, 4.9 and 4.0 times, and the bias's own devices by about 3 times, so the bias's share fell from 23.4, 20.8 and 28.3 ps to 6.4, 7.2 and 5.0 ps. vbn's share is 0.25 to 0.81 ps and vfine's under 0.02 ps, both under their lines of 1.5 ps. The jitter row (8 ps) is met at tt and ff and missed at ss, where the regulator rose to 5.0 ps: there the VREG and vbp terms cancel less (0.42 /V with the bias following against 0.15 at tt). The stretch figure (6 ps) is missed at every corner. The figure of merit rose by about 12 dB at every corner and is still about 10 dB below the published range.
+`python3 doc/plots/phase_noise.py RUN/jitter.json doc/plots/phase_noise_tt.png` draws the picture from the jitter.json that the model bench writes. The free-running line includes every source, and the dot marks L(1 MHz) with the figure of merit. The picture is from `signoff sim signoff/oshen_tick.toml model --corner tt` at 590f3b0 (schematic, estimate, 7.92 ps in all and 6.35 ps from the bias). Its circuits are those of the run in Figures below, but its pull curve is the pull bench's older deck, and it has not been redrawn from the run of 649c1d2 (7.46 and 5.86 ps).
 
 What the estimate leaves out: noise at the ring's harmonics folding down through the impulse sensitivity's harmonics for the slow sources (their transfer is taken at DC), the internal nodes' own capacitance between the frozen points (they are solved at DC), noise on the detector's decision, and the reference source itself, which the bench takes as ideal.
 
 ## Figures
 
-Model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 643fe39 (ss and ff with their own `--out`), schematic, with the logic's own constants (ACQ 6, pull-in wait 30, fine settle 12, GAIN 4, alignment on the 8th pulse). All figures are from the model.
+All figures below come from one run of the model bench, `signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 3` at 649c1d2, on the schematic. The lock rows and the tracking bandwidth of that run belong to logic that is being changed, so they are not given here, and the current ones are under Lock time.
+
+The plant, measured by the bench's schematic decks (the pull deck at the band table's null, the DAC path and K_vreg at N = 16's settle point):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us (worst N) | 16.92 (N = 14) | 25.38 (N = 15) | 14.50 (N = 14) |
-| lock_flag_us (worst N) | 22.36 (N = 14) | 30.88 (N = 15) | 19.82 (N = 14) |
-| track_bw_khz (furthest from 300 kHz) | 377.1 (N = 12) | 223.4 (N = 16) | 671.4 (N = 13) |
-| tracking bandwidth, N = 12 to 16 (kHz) | 377, 340, 317, 288, 247 | 366, 330, 265, 249, 223 | 607, 671, 577, 518, 552 |
-| DAC step where N = 12 to 16 settles (% a code) | 0.00693, 0.00634, 0.00602, 0.00556, 0.00485 | 0.00448, 0.00411, 0.00335, 0.00318, 0.00290 | 0.00836, 0.00926, 0.00797, 0.00716, 0.00764 |
-| settle band and code, N = 12 to 16 | 7/614, 10/167, 12/246, 14/324, 16/451 | 17/281, 20/522, 24/330, 27/708, 31/675 | 1/727, 3/490, 5/252, 6/580, 8/362 |
-| pull-in, slow (advance) side, N = 12 and 16 | 0.498, 0.372 % | 0.356, 0.268 % | 0.671, 0.503 % |
-| pull-in, fast (delay) side, N = 12 and 16 | 1.258, 0.943 % | 0.918, 0.688 % | 1.454, 1.090 % |
-| one count, N = 12 and 16 | 0.521, 0.391 % | 0.521, 0.391 % | 0.521, 0.391 % |
-| DAC delay, time constant, share at once | 0.33, 2.72 cycles, 3.9 % | 0.15, 2.91 cycles, 4.1 % | 0.24, 2.46 cycles, 0.6 % |
-| K_vreg at N = 16's settle point | 0.101 /V | 0.056 /V | 0.127 /V |
-| pull deck: lock point, beta, detector offset, lock range | 15.3 ps, 0.591, 28.0 ps, 0.373 % | 39.7 ps, 0.424, 19.2 ps, 0.267 % | 33.8 ps, 0.527, 15.3 ps, 0.503 % |
+| band table's null for N = 16, band and code | 15, 369 | 30, 587 | 6, 243 |
+| lock point (ps after the ring's rising crossing) | 33.3 | 44.8 | 15.2 |
+| beta | 0.598 | 0.401 | 0.866 |
+| detector offset (ps) | +12.6 | -38.8 | +2.0 |
+| lock range (%) | 0.558 | 0.375 | 0.803 |
+| pull extremes, delay and advance (ps) | 165.4, 111.5 | 107.1, 75.1 | 247.8, 160.7 |
+| K_vreg (/V) | +0.0140 | +0.107 | -0.0135 |
+| DAC path, codes stepped and band | 320 to 383, 15 | 576 to 639, 30 | 192 to 255, 6 |
+| DAC path, delay D and time constant tau (reference cycles) | 0.50, 3.00 | 0.75, 4.36 | 0.39, 2.62 |
+| DAC path, first share a and dac_wrong_way_share | +0.000, 0 | -0.003, 0 | +0.009, 0 |
+| start-up drift ended, code step at (ns) | 160.8, 200 | 200.8, 200.8 | 160.9, 200 |
 | ring points measured | 32 | 33 | 29 |
-| cpu_minutes | 8.74 | 8.38 | 8.74 |
+| cpu_minutes of the bench | 24.04 | 25.88 | 26.20 |
 
-Every run flagged, but none within 15 us at tt and ss. The slow residual of one count lies beyond the pull's advance side at tt and ss at every N (doc/failures/model-slow-residual-beyond-advance.md), and the 30-pulse pull-in wait lets it slip before the first decision. The tracking bandwidth at GAIN 4 spans 223 to 671 kHz over N and corners, because the DAC's step at the settle point varies by a factor of 3.2, so no single GAIN holds 240 to 360 kHz everywhere (GAIN 3 halves it and GAIN 5 doubles it). These figures are the logic of that run; the logic as built now, with its lock times, is under Lock time below. The tracking bandwidth depends only on GAIN and the plant, so its figures stand.
+These are the curve and figures that doc/loop.md (Phase step, Figures) gives for the same deck in the pull bench's run at 649c1d2. The detector_offset and lock_range rows read the loop bench's run of that deck, not the model bench's. At ss the DAC path deck did not see the start-up drift end by 200 ns, so the bench ran its 600 ns plain run and stepped again at 200.8 ns. At ss the sweep's searches after a failed attempt visited bands 16, 26 and 29 without a measurement of their own, and the bench interpolated them from their neighbours.
 
-![Model lock transient](plots/lock_model_tt.png) ![Loop bench, transistors](plots/lock_tt.png)
-
-The left figure is the model at tt, N = 16, residual +1 count around the aim, injection at phase 0, with the logic as built (`python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`): regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). The right one is the transistor loop of an earlier run from its preset, which has no search (`doc/plots/lock.py`). The loop deck was not run for this model, so no comparison on the same start is made here.
-
-Since c89b73b the bench runs the ring points of each search batch in up to four ngspice processes, and K_vreg, the DAC step, the pull deck and the ring and reference noise decks side by side once the settle points are known, so that the circuit fault's three reruns wait less. `signoff sim signoff/oshen_tick.toml model --corner tt` at c89b73b, on the machine of 277fe59's run and beside the loop bench, took 15.8 minutes of wall time against about 35 in that run, and 32.6 CPU minutes of user time. Every figure it printed equals that run's but the reference path's, which that run took at a 40 ps step: 2.28 ps in place of 5.92, and 24.43 ps rms in all in place of 25.03 (estimate from .noise and impulse sensitivity through the sampled loop, schematic).
-
-## Bench cost
-
-The model bench runs at every corner in the sign-off run, and again at every corner under its circuit fault. The table gives each deck's CPU minutes at tt, read from the ngspice processes of `signoff sim signoff/oshen_tick.toml model --corner tt` at f8e64ff and at 7f24ab0 (the second with the shorter noise decks below), both on one machine that other benches loaded fully at the same time, so a deck's time moves by up to 10 % from run to run for no reason of its own.
-
-| Deck | Runs | f8e64ff | 7f24ab0 |
-|---|---|---|---|
-| search batches | 22 ring points in 19 sessions over 7 batches | 2.05 | 1.95 |
-| settle batch | 10 ring points in 4 sessions | 0.90 | 0.99 |
-| K_vreg | 2 ring points | 0.15 | 0.15 |
-| DAC step | one 220 ns transient | 0.65 | 0.70 |
-| pull deck | 44 pulses 16 periods apart, 80 steps a period | 4.56 | 4.08 |
-| ring noise, transients | plain and kicked runs | 1.81 | 1.14 |
-| ring noise, .noise | ring, output path and slow decks | 0.94 | 0.82 |
-| reference noise, transients | one short and two long runs | 1.25 | 1.08 |
-| reference noise, .noise | one deck | 0.09 | 0.10 |
-| all ngspice decks | | 12.40 | 11.02 |
-| bench's cpu_minutes, with the Python model | | 12.99 | 11.54 |
-
-`BENCH_PROCESSES` (4 when unset, as in the sign-off run) sets how many ngspice processes the ring and model benches run side by side. Below 4 the model bench also runs its five plant and noise decks one after another, since each can start two processes. CPU time is the same either way.
-
-The pull deck and the ring points set the plant, and with it the lock rows, whose flag has 0.04 us of margin at tt, so we left them alone:
-
-- The pull deck at 64 steps a period in place of 80 cost no less (4.26 CPU minutes in that run) and moved beta from 0.593 to 0.584, the detector offset from 28.5 to 29.1 ps and lock_us from 10.36 to 10.46 us. A step count is no saving there.
-- A ring point costs about 5 s whichever session runs it, and a session about 1 s more. Every point is one that the sequencer or the settle point reads.
-- At ss the first point (band 16 at mid code, 590 MHz) was run for the tt guess of 1.1 GHz, came out short and ran again. ss now starts from 650 MHz, which saves that run (about 0.13 CPU minutes) and one batch of wall time.
-
-The noise decks feed only the jitter estimate and the tracking bandwidth, whose rows miss by a factor of three or more, so their lengths were cut:
-
-- The ring deck starts kicking after 25 ns in place of 50, kicks every 2 periods in place of 3 and kicks the output path every period in place of every second. The ring's slow drift after 25 ns is the same in both runs and cancels. Its runs fell from about 168 to 97 ring periods at N = 16.
-- The reference deck settles 2 cycles ahead of its kicks in place of 4.
-
-At tt every lock, plant and pull figure stayed the same to the printed digit. The jitter estimate moved by 0.3 % (24.43 to 24.50 ps rms), its sources by 0.2 to 1.2 %, and the tracking bandwidth by -0.3 % (41.19 to 41.06 kHz). The regulator's line moved by 7 % (3.11 to 3.33 ps), because its rate per volt with the bias following is a small difference of two terms (0.508 to 0.548 /V), as noted under Jitter estimate.
-
-At ss (the same command at 7f24ab0 and at f8e64ff, one machine) every lock, plant and pull figure stayed the same, the first guess of its own included. The jitter moved by 0.9 % (22.12 to 22.32 ps), the regulator's line by 7.3 % (5.16 to 5.54 ps) and the tracking bandwidth by -0.9 % (37.83 to 37.48 kHz), and the search batches fell from 1.85 to 1.69 CPU minutes. At ff (the same command at 7f24ab0 against the clean-clone sign-off run of f8e64ff) every lock, plant and pull figure again stayed the same. The estimate moved more than at tt: the jitter by -3.4 % (29.79 to 28.78 ps), the bias's line by -3.4 %, the regulator's by -14 % (2.83 to 2.43 ps), the rate per volt at vbn by 17 % (-1.90 to -1.57 /V) and the tracking bandwidth by +3.5 % (70.6 to 73.1 kHz), and the ring's flicker corner fell one grid point, from 0.1 to 0.056 MHz. `make model N=12 CORNER=ss` at 7f24ab0 against the same at 33a2f38 kept every lock and plant figure and moved the jitter by -2.0 % (32.87 to 32.20 ps) and the tracking bandwidth by +2.1 % (25.44 to 25.97 kHz). The ring deck at 2 periods a kick is therefore good to a few percent, which the estimate's own assumptions exceed.
-
-The model bench with the circuit fault (`tests/faults/ring_injection_tail_digit.patch` applied to a copy of bca4c8c, `signoff sim signoff/oshen_tick.toml model --corner tt`) read lock_flag_us 19.94 and lock_us 14.22 us, as before the change, so the fault is still caught.
-
-## The ring bench's settle points
-
-The ring bench prints, for each N, the band whose mid-code frequency (read off the band's line between its DAC ends) is nearest N x 50 MHz, the code on that line, and the DAC's step from two runs 8 codes either side (settle_band_nNN, settle_code_nNN, lsb_pct_nNN). Runs: `signoff sim signoff/oshen_tick.toml ring` at 0c6427a (tt) and at 99c4f74 (ss and ff, each with its own `--out`), schematic.
+Settle points (band, code and DAC step in % a code, from the bench's ring points through kit inverters):
 
 | N | tt | ss | ff |
 |---|---|---|---|
-| 12 | band 7, code 525, 0.00682 % | band 16, code 659, 0.00450 % | band 1, code 731, 0.00833 % |
-| 13 | band 9, code 585, 0.00617 % | band 20, code 291, 0.00391 % | band 3, code 473, 0.00811 % |
-| 14 | band 11, code 628, 0.00570 % | band 23, code 578, 0.00337 % | band 4, code 800, 0.00723 % |
-| 15 | band 13, code 701, 0.00555 % | band 27, code 460, 0.00323 % | band 6, code 518, 0.00787 % |
-| 16 | band 16, code 235, 0.00501 % | band 31, code 425, 0.00297 % | band 8, code 249, 0.00775 % |
+| 12 | 6, 460.8, 0.00630 | 17, 148.8, 0.00469 | 0, 135.3, 0.00927 |
+| 13 | 8, 524.9, 0.00599 | 19, 896.5, 0.00393 | 1, 427.2, 0.00837 |
+| 14 | 10, 644.4, 0.00530 | 23, 543.8, 0.00361 | 2, 764.8, 0.00831 |
+| 15 | 13, 190.1, 0.00538 | 27, 243.9, 0.00314 | 4, 483.5, 0.00710 |
+| 16 | 15, 366.8, 0.00450 | 30, 590.3, 0.00302 | 6, 242.4, 0.00703 |
 
-The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs about 1.2 % faster at tt than the same ring with its codes through kit inverters on VREG, as the logic drives them (band 16 at codes 0, 458 and 1023: 791.0, 809.6 and 831.2 MHz against 781.7, 800.3 and 822.1 MHz). Its settle points therefore sit lower than the model bench's, and the model bench measures its own with the kit drive. Where both land in the same band the steps agree within 14 % (ff, N = 13, at codes about 20 apart) and mostly within 5 %.
+Pull-in limits, from the model on that plant (pullin_advance_pct and pullin_delay_pct, the largest error in % from which injection alone pulls a slow and a fast ring in):
 
-## DAC path
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 | 0.748, 1.035 | 0.491, 0.675 | 1.090, 1.616 |
+| 13 | 0.690, 0.955 | 0.454, 0.622 | 1.006, 1.492 |
+| 14 | 0.642, 0.887 | 0.421, 0.578 | 0.934, 1.386 |
+| 15 | 0.599, 0.828 | 0.394, 0.539 | 0.872, 1.293 |
+| 16 | 0.562, 0.776 | 0.368, 0.506 | 0.817, 1.212 |
 
-The DAC tunes the ring only through vbp. Its current goes to the fine tails of the four cells and of the replica, and the replica lowers vbp until the swing is back, which speeds the ring up. At fixed vbp a larger tail slows the ring instead, so the path has a part that acts at once in the wrong direction and a part that waits for the replica. The ring bench measures both at N = 16's settle point (band and code as in the table above) at every corner:
+At tt and ff both sides reach past the residual that the run's fine search (counts of 64 cycles) can leave. At ss the delay side falls just short of the residual's fast end at every N (0.506 against 0.513 % at N = 16, 0.675 against 0.684 % at N = 12), and the bench logs that at each N.
 
-- The step at fixed vbp (dac_fixed_vbp_pct, % a code with sign). The two runs 8 codes either side of the settle point run again with a source holding the ring's vbp at the mean vbp of those runs, while the replica drives a node of its own. The same two runs with vbp following give dac_through_vbp_pct (lsb_pct_n16).
-- The step response through vbp (`ring.dac_path`). A free-running ring with its ldo, bias and DAC, codes through kit inverters, steps its code across the six LSB bits of the segment that holds the settle point. The step comes once the ring's start-up drift has ended, judged from the waveform ahead of it: the frequency over each reference cycle moves by less than 0.005 % from one cycle to the next over 3 cycles in a row. The step comes at 200 ns when that holds there, and otherwise a plain run of 600 ns finds where it holds and the step runs again from there (doc/failures/dac-step-startup-drift.md). After a delay D a share a of the change comes at once and the rest with a time constant tau, fitted over 8 reference cycles to the frequency of each ring period. Periods within 3 ns of the step, where the bits' switching dips the frequency, are left out, so a delay shorter than the first period kept cannot be told apart from a first share. It is taken as zero, with its effect in a. dac_wrong_way_share is read without the fit: the largest mean move against the final change over a quarter of a reference cycle within 2 cycles of the step, as a share of that change, 0 when there is none.
-- vbp's settling after a band step. 8 reference cycles after the code step the band steps up by one (down from band 31). vbp's mean over each ring period is timed to 1 % of its step, with the overshoot in % of the step. vbp_band_settled is 0 when vbp is still outside 1 % in the last reference cycle of the run, and the cycle count is then only a lower bound.
-- The swing, at both DAC ends of every band, from the band table's runs (swing_bNN_v gives the end further from 0.4 V, and the log gives both).
-
-The model bench runs the same code step at its own settle point (codes through kit inverters as in the ring bench's deck, without the band step) and writes D, tau and a to plant.json. The model's DAC path takes a negative a.
-
-Ring bench, `signoff sim signoff/oshen_tick.toml ring --corner C` at 2d3290f for tt and at ba7930a for ss and ff (the same benches), two ngspice processes (BENCH_PROCESSES=2), schematic:
+Jitter and phase noise at N = 16, estimates from .noise and impulse sensitivity through the sampled loop model (ps rms, 10 kHz to 25 MHz, unless stated):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settle point of N = 16, band and code | 16, 234 | 31, 421 | 8, 249 |
-| DAC step with vbp held (% a code) | -0.00293 | -0.00210 | +0.00117 |
-| DAC step with vbp following, static runs (% a code) | +0.00500 | +0.00285 | +0.00763 |
-| DAC step over the step deck's 63 codes (% a code) | +0.00517 | +0.00288 | +0.00738 |
-| codes of the step deck | 192 to 255 | 384 to 447 | 192 to 255 |
-| delay D (reference cycles) | 0.33 | 0.36 | 0.31 |
-| time constant tau (reference cycles) | 2.99 | 3.34 | 2.53 |
-| first share a | +0.003 | -0.021 | +0.020 |
-| largest move the wrong way within 2 cycles (dac_wrong_way_share) | 0 | 0 | 0 |
-| start-up drift ended, code step at (ns) | 160.9, 200 | 180.9, 200 | 140.8, 200 |
-| band step for vbp's settling | 16 to 17 | 31 to 30 | 8 to 9 |
-| vbp's step (mV) | -4.36 | +3.99 | -4.96 |
-| vbp within 1 % (reference cycles) | 5.71 | 5.44 | 5.35 |
-| vbp's overshoot (% of its step) | 21.7 | 31.5 | 11.7 |
-| swing, lowest and highest over the bands' DAC ends (V) | 0.380, 0.408 | 0.366, 0.425 | 0.391, 0.425 |
-| swing at the settle band, code 0 and 1023 (V) | 0.383, 0.383 | 0.421, 0.425 | 0.405, 0.401 |
-| range_low, range_high (MHz), band_overlap (%) | 406.23, 1131.92, 1.407 | 313.45, 813.41, 1.302 | 528.50, 1550.74, 1.503 |
-| cpu_minutes of the bench | 8.12 | 7.66 | 9.03 |
+| ring core | 3.81 | 3.88 | 3.37 |
+| bias (ring_bias) | 5.86 | 6.02 | 4.67 |
+| DAC and its code drivers | 1.07 | 1.18 | 0.81 |
+| regulator (ring) | 1.69 | 4.31 | 1.16 |
+| reference path | 2.12 | 1.30 | 3.86 |
+| output path | 0.58 | 0.54 | 0.66 |
+| tracking dither | 0.58 | 0.70 | 0.43 |
+| **model.jitter_rms_ps** | **7.46** | **8.37** | **7.00** |
+| timing noise at the detector (detector_timing_ps) | 7.31 | 8.37 | 6.34 |
+| bias through vbn, vbp, vfine, VREG (jitter_bias_node_*_ps) | 0.23, 5.82, 0.004, 0.21 | 0.52, 6.45, 0.009, 0.29 | 0.72, 5.21, 0.012, 0.15 |
+| bias, DAC and regulator through vbn, vbp, vfine, VREG (jitter_node_*_ps) | 0.23, 13.05, 0.02, 13.13 | 0.53, 13.69, 0.04, 16.18 | 0.73, 11.57, 0.08, 11.21 |
+| ring's rate per volt at vbn, vbp, vfine, VREG (/V) | 0.187, -1.817, 0.0075, 2.013 | -0.278, -1.352, -0.0083, 1.769 | -0.933, -2.229, -0.0396, 2.385 |
+| rate per volt at VREG with the bias following (/V) | 0.151 | 0.420 | 0.129 |
+| bias group's largest devices | xmn0 2.97, xmsw 2.28, xmr1 2.01, xm5 of each replica cell 1.55 | xmsw 3.33, xmn0 2.10, xmr1 1.57, xm5 of each replica cell 1.25 | xmn0 2.02, xm5 of each replica cell 1.86, xmsw 1.75, xmr1 1.28 |
+| regulator group's largest devices | xm2 0.73, xm1 0.72, xn2 0.52, xr1 0.52 | xm2 1.80, xm1 1.79, xn2 1.30, xr1 1.29, xn1 1.25 | xm2 0.49, xm1 0.49, xr1 0.36, xn2 0.36 |
+| free-running ring, L(100 kHz), L(1 MHz) (model.pn_1mhz_dbc), L(10 MHz), every source (dBc/Hz) | -59.6, -85.95, -111.2 | -61.5, -86.70, -111.1 | -59.1, -86.03, -111.3 |
+| ring core's flicker corner (MHz) | below 0.01 | below 0.01 | 0.032 |
+| ring core power from VREG (ring_core_mw, mW) | 2.26 | 2.63 | 2.08 |
+| model.fom_db (dB) | 140.5 | 140.6 | 140.9 |
 
-At tt and ss the ring slows for a higher code when vbp is held, by 0.59 and 0.74 of what it gains with vbp following, and at ff it speeds up by 0.15 of it (doc/failures/dac-step-at-fixed-vbp.md). Through vbp's path the replica is fast enough that no corner shows a move the wrong way: the fitted first share stays within 0.02 of zero, and the quarter-cycle means never fall below the level before the step. The time constant of 2.5 to 3.3 cycles is mostly the DAC's own filter (about 50 ns). vbp's band step is about 4 to 5 mV a band, and vbp comes within 1 % of it after 5.4 to 5.7 reference cycles. The replica dips past its final value by 12 to 32 % within the first cycle and then creeps back, and that slow tail sets the 1 % time. The code step's own tail still moves vbp by a few tenths of a percent of the band step when the band steps, so the 1 % figure is a little pessimistic.
+The jitter row (8 ps) is met at tt and ff and missed at ss by 0.37 ps, and the stretch figure (6 ps) is missed at every corner. The bias is the largest source at every corner, led by vbn's diode (xmn0), the swing reference's sink (xmsw) and the reference mirror (xmr1). At ss the regulator comes next (4.31 ps), because the ring's rate per volt of VREG with the bias following is 0.42 /V there against 0.13 to 0.15 /V at the other corners, and no single device of the ldo carries it (doc/failures/jitter-ss-regulator-pair.md). vbn's share from the bias is 0.23 to 0.72 ps and vfine's at most 0.012 ps (0.08 ps with the DAC), within their lines of 1.5 ps. With the DAC and the regulator added, vbp and VREG each carry 11 to 16 ps. The regulator's noise moves VREG and, through the bias that runs on VREG, vbp the same way, and the ring answers the two with rates of opposite sign, so they cancel to the regulator's own line. Those two node figures are therefore no budgets of their own, and the bias-alone split is the one to read. The figure of merit of about 140.5 dB lies 10 to 25 dB below published ring oscillators. The ring core's flicker corner lies below the lowest offset of the grid at tt and ss.
 
-The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns) and the two held runs about 0.2. The ring bench pays for part of it by measuring every band table and settle run over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap by 0.006 MHz, 0.05 MHz and 0.0009 points at tt. The first version with a plain run ahead of every step, a bound of 0.002 % over 4 cycles and the band table over 10 cycles cost 10.0 CPU minutes at tt. Around the whole `signoff sim` (user time, two processes, one machine), the ring bench took 6.19, 6.47 and 7.37 CPU minutes at tt, ss and ff before the DAC path (c5e51ba, the benches of 7de1ef6 with BENCH_PROCESSES) and 8.09, 7.63 and 8.98 with it, so the net cost is 1.2 to 1.9 CPU minutes a corner.
+The circuits are those of the model bench at 590f3b0, which read 7.92, 9.72 and 7.22 ps. The run of 649c1d2 differs from it in the bench, whose pull now comes from the deck in the loop's own conditions at the band table's null.
+
+![Model lock transient](plots/lock_model_tt.png) ![Loop bench, transistors](plots/lock_tt.png)
+
+The left picture is the model at tt, N = 16, residual +1 count around the aim, injection at phase 0: regulator wait (grey), band search (blue), fine search (green), TRACK, the settled phase (dotted) and the flag (solid). It was drawn at 140fb15 by `python3 doc/plots/lock_model.py tests/cases/logic/plant_tt.json doc/plots/lock_model_tt.png`, from the tt plant file and the logic of that commit, before the plant files were taken from the run above. The right one is the transistor loop of the clean-clone sign-off run of 3c2cfab at tt from its preset, which has no search (`doc/plots/lock.py`). No comparison on the same start is made here.
+
+## Bench cost
+
+The model bench runs at every corner in the sign-off run, and again at every corner under its circuit fault. It runs the ring points of each search batch in up to four ngspice processes, and K_vreg, the DAC step, the pull deck and the ring and reference noise decks side by side once the settle points are known, all at niceness 5. `BENCH_PROCESSES` (4 when unset, as in the sign-off run) sets how many ngspice processes the ring and model benches run side by side. Below 4 the model bench also runs its five plant and noise decks one after another, since each can start two processes. CPU time is the same either way. At ss the first ring run is sized for 650 MHz, because band 16 at mid code runs near 590 MHz there and a run sized for the other corners' 1.1 GHz would come out short and run again.
+
+The noise decks are kept short, since they feed only the jitter estimate and the tracking bandwidth. The ring deck starts kicking after 25 ns, kicks every 2 periods and kicks the output path every period, and the reference deck settles 2 cycles ahead of its kicks. doc/failures/ci-cpu-budget.md (Fourth pass) gives what the cut moved.
+
+The run of 649c1d2 (`signoff sim signoff/oshen_tick.toml model --corner tt,ss,ff -j 3`, schematic) ran the three corners at once, took 18.8, 17.4 and 21.4 minutes of wall time (from the run folder's file times) and printed cpu_minutes of 24.04, 25.88 and 26.20. Its log gives CPU time only for the runs of the band table's null search and for the DAC path deck, and the ngspice .log files in the run folder hold no timing, so the rest cannot be split by deck. The table adds up the CPU times that the log prints and gives the remainder of cpu_minutes:
+
+| Deck, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| null search (`deck.find_null`), 40 ns probes and 120 ns runs of the whole deck | 4.37 (6 runs) | 4.53 (5 runs) | 4.09 (8 runs) |
+| DAC path (`ring.dac_path`) | 1.56 (one step run) | 8.58 (a step run 3.22, the 600 ns plain run 2.99, a second step run 2.37) | 6.32 (one step run) |
+| the rest: search and settle batches, K_vreg, pull deck, noise decks and the Python model | 18.11 | 12.77 | 15.79 |
+
+A deck's CPU time moves a great deal with the load around it, so these figures compare decks only roughly. The same null-search runs took 1.7, 1.6 and 2.6 CPU minutes in the pull bench's run of 649c1d2 (`signoff sim benches/long.toml pull --corner tt,ss,ff`, whose figures doc/loop.md gives), and the DAC path's 360 ns step run took 1.56, 3.22 and 6.32 CPU minutes at tt, ss and ff. The pull deck's own time is printed by neither bench. The pull bench took 15.0, 15.3 and 16.0 CPU minutes for its null search and pull deck together.
+
+## The ring bench's settle points
+
+The ring bench prints, for each N, the band whose mid-code frequency (read off the band's line between its DAC ends) is nearest N x 50 MHz, the code on that line, and the DAC's step from two runs 8 codes either side. They are settle_band_nNN, settle_code_nNN and lsb_pct_nNN in every sign-off run.
+
+The ring bench drives its codes at 1.8 V through 1 kOhm, and its ring runs faster than the same ring with its codes through kit inverters on VREG, as the logic drives them (about 1.2 % at tt on an earlier design, doc/failures/logic-final-gear-band-spread.md). Its settle points therefore sit lower than the model bench's, and the model bench measures its own with the kit drive (Figures, above).
+
+## DAC path
+
+The DAC tunes the ring only through vbp. Its current goes to the fine tails of the four cells and of the replica, and the replica lowers vbp until the swing is back, which speeds the ring up. At fixed vbp a larger tail can slow the ring instead, so the path may have a part that acts at once in the wrong direction and a part that waits for the replica (doc/failures/dac-step-at-fixed-vbp.md). The ring bench measures both at N = 16's settle point (its settle_band_n16 and settle_code_n16) at every corner:
+
+- The step at fixed vbp (dac_fixed_vbp_pct, % a code with sign). The two runs 8 codes either side of the settle point run again with a source holding the ring's vbp at the mean vbp of those runs, while the replica drives a node of its own. The same two runs with vbp following give dac_through_vbp_pct (lsb_pct_n16).
+- The step response through vbp (`ring.dac_path`). A free-running ring with its ldo, bias and DAC, codes through kit inverters, steps its code across the six LSB bits of the segment that holds the settle point. The step comes once the ring's start-up drift has ended, judged from the waveform ahead of it: the frequency over each reference cycle moves by less than 0.005 % from one cycle to the next over 3 cycles in a row. The step comes at 200 ns when that holds there, and otherwise a plain run of 600 ns finds where it holds and the step runs again from there (doc/failures/dac-step-startup-drift.md). After a delay D a share a of the change comes at once and the rest with a time constant tau, fitted over 8 reference cycles to the frequency of each ring period. Periods within 3 ns of the step, where the bits' switching dips the frequency, are left out, so a delay shorter than the first period kept cannot be told apart from a first share. It is taken as zero, with its effect in a. dac_wrong_way_share is read without the fit: the largest mean move against the final change over a quarter of a reference cycle within 2 cycles of the step, as a share of that change, 0 when there is none.
+- vbp's settling after a band step. 8 reference cycles after the code step the band steps up by one (down from band 31). vbp's mean over each ring period is timed to 1 % of its step (vbp_band_settle_cycles), with the overshoot in % of the step (vbp_band_overshoot_pct). vbp_band_settled is 0 when vbp is still outside 1 % in the last reference cycle of the run, and the cycle count is then only a lower bound.
+- The swing, at both DAC ends of every band, from the band table's runs (swing_bNN_v gives the end further from 0.4 V, and the log gives both).
+
+The ring bench prints these in every sign-off run. The model bench runs the same code step at its own settle point (codes through kit inverters as in the ring bench's deck, without the band step) and writes D, tau and a to plant.json. The model's DAC path takes a negative a. In the model bench's run of 649c1d2 (Figures) no corner moved the wrong way within 2 cycles, the first share stayed within 0.01 of zero, and tau was 60, 87 and 52 ns at tt, ss and ff. The replica is therefore fast enough that the held part does not show.
 
 ## Lock time
 
@@ -436,28 +374,11 @@ With them the alignment stays on the 8th pulse, and ACQ 10, a pull-in wait of 12
 
 ## Planted fault
 
-The circuit fault that the sign-off configuration plants for the model rows (`tests/faults/ring_injection_tail_digit.patch`, entry ring_injection_tail_digit) sets the injection tail in ring_core to m=12 where the design has m=22. The unit count is a bare number on the tail's device line, so a mistyped digit there is an easy slip, and the model bench still runs every deck with it. Each pulse then carries 12 units of tail current, and the pull shrinks on both sides.
+The circuit fault that the sign-off configuration plants for the model rows (`tests/faults/ring_injection_tail_digit.patch`, entry ring_injection_tail_digit) sets the injection tail in ring_core to m=12 where the design has m=22. The unit count is a bare number on the tail's device line, so a mistyped digit there is an easy slip, and the model bench still runs every deck with it. Each pulse then carries 12 units of tail current, and the pull shrinks on both sides. The pull-in limits shrink with it, so more starts need the acquisition gear to bring the frequency in, and the lock flag comes late. The entry names lock_flag_time, and the check needs that row to hold without the fault at every corner.
 
-- The pull deck's advance extreme falls to 26 to 28 ps (54 to 101 ps clean), so the slow-side pull-in (0.13 to 0.18 % over N) lies below the fine search's slow residual (0.27 % at N = 16, 0.36 % at N = 12) at every N and corner. At ss the fast side (0.44 % at N = 16) also falls below the fast residual (0.51 %).
-- Starts outside the pull-in limits need the acquisition gear to bring the frequency in. The latest flag comes 4.98 us later at tt, 8.56 us at ss and 5.00 us at ff, from a slow start at tt and ff and a fast one at ss.
-- lock_flag_time is missed at every corner, and the entry names that row. lock_time is missed at ss only, and tt keeps it by 0.78 us.
-- The fault check of the clean-clone run of 277fe59 (with the jitter estimate, the reference deck then at a 40 ps step) read lock_flag_us 19.94 at tt and 22.22 at ss under the fault. At ff the faulted loop lost its pulses under the estimated noise and the bench exited 1, so that corner gave no figure. The bench now leaves the jitter and tracking bandwidth figures out whenever the estimate fails (a noise deck, a bad density, a loop lost under noise or a crash), so those rows fail for want of a figure, and it still prints the lock rows. The fault check has not run again since that change. The model bench at ff in a patched copy of the commit after it (`signoff sim ... model --corner ff`, reference deck at 20 ps) kept its pulses under noise and read lock_flag_us 18.4 (missed, as the fault must) and jitter 37.6 ps.
+A dropped digit (m=2) is no use as a fault. Tried at tt on an earlier design, it made every pulse of the pull deck delay the ring, so the pull never crossed zero, the deck found no lock point and the bench stopped without figures.
 
-The runs below are the model bench, `signoff sim signoff/oshen_tick.toml model --corner C` at 1cbdd98 with KLU, each corner with its own `--out`, clean and in a copy with the patch applied. The pull figures come from the bench's pull deck on the schematic (80 steps a period, N = 16's settle point), and the lock times and pull-in limits from the model on that plant.
-
-| Figure, clean / fault | tt | ss | ff |
-|---|---|---|---|
-| lock_us (us) | 10.36 / 14.22 | 9.46 / 20.60 | 9.36 / 13.40 |
-| lock_flag_us (us) | 14.96 / 19.94 | 13.66 / 22.22 | 13.40 / 18.40 |
-| beta | 0.593 / 0.393 | 0.432 / 0.235 | 0.528 / 0.356 |
-| lock_range_pct (%) | 0.373 / 0.132 | 0.267 / 0.137 | 0.503 / 0.132 |
-| pull deck, delay and advance extremes (ps) | 189, 75 / 114, 26 | 138, 54 / 89, 28 | 218, 101 / 119, 26 |
-| pull-in at N = 16, slow and fast (%) | 0.373, 0.944 / 0.132, 0.568 | 0.267, 0.688 / 0.137, 0.442 | 0.503, 1.090 / 0.131, 0.592 |
-| pull-in at N = 12, slow and fast (%) | 0.497, 1.258 / 0.176, 0.758 | 0.355, 0.917 / 0.183, 0.591 | 0.670, 1.454 / 0.175, 0.789 |
-| track_bw_khz | 371.2 / 567.6 | 205.6 / 583.9 | 672.8 / 908.4 |
-| cpu_minutes | 6.18 / 6.28 | 5.83 / 5.77 | 6.73 / 6.78 |
-
-The clean flag at tt has 0.04 us of margin, and the fault's check needs the clean row to hold. A dropped digit (m=2) is no use as a fault. In a copy with m=2 at tt every pulse of the pull deck delayed the ring, by 13 to 40 ps, so the pull never crossed zero, the deck found no lock point and the bench stopped without figures.
+The fault has not been run on the current design outside the sign-off run. Its current figures are those of the sign-off run's fault check, which runs the model bench in a patched copy at every corner. On earlier designs that check caught the fault by lock_flag_time at every corner (doc/failures/ci-cpu-budget.md).
 
 ## Not in the model
 

@@ -101,6 +101,8 @@ The bracket decks now run at ss and ff as well, so the spur row has a figure at 
 | whole run, user and system | 286.8 | | | 339.0 | | |
 | wall time | 48.6 min | | | 49.2 min | | |
 
+The model bench's noise decks were cut as follows. The ring deck kicks after 25 ns in place of 50, every 2 periods in place of 3, and the output path every period in place of every second, and the reference deck settles 2 cycles ahead of its kicks in place of 4. In `signoff sim signoff/oshen_tick.toml model --corner C` at f8e64ff and at 7f24ab0 (one machine) the bench's ngspice decks at tt fell from 12.40 to 11.02 CPU minutes and no lock, plant or pull figure moved. The jitter estimate moved by 0.3 %, 0.9 % and -3.4 % at tt, ss and ff, and the regulator's line by 7 to 14 %, because its rate per volt with the bias following is a small difference of two terms. `make model N=12 CORNER=ss` at 7f24ab0 against 33a2f38 moved the jitter by -2.0 %. The ring deck at 2 periods a kick is therefore good to a few percent, which the estimate's own assumptions exceed.
+
 The run of e2adf19 ended SIGNOFF OPEN with both faults caught (spec check 2397 s, fault check 514 s). It costs 1.18 times the CPU minutes of f8e64ff's run on the same machine, so the target of no more than f8e64ff's is missed. The bracket decks at ss and ff add about 72 CPU minutes, and the cuts take back about 19 on the ripple deck and 5 on the band searches. The ripple deck without d_cosim did not get cheaper per cycle (14.6 CPU minutes for 35 cycles at ss against 11.6 with the logic), so its saving comes from its shorter run alone. Left for the next pass, from the loop bench's notes (doc/loop.md, Cost): a start in lock by a per-corner reference delay, which would shorten the phase-step deck's 12 cycles before the step and the bracket decks' 8 before judging, and a shorter null deck once its drift at the end (2.8 ppm in the last cycle at ss) is removed.
 
 ## Fifth pass: the segmented loads and the new bias

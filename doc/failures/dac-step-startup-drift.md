@@ -6,6 +6,6 @@ The model bench's DAC step deck stepped the code at a fixed 70 ns and fitted the
 
 The DAC path deck now lives in the ring bench (`ring.dac_path`), and the model bench calls the same code. The code steps at 200 ns, and the waveform ahead of the step must show the drift ended there: the frequency, taken over reference cycles, moves by less than 0.005 % from one cycle to the next over 3 cycles in a row. Where it does not, a plain run of 600 ns finds the first time that holds, and the step runs again from there. A ring that is still drifting at 600 ns fails the bench. The fit takes its level from the 3 cycles ahead of the step.
 
-A first trial with a bound of 0.002 % over 4 cycles and a plain run ahead of every step did not find the end within 200 ns at tt, and its 600 ns plain run cost 1.67 CPU minutes on top of the step run's 1.26.
+A first trial with a bound of 0.002 % over 4 cycles and a plain run ahead of every step did not find the end within 200 ns at tt, and its 600 ns plain run cost 1.67 CPU minutes on top of the step run's 1.26. To pay for the deck, the ring bench measures its band table and settle runs over 8 cycles after 6 in place of 10, which moved range_low, range_high and band_overlap at tt by 0.006 MHz, 0.05 MHz and 0.0009 points. With both, the ring bench cost 1.2 to 1.9 CPU minutes a corner more than before the deck (`signoff sim` at c5e51ba against 2d3290f and ba7930a).
 
 The deck ends with a band step 8 cycles after the code step, for vbp's settling. The first fit at tt kept the ring period that straddles the band step, whose frequency the bits' switching had pushed 0.5 % up, and it read a 4.1-cycle time constant with 329 kHz rms left over. The fit now keeps only periods that end before the band step, which gives 3.0 cycles and 62 kHz on the same waveform.

@@ -6,6 +6,8 @@ The first jitter estimate (model bench at 2ec4894, schematic, N = 16) gave 25.2,
 
 The ring's timing rate moved by about 10 per volt of vbp (the frozen points' transfer, -10.0 /V at tt, and two transients, -10.3 /V), because vbp sets the loads' resistance and so the swing and the delay. The replica loop that drove vbp had the quarter-size half-cell, its swing reference and a small input pair inside it, and their noise appeared on vbp with the loop's gain up to its bandwidth of several MHz. The largest contributors at 10 kHz were xmsw (swing reference sink), xmq3 and xmq12 (replica tails, w=0.5 l=1), xmq2 (replica load, l=0.15) and the amplifier's pair xmla1 and xmla2 (w=2 l=0.5). Injection locking removes phase noise but not a frequency error, which it turns into a phase offset of T_ref / beta times the error, so the bias's frequency noise reaches the output flat from 10 kHz to 25 MHz. The tracking loop, at 40 to 70 kHz with this much noise at the detector, removed little of it.
 
+Split by the ring input they arrive through (model bench at 2d3290f, ba7930a and 3c37d71 for tt, ss and ff), the bias's noise came mostly through vbp (28.6 to 30.0 ps alone) and vbn (3.7 to 12.4 ps), which partly cancelled to the bias's 20.8 to 28.3 ps. vbn's share was 2.5 to 8 times its budget line of 1.5 ps. The free-running ring's L(1 MHz) was -74.3 to -76.9 dBc/Hz and its figure of merit 128.5 to 130.4 dB, almost all of it set by the bias.
+
 The plan's budget took 1.5 ps for bias, DAC and regulator together and had no line for the replica's own noise.
 
 ## Fix
