@@ -16,7 +16,7 @@ RTL_ALIGN = logic.ALIGN_PULSE
 # module constant in this process only, and are marked as such.
 LATER_ALIGN = ((12, 12), (12, 16), (16, 16))      # align pulse and pull-in wait
 LATER_ACQ = (9, 10)
-TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 16N
+TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 32N
 LIMIT_US = 15.0
 WORKERS = 2
 

@@ -16,14 +16,14 @@ EVENT_LOST, EVENT_SLIP, EVENT_END, EVENT_REFERENCE = 1, 2, 4, 8
 
 # PARAMETERS
 # Defaults of the SystemVerilog parameters of oshen_tick_logic
-PULL_IN_WAIT = 18
+PULL_IN_WAIT = 12
 REG_WAIT = 50
 BAND_SETTLE = 4
-FINE_SETTLE = 12
+FINE_SETTLE = 8
 COUNT_TIMEOUT = 6
 LOCK_WINDOW = 128
 END_LIMIT = 64
-FINE_OFFSET = 5             # sixteenths of a count that the fine search aims above 16N
+FINE_OFFSET = 3             # sixteenths of a count that the fine search aims above 32N
 ACQ_REVERSALS = 2           # held reversals that end the acquisition gear
 
 # Fixed values of the RTL
@@ -38,11 +38,12 @@ REVERSAL_HOLD = 4
 COUNT_TOP = 1023
 ERROR_NONE = 2047           # search's starting error, above any count's
 DIVIDE_BITS = 10
+FINE_LENGTH = 128          # reference cycles of a fine count
 N_MIN, N_MAX = 12, 16
 
 # Final gear's step by band at GAIN = 4, accumulator units (1/128 LSB), from `python3 -m model.sizing --table`
-FINAL_STEP = (14, 15, 17, 17, 19, 17, 17, 16, 16, 16, 17, 18, 19, 19, 20, 20,
-              13, 13, 14, 15, 15, 15, 16, 16, 17, 17, 18, 18, 18, 19, 19, 19)
+FINAL_STEP = (17, 18, 20, 20, 22, 19, 20, 19, 18, 19, 19, 20, 21, 21, 23, 23,
+              17, 17, 18, 19, 19, 20, 21, 21, 21, 22, 23, 23, 24, 24, 25, 25)
 FINAL_GAIN = 4
 
 # Search trials: 0 to 4 successive approximation, 5 band 0
@@ -473,11 +474,11 @@ class Twin:
                         d["quotient"] = self.quotient | (1 << (DIVIDE_BITS - 1 - self.timer))
                     d["timer"] = self.timer + 1
             else:
-                taken = counted(self.fine_settle, 64)
+                taken = counted(self.fine_settle, FINE_LENGTH)
                 if taken is not None and self.trial == 0:
                     d.update(low_count=taken, trial=1, step_=SETTLE, timer=0)
                 elif taken is not None:
-                    low, high, target = self.low_count, taken, 16 * self.div_n
+                    low, high, target = self.low_count, taken, 32 * self.div_n
                     if high <= low or target < low or target > high:
                         d["state"] = FAIL
                     else:

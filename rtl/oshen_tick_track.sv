@@ -3,7 +3,7 @@
 
 module oshen_tick_track #(
   parameter logic [9:0] DAC_RESET    = 10'd512,
-  parameter int         PULL_IN_WAIT  = 18,     // pulses after injection on whose decisions are not used
+  parameter int         PULL_IN_WAIT  = 12,     // pulses after injection on whose decisions are not used
   parameter int         ACQ_REVERSALS = 2       // held reversals that end the acquisition gear (1 to 3)
 ) (
   input  logic       clk,
@@ -80,38 +80,38 @@ module oshen_tick_track #(
   // step never falls below one unit.
   function automatic logic [5:0] band_step(input logic [4:0] index);
     case (index)
-      5'd0:  band_step = 6'd14;
-      5'd1:  band_step = 6'd15;
-      5'd2:  band_step = 6'd17;
-      5'd3:  band_step = 6'd17;
-      5'd4:  band_step = 6'd19;
-      5'd5:  band_step = 6'd17;
-      5'd6:  band_step = 6'd17;
-      5'd7:  band_step = 6'd16;
-      5'd8:  band_step = 6'd16;
-      5'd9:  band_step = 6'd16;
-      5'd10: band_step = 6'd17;
-      5'd11: band_step = 6'd18;
-      5'd12: band_step = 6'd19;
-      5'd13: band_step = 6'd19;
-      5'd14: band_step = 6'd20;
-      5'd15: band_step = 6'd20;
-      5'd16: band_step = 6'd13;
-      5'd17: band_step = 6'd13;
-      5'd18: band_step = 6'd14;
-      5'd19: band_step = 6'd15;
-      5'd20: band_step = 6'd15;
-      5'd21: band_step = 6'd15;
-      5'd22: band_step = 6'd16;
-      5'd23: band_step = 6'd16;
-      5'd24: band_step = 6'd17;
-      5'd25: band_step = 6'd17;
-      5'd26: band_step = 6'd18;
-      5'd27: band_step = 6'd18;
-      5'd28: band_step = 6'd18;
-      5'd29: band_step = 6'd19;
-      5'd30: band_step = 6'd19;
-      default: band_step = 6'd19;   // band 31
+      5'd0:  band_step = 6'd17;
+      5'd1:  band_step = 6'd18;
+      5'd2:  band_step = 6'd20;
+      5'd3:  band_step = 6'd20;
+      5'd4:  band_step = 6'd22;
+      5'd5:  band_step = 6'd19;
+      5'd6:  band_step = 6'd20;
+      5'd7:  band_step = 6'd19;
+      5'd8:  band_step = 6'd18;
+      5'd9:  band_step = 6'd19;
+      5'd10: band_step = 6'd19;
+      5'd11: band_step = 6'd20;
+      5'd12: band_step = 6'd21;
+      5'd13: band_step = 6'd21;
+      5'd14: band_step = 6'd23;
+      5'd15: band_step = 6'd23;
+      5'd16: band_step = 6'd17;
+      5'd17: band_step = 6'd17;
+      5'd18: band_step = 6'd18;
+      5'd19: band_step = 6'd19;
+      5'd20: band_step = 6'd19;
+      5'd21: band_step = 6'd20;
+      5'd22: band_step = 6'd21;
+      5'd23: band_step = 6'd21;
+      5'd24: band_step = 6'd21;
+      5'd25: band_step = 6'd22;
+      5'd26: band_step = 6'd23;
+      5'd27: band_step = 6'd23;
+      5'd28: band_step = 6'd24;
+      5'd29: band_step = 6'd24;
+      5'd30: band_step = 6'd25;
+      default: band_step = 6'd25;   // band 31
     endcase
   endfunction
 

@@ -185,13 +185,13 @@ def test_band_search_reaches_tracking_on_the_table():
     bench = Bench(ring_counts())
     bench.run_until(lambda out: out.state == twin.TRACK)
     low, high = bench.windows[-2:]
-    assert low[:2] == (15, 0) and high[:2] == (15, 1023) and low[2] == high[2] == 64
-    c0 = bench.count(15, 0, 64)
-    c1 = bench.count(15, 1023, 64)
-    # 775 and 826.15 MHz over 64 reference cycles
-    assert (c0, c1) == (248, 265)
-    # round((8 + 5 / 16) * 1023 / 17)
-    assert bench.out.dac == 500 and bench.out.acc == 500 * 128 + 64 and bench.out.band == 15
+    assert low[:2] == (15, 0) and high[:2] == (15, 1023) and low[2] == high[2] == 128
+    c0 = bench.count(15, 0, 128)
+    c1 = bench.count(15, 1023, 128)
+    # 775 and 826.15 MHz over 128 reference cycles
+    assert (c0, c1) == (496, 529)
+    # round((16 + 3 / 16) * 1023 / 33)
+    assert bench.out.dac == 502 and bench.out.acc == 502 * 128 + 64 and bench.out.band == 15
 
 
 def test_tie_keeps_the_higher_band_without_a_recount():
@@ -225,9 +225,9 @@ def test_no_count_ready_times_out_to_zero_and_fails():
     bench = Bench()
     edge = bench.run_until(lambda out: out.cal_fail)
     # 2 reset edges, 50 of wait, 3 trials of 4 + 16 + 6, 2 of 4 + 32 + 6, every band ties at 128 from
-    # the target and band 31 is kept, then 2 fine counts of 12 + 64 + 6
+    # the target and band 31 is kept, then 2 fine counts of 8 + 128 + 6
     assert [window[0] for window in bench.windows] == [16, 24, 28, 30, 31, 31, 31]
-    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 82
+    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 142
     out = bench.out
     assert (out.state, out.band, out.dac, out.inj_en, out.lock_flag) == (twin.FAIL, 31, 512, 0, 0)
     assert bench.read(twin.SEQ) == (31 << 3) | twin.FAIL
@@ -259,7 +259,7 @@ def fine_bench(low, high, n=16):
     counts = table_counts({16: 70, 8: 30, 12: 30, 14: 128, 15: 140})
 
     def count(band, dac, length):
-        if length == 64:
+        if length == 128:
             return low if dac == 0 else high
         return counts(band, dac, length)
     bench = Bench(count)
@@ -275,15 +275,15 @@ def fine(low, high, n=16):
     return bench
 
 
-def aimed_code(low, high, target=256, offset=5):
+def aimed_code(low, high, target=512, offset=3):
     """The code for a count offset / 16 above the target, rounded half up and held at 1023."""
     span = high - low
     return min(1023, (1023 * (16 * (target - low) + offset) + 8 * span) // (16 * span))
 
 
-# (100, 256) aims past code 1023 and is held there
-@pytest.mark.parametrize("low, high, code", [(200, 300, 576), (255, 257, 671), (248, 264, 531), (248, 265, 500),
-                                             (256, 300, 7), (100, 256, 1023), (253, 258, 678)])
+# (200, 512) aims past code 1023 and is held there
+@pytest.mark.parametrize("low, high, code", [(400, 600, 574), (510, 514, 559), (496, 528, 517), (496, 530, 487),
+                                             (512, 600, 2), (200, 512, 1023), (506, 516, 633)])
 def test_fine_code_rounds_half_up(low, high, code):
     assert aimed_code(low, high) == code
     bench = fine(low, high)
@@ -292,18 +292,18 @@ def test_fine_code_rounds_half_up(low, high, code):
 
 
 def test_fine_divider_latency():
-    probe = fine_bench(200, 300)
+    probe = fine_bench(400, 600)
     probe.run_until(lambda out: probe.twin.step_ == twin.DIVIDE)
     # the last fine count is taken 3 edges after its gate falls, then 10 divider edges and the entry
     assert probe.edge - 1 == probe.falls[-1] + 3
     assert probe.out.state == twin.FINE and probe.twin.timer == 0
     probe.run(10)
-    assert probe.out.state == twin.FINE and probe.twin.quotient == 576 and probe.out.dac == 1023
+    assert probe.out.state == twin.FINE and probe.twin.quotient == 574 and probe.out.dac == 1023
     probe.step()
-    assert probe.out.state == twin.TRACK and probe.out.dac == 576
+    assert probe.out.state == twin.TRACK and probe.out.dac == 574
 
 
-@pytest.mark.parametrize("low, high", [(257, 300), (200, 255), (300, 300), (256, 256), (300, 200), (0, 0)])
+@pytest.mark.parametrize("low, high", [(513, 600), (400, 511), (600, 600), (512, 512), (600, 400), (0, 0)])
 def test_fine_target_outside_both_dac_ends_fails(low, high):
     bench = fine(low, high)
     out = bench.out
@@ -311,9 +311,9 @@ def test_fine_target_outside_both_dac_ends_fails(low, high):
 
 
 def test_fine_target_follows_n():
-    # N = 12 gives T = 192
-    bench = fine(150, 250, n=12)
-    assert bench.out.dac == aimed_code(150, 250, target=192) == 433
+    # N = 12 gives T = 384
+    bench = fine(300, 500, n=12)
+    assert bench.out.dac == aimed_code(300, 500, target=384) == 431
 
 
 # TRACKING, LOCK AND LOSS
@@ -431,9 +431,9 @@ def test_second_acquisition_failure_raises_cal_fail():
     # re-entered from the presets after the second alignment's 200 counts
     assert bench.out.state == twin.TRACK and bench.out.dac == 1020 and bench.read(twin.STATUS) & 0x08
     second = ring.run_until(lambda out: out.cal_fail)
-    # from the entry edge: PULL_IN_WAIT + 1 pulses of wait (19), 200 counts, 2 of holdoff and 200 counts
+    # from the entry edge: PULL_IN_WAIT + 1 pulses of wait (13), 200 counts, 2 of holdoff and 200 counts
     span = twin.PULL_IN_WAIT + 1 + 200 + 2 + 200
-    assert span == 421 and first == 6 + span and second - first == span
+    assert span == 415 and first == 6 + span and second - first == span
     out = bench.out
     assert (out.state, out.dac, out.band, out.inj_en, out.lock_flag) == (twin.FAIL, 512, 16, 0, 0)
 

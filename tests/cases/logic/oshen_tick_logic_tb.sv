@@ -106,7 +106,7 @@ module oshen_tick_logic_tb;
   // whatever their phase, and every count below is known. At N = 16 the search counts
   // 160, 100 and 128 (normalised) at bands 16, 8 and 12, then 128 and 160 at bands 14 and 15.
   // Bands 12 and 14 tie at the target, and the higher band 14 is kept without a recount. The
-  // fine counts are 250 at code 0 and 320 at 1023, so the code is round(6 x 1023 / 70) = 88.
+  // fine counts are 500 at code 0 and 640 at 1023, so the code is round((12 + 3/16) x 1023 / 140) = 89.
   bit div4_stopped = 1'b0;
 
   function automatic int div4_period_ps(input int band_now, input int code);
@@ -135,8 +135,8 @@ module oshen_tick_logic_tb;
 
   // FINAL GEAR BY BAND
   // The logic's table written out again: the step at GAIN = 4 for each band, in accumulator units
-  int band_steps [32] = '{14, 15, 17, 17, 19, 17, 17, 16, 16, 16, 17, 18, 19, 19, 20, 20,
-                        13, 13, 14, 15, 15, 15, 16, 16, 17, 17, 18, 18, 18, 19, 19, 19};
+  int band_steps [32] = '{17, 18, 20, 20, 22, 19, 20, 19, 18, 19, 19, 20, 21, 21, 23, 23,
+                        17, 17, 18, 19, 19, 20, 21, 21, 21, 22, 23, 23, 24, 24, 25, 25};
 
   function automatic int final_step_ref(input int gain_now, input int band_now);
     int scaled;
@@ -532,9 +532,9 @@ module oshen_tick_logic_tb;
       guard++;
     end while (dut.state != STATE_TRACK && dut.state != STATE_FAIL && guard < 1000);
     #1;
-    // counts 250 and 320 at codes 0 and 1023, aim 5/16 of a count above 256: (6 + 5/16) x 1023 / 70 = 92.2
-    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd92 && inj_en === 1'b1 && cal_fail === 1'b0,
-          $sformatf("band search on the div4 table: band 14, fine code 92, tracking (band %0d, code %0d)", band, dac));
+    // counts 500 and 640 at codes 0 and 1023, aim 3/16 of a count above 512: (12 + 3/16) x 1023 / 140 = 89.1
+    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd89 && inj_en === 1'b1 && cal_fail === 1'b0,
+          $sformatf("band search on the div4 table: band 14, fine code 89, tracking (band %0d, code %0d)", band, dac));
     check(windows == 7 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
           && window_band[4] == 15 && window_band[5] == 14 && window_band[6] == 14,
           "bands counted: 16, 8, 12, 14, 15, then 14 twice");
@@ -543,9 +543,9 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_SEQ, value);
     check(value === {5'd14, 3'(STATE_TRACK)}, "SEQ reads tracking at band 14");
     bus_peek(ADDR_COUNT_LO, value);
-    check(value === 8'h40, "COUNT_LO holds the last count, 320");
+    check(value === 8'h80, "COUNT_LO holds the last count, 640");
     bus_peek(ADDR_COUNT_HI, value);
-    check(value === 8'h01, "COUNT_HI holds the last count, 320");
+    check(value === 8'h02, "COUNT_HI holds the last count, 640");
 
     // Reset again for the register cases
     @(negedge clk);
@@ -1057,14 +1057,14 @@ module oshen_tick_logic_tb;
           table_misses++;
       end
     end
-    check(table_misses == 0 && final_step_ref(0, 0) == 1 && final_step_ref(4, 31) == 19
-          && final_step_ref(7, 16) == 104, $sformatf(
+    check(table_misses == 0 && final_step_ref(0, 0) == 1 && final_step_ref(4, 31) == 25
+          && final_step_ref(7, 16) == 136, $sformatf(
           "final step of every band at GAIN 0, 3, 4 and 7 as the table gives it (%0d misses)", table_misses));
     bus_write(ADDR_GAIN, 8'h64);
 
     // CALIBRATION THAT CANNOT SUCCEED
     // With div4 stopped every count times out and reads 0. Every band ties, the higher band 31 is
-    // kept, and the fine counts of 0 end in FAIL 376 edges after the restart.
+    // kept, and the fine counts of 0 end in FAIL 496 edges after the restart.
     div4_stopped = 1'b1;
     bus_write(ADDR_CTRL, 8'd2);
     wait_restart();
@@ -1073,7 +1073,7 @@ module oshen_tick_logic_tb;
       @(negedge clk);
       guard++;
     end
-    check(guard == 376 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
+    check(guard == 496 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
           && dut.state == STATE_FAIL, $sformatf("div4 stopped: cal_fail at band 31 after %0d edges", guard));
     bus_read(ADDR_COUNT_LO, value);
     check(value === 8'd0, "div4 stopped: counts read as 0");
