@@ -277,7 +277,33 @@ The DAC path deck costs 1.4 to 2.0 CPU minutes at one corner (1.52 at tt, 520 ns
 
 ## Lock time
 
-The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 18, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a tie in the band search going to the higher band without a recount, a lock window of 128 cycles and the final gear's table by band from the ring and model runs at 42dbc4a. `make model-lock` at b279743 on the committed plant files (model, plant parameters that the model bench measured on the schematic at 42dbc4a, with the segmented loads and the bias of doc/bias.md). Worst over both residuals and 16 injection-on phases:
+The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 12, fine settle 8, two fine counts of 128 cycles with the target at 32N, aim 3/16 of a count, alignment on the 8th pulse, two held reversals, a tie in the band search going to the higher band, a lock window of 128 cycles and the final gear's table by band from the ring logs and the plant files below. `make model-lock` at 4caef74 on the committed plant files (model, plant parameters that the model bench measured on the schematic with the pull curve taken in the loop's own conditions, 6d872bc). Worst over both residuals and 16 injection-on phases:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us, N = 12 to 16 | 10.98, 11.10, 10.98, 10.96, 10.72 | 11.96, 11.82, 11.92, 12.08, 11.80 | 11.44, 11.48, 10.62, 10.46, 10.40 |
+| lock_flag_us, N = 12 to 16 | 13.46, 13.50, 13.50, 13.48, 13.44 | 14.10, 14.12, 14.18, 14.32, 14.22 | 14.12, 14.12, 13.34, 13.34, 13.28 |
+| runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
+| latest flag | N = 13 and 14, +1 count, phase 0 | N = 15, +1 count, phase 0.312 | N = 12 and 13, +1 count, phase 0 |
+
+The steps of the latest flag, from `lock.milestones()`, in reference cycles from power-up:
+
+| Step | tt, N = 13 | ss, N = 15 | ff, N = 12 |
+|---|---|---|---|
+| reset, the write of N and the regulator wait | 56 | 56 | 56 |
+| band search | 147, at 203 | 147, at 203 | 186 with band 0, at 242 |
+| fine search, two counts of 128 with 8 cycles of settling each, and the divider | 289, at 492 | 289, at 492 | 289, at 531 |
+| injection on, pull-in wait, alignment and acquisition to the final gear | 55, at 547 | 96, at 588 | 47, at 578 |
+| phase within 10 ps of its final value (lock_time, limit 750) | at 554 (11.10 us) | at 603 (12.08 us) | at 571 (11.44 us, N = 12) |
+| lock window, flag (lock_flag_time, limit 750) | at 675 (13.50 us) | at 716 (14.32 us) | at 706 (14.12 us) |
+
+Both rows are met at every N and corner. The flag comes by 13.5 us at tt only, and it misses that target by 0.82 us at ss and 0.62 us at ff. The longer fine count costs 120 cycles (2.4 us) against two 64-cycle counts with 12 cycles of settling, more than the gap. It is kept because the pull reaches only 0.675 % of a fast ring at ss, N = 12, about one count of the 64-cycle count, so a shorter count leaves the residual at the edge of the pull (doc/failures/logic-fine-count-pull-range.md). `make logic` at 4caef74 (cocotb on Icarus, the RTL against the twin at every edge, 128 cases) reads the latest flag at 13.50, 14.24 and 14.12 us at tt, ss and ff.
+
+The same sweep at 6d872bc, with the 64-cycle count, an aim of 5/16, a wait of 18 and a settle of 12 on these plant files, read lock_us 9.36, 17.86 and 9.68 us and the flag 11.84, 20.08 and 12.24 us at tt, ss and ff.
+
+The tables below are the earlier logic's, on the earlier plant files.
+
+The logic before the longer fine count: ACQ 8 (2 LSB a decision), a pull-in wait of 18, fine settle 12, alignment on the 8th pulse, aim 5/16 of a count, two held reversals, a tie in the band search going to the higher band without a recount, a lock window of 128 cycles and the final gear's table by band from the ring and model runs at 42dbc4a. `make model-lock` at b279743 on the committed plant files (model, plant parameters that the model bench measured on the schematic at 42dbc4a, with the segmented loads and the bias of doc/bias.md). Worst over both residuals and 16 injection-on phases:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -316,8 +342,6 @@ A steeper pull keeps every corner within 12.6 us. At ss the margin is in the pla
 - With a DAC path 15 % slower, 16 runs at ss, N = 13 (one count below the aim) search again. N = 13 settles at code 896 there, the slow residual moves the null about 85 codes up, and with the slower path the fine search lands at code 1023, short of the null.
 
 Neither is reached on the committed files, and none of the pull-in waits and acquisition steps that we tried removes them (doc/failures/logic-band-tie-recount.md).
-
-The tables below are the earlier logic's.
 
 The logic of 590f3b0 (the same constants, with the tie recounted), `make model-lock` on the committed plant files: lock_us 11.00, 12.62 and 10.32 us and the flag 13.46, 14.36 and 12.86 us at tt, ss and ff, the latest at tt and ss, N = 15 and at ff, N = 16. The acquisition step had come down from 8 LSB a decision to 2, at which the same plant flagged at 24.88 us (doc/failures/logic-acquisition-dac-path-lag.md).
 
@@ -433,6 +457,57 @@ The table above was run before three changes to the logic, which it led to:
 - the acquisition gear ends on the second held reversal, because a ring still pulling in can make the first (doc/failures/logic-acquisition-transit-reversal.md, which gives the sweeps of pull-in wait and aim with and without it).
 
 With them the alignment stays on the 8th pulse, and ACQ 10, a pull-in wait of 12 and a fine settle of 12 are the logic's reset values; the lock-time table above is theirs. The grid's rows are not rerun with the new logic; `make model-lock` runs the logic's own constants alone.
+
+### The 128-cycle fine count
+
+With the fine count at 128 cycles we sized the aim, the pull-in wait and the fine settle again on the committed plant files of 6d872bc, in a narrow sweep around the constants of the time. Each row is `model.sizing.evaluate` at every N, both residuals and 16 phases, with the twin and the final gear's table of 4caef74 and the constants of the row. No row had a run without a flag.
+
+| ACQ | pull-in wait | fine settle | aim (sixteenths) | tt lock / flag us | ss lock / flag us | ff lock / flag us | worst flag us |
+|---|---|---|---|---|---|---|---|
+| 8 | 18 | 12 | 5 | 11.34 / 13.82 | 12.52 / 14.60 | 11.70 / 14.40 | 14.60 |
+| 8 | 12 | 8 | 3 | 11.10 / 13.50 | 12.08 / 14.32 | 11.48 / 14.12 | 14.32 |
+| 8 | 12 | 12 | 3 | 11.14 / 13.66 | 12.24 / 14.48 | 11.58 / 14.28 | 14.48 |
+| 8 | 12 | 8 | 2 | 11.06 / 13.56 | 12.02 / 14.24 | 11.56 / 14.10 | 14.24 |
+| 8 | 12 | 8 | 4 | 11.10 / 13.56 | 12.14 / 14.40 | 11.44 / 14.14 | 14.40 |
+| 8 | 12 | 8 | 5 | 11.08 / 13.54 | 12.44 / 14.42 | 11.62 / 14.16 | 14.42 |
+| 8 | 10 | 8 | 3 | 11.06 / 13.46 | 13.76 / 15.40 | 11.44 / 14.08 | 15.40 |
+| 8 | 14 | 8 | 3 | 11.14 / 13.54 | 12.04 / 14.28 | 11.52 / 14.16 | 14.28 |
+| 8 | 16 | 8 | 3 | 11.18 / 13.58 | 12.08 / 14.32 | 11.56 / 14.20 | 14.32 |
+| 8 | 12 | 10 | 3 | 11.06 / 13.58 | 12.16 / 14.40 | 11.56 / 14.20 | 14.40 |
+| 8 | 12 | 6 | 3 | 10.90 / 13.42 | 12.00 / 14.24 | 11.34 / 14.04 | 14.24 |
+| 8 | 18 | 12 | 3 | 11.26 / 13.78 | 12.36 / 14.52 | 11.70 / 14.40 | 14.52 |
+| 8 | 12 | 12 | 5 | 11.22 / 13.70 | 12.60 / 14.58 | 11.58 / 14.28 | 14.58 |
+| 8 | 18 | 8 | 3 | 11.22 / 13.62 | 12.12 / 14.36 | 11.60 / 14.24 | 14.36 |
+| 8 | 18 | 8 | 5 | 11.20 / 13.66 | 12.36 / 14.44 | 11.74 / 14.28 | 14.44 |
+| 7 | 12 | 8 | 3 | 11.08 / 13.94 | 12.22 / 15.26 | 11.54 / 14.46 | 15.26 |
+| 9 | 12 | 8 | 3 | 11.04 / 13.30 | 12.74 / 13.84 | 11.48 / 13.98 | 13.98 |
+
+With the other two at their new values, each change we kept moves the flag earlier at every corner. The aim of 3/16 in place of 5/16 gains 0.04, 0.10 and 0.04 us at tt, ss and ff, the wait of 12 in place of 18 gains 0.12, 0.04 and 0.12 us, and the settle of 8 in place of 12 gains 0.16 us at each corner. lock_time moves with them, except that the aim costs 0.02 us at tt. A wait of 10 misses at ss (15.40 us). Two rows are better still and were not taken:
+
+- ACQ 9 gives the earliest flag at ss (13.84 us) but adds 0.66 us to lock_time there. With the DAC path 15 % slower (delay and time constant of every plant file scaled by 1.15) its flag at ss comes at 16.46 us.
+- A settle of 6 gains 0.06 to 0.08 us more, but the count then opens with about 30 % of the DAC's step still to come at ss (time constant 4.36 cycles), which leans on the first-order DAC path more than we want for that margin.
+
+The same sweep with the DAC path 15 % slower:
+
+| ACQ | pull-in wait | fine settle | aim (sixteenths) | tt lock / flag us | ss lock / flag us | ff lock / flag us |
+|---|---|---|---|---|---|---|
+| 8 | 18 | 12 | 5 | 11.44 / 13.90 | 12.54 / 14.72 | 11.94 / 14.46 |
+| 8 | 12 | 8 | 3 | 11.10 / 13.56 | 12.48 / 14.36 | 11.62 / 14.14 |
+| 8 | 12 | 6 | 3 | 11.12 / 13.48 | 12.40 / 14.28 | 11.56 / 14.06 |
+| 8 | 12 | 12 | 3 | 11.26 / 13.72 | 12.64 / 14.52 | 11.80 / 14.30 |
+| 9 | 12 | 8 | 3 | 11.40 / 13.38 | 13.40 / 16.46 | 11.58 / 14.00 |
+
+The logic's reset values are ACQ 8, `PULL_IN_WAIT` 12, `FINE_SETTLE` 8 and `FINE_OFFSET` 3. The flag is within 13.5 us at tt only (13.50, 14.32 and 14.12 us at tt, ss and ff).
+
+The final gear's table by band was sized again on the new plant files (`python3 -m model.sizing --table` with the three ring logs and the three plant files). The tracking bandwidth at 6 ps, `lock.settle_bandwidth` at GAIN 4 at 4caef74, is within the 240 to 360 kHz of tracking_bandwidth_6ps at every N and corner:
+
+| Corner | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 | worst of N (kHz) |
+|---|---|---|---|---|---|---|
+| tt | 354.9 (band 6) | 304.3 (band 8) | 284.7 (band 10) | 320.0 (band 13) | 293.6 (band 15) | 354.9 |
+| ss | 316.0 (band 17) | 295.6 (band 19) | 299.6 (band 23) | 284.5 (band 27) | 296.5 (band 30) | 284.5 |
+| ff | 301.5 (band 0) | 288.4 (band 1) | 318.4 (band 2) | 299.0 (band 4) | 269.4 (band 6) | 269.4 |
+
+The worst of N is the one furthest from 300 kHz, as the model bench takes it. tt, N = 12 keeps 5.1 kHz within the upper limit.
 
 ## Planted fault
 

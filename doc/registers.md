@@ -12,10 +12,10 @@ After reset CTRL reads 2h, so the sequencer starts by itself:
 
 1. WAIT: the ring's regulator is on, injection is off, and `band` and `dac` show the BAND and DAC presets for `REG_WAIT` cycles (50, 1 us).
 2. BAND: with injection off and the DAC at 512, a successive approximation over the five band bits counts `div4` and picks the band nearest the target.
-3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count 5/16 above 16N is interpolated.
+3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count 3/16 above 32N is interpolated.
 4. TRACK: injection turns on, the integrator starts from the band and code found, and `lock` rises after a good window in the final gear.
 
-With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 368 (the twin on a monotonic band table, tests/test_twin.py).
+With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 488 (the twin on a monotonic band table, tests/test_twin.py).
 
 | State | Code | `ldo_en` | `inj_en` | `band` | `dac` | `cal_fail` |
 |---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ A count that does not arrive reads as 0, which keeps every bit, so a ring that d
 
 ## Fine search
 
-At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (12) the ring is counted over 64 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 16N.
+At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (8) the ring is counted over 128 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 32N. The fastest band end at ff (1543.6 MHz) counts 988, within the counter's 10 bits.
 
-The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is the one for a count `FINE_OFFSET` sixteenths above T (5): round((T + 5/16 - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((1023 (16 (T - c0) + 5) + 8d) / 16d) with d = c1 - c0, and held at 1023 when the aim lies past the upper end. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and a quotient of 1024 or more leaves every bit set. TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
+The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is the one for a count `FINE_OFFSET` sixteenths above T (3): round((T + 3/16 - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((1023 (16 (T - c0) + 3) + 8d) / 16d) with d = c1 - c0, and held at 1023 when the aim lies past the upper end. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and a quotient of 1024 or more leaves every bit set. TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
 
-The aim puts the count's residual of one count either way at 0.69 of a count slow to 1.31 counts fast, because the pull that the injection gives is lopsided: at N = 16 it holds 0.27 % of a slow ring at ss, against 0.69 % of a fast one, and one count is 0.39 % (doc/failures/model-slow-residual-beyond-advance.md).
+The aim puts the count's residual of one count either way at 0.81 of a count slow to 1.19 counts fast. One count is 0.20 % at N = 16, and the pull at ss holds 0.37 % of a slow ring and 0.51 % of a fast one there. With a 64-cycle count the fast residual had reached the edge of that pull (doc/failures/logic-fine-count-pull-range.md).
 
 ## Frequency counter
 
@@ -67,7 +67,7 @@ The reference domain toggles a flop every cycle. The `div4` domain synchronises 
 TRACK is entered with the 17-bit accumulator loaded with the code in its top 10 bits and 1000000b below, the middle of the LSB. `dac` is the accumulator's top 10 bits.
 
 - Rising edges with `inj_en` high are counted as pulses. `align_req` is high for exactly one cycle after the 8th pulse's edge, and again after any slip in the acquisition gear. It only arms the retimer in tspc_div, and the next strobe launches the divider's restart.
-- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (18), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 20 and is the detector's result for pulse 19.
+- No decision is used during the pull-in wait, which lasts `PULL_IN_WAIT` pulses from injection on (12), nor at the two edges after an align cycle. With the default wait the first decision is taken at the edge of pulse 14 and is the detector's result for pulse 13.
 - From then on every rising edge expects a decision. `early` high steps the accumulator down and low steps it up.
 - The acquisition gear steps 2^ACQ accumulator units per decision (GAIN[7:4], reset 8, which is 256 or 2 DAC LSB). It ends on the second reversal that holds for four decisions (`ACQ_REVERSALS`, 2), as described below, and the final gear then takes its step from the band table below, scaled by GAIN[2:0] (reset 4).
 - The reset step and the wait are sized by the model's lock sweep for the fine search's residual, about 100 codes at the band where N settles, and for the DAC's path through vbp, which lags a code by about 5 reference cycles at ss. With 8 LSB a decision the DAC overshot the null by tens of codes within that lag, two held reversals came while the phase still ran, and the loss that followed restarted the search (doc/failures/logic-acquisition-dac-path-lag.md). The transistor decks start from a preset a few codes from the null and write GAIN with the half-LSB step of ACQ 6 first.
@@ -194,14 +194,14 @@ Every parameter is a parameter of `oshen_tick_logic` and a keyword of `model.twi
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `PULL_IN_WAIT` | 18 | pulses after injection on whose decisions are not used |
+| `PULL_IN_WAIT` | 12 | pulses after injection on whose decisions are not used |
 | `REG_WAIT` | 50 | cycles of the ring regulator's wait |
 | `BAND_SETTLE` | 4 | cycles from a band change to its count's gate |
-| `FINE_SETTLE` | 12 | cycles from a DAC change to its count's gate |
+| `FINE_SETTLE` | 8 | cycles from a DAC change to its count's gate |
 | `COUNT_TIMEOUT` | 6 | edges after the gate falls that wait for `count_ready` |
 | `LOCK_WINDOW` | 128 | final-gear edges of a lock window |
 | `END_LIMIT` | 64 | final-gear edges at a DAC end that lose lock |
-| `FINE_OFFSET` | 5 | sixteenths of a count that the fine search aims above 16N |
+| `FINE_OFFSET` | 3 | sixteenths of a count that the fine search aims above 32N |
 | `ACQ_REVERSALS` | 2 | held reversals that end the acquisition gear (1 to 3) |
 
 ## Crossings seen by the reference domain
@@ -254,7 +254,7 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 
 | Case | Drives | Passes when |
 |---|---|---|
-| lock_CORNER_nN_RESIDUAL_pPHASE, 120 cases | tt, ss and ff, N = 12 to 16. At the first pulse of every injection run the ring's error at the band and code just loaded is set to plus or minus one count of the 64-cycle count, and its phase to 0, 90, 180 or 270 degrees of the ring period from the lock point | lock flag within 1500 cycles of reset release, held for 128 more, the pulse phase within 10 ps of its last value over them, and no FAIL on the way |
+| lock_CORNER_nN_RESIDUAL_pPHASE, 120 cases | tt, ss and ff, N = 12 to 16. At the first pulse of every injection run the ring's error at the band and code just loaded is set to plus or minus one count of the 128-cycle count, and its phase to 0, 90, 180 or 270 degrees of the ring period from the lock point | lock flag within 1500 cycles of reset release, held for 128 more, the pulse phase within 10 ps of its last value over them, and no FAIL on the way |
 | slip | tt, N = 16. After lock the ring is kicked by 0.6 of its period at one pulse | lock falls within 8 cycles, EVENTS holds LOST and slip, the search runs and locks again |
 | harmonic | tt, N = 14. In every injection run the ring runs at 15/14 of its code's frequency | lock never rises, a second search follows the first attempt, and FAIL comes within 6000 cycles with lock low and injection off |
 | unreachable | tt with every band at half its frequency, N = 16 | FAIL within 1500 cycles and held for 64, lock low, injection off, TRACK never entered |
@@ -266,12 +266,12 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 
 `signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
 
-`signoff sim signoff/oshen_tick.toml logic --corner tt` (`make logic`) at commit cf9802d, on the committed plant files, printed `failures = 0` and `cases = 128` in 0.74 CPU minutes. The RTL agreed with the twin at every edge of every case, and every count was within one `div4` edge of its gate. The harmonic case reached FAIL at 65.96 us with lock never high, reference_stop dropped lock within 96 `div4` edges, and dac_end lost lock after exactly 64 cycles at 1023.
+`signoff sim signoff/oshen_tick.toml logic --corner tt` (`make logic`) at commit 4caef74, on the committed plant files, printed `failures = 0` and `cases = 128`. The RTL agreed with the twin at every edge of every case. The harmonic case reached FAIL at 67.64 us with lock never high, reference_stop dropped lock within 96 `div4` edges, and dac_end lost lock after exactly 64 cycles at 1023.
 
 | Corner | Lock cases passed | Latest settled phase | Latest lock flag |
 |---|---|---|---|
-| tt | 40 of 40 | 10.10 us (lock_tt_n13_plus_p0) | 12.42 us (lock_tt_n13_plus_p0) |
-| ss | 40 of 40 | 9.50 us (lock_ss_n12_plus_p270) | 11.10 us (lock_ss_n12_plus_p270) |
-| ff | 40 of 40 | 11.26 us (lock_ff_n14_plus_p0) | 12.36 us (lock_ff_n14_plus_p0) |
+| tt | 40 of 40 | 10.96 us (lock_tt_n15_plus_p90) | 13.50 us (lock_tt_n15_plus_p90) |
+| ss | 40 of 40 | 12.02 us (lock_ss_n15_plus_p90) | 14.24 us (lock_ss_n15_plus_p90) |
+| ff | 40 of 40 | 11.40 us (lock_ff_n12_plus_p90) | 14.12 us (lock_ff_n12_plus_p90) |
 
-These are the logic's defaults (pull-in wait 12, ACQ 10, lock window 128, the band table) on the model. The bench takes its times from reset release and settles the phase on its own rule (10 ps of the last value), so they differ a little from the model bench's lock rows, which judge them.
+These are the logic's defaults (ACQ 8, pull-in wait 12, fine settle 8, fine counts of 128 cycles aimed 3/16 of a count high, lock window 128, the band table) on the model. The bench takes its times from reset release and settles the phase on its own rule (10 ps of the last value), so they differ a little from the model bench's lock rows, which judge them.
