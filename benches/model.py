@@ -25,11 +25,13 @@ GUESS_MARGIN = 1.15
 FIRST_GUESS = {"ss": 0.65e9}
 FIRST_GUESS_OTHER = 1.1e9
 TRACK_TARGET_KHZ = 300.0
-# Ring points of one batch run in up to this many ngspice processes side by side, and K_vreg, the DAC step,
-# the pull deck and the two noise decks run side by side once the settle points are known. CPU time is the
-# same; the bench's wall time is what a circuit fault's three reruns wait for.
+# Ring points of one batch run in up to this many ngspice processes side by side. The pull deck and the
+# reference noise deck run beside the search, and K_vreg, the DAC step and the ring noise deck side by
+# side once the settle points are known. CPU time is the same; the bench's wall time is what a circuit
+# fault's three reruns wait for.
 PROCESSES = ring.PROCESSES
-# BENCH_PROCESSES below 4 also runs the five plant and noise decks in turn, since each can start two processes
+# BENCH_PROCESSES below 4 also runs K_vreg, the DAC step and the ring noise deck in turn, since each can start
+# two processes
 SIDE_BY_SIDE = 5 if PROCESSES >= 4 else max(1, PROCESSES // 2)
 PLANT_FILE = "plant.json"
 PN_OFFSET = 1e6
@@ -334,23 +336,28 @@ def bench(cfg):
     search_parameters = loop.PlantParameters(cfg["corner"], None, {"delay_cycles": 0.0, "tau_cycles": 1.0,
                                                                    "direct_share": 0.0}, 0.0, None, table=table)
 
-    # RING AT THE SEQUENCER'S POINTS
-    entries = search(cfg, search_parameters)
-    settle = settle_points(cfg, table, entries)
-    if 16 not in settle:
-        raise BenchError("N = 16 has no settle point, so the pull deck has no start")
-    band, code = settle[16]["band"], int(round(settle[16]["code"]))
-
-    # DAC STEP AND PULL AT N = 16, RING AND REFERENCE NOISE AT N
+    # PULL AND REFERENCE NOISE
+    # Neither needs the settle points, and the pull deck is the bench's longest run, so both start
+    # beside the ring's search.
     n = deck.division_ratio(os.environ.get("N", "16"))
-    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
-        kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
-        lag_run = pool.submit(dac_lag, cfg, band, code)
-        pull_run = pool.submit(pull_at_null, cfg)
-        ring_run = pool.submit(ring_noise, cfg, settle, n)
-        reference_run = pool.submit(noise.reference_noise, cfg)
-        kvreg = kvreg_run.result()
-        lag = lag_run.result()
+    with ThreadPoolExecutor(2) as early:
+        pull_run = early.submit(pull_at_null, cfg)
+        reference_run = early.submit(noise.reference_noise, cfg)
+
+        # RING AT THE SEQUENCER'S POINTS
+        entries = search(cfg, search_parameters)
+        settle = settle_points(cfg, table, entries)
+        if 16 not in settle:
+            raise BenchError("N = 16 has no settle point, so the DAC step and K_vreg have no point")
+        band, code = settle[16]["band"], int(round(settle[16]["code"]))
+
+        # DAC STEP AND K_VREG AT N = 16, RING NOISE AT N
+        with ThreadPoolExecutor(max(1, SIDE_BY_SIDE - 2)) as pool:
+            kvreg_run = pool.submit(vreg_sensitivity, cfg, band, code)
+            lag_run = pool.submit(dac_lag, cfg, band, code)
+            ring_run = pool.submit(ring_noise, cfg, settle, n)
+            kvreg = kvreg_run.result()
+            lag = lag_run.result()
         pull_figures, curve = pull_run.result()
     log(f"K_vreg {kvreg:.4f} /V at band {band}, code {code}")
 
