@@ -20,15 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). Each row names the run that made it:
-
-- ring, ldo, spur, power, split and ripple: `bash .ci/run` in a clean clone of f11e1d7 (the same circuits as today; the benches behind these rows have not changed since);
-- cell: the cell bench biased from ring_bias's replica, `signoff sim signoff/oshen_tick.toml cell` at 406a67a;
-- detector_offset, lock_range and the pull deck's figures: the pull deck in the loop's own conditions, `signoff sim benches/long.toml pull` at 649c1d2, which the loop and model benches both run;
-- model_agreement: the phase-step and null decks of the loop bench at 4a7129b against the model on the pull curve of 649c1d2 (doc/loop.md, Phase step);
-- jitter: the model bench, `signoff sim signoff/oshen_tick.toml model` at 649c1d2 (estimates from .noise and impulse sensitivity through the sampled loop model);
-- lock rows and tracking bandwidth: the model's lock sweep with the logic of 4caef74 on the plant files that the same model bench wrote (`make model-lock`), and the tracking bandwidth at that run's timing noise at the detector;
-- logic and reset: `make logic` and the reset test at 4caef74.
+Every figure below is on the schematic (no block is drawn yet) and comes from `bash .ci/run` in a clean clone of dfc830c with an empty HOME, on 8 cores: 95.9 minutes of wall time, 522.6 CPU minutes of user time and 3.3 of system time (the spec check 3784 s, the fault check 1928 s, which caught both faults), ending SIGNOFF OPEN with exit 0 (doc/failures/ci-cpu-budget.md, seventh pass). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). The jitter and tracking-bandwidth figures are estimates from .noise and impulse sensitivity through the sampled loop model. The ring, ldo, spur, power, split and ripple figures equal those of the clean-clone run of f11e1d7 to the printed digit, since their circuits and decks have not changed.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -50,9 +42,9 @@ Every figure below is on the schematic (no block is drawn yet). Corners: tt (1.8
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 11.10 | 12.08 | 11.48 | model | met |
 | lock_flag_time | at most 15 us | 13.50 | 14.32 | 14.12 | model | met |
-| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.6 | 204.0 | 254.8 | model | unmet at tt and ss, listed |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.3 | 203.4 | 254.8 | model | unmet at tt and ss, listed |
 | tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 354.9 | 284.5 | 269.4 | model | met |
-| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.46 | 8.37 | 7.00 | model | met at tt and ff, unmet at ss, listed; stretch missed |
+| jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.47 | 8.39 | 7.00 | model | met at tt and ff, unmet at ss, listed; stretch missed |
 | model_agreement, 100 ps reference step | at most 20 % | 5.0 | 3.0 | 5.7 | loop | met |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |

@@ -142,3 +142,26 @@ Where the time went:
 Tried and not kept: the static decks at 100 time steps a ring period in place of 200. A `signoff sim` of the loop bench in a copy of f11e1d7, changed to run the free deck both ways at tt and ss, put the free-running ring 307 ppm (tt) and 303 ppm (ss) slower at 100 steps, which is 6.6 and 9.8 LSB. The free deck took 4.3 CPU minutes at 100 steps against 7.3 at 200. The bracket decks sit 4 LSB either side of the null that the free deck measures, and the phase-step comparison takes the free deck's error, so every deck that is compared with another must keep one step, and the saving is only 42 % of a deck.
 
 What would bring it down, none of it built: the static decks started in lock by a per-corner reference delay (shorter settling in the phase-step deck at ss and in the bracket decks), the DAC-path deck's step placed after the drift at ss from the start, and fewer ngspice processes at once so that each costs less.
+
+## Seventh pass: one pull curve in the loop's own conditions
+
+`bash .ci/run` in a clean clone of dfc830c (empty HOME, 8 cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 95.9 minutes of wall time, 522.6 CPU minutes of user time and 3.3 of system time. The spec check took 3784 s and the fault check 1928 s, which caught both faults. Against f11e1d7's run on this machine (69.5 minutes, 449.7 CPU minutes) that is 1.16 times the CPU time and 1.38 times the wall time, so the aim of no more CPU time than the run of 18a0e8f is missed.
+
+No more ngspice processes than cores ran at once in this run (benches/deck.py takes a slot for every process), where f11e1d7's run had up to 23 on 8 cores.
+
+| Bench, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| loop | 68.7 | 72.0 | 72.7 |
+| of it, null search, phase step, pull, free, upper and lower bracket deck | 2.9, 8.5, 22.1, 8.6, 15.7, 14.9 | 1.6, 12.2, 21.9, 7.0, 14.9, 14.2 | 2.0, 9.8, 22.0, 9.3, 13.4, 12.1 |
+| model | 33.9 | 35.8 | 36.1 |
+| ripple | 12.7 | 13.9 | 17.2 |
+| ring | 11.0 | 11.4 | 11.5 |
+| cell | 1.2 | 0.7 | 1.1 |
+| the fault's model runs | 39.9 | 39.7 | 41.9 |
+
+- The decks that did not change cost less than in f11e1d7's run, because no process waited for a core: the ring bench 11.0 to 11.5 CPU minutes against 14.7 to 15.7, the ripple bench 12.7 to 17.2 against 16.7 to 19.5, the bracket decks 12.1 to 15.7 against 15.8 to 16.8.
+- The pull deck in the loop's own conditions (39 reference edges of the whole deck at 200 steps a period) took about 22 CPU minutes in the loop bench, against 9.4 for the earlier pull deck (44 edges of a lighter deck at 100 steps). The model bench runs the same deck, where its earlier deck at 80 steps took about 4, so the model bench grew from 24.6 to 28.0 CPU minutes to 33.9 to 36.1, and each of the fault's reruns as much.
+- The same deck took 13.3 to 13.7 CPU minutes in a `signoff sim` of the pull bench at three corners at 649c1d2, beside fewer processes, so a deck's CPU time still grows by about 1.6 times when all 8 cores are busy.
+- The wall time grew more than the CPU time. signoff starts the model benches after the loop, ring, ripple and ldo benches (at 1544 s into the spec check), and each then ran its search and settle points before its pull deck, so the spec check ended on three pull decks alone. The fault check reran the same sequence at every corner.
+
+After this run the model bench starts its pull deck and its reference noise deck beside the ring's search, since neither needs the settle points (benches/model.py). A `signoff sim` of the model bench at ss with that change is recorded below; no clean-clone run of it was made.
