@@ -165,3 +165,5 @@ No more ngspice processes than cores ran at once in this run (benches/deck.py ta
 - The wall time grew more than the CPU time. signoff starts the model benches after the loop, ring, ripple and ldo benches (at 1544 s into the spec check), and each then ran its search and settle points before its pull deck, so the spec check ended on three pull decks alone. The fault check reran the same sequence at every corner.
 
 After this run the model bench starts its pull deck and its reference noise deck beside the ring's search, since neither needs the settle points (benches/model.py). A `signoff sim` of the model bench at ss with that change is recorded below; no clean-clone run of it was made.
+
+`signoff sim signoff/oshen_tick.toml model --corner ss` at c86706c (the pull and reference noise decks beside the search), alone on the machine, printed all 100 figures of the clean-clone run's model bench at ss to the printed digit. It took 30.4 minutes of wall time and 44.6 CPU minutes of user time (cpu_minutes 44.8), against 35.8 in the clean-clone run, with its pull deck alone for its last 16 minutes. A deck's CPU time on this machine therefore moves by a quarter or more between runs, and only the figures were compared.
