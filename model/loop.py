@@ -5,6 +5,7 @@ import pathlib
 import numpy as np
 
 from measure import pull as pull_fit
+from model.twin import FINE_LENGTH
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -13,7 +14,7 @@ MID_CODE = 512
 BANDS = 32
 N_RANGE = range(12, 17)
 PULL_N = 16                # the pull bench runs at N = 16
-COUNT_CYCLES = 128         # the fine search's last count, which sets a count's share of frequency
+COUNT_CYCLES = FINE_LENGTH  # the fine search's last count, which sets a count's share of frequency
 GRID = 4096                # points of the tabulated pull over one period
 LOCAL_SPAN = 0.1           # of a period around the lock point, the pull bench's local fit
 BLEND = (0.05, 0.08)       # of a period: local fit inside the first, Fourier fit beyond the second
