@@ -60,10 +60,12 @@ NULL_MEASURED = 4
 
 # BRACKET DECKS
 # The split's transistor half: static codes at the whole deck's null plus and minus 4 LSB, injection on
-# and one align request. From cycle 8 on, every cycle must hold N output cycles and every decision point
-# back to the null; the spur's 16-cycle window starts there, so the decks run 25 cycles.
-BRACKET_CYCLES = 25
+# and one align request. From cycle 8 on, ten reference cycles must each hold N output cycles, and
+# every decision at their 11 edges must point back to the null. Spur and power are read over the same
+# ten cycles.
 BRACKET_FROM = 8            # first cycle judged, after the alignment
+BRACKET_JUDGED = 10
+BRACKET_CYCLES = BRACKET_FROM + BRACKET_JUDGED + 1
 BRACKET_SIGNS = {"above": 1, "below": -1}
 
 # RIPPLE DECK
@@ -601,8 +603,8 @@ def loop_bench(cfg):
 
 def measure_bracket(cfg, wave):
     """From BRACKET_FROM on: the detector's early, late and missing decisions, the output's count in
-    each reference cycle, the spur and power over the 16 cycles from there, the pulse's settled phase
-    and shift as the pull deck reads them, and vbp's drift."""
+    each reference cycle, the spur and power over the judged cycles, the pulse's settled phase and
+    shift as the pull deck reads them, and vbp's drift."""
     t = wave["time"]
     vdd = cfg["vdd"]
     ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
@@ -614,8 +616,8 @@ def measure_bracket(cfg, wave):
     try:
         verdict = wf.lock_verdict(ref_edges, out_edges, cfg["n"], cfg["period"], 0, 0, detector,
                                   len(ref_edges) - 1)
-        spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], start)
-        power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], start, start + SPUR_CYCLES * T_REF)
+        spur = wf.spur_dbc(t, wave["v(clk_out)"] - vdd / 2, F_REF, cfg["n"], start, BRACKET_JUDGED)
+        power = wf.power_mw(t, wave["v(vdd)"], wave["i(vdd)"], start, start + BRACKET_JUDGED * T_REF)
         phase, shift, period, residual = settled_pulses(cfg, wave, start)
         vbp = bracket.cycle_means(t, wave["v(vbp)"], ref_edges)
         vbp_drift, vbp_dev = bracket.drift(vbp)

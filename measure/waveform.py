@@ -131,11 +131,11 @@ def frequency(t, v, level, t_start, t_stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def spur_dbc(t, v, f_ref, n, t_start):
+def spur_dbc(t, v, f_ref, n, t_start, periods=SPUR_REFERENCE_PERIODS):
     """Larger reference sideband of the carrier at n * f_ref, in dBc.
 
-    The window is exactly 16 reference periods from t_start. It holds whole
-    periods of a locked output, so no window function is applied.
+    The window is exactly periods reference periods from t_start. It holds
+    whole periods of a locked output, so no window function is applied.
     """
     t, v = waveform(t, v)
     if n != int(n) or n < 2:
@@ -143,7 +143,10 @@ def spur_dbc(t, v, f_ref, n, t_start):
     if not f_ref > 0:
         raise ValueError(f"f_ref must be positive, not {f_ref}")
     n = int(n)
-    span = SPUR_REFERENCE_PERIODS / f_ref
+    if periods != int(periods) or periods < 2:
+        raise ValueError(f"the window must hold a whole number of at least 2 reference periods, not {periods}")
+    periods = int(periods)
+    span = periods / f_ref
     check_window(t, t_start, t_start + span)
 
     # Resample at least twice as finely as the simulator's own steps. The grid
@@ -154,11 +157,11 @@ def spur_dbc(t, v, f_ref, n, t_start):
     grid = t_start + span * np.arange(points) / points
     spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v)))
 
-    carrier = spectrum[SPUR_REFERENCE_PERIODS * n]
+    carrier = spectrum[periods * n]
     if not carrier > 0:
         raise ValueError(f"no carrier at {n * f_ref} Hz")
-    lower = spectrum[SPUR_REFERENCE_PERIODS * (n - 1)]
-    upper = spectrum[SPUR_REFERENCE_PERIODS * (n + 1)]
+    lower = spectrum[periods * (n - 1)]
+    upper = spectrum[periods * (n + 1)]
     return 20 * np.log10(max(lower, upper) / carrier)
 
 

@@ -363,7 +363,7 @@ def test_measure_bracket_reads_the_settled_pulse_phase():
     assert result["pulse_shift_ps"] == pytest.approx(4.0, abs=0.2)
     assert result["early"] == loop.BRACKET_CYCLES - loop.BRACKET_FROM and result["late"] == 0
     assert result["count_error"] == 0
-    # vbp's ramp over the judged cycles' centres, of the whole deck's 25 cycles
+    # vbp's ramp over the judged cycles' centres, of the whole deck's cycles
     judged = (result["early"] - 2) / loop.BRACKET_CYCLES
     assert result["vbp_drift_uv"] == pytest.approx(25 * judged, rel=0.05)
     assert result["vreg_less_vbp_drift_uv"] == pytest.approx(-25 * judged, rel=0.05)

@@ -325,6 +325,20 @@ def test_spur_picks_larger_sideband(am):
     assert spur_dbc(t, v, F_REF, N, 30e-9) == pytest.approx(20 * np.log10(0.015), abs=0.2)
 
 
+def test_spur_over_ten_periods():
+    t = uneven_time(400e-9, 4e-12, seed=9)
+    v = pm_clock(t, N * F_REF, 0.02)
+    assert spur_dbc(t, v, F_REF, N, 30e-9, 10) == pytest.approx(-40.0, abs=0.2)
+    # ten periods fit where sixteen do not
+    late = t[-1] - 12 * T_REF
+    assert spur_dbc(t, v, F_REF, N, late, 10) == pytest.approx(-40.0, abs=0.2)
+    with pytest.raises(ValueError):
+        spur_dbc(t, v, F_REF, N, late)
+    for periods in (1, 10.5):
+        with pytest.raises(ValueError):
+            spur_dbc(t, v, F_REF, N, 30e-9, periods)
+
+
 def test_spur_rejects_uncovered_window():
     t = uneven_time(400e-9, 4e-12, seed=7)
     v = pm_clock(t, N * F_REF, 0.02)

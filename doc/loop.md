@@ -91,13 +91,13 @@ Until f8e64ff the deck carried the logic in d_cosim. It was started at the null 
 
 ## Bracket decks
 
-The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 25 reference cycles. From cycle 8 on, at the 17 reference edges up to the last and over the 16 cycles between them:
+The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 19 reference cycles. From cycle 8 on, at 11 reference edges and over the ten cycles between them (the specification's ten reference cycles on transistors):
 
 - every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
 - every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
-- the spur (the larger 50 MHz sideband of CLK_OUT) and the power from the 1.8 V source are taken over the same 16 cycles, and loop.spur_dbc and loop.power_mw are the worse of the two decks, which is the most that a loop settled between the two codes can show.
+- the spur (the larger 50 MHz sideband of CLK_OUT) and the power from the 1.8 V source are taken over the same ten cycles, and loop.spur_dbc and loop.power_mw are the worse of the two decks, which is the most that a loop settled between the two codes can show.
 
-bracket_ok is 1 when both hold, and the project's row split_bracket holds it at every corner (at tt alone until 2026-12-24). The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone.
+bracket_ok is 1 when both hold, and the project's row split_bracket holds it at every corner (at tt alone until 2026-12-24). The decks also set the detector's share of stage 2 (doc/failures/loop-detector-flip-off-lock.md). Until 2026-12-24 they ran 16 cycles and counted decisions from cycle 8 alone, and until 2026-12-25 they ran 25 cycles and judged 16.
 
 Each deck also reads the pulse as the pull deck reads it. In the gap ahead of each judged pulse the ring's rising and falling zero crossings of o1p - o1n, from 3.2 ring periods after the pulse before to 0.35 of a period ahead of it, are fitted with one period for the whole deck and one anchor a gap. The pulse's phase is its centre less the extrapolated last rising crossing, and its shift is the move that it leaves on the anchors (positive when it delays the ring). The bench prints, per deck and for the pair:
 
@@ -180,7 +180,6 @@ What was looked at and not cut:
 - The phase-step deck's 12 cycles ahead of the step: with no trim the first pulse lands 195 to 343 ps from the lock point, and at ss the ring still moved 0.46 ps in the twelfth cycle. A reference delay per corner that starts the static decks at the lock point (as PHASE_TRIM_PS does for the whole deck) would let the step come after about 8 cycles and would settle the bracket decks before their judged window (doc/failures/bracket-pull-in-judged-ss.md). About 2 CPU minutes a corner, with the agreement moving by the ring's start; not run.
 - The pull deck: its offset and lock range rows sit within 5.4 ps and 0.015 % of their limits at ff and the agreement within 1.0 point at tt, and a different pulse pattern moved the offset by up to 17 ps, so no cut was made without runs at every corner.
 - The null search (`deck.find_null`) runs its light decks one at a time, 2.6 to 3.6 CPU minutes; its two band ends could run side by side, which saves wall time only.
-- The bracket decks' judged window is 16 cycles from cycle 8, so they keep 25 cycles.
 
 ## Runs
 
