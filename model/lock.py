@@ -12,7 +12,7 @@ RUN_AFTER_FLAG = 192
 RUN_LIMIT = 2500               # 50 us
 NO_LOCK_US = 999.0             # printed when a run ends without the flag
 PHASES = 16
-RESIDUALS = (-1, 1)            # counts of the 128-cycle fine count around the fine search's aim
+RESIDUALS = (-1, 1)            # counts of the 112-cycle fine count around the fine search's aim
 RESET_CYCLES = 2
 TIMING_NOISE = 4.1e-12         # rms at the detector, see doc/model.md
 TABLE_NOISE = 6e-12            # rms at the detector that the final gear's table is sized for
@@ -38,7 +38,7 @@ class Constants:
 
     @property
     def aim(self):
-        """Counts above 32N at which the fine search aims."""
+        """Counts above 28N at which the fine search aims."""
         return self.fine_offset / 16
 
     def register_writes(self):

@@ -10,13 +10,13 @@ from model.loop import ParameterError, PlantParameters
 
 ACQ = (6, 7, 8, 9, 10)
 PULL_IN_WAIT = (8, 10, 12, 16, 20, 30)
-FINE_SETTLE = (6, 8)
+FINE_SETTLE = (5, 6, 8)
 RTL_ALIGN = logic.ALIGN_PULSE
 # Alignment on a later pulse is not a parameter of the logic. The rows that try it set the twin's
 # module constant in this process only, and are marked as such.
 LATER_ALIGN = ((12, 12), (12, 16), (16, 16))      # align pulse and pull-in wait
 LATER_ACQ = (9, 10)
-TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 32N
+TARGET_RESIDUALS = (0, 2)  # residuals around an aim one count further above 28N
 LIMIT_US = 15.0
 WORKERS = 2
 

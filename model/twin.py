@@ -19,11 +19,11 @@ EVENT_LOST, EVENT_SLIP, EVENT_END, EVENT_REFERENCE = 1, 2, 4, 8
 PULL_IN_WAIT = 12
 REG_WAIT = 50
 BAND_SETTLE = 4
-FINE_SETTLE = 8
+FINE_SETTLE = 5
 COUNT_TIMEOUT = 6
 LOCK_WINDOW = 128
 END_LIMIT = 64
-FINE_OFFSET = 3             # sixteenths of a count that the fine search aims above 32N
+FINE_OFFSET = 0             # sixteenths of a count that the fine search aims above 28N
 ACQ_REVERSALS = 2           # held reversals that end the acquisition gear
 
 # Fixed values of the RTL
@@ -38,7 +38,7 @@ REVERSAL_HOLD = 4
 COUNT_TOP = 1023
 ERROR_NONE = 2047           # search's starting error, above any count's
 DIVIDE_BITS = 10
-FINE_LENGTH = 128          # reference cycles of a fine count
+FINE_LENGTH = 112          # reference cycles of a fine count, whose target is FINE_LENGTH / 4 N = 28N
 N_MIN, N_MAX = 12, 16
 
 # Final gear's step by band at GAIN = 4, accumulator units (1/128 LSB), from `python3 -m model.sizing --table`
@@ -478,7 +478,7 @@ class Twin:
                 if taken is not None and self.trial == 0:
                     d.update(low_count=taken, trial=1, step_=SETTLE, timer=0)
                 elif taken is not None:
-                    low, high, target = self.low_count, taken, 32 * self.div_n
+                    low, high, target = self.low_count, taken, FINE_LENGTH // 4 * self.div_n
                     if high <= low or target < low or target > high:
                         d["state"] = FAIL
                     else:

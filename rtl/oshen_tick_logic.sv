@@ -5,11 +5,11 @@ module oshen_tick_logic #(
   parameter int PULL_IN_WAIT  = 12,    // pulses after injection on whose decisions are not used
   parameter int REG_WAIT      = 50,    // cycles of the ring regulator's wait
   parameter int BAND_SETTLE   = 4,     // cycles from a band change to its count
-  parameter int FINE_SETTLE   = 8,     // cycles from a DAC change to its count
+  parameter int FINE_SETTLE   = 5,     // cycles from a DAC change to its count
   parameter int COUNT_TIMEOUT = 6,     // cycles after the gate falls that wait for a count
   parameter int LOCK_WINDOW   = 128,   // final-gear cycles of a lock window
   parameter int END_LIMIT     = 64,    // final-gear cycles at a DAC end that lose lock
-  parameter int FINE_OFFSET   = 3,     // sixteenths of a count that the fine search aims above 32N
+  parameter int FINE_OFFSET   = 0,     // sixteenths of a count that the fine search aims above 28N
   parameter int ACQ_REVERSALS = 2      // held reversals that end the acquisition gear (1 to 3)
 ) (
   input  logic       clk,

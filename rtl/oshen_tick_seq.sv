@@ -5,11 +5,11 @@ module oshen_tick_seq #(
   parameter logic [9:0] DAC_RESET     = 10'd512,
   parameter int         REG_WAIT      = 50,    // cycles of the ring regulator's wait
   parameter int         BAND_SETTLE   = 4,     // cycles from a band change to its count
-  parameter int         FINE_SETTLE   = 8,     // cycles from a DAC change to its count
+  parameter int         FINE_SETTLE   = 5,     // cycles from a DAC change to its count
   parameter int         COUNT_TIMEOUT = 6,     // cycles after the gate falls that wait for count_ready
   parameter int         LOCK_WINDOW   = 128,   // final-gear cycles of a lock window
   parameter int         END_LIMIT     = 64,    // final-gear cycles at a DAC end that lose lock
-  parameter int         FINE_OFFSET   = 3      // sixteenths of a count that the fine search aims above 32N
+  parameter int         FINE_OFFSET   = 0      // sixteenths of a count that the fine search aims above 28N
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -66,7 +66,7 @@ module oshen_tick_seq #(
 
   localparam int WAIT_MAX     = REG_WAIT > FINE_SETTLE ? REG_WAIT : FINE_SETTLE;
   localparam int SETTLE_MAX   = WAIT_MAX > BAND_SETTLE ? WAIT_MAX : BAND_SETTLE;
-  localparam int FINE_LENGTH  = 128;
+  localparam int FINE_LENGTH  = 112;   // reference cycles of a fine count, whose target is FINE_LENGTH / 4 N = 28N
   localparam int COUNT_MAX    = SETTLE_MAX > FINE_LENGTH ? SETTLE_MAX : FINE_LENGTH;
   localparam int TIMER_MAX    = COUNT_MAX > COUNT_TIMEOUT ? COUNT_MAX : COUNT_TIMEOUT;
   localparam int TIMER_WIDTH  = $clog2(TIMER_MAX + 1);
@@ -121,7 +121,7 @@ module oshen_tick_seq #(
   logic [10:0]            best_error_now;
   logic                   tie_now;
   logic [4:0]             tie_band_now;
-  logic [9:0]             target32;
+  logic [9:0]             target28;
   logic [9:0]             span;
   logic [9:0]             below;
   logic [13:0]            aim;
@@ -143,9 +143,10 @@ module oshen_tick_seq #(
   assign normalised  = short_count ? {taken, 1'b0} : {1'b0, taken};
   assign target8     = {3'd0, div_n, 3'd0};
   assign error       = normalised >= target8 ? normalised - target8 : target8 - normalised;
-  assign target32    = {div_n, 5'd0};
+  // 28N = 32N - 4N, at most 868 for a 5-bit N and 448 at N = 16, within 10 bits
+  assign target28    = {div_n, 5'd0} - {3'd0, div_n, 2'd0};
   assign span        = taken - low_count;
-  assign below       = target32 - low_count;
+  assign below       = target28 - low_count;
   // The code for a count FINE_OFFSET / 16 above T, rounded: floor((1023 (16 (T - c0) + offset) + 8 d) / 16 d)
   assign aim         = {below, 4'd0} + 14'(FINE_OFFSET);
   assign numerator   = {1'b0, aim, 10'd0} - {11'd0, aim} + {12'd0, span, 3'd0};
@@ -307,7 +308,7 @@ module oshen_tick_seq #(
             step_d      = STEP_SETTLE;
             timer_d     = '0;
           end else if (taken_valid) begin
-            if (taken <= low_count || target32 < low_count || target32 > taken) begin
+            if (taken <= low_count || target28 < low_count || target28 > taken) begin
               state_d = S_FAIL;
             end else begin
               step_d      = STEP_DIVIDE;

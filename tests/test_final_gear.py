@@ -167,13 +167,16 @@ def test_settle_bandwidth_uses_the_band_step():
 
 # LOCK FLAG
 
-# ss, N = 15, one count above the aim, injected at 5/16 of a period: the latest flag of the sweep
-# with the logic as built (make model-lock, 14.32 us), whose acquisition waits on the DAC's path
-WORST_CASE = ("ss", 15, 1, 5 / 16)
+# The latest flag of the sweep at each corner with the logic as built (make model-lock: 12.88, 13.44 and
+# 13.36 us at tt, ss and ff), as N, the residual in counts around the aim and the injection-on phase as a
+# share of a period. At ss, N = 14 from one count above at phase 0 ties with the case taken here, and at
+# ff N = 13 ties with N = 12.
+WORST_CASES = {"tt": (15, -1, 0.0), "ss": (15, 1, 4 / 16), "ff": (12, -1, 0.0)}
 
 
-def test_flag_within_the_lock_rows_at_the_worst_case_of_the_sweep():
-    corner, n, residual, phase = WORST_CASE
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flag_within_the_lock_rows_at_the_worst_case_of_the_sweep(corner):
+    n, residual, phase = WORST_CASES[corner]
     result = lock.run(plant(corner), n, residual, phase)
     steps = lock.milestones(result)
     assert result.lock_flag_us <= 15
@@ -181,9 +184,9 @@ def test_flag_within_the_lock_rows_at_the_worst_case_of_the_sweep():
     assert result.lock_us <= 15
 
 
-@pytest.mark.xfail(strict=True, reason="the flag at ss comes at 14.32 us on the plant from the loop-condition pull")
-def test_flag_within_13_5_us_at_the_worst_case_of_the_sweep():
-    corner, n, residual, phase = WORST_CASE
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flag_within_13_5_us_at_the_worst_case_of_the_sweep(corner):
+    n, residual, phase = WORST_CASES[corner]
     assert lock.run(plant(corner), n, residual, phase).lock_flag_us <= 13.5
 
 

@@ -195,8 +195,8 @@ def test_residual_is_one_count_around_the_aim_at_the_first_pulse(residual):
     bench_plant = started(case)
     bench_plant.cycle(16, 500, 1, 0, 13, 1)
     share = bench_plant.model.free_running(16, 500) / (13 * F_REF) - 1
-    # the fine search aims 3/16 of a count above 32N
-    assert share == pytest.approx((3 / 16 + residual) / (32 * 13), rel=1e-9)
+    # the fine search aims at 28N, with no offset
+    assert share == pytest.approx(residual / (28 * 13), rel=1e-9)
 
 
 def test_harmonic_holds_only_while_injecting():

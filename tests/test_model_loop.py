@@ -283,7 +283,8 @@ def test_impose_residual_sets_counts_of_frequency():
     params = parameters(*sine_pull(0.05))
     plant = loop.Plant(params, N)
     plant.impose_residual(-1, 16, 512)
-    assert plant.free_running(16, 512) == pytest.approx(N * loop.F_REF * (1 - 1 / 512))
+    # one count of the 112-cycle count at N = 16 is 1 / 448 of the frequency
+    assert plant.free_running(16, 512) == pytest.approx(N * loop.F_REF * (1 - 1 / 448))
 
 
 # LOCK FIGURES
@@ -337,7 +338,7 @@ def test_closed_loop_locks_from_both_residuals():
         result = lock.run(params, N, residual, 0.25, constants)
         assert result.flag_cycle is not None
         assert result.lock_us < result.lock_flag_us < 15
-        # half a count of the 128-cycle count is about 20 codes here
+        # half a count of the 112-cycle count is about 22 codes here
         assert abs(result.codes[-1] - result.track_entry[1]) > 20
     assert (lock.run(params, N, 1, 0.25, constants).codes[-1]
             < lock.run(params, N, -1, 0.25, constants).codes[-1])

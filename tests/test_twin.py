@@ -185,13 +185,13 @@ def test_band_search_reaches_tracking_on_the_table():
     bench = Bench(ring_counts())
     bench.run_until(lambda out: out.state == twin.TRACK)
     low, high = bench.windows[-2:]
-    assert low[:2] == (15, 0) and high[:2] == (15, 1023) and low[2] == high[2] == 128
-    c0 = bench.count(15, 0, 128)
-    c1 = bench.count(15, 1023, 128)
-    # 775 and 826.15 MHz over 128 reference cycles
-    assert (c0, c1) == (496, 529)
-    # round((16 + 3 / 16) * 1023 / 33)
-    assert bench.out.dac == 502 and bench.out.acc == 502 * 128 + 64 and bench.out.band == 15
+    assert low[:2] == (15, 0) and high[:2] == (15, 1023) and low[2] == high[2] == 112
+    c0 = bench.count(15, 0, 112)
+    c1 = bench.count(15, 1023, 112)
+    # 775 and 826.15 MHz over 112 reference cycles
+    assert (c0, c1) == (434, 463)
+    # round((448 - 434) * 1023 / 29)
+    assert bench.out.dac == 494 and bench.out.acc == 494 * 128 + 64 and bench.out.band == 15
 
 
 def test_tie_keeps_the_higher_band_without_a_recount():
@@ -225,9 +225,9 @@ def test_no_count_ready_times_out_to_zero_and_fails():
     bench = Bench()
     edge = bench.run_until(lambda out: out.cal_fail)
     # 2 reset edges, 50 of wait, 3 trials of 4 + 16 + 6, 2 of 4 + 32 + 6, every band ties at 128 from
-    # the target and band 31 is kept, then 2 fine counts of 8 + 128 + 6
+    # the target and band 31 is kept, then 2 fine counts of 5 + 112 + 6
     assert [window[0] for window in bench.windows] == [16, 24, 28, 30, 31, 31, 31]
-    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 142
+    assert edge == 2 + 50 + 3 * 26 + 2 * 42 + 2 * 123
     out = bench.out
     assert (out.state, out.band, out.dac, out.inj_en, out.lock_flag) == (twin.FAIL, 31, 512, 0, 0)
     assert bench.read(twin.SEQ) == (31 << 3) | twin.FAIL
@@ -255,55 +255,57 @@ def test_count_registers_hold_the_last_count():
 
 # FINE SEARCH
 
-def fine_bench(low, high, n=16):
+def fine_bench(low, high, n=16, **params):
     counts = table_counts({16: 70, 8: 30, 12: 30, 14: 128, 15: 140})
 
     def count(band, dac, length):
-        if length == 128:
+        if length == 112:
             return low if dac == 0 else high
         return counts(band, dac, length)
-    bench = Bench(count)
+    bench = Bench(count, **params)
     bench.run(2)
     if n != 16:
         bench.write(twin.N, n)
     return bench
 
 
-def fine(low, high, n=16):
-    bench = fine_bench(low, high, n)
+def fine(low, high, n=16, **params):
+    bench = fine_bench(low, high, n, **params)
     bench.run_until(lambda out: out.state in (twin.TRACK, twin.FAIL))
     return bench
 
 
-def aimed_code(low, high, target=512, offset=3):
+def aimed_code(low, high, target=448, offset=0):
     """The code for a count offset / 16 above the target, rounded half up and held at 1023."""
     span = high - low
     return min(1023, (1023 * (16 * (target - low) + offset) + 8 * span) // (16 * span))
 
 
-# (200, 512) aims past code 1023 and is held there
-@pytest.mark.parametrize("low, high, code", [(400, 600, 574), (510, 514, 559), (496, 528, 517), (496, 530, 487),
-                                             (512, 600, 2), (200, 512, 1023), (506, 516, 633)])
-def test_fine_code_rounds_half_up(low, high, code):
-    assert aimed_code(low, high) == code
-    bench = fine(low, high)
+# The target is 448 at N = 16. (447, 449) and (432, 464) fall on 511.5 and round up; with an offset of
+# 3/16, (200, 448) aims past code 1023 and is held there.
+@pytest.mark.parametrize("low, high, offset, code", [(336, 536, 0, 573), (447, 449, 0, 512), (432, 464, 0, 512),
+                                                     (432, 466, 0, 481), (448, 600, 0, 0), (442, 452, 0, 614),
+                                                     (447, 449, 3, 607), (200, 448, 3, 1023)])
+def test_fine_code_rounds_half_up(low, high, offset, code):
+    assert aimed_code(low, high, offset=offset) == code
+    bench = fine(low, high, fine_offset=offset)
     assert bench.out.state == twin.TRACK and bench.out.dac == code and bench.out.band == 14
     assert bench.out.acc == code * 128 + 64
 
 
 def test_fine_divider_latency():
-    probe = fine_bench(400, 600)
+    probe = fine_bench(336, 536)
     probe.run_until(lambda out: probe.twin.step_ == twin.DIVIDE)
     # the last fine count is taken 3 edges after its gate falls, then 10 divider edges and the entry
     assert probe.edge - 1 == probe.falls[-1] + 3
     assert probe.out.state == twin.FINE and probe.twin.timer == 0
     probe.run(10)
-    assert probe.out.state == twin.FINE and probe.twin.quotient == 574 and probe.out.dac == 1023
+    assert probe.out.state == twin.FINE and probe.twin.quotient == 573 and probe.out.dac == 1023
     probe.step()
-    assert probe.out.state == twin.TRACK and probe.out.dac == 574
+    assert probe.out.state == twin.TRACK and probe.out.dac == 573
 
 
-@pytest.mark.parametrize("low, high", [(513, 600), (400, 511), (600, 600), (512, 512), (600, 400), (0, 0)])
+@pytest.mark.parametrize("low, high", [(449, 600), (400, 447), (600, 600), (448, 448), (600, 400), (0, 0)])
 def test_fine_target_outside_both_dac_ends_fails(low, high):
     bench = fine(low, high)
     out = bench.out
@@ -311,9 +313,9 @@ def test_fine_target_outside_both_dac_ends_fails(low, high):
 
 
 def test_fine_target_follows_n():
-    # N = 12 gives T = 384
+    # N = 12 gives T = 336
     bench = fine(300, 500, n=12)
-    assert bench.out.dac == aimed_code(300, 500, target=384) == 431
+    assert bench.out.dac == aimed_code(300, 500, target=336) == 184
 
 
 # TRACKING, LOCK AND LOSS

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 CORNERS = ("tt", "ss", "ff")
 DIVISIONS = (12, 13, 14, 15, 16)
-RESIDUALS = (1, -1)                 # fine-count residual around the search's aim, counts of the 128-cycle count
+RESIDUALS = (1, -1)                 # fine-count residual around the search's aim, counts of the 112-cycle count
 PHASES = (0, 90, 180, 270)          # ring phase at injection on, degrees of the ring period
 
 TEST_FUNCTION = "run_case"

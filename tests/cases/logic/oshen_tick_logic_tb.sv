@@ -102,15 +102,16 @@ module oshen_tick_logic_tb;
   end
 
   // DIV4 TABLE
-  // Every period divides 320 ns, so each count window holds an exact number of div4 periods
-  // whatever their phase, and every count below is known. At N = 16 the search counts
-  // 160, 100 and 128 (normalised) at bands 16, 8 and 12, then 128 and 160 at bands 14 and 15.
-  // Bands 12 and 14 tie at the target, and the higher band 14 is kept without a recount. The
-  // fine counts are 500 at code 0 and 640 at 1023, so the code is round((12 + 3/16) x 1023 / 140) = 89.
+  // Every period of the band search divides 320 ns and both periods of the fine counts divide
+  // 2240 ns, so each count window holds an exact number of div4 periods whatever their phase,
+  // and every count below is known. At N = 16 the search counts 160, 100 and 128 (normalised)
+  // at bands 16, 8 and 12, then 128 and 160 at bands 14 and 15. Bands 12 and 14 tie at the
+  // target, and the higher band 14 is kept without a recount. The fine counts over 112 cycles
+  // are 400 at code 0 and 560 at 1023, so the code is round(48 x 1023 / 160) = 307.
   bit div4_stopped = 1'b0;
 
   function automatic int div4_period_ps(input int band_now, input int code);
-    if (code == 0)     return 5120;
+    if (code == 0)     return 5600;
     if (code == 1023)  return 4000;
     if (band_now < 12) return 6400;
     if (band_now < 15) return 5000;
@@ -532,9 +533,9 @@ module oshen_tick_logic_tb;
       guard++;
     end while (dut.state != STATE_TRACK && dut.state != STATE_FAIL && guard < 1000);
     #1;
-    // counts 500 and 640 at codes 0 and 1023, aim 3/16 of a count above 512: (12 + 3/16) x 1023 / 140 = 89.1
-    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd89 && inj_en === 1'b1 && cal_fail === 1'b0,
-          $sformatf("band search on the div4 table: band 14, fine code 89, tracking (band %0d, code %0d)", band, dac));
+    // counts 400 and 560 at codes 0 and 1023, aim at 448: (448 - 400) x 1023 / 160 = 306.9
+    check(dut.state == STATE_TRACK && band === 5'd14 && dac === 10'd307 && inj_en === 1'b1 && cal_fail === 1'b0,
+          $sformatf("band search on the div4 table: band 14, fine code 307, tracking (band %0d, code %0d)", band, dac));
     check(windows == 7 && window_band[0] == 16 && window_band[1] == 8 && window_band[2] == 12 && window_band[3] == 14
           && window_band[4] == 15 && window_band[5] == 14 && window_band[6] == 14,
           "bands counted: 16, 8, 12, 14, 15, then 14 twice");
@@ -543,9 +544,9 @@ module oshen_tick_logic_tb;
     bus_peek(ADDR_SEQ, value);
     check(value === {5'd14, 3'(STATE_TRACK)}, "SEQ reads tracking at band 14");
     bus_peek(ADDR_COUNT_LO, value);
-    check(value === 8'h80, "COUNT_LO holds the last count, 640");
+    check(value === 8'h30, "COUNT_LO holds the last count, 560");
     bus_peek(ADDR_COUNT_HI, value);
-    check(value === 8'h02, "COUNT_HI holds the last count, 640");
+    check(value === 8'h02, "COUNT_HI holds the last count, 560");
 
     // Reset again for the register cases
     @(negedge clk);
@@ -1064,7 +1065,7 @@ module oshen_tick_logic_tb;
 
     // CALIBRATION THAT CANNOT SUCCEED
     // With div4 stopped every count times out and reads 0. Every band ties, the higher band 31 is
-    // kept, and the fine counts of 0 end in FAIL 496 edges after the restart.
+    // kept, and the fine counts of 0 end in FAIL 458 edges after the restart.
     div4_stopped = 1'b1;
     bus_write(ADDR_CTRL, 8'd2);
     wait_restart();
@@ -1073,7 +1074,7 @@ module oshen_tick_logic_tb;
       @(negedge clk);
       guard++;
     end
-    check(guard == 496 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
+    check(guard == 458 && band === 5'd31 && dac === 10'd512 && inj_en === 1'b0 && lock === 1'b0
           && dut.state == STATE_FAIL, $sformatf("div4 stopped: cal_fail at band 31 after %0d edges", guard));
     bus_read(ADDR_COUNT_LO, value);
     check(value === 8'd0, "div4 stopped: counts read as 0");

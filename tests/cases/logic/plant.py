@@ -23,7 +23,7 @@ class Plant:
     """The loop model as the logic's bench drives it, one reference cycle at a time.
 
     The case's residual, in counts around the fine search's aim (FINE_OFFSET sixteenths of a count
-    above 32N), and its injection-on phase are imposed at the first pulse of every injection run, at
+    above 28N), and its injection-on phase are imposed at the first pulse of every injection run, at
     the band and code that the logic has just loaded.
     """
 
@@ -34,7 +34,7 @@ class Plant:
         except ImportError as error:
             raise PlantError(f"the loop model cannot be imported ({error})") from None
         self.loop = loop
-        self.aim = lock.Constants().aim        # counts above 32N at which the fine search aims
+        self.aim = lock.Constants().aim        # counts above 28N at which the fine search aims
         try:
             parameters = loop.PlantParameters.load(HERE / f"plant_{case.corner}.json")
             self.model = loop.Plant(parameters, case.n)

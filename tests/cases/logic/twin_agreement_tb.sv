@@ -6,11 +6,11 @@ module twin_agreement_tb;
   parameter int PULL_IN_WAIT  = 12;
   parameter int REG_WAIT      = 50;
   parameter int BAND_SETTLE   = 4;
-  parameter int FINE_SETTLE   = 8;
+  parameter int FINE_SETTLE   = 5;
   parameter int COUNT_TIMEOUT = 6;
   parameter int LOCK_WINDOW   = 128;
   parameter int END_LIMIT     = 64;
-  parameter int FINE_OFFSET   = 3;
+  parameter int FINE_OFFSET   = 0;
   parameter int ACQ_REVERSALS = 2;
 
   logic       clk = 1'b0;
