@@ -583,11 +583,11 @@ bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias ben
        edge of the pull's reach at ss.
      - misses lock_time and lock_flag_time at ss
      - A tie in the band search goes to the higher band without a recount
-       (doc/failures/logic-band-tie-recount.md). The fine search counts 128 cycles at each DAC
-       end with the target at 32N, aims 3/16 of a count high, and waits 12 pulses and settles 8
-       cycles (doc/failures/logic-fine-count-pull-range.md). lock_time reads 11.10, 12.08 and
-       11.48 us and the flag 13.50, 14.32 and 14.12 us, so the 13.5 us target is met at tt only.
-     - lock_time and lock_flag_time; ``make model-lock`` on the committed plant files (4caef74);
-       the pytest worst case (ss, N = 15, within 15 us, and at most 13.5 us as an expected
-       failure)
+       (doc/failures/logic-band-tie-recount.md). The fine search counts 112 cycles at each DAC
+       end with the target at 28N and no aim offset, and waits 12 pulses and settles 5 cycles
+       (Logic: the fine search's residual reached the edge of the pull range at ss). lock_time
+       reads 10.38, 11.48 and 10.82 us and the flag 12.88, 13.44 and 13.36 us (model), so the
+       13.5 us target is met at every corner.
+     - lock_time and lock_flag_time; ``make model-lock`` on the committed plant files (3ffd516);
+       the pytest worst case of each corner (within 15 us, and at most 13.5 us)
      - yes

@@ -51,7 +51,7 @@ Every figure below is on the schematic (no block is drawn yet) and comes from `b
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
 | duty, flow rows | | | | | | not built, listed in signoff/pending |
 
-The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). Its pull curve is the pull deck's in the loop's own conditions, the same deck at the same band and code that the loop bench compares with the transistors, so both benches print beta 0.598, 0.401 and 0.866 and the lock point 33.3, 44.8 and 15.2 ps after the ring's crossing at tt, ss and ff. The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (3/16 of a count above 32N) and 16 injection-on phases. On that curve the pull's delay side at ss holds only about one count of a 64-cycle count, so the fine search now counts 128 cycles at each DAC end, which costs 2.4 us of lock time (doc/failures/logic-fine-count-pull-range.md). The flag comes by 13.5 us at tt and at 14.32 and 14.12 us at ss and ff.
+The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). Its pull curve is the pull deck's in the loop's own conditions, the same deck at the same band and code that the loop bench compares with the transistors, so both benches print beta 0.598, 0.401 and 0.866 and the lock point 33.3, 44.8 and 15.2 ps after the ring's crossing at tt, ss and ff. The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (28N, with no offset) and 16 injection-on phases. On that curve the pull's delay side at ss holds only about one count of a 64-cycle count, so the fine search counts 112 cycles at each DAC end with 5 cycles of settling, which costs 1.64 us of lock time against the 64-cycle count (Logic: the fine search's residual reached the edge of the pull range at ss). The table's lock rows come from the run of dfc830c, whose logic counted 128 cycles and flagged at 14.32 and 14.12 us at ss and ff; that run has not been repeated with the 112-cycle count. `make model-lock` at 3ffd516 (model, on the committed plant files) reads lock_time 10.38, 11.48 and 10.82 us and the flag at 12.88, 13.44 and 13.36 us at tt, ss and ff, within the 13.5 us target at every corner.
 
 The phase-step comparison takes the first correction, the residual summed over the five cycles after the step with the ring's own drift as the floor, and the decay constant where both recoveries can be fitted (doc/loop.md, What is compared). The model's pull runs on straight lines between the measured points beyond the lock point's cubic, since a smooth fit rounded off the pull's knee at ff (doc/failures/model-pull-knee.md).
 

@@ -215,27 +215,29 @@ The ring bench prints these in every sign-off run. The model bench runs the same
 
 ## Lock time
 
-The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 12, fine settle 8, two fine counts of 128 cycles with the target at 32N, aim 3/16 of a count, alignment on the 8th pulse, two held reversals, a tie in the band search going to the higher band, a lock window of 128 cycles and the final gear's table by band from the ring logs and the plant files below. `make model-lock` at 4caef74 on the committed plant files (model, plant parameters that the model bench measured on the schematic with the pull curve taken in the loop's own conditions, 6d872bc). Worst over both residuals and 16 injection-on phases:
+The logic as built now: ACQ 8 (2 LSB a decision), a pull-in wait of 12, fine settle 5, two fine counts of 112 cycles with the target at 28N and no aim offset, alignment on the 8th pulse, two held reversals, a tie in the band search going to the higher band, a lock window of 128 cycles and the final gear's table by band from the ring logs and the plant files below. `make model-lock` at 3ffd516 on the committed plant files (model, plant parameters that the model bench measured on the schematic with the pull curve taken in the loop's own conditions, 6d872bc). Worst over both residuals and 16 injection-on phases:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_us, N = 12 to 16 | 10.98, 11.10, 10.98, 10.96, 10.72 | 11.96, 11.82, 11.92, 12.08, 11.80 | 11.44, 11.48, 10.62, 10.46, 10.40 |
-| lock_flag_us, N = 12 to 16 | 13.46, 13.50, 13.50, 13.48, 13.44 | 14.10, 14.12, 14.18, 14.32, 14.22 | 14.12, 14.12, 13.34, 13.34, 13.28 |
+| lock_us, N = 12 to 16 | 10.36, 10.36, 10.36, 10.38, 10.28 | 11.48, 11.12, 11.26, 11.14, 11.00 | 10.82, 10.82, 9.72, 9.70, 9.82 |
+| lock_flag_us, N = 12 to 16 | 12.82, 12.84, 12.86, 12.88, 12.80 | 13.32, 13.32, 13.44, 13.44, 13.42 | 13.36, 13.36, 12.60, 12.58, 12.54 |
 | runs without a flag | 0 of 160 | 0 of 160 | 0 of 160 |
-| latest flag | N = 13 and 14, +1 count, phase 0 | N = 15, +1 count, phase 0.312 | N = 12 and 13, +1 count, phase 0 |
+| latest flag | N = 15, -1 count, phase 0 | N = 14, +1 count, phase 0, and N = 15, +1 count, phase 0.250 | N = 12 and 13, -1 count, phase 0 |
 
 The steps of the latest flag, from `lock.milestones()`, in reference cycles from power-up:
 
-| Step | tt, N = 13 | ss, N = 15 | ff, N = 12 |
+| Step | tt, N = 15 | ss, N = 15 | ff, N = 12 |
 |---|---|---|---|
 | reset, the write of N and the regulator wait | 56 | 56 | 56 |
 | band search | 147, at 203 | 147, at 203 | 186 with band 0, at 242 |
-| fine search, two counts of 128 with 8 cycles of settling each, and the divider | 289, at 492 | 289, at 492 | 289, at 531 |
-| injection on, pull-in wait, alignment and acquisition to the final gear | 55, at 547 | 96, at 588 | 47, at 578 |
-| phase within 10 ps of its final value (lock_time, limit 750) | at 554 (11.10 us) | at 603 (12.08 us) | at 571 (11.44 us, N = 12) |
-| lock window, flag (lock_flag_time, limit 750) | at 675 (13.50 us) | at 716 (14.32 us) | at 706 (14.12 us) |
+| fine search, two counts of 112 with 5 cycles of settling each, and the divider | 251, at 454 | 251, at 454 | 251, at 493 |
+| injection on, pull-in wait, alignment and acquisition to the final gear | 62, at 516 | 90, at 544 | 47, at 540 |
+| phase within 10 ps of its final value (lock_time, limit 750) | at 518 (10.38 us) | at 556 (11.14 us; 11.48 us at N = 12) | at 540 (10.82 us) |
+| lock window, flag (lock_flag_time, limit 750) | at 644 (12.88 us) | at 672 (13.44 us) | at 668 (13.36 us) |
 
-Both rows are met at every N and corner. The flag comes by 13.5 us at tt only, and it misses that target by 0.82 us at ss and 0.62 us at ff. The longer fine count costs 120 cycles (2.4 us) against two 64-cycle counts with 12 cycles of settling, more than the gap. It is kept because the pull reaches only 0.675 % of a fast ring at ss, N = 12, about one count of the 64-cycle count, so a shorter count leaves the residual at the edge of the pull (doc/failures/logic-fine-count-pull-range.md). `make logic` at 4caef74 (cocotb on Icarus, the RTL against the twin at every edge, 128 cases) reads the latest flag at 13.50, 14.24 and 14.12 us at tt, ss and ff.
+Both rows are met at every N and corner, and the flag comes by the 13.5 us target at every corner, 0.06 us inside it at ss. The 112-cycle count with a settle of 5 costs 82 cycles (1.64 us) against two 64-cycle counts with 12 cycles of settling. One count of it is 0.30 % at N = 12, within the pull's reach of 0.675 % of a fast ring and 0.491 % of a slow one at ss, so the residual stays clear of the pull's edge without an aim offset (Logic: the fine search's residual reached the edge of the pull range at ss, The 112-cycle count). `make logic` at 3ffd516 (cocotb on Icarus, the RTL against the twin at every edge, 128 cases) reads the latest flag at 12.88, 13.52 and 13.36 us at tt, ss and ff; its ss figure, 0.02 us past the target, is timed from reset release with the bench's own settling rule (Logic registers, Closed-loop bench), and the lock rows are judged by the model bench.
+
+With the 128-cycle count, a settle of 8 and an aim of 3/16, `make model-lock` at 4caef74 on the same files read lock_us 11.10, 12.08 and 11.48 us and the flag 13.50, 14.32 and 14.12 us at tt, ss and ff.
 
 The same sweep at 6d872bc, with the 64-cycle count, an aim of 5/16, a wait of 18 and a settle of 12 on these plant files, read lock_us 9.36, 17.86 and 9.68 us and the flag 11.84, 20.08 and 12.24 us at tt, ss and ff.
 
@@ -435,7 +437,7 @@ The same sweep with the DAC path 15 % slower:
 | 8 | 12 | 12 | 3 | 11.26 / 13.72 | 12.64 / 14.52 | 11.80 / 14.30 |
 | 9 | 12 | 8 | 3 | 11.40 / 13.38 | 13.40 / 16.46 | 11.58 / 14.00 |
 
-The logic's reset values are ACQ 8, `PULL_IN_WAIT` 12, `FINE_SETTLE` 8 and `FINE_OFFSET` 3. The flag is within 13.5 us at tt only (13.50, 14.32 and 14.12 us at tt, ss and ff).
+From this sweep the logic took ACQ 8, `PULL_IN_WAIT` 12, `FINE_SETTLE` 8 and `FINE_OFFSET` 3, with the flag within 13.5 us at tt only (13.50, 14.32 and 14.12 us at tt, ss and ff). The count was then shortened to 112 cycles with the target at 28N, `FINE_SETTLE` 5 and `FINE_OFFSET` 0, which are the logic's reset values now: `make model-lock` at 3ffd516 (model, on the committed plant files) puts the flag at 12.88, 13.44 and 13.36 us at tt, ss and ff (Lock time above).
 
 The final gear's table by band was sized again on the new plant files (`python3 -m model.sizing --table` with the three ring logs and the three plant files). The tracking bandwidth at 6 ps, `lock.settle_bandwidth` at GAIN 4 at 4caef74, is within the 240 to 360 kHz of tracking_bandwidth_6ps at every N and corner:
 

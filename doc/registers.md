@@ -12,10 +12,10 @@ After reset CTRL reads 2h, so the sequencer starts by itself:
 
 1. WAIT: the ring's regulator is on, injection is off, and `band` and `dac` show the BAND and DAC presets for `REG_WAIT` cycles (50, 1 us).
 2. BAND: with injection off and the DAC at 512, a successive approximation over the five band bits counts `div4` and picks the band nearest the target.
-3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count 3/16 above 32N is interpolated.
+3. FINE: at that band the ring is counted at code 0 and at code 1023, and the code for a count of 28N is interpolated.
 4. TRACK: injection turns on, the integrator starts from the band and code found, and `lock` rises after a good window in the final gear.
 
-With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 488 (the twin on a monotonic band table, tests/test_twin.py).
+With every count ready three edges after its gate falls, which is the shortest the crossing allows, the band search starts at edge 52 after reset release, the fine search at edge 199 and tracking at edge 450 (the twin on a monotonic band table, tests/test_twin.py).
 
 | State | Code | `ldo_en` | `inj_en` | `band` | `dac` | `cal_fail` |
 |---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ A count that does not arrive reads as 0, which keeps every bit, so a ring that d
 
 ## Fine search
 
-At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (8) the ring is counted over 128 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 32N. The fastest band end at ff (1543.6 MHz) counts 988, within the counter's 10 bits.
+At the chosen band the DAC goes to 0, and `FINE_SETTLE` cycles later (5) the ring is counted over 112 cycles (c0). The DAC then goes to 1023 and, after the same settling, is counted again (c1). The target is T = 28N, a quarter of the count's length times N. The fastest band end at ff (1543.6 MHz) counts 864, within the counter's 10 bits.
 
-The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is the one for a count `FINE_OFFSET` sixteenths above T (3): round((T + 3/16 - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((1023 (16 (T - c0) + 3) + 8d) / 16d) with d = c1 - c0, and held at 1023 when the aim lies past the upper end. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and a quotient of 1024 or more leaves every bit set. TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
+The sequencer goes to FAIL if c1 <= c0, T < c0 or T > c1, because the band cannot reach the target at either DAC end. Otherwise the code is the one for a count `FINE_OFFSET` sixteenths above T (0, so the aim is T itself): round((T + FINE_OFFSET / 16 - c0) x 1023 / (c1 - c0)) with halves rounded up, computed as floor((1023 (16 (T - c0) + FINE_OFFSET) + 8d) / 16d) with d = c1 - c0, and held at 1023 when a non-zero offset puts the aim past the upper end. A restoring divider takes one quotient bit a cycle, MSB first, for 10 cycles after the edge that takes c1, and a quotient of 1024 or more leaves every bit set. TRACK is entered on the 11th edge with the accumulator loaded as {code, 1000000b}. The DAC stays at 1023 while the divider runs.
 
-The aim puts the count's residual of one count either way at 0.81 of a count slow to 1.19 counts fast. One count is 0.20 % at N = 16, and the pull at ss holds 0.37 % of a slow ring and 0.51 % of a fast one there. With a 64-cycle count the fast residual had reached the edge of that pull (doc/failures/logic-fine-count-pull-range.md).
+With no offset the count's residual of one count either way leaves the ring from one count slow to one count fast. One count is 0.22 % at N = 16, and the pull at ss holds 0.37 % of a slow ring and 0.51 % of a fast one there. With a 64-cycle count the fast residual had reached the edge of that pull (doc/failures/logic-fine-count-pull-range.md).
 
 ## Frequency counter
 
@@ -197,11 +197,11 @@ Every parameter is a parameter of `oshen_tick_logic` and a keyword of `model.twi
 | `PULL_IN_WAIT` | 12 | pulses after injection on whose decisions are not used |
 | `REG_WAIT` | 50 | cycles of the ring regulator's wait |
 | `BAND_SETTLE` | 4 | cycles from a band change to its count's gate |
-| `FINE_SETTLE` | 8 | cycles from a DAC change to its count's gate |
+| `FINE_SETTLE` | 5 | cycles from a DAC change to its count's gate |
 | `COUNT_TIMEOUT` | 6 | edges after the gate falls that wait for `count_ready` |
 | `LOCK_WINDOW` | 128 | final-gear edges of a lock window |
 | `END_LIMIT` | 64 | final-gear edges at a DAC end that lose lock |
-| `FINE_OFFSET` | 3 | sixteenths of a count that the fine search aims above 32N |
+| `FINE_OFFSET` | 0 | sixteenths of a count that the fine search aims above 28N |
 | `ACQ_REVERSALS` | 2 | held reversals that end the acquisition gear (1 to 3) |
 
 ## Crossings seen by the reference domain
@@ -227,7 +227,7 @@ In ngspice the logic runs in d_cosim through `oshen_tick_cosim`, which has one i
 
 ## Tests
 
-- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 88). It also covers the torn preset, both failed attempts and `cal_fail`, lock 128 edges after the gear changes, no lock after a slip at edge 127 of the first window, loss of lock by a slip and by a stopped reference, the final gear's step at every band at GAIN 0, 3, 4 and 7 against a copy of the table written out in the bench, and a search with `div4` stopped. `make rtl-check` at the commit that added the window's slip check printed `103 passed, 0 failed`.
+- `make rtl-check` runs the Icarus testbench around a behavioural ring whose phase error loses 0.3 of itself at every pulse and gains the code's distance from the null every cycle. The bench forces patterns of late, early and missing decisions and compares the accumulator, the gear and the slip count with a reference written out in the bench at every edge in TRACK. Its `div4` follows a table of periods that divide every count window, so the search from reset has known counts, a tie and a known code (band 14, code 307). It also covers the torn preset, both failed attempts and `cal_fail`, lock 128 edges after the gear changes, no lock after a slip at edge 127 of the first window, loss of lock by a slip and by a stopped reference, the final gear's step at every band at GAIN 0, 3, 4 and 7 against a copy of the table written out in the bench, and a search with `div4` stopped. `make rtl-check` (inside `make test`) at 3ffd516 printed `103 passed, 0 failed`.
 - tests/test_twin.py holds the twin's rules with known answers, and tests/test_twin_agreement.py runs four Icarus runs of random and scripted stimulus (20000 and 15000 edges, default and short parameters) and compares every output of the RTL with the twin at every edge. It also runs the logic with `div4` at 11 fixed periods and phases, some with edges on the reference's edges, and checks that `frequency_count` gives the RTL's count and the edge of its `count_ready` for every window.
 - `benches/reset.py` (bench `reset`) holds 12 input patterns through reset, with `div4` running and stopped, and reads every output bit and every register for X or Z, during reset and after the synchroniser's release. `signoff sim signoff/oshen_tick.toml reset --corner tt` printed `unknown_outputs = 0` and `outputs_checked = 4656`.
 
@@ -254,7 +254,7 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 
 | Case | Drives | Passes when |
 |---|---|---|
-| lock_CORNER_nN_RESIDUAL_pPHASE, 120 cases | tt, ss and ff, N = 12 to 16. At the first pulse of every injection run the ring's error at the band and code just loaded is set to plus or minus one count of the 128-cycle count, and its phase to 0, 90, 180 or 270 degrees of the ring period from the lock point | lock flag within 1500 cycles of reset release, held for 128 more, the pulse phase within 10 ps of its last value over them, and no FAIL on the way |
+| lock_CORNER_nN_RESIDUAL_pPHASE, 120 cases | tt, ss and ff, N = 12 to 16. At the first pulse of every injection run the ring's error at the band and code just loaded is set to plus or minus one count of the 112-cycle count, and its phase to 0, 90, 180 or 270 degrees of the ring period from the lock point | lock flag within 1500 cycles of reset release, held for 128 more, the pulse phase within 10 ps of its last value over them, and no FAIL on the way |
 | slip | tt, N = 16. After lock the ring is kicked by 0.6 of its period at one pulse | lock falls within 8 cycles, EVENTS holds LOST and slip, the search runs and locks again |
 | harmonic | tt, N = 14. In every injection run the ring runs at 15/14 of its code's frequency | lock never rises, a second search follows the first attempt, and FAIL comes within 6000 cycles with lock low and injection off |
 | unreachable | tt with every band at half its frequency, N = 16 | FAIL within 1500 cycles and held for 64, lock low, injection off, TRACK never entered |
@@ -266,12 +266,12 @@ A mismatch fails the case, and so does a gate whose count never comes or an unkn
 
 `signoff sim signoff/oshen_tick.toml logic --corner tt` prints `failures` and `cases`, and a line per case on stderr. `LOGIC_CASES` (shell patterns separated by commas, for example `lock_tt_*,slip`) runs a subset while working. A case that does not run or writes no record counts as a failure, and a missing iverilog, vvp or cocotb, a simulation that stops early or a results file that cannot be read fails the bench. The logic's fault (`tests/faults/logic_dac_low_commit.patch`) writes DAC_LO straight into the preset and restarts on it, and write_dac catches it.
 
-`signoff sim signoff/oshen_tick.toml logic --corner tt` (`make logic`) at commit 4caef74, on the committed plant files, printed `failures = 0` and `cases = 128`. The RTL agreed with the twin at every edge of every case. The harmonic case reached FAIL at 67.64 us with lock never high, reference_stop dropped lock within 96 `div4` edges, and dac_end lost lock after exactly 64 cycles at 1023.
+`signoff sim signoff/oshen_tick.toml logic --corner tt` (`make logic`) at commit 3ffd516, on the committed plant files, printed `failures = 0` and `cases = 128`. The RTL agreed with the twin at every edge of every case. The harmonic case reached FAIL at 66.12 us with lock never high, reference_stop dropped lock within 96 `div4` edges, and dac_end lost lock after exactly 64 cycles at 1023.
 
 | Corner | Lock cases passed | Latest settled phase | Latest lock flag |
 |---|---|---|---|
-| tt | 40 of 40 | 10.96 us (lock_tt_n15_plus_p90) | 13.50 us (lock_tt_n15_plus_p90) |
-| ss | 40 of 40 | 12.02 us (lock_ss_n15_plus_p90) | 14.24 us (lock_ss_n15_plus_p90) |
-| ff | 40 of 40 | 11.40 us (lock_ff_n12_plus_p90) | 14.12 us (lock_ff_n12_plus_p90) |
+| tt | 40 of 40 | 10.32 us (lock_tt_n14_minus_p0) | 12.88 us (lock_tt_n15_minus_p0) |
+| ss | 40 of 40 | 11.22 us (lock_ss_n12_plus_p0) | 13.52 us (lock_ss_n15_plus_p90) |
+| ff | 40 of 40 | 10.80 us (lock_ff_n12_minus_p0) | 13.36 us (lock_ff_n12_minus_p0) |
 
-These are the logic's defaults (ACQ 8, pull-in wait 12, fine settle 8, fine counts of 128 cycles aimed 3/16 of a count high, lock window 128, the band table) on the model. The bench takes its times from reset release and settles the phase on its own rule (10 ps of the last value), so they differ a little from the model bench's lock rows, which judge them.
+These are the logic's defaults (ACQ 8, pull-in wait 12, fine settle 5, fine counts of 112 cycles aimed at 28N, lock window 128, the band table) on the model. The bench takes its times from reset release and settles the phase on its own rule (10 ps of the last value), so they differ a little from the model bench's lock rows, which judge them.
