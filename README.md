@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet) and comes from `bash .ci/run` in a clean clone of dfc830c with an empty HOME, on 8 cores: 95.9 minutes of wall time, 522.6 CPU minutes of user time and 3.3 of system time (the spec check 3784 s, the fault check 1928 s, which caught both faults), ending SIGNOFF OPEN with exit 0 (doc/failures/ci-cpu-budget.md, seventh pass). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). The jitter and tracking-bandwidth figures are estimates from .noise and impulse sensitivity through the sampled loop model. The ring, ldo, spur, power, split and ripple figures equal those of the clean-clone run of f11e1d7 to the printed digit, since their circuits and decks have not changed.
+Every figure below is on the schematic (no block is drawn yet) and comes from `bash .ci/run` in a clean clone of 65f344c with an empty HOME, on 8 cores: 114.6 minutes of wall time, 657.8 CPU minutes of user time and 3.8 of system time (the spec check 4807 s, the fault check 2007 s, which caught both faults), ending SIGNOFF OPEN with exit 0 (doc/failures/ci-cpu-budget.md, eighth pass). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). The jitter and tracking-bandwidth figures are estimates from .noise and impulse sensitivity through the sampled loop model. The ring, ldo and ripple figures equal those of the clean-clone run of f11e1d7 to the printed digit, since their circuits and decks have not changed. The spur and power come from the bracket decks' ten judged cycles.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -37,12 +37,12 @@ Every figure below is on the schematic (no block is drawn yet) and comes from `b
 | lock_range (the project's own) | at least 0.507 % | 0.558 | 0.375 | 0.803 | loop (pull deck) | unmet at ss, listed |
 | lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
 | split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -38.2 | -36.7 | loop (the worse bracket deck) | met |
-| power at 800 MHz from 1.8 V | at most 10 mW | 8.59 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.18 at ff, not judged) |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -38.1 | -37.4 | -36.7 | loop (the worse bracket deck) | met |
+| power at 800 MHz from 1.8 V | at most 10 mW | 8.60 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.19 at ff, not judged) |
 | ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
-| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 11.10 | 12.08 | 11.48 | model | met |
-| lock_flag_time | at most 15 us | 13.50 | 14.32 | 14.12 | model | met |
-| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.3 | 203.4 | 254.8 | model | unmet at tt and ss, listed |
+| lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.38 | 11.48 | 10.82 | model | met |
+| lock_flag_time | at most 15 us | 12.88 | 13.44 | 13.36 | model | met, and within the design's 13.5 us at every corner |
+| tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.4 | 203.4 | 254.9 | model | unmet at tt and ss, listed |
 | tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 354.9 | 284.5 | 269.4 | model | met |
 | jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.47 | 8.39 | 7.00 | model | met at tt and ff, unmet at ss, listed; stretch missed |
 | model_agreement, 100 ps reference step | at most 20 % | 5.0 | 3.0 | 5.7 | loop | met |
@@ -51,11 +51,11 @@ Every figure below is on the schematic (no block is drawn yet) and comes from `b
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
 | duty, flow rows | | | | | | not built, listed in signoff/pending |
 
-The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). Its pull curve is the pull deck's in the loop's own conditions, the same deck at the same band and code that the loop bench compares with the transistors, so both benches print beta 0.598, 0.401 and 0.866 and the lock point 33.3, 44.8 and 15.2 ps after the ring's crossing at tt, ss and ff. The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (28N, with no offset) and 16 injection-on phases. On that curve the pull's delay side at ss holds only about one count of a 64-cycle count, so the fine search counts 112 cycles at each DAC end with 5 cycles of settling, which costs 1.64 us of lock time against the 64-cycle count (Logic: the fine search's residual reached the edge of the pull range at ss). The table's lock rows come from the run of dfc830c, whose logic counted 128 cycles and flagged at 14.32 and 14.12 us at ss and ff; that run has not been repeated with the 112-cycle count. `make model-lock` at 3ffd516 (model, on the committed plant files) reads lock_time 10.38, 11.48 and 10.82 us and the flag at 12.88, 13.44 and 13.36 us at tt, ss and ff, within the 13.5 us target at every corner.
+The model rows come from the model bench (`benches/model.py`): the blocks on the schematic through `signoff sim`, then the sampled loop model of `model/loop.py` closed around the logic's bit-true twin (`model/twin.py`). Its pull curve is the pull deck's in the loop's own conditions, the same deck at the same band and code that the loop bench compares with the transistors, so both benches print beta 0.598, 0.401 and 0.866 and the lock point 33.3, 44.8 and 15.2 ps after the ring's crossing at tt, ss and ff. The lock rows are the worst over N = 12 to 16, fine-count residuals of plus and minus one count around the fine search's aim (28N, with no offset) and 16 injection-on phases. On that curve the pull's delay side at ss holds only about one count of a 64-cycle count, so the fine search counts 112 cycles at each DAC end with 5 cycles of settling, which costs 1.64 us of lock time against the 64-cycle count (Logic: the fine search's residual reached the edge of the pull range at ss). The sign-off run's lock rows equal `make model-lock` at 3ffd516 on the committed plant files (model): the flag comes by 13.5 us at every corner, 0.06 us inside it at ss, where the 128-cycle count of dfc830c flagged at 14.32 us. A settle of 5 cycles starts the count before the DAC has settled at ss, so the figure leans on the model's DAC path: with its delay and time constant 1.15 times as long, the flag reads 13.68 us at ss (doc/failures/logic-fine-count-pull-range.md).
 
 The phase-step comparison takes the first correction, the residual summed over the five cycles after the step with the ring's own drift as the floor, and the decay constant where both recoveries can be fitted (doc/loop.md, What is compared). The model's pull runs on straight lines between the measured points beyond the lock point's cubic, since a smooth fit rounded off the pull's knee at ff (doc/failures/model-pull-knee.md).
 
-The whole transistor deck with the logic in d_cosim (`make loop`) and the split's transistor half have their records in doc/loop.md. The split's settling run is not built, so no sign-off run prints loop.locked. In the clean-clone run of f11e1d7 the bracket decks held static codes 4 LSB either side of the whole deck's null: every judged decision read early in both decks at tt and ss, so split_bracket is missed (signoff/pending), and the worse deck gave -38.2 dBc and 8.59 mW at tt. The power excludes the logic, which runs in d_cosim, and the reference source.
+The whole transistor deck with the logic in d_cosim (`make loop`) and the split's transistor half have their records in doc/loop.md. The split's settling run is not built, so no sign-off run prints loop.locked. In the clean-clone run of 65f344c the bracket decks held static codes 4 LSB either side of the whole deck's null for ten judged cycles: all 11 decisions read early in both decks at tt and ss, and 10 of 11 read late below the null at ff, so split_bracket is missed (signoff/pending), and the worse deck gave -38.1 dBc and 8.60 mW at tt. The power excludes the logic, which runs in d_cosim, and the reference source.
 
 doc/plots/tuning.png shows the ring bench's band table at the three corners from the first transistor loop's run, and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop of that run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
 

@@ -167,3 +167,25 @@ No more ngspice processes than cores ran at once in this run (benches/deck.py ta
 After this run the model bench starts its pull deck and its reference noise deck beside the ring's search, since neither needs the settle points (benches/model.py). A `signoff sim` of the model bench at ss with that change is recorded below; no clean-clone run of it was made.
 
 `signoff sim signoff/oshen_tick.toml model --corner ss` at c86706c (the pull and reference noise decks beside the search), alone on the machine, printed all 100 figures of the clean-clone run's model bench at ss to the printed digit. It took 30.4 minutes of wall time and 44.6 CPU minutes of user time (cpu_minutes 44.8), against 35.8 in the clean-clone run, with its pull deck alone for its last 16 minutes. A deck's CPU time on this machine therefore moves by a quarter or more between runs, and only the figures were compared.
+
+## Eighth pass: ten judged bracket cycles, on a slower machine
+
+`bash .ci/run` in a clean clone of 65f344c (empty HOME, 8 cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 114.6 minutes of wall time, 657.8 CPU minutes of user time and 3.8 of system time. The spec check took 4807 s and the fault check 2007 s, which caught both faults. Against the run of 18a0e8f (500.5 CPU minutes) that is 1.32 times the CPU time, and against dfc830c's (522.6) 1.26 times, so the aim of no more CPU time than 18a0e8f's is missed on this run.
+
+The only deck that changed is the bracket deck, which now runs 19 reference cycles in place of 25 (ten judged cycles, as the specification words the transistor half). The logic's 112-cycle fine count changes no deck. Every unchanged deck cost more than in dfc830c's run:
+
+| Bench, CPU minutes | tt | ss | ff | against dfc830c's run |
+|---|---|---|---|---|
+| loop | 82.9 | 90.9 | 89.5 | 1.23 |
+| of it, null search, phase step, pull, free, upper and lower bracket deck | 3.4, 11.8, 28.2, 11.5, 14.1, 13.8 | 4.1, 17.3, 28.9, 12.2, 12.0, 16.3 | 5.1, 11.0, 29.6, 12.7, 15.5, 15.5 | phase step, pull and free 1.31 to 1.46, bracket decks 1.02 |
+| model | 46.9 | 48.0 | 49.2 | 1.36 |
+| ripple | 19.2 | 19.8 | 24.0 | 1.44 |
+| ring | 19.1 | 14.6 | 15.9 | 1.46 |
+| cell | 1.5 | 1.1 | 1.2 | 1.25 |
+
+- The decks that did not change took 1.31 to 1.46 times their CPU time in dfc830c's run, on the same machine with the same number of processes at once. The bracket decks, at 19 cycles of 25, took 1.02 times theirs, which at that slowing is about 0.74 of the decks' earlier cost.
+- Scaled by the unchanged decks' 1.31 to 1.46, the run would have cost about 450 to 505 CPU minutes as the machine ran for dfc830c's run, 0.90 to 1.01 of 18a0e8f's. That is an estimate, not a measurement.
+- The model benches started 41 minutes into the spec check (26 in dfc830c's run), behind the ring, loop, ripple and ldo benches, and the spec check ended on their pull decks. The fault check ended on its three pull decks alone, with five cores idle for about its last 20 minutes.
+- 114.6 minutes is inside CI's 120 only by 5.4 minutes. The pull deck (39 reference edges of the whole deck at 200 steps a period) is the longest single run, and it runs twice in a row on the critical path, once in the spec check's model bench and once in the fault check's.
+
+Tried and not kept: the DAC-path deck's step guessed at 240 ns in place of 200 ns, which would have saved the plain 600 ns run and the second step deck at ss (about 7 CPU minutes there, in the model bench and again in the fault's). A `signoff sim` of the model bench at tt and ss (the benches of 85dd3d2 with the guess changed) moved the fitted delay from 10.07 to 11.60 ns at tt and from 14.91 to 16.07 ns at ss, because the step came later in the start-up drift, and with the 112-cycle count the flag at ss read 13.52 us at N = 14 on that plant (`python3 -m model.sizing --current`, model), over the 13.5 us design target. The guess stays at 200 ns.
