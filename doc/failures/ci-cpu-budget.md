@@ -186,6 +186,7 @@ The only deck that changed is the bracket deck, which now runs 19 reference cycl
 - The decks that did not change took 1.31 to 1.46 times their CPU time in dfc830c's run, on the same machine with the same number of processes at once. The bracket decks, at 19 cycles of 25, took 1.02 times theirs, which at that slowing is about 0.74 of the decks' earlier cost.
 - Scaled by the unchanged decks' 1.31 to 1.46, the run would have cost about 450 to 505 CPU minutes as the machine ran for dfc830c's run, 0.90 to 1.01 of 18a0e8f's. That is an estimate, not a measurement.
 - The model benches started 41 minutes into the spec check (26 in dfc830c's run), behind the ring, loop, ripple and ldo benches, and the spec check ended on their pull decks. The fault check ended on its three pull decks alone, with five cores idle for about its last 20 minutes.
+- After that run, `signoff sim benches/long.toml pull --corner ss` at e5ccd0e, alone on the machine, took 22.7 CPU minutes (null search and pull deck) and printed the same beta, lock point and offset as the clean-clone run, where the same bench took 13.3 to 13.7 CPU minutes at 649c1d2 beside fewer processes. The machine's speed for one deck therefore moved by more than half between days, and a CPU aim read from one run on it carries that much doubt.
 - 114.6 minutes is inside CI's 120 only by 5.4 minutes. The pull deck (39 reference edges of the whole deck at 200 steps a period) is the longest single run, and it runs twice in a row on the critical path, once in the spec check's model bench and once in the fault check's.
 
 Tried and not kept: the DAC-path deck's step guessed at 240 ns in place of 200 ns, which would have saved the plain 600 ns run and the second step deck at ss (about 7 CPU minutes there, in the model bench and again in the fault's). A `signoff sim` of the model bench at tt and ss (the benches of 85dd3d2 with the guess changed) moved the fitted delay from 10.07 to 11.60 ns at tt and from 14.91 to 16.07 ns at ss, because the step came later in the start-up drift, and with the 112-cycle count the flag at ss read 13.52 us at N = 14 on that plant (`python3 -m model.sizing --current`, model), over the 13.5 us design target. The guess stays at 200 ns.
