@@ -224,12 +224,13 @@ def stop(started):
     log_file.close()
 
 
-def run_lanes(lanes, poll=1.0):
+def run_lanes(lanes, poll=1.0, finished=None):
     """Runs decks side by side, one ngspice process a lane, each lane's decks in turn.
 
     lanes is a list of lists of (path, text), or of functions that return (path, text) when the lane
-    comes to them, or None while a deck that they need has not finished. Returns the CPU minutes of
-    each deck by path. A failed deck stops the others and raises.
+    comes to them, or None while a deck that they need has not finished. finished, a set, gets the path
+    of each deck as it ends. Returns the CPU minutes of each deck by path. A failed deck stops the
+    others and raises.
     """
     queues = [list(lane) for lane in lanes]
     running, minutes = {}, {}
@@ -259,6 +260,8 @@ def run_lanes(lanes, poll=1.0):
                 ended = True
                 finish(started)
                 minutes[started[0]] = spent
+                if finished is not None:
+                    finished.add(started[0])
             if not ended:
                 time.sleep(poll)
     finally:

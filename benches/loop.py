@@ -36,17 +36,27 @@ SPUR_CYCLES = 16
 # PHASE-STEP DECK
 # The decay fit stops at the first cycle whose remaining error is under a tenth of the step, which came
 # by the fourth pulse after it at every corner, model and transistors alike, in the runs of 277fe59 and
-# f8e64ff, so 5 cycles after the step give every figure of the comparison that 8 gave. 12 cycles ahead of it let the ring pull in from
-# any phase: the untrimmed start at ss still moved the ring by 0.5 ps in the last of them. With the segmented loads
-# and the bias of 7bf5ff4 the ring at ss starts further from its lock point and the pull's delay side tops out at
-# -64 ps, so after 12 cycles it still moved 14.5 ps a cycle and ran on past the step (doc/failures/loop-step-deck-ss-pull-in.md);
-# ss takes 20 cycles, which at its 0.66 of the error left a pulse brings that under 1 ps.
-STEP_AT_CYCLES = 12
-STEP_AT_CYCLES_BY_CORNER = {"ss": 20}
+# f8e64ff, so 5 cycles after the step give every figure of the comparison that 8 gave. The deck starts in
+# lock (below), but the window's first opening at cycle 7 still moves the ring by about 25 ps at ss, which
+# moved 1.0 ps in the 12th cycle and halves a cycle; 14 cycles bring that under the comparison's 0.5 ps floor.
+STEP_AT_CYCLES = 14
 STEP_SHOWN = 5
 STEP_SETTLE_SHOWN = 8       # cycles before the step that the log shows
 STEP_S = model_step.STEP_S
 DRIFT_FLOOR_PS = 0.5         # the least drift a cycle that the comparison's floor takes
+
+# START IN LOCK
+# Reference delay per corner that lands the first pulse of a static deck on the ring's settled phase,
+# from the ring's own phase at the first pulse in the bracket and phase-step decks of 65f344c's clean-clone
+# run (452, 633 and 283 ps after its rising crossing at tt, ss and ff, settled at 34, 57 and 13 ps).
+# Without it the first pulse landed up to 600 ps from lock, and at ss the ring still pulled in over
+# the judged cycles (doc/failures/bracket-pull-in-judged-ss.md). The pull deck keeps the plain delay,
+# because its plan walks the pulse through the whole period.
+LOCK_TRIM_PS = {"tt": -418.0, "ss": -576.0, "ff": -270.0}
+# The divider's window first opens at the third pulse after the align request, and the detector's load
+# then moves the ring's settled phase by about 23 ps at ss. With the request 1.5 cycles in, the ring
+# overshot by 10 ps and the ripple deck drifted 3.4 ps over its window at ss, against 1.8 ps with it at 4.5.
+ALIGN_AT_CYCLES = 4.5
 
 # IN-DECK NULL
 # The band table's null comes from a light free-running deck at a 20 ps step. The whole deck at the
@@ -70,7 +80,8 @@ BRACKET_SIGNS = {"above": 1, "below": -1}
 
 # RIPPLE DECK
 RIPPLE_DEFAULT = "10m@5meg"
-RIPPLE_SETTLE_CYCLES = 12        # pulled in from the start by cycle 10 at ss, align request at 4.5
+RIPPLE_SETTLE_CYCLES = 12
+RIPPLE_DRIFT_PS = 2.0            # most drift over the window for a settled figure
 
 # PHASE SWEEP DECK
 # Static code at the band table's null and one align request. After SWEEP_SETTLE cycles the reference
@@ -207,9 +218,14 @@ def loop_deck(cfg, band, preset, cycles, name, delay):
                      control, cycles * T_REF, STEPS_PER_CYCLE, f"{name}.txt")
 
 
+def lock_delay(cfg):
+    """Reference delay of a static deck started in lock at the configuration's corner."""
+    return REF_DELAY + LOCK_TRIM_PS.get(cfg.get("corner"), 0.0) * 1e-12
+
+
 def static_deck(cfg, band, code, edges, title, name, saved=STEP_SAVED):
     """Static codes in place of the logic, injection on from the start and one align request."""
-    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, REF_DELAY + 4.5 * T_REF)
+    control = reference(edges, cfg["vdd"]) + "\n" + static_logic(cfg, band, code, edges[0] + ALIGN_AT_CYCLES * T_REF)
     return full_deck(cfg, f"{title} at N = {cfg['n']}, corner {cfg['corner']}", supply_line(cfg),
                      control, (len(edges) - 1) * T_REF, STEPS_PER_CYCLE, f"{name}.txt", saved)
 
@@ -233,21 +249,15 @@ def deck_null(cfg, null, wave):
     return {"null_deck": code, "null_deck_ppm": 1e6 * error / (cfg["n"] * F_REF)}
 
 
-def step_at_cycles(cfg):
-    """Reference cycles ahead of the phase step at the configuration's corner."""
-    return STEP_AT_CYCLES_BY_CORNER.get(cfg.get("corner"), STEP_AT_CYCLES)
-
-
 def step_deck(cfg, band, code):
-    at = step_at_cycles(cfg)
-    edges = reference_edges(at + STEP_SHOWN, REF_DELAY)
-    edges = [edge + (STEP_S if k >= at else 0.0) for k, edge in enumerate(edges)]
+    edges = reference_edges(STEP_AT_CYCLES + STEP_SHOWN, lock_delay(cfg))
+    edges = [edge + (STEP_S if k >= STEP_AT_CYCLES else 0.0) for k, edge in enumerate(edges)]
     return static_deck(cfg, band, code, edges, "reference phase step", "step")
 
 
 def bracket_deck(cfg, band, code, name):
-    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, REF_DELAY), f"static code {code}", name,
-                       BRACKET_SAVED)
+    return static_deck(cfg, band, code, reference_edges(BRACKET_CYCLES, lock_delay(cfg)), f"static code {code}",
+                       name, BRACKET_SAVED)
 
 
 # MEASUREMENT
@@ -344,15 +354,15 @@ def measure_loop(cfg, wave, null, judged):
     }
 
 
-def measure_step(cfg, wave):
+def measure_step(cfg, wave, delay=REF_DELAY):
     """Ring phase against the reference grid of before the step, half a reference cycle after each pulse,
-    where the ring has long settled from it and no pulse has yet moved it."""
+    where the ring has long settled from it and no pulse has yet moved it. delay is the deck's first
+    reference edge."""
     period = cfg["period"]
     t = wave["time"]
-    at = step_at_cycles(cfg)
-    first = at - STEP_SETTLE_SHOWN
-    last = at + STEP_SHOWN - 1
-    samples = REF_DELAY + T_REF * (np.arange(first - 1, last + 1) + 0.5)
+    first = STEP_AT_CYCLES - STEP_SETTLE_SHOWN
+    last = STEP_AT_CYCLES + STEP_SHOWN - 1
+    samples = delay + T_REF * (np.arange(first - 1, last + 1) + 0.5)
     if t[-1] < samples[-1] + period:
         raise BenchError(f"the step run ends at {t[-1] * 1e9:.1f} ns, before its last sample")
 
@@ -378,8 +388,9 @@ def measure_step(cfg, wave):
 def measure_ripple(cfg, wave):
     """Peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock over one ripple period from
     RIPPLE_SETTLE_CYCLES on, and the drift of the output's phase over that period: the mean deviation of
-    one reference cycle's edges at the window's end less that at its start. The drift is printed where the
-    window holds a whole number of ripple periods, so that both cycles see the same ripple."""
+    one reference cycle's edges at the window's end less that at its start. The window must hold a whole
+    number of ripple periods, so that both cycles see the same ripple, and a drift over RIPPLE_DRIFT_PS
+    refuses the figure."""
     t = wave["time"]
     vdd = cfg["vdd"]
     _, frequency = cfg["ripple"]
@@ -396,9 +407,8 @@ def measure_ripple(cfg, wave):
     except ValueError as error:
         raise BenchError(f"ripple window: {error}") from None
     if abs(span * frequency - round(span * frequency)) > 1e-6:
-        log(f"the window of {cycles} reference cycles holds {span * frequency:.3f} ripple periods, "
-            "so no drift is printed")
-        return figures
+        raise BenchError(f"the window of {cycles} reference cycles holds {span * frequency:.3f} ripple periods, "
+                         f"so its drift can't be read, and the jitter of {figures['jitter_pp_ps']:.1f} ps is refused")
 
     n = int(round(T_REF / cfg["period"]))
     later = out_edges[out_edges >= start][:cycles * n + n]
@@ -409,6 +419,11 @@ def measure_ripple(cfg, wave):
         raise BenchError("output edges in the ripple run are not one period apart")
     deviation = later - later[0] - index * cfg["period"]
     figures["drift_ps"] = (deviation[-n:].mean() - deviation[:n].mean()) * 1e12
+    log(f"ripple window from cycle {RIPPLE_SETTLE_CYCLES}: jitter {figures['jitter_pp_ps']:.2f} ps peak to peak, "
+        f"drift {figures['drift_ps']:+.2f} ps")
+    if not abs(figures["drift_ps"]) <= RIPPLE_DRIFT_PS:
+        raise BenchError(f"the output drifted {figures['drift_ps']:+.2f} ps over the ripple window, more than "
+                         f"{RIPPLE_DRIFT_PS:g} ps, so the ring had not settled and the jitter is refused")
     return figures
 
 
@@ -529,15 +544,10 @@ def loop_bench(cfg):
 
     # DECKS
     # One ngspice process a lane, three at most. The bracket decks need the whole deck's null, so one
-    # follows the null deck in its lane and the other follows the pull deck once that null is known.
+    # follows the null deck in its lane and the other follows the phase-step deck once that null is known.
     names = ("step", "pull", "free", "loop", "above", "below")
     paths = {name: cfg["dir"] / f"{name}.sp" for name in names}
-    lanes = []
-    if cfg["n"] == pull.N:
-        pull_text, measure_pull = pull.pull_run(cfg, band, code)
-        lanes += [[(paths["step"], step_deck(cfg, band, code))], [(paths["pull"], pull_text)]]
-    else:
-        log(f"the phase-step comparison runs at N = {pull.N} only, so the step and pull decks are not run")
+    finished = set()
     in_deck = {}
 
     def deck_centre():
@@ -546,15 +556,23 @@ def loop_bench(cfg):
         return int(round(in_deck["null_deck"]))
 
     def bracket(name):
+        if paths["free"] not in finished:
+            return None
         return (paths[name], bracket_deck(cfg, band, deck_centre() + BRACKET_SIGNS[name] * PRESET_OFFSET_LSB, name))
 
+    lanes = []
+    if cfg["n"] == pull.N:
+        pull_text, measure_pull = pull.pull_run(cfg, band, code)
+        lanes += [[(paths["pull"], pull_text)], [(paths["step"], step_deck(cfg, band, code))]]
+    else:
+        log(f"the phase-step comparison runs at N = {pull.N} only, so the step and pull decks are not run")
     if whole:
         preset = code + PRESET_OFFSET_LSB
         cycles = int(os.environ.get("LOOP_CYCLES", LOOP_CYCLES))
         lanes.insert(0, [(paths["loop"], loop_deck(cfg, band, preset, cycles, "loop", phase_delay(cfg)))])
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
     elif split:
-        below = [lambda: bracket("below") if in_deck else None]
+        below = [lambda: bracket("below")]
         if lanes:
             lanes[-1] += below
         else:
@@ -562,14 +580,14 @@ def loop_bench(cfg):
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free")), lambda: bracket("above")])
     elif cfg["n"] == pull.N:
         lanes.append([(paths["free"], free_deck(cfg, band, code, "free"))])
-    minutes = deck.run_lanes(lanes)
+    minutes = deck.run_lanes(lanes, finished=finished)
     for name, path in paths.items():
         if path in minutes:
             figures[f"cpu_minutes_{name}"] = minutes[path]
 
     # PHASE STEP
     if cfg["n"] == pull.N:
-        measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED))
+        measured = measure_step(cfg, deck.read(cfg["dir"] / "step.txt", STEP_SAVED), lock_delay(cfg))
         pull_figures, curve = measure_pull()
         log(f"pull at band {band}, code {code}: beta {curve['beta']:.3f}, lock point {curve['lock_s'] * 1e12:.1f} ps")
         figures.update(measured)
@@ -608,7 +626,9 @@ def measure_bracket(cfg, wave):
     t = wave["time"]
     vdd = cfg["vdd"]
     ref_edges = wf.crossings(t, wave["v(ref_src)"], vdd / 2, "rise")
-    ref_edges = ref_edges[(ref_edges > BRACKET_FROM * T_REF) & (ref_edges < t[-1] - 2e-9)]
+    ref_edges = ref_edges[(ref_edges > BRACKET_FROM * T_REF) & (ref_edges < t[-1] - 2e-9)][:BRACKET_JUDGED + 1]
+    if len(ref_edges) < BRACKET_JUDGED + 1:
+        raise BenchError(f"{len(ref_edges)} reference edges from cycle {BRACKET_FROM} on, {BRACKET_JUDGED + 1} needed")
     detector = wf.decisions(t, wave["v(early)"], wave["v(valid)"], ref_edges - 1e-9, 0.75)
     early, late, none = (int(np.count_nonzero(detector == value)) for value in (1, -1, 0))
     out_edges = wf.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
@@ -803,7 +823,7 @@ def ripple_bench(cfg):
     searched = deck.cpu_minutes()
     _, frequency = cfg["ripple"]
     cycles = RIPPLE_SETTLE_CYCLES + math.ceil(F_REF / frequency) + 1
-    edges = reference_edges(cycles, REF_DELAY)
+    edges = reference_edges(cycles, lock_delay(cfg))
     deck.run(cfg["dir"] / "ripple.sp", static_deck(cfg, null["band"], null["code"], edges, "supply ripple", "ripple"))
     figures = measure_ripple(cfg, deck.read(cfg["dir"] / "ripple.txt", ["v(clk_out)"]))
     figures.update({"band": null["band"], "code": null["code"], "cpu_minutes_search": searched - before,

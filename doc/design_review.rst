@@ -560,6 +560,32 @@ bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias ben
        3.0 and 5.7 % at tt, ss and ff from the phase-step deck at 4a7129b and the pull deck at
        649c1d2; the row leaves the pending list
      - yes
+   * - 46
+     - Spur and power came from the worse bracket deck, as the most that a loop settled inside
+       the bracket can show, but every decision at tt and ss read early in both decks: the loop
+       settles outside the bracket, where the static offset and the spur are larger. The whole
+       deck at tt ended 9.3 codes above the null.
+     - the spur row bounds nothing
+     - Not fixed. A settle deck at the code given by the pull deck's flip read every decision
+       early at tt and ff, so that flip is not where the loop settles, and at ss, where its
+       decisions held both signs while the pulse still moved, it read -33.8 dBc against the
+       bracket decks' -39.3 dBc (doc/failures/loop-settle-code-from-pull-flip.md). The settle
+       deck was not kept, and spur and power still come from the bracket decks, started in lock.
+     - settle deck at three corners (run, figures in the failure note); the split's settling run
+       or a phase sweep at a fixed code, not built
+     - no
+   * - 47
+     - The ripple deck settled 12 cycles from the band table's null, and at ss the phase-step deck
+       still moved 14.5 ps in its 12th cycle, so pull-in entered the ripple figure at ss (30.9 ps,
+       drift +13.6 ps over the window).
+     - ripple figure unreliable at ss
+     - The static decks start in lock by a reference delay per corner, and the ripple bench refuses
+       a figure whose drift over the window passes 2 ps (doc/loop.md, Ripple). Started in lock the
+       deck read 20.62, 18.96 and 22.56 ps with drifts of -1.55, -1.82 and -0.38 ps at tt, ss and
+       ff.
+     - tests/test_ripple.py (a drift within 2 ps either way, 2.5 ps refused either way, a window
+       of no whole number of ripple periods refused); ripple bench at three corners
+     - yes
    * - 48
      - The cell bench set vbp from a source for a 0.4 V static drop (0.20 to 0.31 V at band 31),
        while the replica holds VREG - vsw and the running ring sits at vbp 0.47 to 0.60 V.

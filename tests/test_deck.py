@@ -435,6 +435,22 @@ def test_a_deferred_deck_waits_for_the_one_it_needs(fake_ngspice):
     assert times[("start", "beside.sp")] >= times[("end", "first.sp")]
 
 
+def test_finished_decks_are_named_as_they_end(fake_ngspice):
+    """A deferred deck can wait for a deck in another lane by its path in the finished set."""
+    runs = fake_ngspice
+    first, long, after = (runs / f"{name}.sp" for name in ("first", "long", "after"))
+    finished = set()
+
+    def after_first():
+        return (after, "* after\n0.1\n") if first in finished else None
+
+    deck.run_lanes([[(first, "* first\n0.2\n")], [(long, "* long\n0.5\n"), after_first]], poll=0.05,
+                   finished=finished)
+    assert finished == {first, long, after}
+    times = {(kind, name): time for kind, name, time in events(runs)}
+    assert times[("start", "after.sp")] >= times[("end", "long.sp")] > times[("end", "first.sp")]
+
+
 def test_a_deck_that_waits_for_nothing_that_runs_fails(fake_ngspice):
     with pytest.raises(BenchError, match="waits"):
         deck.run_lanes([[lambda: None]], poll=0.05)

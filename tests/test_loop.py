@@ -118,7 +118,10 @@ def ring_wave(phase, stop, step=5e-12, pulses=None):
             "v(ref_src)": np.where(ref_phase < 0.5, VDD, 0.0), "v(pulse)": pulse}
 
 
-STEP_AT = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF
+# the synthetic ring moves late in the stepped edge's pulse, 100 ps ahead of one of its crossings, so that
+# no move lands on a crossing and adds or drops one
+MOVE = 1.15e-9
+STEP_AT = loop.REF_DELAY + loop.STEP_AT_CYCLES * T_REF + MOVE
 STEP_STOP = (loop.STEP_AT_CYCLES + loop.STEP_SHOWN) * T_REF
 
 
@@ -144,27 +147,31 @@ def test_step_response_sign_follows_the_ring():
 
 def test_step_response_reads_a_ring_still_settling_before_the_step():
     # 8 ps a cycle later until the step
-    wave = ring_wave(lambda t: 8e-12 * np.floor(np.minimum(t, STEP_AT) / T_REF), STEP_STOP)
+    wave = ring_wave(lambda t: 8e-12 * np.floor((np.minimum(t, STEP_AT) - loop.REF_DELAY - MOVE) / T_REF), STEP_STOP)
     figures = loop.measure_step({"period": T0, "vdd": VDD}, wave)
     assert figures["step_settle_ps"] == pytest.approx(8, abs=0.05)
 
 
-def test_step_response_at_ss_reads_after_its_longer_settling():
-    at = loop.STEP_AT_CYCLES_BY_CORNER["ss"]
-    assert at > loop.STEP_AT_CYCLES
-    step_at = loop.REF_DELAY + at * T_REF
+def test_step_response_reads_on_the_deck_own_delay():
+    trim = loop.LOCK_TRIM_PS["ss"] * 1e-12
+    step_at = loop.REF_DELAY + trim + loop.STEP_AT_CYCLES * T_REF + MOVE
 
     def later(t):
         cycles = np.clip((t - step_at) / T_REF, 0, None)
         return np.where(t > step_at, 100e-12 * (1 - 0.5 ** np.ceil(cycles)), 0.0)
 
-    wave = ring_wave(later, (at + loop.STEP_SHOWN) * T_REF)
-    figures = loop.measure_step({"period": T0, "vdd": VDD, "corner": "ss"}, wave)
+    pulses = loop.REF_DELAY + trim + 1e-9 + T_REF * np.arange(loop.STEP_AT_CYCLES + loop.STEP_SHOWN + 1)
+    wave = ring_wave(later, STEP_STOP, pulses=pulses)
+    figures = loop.measure_step({"period": T0, "vdd": VDD}, wave, loop.REF_DELAY + trim)
     got = [figures[f"step_phase_ps_{k}"] for k in range(loop.STEP_SHOWN)]
     assert got == pytest.approx([100 * (1 - 0.5 ** (k + 1)) for k in range(loop.STEP_SHOWN)], abs=0.05)
-    # the same wave read on the 12-cycle grid of the other corners sees no step where it looks
-    other = loop.measure_step({"period": T0, "vdd": VDD, "corner": "tt"}, wave)
-    assert other["step_phase_ps_0"] == pytest.approx(0, abs=0.05)
+
+
+def test_lock_delay_by_corner():
+    assert loop.lock_delay({"corner": "ss"}) == pytest.approx(loop.REF_DELAY + loop.LOCK_TRIM_PS["ss"] * 1e-12)
+    assert loop.lock_delay({"corner": "nocorner"}) == loop.REF_DELAY
+    # every trim lands within half a ring period of the plain delay
+    assert all(abs(trim) * 1e-12 < T0 / 2 for trim in loop.LOCK_TRIM_PS.values())
 
 
 def test_step_response_rejects_a_short_run():
@@ -380,6 +387,12 @@ def test_measure_bracket_without_vbp_fails():
     del wave["v(vbp)"]
     with pytest.raises(KeyError):
         loop.measure_bracket(cfg, wave)
+
+
+def test_measure_bracket_of_a_deck_that_ends_early_fails():
+    cfg = {"vdd": VDD, "n": N, "period": T0}
+    with pytest.raises(BenchError, match="reference edges"):
+        loop.measure_bracket(cfg, locked_wave(30e-12, 4e-12, cycles=loop.BRACKET_CYCLES - 2))
 
 
 # PHASE SWEEP DECK

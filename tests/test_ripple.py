@@ -189,18 +189,25 @@ def test_ripple_drift_of_a_settled_clock_is_zero():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_ripple_drift_of_a_clock_still_pulling_in(sign):
-    # 1 ps a reference cycle on top of the ripple: 10 ps over the 10-cycle window, with its sign
-    wave = clock_wave(lambda t: 6e-12 * np.sin(2 * np.pi * 5e6 * t) + sign * 1e-12 * t / T_REF, run_stop())
+def test_ripple_drift_within_the_bound_keeps_its_sign(sign):
+    # 0.15 ps a reference cycle on top of the ripple: 1.5 ps over the 10-cycle window
+    wave = clock_wave(lambda t: 6e-12 * np.sin(2 * np.pi * 5e6 * t) + sign * 0.15e-12 * t / T_REF, run_stop())
     figures = loop.measure_ripple(ripple_cfg(), wave)
-    assert figures["drift_ps"] == pytest.approx(sign * 10, abs=0.1)
+    assert figures["drift_ps"] == pytest.approx(sign * 1.5, abs=0.05)
 
 
-def test_ripple_without_a_whole_number_of_periods_prints_no_drift():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_of_a_clock_still_pulling_in_is_refused(sign):
+    # 0.25 ps a reference cycle: 2.5 ps over the window, past the 2 ps bound either way
+    wave = clock_wave(lambda t: 6e-12 * np.sin(2 * np.pi * 5e6 * t) + sign * 0.25e-12 * t / T_REF, run_stop())
+    with pytest.raises(BenchError, match="drifted [+-]2.50 ps"):
+        loop.measure_ripple(ripple_cfg(), wave)
+
+
+def test_ripple_without_a_whole_number_of_periods_is_refused():
     wave = clock_wave(lambda t: 6e-12 * np.sin(2 * np.pi * 3e6 * t), run_stop(3e6))
-    figures = loop.measure_ripple(ripple_cfg(3e6), wave)
-    assert "drift_ps" not in figures
-    assert figures["measured_ripple_periods"] == pytest.approx(17 * T_REF * 3e6)
+    with pytest.raises(BenchError, match="17 reference cycles holds 1.020 ripple periods"):
+        loop.measure_ripple(ripple_cfg(3e6), wave)
 
 
 def test_ripple_run_that_ends_with_the_window_fails():
@@ -241,6 +248,11 @@ def test_ripple_bench_runs_static_codes_without_the_logic(tmp_path, monkeypatch)
     assert stop == pytest.approx((loop.RIPPLE_SETTLE_CYCLES + 11) * T_REF)
     assert figures["band"] == 31 and figures["code"] == 722
     assert figures["jitter_pp_ps"] == pytest.approx(0, abs=0.05)
+    # started in lock: the reference's first edge at the corner's trimmed delay
+    first = loop.REF_DELAY + loop.LOCK_TRIM_PS["ss"] * 1e-12
+    assert f"{first:.6e} 0 {first + 1e-9:.6e} 1.71" in text
+    align = first + loop.ALIGN_AT_CYCLES * T_REF
+    assert f"vlalign_a lalign_a 0 pwl(0 1.71 {align:.4e} 1.71 {align + 30e-12:.4e} 0 " in text
 
 
 def test_ripple_bench_refuses_a_bad_ripple(tmp_path, monkeypatch):

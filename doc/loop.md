@@ -21,7 +21,7 @@ The reference source is delayed per corner so that the first pulse lands about a
 
 The loop bench compares the sampled loop model with the transistors on the ring's recovery from a 100 ps reference phase step at N = 16 (loop.agreement_pct, at most 20 %), at every corner. Two decks at the band table's null serve the comparison, and a third gives the model its free-running error:
 
-- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles. After 12 reference cycles (20 at ss, where the ring pulls in from further away) the reference edges move 100 ps later, and the deck runs 5 cycles more.
+- The phase-step deck holds the same blocks as the whole deck with static codes in place of the logic, injection on from the start and one align request after 4.5 cycles, and it starts in lock (Static decks started in lock, below). After 14 reference cycles at every corner the reference edges move 100 ps later, and the deck runs 5 cycles more. Until 2026-12-25 it started untrimmed and ran 12 cycles ahead of the step, 20 at ss, where the ring pulled in from 340 ps away. Started in lock with 12 cycles, the ring at ss still moved 1.0 ps in the last cycle before the step, the end of its move when the window first opens, which raised the comparison's floor to 1.0 % (agreement 4.76, 3.62 and 5.66 % at tt, ss and ff, `signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff`), so the deck takes 14.
 - The pull deck in the loop's own conditions (`benches/pull.py`, Pull deck below), whose curve the model takes. The bench prints that deck's figures as loop.pull_*, which the detector_offset and lock_range rows read. The model bench runs the same deck at the same band and code, so the model rows and the comparison read one curve.
 - The null deck (free-running whole deck at the same code), whose error against 16 x 50 MHz (null_deck_ppm) the model's ring is given.
 
@@ -71,9 +71,22 @@ Transistors: the phase-step and null decks of `signoff sim signoff/oshen_tick.to
 
 At tt the decision flip lies between pulses at -25 and +44 ps from the lock point, so the detector offset is read across a gap of 64 ps there. The offset moves with the pulse pattern: the first plan of the deck read -28.4, -32.8 and -8.5 ps at tt, ss and ff.
 
+## Static decks started in lock
+
+The phase-step, bracket and ripple decks hold static codes, so the ring pulls in from wherever the first pulse lands. With the reference at its plain delay the first pulse landed 452, 633 and 283 ps after the ring's rising crossing at tt, ss and ff, against settled phases of 34, 57 and 13 ps, and at ss the bracket decks' pulses still moved by 105 to 120 ps over their judged cycles (clean-clone run of 65f344c). The reference of these decks is now delayed by -418, -576 and -270 ps at tt, ss and ff (LOCK_TRIM_PS in `benches/loop.py`), which lands the first pulse on the settled phase. The pull deck keeps the plain delay, because its plan walks the pulse through the whole period, and the whole deck keeps its own trim, which starts it a quarter period away on purpose.
+
+The ring still moves when the divider's window first opens (cycle 7, three pulses after the align request), because the detector's sampling then loads stages 1 and 2. At ss the output's phase jumped by about 23 ps there and settled over the next five cycles. An align request at 1.5 cycles moved that step earlier, but the ring then overshot by 10 ps and the ripple deck drifted 3.4 ps over its window at ss, so the request stays at 4.5 cycles.
+
+| Bracket decks, pulse phase's change over the judged cycles (ps), upper and lower | tt | ss | ff |
+|---|---|---|---|
+| plain delay, clean-clone run of 65f344c | -13.9, -11.3 | -120.0, -105.4 | -3.8, +0.3 |
+| started in lock (`signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff`, working tree after 11300fd) | -8.8, -8.1 | -16.3, -15.4 | -3.8, +0.3 |
+
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the null, as a settled loop of about 300 kHz does against a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the pull-in.
+The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do, and starts in lock like them. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the null, as a settled loop of about 300 kHz does against a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the settling. A drift over 2 ps, or a window that does not hold a whole number of ripple periods, fails the bench and no jitter is printed.
+
+Started in lock, the deck read 20.62, 18.96 and 22.56 ps at tt, ss and ff with drifts of -1.55, -1.82 and -0.38 ps (`signoff sim signoff/oshen_tick.toml ripple --corner tt,ss,ff`, the deck of this section, schematic). From the plain delay the clean-clone run of 65f344c read 20.66, 30.94 and 22.57 ps with drifts of -1.51, +13.64 and -0.38 ps: at ss the window held the end of the pull-in, which added about 12 ps. The drift left at tt and ss is the regulators and bias still settling (vbp moves by 100 and 210 uV over the bracket decks' judged cycles there), so it sits within 0.5 ps of the bound at ss.
 
 Until f8e64ff the deck carried the logic in d_cosim. It was started at the null by register writes with GAIN = 04h (one accumulator unit a decision) and ran 24 settling cycles, because injection came on only at cycle 8 to 9. In a 35-cycle static run at ss the drift over the window fell from 31.7 ps for a window from cycle 6 to 2.1 ps from cycle 9, and stayed between -1.4 and -0.3 ps from cycle 10 to 24. The figure read 26.4 to 27.7 ps for windows from cycle 8 to 24, and the old deck read 25.3 to 27.7 ps for windows from cycle 19 to 24. Without d_cosim the deck did not get cheaper per cycle: at ss the static deck took 14.6 CPU minutes for 35 cycles against 11.6 for the old deck, likely because its pulses and detector run from cycle 0 (not tested). The saving comes from the 12 fewer cycles and the shorter search.
 
@@ -91,7 +104,7 @@ Until f8e64ff the deck carried the logic in d_cosim. It was started at the null 
 
 ## Bracket decks
 
-The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 19 reference cycles. From cycle 8 on, at 11 reference edges and over the ten cycles between them (the specification's ten reference cycles on transistors):
+The transistor half of the specification's two-run split. The loop bench runs it at every corner in the sign-off run, beside the phase-step and pull decks, and `make bracket CORNER=ss` runs it alone. The whole deck's null comes first (the null deck above), and then two decks with static codes at that null plus and minus 4 LSB, injection on from the start, one align request and 19 reference cycles, started in lock (above). From cycle 8 on, at 11 reference edges and over the ten cycles between them (the specification's ten reference cycles on transistors):
 
 - every decision must point back to the null: early above it (the ring runs fast) and late below it, with one in every cycle (bracket_towards_null);
 - every reference cycle must hold exactly N output cycles, counted as loop.locked counts them (bracket_counts_ok);
@@ -114,26 +127,26 @@ Each deck also reads the pulse as the pull deck reads it. In the gap ahead of ea
 
 A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
 
-The decks of the runs in the table below (loop bench, `signoff sim signoff/oshen_tick.toml loop --corner C`, schematic, one corner at a time; the ss and ff figures that their benches did not yet print were read from their waveforms with the bench's measures at 70ee220):
+The decks started in lock, from `signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff` with the decks of this section (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| whole deck's null, codes of the decks | 459.7; 464, 456 | 714.4; 718, 710 | 367.8; 372, 364 |
-| decisions above (early, late, none), below | 17, 0, 0; 0, 17, 0 | 17, 0, 0; 2, 15, 0 | 17, 0, 0; 17, 0, 0 |
-| worst count error, bracket_ok | 0, 1 | 0, 0 | 0, 0 |
-| spur above, below (dBc) | -37.1, -36.0 | -37.0, -35.7 | -36.3, -40.0 |
-| power (mW) | 6.85 | 6.69 | 7.52 |
-| pulse phase above, below (ps after the crossing) | 26.0, 10.3 | 17.8, 4.1 | 69.4, 52.1 |
-| pulse shift above, below (ps) | +4.70, -3.19 | +1.67, -2.92 | +15.67, +4.58 |
-| phase change over the judged pulses above, below (ps) | -5.6, -6.8 | -13.5, -18.1 | -8.3, -6.8 |
-| lock point (ps after the crossing), slope, ps a code | 16.7, 0.502, 1.97 | 12.8, 0.336, 1.71 | 45.0, 0.641, 2.16 |
-| detector's zero from the lock point (ps) | +1.5 midway | -8.7 midway | below +7.1 |
-| code of no shift (bracket_shift_null) | 459.2 | 715.1 | 360.7 |
-| vbp's drift over the judged cycles (uV), in vbp's step a code | 144, 18.9 | 293, 43.0 | 56, 6.5 |
-| vreg less vbp, drift (uV) | -0.8 | -4.9 | +0.8 |
-| the ring's slip a cycle, drift (ps), in codes | +0.34, 0.35 | +0.18, 0.32 | +0.19, 0.14 |
+| whole deck's null, codes of the decks | 368.9; 373, 365 | 578.6; 583, 575 | 245.2; 249, 241 |
+| decisions above (early, late, none), below | 11, 0, 0; 11, 0, 0 | 11, 0, 0; 11, 0, 0 | 11, 0, 0; 1, 10, 0 |
+| worst count error, bracket_ok | 0, 0 | 0, 0 | 0, 0 |
+| spur above, below (dBc) | -39.5, -38.2 | -40.4, -39.3 | -37.1, -36.7 |
+| power (mW) | 8.60 | 8.51 | 9.19 |
+| pulse phase above, below (ps after the crossing) | 39.3, 27.5 | 50.1, 38.8 | 18.8, 9.4 |
+| pulse shift above, below (ps) | +2.13, -5.32 | +1.19, -3.64 | +4.56, -6.04 |
+| phase change over the judged pulses above, below (ps) | -8.8, -8.1 | -16.3, -15.4 | -3.8, +0.3 |
+| lock point (ps after the crossing), slope, ps a code | 35.9, 0.626, 1.49 | 47.3, 0.429, 1.41 | 14.7, 1.130, 1.17 |
+| detector's zero from the lock point (ps) | below -8.5 | below -8.5 | -5.3 midway |
+| code of no shift (bracket_shift_null) | 370.7 | 581.0 | 245.6 |
+| vbp's drift over the judged cycles (uV), in vbp's step a code | 103, 4.3 | 208, 10.1 | 41, 1.4 |
+| vreg less vbp, drift (uV) | 8.3 | 36.0 | 2.3 |
+| the ring's slip a cycle, drift (ps), in codes | +0.29, 0.32 | +0.11, 0.18 | +0.29, 0.22 |
 
-vbp drifts by 56 to 293 uV over the judged cycles, 6 to 43 times the 6.8 to 8.7 uV by which one DAC code moves it, but it follows VREG, which is still settling: the loads' gate drive (vreg less vbp) moves by under 5 uV, and the ring's own slip against the reference by 0.18 to 0.34 ps a cycle, 0.14 to 0.35 codes. So the decks carry up to about a third of a code of the deck's history. The phase change over the judged pulses is the end of the pull-in from an untrimmed start, which at ss still held the first five judged pulses (doc/failures/bracket-pull-in-judged-ss.md). At ff both decks sit above the code at which the pulses leave no shift (doc/failures/bracket-centre-off-lock-ff.md).
+vbp drifts by 41 to 208 uV over the judged cycles, 1.4 to 10 times the 21 to 30 uV by which one DAC code moves it, and mostly follows VREG, which is still settling. The phase change over the judged pulses is the ring settling from the window's first opening at cycle 7, no longer a pull-in from the start. At ss it was -120 and -105 ps from the plain delay (65f344c), and the first judged decisions there came while the pulse still moved by tens of ps a cycle (doc/failures/bracket-pull-in-judged-ss.md). Started in lock, every decision at tt and ss still reads early in both decks, so the zero lies more than 4 LSB below the whole deck's null, and split_bracket stays missed at every corner.
 
 ## Detector's zero
 

@@ -6,4 +6,6 @@ The two early decisions are the lower deck's first two judged ones, and the puls
 
 Settled, the decks bracket the detector's zero at ss: early at 17.5 ps, late at 4.1 ps, with the lock point that their shifts give at 12.8 ps. The failure is the deck's start, not the detector.
 
-The fix that the specification's wording asks for is a start in lock: a reference delay per corner that puts the first pulse at the lock point (as PHASE_TRIM_PS does for the whole deck), so that the 8 cycles ahead of the judged window hold only the alignment's step. It was not run, so the trims are not set.
+## Fix
+
+The static decks start in lock: a reference delay per corner (LOCK_TRIM_PS in benches/loop.py, -418, -576 and -270 ps at tt, ss and ff) lands the first pulse on the phase at which the decks settled in the clean-clone run of 65f344c. The 8 cycles ahead of the judged window then hold only the ring's move when the window first opens. With it the bracket decks' pulses moved by -16.3 and -15.4 ps over the judged cycles at ss, against -120 and -105 ps from the plain delay (doc/loop.md, Static decks started in lock). Every decision at ss still reads early in both decks, because the detector's zero lies more than 4 LSB below the whole deck's null there with the current cell and bias.

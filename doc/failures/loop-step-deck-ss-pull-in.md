@@ -11,3 +11,5 @@ With the older loads the untrimmed start at ss left the ring moving 0.46 ps in t
 ## Fix
 
 The phase-step deck at ss settles 20 reference cycles ahead of its step in place of 12 (`STEP_AT_CYCLES_BY_CORNER` in benches/loop.py); tt and ff keep 12. From the last cycles of the run above the error left a pulse is about 0.66 of itself, so 8 more cycles bring the motion before the step under 1 ps. The deck costs about 8/17 more at ss, about 5 CPU minutes. A reference delay per corner that starts the static decks at the lock point, as PHASE_TRIM_PS does for the whole deck, would cost nothing, but needs a run at every corner to set it, and was not made.
+
+The static decks now start in lock by a reference delay per corner (doc/loop.md, Static decks started in lock), so the phase-step deck takes 14 cycles ahead of its step at every corner, 6 fewer than before at ss. The two extra cycles at tt and ff let the ring settle from the window's first opening at cycle 7, which at ss still moved it 1.0 ps in the 12th cycle.
