@@ -601,6 +601,22 @@ bench at 590f3b0 at tt, ss and ff (``signoff sim``, schematic), and the bias ben
        ratio 0.965, 0.970 and 0.960 (listed as cell_equal_swing); ring bench with the longer R
        at three corners
      - yes
+   * - 49
+     - The clean-clone sign-off run of 18a0e8f took 73.6 minutes of wall time and 500.5 CPU
+       minutes (loop 73 to 80, model 23 to 32, ripple 20 to 22, ring 17 to 18 CPU minutes a corner,
+       the fault check 767 s), with up to 23 ngspice processes on 8 cores, while CI is cut at 120
+       minutes, a machine may have fewer cores, and the drawn core and the flow are still to come.
+     - blocks every later landing
+     - Partly fixed. No more ngspice processes than cores run at once (benches/deck.py), the
+       bracket decks judge ten cycles, and the phase-step, bracket and ripple decks start in lock,
+       which cut the phase-step deck at ss from 25 to 19 cycles and the loop bench's longest lane
+       from 58 to 39 cycles. The clean-clone run of a1cf805 took 82.5 minutes and 450.1 CPU
+       minutes, against the plan's 250 and 40. The pull deck, which runs nine times, at 100 steps
+       a period moved the detector's flip by up to 34 ps, and with a walk of 10 pulses put the ss
+       flag at 13.52 us, so neither was kept (doc/failures/ci-cpu-budget.md, ninth pass).
+     - clean-clone run's CPU and wall minutes and each bench's cpu_minutes (ninth pass); the budget
+       stays open as ci_budget
+     - no
    * - 50
      - The lock flag read 13.46, 14.36 and 12.86 us at tt, ss and ff after the DAC's slower path
        through vbp at ss, where the tracking-gear work had left 12.40, 11.10 and 10.84 us. On the

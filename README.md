@@ -20,7 +20,7 @@ VDD 1.8 V -> both d2s, out_buffer, logic                 VREF 1.2 V (chip bandga
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet) and comes from `bash .ci/run` in a clean clone of 65f344c with an empty HOME, on 8 cores: 114.6 minutes of wall time, 657.8 CPU minutes of user time and 3.8 of system time (the spec check 4807 s, the fault check 2007 s, which caught both faults), ending SIGNOFF OPEN with exit 0 (doc/failures/ci-cpu-budget.md, eighth pass). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). The jitter and tracking-bandwidth figures are estimates from .noise and impulse sensitivity through the sampled loop model. The ring, ldo and ripple figures equal those of the clean-clone run of f11e1d7 to the printed digit, since their circuits and decks have not changed. The spur and power come from the bracket decks' ten judged cycles.
+Every figure below is on the schematic (no block is drawn yet) and comes from `bash .ci/run` in a clean clone of a1cf805 with an empty HOME, on 8 cores: 82.5 minutes of wall time, 450.1 CPU minutes of user time and 2.9 of system time (the spec check 3252 s, the fault check 1657 s, which caught both faults), ending SIGNOFF OPEN with exit 0 (doc/failures/ci-cpu-budget.md, ninth pass). Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). The jitter and tracking-bandwidth figures are estimates from .noise and impulse sensitivity through the sampled loop model. The ring and ldo figures equal those of the clean-clone run of f11e1d7 to the printed digit, since their circuits and decks have not changed. The phase-step, bracket and ripple decks start in lock by a reference delay per corner (doc/loop.md, Static decks started in lock), and the spur and power come from the bracket decks' ten judged cycles.
 
 | Row | Limit | tt | ss | ff | Bench | State |
 |---|---|---|---|---|---|---|
@@ -37,15 +37,15 @@ Every figure below is on the schematic (no block is drawn yet) and comes from `b
 | lock_range (the project's own) | at least 0.507 % | 0.558 | 0.375 | 0.803 | loop (pull deck) | unmet at ss, listed |
 | lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
 | split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed |
-| spur at 50 MHz, N = 16 | at most -32 dBc | -38.1 | -37.4 | -36.7 | loop (the worse bracket deck) | met |
+| spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -39.3 | -36.7 | loop (the worse bracket deck) | met, but not from the code where the loop settles (spur_settle_code, listed) |
 | power at 800 MHz from 1.8 V | at most 10 mW | 8.60 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.19 at ff, not judged) |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.7 | 30.9 | 22.6 | ripple (static codes) | met; stretch (20 ps) missed at every corner |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.6 | 19.0 | 22.6 | ripple (static codes, started in lock) | met, with drifts of -1.55, -1.82 and -0.38 ps over the window; stretch (20 ps) met at ss alone |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.38 | 11.48 | 10.82 | model | met |
 | lock_flag_time | at most 15 us | 12.88 | 13.44 | 13.36 | model | met, and within the design's 13.5 us at every corner |
 | tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.4 | 203.4 | 254.9 | model | unmet at tt and ss, listed |
 | tracking_bandwidth_6ps (the project's own), worst of N, 6 ps at the detector | 240 to 360 kHz | 354.9 | 284.5 | 269.4 | model | met |
 | jitter, 10 kHz to 25 MHz at 800 MHz (estimate) | at most 8 ps (stretch 6) | 7.47 | 8.39 | 7.00 | model | met at tt and ff, unmet at ss, listed; stretch missed |
-| model_agreement, 100 ps reference step | at most 20 % | 5.0 | 3.0 | 5.7 | loop | met |
+| model_agreement, 100 ps reference step | at most 20 % | 5.1 | 2.3 | 5.6 | loop | met |
 | logic_bench, failures of the logic bench | 0 | 0 of 128 cases | | | logic | met; the logic fault is caught |
 | logic_cases | at least 6 | 128 | | | logic | met |
 | reset_unknown, reset_checked | 0, at least 20 | 0, 4656 | | | reset | met |
@@ -55,7 +55,7 @@ The model rows come from the model bench (`benches/model.py`): the blocks on the
 
 The phase-step comparison takes the first correction, the residual summed over the five cycles after the step with the ring's own drift as the floor, and the decay constant where both recoveries can be fitted (doc/loop.md, What is compared). The model's pull runs on straight lines between the measured points beyond the lock point's cubic, since a smooth fit rounded off the pull's knee at ff (doc/failures/model-pull-knee.md).
 
-The whole transistor deck with the logic in d_cosim (`make loop`) and the split's transistor half have their records in doc/loop.md. The split's settling run is not built, so no sign-off run prints loop.locked. In the clean-clone run of 65f344c the bracket decks held static codes 4 LSB either side of the whole deck's null for ten judged cycles: all 11 decisions read early in both decks at tt and ss, and 10 of 11 read late below the null at ff, so split_bracket is missed (signoff/pending), and the worse deck gave -38.1 dBc and 8.60 mW at tt. The power excludes the logic, which runs in d_cosim, and the reference source.
+The whole transistor deck with the logic in d_cosim (`make loop`) and the split's transistor half have their records in doc/loop.md. The split's settling run is not built, so no sign-off run prints loop.locked. In the clean-clone run of a1cf805 the bracket decks, started in lock, held static codes 4 LSB either side of the whole deck's null for ten judged cycles: all 11 decisions read early in both decks at tt and ss, and 10 of 11 read late below the null at ff, so split_bracket is missed (signoff/pending), and the worse deck gave -38.2 dBc and 8.60 mW at tt. The loop therefore settles outside the bracket at tt and ss, and a settle deck at the code that the pull deck's flip gives did not find where (doc/failures/loop-settle-code-from-pull-flip.md). The power excludes the logic, which runs in d_cosim, and the reference source.
 
 doc/plots/tuning.png shows the ring bench's band table at the three corners from the first transistor loop's run, and doc/plots/lock_tt.png the DAC code and the output phase of the tt loop of that run. Both PNGs are generated by the scripts beside them (`python3 doc/plots/tuning.py BUILD_DIR PNG`, `python3 doc/plots/lock.py LOOP_RUN_DIR PNG`), which need matplotlib in addition to `requirements.txt`.
 
@@ -70,7 +70,7 @@ Other figures of the same runs:
 | pull's largest delay and advance | 165.4, 111.5 ps | 107.1, 75.1 ps | 247.8, 160.7 ps | pull deck |
 | spur from the pulse alone, estimate | -35.0 dBc | -37.2 dBc | -33.9 dBc | pull deck |
 | pulse width | 295 ps | 309 ps | 272 ps | pull deck |
-| first correction of a 100 ps step, transistors and model | 52.1, 50.5 % | 31.9, 31.4 % | 74.8, 73.4 % | loop |
+| first correction of a 100 ps step, transistors and model | 52.0, 50.5 % | 32.1, 31.4 % | 74.9, 73.4 % | loop |
 | cell bandwidth with R | 0.617 GHz | 0.452 GHz | 0.813 GHz | cell |
 | cell bandwidth with R over without at equal swing | 0.965 | 0.970 | 0.960 | cell |
 | first pole, second pole and zero from `model/cell.py` | 0.655, 10.2, 8.0 GHz | 0.476, 7.2, 5.6 GHz | 0.871, 13.9, 11.1 GHz | cell |
@@ -95,7 +95,7 @@ make check                               # logic build, self-test, pytest, signo
 
 `make loop` builds the logic's d_cosim image and runs the whole transistor deck through `signoff sim` at one corner, with the phase-step, pull and null decks in ngspice processes of their own beside it. The loop deck takes 26 CPU minutes at tt with KLU on the machine of 44741d7's run and 72.9 on the slower one of 277fe59's (34 to 51 with the default solver in the runs of doc/loop.md), with the whole deck's null (5 with KLU) beside it and the band table's null search ahead of both (1.1 to 1.6 CPU minutes, where the binary search that it replaced took 2.3 to 3.3). With `RIPPLE=10m@5meg` (ripple on the 1.8 V input) the ripple bench follows at the same corner, so the command prints spur, ripple jitter and lock state. The sign-off run no longer runs the whole deck: at tt its loop bench runs the split's transistor half in its place (doc/loop.md, doc/failures/ci-cpu-budget.md). `make check` builds the logic, runs its Icarus self-test and pytest, then `signoff run` on every configuration in `signoff/`, and prints the open list. It runs every configuration even when one fails, and fails if any of them does.
 
-`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The ripple deck holds static codes at the band table's null in place of the logic and runs 23 reference cycles. The sign-off run has no pull bench of its own: the pull deck, taken in the loop's own conditions (doc/loop.md, Pull deck), runs in the loop bench for its phase-step comparison, which prints its figures as loop.pull_*, and in the model bench, whose plant takes the same curve; `make pull` runs it alone (`benches/long.toml`). `make bracket` runs the split's transistor half alone at any corner, `make sweep` walks the pulse's phase through the detector's zero both ways (doc/failures/detector-zero-hysteresis.md), and `make restart` and `make divider` run longer decks that the sign-off run leaves out (`benches/long.toml`); their results are recorded in doc/loop.md. `make model N=12` (any N from 12 to 16) runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth at the estimate's noise and at 6 ps, and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
+`make test` stops after pytest. `make cell CORNER=ss`, `make ring`, `make ldo`, `make pull` and `make ripple` run the other benches at one corner. The ripple deck holds static codes at the band table's null in place of the logic, starts in lock by a reference delay per corner and runs 23 reference cycles, and it refuses a jitter figure whose window drifts by more than 2 ps. The sign-off run has no pull bench of its own: the pull deck, taken in the loop's own conditions (doc/loop.md, Pull deck), runs in the loop bench for its phase-step comparison, which prints its figures as loop.pull_*, and in the model bench, whose plant takes the same curve; `make pull` runs it alone (`benches/long.toml`). `make bracket` runs the split's transistor half alone at any corner, `make sweep` walks the pulse's phase through the detector's zero both ways (doc/failures/detector-zero-hysteresis.md), and `make restart` and `make divider` run longer decks that the sign-off run leaves out (`benches/long.toml`); their results are recorded in doc/loop.md. `make model N=12` (any N from 12 to 16) runs the model bench at one corner (CORNER, tt by default) and prints the lock rows, the tracking bandwidth at the estimate's noise and at 6 ps, and the integrated jitter at that N, an estimate from .noise and impulse sensitivity by source (doc/model.md, Jitter estimate; `doc/plots/phase_noise.py` draws the jitter.json it writes); `NOISE_CHECK=1` adds the transient check of the ring's rate per volt at vbp, which the sign-off run leaves out. `make plant-json` copies the plant parameters of model bench runs at the three corners into `tests/cases/logic`, `make model-sizing` sweeps candidate logic constants against the lock rows, and `make model-lock` runs the logic's own constants alone (doc/model.md). `make logic` runs the logic bench (cocotb on Icarus). `make ring-gds` and `make datasheet` are not built yet and say so. `make clean` removes `build/`, the venv included.
 
 No bench starts more ngspice processes at once than the machine has cores: each run holds a lock on one of as many slot files in the system's temporary folder (`benches/deck.py`), so benches started side by side, by signoff or by hand, wait for a free core rather than slow each other down.
 

@@ -53,21 +53,22 @@ The summed residual exists for every recovery, including one that a single pulse
 
 ### Figures
 
-Transistors: the phase-step and null decks of `signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff` at 4a7129b (schematic, in a copy without the bracket decks). Model and pull: the pull deck of `signoff sim benches/long.toml pull --corner tt,ss,ff` at 649c1d2, and the model of `model/step.py` on its curve at the same band and code (the bench's compare_step, run by a script on those two runs' outputs). The loop bench runs the same decks, so the sign-off run's figures are these.
+The loop bench of the clean-clone run of a1cf805 (schematic), with the phase-step deck started in lock and 14 cycles ahead of the step. The pull deck's figures equal those of `signoff sim benches/long.toml pull --corner tt,ss,ff` at 649c1d2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band and code of the band table's null | 15, 369 | 30, 587 | 6, 243 |
 | free-running error at that code (null deck) | +4.9 ppm | +261.4 ppm | -148.4 ppm |
-| transistors' phase after the step, cycles 0 to 4 (ps) | 52.08, 79.85, 91.62, 96.13, 97.76 | 31.93, 56.10, 72.74, 83.40, 89.93 | 74.85, 97.97, 102.24, 99.85, 99.51 |
+| transistors' phase after the step, cycles 0 to 4 (ps) | 52.00, 79.83, 91.69, 96.27, 97.97 | 32.10, 56.20, 72.60, 83.03, 89.33 | 74.90, 98.14, 102.47, 100.13, 99.83 |
 | model's phase after the step (ps) | 50.46, 78.29, 90.98, 96.33, 98.52 | 31.35, 55.94, 72.18, 82.68, 89.32 | 73.39, 96.01, 99.46, 99.92, 99.98 |
-| first_diff_pct, residual_diff_pct, decay_diff_pct | -3.1, +3.5, +5.0 | -1.8, +1.6, +3.0 | -1.9, +5.7, not fitted |
-| agreement_pct (at most 20) | 5.0 | 3.0 | 5.7 |
+| ring's move in the last cycle before the step (step_settle_ps) | -0.29 ps | -0.01 ps | -0.14 ps |
+| first_diff_pct, residual_diff_pct, decay_diff_pct | -3.0, +3.9, +5.1 | -2.3, +1.1, -0.1 | -2.0, +5.6, not fitted |
+| agreement_pct (at most 20) | 5.1 | 2.3 | 5.6 |
 | pull deck: lock point (ps after the crossing), beta | 33.3, 0.598 | 44.8, 0.401 | 15.2, 0.866 |
 | pull deck: detector offset, lock range | +12.6 ps, 0.558 % | -38.8 ps, 0.375 % | +2.0 ps, 0.803 % |
 | pull deck: pull extremes, delay and advance (ps) | 165.4, 111.5 | 107.1, 75.1 | 247.8, 160.7 |
 | pull deck: spur from the pulse alone, pulse width | -35.0 dBc, 295 ps | -37.2 dBc, 309 ps | -33.9 dBc, 272 ps |
-| CPU minutes: null search and pull deck (pull bench) | 15.0 | 15.3 | 16.0 |
+| CPU minutes: null search and pull deck (pull bench at 649c1d2) | 15.0 | 15.3 | 16.0 |
 
 At tt the decision flip lies between pulses at -25 and +44 ps from the lock point, so the detector offset is read across a gap of 64 ps there. The offset moves with the pulse pattern: the first plan of the deck read -28.4, -32.8 and -8.5 ps at tt, ss and ff.
 
@@ -80,13 +81,13 @@ The ring still moves when the divider's window first opens (cycle 7, three pulse
 | Bracket decks, pulse phase's change over the judged cycles (ps), upper and lower | tt | ss | ff |
 |---|---|---|---|
 | plain delay, clean-clone run of 65f344c | -13.9, -11.3 | -120.0, -105.4 | -3.8, +0.3 |
-| started in lock (`signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff`, working tree after 11300fd) | -8.8, -8.1 | -16.3, -15.4 | -3.8, +0.3 |
+| started in lock (clean-clone run of a1cf805) | -8.8, -8.1 | -16.3, -15.4 | -3.8, +0.3 |
 
 ## Ripple
 
 The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do, and starts in lock like them. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the null, as a settled loop of about 300 kHz does against a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the settling. A drift over 2 ps, or a window that does not hold a whole number of ripple periods, fails the bench and no jitter is printed.
 
-Started in lock, the deck read 20.62, 18.96 and 22.56 ps at tt, ss and ff with drifts of -1.55, -1.82 and -0.38 ps (`signoff sim signoff/oshen_tick.toml ripple --corner tt,ss,ff`, the deck of this section, schematic). From the plain delay the clean-clone run of 65f344c read 20.66, 30.94 and 22.57 ps with drifts of -1.51, +13.64 and -0.38 ps: at ss the window held the end of the pull-in, which added about 12 ps. The drift left at tt and ss is the regulators and bias still settling (vbp moves by 100 and 210 uV over the bracket decks' judged cycles there), so it sits within 0.5 ps of the bound at ss.
+Started in lock, the deck read 20.62, 18.96 and 22.56 ps at tt, ss and ff with drifts of -1.55, -1.82 and -0.38 ps (clean-clone run of a1cf805, schematic). From the plain delay the clean-clone run of 65f344c read 20.66, 30.94 and 22.57 ps with drifts of -1.51, +13.64 and -0.38 ps: at ss the window held the end of the pull-in, which added about 12 ps. The drift left at tt and ss is the regulators and bias still settling (vbp moves by 100 and 210 uV over the bracket decks' judged cycles there), so it sits within 0.5 ps of the bound at ss.
 
 Until f8e64ff the deck carried the logic in d_cosim. It was started at the null by register writes with GAIN = 04h (one accumulator unit a decision) and ran 24 settling cycles, because injection came on only at cycle 8 to 9. In a 35-cycle static run at ss the drift over the window fell from 31.7 ps for a window from cycle 6 to 2.1 ps from cycle 9, and stayed between -1.4 and -0.3 ps from cycle 10 to 24. The figure read 26.4 to 27.7 ps for windows from cycle 8 to 24, and the old deck read 25.3 to 27.7 ps for windows from cycle 19 to 24. Without d_cosim the deck did not get cheaper per cycle: at ss the static deck took 14.6 CPU minutes for 35 cycles against 11.6 for the old deck, likely because its pulses and detector run from cycle 0 (not tested). The saving comes from the 12 fewer cycles and the shorter search.
 
@@ -127,7 +128,7 @@ Each deck also reads the pulse as the pull deck reads it. In the gap ahead of ea
 
 A zero within the decks is bounded by their phases. A zero that both decks put on one side is only bounded there.
 
-The decks started in lock, from `signoff sim signoff/oshen_tick.toml loop --corner tt,ss,ff` with the decks of this section (schematic):
+The decks started in lock, from the clean-clone run of a1cf805 (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

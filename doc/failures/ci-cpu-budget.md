@@ -190,3 +190,32 @@ The only deck that changed is the bracket deck, which now runs 19 reference cycl
 - 114.6 minutes is inside CI's 120 only by 5.4 minutes. The pull deck (39 reference edges of the whole deck at 200 steps a period) is the longest single run, and it runs twice in a row on the critical path, once in the spec check's model bench and once in the fault check's.
 
 Tried and not kept: the DAC-path deck's step guessed at 240 ns in place of 200 ns, which would have saved the plain 600 ns run and the second step deck at ss (about 7 CPU minutes there, in the model bench and again in the fault's). A `signoff sim` of the model bench at tt and ss (the benches of 85dd3d2 with the guess changed) moved the fitted delay from 10.07 to 11.60 ns at tt and from 14.91 to 16.07 ns at ss, because the step came later in the start-up drift, and with the 112-cycle count the flag at ss read 13.52 us at N = 14 on that plant (`python3 -m model.sizing --current`, model), over the 13.5 us design target. The guess stays at 200 ns.
+
+## Ninth pass: static decks started in lock, and the plan's budget
+
+`bash .ci/run` in a clean clone of a1cf805 (empty HOME, 8 cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 82.5 minutes of wall time, 450.1 CPU minutes of user time and 2.9 of system time. The spec check took 3252 s and the fault check 1657 s, which caught both faults. Against the run of 18a0e8f (500.5 CPU minutes, 73.6 minutes) that is 0.90 times the CPU time and 1.12 times the wall time. The machine ran this day's unchanged decks faster than on 65f344c's day and about as fast as on dfc830c's (below), and against dfc830c's run (522.6 CPU minutes) this one took 0.86 times the CPU time. A deck's CPU time on this machine has moved by up to 1.7 times between days, so the ratio carries that spread.
+
+The phase-step, bracket and ripple decks now start in lock (doc/loop.md, Static decks started in lock). The phase-step deck runs 19 cycles at every corner, where it ran 17 at tt and ff and 25 at ss, and the lower bracket deck follows the phase-step deck in its lane, where it followed the pull deck, so the loop bench's longest lane is the pull deck alone (39 cycles in place of 58).
+
+| Bench, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| loop | 53.0 | 51.1 | 56.4 |
+| of it, null search, phase step, pull, free, upper and lower bracket deck | 1.7, 9.1, 15.9, 6.8, 9.7, 9.6 | 1.5, 8.5, 17.2, 7.6, 8.0, 8.4 | 2.6, 8.1, 18.1, 6.8, 10.1, 10.7 |
+| model | 32.4 | 35.3 | 35.4 |
+| ripple | 15.0 | 11.8 | 15.3 |
+| ring | 10.3 | 11.2 | 10.3 |
+| cell | 1.0 | 0.7 | 1.1 |
+
+- The ring bench, whose decks did not change, took 10.3 to 11.2 CPU minutes, against 14.6 to 19.1 in 65f344c's run and 11.0 to 11.5 in dfc830c's, and the pull deck 15.9 to 18.1 against 28.2 to 29.6 and about 22. The machine ran about as fast as on dfc830c's day and 1.4 to 1.8 times faster than on 65f344c's.
+- The phase-step deck at ss took 8.5 CPU minutes for 19 cycles, against 17.3 for 25 in 65f344c's run.
+- The model benches started 27 minutes into the spec check, against 41 in 65f344c's run, because the loop, ring and ripple benches ended sooner.
+
+The plan's budget of 250 CPU minutes and 40 minutes of wall time on 8 cores is missed by 1.8 times in CPU time and 2.1 times in wall time. The pull deck (39 reference cycles of the whole deck at 200 steps a period) runs nine times, in the loop bench and the model bench at three corners and in the fault's reruns of the model bench, and its three runs in the loop benches alone took 51.2 CPU minutes of this run. Three cuts were tried on it and on the static decks:
+
+1. The static decks started in lock, above: kept. It saved 6 cycles at ss and cost 2 at tt and ff, so its CPU time is about even, and it shortened the loop bench's wall time.
+2. The pull deck at 100 steps a ring period, for both benches: not kept. `signoff sim benches/long.toml pull` at tt and ss beside the deck at 200 steps (the benches of 11300fd, the step changed in a copy, three corners of each at once with the machine oversubscribed) took 0.62 of its CPU time at ss (12.9 against 20.7 CPU minutes), and beta, the lock point and the lock range moved by under 1 %, 2.6 ps and 0.8 %. But the detector's flip moved from +12.6 to +0.7 ps at tt and from -38.8 to -4.7 ps at ss, and the pulse's own spur by 0.5 and 3.7 dB, so detector_offset would move by up to 34 ps with the time step alone.
+3. A walk of 10 pulses in place of 18 (31 reference edges, 24 points): not kept. In the same runs it took 0.76 of the CPU time at ss (15.7 against 20.7 CPU minutes) and kept beta, the lock point and the flip within 0.01, 0.1 ps and 0.02 ps, with the lock range at 0.543 and 0.363 % against 0.558 and 0.375 % at tt and ss. On its curve the model's flag at ss read 13.52 us at N = 15 (`python3 -m model.sizing --current` on the committed plant file of ss with the curve swapped for the walk's, model), over the 13.5 us design target, where the full curve gives 13.44 us. The ff runs of both trials passed the long configuration's 30-minute limit on the oversubscribed machine and gave no figures.
+
+A settle deck for the spur at the code where the loop settles was run and not kept (doc/failures/loop-settle-code-from-pull-flip.md). It would add about 19 cycles a corner.
+
+What is left: the budget needs the pull deck and the model bench to cost about a third of what they do, and that moves the model rows, which the lock flag's 0.06 us of margin at ss does not allow today. The model fault reruns the model bench at every corner, so every CPU minute there counts twice. The budget stays open in signoff/pending (ci_budget).
