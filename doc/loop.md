@@ -167,6 +167,8 @@ At tt the decision flips 17.4 ps after the lock point on the way up and 6.2 ps a
 
 The lock points of the pull deck and of the whole deck differ by 6.7 ps at tt, 10.2 ps at ss and 14.1 ps at ff, the whole deck's later. The two decks differ in the loads on the ring (output buffer and divider against capacitors), in the window (held open in the pull deck, opened around the pulse in the whole deck, where it falls 740 to 935 ps after the strobe) and in the pulses that come before each pulse; they were not run apart.
 
+On the current cell and bias (`signoff sim benches/long.toml sweep --corner tt,ss,ff` after the clean-clone run of a1cf805, schematic) the sweep deck read its lock point at 32.2 ps after the crossing at tt and 16.8 ps at ff, the flip at -7.2 ps on the way up and -18.1 ps on the way down at tt (10.9 ps apart), and at +6.0 and -5.5 ps at ff (11.4 ps apart), with 15.5 and 18.0 CPU minutes for the bench. At ss it gave no figure: its deck starts at the plain delay, and over its 8 settling cycles and the sweep the ring was still pulling in from the first pulse's 633 ps, so its decisions held one sign. At tt these flips put the zero 5 to 12 codes below the whole deck's null, which agrees with both bracket decks reading early 4 codes either side of it, and not with the pull deck's +12.6 ps (doc/failures/loop-settle-code-from-pull-flip.md).
+
 The detector's redesign is to be judged on the sweep deck at every corner: both flips within the detector_offset row's 20 ps of the lock point, and their difference well under a code's phase (about 2 ps at tt).
 
 ## Cost

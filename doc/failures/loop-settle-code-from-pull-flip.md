@@ -20,4 +20,4 @@ The phase step taken at the settle code read 26.2 % at ss, against 3.0 % at the 
 
 ## Fix
 
-Not found yet. The settle deck was taken out of the sign-off run, the phase step stays at the band table's null, and spur and power still come from the worse bracket deck. The code where the loop settles needs the detector's zero measured as the loop approaches it, from the split's settling run or from a sweep of the pulse's phase at a fixed code, and that costs a deck of 30 cycles or more a corner, which the sign-off run's budget does not hold yet (doc/failures/ci-cpu-budget.md).
+Not found yet. The sweep deck, run after the clean-clone run of a1cf805, puts the flip at tt at -7.2 ps from the lock point on the way up and -18.1 ps on the way down, and at ff at +6.0 and -5.5 ps (doc/loop.md, Detector's zero). At tt that is 5 to 12 codes below the whole deck's null, on the other side of it from the pull deck's flip, so a settle deck there is the next trial. The sweep deck gave no figure at ss, because it still starts at the plain delay. The settle deck was taken out of the sign-off run, the phase step stays at the band table's null, and spur and power still come from the worse bracket deck. The code where the loop settles needs the detector's zero measured as the loop approaches it, from the split's settling run or from a sweep of the pulse's phase at a fixed code, and that costs a deck of 30 cycles or more a corner, which the sign-off run's budget does not hold yet (doc/failures/ci-cpu-budget.md).
