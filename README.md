@@ -1,6 +1,6 @@
 # oshen-tick
 
-oshen-tick is the sampling clock of a 10-bit SAR converter on SKY130 at 1.8 V. An injection-locked differential ring multiplies a 50 MHz reference by N = 12 to 16 (600 to 800 MHz). Every reference edge fires a short pulse into the first ring stage, which pulls the ring's phase back to the reference. A slow bang-bang frequency-tracking loop trims the ring's tail current so that its free-running frequency stays at N times the reference, and each pulse only has noise to correct. The ring runs from its own PMOS-pass regulator at 1.5 V, and a second instance of the regulator feeds the clock path.
+oshen-tick is the sampling clock of a 10-bit SAR converter on SKY130 at 1.8 V. An injection-locked differential ring multiplies a 50 MHz reference by N = 12 to 16 (600 to 800 MHz). Every reference edge fires a short pulse into the first ring stage, which pulls the ring's phase back to the reference. A slow bang-bang frequency-tracking loop trims the ring's tail current so that its free-running frequency stays at N times the reference within the DAC span of the band that the search chose, and each pulse only has noise to correct. The ring runs from its own PMOS-pass regulator at 1.5 V, and a second instance of the regulator feeds the clock path.
 
 The delay cell carries the design's technique: a kit poly resistor in series between each input drain and its PMOS triode load splits the NMOS and PMOS capacitances and places a zero near the first pole ("A High Frequency Ring-VCO with Wide Tuning Range", G. Zare Fatin and R. Farrell, Section II). `model/cell.py` computes the poles and the zero from the cell's operating point and picks R, and the cell bench compares the cell with and without R.
 
@@ -35,11 +35,11 @@ Every figure below is on the schematic (no block is drawn yet) and comes from `b
 | ldo_phase_margin_bleed (the project's own), the bleed alone as load | at least 45 degrees | 49.2 | 53.4 | 47.2 | ldo | met |
 | detector_offset (the project's own) | -20 to 20 ps | +12.6 | -38.8 | +2.0 | loop (pull deck) | unmet at ss, listed |
 | lock_range (the project's own) | at least 0.507 % | 0.558 | 0.375 | 0.803 | loop (pull deck) | unmet at ss, listed |
-| lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | listed: the split's settling run is not built |
+| lock_typical, lock_corners, closed loop on transistors | 1 | not printed | not printed | not printed | loop | unmet: the whole deck did not settle at tt, ss or ff (signoff/pending); the split's settling run is not built |
 | split_bracket (the project's own), the split's transistor half | 1 | 0 | 0 | 0 | loop | missed, listed |
 | spur at 50 MHz, N = 16 | at most -32 dBc | -38.2 | -39.3 | -36.7 | loop (the worse bracket deck) | met, but not from the code where the loop settles (spur_settle_code, listed) |
 | power at 800 MHz from 1.8 V | at most 10 mW | 8.60 | | | loop (the worse bracket deck) | met (8.51 at ss and 9.19 at ff, not judged) |
-| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.6 | 19.0 | 22.6 | ripple (static codes, started in lock) | met, with drifts of -1.55, -1.82 and -0.38 ps over the window; stretch (20 ps) met at ss alone |
+| ripple_jitter, 10 mV at 5 MHz | at most 35 ps | 20.6 | 19.0 | 22.6 | ripple (static codes at the band table's null, not the closed loop) | met, with drifts of -1.55, -1.82 and -0.38 ps over the window; missed in the closed loop at ss, where the loop does not settle |
 | lock_time, power-up to phase settled, worst of N = 12 to 16 | at most 15 us | 10.38 | 11.48 | 10.82 | model | met |
 | lock_flag_time | at most 15 us | 12.88 | 13.44 | 13.36 | model | met, and within the design's 13.5 us at every corner |
 | tracking_bandwidth, worst of N, at the jitter estimate's timing noise at the detector | 240 to 360 kHz | 233.4 | 203.4 | 254.9 | model | unmet at tt and ss, listed |

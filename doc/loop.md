@@ -85,7 +85,7 @@ The ring still moves when the divider's window first opens (cycle 7, three pulse
 
 ## Ripple
 
-The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do, and starts in lock like them. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the null, as a settled loop of about 300 kHz does against a 5 MHz ripple. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the settling. A drift over 2 ps, or a window that does not hold a whole number of ripple periods, fails the bench and no jitter is printed.
+The ripple bench (`benches/loop.py --ripple`, `make ripple`, or `make loop RIPPLE=10m@5meg`) runs the whole deck with static codes in place of the logic, as the phase-step and bracket decks do, and starts in lock like them. The band and DAC code are those of the band table's null, and N, the ring regulator's enable and injection are set from the start, all through kit inverters. One align request comes after 4.5 reference cycles. The 1.8 V source carries a sine of 10 mV peak at 5 MHz. The deck runs 12 reference cycles, one ripple period and one cycle more (23 cycles). The DAC holds the band table's null, where the closed loop does not settle (split_bracket), so the figure is that of static codes at the null, not of the closed-loop run that the specification names. The jitter is the peak-to-peak deviation of CLK_OUT's rising edges from an ideal clock at N times the reference over the ripple period from cycle 12. drift_ps is the mean deviation of one reference cycle's edges at the window's end less that at its start. Both cycles see the same ripple, so it shows what is left of the settling. A drift over 2 ps, or a window that does not hold a whole number of ripple periods, fails the bench and no jitter is printed.
 
 Started in lock, the deck read 20.62, 18.96 and 22.56 ps at tt, ss and ff with drifts of -1.55, -1.82 and -0.38 ps (clean-clone run of a1cf805, schematic). From the plain delay the clean-clone run of 65f344c read 20.66, 30.94 and 22.57 ps with drifts of -1.51, +13.64 and -0.38 ps: at ss the window held the end of the pull-in, which added about 12 ps. The drift left at tt and ss is the regulators and bias still settling (vbp moves by 100 and 210 uV over the bracket decks' judged cycles there), so it sits within 0.5 ps of the bound at ss.
 

@@ -132,6 +132,8 @@ In the final gear each of these is a loss:
 - the DAC code at 0 or 1023 before `END_LIMIT` consecutive edges (64)
 - `ref_missing` seen high through its synchroniser
 
+A temperature change of the die after the search moves the ring's frequency, and one band's DAC span covers only part of the temperature range, so a large enough change carries the DAC to an end, lock is lost and the search runs again.
+
 A loss with `lock_flag` high clears it, sets LOST and the bits of every cause seen in that edge in EVENTS, and clears the attempt count. A loss while `lock_flag` is low, and the watchdog's second 200 counts without a held reversal (ACQ_FAIL), each count as a failed attempt. Either way the loop searches again in the same edge: the sequencer path goes straight to BAND, without the regulator's wait, and the preset path enters TRACK again from the presets. The second failed attempt since the last restart or the last loss of a real lock goes to FAIL instead.
 
 FAIL raises `cal_fail`, keeps `lock` low and injection off, and holds the DAC at 512 until a restart. `cal_fail` is low in every other state. The fine search's miss goes to FAIL at once.
